@@ -1,0 +1,182 @@
+"""Shared ngspice runner for the Kavlin-Core benches.
+
+A bench builds the body of a deck (sources, instances, analysis, .control) and
+calls run().  run() puts the corner header, the cell netlist and the parents
+(ring.sp, kavlin_core.sp) in front of it, runs ngspice with one thread in the
+bench's own folder, and returns the figures the deck printed as lines of the
+form
+
+    @@ name value
+
+Every name in `expect` must be printed with a finite value, ngspice must not
+report an error or abort, else BenchError is raised (ngspice on ASAP7 can abort
+and still exit 0).
+
+Under `signoff`, the corner comes from SIGNOFF_* and the header and the cell
+netlist from $SIGNOFF_HEADER and $SIGNOFF_NETLIST.  Outside it (while
+designing), `--corner tt|ss|ff` selects the corner and the leaf cells are read
+from spice/*.sp directly.
+"""
+import math
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+# The specification's corners (section "Conditions"); used only outside signoff.
+CORNERS = {
+    "tt": dict(process="tt", vdd=0.700, temp=25, rspread=1.0, cspread=1.0),
+    "ss": dict(process="ss", vdd=0.665, temp=125, rspread=1.2, cspread=1.2),
+    "ff": dict(process="ff", vdd=0.735, temp=-40, rspread=0.8, cspread=0.8),
+}
+PARENTS = ["ring", "kavlin_core"]
+LEAVES = ["red", "pfd", "cp_main", "cp_amp", "cp_aux", "lpf", "preset",
+          "ring_stage", "bank", "bias", "prescaler", "divider", "d2s"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def corner_from_args(argv=None):
+    """Return (name, dict) of the corner: SIGNOFF_CORNER if set, else --corner."""
+    argv = sys.argv[1:] if argv is None else argv
+    name = os.environ.get("SIGNOFF_CORNER")
+    if not name:
+        name = "tt"
+        if "--corner" in argv:
+            name = argv[argv.index("--corner") + 1]
+    if name not in CORNERS:
+        raise BenchError(f"unknown corner {name!r}")
+    c = dict(CORNERS[name])
+    if os.environ.get("SIGNOFF_CORNER"):
+        c["vdd"] = float(os.environ["SIGNOFF_VDD"])
+        c["temp"] = float(os.environ["SIGNOFF_TEMP"])
+        c["rspread"] = float(os.environ["SIGNOFF_RSPREAD"])
+        c["cspread"] = float(os.environ["SIGNOFF_CSPREAD"])
+        c["process"] = os.environ["SIGNOFF_PROCESS"]
+    c["name"] = name
+    return name, c
+
+
+def header_text(c):
+    h = os.environ.get("SIGNOFF_HEADER")
+    if h:
+        return pathlib.Path(h).read_text()
+    return (f"* {c['name']}\n"
+            f".include {PDK_ROOT}/asap7/models/ngspice/{MODELS[c['process']]}\n"
+            f".temp {c['temp']}\n"
+            f".param vdd={c['vdd']}\n"
+            f".param rspread={c['rspread']}\n"
+            f".param cspread={c['cspread']}\n")
+
+
+_SUBCKT = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", re.I | re.M | re.S)
+
+
+def _subckts(text):
+    return {m.group(1).lower(): m.group(0) for m in _SUBCKT.finditer(text)}
+
+
+def netlist_text(cells=None, behav=()):
+    """Leaf cells: signoff's netlist (or spice/CELL.sp while designing), with the cells named in
+    `behav` replaced by their behavioural stand-ins from spice/behav/ (used only while the
+    transistor cell does not exist yet, or in a bench that says so)."""
+    behav = [b for b in behav if b not in PARENTS]
+    n = os.environ.get("SIGNOFF_NETLIST")
+    cells = LEAVES if cells is None else cells
+    if n:
+        text = pathlib.Path(n).read_text()
+        if not behav:
+            return text
+        keep = {k: v for k, v in _subckts(text).items() if k not in behav}
+        parts = list(keep.values())
+    else:
+        parts = []
+        for cell in cells:
+            if cell in behav:
+                continue
+            p = ROOT / "spice" / f"{cell}.sp"
+            if p.exists():
+                parts.append(p.read_text())
+    for cell in behav:
+        parts.append((ROOT / "spice" / "behav" / f"{cell}.sp").read_text())
+    return "\n".join(parts)
+
+
+def missing_cells(cells):
+    """Leaf cells that have no transistor file yet (a bench then takes the stand-in)."""
+    return [c for c in cells if not (ROOT / "spice" / f"{c}.sp").exists()]
+
+
+def parents_text(names=PARENTS, behav=()):
+    out = []
+    for n in names:
+        p = ROOT / "spice" / ("behav" if n in behav else "") / f"{n}.sp"
+        if p.exists():
+            out.append(p.read_text())
+    return "\n".join(out)
+
+
+def workdir(bench):
+    d = os.environ.get("SIGNOFF_DIR")
+    if d:
+        p = pathlib.Path(d)
+    else:
+        p = ROOT / "build" / "dev" / bench
+    p.mkdir(parents=True, exist_ok=True)
+    return p
+
+
+_ERR = re.compile(r"(^Error|error:|aborted|Timestep too small|singular matrix|"
+                  r"simulation\(s\) aborted|no such vector|not found)", re.I | re.M)
+_FIG = re.compile(r"^@@\s+(\S+)\s+(\S+)", re.M)
+
+
+def run(body, c, wd, name="deck", cells=None, behav=(), parents=PARENTS,
+        expect=(), timeout=3600):
+    """Write WD/NAME.sp and run it; return {figure: float}."""
+    wd = pathlib.Path(wd)
+    (wd / ".spiceinit").write_text(
+        f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n"
+        "")
+    deck = (f"* Kavlin-Core bench deck {name} ({c['name']})\n"
+            + header_text(c) + "\n" + netlist_text(cells, behav) + "\n"
+            + parents_text(parents, behav) + "\n" + body + "\n.end\n")
+    (wd / f"{name}.sp").write_text(deck)
+    t0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=wd,
+                           capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice timed out after {timeout} s")
+    t1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = p.stdout + "\n" + p.stderr
+    (wd / f"{name}.log").write_text(log)
+    cpu = (t1.ru_utime - t0.ru_utime) + (t1.ru_stime - t0.ru_stime)
+    figs = {}
+    for k, v in _FIG.findall(p.stdout):
+        try:
+            figs[k] = float(v)
+        except ValueError:
+            figs[k] = float("nan")
+    errs = [m.group(0) for m in _ERR.finditer(log)]
+    if p.returncode != 0 or errs:
+        raise BenchError(f"{name}: ngspice exit {p.returncode}, {errs[:3]}; see {wd / (name + '.log')}")
+    missing = [k for k in expect if k not in figs or not math.isfinite(figs[k])]
+    if missing:
+        raise BenchError(f"{name}: measures missing or not finite: {missing}; see {wd / (name + '.log')}")
+    figs["_cpu_s"] = cpu
+    return figs
+
+
+def figure(name, value, fmt="{:.4g}"):
+    """Print a figure for signoff: 'name = number'."""
+    if value is None or not math.isfinite(value):
+        raise BenchError(f"figure {name} has no finite value")
+    print(f"{name} = {fmt.format(value)}", flush=True)

@@ -1,0 +1,295 @@
+#!/usr/bin/env python3
+"""Bench `loop`: the whole Kavlin-Core loop (kavlin_core) at N = 16, 4.0 GHz.
+
+There is no logic yet, so the bench sets what the sequencer will set:
+  1. band: a binary search on the oscillator alone (ring + d2s, vctrl from an ideal source at
+     0.50 VDD, the band-search tap) for the band whose frequency is nearest 4.0 GHz;
+  2. vctrl: a secant search in that band for 4.0 GHz (oscillator alone);
+  3. a short run of the whole core with en = 0 (pumps off, vctrl and the filter's capacitors
+     started by .ic at that vctrl), giving the divider's phase;
+  4. the locked run: the same start, the reference placed so that its rising edges meet the
+     divider's, en raised on a falling reference edge, then about 0.45 us closed.
+Trim is the power-up code 160 (before trim).
+
+Figures (specification, "Rows and figures"): locked (1 when, over the last 64 reference cycles,
+every divider rising edge lies within +-20 ps of its mean offset from the reference's rising edge
+and the output's mean frequency is within 100 ppm of N fref), cp2_pulses_locked (pulses of up2 or
+dn2 wider than 5 ps at VDD/2 in those cycles; printed only when locked), power_mw (mean supply
+power over those cycles), lock_time_us (from en rising to the first reference cycle after which
+every divider edge stays within +-20 ps of the final mean offset), and the search's results.
+"""
+import math
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "lib"))
+import kspice  # noqa: E402
+import numpy as np  # noqa: E402
+
+N = 16
+FREF = 250e6
+TREF = 1 / FREF
+FTARGET = N * FREF
+TRIM = 160
+LOCK_CYCLES = 64
+CLOSED_NS = float(os.environ.get("KAVLIN_LOOP_CLOSED_NS", "450"))
+T_EN_NS = 10.0          # en rises here (a falling reference edge of the locked run)
+STEP_PS = 5.0           # 50 steps per 4 GHz cycle
+
+# Behavioural stand-ins in use (a stand-in for every cell whose transistor file is missing,
+# or as named in KAVLIN_BEHAV while a swap is being tried).
+CELLS = kspice.LEAVES
+
+
+def behav_list():
+    env = os.environ.get("KAVLIN_BEHAV")
+    names = set(env.split(",")) if env else set()
+    names |= set(kspice.missing_cells(CELLS))
+    if names & {"ring_stage", "bank"} or not (kspice.ROOT / "spice" / "ring.sp").exists():
+        names |= {"ring"}
+    if "ring" in names:
+        names -= {"ring_stage", "bank"}
+    # the stand-in pairs share private conventions: swap them together
+    for a, b in (("cp_main", "cp_aux"), ("prescaler", "divider")):
+        if a in names or b in names:
+            names |= {a, b}
+    return sorted(n for n in names if n)
+
+
+def bits(value, width, prefix):
+    return {f"{prefix}{i}": (value >> i) & 1 for i in range(width)}
+
+
+def logic_sources(levels):
+    return "\n".join(f"V{k} {k} 0 {{{'vdd' if v else '0'}}}" for k, v in sorted(levels.items()))
+
+
+RING_IC = os.environ.get("KAVLIN_RING_IC", "")
+
+
+def ring_ic(prefix, vdd):
+    """.ic that starts the transistor ring away from its metastable point (ring nodes are
+    p0..n3 in the oscillator deck, rp0..rn3 inside kavlin_core)."""
+    lv = [0, vdd, vdd, 0, 0, vdd, vdd, 0]
+    names = ["p0", "n0", "p1", "n1", "p2", "n2", "p3", "n3"]
+    return ".ic " + " ".join(f"v({prefix}{n})={v:.4f}" for n, v in zip(names, lv))
+
+
+def osc_freq(c, wd, band, vctrls, behav, tag):
+    """Oscillator alone (ring + d2s + 21 fF): output frequency at each vctrl, in Hz.
+    One ngspice run for each vctrl (XSPICE stand-ins do not restart cleanly in one session)."""
+    out, cpu = [], 0.0
+    vh = 0.5 * c["vdd"]
+    for i, v in enumerate(vctrls):
+        lv = bits(band, 4, "band")
+        body = [logic_sources(lv), "Vdd vdd 0 {vdd}", f"Vct vctrl 0 {v:.6f}",
+                "Xring vctrl band3 band2 band1 band0 p0 n0 p1 n1 p2 n2 p3 n3 vdd 0 ring",
+                "Xd2s p3 n3 out vdd 0 d2s", "Cload out 0 21f", ring_ic("", c["vdd"]),
+                ".option method=trap", ".control", "set num_threads=1",
+                f"tran {STEP_PS}p 6n 0 {STEP_PS}p",
+                f"meas tran ta when v(out)={vh} rise=8",
+                f"meas tran tb when v(out)={vh} rise=16",
+                "let f = 8/(tb-ta)", 'echo "@@ f $&f"', "quit", ".endc"]
+        r = kspice.run("\n".join(body), c, wd, name=f"osc_{tag}_{i}", cells=CELLS, behav=behav,
+                       parents=["ring"], expect=["f"])
+        out.append(r["f"])
+        cpu += r["_cpu_s"]
+    return out, cpu
+
+
+def search(c, wd, behav):
+    cpu = 0.0
+    vmid = 0.5 * c["vdd"]
+    lo, hi = 0, 15
+    fmid = {}
+    while lo < hi:            # nearest-band binary search at 0.50 VDD (the band-search tap)
+        b = (lo + hi + 1) // 2
+        (f,), t = osc_freq(c, wd, b, [vmid], behav, f"b{b}")
+        cpu += t
+        fmid[b] = f
+        if f > FTARGET:
+            hi = b - 1
+        else:
+            lo = b
+    b = lo
+    for cand in (b, b + 1):
+        if 0 <= cand <= 15 and cand not in fmid:
+            (f,), t = osc_freq(c, wd, cand, [vmid], behav, f"b{cand}")
+            cpu += t
+            fmid[cand] = f
+    band = min((k for k in (b, b + 1) if k in fmid), key=lambda k: abs(math.log(fmid[k] / FTARGET)))
+    v0, v1 = vmid - 0.03, vmid + 0.03
+    (f0, f1), t = osc_freq(c, wd, band, [v0, v1], behav, "sec0")
+    cpu += t
+    for it in range(3):       # secant on vctrl
+        v2 = v1 + (FTARGET - f1) * (v1 - v0) / (f1 - f0)
+        v2 = min(max(v2, 0.05), c["vdd"] - 0.05)
+        (f2,), t = osc_freq(c, wd, band, [v2], behav, f"sec{it + 1}")
+        cpu += t
+        v0, f0, v1, f1 = v1, f1, v2, f2
+        if abs(f2 / FTARGET - 1) < 2e-4:
+            break
+    kvco = (f1 - f0) / (v1 - v0)
+    return band, v1, f1, kvco, cpu
+
+
+def lpf_ic_nodes():
+    """Capacitor nodes of the filter, for .ic (the integrating capacitor starts at vctrl)."""
+    text = (kspice.ROOT / "spice" / "lpf.sp").read_text()
+    sub = kspice._subckts(text)["lpf"]
+    ports = sub.splitlines()[0].split()[2:]
+    nodes = set()
+    for line in sub.splitlines():
+        t = line.split()
+        if t and t[0][0].upper() == "C":
+            for n in t[1:3]:
+                if n not in ("vss", "0"):
+                    nodes.add(n)
+    return [("vctrl" if n == "vctrl" else f"xcore.xlpf.{n}") for n in nodes if n not in ports[1:]]
+
+
+def core_deck(c, band, vstart, t_ref_ns, t_en_ns, tstop_ns, behav, with_en):
+    lv = {}
+    lv.update(bits(N, 5, "n"))
+    lv.update(bits(band, 4, "band"))
+    lv.update(bits(TRIM, 8, "trim"))
+    lv.update(bits(8, 4, "pre_sel"))
+    lv.update(red_en=1, pre_en=0, pre_step=0, bias_en=1)
+    vdd = c["vdd"]
+    half = TREF / 2 * 1e9
+    # ref: rising edges at t_ref_ns + k Tref (20 ps edges); it starts low
+    ref = (f"Vref ref 0 PULSE(0 {{vdd}} {t_ref_ns - 0.01:.6f}n 20p 20p {half - 0.02:.6f}n "
+           f"{TREF * 1e9:.6f}n)")
+    en = (f"Ven en 0 PWL(0 0 {t_en_ns:.6f}n 0 {t_en_ns + 0.02:.6f}n {{vdd}})" if with_en
+          else "Ven en 0 0")
+    ics = " ".join(f"v({n})={vstart:.6f}" for n in lpf_ic_nodes())
+    body = [logic_sources(lv), "Vdd vdd 0 {vdd}", ref, en,
+            "Xcore ref clkout div vctrl n4 n3 n2 n1 n0 band3 band2 band1 band0 trim7 trim6 trim5"
+            " trim4 trim3 trim2 trim1 trim0 red_en en pre_en pre_sel3 pre_sel2 pre_sel1 pre_sel0"
+            " pre_step bias_en vdd 0 kavlin_core",
+            "Cload clkout 0 20f",
+            f".ic {ics}", ring_ic("xcore.r", vdd),
+            ".option method=trap",
+            ".control", "set num_threads=1",
+            f"tran {STEP_PS}p {tstop_ns}n 0 {STEP_PS}p",
+            "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+            "wrdata wave.txt v(ref) v(div) v(clkout) v(vctrl) v(xcore.up2) v(xcore.dn2) i(vdd)",
+            'echo "@@ done 1"', "quit", ".endc"]
+    return "\n".join(body)
+
+
+def read_wave(path):
+    d = np.loadtxt(path, skiprows=1)
+    if d.ndim != 2 or d.shape[0] < 100:
+        raise kspice.BenchError(f"{path}: no waveform")
+    return d
+
+
+def edges(t, v, level, rising=True):
+    s = v - level
+    idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else \
+        np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
+    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
+
+
+def pulses_wider(t, v, level, width):
+    r = edges(t, v, level, True)
+    f = edges(t, v, level, False)
+    n = 0
+    for tr in r:
+        later = f[f > tr]
+        end = later[0] if len(later) else t[-1]
+        if end - tr > width:
+            n += 1
+    if len(f) and (len(r) == 0 or f[0] < r[0]) and v[0] > level and f[0] - t[0] > width:
+        n += 1          # high at the window's start
+    return n
+
+
+def main():
+    name, c = kspice.corner_from_args()
+    wd = kspice.workdir("loop")
+    behav = behav_list()
+    print(f"loop bench at {name}; behavioural stand-ins: {', '.join(behav) or 'none'}", flush=True)
+    band, vstart, fstart, kvco, cpu = search(c, wd, behav)
+    print(f"search: band {band}, vctrl {vstart:.4f} V gives {fstart / 1e9:.5f} GHz, "
+          f"Kvco {kvco / 1e9:.3f} GHz/V", flush=True)
+    # 3. divider phase with the loop open
+    pre_ns = T_EN_NS + 2.0
+    r = kspice.run(core_deck(c, band, vstart, 1.0, T_EN_NS, pre_ns, behav, False), c, wd,
+                   name="phase", behav=behav, expect=["done"])
+    cpu += r["_cpu_s"]
+    d = read_wave(wd / "wave.txt")
+    t, vdiv = d[:, 0], d[:, 2]
+    de = edges(t, vdiv, 0.5 * c["vdd"])
+    if len(de) < 2:
+        raise kspice.BenchError("phase run: fewer than two divider edges")
+    tdiv = np.mean(np.diff(de)) if len(de) > 2 else de[-1] - de[-2]
+    # the first reference rising edge after en (en rises on a falling reference edge, half a
+    # period before) is placed on the divider's predicted edge
+    k = math.ceil((T_EN_NS * 1e-9 + 0.5 * TREF - de[-1]) / tdiv)
+    t_first = de[-1] + k * tdiv
+    t_en = t_first - 0.5 * TREF
+    t_ref0 = t_first - math.ceil(t_first / TREF) * TREF + TREF  # first edge within (0, Tref]
+    tstop = t_en * 1e9 + CLOSED_NS
+    # 4. the locked run
+    r = kspice.run(core_deck(c, band, vstart, t_ref0 * 1e9, t_en * 1e9, tstop, behav, True),
+                   c, wd, name="locked", behav=behav, expect=["done"])
+    cpu += r["_cpu_s"]
+    d = read_wave(wd / "wave.txt")
+    t = d[:, 0]
+    vh = 0.5 * c["vdd"]
+    re_ = edges(t, d[:, 1], vh)
+    de = edges(t, d[:, 2], vh)
+    ce = edges(t, d[:, 3], vh)
+    re_ = re_[(re_ > t_en) & (re_ < t[-1] - 0.5 * TREF)]   # each with its divider edge inside
+    # pair each reference edge with the nearest divider edge
+    offs = []
+    for tr in re_:
+        j = np.argmin(np.abs(de - tr))
+        offs.append(de[j] - tr)
+    offs = np.array(offs)
+    if len(offs) < LOCK_CYCLES + 1:
+        raise kspice.BenchError(f"locked run: only {len(offs)} reference cycles closed")
+    win = offs[-LOCK_CYCLES:]
+    t0, t1 = re_[-LOCK_CYCLES - 1], re_[-1]
+    mean_off = float(np.mean(win))
+    spread = float(np.max(np.abs(win - mean_off)))
+    cw = ce[(ce >= t0) & (ce <= t1)]
+    fout = (len(cw) - 1) / (cw[-1] - cw[0])
+    ppm = (fout / FTARGET - 1) * 1e6
+    locked = int(spread <= 20e-12 and abs(ppm) <= 100)
+    sel = (t >= t0) & (t <= t1)
+    ivdd = -d[sel, 7]
+    tt = t[sel]
+    pmw = float(np.trapezoid(ivdd, tt) / (tt[-1] - tt[0]) * c["vdd"] * 1e3)
+    inside = np.abs(offs - mean_off) <= 20e-12
+    bad = np.nonzero(~inside)[0]
+    k0 = bad[-1] + 1 if len(bad) else 0
+    lock_time = (re_[k0] - t_en) * 1e6 if k0 < len(re_) else float("nan")
+    cp2 = pulses_wider(tt, d[sel, 5], vh, 5e-12) + pulses_wider(tt, d[sel, 6], vh, 5e-12)
+    np.savetxt(wd / "lock_offsets.csv", np.column_stack([re_ - t_en, offs]), delimiter=",",
+               header="t_after_en_s,div_minus_ref_s", comments="")
+    print(f"offset mean {mean_off * 1e12:.2f} ps, spread +-{spread * 1e12:.2f} ps, "
+          f"fout {fout / 1e9:.6f} GHz ({ppm:+.1f} ppm)", flush=True)
+    kspice.figure("band", band, "{:d}")
+    kspice.figure("vctrl_start_v", vstart)
+    kspice.figure("kvco_ghz_per_v", kvco / 1e9)
+    kspice.figure("locked", locked, "{:d}")
+    kspice.figure("offset_ps", mean_off * 1e12)
+    kspice.figure("offset_spread_ps", spread * 1e12)
+    kspice.figure("freq_error_ppm", ppm)
+    kspice.figure("power_mw", pmw)
+    if locked:
+        kspice.figure("cp2_pulses_locked", cp2, "{:d}")
+        kspice.figure("lock_time_us", lock_time)
+    kspice.figure("cpu_min", cpu / 60)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except kspice.BenchError as e:
+        print(f"loop bench failed: {e}", file=sys.stderr)
+        sys.exit(1)
