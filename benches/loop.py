@@ -33,9 +33,12 @@ TREF = 1 / FREF
 FTARGET = N * FREF
 TRIM = 160
 LOCK_CYCLES = 64
-CLOSED_NS = float(os.environ.get("KAVLIN_LOOP_CLOSED_NS", "450"))
-T_EN_NS = 10.0          # en rises here (a falling reference edge of the locked run)
+CLOSED_NS = float(os.environ.get("KAVLIN_LOOP_CLOSED_NS", "300"))
+T_EN_NS = 10.0          # en rises here, after the start-up (a falling reference edge)
+RAMP_PS = 50.0          # supply ramp: the divider's flip-flops have no operating point (uic)
 STEP_PS = 5.0           # 50 steps per 4 GHz cycle
+METHOD = "gear"         # trap stalls at a TSPC edge of the divider ("Timestep too small");
+                        # the search and the loop runs use the same method
 
 # Behavioural stand-ins in use (a stand-in for every cell whose transistor file is missing,
 # or as named in KAVLIN_BEHAV while a swap is being tried).
@@ -45,6 +48,12 @@ CELLS = kspice.LEAVES
 def behav_list():
     env = os.environ.get("KAVLIN_BEHAV")
     names = set(env.split(",")) if env else set()
+    only = os.environ.get("KAVLIN_TRANSISTOR")   # while swapping: these cells are transistors,
+    if only is not None:                          # every other one its stand-in
+        keep = set(only.split(",")) - {""}
+        names |= set(CELLS) - keep
+        if not keep & {"ring_stage", "bank"}:
+            names |= {"ring"}
     names |= set(kspice.missing_cells(CELLS))
     if names & {"ring_stage", "bank"} or not (kspice.ROOT / "spice" / "ring.sp").exists():
         names |= {"ring"}
@@ -54,6 +63,7 @@ def behav_list():
     for a, b in (("cp_main", "cp_aux"), ("prescaler", "divider")):
         if a in names or b in names:
             names |= {a, b}
+    names.discard("lpf")          # ideal R and C: the cell itself serves
     return sorted(n for n in names if n)
 
 
@@ -62,7 +72,8 @@ def bits(value, width, prefix):
 
 
 def logic_sources(levels):
-    return "\n".join(f"V{k} {k} 0 {{{'vdd' if v else '0'}}}" for k, v in sorted(levels.items()))
+    """Static logic levels: a 1 is tied to the supply node (it follows the supply's ramp)."""
+    return "\n".join(f"V{k} {k} {'vdd' if v else '0'} 0" for k, v in sorted(levels.items()))
 
 
 RING_IC = os.environ.get("KAVLIN_RING_IC", "")
@@ -86,7 +97,7 @@ def osc_freq(c, wd, band, vctrls, behav, tag):
         body = [logic_sources(lv), "Vdd vdd 0 {vdd}", f"Vct vctrl 0 {v:.6f}",
                 "Xring vctrl band3 band2 band1 band0 p0 n0 p1 n1 p2 n2 p3 n3 vdd 0 ring",
                 "Xd2s p3 n3 out vdd 0 d2s", "Cload out 0 21f", ring_ic("", c["vdd"]),
-                ".option method=trap", ".control", "set num_threads=1",
+                f".option method={METHOD}", ".control", "set num_threads=1",
                 f"tran {STEP_PS}p 6n 0 {STEP_PS}p",
                 f"meas tran ta when v(out)={vh} rise=8",
                 f"meas tran tb when v(out)={vh} rise=16",
@@ -164,18 +175,24 @@ def core_deck(c, band, vstart, t_ref_ns, t_en_ns, tstop_ns, behav, with_en):
     en = (f"Ven en 0 PWL(0 0 {t_en_ns:.6f}n 0 {t_en_ns + 0.02:.6f}n {{vdd}})" if with_en
           else "Ven en 0 0")
     ics = " ".join(f"v({n})={vstart:.6f}" for n in lpf_ic_nodes())
-    body = [logic_sources(lv), "Vdd vdd 0 {vdd}", ref, en,
+    # The bench holds vctrl at the searched value through an ideal switch until 2 ns before en,
+    # so the start-up of the blocks (uic) cannot move it; then the loop owns it.
+    t_rel = t_en_ns - 2.0 if with_en else tstop_ns + 1.0
+    body = [logic_sources(lv), f"Vdd vdd 0 PWL(0 0 {RAMP_PS}p {{vdd}})", ref, en,
             "Xcore ref clkout div vctrl n4 n3 n2 n1 n0 band3 band2 band1 band0 trim7 trim6 trim5"
             " trim4 trim3 trim2 trim1 trim0 red_en en pre_en pre_sel3 pre_sel2 pre_sel1 pre_sel0"
             " pre_step bias_en vdd 0 kavlin_core",
             "Cload clkout 0 20f",
+            f"Vhold hold 0 {vstart:.6f}", "Shold vctrl hold hctl 0 swhold",
+            f"Vhctl hctl 0 PWL(0 1 {t_rel:.6f}n 1 {t_rel + 0.01:.6f}n 0)",
+            ".model swhold sw(vt=0.5 vh=0 ron=10 roff=1e15)",
             f".ic {ics}", ring_ic("xcore.r", vdd),
-            ".option method=trap",
+            f".option method={METHOD}",
             ".control", "set num_threads=1",
-            f"tran {STEP_PS}p {tstop_ns}n 0 {STEP_PS}p",
+            f"tran {STEP_PS}p {tstop_ns}n 0 {STEP_PS}p uic",
             "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
             "wrdata wave.txt v(ref) v(div) v(clkout) v(vctrl) v(xcore.up2) v(xcore.dn2) i(vdd)",
-            'echo "@@ done 1"', "quit", ".endc"]
+            'echo "@@ done 1"', "rusage all", "quit", ".endc"]
     return "\n".join(body)
 
 
@@ -271,6 +288,9 @@ def main():
     cp2 = pulses_wider(tt, d[sel, 5], vh, 5e-12) + pulses_wider(tt, d[sel, 6], vh, 5e-12)
     np.savetxt(wd / "lock_offsets.csv", np.column_stack([re_ - t_en, offs]), delimiter=",",
                header="t_after_en_s,div_minus_ref_s", comments="")
+    (wd / "lock_meta.txt").write_text(
+        f"{t_en:.12e}\nloop bench, corner {name}, N = {N}, band {band}; "
+        f"stand-ins: {', '.join(behav) or 'none'}; locked = {locked}\n")
     print(f"offset mean {mean_off * 1e12:.2f} ps, spread +-{spread * 1e12:.2f} ps, "
           f"fout {fout / 1e9:.6f} GHz ({ppm:+.1f} ppm)", flush=True)
     kspice.figure("band", band, "{:d}")

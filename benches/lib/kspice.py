@@ -124,7 +124,7 @@ def parents_text(names=PARENTS, behav=()):
 
 
 def workdir(bench):
-    d = os.environ.get("SIGNOFF_DIR")
+    d = os.environ.get("SIGNOFF_DIR") or os.environ.get("KAVLIN_DEV_DIR")
     if d:
         p = pathlib.Path(d)
     else:

@@ -1,0 +1,22 @@
+# Kavlin-Core: `make lock` is the main job (the whole transistor loop locking at tt, with its
+# lock figures and the lock-transient plot); `make test` is the sign-off that CI runs.
+PY ?= /usr/bin/python3
+CORNER ?= tt
+
+.PHONY: lock test vco preset clean
+
+lock:
+	$(PY) benches/loop.py --corner $(CORNER)
+	$(PY) plots/lock.py build/dev/loop plots/lock_$(CORNER).png
+
+vco:
+	$(PY) benches/vco.py --corner $(CORNER)
+
+preset:
+	$(PY) benches/preset.py --corner $(CORNER)
+
+test:
+	signoff run signoff/kavlin.toml
+
+clean:
+	rm -rf build

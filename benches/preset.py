@@ -1,0 +1,143 @@
+#!/usr/bin/env python3
+"""Preset bench (design review DR-6 and DR-7): the buffered ladder tap into the loop filter.
+
+Deck "settle": preset + lpf + bias (ib2 feeds the preset), ref an ideal 250 MHz square wave with
+20 ps edges, the filter discharged at t = 0 (power-up).  Events, 400 ns apart:
+  E1 pre_en rises with pre_sel = 8;  E2 pre_sel 8 -> 14;  E3 pre_sel 14 -> 1;  E4 pre_step rises.
+vctrl is averaged over each reference cycle; a window's final value is the mean of its last 8
+cycles; settling = reference cycles after the event until the cycle mean stays within 1 mV of it.
+Deck "leak": three preset cells with pre_en = 0 on ideal vctrl sources at 0.20, 0.35, 0.50 V, ref
+toggling, mean current over the last 50 ns of 500 ns.
+
+Figures: tap_lo_v (pre_sel 1), tap_mid_v (8), tap_hi_v (14), taps_in_window (1 when all three
+lie in 0.20 to 0.50 V), step_mv (pre_step at pre_sel 1), settle_cycles (worst of E1 to E3),
+settle_step_cycles (E4), leak_na (pre_en = 0, worst of the three).
+"""
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / 'lib'))
+import kspice  # noqa: E402
+
+TREF = 4e-9
+TEV = [20e-9, 420e-9, 820e-9, 1220e-9]
+TEND = 1620e-9
+TSTEP = TREF / 50          # 50 time steps per reference cycle
+TE = 20e-12                # ref and control edges
+
+
+def step_src(name, node, t_on, t_off=None, vdd="{vdd}"):
+    pts = f"0 0 {t_on:.6e} 0 {t_on + TE:.6e} {vdd}"
+    if t_off is not None:
+        pts += f" {t_off:.6e} {vdd} {t_off + TE:.6e} 0"
+    return f"{name} {node} 0 pwl({pts})"
+
+
+def settle_body():
+    L = ["Vvdd vdd 0 pwl(0 0 5n {vdd})",
+         "Vref ref 0 pulse(0 {vdd} 2n 20p 20p 1.98n 4n)",
+         "Vben ben 0 pwl(0 0 5n {vdd})",
+         "Xb ben ib0 ib1 ib2 vdd 0 bias",
+         "NLd0 ib0 ib0 0 0 nmos_rvt l=42n nfin=4",
+         "NLd1 ib1 ib1 0 0 nmos_rvt l=42n nfin=4",
+         step_src("Ven", "pre_en", TEV[0]),
+         # pre_sel: 8 (1000) from E1, 14 (1110) from E2, 1 (0001) from E3
+         step_src("Vs3", "s3", 0, TEV[2]),
+         step_src("Vs2", "s2", TEV[1], TEV[2]),
+         step_src("Vs1", "s1", TEV[1], TEV[2]),
+         step_src("Vs0", "s0", TEV[2]),
+         step_src("Vst", "pre_step", TEV[3]),
+         "Xp vctrl pre_en s3 s2 s1 s0 pre_step ref ib2 vdd 0 preset",
+         "Xf vctrl vdd 0 lpf",
+         "Cw_vctrl vctrl 0 {0.15f*cspread}",
+         ".options method=trap reltol=1e-4 abstol=1e-13",
+         ".control",
+         f"tran {TSTEP:.4e} {TEND:.6e} uic",
+         "linearize v(vctrl)",
+         "wrdata vctrl.txt v(vctrl)",
+         "meas tran vend find v(vctrl) at=1.6u",
+         'echo "@@ vend $&vend"',
+         ".endc"]
+    return "\n".join(L)
+
+
+def leak_body():
+    L = ["Vvdd vdd 0 pwl(0 0 5n {vdd})",
+         "Vref ref 0 pulse(0 {vdd} 2n 20p 20p 1.98n 4n)",
+         "Iib1 vdd ibx1 5u", "Iib2 vdd ibx2 5u", "Iib3 vdd ibx3 5u"]
+    for k, v in enumerate([0.20, 0.35, 0.50], 1):
+        L += [f"Vc{k} vs{k} 0 {v}", f"Vm{k} vs{k} vc{k} 0",
+              f"Xp{k} vc{k} 0 0 0 0 0 0 ref ibx{k} vdd 0 preset",
+              f".ic v(xp{k}.m)={v} v(xp{k}.c)={v} v(xp{k}.fb)={v}"]
+    L += [".options method=trap reltol=1e-4 abstol=1e-14", ".control",
+          f"tran {TSTEP:.4e} 500n uic"]
+    for k in (1, 2, 3):
+        L += [f"meas tran il{k} avg i(Vm{k}) from=450n to=500n", f'echo "@@ il{k} $&il{k}"']
+    L.append(".endc")
+    return "\n".join(L)
+
+
+def cycle_means(path):
+    t, v = [], []
+    for line in pathlib.Path(path).read_text().split("\n"):
+        s = line.split()
+        if len(s) >= 2:
+            t.append(float(s[0]))
+            v.append(float(s[1]))
+    if len(t) < 100:
+        raise kspice.BenchError("settle: vctrl waveform missing")
+    dt = t[1] - t[0]
+    n = int(round(TREF / dt))
+    means = []
+    for k in range(int(t[-1] / TREF)):
+        i0 = int(round(k * TREF / dt))
+        seg = v[i0:i0 + n]
+        if len(seg) == n:
+            means.append(sum(seg) / n)
+    return means
+
+
+def settle(means, ev, tnext):
+    c0, c1 = int(ev / TREF) + 1, int(tnext / TREF) - 1
+    final = sum(means[c1 - 8:c1]) / 8
+    last_out = c0
+    for k in range(c0, c1):
+        if abs(means[k] - final) > 1e-3:
+            last_out = k + 1
+    return final, last_out - ev / TREF
+
+
+def main():
+    name, c = kspice.corner_from_args()
+    wd = kspice.workdir("preset") / name
+    wd.mkdir(parents=True, exist_ok=True)
+    try:
+        (wd / "vctrl.txt").unlink(missing_ok=True)
+        f = kspice.run(settle_body(), c, wd, name="settle", cells=["preset", "lpf", "bias"],
+                       expect=["vend"])
+        means = cycle_means(wd / "vctrl.txt")
+        bounds = TEV[1:] + [TEND]
+        res = [settle(means, e, b) for e, b in zip(TEV, bounds)]
+        for (fin, cyc), lab in zip(res, ["E1 pre_en, sel 8", "E2 sel 8->14", "E3 sel 14->1", "E4 pre_step"]):
+            print(f"# {lab}: final {fin:.5f} V, settled to 1 mV after {cyc:.1f} reference cycles")
+        tap_mid, tap_hi, tap_lo, stepped = res[0][0], res[1][0], res[2][0], res[3][0]
+        kspice.figure("tap_lo_v", tap_lo)
+        kspice.figure("tap_mid_v", tap_mid)
+        kspice.figure("tap_hi_v", tap_hi)
+        kspice.figure("taps_in_window", float(all(0.20 <= x <= 0.50 for x in (tap_lo, tap_mid, tap_hi))))
+        print(f"# ideal taps: {0.3075*c['vdd']:.5f} {0.50*c['vdd']:.5f} {0.665*c['vdd']:.5f} V")
+        kspice.figure("step_mv", (stepped - tap_lo) * 1e3)
+        kspice.figure("settle_cycles", max(r[1] for r in res[:3]))
+        kspice.figure("settle_step_cycles", res[3][1])
+        g = kspice.run(leak_body(), c, wd, name="leak", cells=["preset"],
+                       expect=["il1", "il2", "il3"])
+        kspice.figure("leak_na", max(abs(g[f"il{k}"]) for k in (1, 2, 3)) * 1e9)
+    except kspice.BenchError as e:
+        print(f"preset: {e}", file=sys.stderr)
+        return 1
+    print(f"cpu_s = {f['_cpu_s'] + g['_cpu_s']:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

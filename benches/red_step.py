@@ -1,0 +1,242 @@
+#!/usr/bin/env python3
+"""Bench `red_step` (design review DR-5): a 3 pi reference phase step with range extension on
+and off, typical corner.
+
+Transistor red, pfd, cp_main, cp_amp, cp_aux, lpf and bias (each cell's stand-in only while its
+transistor file is missing; the log names them) closed through a behavioural oscillator and
+divider in this deck (B-sources, never in spice/):
+  oscillator phase x (output cycles, beyond f0 t) integrates Kvco (vctrl - v0):
+      C = 1 pF, I = 0.1 pF x Kvco (vctrl - v0), so v(nx) = x / 10 (in output cycles, the
+      step stalled at the first edges: see the note on the step bench's convergence);
+  div = ideal divide-by-16 of the oscillator's phase: edges where (f0 (t - t0) + x) / 16 is whole;
+  ref = ideal 250 MHz (20 ps edges, a PWL source) whose edge times come from its own phase
+      integrator p (reference cycles) of a frequency offset of 125 MHz for three reference
+      periods: p = 1.5 cycles = 3 pi (also written as the node np for the phase readout).
+Kvco and v0 default to 5.0 GHz/V and 0.35 V for f0 = 4.0 GHz (KAVLIN_KVCO_GHZ_V, KAVLIN_V0_V,
+to be set from the oscillator bench).  The loop starts locked at N = 16 (vctrl and the filter's
+capacitors at v0, div on ref), the pumps are enabled on a falling reference edge, the step
+starts at 20 reference periods and the run lasts 150 reference periods with range extension
+on (0.52 us after the step; the last 64 are the locked window) and 90 with it off (enough to
+read the slip).  The maximum step is 10 ps: the closed B-source divider stalled the step at
+20 and 40 ps.  Both runs go in two ngspice processes at once.
+
+Figures: slips_red_on, slips_red_off (whole reference cycles lost: the final ref - div phase,
+p - x/16, rounded; 0 = no cycle slip; 1 is expected with red_en = 0), cp2_pulses_locked
+(up2/dn2 pulses wider than 5 ps at VDD/2 in the last 64 cycles, red on), err_peak_pi (largest
+ref - div phase error, in pi, red on), final_err_ps (mean divided edge minus reference edge
+at VDD/2 over the last 8 cycles, red on; the reference's PWL edge crosses VDD/2 10 ps after its
+start, the divider's at its phase), k_transitions_on.
+"""
+import os
+import pathlib
+import resource
+import sys
+import threading
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "lib"))
+import kspice  # noqa: E402
+import redlib  # noqa: E402
+import numpy as np  # noqa: E402
+
+T = redlib.TREF
+N = 16
+F0 = 4.0e9
+KVCO = float(os.environ.get("KAVLIN_KVCO_GHZ_V", "5.0")) * 1e9
+V0 = float(os.environ.get("KAVLIN_V0_V", "0.35"))
+CYCLES = int(os.environ.get("KAVLIN_STEP_CYCLES", "150"))      # red on
+CYCLES_OFF = int(os.environ.get("KAVLIN_STEP_CYCLES_OFF", "90"))  # red off: to read the slip
+STEP_AT = 20
+STEP_CYC = 1.5           # 3 pi
+STEP_LEN = 3             # over three reference periods
+TRIM = 160
+CELLS = ["red", "pfd", "cp_main", "cp_amp", "cp_aux", "lpf", "bias"]
+T0 = 1e-9                # first rising reference edge
+
+
+def deck(red_en, lpf_nodes, cycles):
+    trims = "\n".join(f"Vtr{i} trim{i} 0 {{{'vdd' if (TRIM >> i) & 1 else '0'}}}"
+                      for i in range(8))
+    ts = T0 + STEP_AT * T - T / 2
+    fdev = STEP_CYC / (STEP_LEN * T)
+    tstop = T0 + cycles * T
+    ics = " ".join(f"v({n})={V0}" for n in ["vctrl"] + lpf_nodes)
+    return f"""
+Vddd vdd 0 {{vdd}}
+Ven en 0 PWL(0 0 {T0 + T / 2 + 0.1e-9:.6e} 0 {T0 + T / 2 + 0.12e-9:.6e} {{vdd}})
+Vre red_en 0 {{{'vdd' if red_en else '0'}}}
+Vbe bias_en 0 {{vdd}}
+Vib2 ib2 0 0.35
+{trims}
+* time-step breakpoints every quarter reference period (the B-source clocks below have none;
+* without them the step runs into an edge and stalls)
+Vbrk brk 0 PULSE(0 1 {T0 - 0.02e-9:.6e} 20p 20p {T / 8 - 20e-12:.6e} {T / 4:.6e})
+Rbrk brk 0 1k
+* reference: ideal clock whose edges follow its own phase integrator p (reference cycles),
+* a frequency offset of STEP_CYC / (STEP_LEN T) for STEP_LEN periods, integrated in ref_edges()
+Vref ref 0 PWL({redlib.clock_pwl(ref_edges())})
+Vp np 0 PWL({phase_pwl()})
+* oscillator: phase x/10 (output cycles beyond f0 t) integrates Kvco (vctrl - v0); ideal /16
+Bx 0 nx I = 1e-13*{KVCO:.6e}*(v(vctrl)-{V0})
+Cx nx 0 1e-12
+Bdiv div 0 V = {{vdd}}*0.5*(1+tanh(50*sin(2*pi*({F0:.6e}*(time-{T0}) + 10*v(nx))/{N})))
+Xbias bias_en ib0 ib1 ib2 vdd 0 bias
+Xred ref div up dn en red_en refm divm up2 dn2 vdd 0 red
+Xpfd refm divm en up upb dn dnb vdd 0 pfd
+Xcp up upb dn dnb trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 ib0 vctrl dump vbpc vbnc vdd 0 cp_main
+Xamp vctrl dump ib1 vdd 0 cp_amp
+Xaux up2 dn2 vbpc vbnc vctrl vdd 0 cp_aux
+Xlpf vctrl vdd 0 lpf
+* wire load on the nets between blocks
+Cw_ref ref 0 {{0.15f*cspread}}
+Cw_div div 0 {{0.15f*cspread}}
+Cw_refm refm 0 {{0.15f*cspread}}
+Cw_divm divm 0 {{0.15f*cspread}}
+Cw_up up 0 {{0.15f*cspread}}
+Cw_upb upb 0 {{0.15f*cspread}}
+Cw_dn dn 0 {{0.15f*cspread}}
+Cw_dnb dnb 0 {{0.15f*cspread}}
+Cw_up2 up2 0 {{0.15f*cspread}}
+Cw_dn2 dn2 0 {{0.15f*cspread}}
+Cw_vctrl vctrl 0 {{0.15f*cspread}}
+Cw_ib0 ib0 0 {{0.15f*cspread}}
+Cw_ib1 ib1 0 {{0.15f*cspread}}
+Cw_dump dump 0 {{0.15f*cspread}}
+Cw_vbpc vbpc 0 {{0.15f*cspread}}
+Cw_vbnc vbnc 0 {{0.15f*cspread}}
+.ic {ics} v(nx)=0
+{redlib.TRAN_OPTIONS}
+.control
+tran 5p {tstop:.6e} 0 10p
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata wave.txt v(ref) v(div) v(np) v(nx) v(vctrl) v(up2) v(dn2)
+echo "@@ done 1"
+quit
+.endc
+"""
+
+
+def ref_phase(t):
+    """Reference phase advance p(t) in cycles: the integral of the frequency offset."""
+    ts = T0 + STEP_AT * T - T / 2
+    fdev = STEP_CYC / (STEP_LEN * T)
+    return fdev * min(max(t - ts, 0.0), STEP_LEN * T)
+
+
+def ref_edges():
+    """Rising reference edges: where (t - T0) / T + p(t) is whole (p rises by less than a cycle
+    per period, so each whole number is crossed once)."""
+    out, k, t = [], 0, T0
+    tstop = T0 + CYCLES * T
+    while t < tstop:
+        # solve (t - T0) / T + p(t) = k by fixed-point iteration (p is piecewise linear)
+        t = T0 + k * T
+        for _ in range(60):
+            t = T0 + (k - ref_phase(t)) * T
+        out.append(t)
+        k += 1
+    return [x for x in out if x > 0.5e-9]
+
+
+def phase_pwl():
+    ts = T0 + STEP_AT * T - T / 2
+    return (f"0 0 {ts:.7e} 0 {ts + STEP_LEN * T:.7e} {STEP_CYC} "
+            f"{T0 + (CYCLES + 1) * T:.7e} {STEP_CYC}")
+
+
+def lpf_internal_nodes():
+    """Nodes of the filter's capacitors inside the lpf cell (for .ic at v0)."""
+    text = (kspice.ROOT / "spice" / "lpf.sp").read_text()
+    nodes = set()
+    for line in text.splitlines():
+        tk = line.split()
+        if tk and tk[0][0].upper() == "C" and not tk[0].lower().startswith("cw_"):
+            for n in tk[1:3]:
+                if n not in ("vss", "vctrl", "0"):
+                    nodes.add(f"xlpf.{n}")
+    return sorted(nodes)
+
+
+def main():
+    name, c = kspice.corner_from_args()
+    if name != "tt":
+        print(f"# red_step runs at tt only (design review DR-5); corner {name} skipped")
+    V = c["vdd"]
+    base = kspice.workdir("red_step") / name
+    behav = redlib.choose_cells(CELLS)
+    print(f"# red_step ({name}): stand-ins {behav if behav else 'none'}; transistor cells "
+          f"{[x for x in CELLS if x not in behav]}; Kvco {KVCO / 1e9:.3f} GHz/V, v0 {V0} V, "
+          f"{CYCLES} reference cycles ({CYCLES_OFF} with red_en = 0)")
+    nodes = lpf_internal_nodes()
+    res, errs = {}, {}
+    r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    def one(tag, red_en):
+        wd = base / tag
+        wd.mkdir(parents=True, exist_ok=True)
+        try:
+            kspice.run(deck(red_en, nodes, CYCLES if red_en else CYCLES_OFF), c, wd,
+                       name=f"red_step_{tag}", cells=CELLS, behav=behav, expect=["done"])
+            res[tag] = redlib.read_wave(wd / "wave.txt",
+                                        ["ref", "div", "np", "nx", "vctrl", "up2", "dn2"])
+        except kspice.BenchError as e:
+            errs[tag] = e
+    th = [threading.Thread(target=one, args=a) for a in (("on", 1), ("off", 0))]
+    for x in th:
+        x.start()
+    for x in th:
+        x.join()
+    r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
+    if errs:
+        raise kspice.BenchError("; ".join(f"{k}: {v}" for k, v in errs.items()))
+    out = {}
+    for tag, w in res.items():
+        t = w["t"]
+        e = w["np"] - 10 * w["nx"] / N          # ref - div phase, reference cycles
+        out[tag] = dict(slips=int(round(e[-1])), final=e[-1], peak=e.max())
+        tl = T0 + ((CYCLES if tag == "on" else CYCLES_OFF) - 64) * T
+        m = t >= tl
+        rr = redlib.edges(t, w["ref"], V / 2)
+        dd = redlib.edges(t, w["div"], V / 2)
+        rr = rr[rr >= tl]
+        # each reference edge against the nearest divided edge, both at VDD/2
+        pair = [dd[np.argmin(np.abs(dd - r))] - r for r in rr] if dd.size else []
+        # the loop's slow tail (zero at fc/4) is still settling in the window: the error is
+        # read over its last 8 cycles
+        out[tag]["spe_ps"] = 1e12 * float(np.mean(pair[-8:])) if len(pair) else float("nan")
+        pu = redlib.pulses(t, w["up2"], V / 2, min_width=5e-12)
+        pd = redlib.pulses(t, w["dn2"], V / 2, min_width=5e-12)
+        out[tag]["cp2_locked"] = sum(1 for p in pu + pd if p[1] > tl)
+        out[tag]["k_tr"] = 2 * len([p for p in pu + pd if p[1] - p[0] > 50e-12])
+        out[tag]["vctrl_end"] = float(np.mean(w["vctrl"][m]))
+        print(f"# red {tag}: final ref - div {e[-1]:+.4f} cycles, peak {e.max():+.3f} cycles, "
+              f"vctrl over the last 64 cycles {out[tag]['vctrl_end']:.4f} V, "
+              f"up2/dn2 pulses {len(pu)}/{len(pd)}")
+    fails = []
+    if out["on"]["slips"] != 0:
+        fails.append("cycle slip with range extension on")
+    if out["off"]["slips"] != 1:
+        fails.append("red_en = 0 did not slip exactly one cycle")
+    if out["on"]["cp2_locked"]:
+        fails.append("cp_aux active in the last 64 cycles")
+    for msg in fails:
+        print(f"# FAIL: {msg}")
+    kspice.figure("slips_red_on", out["on"]["slips"])
+    kspice.figure("slips_red_off", out["off"]["slips"])
+    kspice.figure("cp2_pulses_locked", out["on"]["cp2_locked"])
+    kspice.figure("err_peak_pi", 2 * out["on"]["peak"])
+    kspice.figure("final_err_ps", out["on"]["spe_ps"])
+    kspice.figure("k_transitions_on", out["on"]["k_tr"])
+    kspice.figure("cpu_s", cpu)
+    kspice.figure("failures", len(fails))
+    return 1 if fails else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except kspice.BenchError as e:
+        print(f"red_step: {e}", file=sys.stderr)
+        sys.exit(2)

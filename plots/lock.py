@@ -1,0 +1,38 @@
+#!/usr/bin/env python3
+"""Lock-transient plot of the loop bench: vctrl and the divider-minus-reference edge offset
+against time after en rises. Reads the run folder of `benches/loop.py` (wave.txt,
+lock_offsets.csv and lock_meta.txt, which that bench writes) and writes a small PNG whose title
+names the run.
+
+Usage: plots/lock.py RUN_FOLDER OUT.png
+"""
+import pathlib
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+run = pathlib.Path(sys.argv[1])
+out = pathlib.Path(sys.argv[2])
+w = np.loadtxt(run / "wave.txt", skiprows=1)   # time, ref, div, clkout, vctrl, up2, dn2, i(vdd)
+o = np.loadtxt(run / "lock_offsets.csv", delimiter=",", skiprows=1)
+meta = (run / "lock_meta.txt").read_text().splitlines()
+t_en = float(meta[0])
+title = meta[1] if len(meta) > 1 else ""
+t = w[:, 0]
+sel = t >= t_en
+fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True, dpi=90)
+a1.plot((t[sel] - t_en) * 1e6, w[sel, 4] * 1e3, lw=0.6)
+a1.set_ylabel("vctrl (mV)")
+a1.set_title(title, fontsize=7)
+m = np.mean(o[-64:, 1]) * 1e12
+a2.axhspan(m - 20, m + 20, color="0.9", label="lock window +-20 ps")
+a2.plot(o[:, 0] * 1e6, o[:, 1] * 1e12, ".", ms=2)
+a2.set_ylabel("div - ref edge (ps)")
+a2.set_xlabel("time after en rises (us)")
+a2.legend(fontsize=7, loc="upper right")
+fig.tight_layout()
+fig.savefig(out)
+print(f"wrote {out}")

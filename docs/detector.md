@@ -1,0 +1,93 @@
+# Detector and range extension (pfd, red): datasheet
+
+The phase-frequency detector and the range-extension detector of Kavlin-Core (architecture,
+sections 2 and 5; design review DR-4, DR-5, DR-8). Transistor cells `spice/pfd.sp` (26 devices)
+and `spice/red.sp` (70 devices); ports as in the project's port list (title "Kavlin-Core
+blocks: ports and conventions"), unchanged.
+
+## How it works
+
+Together the two cells count edges as one saturating state s = k + (UP - DN) from -2 to +2:
+every reference edge adds one, every divided edge takes one away, and the pumps deliver
+Icp x s (cp_main for UP - DN, cp_aux for k). The average current is therefore Icp x dphi / 2 pi
+for |dphi| < 4 pi, through both hand-backs.
+
+**pfd.** Two TSPC flip-flops with D = 1. Stage 1 arms node x while the clock is low and the
+reset is low; stage 2 discharges y at the clock's rising edge; up = not y through an inverter,
+upb = y through an always-on transmission gate sized to the inverter's delay (skew below 2 ps).
+The reset is one OAI21 gate, rst = not((yu + yd) and en): the NAND of UP and DN in De Morgan
+form, taken from the flip-flops' complement nodes. The reset pulse is the three-gate loop
+y fall, rst rise, x fall, y rise. en = 0 holds rst high: both flip-flops in reset (DR-4).
+
+**red.** One TSPC decision flip-flop per clock domain decides, at each edge, whether that edge
+goes to the detector or to k:
+
+| flip-flop | clock | output high when | effect |
+|---|---|---|---|
+| mr | ref | UP is high, or k = -1 and DN is low | the reference edge is masked from refm and steps k up |
+| md | div | DN is high, or k = +1 and UP is low | the divided edge is masked from divm and steps k down |
+
+So k enters +1 when a reference edge finds UP still high (and that edge, which the detector
+would ignore, is withheld from it), and leaves +1 at the first divided edge that finds UP low
+(that edge is withheld, so the next reference edge opens UP for 2 pi - e); -1 mirrors this
+(DR-5: no su/sd into the detector). The mask and the k step come from the same node, so they
+cannot disagree. Masking at the entry as well makes the entry exact: an edge that arrives while
+the detector's reset is still running is either taken by the detector or withheld and counted
+in k, never lost by both.
+
+k is a second small phase detector: kp and kn are D = 1 flip-flops clocked by the rising edges
+of mr and md, reset when both are set (a step up and a step down cancel, leaving a reset-length
+overlap of up2 and dn2 that carries no net charge) or when en = 0 or red_en = 0. Their
+complement nodes carry weak keepers, since k may hold for microseconds. up2 = kp, dn2 = kn.
+
+The gated paths are matched: refm = NOR(not ref, mr), divm = NOR(not div, md). The inverter
+(long, narrow) is slower than the flip-flop's clock-to-output, so mr and md have settled before
+the gated edge, and they hold for the whole cycle: no runt edge. The samplers take UP and DN
+through one inverter each and are clocked one inverter and one NOR ahead of the detector, so
+the UP or DN pulse that an edge opens reaches the sampler well after its hold time: in lock the
+samplers read 0 and cp_aux stays idle (architecture section 5).
+
+With red_en = 0, k = 0 and mr = UP, md = DN: the only edges masked are those the detector
+ignores anyway (its flip-flop already set), so the fallback mode is a plain detector.
+
+## Figures
+
+All figures below are from the transistor cells (no stand-in) of pfd, red, cp_main, cp_amp,
+cp_aux, bias and lpf as they stood on 2026-12-21.
+
+Benches: `python3 benches/detector.py --corner C` (pfd and red with ideal clocks, 20 ps edges,
+0.3 fF pump gate plus 0.15 fF wire on each detector output), `python3 benches/red_range.py
+--corner C` (with the transistor cp_main, cp_amp, cp_aux and bias, vctrl held at 0.35 V,
+trim 160) and `python3 benches/red_step.py --corner tt` (the loop with lpf, a phase-integrator
+oscillator of 5.0 GHz/V and an ideal divide-by-16, a 3 pi reference phase step).
+
+| figure | tt | ss | ff | requirement |
+|---|---|---|---|---|
+| reset pulse (UP and DN overlap at VDD/2), ps | 13.9 | 18.5 | 10.6 | <= 25, above the pumps' turn-on (DR-8) |
+| refm / divm delay match, ps | < 0.001 | < 0.001 | < 0.001 | < 0.5 |
+| up/upb, dn/dnb crossing skew, ps | 0.86 | 1.71 | 0.85 | matched |
+| en = 0: largest up, dn, up2, dn2, mV | 0.8 | 0.7 | 1.3 | low (DR-4) |
+| red_en = 0: largest up2, dn2, mV | 0.6 | 0.4 | 0.8 | low |
+| k enters and leaves +1 and -1 once each (lag within 10 % of 2 pi) | yes | yes | yes | section 5 |
+| up2/dn2 pulses in lock | 0 | 0 | 0 | 0 |
+| power, red + pfd, in lock, uW | 0.96 | 0.92 | 1.10 | 50 |
+| range error, worst \|I - Icp dphi/2pi\| / Icp, % | 5.5 | 3.9 | RR_FF | (see below) |
+| slips over the +-3 pi sweep, red on | 0 | 0 | SL_FF | 0 |
+| k transitions over the sweep | 4 | 4 | KT_FF | 4 |
+| current wraps with red_en = 0 | yes | yes | WR_FF | yes |
+| 3 pi reference step: cycles slipped, red on / off | 0 / 1 | | | 0 / 1 (DR-5) |
+| 3 pi step: up2/dn2 pulses in the last 64 cycles | 0 | | | 0 |
+| 3 pi step: peak phase error, pi | 2.80 | | | below 4 pi |
+
+The range error is the pumps' own: with k = +-1 the average current runs 4 to 5 % of Icp below
+the ideal line, which is cp_aux's current against cp_main's trimmed Icp (the detector's state
+over the same windows is exact: the main pump alone, |dphi| < 2 pi, stays within 0.1 % of the
+fitted Icp). The curve at ss, through both hand-backs, with red_en = 0 beside it (which wraps
+at 2 pi and, on the way back, stays one cycle off): `plots/red_range_ss.png` (made with
+`python3 plots/red_range.py build/dev/red_range/ss/curve.csv plots/red_range_ss.png`).
+Pump current fitted over |dphi| < 2 pi: 41.4 uA at tt, 40.6 uA at ss, FF_ICP uA at ff (trim 160).
+
+CPU per corner: detector 1.5 to 2 min, red_range 5.5 to 6 min (two ngspice processes), red_step
+9.0 min (tt only, two processes).
+
+Device counts: pfd 26 (budget 30), red 70 (budget 70).

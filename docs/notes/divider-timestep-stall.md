@@ -1,0 +1,23 @@
+# divider: ngspice stalls on large time steps
+
+**What failed.** With 50 steps per input cycle at the table's bottom (16.7 ps at 1.2 GHz) every
+run stopped within a few hundred picoseconds of the supply ramp: "Timestep too small ... cause
+unrecorded" (the step cut to 1e-23 s), at a quiet time with no source edge. At ff (-40 C) the
+same happened at 5 ps. The divider and the prescaler each stall alone; the driver inverters do
+not. A single plain TSPC flip-flop does not; a first stage whose series stack has two
+transistors off (the NAND pull-down with both inputs low, the NOR pull-up) does.
+
+**Cause.** As far as the bisection shows, a node between two off transistors is held only by its 0.15 fF wire and by leakage;
+with a large step the Newton iteration on the BSIM-CMG devices around it fails to converge, and
+at -40 C, with almost no leakage, it fails at smaller steps. Tolerances (reltol, abstol, vntol,
+chgtol down to 1e-15), gmin, rshunt, KLU, gear and trap damping (xmu 0.2 to 0.4) did not remove
+it; chgtol = 1e-16 did, at three times the CPU of a step cap. Source breakpoints off the step
+grid were ruled out (the stall stays with every breakpoint on the grid).
+
+**Fix.** The bench caps the step at 5 ps at tt and ss and at 3 ps at ff (more than 50 steps a cycle
+only at the table's bottom, and at ff below about 6.7 GHz); the runs then finish at every
+corner. It is a simulator limit, not a circuit one: the cells are unchanged. The cost is CPU at
+the table's bottom, where most steps are quiet.
+
+**Still open.** A run at 11 GHz at tt (beyond the bench's 8 GHz) stalls the same way at 1.8 ps
+steps, at a clock edge ("trouble with node vamm#branch"); 10 GHz at tt runs and counts.

@@ -1,0 +1,101 @@
+# Pumps, amplifier, filter, preset and bias: datasheet
+
+The analog support of the Kavlin-Core loop (architecture, sections 2 to 4; design review DR-1,
+DR-4, DR-6, DR-7, DR-8): `cp_main` (51 transistors), `cp_amp` (15), `cp_aux` (8), `lpf` (none),
+`preset` (67) and `bias` (13). Ports are those of the project's port list (title "Kavlin-Core
+blocks: ports and conventions"); no port was changed.
+
+## Wiring at the top
+
+| net | from | to |
+|---|---|---|
+| ib0, ib1, ib2 | bias (PMOS drains, 5 uA each) | diode-connected NMOS in cp_main, cp_amp, preset |
+| dump | cp_amp out | cp_main dump (both steered-off currents) |
+| vctrl | cp_main, cp_aux, preset, lpf | cp_amp inp, ring |
+| vbpc, vbnc | cp_main | cp_aux |
+| ref | reference | preset (switched capacitor of the trim step) |
+
+## cp_main
+
+- DAC: ib into a 20-fin diode, so one fin carries Iu = 0.25 uA; bits of 1 to 128 fins, each with a
+  series switch of its own fin count (equal drop); the sum enters the PMOS diode Pd through Pdc,
+  a copy of the up switch. Icp = code x Iu: 40.4 uA at code 160 (tt, 0.35 V).
+- Up source Pu: five single-fin slvt instances on vbpc, steered to vctrl (up = 1) or dump.
+- Down sink Nn: five single-fin slvt instances on vbnc, steered from vctrl (dn = 1) or dump.
+- Up/down servo: a replica branch (five Pr, five Nr, copies of both switches) whose middle node x a
+  two-stage amplifier holds at vctrl by driving vbnc. The replica sees the working pump's drain
+  voltages, so the down current equals the up current at any vctrl without cascodes (there is no
+  headroom for them: 0.215 V above vctrl = 0.45 V at ss). vbnc holds 0.5 pF, vbpc 0.2 pF.
+
+## cp_amp
+
+Two stages: complementary input (slvt NMOS and PMOS pairs, long PMOS and NMOS mirrors summing at
+g), PMOS common-source output against a 100 uA sink, Miller 0.2 pF with 2 kOhm. 115 uA, 81 uW at tt.
+
+## cp_aux
+
+One source (5 fins on vbpc) and one sink (5 fins on vbnc), each through two stacked rvt
+switches (24 and 16 fins). 1 GOhm bleeds hold the source's and sink's drains off the rails while
+idle (a model convergence matter; none reaches vctrl).
+
+## lpf
+
+R = 2.64 kOhm, C1 = 48.2 pF, C2 = 3.21 pF, from Icp = 40 uA and Kvco/N = 317 MHz/V (fc = 5 MHz,
+zero fc/4, pole 4 fc); the arithmetic is in the cell. The lead resizes it from the measured Kvco.
+
+## preset
+
+160 kOhm ladder (4.4 uA), 30-device lvt pass tree, a buffer of cp_amp's kind with a 300 uA
+output (only while pre_en = 1), sram series devices for pre_en = 0, and the trim step
+(ib/4)(Rstep + Rsc): Rstep = 56.3 kOhm, Rsc = Tref/Cs = 7.68 kOhm (Cs = 0.521 pF), ratio 0.120,
+80 mV nominal. A quarter of ib keeps Cs small enough for 16-fin gates to settle it in half a
+reference period; the step stays proportional to ib, so the trim's cancellation of ib holds.
+
+## bias
+
+Beta multiplier (N2 = 8 x N1, Rb = 13.8 kOhm), one diode-connected start-up device that conducts
+only while vbp - vbn is large, en switches, three 5 uA PMOS outputs. 18 uW.
+
+## Measured (each `python3 benches/NAME.py --corner C`)
+
+| figure | tt | ss | ff | unit | note |
+|---|---|---|---|---|---|
+| pump_unit.icp_ua | 40.43 | 37.92 | 41.99 | uA | code 160, 0.35 V |
+| pump_unit.match_max_pct | 3.69 | 13.9 | 1.69 | % | 0.20 to 0.45 V, codes 60/160/255 |
+| pump_unit.match_050_pct | 2.54 | 8.47 | 1.63 | % | at 0.50 V |
+| pump_unit.aux_ratio | 0.981 | 0.964 | 0.982 | | cp_aux / cp_main (worse of up and down) |
+| pump_unit.leak_na | 0.110 | 7.24 | 0.123 | nA | cp_aux idle |
+| pump_unit.amp_offset_mv | 3.87 | 8.40 | 1.16 | mV | systematic, 0.20 to 0.50 V, idle |
+| pump_unit.amp_offset_pulse_mv | 44.3 | 60.8 | 45.4 | mV | while dump absorbs a full Icp (code 255) |
+| pump_unit.dac_lin_pct | 7.13 | 15.2 | 6.02 | % | Icp/code at 60 and 255 against 160 |
+| pump_unit.match_est_pct | 18.6 | 13.1 | 24.7 | % | 2.2 sigma, from gm/I and 5 instances |
+| pump_unit.amp_offset_est_mv | 29.9 | 30.4 | 29.7 | mV | 2.2 sigma, both pairs |
+| preset.tap_lo_v | 0.2122 | 0.1946 | 0.2256 | V | pre_sel 1 |
+| preset.tap_mid_v | 0.3493 | 0.3303 | 0.3673 | V | pre_sel 8 |
+| preset.tap_hi_v | 0.4645 | 0.4311 | 0.4885 | V | pre_sel 14 |
+| preset.step_mv | 78.1 | 87.9 | 68.5 | mV | |
+| preset.settle_cycles | 34 | 68 | 25 | cycles | worst of pre_en rising and two tap changes |
+| preset.settle_step_cycles | 31 | 52 | 19 | cycles | |
+| preset.leak_na | 4.59 | 15.8 | 9.11 | nA | pre_en = 0 |
+| en_hold.vctrl_dev_mv | 0.0003 | 0.0020 | 0.00004 | mV | transistor pfd and red |
+| bias_start.ib0_ua | 5.04 | 5.29 | 5.10 | uA | ib1, ib2 equal |
+| bias_start.start_ramp_us | 8.56 | 9.04 | 8.20 | us | from the start of a 10 us ramp |
+| bias_start.start_en_us | 0.0013 | 0.0007 | 0.0024 | us | from en rising |
+| bias_start.power_uw | 17.7 | 17.8 | 18.8 | uW | |
+
+## Not met, and why
+
+- cp_main has 51 devices against a budget of 50: the servo's diode load (the balance of its two
+  stages at every corner) was added after the budget was full; the lead decides.
+
+- Up/down match at ss (13.9 % at code 255 and 0.20 V; 5.4 % at 0.45 V): the down sink at 64 uA has
+  no headroom at vctrl = 0.20 V. Codes 60 and 160 stay within 4.7 % over 0.20 to 0.45 V.
+- Mismatch estimates: up/down 13 to 25 % and amplifier offset 30 mV at 2.2 sigma against 5 % and
+  12 mV. With 10 mV per instance and gm/I of 5 to 14 /V, 5 % needs about 20 instances for each of
+  the four matching roles (80 devices) and 12 mV about four instances per input device; neither
+  fits 50 and 16. See the note on the DAC and the report.
+- DAC gain per code (+-7 % at tt): note "cp_main: Icp per code moves with the code".
+- preset at ss: the buffer's offset at the ends of its range puts pre_sel 1 at 0.195 V, below the
+  window, and a tap change settles in 68 cycles; preset leak with pre_en = 0 is 5 to 16 nA.
+- cp_aux idle leak at ss (7.2 nA): the stacked rvt switches at 125 C; an sram switch on vctrl
+  gave 3.6 nA but cut cp_aux's current to 0.90 of Icp.
