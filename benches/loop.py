@@ -34,11 +34,17 @@ FTARGET = N * FREF
 TRIM = 160
 LOCK_CYCLES = 64
 CLOSED_NS = float(os.environ.get("KAVLIN_LOOP_CLOSED_NS", "300"))
-T_EN_NS = 10.0          # en rises here, after the start-up (a falling reference edge)
-RAMP_PS = 50.0          # supply ramp: the divider's flip-flops have no operating point (uic)
+T_EN_NS = 20.0          # en rises here, after the start-up (a falling reference edge)
+RAMP_PS = 200.0         # supply ramp: the divider's flip-flops have no operating point (uic)
 STEP_PS = 5.0           # 50 steps per 4 GHz cycle
 METHOD = "gear"         # trap stalls at a TSPC edge of the divider ("Timestep too small");
                         # the search and the loop runs use the same method
+OPTIONS = os.environ.get("KAVLIN_LOOP_OPTIONS", "rshunt=1e10")
+                        # 1e10 ohm to ground on every node (35 pA on vctrl): the kit's model
+                        # stalls the step where a node is left with no DC path
+FF_OPTIONS = "chgtol=1e-16"   # at ff the whole core stalls in the bias cell at the start
+                              # ("Timestep too small" at xbias.vbn) with the default charge
+                              # tolerance; a tighter one runs (see the loop note on ff)
 
 # Behavioural stand-ins in use (a stand-in for every cell whose transistor file is missing,
 # or as named in KAVLIN_BEHAV while a swap is being tried).
@@ -76,15 +82,19 @@ def logic_sources(levels):
     return "\n".join(f"V{k} {k} {'vdd' if v else '0'} 0" for k, v in sorted(levels.items()))
 
 
-RING_IC = os.environ.get("KAVLIN_RING_IC", "")
-
-
 def ring_ic(prefix, vdd):
-    """.ic that starts the transistor ring away from its metastable point (ring nodes are
-    p0..n3 in the oscillator deck, rp0..rn3 inside kavlin_core)."""
+    """.ic of the ring's nodes in one state of its oscillation, for the whole core, which starts
+    from a supply ramp (uic): from all nodes at 0 V the ring can stay stuck (seen at ff)."""
     lv = [0, vdd, vdd, 0, 0, vdd, vdd, 0]
     names = ["p0", "n0", "p1", "n1", "p2", "n2", "p3", "n3"]
-    return ".ic " + " ".join(f"v({prefix}{n})={v:.4f}" for n, v in zip(names, lv))
+    return " ".join(f"v({prefix}{n})={v:.4f}" for n, v in zip(names, lv))
+
+
+def ring_kick(node, t_ps):
+    """A 6 fC current pulse into one ring node, so the ring leaves its balanced operating point
+    (as in the oscillator bench). The banks' bleeders need the run to start from the operating
+    point; only the whole core, whose divider has none, starts from a supply ramp."""
+    return f"Ik 0 {node} PULSE(0 200u {t_ps}p 5p 5p 30p 1)"
 
 
 def osc_freq(c, wd, band, vctrls, behav, tag):
@@ -96,12 +106,12 @@ def osc_freq(c, wd, band, vctrls, behav, tag):
         lv = bits(band, 4, "band")
         body = [logic_sources(lv), "Vdd vdd 0 {vdd}", f"Vct vctrl 0 {v:.6f}",
                 "Xring vctrl band3 band2 band1 band0 p0 n0 p1 n1 p2 n2 p3 n3 vdd 0 ring",
-                "Xd2s p3 n3 out vdd 0 d2s", "Cload out 0 21f", ring_ic("", c["vdd"]),
-                f".option method={METHOD}", ".control", "set num_threads=1",
-                f"tran {STEP_PS}p 6n 0 {STEP_PS}p",
-                f"meas tran ta when v(out)={vh} rise=8",
-                f"meas tran tb when v(out)={vh} rise=16",
-                "let f = 8/(tb-ta)", 'echo "@@ f $&f"', "quit", ".endc"]
+                "Xd2s p3 n3 out vdd 0 d2s", "Cload out 0 21f", ring_kick("p0", 0),
+                f".option method={METHOD} {OPTIONS}", ".control", "set num_threads=1",
+                f"tran {STEP_PS}p 10n 0 {STEP_PS}p",
+                f"meas tran ta when v(out)={vh} rise=3",
+                f"meas tran tb when v(out)={vh} rise=7",
+                "let f = 4/(tb-ta)", 'echo "@@ f $&f"', "quit", ".endc"]
         r = kspice.run("\n".join(body), c, wd, name=f"osc_{tag}_{i}", cells=CELLS, behav=behav,
                        parents=["ring"], expect=["f"])
         out.append(r["f"])
@@ -141,7 +151,11 @@ def search(c, wd, behav):
         v0, f0, v1, f1 = v1, f1, v2, f2
         if abs(f2 / FTARGET - 1) < 2e-4:
             break
-    kvco = (f1 - f0) / (v1 - v0)
+    # the gain at the lock point, from a pair 15 mV either side (the secant's last pair can be
+    # too close together for the frequency's resolution)
+    (fa, fb), t = osc_freq(c, wd, band, [v1 - 0.015, v1 + 0.015], behav, "kvco")
+    cpu += t
+    kvco = (fb - fa) / 0.030
     return band, v1, f1, kvco, cpu
 
 
@@ -169,9 +183,11 @@ def core_deck(c, band, vstart, t_ref_ns, t_en_ns, tstop_ns, behav, with_en):
     lv.update(red_en=1, pre_en=0, pre_step=0, bias_en=1)
     vdd = c["vdd"]
     half = TREF / 2 * 1e9
-    # ref: rising edges at t_ref_ns + k Tref (20 ps edges); it starts low
+    # ref: low until its first rising edge at t_ref_ns, then every Tref (20 ps edges). Before
+    # that edge the phase run and the locked run are the same deck, so the divider powers up
+    # into the same state in both (its flip-flops resolve from the supply ramp).
     ref = (f"Vref ref 0 PULSE(0 {{vdd}} {t_ref_ns - 0.01:.6f}n 20p 20p {half - 0.02:.6f}n "
-           f"{TREF * 1e9:.6f}n)")
+           f"{TREF * 1e9:.6f}n)" if with_en else "Vref ref 0 0")
     en = (f"Ven en 0 PWL(0 0 {t_en_ns:.6f}n 0 {t_en_ns + 0.02:.6f}n {{vdd}})" if with_en
           else "Ven en 0 0")
     ics = " ".join(f"v({n})={vstart:.6f}" for n in lpf_ic_nodes())
@@ -186,8 +202,8 @@ def core_deck(c, band, vstart, t_ref_ns, t_en_ns, tstop_ns, behav, with_en):
             f"Vhold hold 0 {vstart:.6f}", "Shold vctrl hold hctl 0 swhold",
             f"Vhctl hctl 0 PWL(0 1 {t_rel:.6f}n 1 {t_rel + 0.01:.6f}n 0)",
             ".model swhold sw(vt=0.5 vh=0 ron=10 roff=1e15)",
-            f".ic {ics}", ring_ic("xcore.r", vdd),
-            f".option method={METHOD}",
+            f".ic {ics} {ring_ic('xcore.r', vdd)}",
+            f".option method={METHOD} {OPTIONS} {FF_OPTIONS if c['process'] == 'ff' else ''}",
             ".control", "set num_threads=1",
             f"tran {STEP_PS}p {tstop_ns}n 0 {STEP_PS}p uic",
             "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
@@ -232,13 +248,27 @@ def main():
     band, vstart, fstart, kvco, cpu = search(c, wd, behav)
     print(f"search: band {band}, vctrl {vstart:.4f} V gives {fstart / 1e9:.5f} GHz, "
           f"Kvco {kvco / 1e9:.3f} GHz/V", flush=True)
-    # 3. divider phase with the loop open
+    # 3. divider phase with the loop open (vctrl held): the whole core's output frequency at the
+    # searched vctrl can differ a little from the oscillator alone's, so the phase run measures
+    # it over its last 12 ns and, if it is off by more than 100 ppm, corrects vctrl along the
+    # gain once and runs again
     pre_ns = T_EN_NS + 2.0
-    r = kspice.run(core_deck(c, band, vstart, 1.0, T_EN_NS, pre_ns, behav, False), c, wd,
-                   name="phase", behav=behav, expect=["done"])
-    cpu += r["_cpu_s"]
-    d = read_wave(wd / "wave.txt")
-    t, vdiv = d[:, 0], d[:, 2]
+    for attempt in range(2):
+        r = kspice.run(core_deck(c, band, vstart, 1.0, T_EN_NS, pre_ns, behav, False), c, wd,
+                       name=f"phase{attempt}", behav=behav, expect=["done"])
+        cpu += r["_cpu_s"]
+        d = read_wave(wd / "wave.txt")
+        t, vdiv = d[:, 0], d[:, 2]
+        ce = edges(t, d[:, 3], 0.5 * c["vdd"])
+        ce = ce[ce > pre_ns * 1e-9 - 12e-9]
+        if len(ce) < 20:
+            raise kspice.BenchError("phase run: the output is not running")
+        fcore = (len(ce) - 1) / (ce[-1] - ce[0])
+        print(f"phase run {attempt}: vctrl {vstart:.5f} V gives {fcore / 1e9:.5f} GHz in the core",
+              flush=True)
+        if abs(fcore / FTARGET - 1) < 1e-4 or attempt == 1:
+            break
+        vstart += (FTARGET - fcore) / kvco
     de = edges(t, vdiv, 0.5 * c["vdd"])
     if len(de) < 2:
         raise kspice.BenchError("phase run: fewer than two divider edges")
@@ -248,7 +278,7 @@ def main():
     k = math.ceil((T_EN_NS * 1e-9 + 0.5 * TREF - de[-1]) / tdiv)
     t_first = de[-1] + k * tdiv
     t_en = t_first - 0.5 * TREF
-    t_ref0 = t_first - math.ceil(t_first / TREF) * TREF + TREF  # first edge within (0, Tref]
+    t_ref0 = t_first
     tstop = t_en * 1e9 + CLOSED_NS
     # 4. the locked run
     r = kspice.run(core_deck(c, band, vstart, t_ref0 * 1e9, t_en * 1e9, tstop, behav, True),

@@ -12,8 +12,9 @@ divider in this deck (B-sources, never in spice/):
   ref = ideal 250 MHz (20 ps edges, a PWL source) whose edge times come from its own phase
       integrator p (reference cycles) of a frequency offset of 125 MHz for three reference
       periods: p = 1.5 cycles = 3 pi (also written as the node np for the phase readout).
-Kvco and v0 default to 5.0 GHz/V and 0.35 V for f0 = 4.0 GHz (KAVLIN_KVCO_GHZ_V, KAVLIN_V0_V,
-to be set from the oscillator bench).  The loop starts locked at N = 16 (vctrl and the filter's
+Kvco and v0 are 8.34 GHz/V and 0.3364 V for f0 = 4.0 GHz: the transistor oscillator's gain and
+4.0 GHz point at tt, from the loop bench's oscillator search (KAVLIN_KVCO_GHZ_V, KAVLIN_V0_V
+override them).  The loop starts locked at N = 16 (vctrl and the filter's
 capacitors at v0, div on ref), the pumps are enabled on a falling reference edge, the step
 starts at 20 reference periods and the run lasts 150 reference periods with range extension
 on (0.52 us after the step; the last 64 are the locked window) and 90 with it off (enough to
@@ -41,8 +42,8 @@ import numpy as np  # noqa: E402
 T = redlib.TREF
 N = 16
 F0 = 4.0e9
-KVCO = float(os.environ.get("KAVLIN_KVCO_GHZ_V", "5.0")) * 1e9
-V0 = float(os.environ.get("KAVLIN_V0_V", "0.35"))
+KVCO = float(os.environ.get("KAVLIN_KVCO_GHZ_V", "8.34")) * 1e9   # loop bench search, tt, band 11
+V0 = float(os.environ.get("KAVLIN_V0_V", "0.3364"))   # 4.0 GHz point of that search
 CYCLES = int(os.environ.get("KAVLIN_STEP_CYCLES", "150"))      # red on
 CYCLES_OFF = int(os.environ.get("KAVLIN_STEP_CYCLES_OFF", "90"))  # red off: to read the slip
 STEP_AT = 20

@@ -24,7 +24,7 @@ rows = list(csv.reader(open(src)))
 meta = dict(zip(rows[0][0::2], rows[0][1::2]))
 vmid = float(rows[1][2].split('_')[1].rstrip('V'))
 v = (0.20, vmid, 0.50)
-fig, ax = plt.subplots(figsize=(5.0, 3.6), dpi=100)
+fig, ax = plt.subplots(figsize=(5.0, 3.6), dpi=90)
 for r in rows[2:]:
     band, f = int(r[0]), [float(x) for x in r[1:4]]
     xs = [0.20 + 0.30 * k / 30 for k in range(31)]
@@ -41,7 +41,7 @@ ax.set_title(f"Kavlin-Core ring, 16 bands, corner {meta.get('corner')} "
              f"({float(meta.get('vdd')):.3f} V, {float(meta.get('temp')):.0f} C)", fontsize=8)
 stamp = datetime.datetime.fromtimestamp(src.stat().st_mtime, datetime.timezone.utc).strftime('%Y-%m-%d %H:%M UTC')
 run = f"{src.parent.parent.name}/{src.parent.name}" if src.parent.name in ('tt', 'ss', 'ff') else src.parent.name
-ax.text(0.01, 0.01, f"run: vco bench {run}/{src.name}, {stamp}; band 0 bottom, band 15 top; grey: 2.5 to 4.0 GHz",
+ax.text(0.01, 0.01, f"run: vco bench {run}, {stamp}; bands 0 (bottom) to 15; grey 2.5 to 4.0 GHz",
         transform=ax.transAxes, fontsize=6)
 ax.grid(lw=0.3)
 fig.tight_layout()

@@ -17,6 +17,7 @@ netlist from $SIGNOFF_HEADER and $SIGNOFF_NETLIST.  Outside it (while
 designing), `--corner tt|ss|ff` selects the corner and the leaf cells are read
 from spice/*.sp directly.
 """
+import atexit
 import math
 import os
 import pathlib
@@ -180,3 +181,12 @@ def figure(name, value, fmt="{:.4g}"):
     if value is None or not math.isfinite(value):
         raise BenchError(f"figure {name} has no finite value")
     print(f"{name} = {fmt.format(value)}", flush=True)
+
+
+def _report_cpu():
+    """Every bench ends by printing the CPU its ngspice runs took (DR-10: CI lists it)."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_min = {(r.ru_utime + r.ru_stime) / 60:.3f}", flush=True)
+
+
+atexit.register(_report_cpu)

@@ -71,23 +71,24 @@ oscillator of 5.0 GHz/V and an ideal divide-by-16, a 3 pi reference phase step).
 | k enters and leaves +1 and -1 once each (lag within 10 % of 2 pi) | yes | yes | yes | section 5 |
 | up2/dn2 pulses in lock | 0 | 0 | 0 | 0 |
 | power, red + pfd, in lock, uW | 0.96 | 0.92 | 1.10 | 50 |
-| range error, worst \|I - Icp dphi/2pi\| / Icp, % | 5.5 | 3.9 | RR_FF | (see below) |
-| slips over the +-3 pi sweep, red on | 0 | 0 | SL_FF | 0 |
-| k transitions over the sweep | 4 | 4 | KT_FF | 4 |
-| current wraps with red_en = 0 | yes | yes | WR_FF | yes |
+| range error, worst \|I - Icp dphi/2pi\| / Icp, % | 2.8 | 3.8 | 2.6 | (see below) |
+| slips over the +-3 pi sweep, red on | 0 | 0 | 0 | 0 |
+| k transitions over the sweep | 4 | 4 | 4 | 4 |
+| current wraps with red_en = 0 | yes | yes | yes | yes |
 | 3 pi reference step: cycles slipped, red on / off | 0 / 1 | | | 0 / 1 (DR-5) |
 | 3 pi step: up2/dn2 pulses in the last 64 cycles | 0 | | | 0 |
 | 3 pi step: peak phase error, pi | 2.80 | | | below 4 pi |
 
-The range error is the pumps' own: with k = +-1 the average current runs 4 to 5 % of Icp below
+The range error is the pumps' own: with k = +-1 the average current runs 3 to 4 % of Icp below
 the ideal line, which is cp_aux's current against cp_main's trimmed Icp (the detector's state
 over the same windows is exact: the main pump alone, |dphi| < 2 pi, stays within 0.1 % of the
 fitted Icp). The curve at ss, through both hand-backs, with red_en = 0 beside it (which wraps
 at 2 pi and, on the way back, stays one cycle off): `plots/red_range_ss.png` (made with
 `python3 plots/red_range.py build/dev/red_range/ss/curve.csv plots/red_range_ss.png`).
-Pump current fitted over |dphi| < 2 pi: 41.4 uA at tt, 40.6 uA at ss, FF_ICP uA at ff (trim 160).
+Pump current fitted over |dphi| < 2 pi: 41.5 uA at tt, 40.6 uA at ss, 43.3 uA at ff (trim 160). The sweep moves the lag by 250 ps a
+cycle (16 points per 2 pi); k enters and leaves at lags of 1.06 and 0.94 periods.
 
-CPU per corner: detector 1.5 to 2 min, red_range 5.5 to 6 min (two ngspice processes), red_step
+CPU per corner: detector 1.5 to 2 min, red_range 3.6 to 4.5 min (two ngspice processes), red_step
 9.0 min (tt only, two processes).
 
 Device counts: pfd 26 (budget 30), red 70 (budget 70).

@@ -24,7 +24,48 @@ bleeders' R C, about 30 ns, is far longer than a run).
 
 ## Measured (vco bench, one run per corner)
 
-FIGURES
+| figure | tt | ss | ff | aim |
+|---|---|---|---|---|
+| lowest band at 0.20 V (GHz) | 1.282 | 0.7887 | 2.206 | <= 2.27 (all), spec <= 2.5 |
+| highest band at 0.50 V (GHz) | 7.163 | 5.086 | 9.859 | >= 4.4 (all), spec >= 4.0 |
+| least band overlap (%) | 77.12 | 71.3 | 82.01 | >= 10 |
+| largest band step (%) | 8.934 | 10.86 | 7.674 | <= 12 |
+| least band step (%) | 8.059 | 8.217 | 5.533 | > 0 (monotonic) |
+| least reach above f(0.50 VDD) (%) | 24.32 | 22.9 | 23.18 | >= 21 |
+| least reach below f(0.50 VDD) (%) | 20.48 | 18.39 | 22.25 | >= 17 |
+| band for 4.0 GHz | 11 | 15 | 4 |  |
+| Vctrl at 4.0 GHz (V) | 0.3342 | 0.3159 | 0.3745 | <= 0.45 at ss |
+| Kvco at 4.0 GHz (GHz/V) | 6.175 | 5.72 | 6.666 | about 5 to 6 |
+| frequency of the 4.0 GHz check run (GHz) | 4.025 | 4.012 | 3.988 | 4.0 +- 1 % |
+| duty at 4.0 GHz, no mismatch (%) | 50.68 | 48.95 | 51.17 | 50 +- 1.5 |
+| ring power at 4.0 GHz (mW) | 0.4286 | 0.2566 | 0.8051 | 3 at tt |
+| d2s power at 4.0 GHz (mW) | 0.0974 | 0.09998 | 0.09029 | 0.5 at tt |
+| temperature hold, least margin (%) | 8.857 | 9.132 | 2.037 | > 0 |
+| 4.0 GHz band, 125 C against -40 C at 0.50 VDD (%) | 8.776 | 6.502 | 10.67 |  |
+| bench CPU (min) | 3.649 | 3.391 | 3.891 | <= 5 |
+
+Produced by `python3 benches/vco.py --corner tt|ss|ff` (one run per corner, 2026-12-21). The
+fractional span (f(0.50 V) - f(0.20 V)) / f(0.50 VDD) runs 0.45 to 0.51 at tt, 0.41 to 0.48
+at ss. Band table at tt (GHz, at 0.20 V / 0.50 VDD / 0.50 V):
+
+| band | 0.20 V | 0.35 V | 0.50 V |
+|---|---|---|---|
+| 0 | 1.282 | 1.664 | 2.131 |
+| 1 | 1.400 | 1.801 | 2.284 |
+| 2 | 1.526 | 1.957 | 2.475 |
+| 3 | 1.664 | 2.127 | 2.683 |
+| 4 | 1.808 | 2.315 | 2.923 |
+| 5 | 1.974 | 2.515 | 3.162 |
+| 6 | 2.148 | 2.736 | 3.438 |
+| 7 | 2.340 | 2.977 | 3.737 |
+| 8 | 2.538 | 3.243 | 4.093 |
+| 9 | 2.772 | 3.521 | 4.416 |
+| 10 | 3.021 | 3.829 | 4.795 |
+| 11 | 3.294 | 4.166 | 5.205 |
+| 12 | 3.579 | 4.528 | 5.663 |
+| 13 | 3.905 | 4.924 | 6.138 |
+| 14 | 4.233 | 5.332 | 6.640 |
+| 15 | 4.582 | 5.762 | 7.163 |
 
 The band chosen for a target is the one whose f(0.50 VDD) is nearest it (architecture,
 section 4). Temperature hold: at the corner's process and supply, the band chosen at

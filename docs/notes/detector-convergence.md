@@ -11,4 +11,5 @@ usable DC conductance, so gmin and source stepping fail.
 
 **Fix.** Every detector deck sets `chgtol=1e-18` and `rshunt=1e10` (10 GOhm on every node:
 70 pA at full swing, below the devices' leakage at 125 C, a 1 mV droop over 8 ns at -40 C).
-With these the detector decks run with a 20 ps (40 ps in the step bench) maximum step.
+With these the detector and red_range decks run with a 20 ps maximum step (the step bench
+needs 10 ps for another reason: see the note on its convergence).

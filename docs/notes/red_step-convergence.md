@@ -14,5 +14,5 @@ step); clocks from PWL sources carry breakpoints at every edge and never stalled
 **Fix.** The reference is a PWL source whose edge times the bench computes from its own phase
 integrator (the frequency offset integrated over the step); the divider stays a B-source from
 the integrated phase, with the maximum step at 10 ps and time-step breakpoints every quarter
-reference period. The red-off run is shorter (110 cycles, enough to read the slip) to hold
+reference period. The red-off run is shorter (90 cycles, enough to read the slip) to hold
 the bench near its CPU budget.
