@@ -21,6 +21,7 @@ every divider edge stays within +-20 ps of the final mean offset), and the searc
 import math
 import os
 import pathlib
+import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "lib"))
@@ -174,6 +175,20 @@ def lpf_ic_nodes():
     return [("vctrl" if n == "vctrl" else f"xcore.xlpf.{n}") for n in nodes if n not in ports[1:]]
 
 
+def preset_ic_nodes():
+    """The disabled preset's trim-step network (switched capacitor c, its hold node m and the
+    buffer's feedback node fb) sits at vctrl in steady state, where the reference has been
+    switching it all along. From a supply ramp it would start at 0 V and its first transfer
+    would pull vctrl down by about 30 mV at the first reference edge, so it starts at vctrl."""
+    text = (kspice.ROOT / "spice" / "preset.sp").read_text()
+    nodes = ["c", "m", "fb"]
+    sub = kspice._subckts(text)["preset"]
+    for n in nodes:
+        if not re.search(rf"\s{n}\s", sub):
+            raise kspice.BenchError(f"preset has no node {n} for the loop bench's start")
+    return [f"xcore.xpre.{n}" for n in nodes]
+
+
 def core_deck(c, band, vstart, t_ref_ns, t_en_ns, tstop_ns, behav, with_en):
     lv = {}
     lv.update(bits(N, 5, "n"))
@@ -190,7 +205,7 @@ def core_deck(c, band, vstart, t_ref_ns, t_en_ns, tstop_ns, behav, with_en):
            f"{TREF * 1e9:.6f}n)" if with_en else "Vref ref 0 0")
     en = (f"Ven en 0 PWL(0 0 {t_en_ns:.6f}n 0 {t_en_ns + 0.02:.6f}n {{vdd}})" if with_en
           else "Ven en 0 0")
-    ics = " ".join(f"v({n})={vstart:.6f}" for n in lpf_ic_nodes())
+    ics = " ".join(f"v({n})={vstart:.6f}" for n in lpf_ic_nodes() + preset_ic_nodes())
     # The bench holds vctrl at the searched value through an ideal switch until 2 ns before en,
     # so the start-up of the blocks (uic) cannot move it; then the loop owns it.
     t_rel = t_en_ns - 2.0 if with_en else tstop_ns + 1.0
