@@ -36,6 +36,8 @@ TRIM = 160
 LOCK_CYCLES = 64
 CLOSED_NS = float(os.environ.get("KAVLIN_LOOP_CLOSED_NS", "300"))
 T_EN_NS = 20.0          # en rises here, after the start-up (a falling reference edge)
+TSTOP_NS = T_EN_NS + 4.0 + CLOSED_NS   # both core runs end here: with the same tstop (and so the
+                        # same first time steps) the divider powers up alike in both
 RAMP_PS = 200.0         # supply ramp: the divider's flip-flops have no operating point (uic)
 STEP_PS = 5.0           # 50 steps per 4 GHz cycle
 METHOD = "gear"         # trap stalls at a TSPC edge of the divider ("Timestep too small");
@@ -189,7 +191,7 @@ def preset_ic_nodes():
     return [f"xcore.xpre.{n}" for n in nodes]
 
 
-def core_deck(c, band, vstart, t_ref_ns, t_en_ns, tstop_ns, behav, with_en):
+def core_deck(c, band, vstart, t_ref_ns, t_en_ns, tstop_ns, behav, with_en, stop_ns=None):
     lv = {}
     lv.update(bits(N, 5, "n"))
     lv.update(bits(band, 4, "band"))
@@ -220,6 +222,7 @@ def core_deck(c, band, vstart, t_ref_ns, t_en_ns, tstop_ns, behav, with_en):
             f".ic {ics} {ring_ic('xcore.r', vdd)}",
             f".option method={METHOD} {OPTIONS} {FF_OPTIONS if c['process'] == 'ff' else ''}",
             ".control", "set num_threads=1",
+            (f"stop when time > {stop_ns}n" if stop_ns else "*"),
             f"tran {STEP_PS}p {tstop_ns}n 0 {STEP_PS}p uic",
             "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
             "wrdata wave.txt v(ref) v(div) v(clkout) v(vctrl) v(xcore.up2) v(xcore.dn2) i(vdd)",
@@ -269,7 +272,8 @@ def main():
     # gain once and runs again
     pre_ns = T_EN_NS + 2.0
     for attempt in range(2):
-        r = kspice.run(core_deck(c, band, vstart, 1.0, T_EN_NS, pre_ns, behav, False), c, wd,
+        r = kspice.run(core_deck(c, band, vstart, 1.0, T_EN_NS, TSTOP_NS, behav, False,
+                                 stop_ns=pre_ns), c, wd,
                        name=f"phase{attempt}", behav=behav, expect=["done"])
         cpu += r["_cpu_s"]
         d = read_wave(wd / "wave.txt")
@@ -294,7 +298,7 @@ def main():
     t_first = de[-1] + k * tdiv
     t_en = t_first - 0.5 * TREF
     t_ref0 = t_first
-    tstop = t_en * 1e9 + CLOSED_NS
+    tstop = TSTOP_NS
     # 4. the locked run
     r = kspice.run(core_deck(c, band, vstart, t_ref0 * 1e9, t_en * 1e9, tstop, behav, True),
                    c, wd, name="locked", behav=behav, expect=["done"])

@@ -162,7 +162,8 @@ def lpf_internal_nodes():
 def main():
     name, c = kspice.corner_from_args()
     if name != "tt":
-        print(f"# red_step runs at tt only (design review DR-5); corner {name} skipped")
+        print(f"# red_step at {name}: the design review asks for tt; this corner runs as well, with "
+              "the oscillator's gain and 4.0 GHz point measured at tt")
     V = c["vdd"]
     base = kspice.workdir("red_step") / name
     behav = redlib.choose_cells(CELLS)

@@ -30,7 +30,24 @@ datasheets of the blocks: `docs/oscillator.md`, `docs/detector.md`,
 
 ## Results
 
-RESULTS_TABLE
+<!-- results:begin -->
+<!-- results:end -->
+
+The figures behind each row come from the benches named in `signoff/kavlin.toml`; the project's
+own rows (below the specification's) are the design review's tests and the second review's
+cases. Block figures that no row judges (Kvco, power of each block, reset pulse, and more) are
+in the block datasheets, each naming its run.
+
+CPU_TABLE
+
+## Status
+
+This build holds every analog block as first-cut transistors and the whole transistor loop.
+What is not met yet, and what is not built yet (the logic, the real-number models, the jitter
+budget, the 30-seed pump and duty benches, the wire-load study, the flow), stands with its
+reason in `signoff/pending`. The design failures met on the way, each with its cause and fix,
+are in `docs/notes/`; the review table is `docs/review.md`, and the second review's cases are in
+`doc/design_review.rst`.
 
 ## Set up and run
 
