@@ -291,7 +291,8 @@ def main():
     de = edges(t, vdiv, 0.5 * c["vdd"])
     if len(de) < 2:
         raise kspice.BenchError("phase run: fewer than two divider edges")
-    tdiv = np.mean(np.diff(de)) if len(de) > 2 else de[-1] - de[-2]
+    tdiv = N / fcore          # the divider's period from the core's measured output frequency
+                              # (its first intervals, while it powers up, are not periods)
     # the first reference rising edge after en (en rises on a falling reference edge, half a
     # period before) is placed on the divider's predicted edge
     k = math.ceil((T_EN_NS * 1e-9 + 0.5 * TREF - de[-1]) / tdiv)
