@@ -36,8 +36,8 @@ TRIM = 160
 LOCK_CYCLES = 64
 CLOSED_NS = float(os.environ.get("KAVLIN_LOOP_CLOSED_NS", "300"))
 T_EN_NS = 20.0          # en rises here, after the start-up (a falling reference edge)
-TSTOP_NS = T_EN_NS + 4.0 + CLOSED_NS   # both core runs end here: with the same tstop (and so the
-                        # same first time steps) the divider powers up alike in both
+TSTOP_NS = T_EN_NS + 4.0 + CLOSED_NS   # both core runs have this end time (the same deck until
+                        # vctrl is released; the phase run stops itself after its 22 ns)
 RAMP_PS = 200.0         # supply ramp: the divider's flip-flops have no operating point (uic)
 STEP_PS = 5.0           # 50 steps per 4 GHz cycle
 METHOD = "gear"         # trap stalls at a TSPC edge of the divider ("Timestep too small");
@@ -200,9 +200,9 @@ def core_deck(c, band, vstart, t_ref_ns, t_en_ns, tstop_ns, behav, with_en, stop
     lv.update(red_en=1, pre_en=0, pre_step=0, bias_en=1)
     vdd = c["vdd"]
     half = TREF / 2 * 1e9
-    # ref: low until its first rising edge at t_ref_ns, then every Tref (20 ps edges). Before
-    # that edge the phase run and the locked run are the same deck, so the divider powers up
-    # into the same state in both (its flip-flops resolve from the supply ramp).
+    # ref: low until its first rising edge at t_ref_ns, then every Tref (20 ps edges). Until
+    # vctrl is released the phase run and the locked run are then the same deck, so the
+    # divider's phase read in the first holds in the second.
     ref = (f"Vref ref 0 PULSE(0 {{vdd}} {t_ref_ns - 0.01:.6f}n 20p 20p {half - 0.02:.6f}n "
            f"{TREF * 1e9:.6f}n)" if with_en else "Vref ref 0 0")
     en = (f"Ven en 0 PWL(0 0 {t_en_ns:.6f}n 0 {t_en_ns + 0.02:.6f}n {{vdd}})" if with_en

@@ -4,7 +4,7 @@ against time after en rises. Reads the run folder of `benches/loop.py` (wave.txt
 lock_offsets.csv and lock_meta.txt, which that bench writes) and writes a small PNG whose title
 names the run.
 
-Usage: plots/lock.py RUN_FOLDER OUT.png
+Usage: plots/lock.py RUN_FOLDER OUT.png [RUN NAME]
 """
 import pathlib
 import sys
@@ -21,6 +21,8 @@ o = np.loadtxt(run / "lock_offsets.csv", delimiter=",", skiprows=1)
 meta = (run / "lock_meta.txt").read_text().splitlines()
 t_en = float(meta[0])
 title = meta[1] if len(meta) > 1 else ""
+if len(sys.argv) > 3:
+    title = f"{sys.argv[3]}: {title}"
 t = w[:, 0]
 sel = t >= t_en
 fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True, dpi=90)
