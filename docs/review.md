@@ -17,4 +17,4 @@ signoff/kavlin.toml`), whose figures stand in the README's table and in
 | DR-7 preset settling biases counts | buffered preset (amplifier of cp_amp's kind, 300 uA output stage); the 64-cycle wait is the logic's | preset bench: goal settle_cycles <= 64 at every corner | 34 / 68 / 25 cycles at tt / ss / ff (`python3 benches/preset.py`; 78 at ss in `signoff sim ... preset` with the resized filter): ss misses, pending |
 | DR-8 static phase error under mismatch | reset pulse 13.9 / 18.5 / 10.6 ps; pump devices in five parallel instances with an up/down replica servo; complementary amplifier input | detector bench goal reset_max_ps <= 25; pump_unit goals match_max_pct <= 5, match_est_pct <= 5, amp_offset_est_mv <= 12; static_phase_error over 30 seeds needs the pump bench (later build) | reset met at every corner; match 3.7 / 13.9 / 1.7 %, estimated 2.2-sigma match 18.6 / 13.1 / 24.7 % and amplifier offset 29.9 / 30.4 / 29.7 mV (`python3 benches/pump_unit.py`): not met within the device budgets, pending |
 | DR-9 lock detector samples a changing count | (logic) count sampled on the falling reference edge, then retimed | the logic's RTL bench with div at random phases | next build (logic), pending |
-| DR-10 CPU budget | the loop bench starts the transistor loop at its lock point (oscillator search, vctrl held, reference placed on the divider's edge) and runs 300 ns closed, the last 64 cycles judged | `.ci/run` prints the CPU minutes of each bench at each corner (figure bench_cpu_min); the README records them | loop 17.3 / 15.0 CPU min at tt / ss, ff not finished (chgtol 1e-16); 72.7 CPU min for everything but the loop at ff in the CI run (the README lists each); the total waits for the ff loop, pending as cpu_budget |
+| DR-10 CPU budget | the loop bench starts the transistor loop at its lock point (oscillator search, vctrl held, reference placed on the divider's edge) and runs 300 ns closed, the last 64 cycles judged | `.ci/run` prints the CPU minutes of each bench at each corner (figure bench_cpu_min); the README records them | loop 17.3 / 15.0 / 46.1 CPU min at tt / ss / ff (ff with chgtol 1e-16); the whole sign-off 118.8 CPU min against 180 (CI run on cd7d0df, listed in the README) |
