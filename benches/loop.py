@@ -26,6 +26,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "lib"))
 import kspice  # noqa: E402
+from redlib import edges  # noqa: E402  (threshold crossings, shared with the detector benches)
 import numpy as np  # noqa: E402
 
 N = 16
@@ -235,13 +236,6 @@ def read_wave(path):
     if d.ndim != 2 or d.shape[0] < 100:
         raise kspice.BenchError(f"{path}: no waveform")
     return d
-
-
-def edges(t, v, level, rising=True):
-    s = v - level
-    idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else \
-        np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
-    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
 
 
 def pulses_wider(t, v, level, width):
