@@ -3,9 +3,14 @@
 PY ?= /usr/bin/python3
 CORNER ?= tt
 
-.PHONY: lock test vco preset clean
+.PHONY: setup lock test vco preset clean
 
-lock:
+# The one set-up of a fresh machine (the same list .ci/run installs): Debian packages, and a check
+# of the machine's own tools (ngspice, signoff, Icarus, Verilator, Yosys) and of the ASAP7 kit.
+setup:
+	bash .ci/setup.sh
+
+lock: setup
 	$(PY) benches/loop.py --corner $(CORNER)
 	$(PY) plots/lock.py build/dev/loop plots/lock_$(CORNER).png
 
@@ -15,7 +20,7 @@ vco:
 preset:
 	$(PY) benches/preset.py --corner $(CORNER)
 
-test:
+test: setup
 	signoff run signoff/kavlin.toml
 
 clean:
