@@ -137,7 +137,7 @@ What is not met yet, and what is not built yet (the logic, the real-number model
 budget, the 30-seed pump and duty benches, the wire-load study, the flow), stands with its
 reason in `signoff/pending`. The design failures met on the way, each with its cause and fix,
 are in `docs/notes/`; the review table is `docs/review.md`, and the second review's cases are in
-`doc/design_review.rst`.
+`docs/second-review.md`.
 
 ## Set up and run
 
@@ -171,7 +171,7 @@ signoff/       kavlin.toml (benches and the project's goals), the locked kavlin.
                pending (what is not met yet, with its reason)
 docs/          block datasheets, the review table (review.md), the logic's rules (logic.md),
                notes/ (design failures: what failed, cause, fix)
-doc/           design_review.rst: the cases of the second plan review
+docs/second-review.md  the cases of the second plan review (one docs/ folder in Markdown, RV-7)
 plots/         small PNGs beside the scripts that draw them
 .ci/run        CI: installs, runs `make test`, prints the pending list and CPU per bench
 ```
