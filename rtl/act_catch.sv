@@ -1,3 +1,4 @@
+`timescale 1ns / 1ps
 // act_catch: second-pump activity (cp2_act = up2 | dn2, asynchronous) seen on the reference
 // clock. The level goes through a two-flop synchroniser; a toggle flop clocked by cp2_act's rising
 // edge, synchronised the same way, also catches a pulse shorter than a reference period.

@@ -1,3 +1,4 @@
+`timescale 1ns / 1ps
 // freq_count: divided-clock edges counted against the reference (architecture section 6, DR-9).
 //
 // A small Gray-coded counter runs on div. Its value is sampled on the FALLING reference edge,

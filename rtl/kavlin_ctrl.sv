@@ -1,3 +1,4 @@
+`timescale 1ns / 1ps
 // kavlin_ctrl: Kavlin-Core logic top (architecture section 7): register bus, sequencer,
 // divided-edge counter, lock detector and the analog controls. Everything runs on the 250 MHz
 // reference; n<4:0> and en come from flip-flops on the FALLING reference edge, 2 ns from the

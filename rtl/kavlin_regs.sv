@@ -1,3 +1,4 @@
+`timescale 1ns / 1ps
 // kavlin_regs: the register bank (architecture section 7; map in the register map document).
 // Bus synchronous to the reference's rising edge: a write when sel & wr, a read when sel & !wr,
 // rdata registered (valid after the edge that sampled the read) and held otherwise.

@@ -1,3 +1,4 @@
+`timescale 1ns / 1ps
 // kavlin_seq: the start-up sequencer (architecture sections 4 and 7; design review DR-1, DR-4,
 // DR-6, DR-7, RV-1; second review, cases 2 and 4).
 //
@@ -16,8 +17,9 @@
 //   CLOSE: pre_en = 0, then en requested (the top raises en on a falling reference edge).
 //   LOCK_WAIT: lock_detect from fresh windows; LOCKED at lock, PRESET after TIMEOUT_WIN windows.
 //   LOCKED: loss of lock sets lol, PRESET (LOCK_WAIT when manual); second-pump activity clears
-//         lock, sets lol, LOCK_WAIT with the loop closed; an accepted write of N: LOCK_WAIT with
-//         the loop closed, trim and band kept, lol not set.
+//         lock, sets lol, LOCK_WAIT with the loop closed, also when it comes within GRACE cycles
+//         after a loss of lock (a step beyond 2 pi moves the counts first); an accepted write of
+//         N: LOCK_WAIT with the loop closed, trim and band kept, lol not set.
 // An accepted write of N or a restart request returns PRESET, CLOSE, BAND, TRIM, LOCK_WAIT and
 // NO_BAND to PRESET; in BIAS it is taken at once since nothing has been counted yet, and BIAS
 // still runs its full 2 us. manual (latched in PRESET): band and trim from the registers, no
@@ -31,7 +33,8 @@ module kavlin_seq #(
   parameter int TIMEOUT_WIN = 32,
   parameter int TAP_MID     = 8,
   parameter int TAP_LO      = 1,
-  parameter int TAP_HI      = 14
+  parameter int TAP_HI      = 14,
+  parameter int GRACE       = 8          // cycles a loss of lock waits for second-pump activity
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -92,6 +95,8 @@ module kavlin_seq #(
   logic [15:0] c_lo, c1, c8, c14, c_off;
   logic [8:0]  tap16;
   logic [7:0]  code;
+  logic        lost_p;                          // loss of lock held for GRACE cycles
+  logic [3:0]  grace;
 
   // ---- measurement: WAIT cycles, then a window of freq_count ----
   logic        m_req, m_ok, m_wait, m_count;
@@ -135,7 +140,7 @@ module kavlin_seq #(
       state <= S_BIAS; step <= P_SAR; timer <= '0; man_run <= 1'b0;
       band_s <= 4'd8; sar_b <= '0; sar_bit <= 4'd8;
       c_lo <= '0; c1 <= '0; c8 <= '0; c14 <= '0; c_off <= '0;
-      tap16 <= '0; code <= CODE_PU;
+      tap16 <= '0; code <= CODE_PU; lost_p <= 1'b0; grace <= '0;
       m_req <= 1'b0; d_start <= 1'b0; d_num <= '0; d_den <= '0;
       ld_run <= 1'b0; ld_clr <= 1'b0;
       pre_en <= 1'b0; pre_sel <= 4'(TAP_MID); pre_step <= 1'b0; en_req <= 1'b0; bias_en <= 1'b0;
@@ -148,6 +153,9 @@ module kavlin_seq #(
       ld_clr  <= 1'b0;
       lol_set <= 1'b0;
       timer   <= timer + 1'b1;
+      if (state != S_LOCKED) begin
+        lost_p <= 1'b0; grace <= '0;
+      end
 
       case (state)
         // ------------------------------------------------------------------------------------
@@ -320,13 +328,18 @@ module kavlin_seq #(
         end
         // ------------------------------------------------------------------------------------
         S_LOCKED: begin
+          // A reference phase step beyond 2 pi moves the counts at once and raises second-pump
+          // activity a cycle or two later, through the synchroniser: a loss of lock is held
+          // GRACE cycles (lost_p) and becomes range extension if activity is seen meanwhile.
+          if (ld_lost) lost_p <= 1'b1;
+          if (lost_p) grace <= grace + 1'b1;
           if (restart) begin
             state <= S_PRESET; timer <= '0; en_req <= 1'b0; ld_run <= 1'b0; lock <= 1'b0;
           end else if (n_wr || cp2_seen) begin
             // the loop stays closed: the divider takes the new N itself, or range extension acts
             state <= S_LOCK_WAIT; timer <= '0; ld_clr <= 1'b1; lock <= 1'b0;
-            if (cp2_seen || ld_lost) lol_set <= 1'b1;
-          end else if (ld_lost) begin
+            if (cp2_seen || ld_lost || lost_p) lol_set <= 1'b1;
+          end else if (lost_p && grace == 4'(GRACE - 1)) begin
             lol_set <= 1'b1; lock <= 1'b0; timer <= '0;
             if (manual) begin
               state <= S_LOCK_WAIT; ld_clr <= 1'b1;

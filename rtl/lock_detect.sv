@@ -1,3 +1,4 @@
+`timescale 1ns / 1ps
 // lock_detect: lock and loss of lock from the divided-edge counts (architecture section 7;
 // second review, case 5).
 //

@@ -1,3 +1,4 @@
+`timescale 1ns / 1ps
 // seq_div: unsigned restoring divider, one quotient bit a reference cycle (no combinational
 // divider). q = num / den, r = num % den; den = 0 gives q = all ones.
 module seq_div #(

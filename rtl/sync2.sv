@@ -1,3 +1,4 @@
+`timescale 1ns / 1ps
 // sync2: two-flop synchroniser of an asynchronous level onto the reference's rising edge.
 module sync2 (
   input  logic clk,
