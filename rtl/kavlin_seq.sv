@@ -15,7 +15,9 @@
 //         divider; a code outside 16..255 or dcount <= 0 sets trim_err and keeps code 160. The
 //         preset then holds the tap nearest the predicted lock point for WAIT cycles.
 //   CLOSE: pre_en = 0, then en requested (the top raises en on a falling reference edge).
-//   LOCK_WAIT: lock_detect from fresh windows; LOCKED at lock, PRESET after TIMEOUT_WIN windows.
+//   LOCK_WAIT: lock_detect from fresh windows, started again at any second-pump activity (so a
+//         second pump held on never reads as lock); LOCKED at lock, PRESET after TIMEOUT_WIN
+//         windows.
 //   LOCKED: loss of lock sets lol, PRESET (LOCK_WAIT when manual); second-pump activity clears
 //         lock, sets lol, LOCK_WAIT with the loop closed, also when it comes within GRACE cycles
 //         after a loss of lock (a step beyond 2 pi moves the counts first); an accepted write of
@@ -320,6 +322,8 @@ module kavlin_seq #(
           lock <= 1'b0;
           if (go_preset) begin
             state <= S_PRESET; timer <= '0; en_req <= 1'b0; ld_run <= 1'b0;
+          end else if (cp2_seen) begin
+            ld_clr <= 1'b1;                 // the four windows count from the last activity
           end else if (ld_lock && !ld_clr) begin
             state <= S_LOCKED; lock <= 1'b1;
           end else if (timer == 14'(TIMEOUT_WIN * 256 - 1)) begin

@@ -19,10 +19,12 @@ module kavlin_tb;
   localparam real TREF    = 4000.0;      // ps
   localparam real FREF    = 250.0e6;
   localparam real VDD     = 0.70;
-  localparam real DV_STEP = 0.077;       // trim step ib * (Rstep + Rsc), about 4 taps
+  // trim step ib * (Rstep + Rsc): about 4 taps (77 mV) at the design's TRIM_P of 107000, scaled
+  // with the design's TRIM_P_DEFAULT so that the codes stay near 200 to 245 whatever it is set to
+  real    dv_step = 0.077;
   localparam real VLO     = 0.20, VHI = 0.50;   // control window
   localparam real T_PULL  = 1.0e6;       // ps: pull-in of the ideal loop after closing
-  localparam int  TRIM_P_DEF = 107000;
+  integer trim_p_def = 107000;           // the design's TRIM_P_DEFAULT, read at time 0
 
   real    fscale  = 1.0;                 // 0.45 or 4.0: a reference no band reaches
   real    phi0    = 0.0;                 // ps, divided edge after the rising reference edge
@@ -97,7 +99,7 @@ module kavlin_tb;
   realtime t_pull_end = 0.0;
   integer  n_last = 16, band_last = 0;
   always @(posedge ref_clk) if (!force_lock) begin
-    if (pre_en) vhold = vtap(pre_sel) + (pre_step ? DV_STEP : 0.0);
+    if (pre_en) vhold = vtap(pre_sel) + (pre_step ? dv_step : 0.0);
     if (!(en && !pre_en)) begin
       lmode = L_OPEN;
       fv = fvco(band, vhold);
@@ -225,7 +227,7 @@ module kavlin_tb;
     return fvco(b, v) / nn * cycles * TREF * 1.0e-12;
   endfunction
 
-  integer trim_p_now = TRIM_P_DEF;
+  integer trim_p_now = 107000;
 
   // A start-up that ended LOCKED: band nearest the target, prediction, tap, dcount and code
   // against this model for the N now set (the trim of the final N).
@@ -257,21 +259,24 @@ module kavlin_tb;
     e = tt - (pred - 2.0); if (e < 0) e = -e;
     if (e > 0.6) fail($sformatf("%s: trim tap %0d, expected near %0.2f", what, tt, pred - 2.0));
     // dcount and code
-    dcm = cnt(b, vtap(tt) + DV_STEP, nn, 4096.0) - cnt(b, vtap(tt), nn, 4096.0);
+    dcm = cnt(b, vtap(tt) + dv_step, nn, 4096.0) - cnt(b, vtap(tt), nn, 4096.0);
     e = dci - dcm; if (e < 0) e = -e;
     if (e > 2.0) fail($sformatf("%s: dcount %0d, modelled %0.1f", what, dci, dcm));
     codem = trim_p_now / dcm;
     e = cht - codem; if (e < 0) e = -e;
-    if (e > 1.0)
+    if (codem < 15.0 || codem > 256.0) begin      // out of 16..255: trim_err and code 160
+      if (!st[3] || cht != 8'd160)
+        fail($sformatf("%s: modelled code %0.2f out of range, trim_err %b code %0d", what, codem, st[3], cht));
+    end else if (e > 1.0)
       fail($sformatf("%s: trim code %0d, the modelled dcount %0.1f implies %0.2f (N %0d)",
                      what, cht, dcm, codem, nn));
+    else if (st[3]) fail($sformatf("%s: trim_err set", what));
     if (dci > 0) begin
       code_int = (trim_p_now + dci / 2) / dci;
       if (code_int >= 16 && code_int <= 255 && cht != code_int)
         fail($sformatf("%s: trim code %0d, round(TRIM_P / %0d) = %0d", what, cht, dci, code_int));
     end
     if (trim !== cht) fail($sformatf("%s: trim output %0d, chosen %0d", what, trim, cht));
-    if (st[3]) fail($sformatf("%s: trim_err set", what));
     $display("  %s: N %0d band %0d (nearest %0d) lock tap %0d (%0.2f) trim tap %0d dcount %0d (model %0.1f) code %0d (model %0.2f)",
              what, nn, b, best, lt, pred, tt, dci, dcm, cht, codem);
   endtask
@@ -313,6 +318,9 @@ module kavlin_tb;
       if (r < 4) m = 8'hff;
       lines = lines + 1;
       if (op == "W") bus_write(a[3:0], d[7:0]);
+      else if (op == "S") bus_write(a[3:0], 8'((trim_p_def >> (8 * d)) & 8'hff));
+      else if (op == "D") expect_reg(a[3:0], 8'((trim_p_def >> (8 * d)) & 8'hff), 8'hff,
+                                     $sformatf("register vector %0d", lines));
       else if (op == "R") expect_reg(a[3:0], d[7:0], m[7:0], $sformatf("register vector %0d", lines));
       else fail($sformatf("register vector %0d: unknown operation %s", lines, op));
     end
@@ -398,6 +406,12 @@ module kavlin_tb;
 
   initial begin : main
     if ($value$plusargs("cases=%s", cases)) ;
+    trim_p_def = dut.TRIM_P_DEFAULT;
+    trim_p_now = trim_p_def;
+    dv_step = 0.077 * trim_p_def / 107000.0;
+    if (dv_step < 0.04) dv_step = 0.04;
+    if (dv_step > 0.12) dv_step = 0.12;
+    $display("  design TRIM_P_DEFAULT %0d, modelled trim step %0.1f mV", trim_p_def, 1000.0 * dv_step);
     if ($value$plusargs("dr9=%d", dr9_n)) ;
     $display("Kavlin-Core logic bench");
     #1 rst_n = 1'b0;                              // a falling edge: every asynchronous reset acts
@@ -469,6 +483,30 @@ module kavlin_tb;
       $display("  LOCK_WAIT timeout after %0d cycles", lw_cycles);
       loop_dead = 0;
       startup_done("start-up after the timeout", 40000);
+    end
+
+    // ---- a trim out of range: trim_err, the power-up code 160, and the loop still closes ----
+    begin
+      bus_write(A_TP0, 8'hff); bus_write(A_TP1, 8'hff); bus_write(A_TP2, 8'h0f);
+      trim_p_now = 20'hfffff;                     // code = 1048575 / dcount, far above 255
+      restart_req();
+      startup_done("start-up with TRIM_P 1048575 (code above 255)", 40000);
+      bus_write(A_TP0, 8'(trim_p_def & 8'hff)); bus_write(A_TP1, 8'((trim_p_def >> 8) & 8'hff));
+      bus_write(A_TP2, 8'((trim_p_def >> 16) & 8'hff));
+      trim_p_now = trim_p_def;
+      dv_step = 0.0;                              // no step: dcount 0 or +-1
+      restart_req();
+      wait_state(S_LOCKED, 40000, "start-up with no trim step", ok);
+      bus_read(A_STAT, stat); bus_read(A_CHT, rd);
+      if (!stat[3] || rd != 8'd160 || trim !== 8'd160)
+        fail($sformatf("no trim step: trim_err %b, code %0d (expected trim_err and 160)", stat[3], rd));
+      dv_step = 0.077 * trim_p_def / 107000.0;
+      if (dv_step < 0.04) dv_step = 0.04;
+      if (dv_step > 0.12) dv_step = 0.12;
+      restart_req();
+      startup_done("start-up after the trim errors", 40000);
+      bus_read(A_STAT, stat);
+      if (stat[3]) fail("trim_err not cleared by a good trim");
     end
 
     // ---- case 2: second-pump activity while LOCKED (red_en = 1) ----
