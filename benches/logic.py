@@ -16,7 +16,8 @@ What the bench checks (each failed check prints "FAIL <name>" and counts once):
     for the final N, and equal to round(TRIM_P / dcount) of the measured dcount;
   - DR-9: the divided clock locked at 1000 phases (fixed seed) within +-100 ps of the rising
     reference edge, +-10 ps on each edge: lock within five windows every time;
-  - case 2: second-pump activity while LOCKED (a 3 pi step, and a 1 ns pulse) goes to
+  - case 2: second-pump activity while LOCKED (a 3 pi lagging step, a 3.2 pi leading step whose
+    counts move before the activity is seen, and a 1 ns pulse) goes to
     LOCK_WAIT with en held, sets lol, never PRESET, and lock is regained;
   - case 5: divided clock 0.3 % slow with red_en = 0: lol within 3 us, then PRESET;
   - a reference no band reaches (oscillator too slow, too fast): NO_BAND, lock never;

@@ -30,6 +30,7 @@ module kavlin_tb;
   real    phi0    = 0.0;                 // ps, divided edge after the rising reference edge
   real    jit     = 10.0;                // ps, uniform +-jit on every divided edge in lock
   real    phi_x   = 0.0;                 // ps, extra lag of a reference phase step (case 2)
+  real    step_amp = 6000.0;             // ps, its size at the step (6000 ps = 1.5 periods, 3 pi)
   real    t_step  = 0.0;
   bit     step_on = 0;
   bit     force_lock = 0;                // divided clock locked whatever the logic does (DR-9)
@@ -135,8 +136,8 @@ module kavlin_tb;
       end else if (force_lock || lmode == L_LOCK) begin
         ph = phi0 + (2.0 * urand() - 1.0) * jit;
         if (step_on) begin
-          phi_x = 6000.0 * $exp(-($realtime - t_step) / 200.0e3);
-          if (phi_x < 1.0) begin phi_x = 0.0; step_on = 0; end
+          phi_x = step_amp * $exp(-($realtime - t_step) / 200.0e3);
+          if (phi_x < 1.0 && phi_x > -1.0) begin phi_x = 0.0; step_on = 0; end
           ph = ph + phi_x;
         end
         if (!was_locked) begin
@@ -402,6 +403,7 @@ module kavlin_tb;
   real    t_case5, phimin, phimax;
   logic [7:0] rd, stat;
   bit     ok, en_fell;
+  string  what;
   integer startup_cycles[0:7];
 
   initial begin : main
@@ -514,31 +516,41 @@ module kavlin_tb;
       bus_write(A_STAT, 8'h32);                   // clear lol and the error bits
       bus_read(A_STAT, stat);
       if (stat[1]) fail("lol not cleared by writing 1");
-      pe0 = preset_entries; lr0 = lock_rises;
-      en_fell = 0;
-      // the 3 pi reference step: the divided edge 1.5 periods late, recovering over about 1 us;
-      // k = +1 (up2) from the first reference edge until the error is back below 2 pi
-      @(posedge ref_clk); #300;
-      t_step = $realtime; phi_x = 6000.0; step_on = 1;
-      @(posedge ref_clk); #50 cp2_act = 1'b1;
-      wait_cycles(5);
-      if (state != S_LOCK_WAIT) fail("case 2: second-pump activity while LOCKED did not go to LOCK_WAIT");
-      for (i = 0; i < 400 && step_on; i++) begin
-        @(posedge ref_clk); #50;
-        if (phi_x < 4000.0) cp2_act = 1'b0;
-        if (!en) en_fell = 1;
+      // Reference phase steps, recovering over about 1 us. Lagging, 3 pi: k = +1 (up2) from the
+      // first reference edge until the error is back below 2 pi. Leading, 3.2 pi (inside the
+      // range extension's 4 pi): two divided edges crowd in at once, the running sum reaches 2
+      // at once, and the activity is taken to arrive 3 cycles late, so the counts move before
+      // the synchroniser shows it (the loss of lock must wait for it, kavlin_seq's GRACE).
+      for (k = 0; k < 2; k++) begin
+        pe0 = preset_entries; lr0 = lock_rises;
+        bus_write(A_STAT, 8'h02);
+        en_fell = 0;
+        step_amp = (k == 0) ? 6000.0 : -6400.0;
+        @(posedge ref_clk); #300;
+        t_step = $realtime; phi_x = step_amp; step_on = 1;
+        if (k == 0) begin @(posedge ref_clk); #50 cp2_act = 1'b1; end
+        else begin repeat (3) @(posedge ref_clk); #50 cp2_act = 1'b1; end
+        wait_cycles(5);
+        if (state != S_LOCK_WAIT)
+          fail($sformatf("case 2 (%s): second-pump activity while LOCKED did not go to LOCK_WAIT", k ? "leading" : "lagging"));
+        for (i = 0; i < 400 && step_on; i++) begin
+          @(posedge ref_clk); #50;
+          if (phi_x < 4000.0 && phi_x > -4000.0) cp2_act = 1'b0;
+          if (!en) en_fell = 1;
+        end
+        cp2_act = 1'b0;
+        for (i = 0; i < 3000 && state != S_LOCKED; i++) begin
+          @(posedge ref_clk); #1; if (!en) en_fell = 1;
+        end
+        what = k ? "case 2 (leading step)" : "case 2 (lagging step)";
+        if (state != S_LOCKED) fail({what, ": lock not regained after the step"});
+        if (preset_entries != pe0) fail({what, ": went to PRESET on second-pump activity"});
+        if (en_fell) fail({what, ": en fell (loop opened)"});
+        if (lock_rises != lr0 + 1) fail({what, ": lock not cleared and regained once"});
+        bus_read(A_STAT, stat);
+        if (!stat[1] || !lol) fail({what, ": lol not set by second-pump activity"});
+        $display("  %s: LOCK_WAIT, relocked %0d cycles after the activity ended, no PRESET", what, i);
       end
-      cp2_act = 1'b0;
-      for (i = 0; i < 3000 && state != S_LOCKED; i++) begin
-        @(posedge ref_clk); #1; if (!en) en_fell = 1;
-      end
-      if (state != S_LOCKED) fail("case 2: lock not regained after the step");
-      if (preset_entries != pe0) fail("case 2: went to PRESET on second-pump activity");
-      if (en_fell) fail("case 2: en fell (loop opened)");
-      if (lock_rises != lr0 + 1) fail("case 2: lock not cleared and regained once");
-      bus_read(A_STAT, stat);
-      if (!stat[1] || !lol) fail("case 2: lol not set by second-pump activity");
-      $display("  case 2: LOCK_WAIT, relocked after %0d cycles, no PRESET", i);
       // a short pulse (one ns) is seen as well
       lr0 = lock_rises; pe0 = preset_entries;
       @(posedge ref_clk); #1300 cp2_act = 1'b1; #1000 cp2_act = 1'b0;
