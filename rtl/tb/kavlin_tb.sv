@@ -315,8 +315,7 @@ module kavlin_tb;
       if (r <= 0) continue;
       if (line.len() < 2 || line.substr(0, 0) == "#") continue;
       r = $sscanf(line, "%s %h %h %h", op, a, d, m);
-      if (r < 3) continue;
-      if (r < 4) m = 8'hff;
+      if (r != 4) begin fail($sformatf("register vectors: bad line \"%s\"", line)); continue; end
       lines = lines + 1;
       if (op == "W") bus_write(a[3:0], d[7:0]);
       else if (op == "S") bus_write(a[3:0], 8'((trim_p_def >> (8 * d)) & 8'hff));
@@ -349,7 +348,7 @@ module kavlin_tb;
       if (r <= 0) continue;
       if (line.len() < 2 || line.substr(0, 0) == "#") continue;
       r = $sscanf(line, "%d %d %d %d", st, tg, nn, en_chk);
-      if (r < 4) continue;
+      if (r != 4) begin fail($sformatf("N-write vectors: bad line \"%s\"", line)); continue; end
       lines = lines + 1;
       what = $sformatf("N write %0d (trigger %0d, N %0d)", lines, tg, nn);
       if (st == 1) restart_req();
