@@ -302,29 +302,42 @@ module kavlin_tb;
   // ---------------------------------------------------------------- vectors
   string cases = "tests/cases";
 
+  // Vector files are read a character at a time ($fgetc, $fscanf into integers), which Icarus 12
+  // and 13 and Verilator all read alike. A line starting with '#' is a comment.
+  task automatic skip_line(input integer fd);
+    integer c;
+    c = 0;
+    while (c != 10 && c != -1) c = $fgetc(fd);
+  endtask
+
   task automatic run_reg_vectors();
-    integer fd, r, a, d, m;
-    string  line, op;
-    logic [7:0] got;
+    integer fd, r, a, d, m, c, opc;
     integer lines = 0;
     fd = $fopen({cases, "/logic_regs.vec"}, "r");
-    if (fd == 0) begin fail("register vectors: file not found"); return; end
-    while (!$feof(fd)) begin
-      line = "";
-      r = $fgets(line, fd);
-      if (r <= 0) continue;
-      if (line.len() < 2 || line.substr(0, 0) == "#") continue;
-      r = $sscanf(line, "%s %h %h %h", op, a, d, m);
-      if (r != 4) begin fail($sformatf("register vectors: bad line \"%s\"", line)); continue; end
-      lines = lines + 1;
-      if (op == "W") bus_write(a[3:0], d[7:0]);
-      else if (op == "S") bus_write(a[3:0], 8'((trim_p_def >> (8 * d)) & 8'hff));
-      else if (op == "D") expect_reg(a[3:0], 8'((trim_p_def >> (8 * d)) & 8'hff), 8'hff,
-                                     $sformatf("register vector %0d", lines));
-      else if (op == "R") expect_reg(a[3:0], d[7:0], m[7:0], $sformatf("register vector %0d", lines));
-      else fail($sformatf("register vector %0d: unknown operation %s", lines, op));
+    if (fd == 0) fail("register vectors: file not found");
+    else begin
+      while (!$feof(fd)) begin
+        c = $fgetc(fd);
+        if (c == "#") skip_line(fd);
+        else if (c == 10 || c == 13 || c == " " || c == -1) ;
+        else begin
+          opc = c;
+          r = $fscanf(fd, "%h %h %h", a, d, m);
+          skip_line(fd);
+          if (r != 3) fail($sformatf("register vectors: bad line after %0d", lines));
+          else begin
+            lines = lines + 1;
+            if (opc == "W") bus_write(a[3:0], d[7:0]);
+            else if (opc == "S") bus_write(a[3:0], 8'((trim_p_def >> (8 * d)) & 8'hff));
+            else if (opc == "D") expect_reg(a[3:0], 8'((trim_p_def >> (8 * d)) & 8'hff), 8'hff,
+                                            $sformatf("register vector %0d", lines));
+            else if (opc == "R") expect_reg(a[3:0], d[7:0], m[7:0], $sformatf("register vector %0d", lines));
+            else fail($sformatf("register vector %0d: unknown operation %0d", lines, opc));
+          end
+        end
+      end
+      $fclose(fd);
     end
-    $fclose(fd);
     if (lines < 20) fail($sformatf("register vectors: only %0d read", lines));
     $display("  register vectors: %0d", lines);
   endtask
@@ -335,65 +348,73 @@ module kavlin_tb;
   //   end 0: no check, 1: a start-up ending LOCKED with the trim of this N,
   //   2: LOCK_WAIT with the loop closed and lock regained, band and trim kept, lol not set.
   task automatic run_n_writes();
-    integer fd, r, st, tg, nn, en_chk, lines, pe0, i, cw;
-    string line, what;
+    integer fd, r, st, tg, nn, en_chk, lines, pe0, i, cw, c;
+    string what;
     bit ok;
     logic [7:0] chb0, cht0, chb1, cht1, stat;
     lines = 0;
     fd = $fopen({cases, "/logic_nwrites.vec"}, "r");
-    if (fd == 0) begin fail("N-write vectors: file not found"); return; end
-    while (!$feof(fd)) begin
-      line = "";
-      r = $fgets(line, fd);
-      if (r <= 0) continue;
-      if (line.len() < 2 || line.substr(0, 0) == "#") continue;
-      r = $sscanf(line, "%d %d %d %d", st, tg, nn, en_chk);
-      if (r != 4) begin fail($sformatf("N-write vectors: bad line \"%s\"", line)); continue; end
-      lines = lines + 1;
-      what = $sformatf("N write %0d (trigger %0d, N %0d)", lines, tg, nn);
-      if (st == 1) restart_req();
-      ok = 1;
-      case (tg)
-        8: wait_state(S_TRIM, 20000, what, ok);
-        9: begin
-             wait_state(S_TRIM, 20000, what, ok);
-             for (i = 0; i < 6000 && ok && !pre_step; i++) begin @(posedge ref_clk); #1; end
-             if (!pre_step) begin ok = 0; fail({what, ": pre_step never rose"}); end
-           end
-        10: begin
-             wait_state(S_BAND, 20000, what, ok);
-             if (ok) wait_cycles(700);
-             if (state != S_BAND) begin ok = 0; fail({what, ": BAND left before 700 cycles"}); end
-           end
-        default: wait_state(tg[3:0], 40000, what, ok);
-      endcase
-      if (!ok) continue;
-      if (en_chk == 2) begin bus_read(A_CHB, chb0); bus_read(A_CHT, cht0); end
-      pe0 = preset_entries;
-      cw = cyc;
-      bus_write(A_N, nn[7:0]);
-      wait_cycles(3);
-      if (tg == S_PRESET) begin                   // PRESET starts its 64 cycles again
-        wait_state(S_BAND, 200, what, ok);
-        if (cyc - cw < 64) fail({what, ": PRESET not restarted by the write"});
-      end else if (tg == S_LOCKED) begin
-        if (state != S_LOCK_WAIT) fail({what, ": a write of N while LOCKED did not go to LOCK_WAIT"});
-        if (!en) fail({what, ": en fell on a write of N while LOCKED"});
-      end else if (tg != S_BIAS) begin
-        if (preset_entries == pe0) fail({what, ": no restart from PRESET"});
+    if (fd == 0) fail("N-write vectors: file not found");
+    else begin
+      while (!$feof(fd)) begin
+        c = $fgetc(fd);
+        if (c == "#") skip_line(fd);
+        else if (c == 10 || c == 13 || c == " " || c == -1) ;
+        else begin
+          st = c - "0";                             // the start field is one digit
+          r = $fscanf(fd, "%d %d %d", tg, nn, en_chk);
+          skip_line(fd);
+          if (r != 3 || st < 0 || st > 1) fail($sformatf("N-write vectors: bad line after %0d", lines));
+          else begin
+            lines = lines + 1;
+            what = $sformatf("N write %0d (trigger %0d, N %0d)", lines, tg, nn);
+            if (st == 1) restart_req();
+            ok = 1;
+            case (tg)
+              8: wait_state(S_TRIM, 20000, what, ok);
+              9: begin
+                   wait_state(S_TRIM, 20000, what, ok);
+                   for (i = 0; i < 6000 && ok && !pre_step; i++) begin @(posedge ref_clk); #1; end
+                   if (!pre_step) begin ok = 0; fail({what, ": pre_step never rose"}); end
+                 end
+              10: begin
+                   wait_state(S_BAND, 20000, what, ok);
+                   if (ok) wait_cycles(700);
+                   if (state != S_BAND) begin ok = 0; fail({what, ": BAND left before 700 cycles"}); end
+                 end
+              default: wait_state(tg[3:0], 40000, what, ok);
+            endcase
+            if (ok) begin
+              if (en_chk == 2) begin bus_read(A_CHB, chb0); bus_read(A_CHT, cht0); end
+              pe0 = preset_entries;
+              cw = cyc;
+              bus_write(A_N, nn[7:0]);
+              wait_cycles(3);
+              if (tg == S_PRESET) begin                   // PRESET starts its 64 cycles again
+                wait_state(S_BAND, 200, what, ok);
+                if (cyc - cw < 64) fail({what, ": PRESET not restarted by the write"});
+              end else if (tg == S_LOCKED) begin
+                if (state != S_LOCK_WAIT) fail({what, ": a write of N while LOCKED did not go to LOCK_WAIT"});
+                if (!en) fail({what, ": en fell on a write of N while LOCKED"});
+              end else if (tg != S_BIAS) begin
+                if (preset_entries == pe0) fail({what, ": no restart from PRESET"});
+              end
+              if (en_chk == 1) startup_done(what, 40000);
+              else if (en_chk == 2) begin
+                wait_state(S_LOCKED, 6000, what, ok);
+                if (preset_entries != pe0) fail({what, ": went through PRESET"});
+                bus_read(A_CHB, chb1); bus_read(A_CHT, cht1); bus_read(A_STAT, stat);
+                if (chb1 != chb0 || cht1 != cht0 || band !== chb0[3:0] || trim !== cht0)
+                  fail({what, ": band or trim changed on a locked N change"});
+                if (stat[1]) fail({what, ": lol set by a write of N"});
+                $display("  %s: relocked with the loop closed, band %0d trim %0d kept", what, chb1, cht1);
+              end
+            end
+          end
+        end
       end
-      if (en_chk == 1) startup_done(what, 40000);
-      else if (en_chk == 2) begin
-        wait_state(S_LOCKED, 6000, what, ok);
-        if (preset_entries != pe0) fail({what, ": went through PRESET"});
-        bus_read(A_CHB, chb1); bus_read(A_CHT, cht1); bus_read(A_STAT, stat);
-        if (chb1 != chb0 || cht1 != cht0 || band !== chb0[3:0] || trim !== cht0)
-          fail({what, ": band or trim changed on a locked N change"});
-        if (stat[1]) fail({what, ": lol set by a write of N"});
-        $display("  %s: relocked with the loop closed, band %0d trim %0d kept", what, chb1, cht1);
-      end
+      $fclose(fd);
     end
-    $fclose(fd);
     if (lines < 9) fail($sformatf("N-write vectors: only %0d read", lines));
   endtask
 
@@ -621,13 +642,15 @@ module kavlin_tb;
         for (i = 0; i < 300 && !ok; i++) begin
           if (state == S_LOCK_WAIT) ok = 1; else begin @(posedge ref_clk); #1; end
         end
-        if (!ok) begin dr9_bad = dr9_bad + 1; continue; end
-        c_lw = cyc;
-        for (i = 0; i < 5 * 16 && state != S_LOCKED; i++) wait_cycles(16);
-        if (state != S_LOCKED || lock_rise_cyc - c_lw > 5 * 256) begin
-          dr9_bad = dr9_bad + 1;
-          if (dr9_bad <= 5) $display("  DR-9: no lock within five windows at phase %0.1f ps", phi0);
-        end else if (lock_rise_cyc - c_lw > dr9_max) dr9_max = lock_rise_cyc - c_lw;
+        if (!ok) dr9_bad = dr9_bad + 1;
+        else begin
+          c_lw = cyc;
+          for (i = 0; i < 5 * 16 && state != S_LOCKED; i++) wait_cycles(16);
+          if (state != S_LOCKED || lock_rise_cyc - c_lw > 5 * 256) begin
+            dr9_bad = dr9_bad + 1;
+            if (dr9_bad <= 5) $display("  DR-9: no lock within five windows at phase %0.1f ps", phi0);
+          end else if (lock_rise_cyc - c_lw > dr9_max) dr9_max = lock_rise_cyc - c_lw;
+        end
       end
       if (dr9_bad) fail($sformatf("DR-9: %0d of 1000 phases did not lock within five windows", dr9_bad));
       $display("  DR-9: 1000 phases from %0.1f to %0.1f ps, %0d without lock in five windows, slowest lock %0d cycles",
