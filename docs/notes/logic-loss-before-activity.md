@@ -3,8 +3,9 @@
 **What failed.** With the sequencer deciding a loss of lock in the cycle the lock detector
 reports it (GRACE = 1 in `kavlin_seq`, on a copy), the logic bench's leading 3.2π reference step
 went LOCKED -> PRESET (the loop opened, a new band search and trim) instead of LOCKED ->
-LOCK_WAIT with the loop closed: case 2 of the second review failed (five failures, all in the
-leading step; the lagging 3π step passed).
+LOCK_WAIT with the loop closed: case 2 of the second review failed (12 failures: five in the
+leading step, the rest in the checks that followed while the sequencer started up again; the
+lagging 3π step passed).
 
 **Cause.** A step beyond 2π moves the divided-edge counts at once: two edges crowd into one
 reference period, and the running error sum reaches +2 about three cycles later (falling-edge
