@@ -223,7 +223,6 @@ module kavlin_tb;
   endtask
 
   // ---------------------------------------------------------------- expected band and trim
-  real  cnt_w;                           // counts in a band window
   function automatic real cnt(input int b, input real v, input int nn, input real cycles);
     return fvco(b, v) / nn * cycles * TREF * 1.0e-12;
   endfunction
@@ -419,7 +418,7 @@ module kavlin_tb;
   endtask
 
   // ---------------------------------------------------------------- the sequence of tests
-  integer t0c, lr0, pe0, fails0, dr9_bad, dr9_max, i, k, c_lw, c_lock, lw_cycles, dr9_n = 1000;
+  integer t0c, lr0, pe0, dr9_bad, dr9_max, i, k, c_lw, lw_cycles, dr9_n = 1000;
   real    t_case5, phimin, phimax;
   logic [7:0] rd, stat;
   bit     ok, en_fell;
@@ -441,7 +440,6 @@ module kavlin_tb;
     repeat (5) @(posedge ref_clk);
     #100 rst_n = 1'b1;
     t0c = cyc;
-    if (state != S_BIAS || bias_en) ;             // bias_en rises on the first edge
     run_reg_vectors();
     if (state != S_BIAS) fail("register vectors ran past BIAS");
     // first start-up: timing of each state
@@ -574,7 +572,6 @@ module kavlin_tb;
       // a short pulse (one ns) is seen as well
       lr0 = lock_rises; pe0 = preset_entries;
       @(posedge ref_clk); #1300 cp2_act = 1'b1; #1000 cp2_act = 1'b0;
-      if (trace) $display("    [%0d] short pulse done at %0.3f us, tog %b", cyc, $realtime/1e6, dut.u_cp2.tog);
       wait_cycles(6);
       if (state != S_LOCK_WAIT) fail("case 2: a 1 ns second-pump pulse was not seen");
       wait_state(S_LOCKED, 3000, "case 2: relock after a short pulse", ok);
