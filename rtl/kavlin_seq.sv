@@ -322,12 +322,12 @@ module kavlin_seq #(
           lock <= 1'b0;
           if (go_preset) begin
             state <= S_PRESET; timer <= '0; en_req <= 1'b0; ld_run <= 1'b0;
+          end else if (timer == 14'(TIMEOUT_WIN * 256 - 1)) begin
+            state <= S_PRESET; timer <= '0; en_req <= 1'b0; ld_run <= 1'b0;
           end else if (cp2_seen) begin
             ld_clr <= 1'b1;                 // the four windows count from the last activity
           end else if (ld_lock && !ld_clr) begin
             state <= S_LOCKED; lock <= 1'b1;
-          end else if (timer == 14'(TIMEOUT_WIN * 256 - 1)) begin
-            state <= S_PRESET; timer <= '0; en_req <= 1'b0; ld_run <= 1'b0;
           end
         end
         // ------------------------------------------------------------------------------------

@@ -505,6 +505,20 @@ module kavlin_tb;
       startup_done("start-up after the timeout", 40000);
     end
 
+    // ---- a second pump held on (RV-14): never read as lock, LOCK_WAIT times out ----
+    begin
+      lr0 = lock_rises;
+      restart_req();
+      wait_state(S_LOCK_WAIT, 20000, "second pump held on: LOCK_WAIT", ok);
+      #1000 cp2_act = 1'b1;                      // the loop itself locks (the bench's ideal loop)
+      c_lw = cyc;
+      wait_state(S_PRESET, 9000, "second pump held on: back to PRESET", ok);
+      cp2_act = 1'b0;
+      if (lock_rises != lr0) fail("lock asserted with the second pump held on");
+      $display("  second pump held on: no lock, PRESET after %0d cycles", cyc - c_lw);
+      startup_done("start-up after the second pump held on", 40000);
+    end
+
     // ---- a trim out of range: trim_err, the power-up code 160, and the loop still closes ----
     begin
       bus_write(A_TP0, 8'hff); bus_write(A_TP1, 8'hff); bus_write(A_TP2, 8'h0f);
