@@ -22,6 +22,9 @@ What the bench checks (each failed check prints "FAIL <name>" and counts once):
   - case 5: divided clock 0.3 % slow with red_en = 0: lol within 3 us, then PRESET;
   - a reference no band reaches (oscillator too slow, too fast): NO_BAND, lock never;
   - LOCK_WAIT timeout (a dead loop): PRESET after 32 windows of 256 cycles, lock never;
+  - a second pump held on through LOCK_WAIT (RV-14): never read as lock, PRESET at the timeout;
+  - trim errors: TRIM_P 1048575 (code above 255) and no trim step (dcount 0): trim_err, code 160,
+    the loop still locks, and trim_err clears at the next good trim;
   - manual mode: band and trim from the registers, no BAND or TRIM, loss of lock no restart;
   - monitors: en and pre_en never both high, en only in CLOSE, LOCK_WAIT, LOCKED (DR-4),
     n<4:0> changes and en rises only on a falling reference edge, lock = (state LOCKED).

@@ -50,7 +50,8 @@ LOCK_WAIT timeout 32 windows of 256 cycles, search taps 8 (0.50 VDD), 1 and 14 (
   requested, and `en` rises on the next falling reference edge (a negative-edge flip-flop);
   `red_en` follows its register.
 - **LOCK_WAIT**: the lock detector from fresh windows. Any second-pump activity seen here starts its
-  four windows again, so a second pump held on never reads as lock (RV-14). LOCKED when lock is
+  four windows again, so a second pump held on never reads as lock (RV-14; the bench holds cp2_act
+high through LOCK_WAIT and sees no lock and PRESET after 8192 cycles). LOCKED when lock is
   declared; back to PRESET after 32 windows of 256 cycles without lock (nothing hangs).
 - **LOCKED**: `lock` = 1. Loss of lock sets `lol` and returns to PRESET (to LOCK_WAIT with the loop
   closed when `manual` = 1). Second-pump activity clears `lock`, sets `lol` and goes to LOCK_WAIT
