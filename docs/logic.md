@@ -73,7 +73,7 @@ registers; otherwise the search's band and the trim's code.
 ## Start-up timing
 
 Reference cycles of 4 ns, from the release of reset to LOCKED at N = 16, as the logic bench ran it
-(`python3 benches/logic.py`, commit e6e1a64; its line "start-up timing"). The bench's ideal loop
+(`python3 benches/logic.py`, commit 591f472; its line "start-up timing"). The bench's ideal loop
 pulls in 1 us (250 cycles) after CLOSE; the real loop's pull-in adds to LOCK_WAIT instead.
 
 | state | cycles | us | made of |
@@ -126,7 +126,7 @@ for it.
   whatever red_en is, so this never fires in lock.
 - Logic bench: div 0.3 % slow (255.2 edges per window on average) with red_en = 0 sets lol
   2.06 us after the slip starts, within the 3 us required (`python3 benches/logic.py`, commit
-  e6e1a64, figure `lol_case5_us`). With the sum checked only at window ends the worst case would
+  591f472, figure `lol_case5_us`). With the sum checked only at window ends the worst case would
   be about 3.0 us by arithmetic (two edges lost, 167 and 500 cycles after the slip starts from an
   edge on the rising reference edge, then up to 256 cycles to the window's end), hence the check
   every cycle.
@@ -137,26 +137,26 @@ The Gray counter on div changes one bit per divided edge; the falling-edge sampl
 the divided edge in lock, and the sample is retimed on the rising edge. Logic bench: the divided
 clock locked at 1000 phases from a fixed seed, uniform within +-100 ps of the rising reference
 edge and +-10 ps on each edge: all 1000 lock within five windows (slowest 1026 cycles, four
-windows and the pipeline; `python3 benches/logic.py`, commit e6e1a64, figure `dr9_unlocked` = 0).
+windows and the pipeline; `python3 benches/logic.py`, commit 591f472, figure `dr9_unlocked` = 0).
 The planted fault `tests/cases/fault_lockdet_rising.patch` (the sample on the rising edge) leaves
-72 of the 1000 phases without lock in five windows and fails the bench with 18 failures (run
-by hand on a patched copy, commit e6e1a64).
+62 of the 1000 phases without lock in five windows and fails the bench with 17 failures (run
+by hand on a patched copy, commit 591f472).
 
 ## The logic bench
 
 `rtl/tb/kavlin_tb.sv`, self-checking, under Icarus Verilog 13 (`iverilog -g2012`, the one the
 command bench calls from PATH); it also passes, with no failure, under Icarus Verilog 12.0 (the
 Debian package `iverilog`) and under Verilator 5.046 (`verilator --binary --timing`), both run
-by hand at commit e6e1a64. Its stimuli are `tests/cases/logic_regs.vec`
+by hand at commit 591f472. Its stimuli are `tests/cases/logic_regs.vec`
 (register vectors) and `tests/cases/logic_nwrites.vec` (the N writes of case 4). The analog side is
 a behavioural model: 16 bands 12 % apart with an S-shaped tuning curve (about +-15 % over the
 0.20 to 0.50 V window), the preset's taps and trim step (77 mV at TRIM_P 107000, scaled with the
 design's TRIM_P_DEFAULT so that the codes stay in range), a divider that takes N at its own
 terminal count, and an ideal loop. The command bench `benches/logic.py` builds and runs it and
 prints `failures`, `dr9_unlocked`, `lol_case5_us`, `startup_us` and `bench_cpu_min` (0.47 to
-0.60 CPU minute over the runs of commit e6e1a64, 1.36 million reference cycles; the 1000 phases of
-DR-9 take four fifths of it). The checks are listed in that script's docstring. The planted fault
-`tests/cases/fault_skip_trim.patch` (BAND straight to CLOSE with code 160) fails it with 55
+0.60 CPU minute over the runs of commits e6e1a64 to 591f472; 1.40 million reference cycles, of
+which the 1000 phases of DR-9 take about 1.1 million). The checks are listed in that script's docstring. The planted fault
+`tests/cases/fault_skip_trim.patch` (BAND straight to CLOSE with code 160) fails it with 59
 failures (same run): dcount 0 against the modelled dcount, code 160 against 200 to 245 where the
 trim runs.
 
