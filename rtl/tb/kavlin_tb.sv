@@ -287,6 +287,9 @@ module kavlin_tb;
     wait_state(S_LOCKED, max_cyc, what, ok);
     if (ok) begin
       if (!lock) fail($sformatf("%s: LOCKED without lock", what));
+      expect_reg(A_STATE, 8'd6, 8'hff, {what, ": STATE register"});
+      expect_reg(A_STAT, 8'h01, 8'h05, {what, ": STATUS lock and no_band"});
+      expect_reg(A_WIN, 8'h00, 8'hff, {what, ": WINDOW register (last window minus 256)"});
       check_trim(what);
     end
   endtask

@@ -70,6 +70,11 @@ falling-edge flip-flops, 2 ns from the divided edge, which in lock sits on the r
 edge (architecture section 6). With `manual` = 1, `band` and `trim` are the BAND and TRIM
 registers; otherwise the search's band and the trim's code.
 
+Two inputs clock flip-flops of their own: div clocks the 5-bit Gray counter of `freq_count`, and
+cp2_act clocks the toggle of `act_catch`. Both are asynchronous to the reference; only Gray-coded
+or single-bit values cross, each through a synchroniser, so the layout flow's constraints take
+div and cp2_act as clocks asynchronous to ref_clk.
+
 ## Start-up timing
 
 Reference cycles of 4 ns, from the release of reset to LOCKED at N = 16, as the logic bench ran it
