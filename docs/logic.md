@@ -130,8 +130,8 @@ for it.
   every cycle; loss of lock when the sum reaches +-2. A locked loop keeps the sum within +-1
   whatever red_en is, so this never fires in lock.
 - Logic bench: div 0.3 % slow (255.2 edges per window on average) with red_en = 0 sets lol
-  2.06 us after the slip starts, within the 3 us required (`python3 benches/logic.py`, commit
-  591f472, figure `lol_case5_us`). With the sum checked only at window ends the worst case would
+  2.05 us after the slip starts, within the 3 us required (`python3 benches/logic.py`, commit
+  9336663, figure `lol_case5_us`). With the sum checked only at window ends the worst case would
   be about 3.0 us by arithmetic (two edges lost, 167 and 500 cycles after the slip starts from an
   edge on the rising reference edge, then up to 256 cycles to the window's end), hence the check
   every cycle.
