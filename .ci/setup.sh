@@ -16,6 +16,12 @@ if [ -n "$need" ]; then
   if [ "$(id -u)" -ne 0 ]; then SUDO=sudo; else SUDO=""; fi
   $SUDO apt-get update -qq && $SUDO apt-get install -y -qq $need || { echo "setup: could not install:$need"; exit 1; }
 fi
+# The logic's bench runs Icarus Verilog: this machine has it on PATH; elsewhere Debian's package
+# (iverilog 12, with which the bench also passes) is installed.
+if ! command -v iverilog >/dev/null; then
+  if [ "$(id -u)" -ne 0 ]; then SUDO=sudo; else SUDO=""; fi
+  $SUDO apt-get install -y -qq iverilog || { echo "setup: could not install iverilog"; exit 1; }
+fi
 # Tools of this machine (not in a registry): ngspice 45 with OSDI, the sign-off command, the
 # logic's simulators and synthesis (Icarus Verilog, Verilator, Yosys), and the ASAP7 kit.
 for t in ngspice signoff iverilog verilator yosys; do
