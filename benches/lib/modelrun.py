@@ -1,0 +1,479 @@
+"""Block measurements for the real-number models of Kavlin-Core, and the model runs built on them.
+
+The models (`model/*.sv`, architecture section 8, "Model equations") take every number from a
+parameter folder that a bench writes in its own run folder at its own corner (design review,
+RV-6): nothing here is cached or shared between benches.
+
+Measurements, each through kspice (the corner's header and the cell netlist under signoff):
+  osc_table     ring + bank + d2s (+ 21 fF), one gear transient at 5 ps a band with vctrl stepped
+                through its levels (the transistor loop's method and step, design review RV-8);
+                frequency of each level from the output's rising edges after the level settles
+  pump_table    cp_main with cp_amp on its dump node and cp_aux, ideal vctrl and 5 uA bias: up and
+                down current of each code at each vctrl, cp_aux's up and down current at code 160
+  reset_pulse   red + pfd loaded by cp_main and cp_aux (their real switch gates, design review
+                RV-11), ref and div edges together: the overlap of UP and DN at VDD/2
+  preset_meas   the preset bench's deck (preset + lpf + bias): taps 1, 8, 14, the trim step and
+                the settling after each event
+  filter_values R, C1, C2 read from spice/lpf.sp, times the corner's rspread and cspread
+
+Model runs (Icarus Verilog, `iverilog -g2012`):
+  measure_step_params(c, wd, band, vlock)   the few measurements the locked step needs
+  step_response(params, ...)                the model loop locked at N, reference advanced by
+                                            step_ps: e[k] = divider edge - reference edge
+"""
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+import numpy as np
+
+import kspice
+from kspice import BenchError
+from redlib import edges
+
+ROOT = kspice.ROOT
+MODEL = ROOT / "model"
+FREF = 250e6
+TREF = 1.0 / FREF
+STEP_PS = 5.0            # the transistor loop's step and method (design review, RV-8)
+METHOD = "gear"
+OPTIONS = "rshunt=1e10"  # as the loop bench: a DC path on every node for the kit's model
+CLOAD = "21f"            # 20 fF clock-tree load + 1 fF of the prescaler's input (specification)
+
+# rough f(0.50 VDD) of band 0 and the band ratio by process (the oscillator bench's estimates):
+# they size each level's length only; a level with too few edges fails the run
+F0_EST = {"tt": 1.62e9, "ss": 0.98e9, "ff": 2.15e9}
+R_EST = {"tt": 1.083, "ss": 1.09, "ff": 1.072}
+SETTLE_CYC = 2           # cycles left to settle after each vctrl step
+MEAS_CYC = 5             # cycles measured on each level
+
+
+def _bits(value, width, prefix):
+    return {f"{prefix}{i}": (value >> i) & 1 for i in range(width)}
+
+
+def _logic(levels):
+    return "\n".join(f"V{k} {k} {'vdd' if v else '0'} 0" for k, v in sorted(levels.items()))
+
+
+def _f_guess(c, band, v):
+    """A low guess of f(band, v), for the level lengths only."""
+    f = F0_EST[c["process"]] * R_EST[c["process"]] ** band
+    return 0.65 * f * (0.76 + 0.47 * (v - 0.20) / 0.30)
+
+
+# ---------------------------------------------------------------- oscillator
+def osc_deck(c, band, levels):
+    """One transient: vctrl held at each level in turn (10 ps ramps between them)."""
+    vh = 0.5 * c["vdd"]
+    pts, t, wins = [], 0.0, []
+    for i, v in enumerate(levels):
+        f = _f_guess(c, band, v)
+        tl = (SETTLE_CYC + MEAS_CYC + 1.5) / f + (1.0e-9 if i == 0 else 0.0)
+        if i == 0:
+            pts.append(f"0 {v:.6f}")
+        else:
+            pts.append(f"{t + 10e-12:.6e} {v:.6f}")
+        wins.append((t + (1.0e-9 if i == 0 else 10e-12), t + tl, v))
+        t += tl
+        pts.append(f"{t:.6e} {v:.6f}")
+    body = [_logic(_bits(band, 4, "band")), "Vdd vdd 0 {vdd}",
+            f"Vct vctrl 0 PWL({' '.join(pts)})",
+            "Xring vctrl band3 band2 band1 band0 p0 n0 p1 n1 p2 n2 p3 n3 vdd 0 ring",
+            "Xd2s p3 n3 out vdd 0 d2s", f"Cload out 0 {CLOAD}",
+            "Ik 0 p0 PULSE(0 200u 0 5p 5p 30p 1)",
+            f".option method={METHOD} {OPTIONS}", ".control", "set num_threads=1",
+            f"tran {STEP_PS}p {t:.6e} 0 {STEP_PS}p",
+            "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+            f"wrdata osc_b{band}.txt v(out)", 'echo "@@ done 1"', "quit", ".endc"]
+    return "\n".join(body), wins, vh
+
+
+def osc_table(c, wd, band_levels, tag="osc"):
+    """{band: (levels, freqs)} for {band: [vctrl levels]}; and the CPU seconds."""
+    out, cpu = {}, 0.0
+    for band, levels in sorted(band_levels.items()):
+        body, wins, vh = osc_deck(c, band, levels)
+        r = kspice.run(body, c, wd, name=f"{tag}_b{band}", cells=["ring_stage", "bank", "d2s"],
+                       parents=["ring"], expect=["done"])
+        cpu += r["_cpu_s"]
+        d = np.loadtxt(wd / f"osc_b{band}.txt", skiprows=1)
+        e = edges(d[:, 0], d[:, 1], vh)
+        fs = []
+        for (a, b, v), fg in zip(wins, [_f_guess(c, band, v) for _, _, v in wins]):
+            # settle: SETTLE_CYC cycles at the guessed (low) frequency, at least
+            ee = e[(e > a + SETTLE_CYC / (fg / 0.65)) & (e <= b)]
+            if len(ee) < 4:
+                raise BenchError(f"oscillator band {band} at {v:.4f} V: only {len(ee)} edges")
+            fs.append((len(ee) - 1) / (ee[-1] - ee[0]))
+        out[band] = (list(levels), fs)
+    return out, cpu
+
+
+# ---------------------------------------------------------------- pump
+PUMP_NETS = r"""
+Iib  vdd ibm 5u
+Iib1 vdd iba 5u
+Vm   vs vc 0
+Vma  vsa vca 0
+Xm up upb dn dnb t7 t6 t5 t4 t3 t2 t1 t0 ibm vc dump vbpc vbnc vdd 0 cp_main
+Xa vc dump iba vdd 0 cp_amp
+Xx up2 dn2 vbpc vbnc vca vdd 0 cp_aux
+Cw_dump dump 0 {0.15f*cspread}
+Cw_vbpc vbpc 0 {0.15f*cspread}
+Cw_vbnc vbnc 0 {0.15f*cspread}
+"""
+T0_PUMP = 20e-9
+TSEG_PUMP = 40e-9
+
+
+def _pwl(values, t0, tseg):
+    pts = ["0 0"]
+    for k, v in enumerate(values):
+        t = t0 + k * tseg
+        pts.append(f"{t:.6e} {pts[-1].split()[-1]} {t + 10e-12:.6e} {v:.6g}")
+    return "pwl(" + " ".join(pts) + ")"
+
+
+def pump_table(c, wd, codes, vcs, tag="pump"):
+    """Up and down current of cp_main for each (code, vctrl) and cp_aux's at code 160:
+    returns ({(code, vc): (iup, idn)}, {vc: (iaux_up, iaux_dn)}, cpu_s). Each held state lasts
+    40 ns, means over its last 10 ns (ib is an ideal 5 uA: the bias cell has its own bench)."""
+    vdd = c["vdd"]
+    # by code, then vctrl: the replica servo of cp_main re-settles least between segments
+    seg = [(code, v, st) for code in codes for v in vcs for st in ("up", "dn")]
+    seg += [(160, v, st) for v in vcs for st in ("a_up", "a_dn")]
+    # a first, unmeasured segment in the first state: the servo and amplifier start up in it
+    seg = [seg[0]] + seg
+    states = {"up": (1, 0, 0, 0), "dn": (0, 1, 0, 0), "a_up": (0, 0, 1, 0), "a_dn": (0, 0, 0, 1)}
+    L = [PUMP_NETS, f"Vvdd vdd 0 pwl(0 0 10n {vdd})"]
+    L.append(f"Vc vs 0 {_pwl([v for _, v, _ in seg], T0_PUMP, TSEG_PUMP)}")
+    L.append(f"Vca vsa 0 {_pwl([v for _, v, _ in seg], T0_PUMP, TSEG_PUMP)}")
+    for b in range(8):
+        L.append(f"Vt{b} t{b} 0 {_pwl([vdd * ((code >> b) & 1) for code, _, _ in seg], T0_PUMP, TSEG_PUMP)}")
+    for k, name in enumerate(["up", "dn", "up2", "dn2"]):
+        L.append(f"V{name} {name} 0 {_pwl([vdd * states[st][k] for _, _, st in seg], T0_PUMP, TSEG_PUMP)}")
+    L.append(f"Vupb upb 0 {_pwl([vdd * (1 - states[st][0]) for _, _, st in seg], T0_PUMP, TSEG_PUMP)}")
+    L.append(f"Vdnb dnb 0 {_pwl([vdd * (1 - states[st][1]) for _, _, st in seg], T0_PUMP, TSEG_PUMP)}")
+    L += [".options method=gear reltol=1e-4 abstol=1e-13", ".control"]
+    tend = T0_PUMP + len(seg) * TSEG_PUMP
+    L.append(f"tran 0.05n {tend:.6e} uic")
+    exp = []
+    for k, (code, v, st) in enumerate(seg):
+        if k == 0:
+            continue
+        t1 = T0_PUMP + (k + 1) * TSEG_PUMP
+        t0 = t1 - 10e-9
+        src = "Vma" if st.startswith("a_") else "Vm"
+        n = f"i{k}"
+        L.append(f"meas tran {n} avg i({src}) from={t0:.6e} to={t1:.6e}")
+        L.append(f'echo "@@ {n} $&{n}"')
+        exp.append(n)
+    L.append(".endc")
+    r = kspice.run("\n".join(L), c, wd, name=tag, cells=["cp_main", "cp_amp", "cp_aux"],
+                   parents=[], expect=exp)
+    main, aux = {}, {}
+    for k, (code, v, st) in enumerate(seg):
+        if k == 0:
+            continue
+        i = r[f"i{k}"]          # current from the source into the pump's vctrl node
+        if st == "up":
+            main.setdefault((code, v), [0, 0])[0] = -i
+        elif st == "dn":
+            main.setdefault((code, v), [0, 0])[1] = i
+        elif st == "a_up":
+            aux.setdefault(v, [0, 0])[0] = -i
+        else:
+            aux.setdefault(v, [0, 0])[1] = i
+    for key, (u, d) in list(main.items()) + list(aux.items()):
+        if not (u > 0 and d > 0):
+            raise BenchError(f"pump: no current at {key}: up {u}, down {d}")
+    return main, aux, r["_cpu_s"]
+
+
+# ---------------------------------------------------------------- detector
+def reset_pulse(c, wd, tag="pfd"):
+    """Overlap of UP and DN at VDD/2 with ref and div edges together (lock), red + pfd driving
+    cp_main and cp_aux (5 uA ideal bias, vctrl an ideal source at 0.35 V). Mean over 6 cycles,
+    after 2; returns (reset_s, cpu_s)."""
+    from redlib import clock_pwl, pulses, overlap
+    t0 = 4e-9
+    ref = [t0 + i * TREF for i in range(9)]
+    body = f"""
+Vddd vdd 0 {{vdd}}
+Ven en 0 PWL(0 0 {t0 - TREF / 2:.6e} 0 {t0 - TREF / 2 + 20e-12:.6e} {{vdd}})
+Vre red_en vdd 0
+Vref ref 0 PWL({clock_pwl(ref)})
+Vdiv div 0 PWL({clock_pwl(ref)})
+Xred ref div up dn en red_en refm divm up2 dn2 vdd 0 red
+Xpfd refm divm en up upb dn dnb vdd 0 pfd
+Iib vdd ibm 5u
+Iib1 vdd iba 5u
+Vc vc 0 0.35
+Xm up upb dn dnb t7 t6 t5 t4 t3 t2 t1 t0 ibm vc dump vbpc vbnc vdd 0 cp_main
+Xa vc dump iba vdd 0 cp_amp
+Xx up2 dn2 vbpc vbnc vc vdd 0 cp_aux
+Vt7 t7 vdd 0
+Vt6 t6 0 0
+Vt5 t5 vdd 0
+Vt4 t4 0 0
+Vt3 t3 0 0
+Vt2 t2 0 0
+Vt1 t1 0 0
+Vt0 t0 0 0
+Cw_up up 0 {{0.15f*cspread}}
+Cw_upb upb 0 {{0.15f*cspread}}
+Cw_dn dn 0 {{0.15f*cspread}}
+Cw_dnb dnb 0 {{0.15f*cspread}}
+Cw_refm refm 0 {{0.15f*cspread}}
+Cw_divm divm 0 {{0.15f*cspread}}
+Cw_up2 up2 0 {{0.15f*cspread}}
+Cw_dn2 dn2 0 {{0.15f*cspread}}
+Cw_dump dump 0 {{0.15f*cspread}}
+Cw_vbpc vbpc 0 {{0.15f*cspread}}
+Cw_vbnc vbnc 0 {{0.15f*cspread}}
+.option method={METHOD} chgtol=1e-18 {OPTIONS}
+.control
+set num_threads=1
+tran {STEP_PS}p {ref[-1]:.6e} 0 {STEP_PS}p
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata pfd.txt v(up) v(dn)
+echo "@@ done 1"
+quit
+.endc
+"""
+    r = kspice.run(body, c, wd, name=tag, cells=["red", "pfd", "cp_main", "cp_amp", "cp_aux"],
+                   parents=[], expect=["done"])
+    d = np.loadtxt(wd / "pfd.txt", skiprows=1)
+    t, vh = d[:, 0], 0.5 * c["vdd"]
+    a, b = ref[2] - 0.5e-9, ref[-1] - 0.5e-9
+    pu = pulses(t, d[:, 1], vh, a, b)
+    pd = pulses(t, d[:, 2], vh, a - 0.1e-9, b)
+    ov = overlap(pu, pd)
+    if len(ov) < 5 or min(ov) <= 0:
+        raise BenchError(f"reset pulse: {len(ov)} UP pulses with overlap {ov}")
+    return float(np.mean(ov)), r["_cpu_s"]
+
+
+# ---------------------------------------------------------------- preset
+def preset_meas(c, wd):
+    """The preset bench's settle deck: {'tap1','tap8','tap14','step','tau'} and cpu_s. tau is the
+    time constant of a first-order settling that takes the worst of the three tap changes to
+    1 mV in the cycles the deck measured."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("preset_bench", ROOT / "benches" / "preset.py")
+    pb = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(pb)
+    (wd / "vctrl.txt").unlink(missing_ok=True)
+    f = kspice.run(pb.settle_body(), c, wd, name="preset", cells=["preset", "lpf", "bias"],
+                   parents=[], expect=["vend"])
+    means = pb.cycle_means(wd / "vctrl.txt")
+    bounds = pb.TEV[1:] + [pb.TEND]
+    res = [pb.settle(means, e, b) for e, b in zip(pb.TEV, bounds)]
+    tap8, tap14, tap1, stepped = res[0][0], res[1][0], res[2][0], res[3][0]
+    # first-order settling: |dV| e^(-t/tau) = 1 mV at the measured cycle count (tap changes E2, E3)
+    taus = []
+    for (fin, cyc), prev in ((res[1], tap8), (res[2], tap14)):
+        dv = abs(fin - prev)
+        if dv > 1e-3 and cyc > 0:
+            taus.append(cyc * TREF / math.log(dv / 1e-3))
+    if not taus:
+        raise BenchError("preset: no settling measured")
+    return dict(tap1=tap1, tap8=tap8, tap14=tap14, step=stepped - tap1, tau=max(taus)), f["_cpu_s"]
+
+
+# ---------------------------------------------------------------- filter
+def filter_values(c):
+    """R, C1, C2 of spice/lpf.sp at the corner (designed value times rspread, cspread)."""
+    text = (ROOT / "spice" / "lpf.sp").read_text()
+    val = {}
+    for name in ("R1", "C1", "C2"):
+        m = re.search(rf"^{name}\s+\S+\s+\S+\s+\{{([0-9.]+)([kpfnu]?)\*(rspread|cspread)\}}",
+                      text, re.M)
+        if not m:
+            raise BenchError(f"lpf.sp: no designed value for {name}")
+        x = float(m.group(1)) * {"": 1, "k": 1e3, "p": 1e-12, "f": 1e-15, "n": 1e-9,
+                                 "u": 1e-6}[m.group(2)]
+        val[name] = x * c[m.group(3)]
+    return val["R1"], val["C1"], val["C2"]
+
+
+# ---------------------------------------------------------------- monotone cubic (as model/kv_osc.sv)
+def pchip_slopes(x, y):
+    """Fritsch-Carlson slopes, the same rule as kv_osc's table (architecture section 8)."""
+    n = len(x)
+    h = [x[i + 1] - x[i] for i in range(n - 1)]
+    dl = [(y[i + 1] - y[i]) / h[i] for i in range(n - 1)]
+    m = [0.0] * n
+    if n == 2:
+        return [dl[0], dl[0]]
+    m[0], m[-1] = dl[0], dl[-1]
+    for i in range(1, n - 1):
+        if dl[i - 1] * dl[i] <= 0:
+            m[i] = 0.0
+        else:
+            w1, w2 = 2 * h[i] + h[i - 1], h[i] + 2 * h[i - 1]
+            m[i] = (w1 + w2) / (w1 / dl[i - 1] + w2 / dl[i])
+    return m
+
+
+def pchip_eval(x, y, m, v):
+    """(f, df/dv) at v; beyond the ends, the end point's slope."""
+    n = len(x)
+    if v <= x[0]:
+        return y[0] + m[0] * (v - x[0]), m[0]
+    if v >= x[-1]:
+        return y[-1] + m[-1] * (v - x[-1]), m[-1]
+    i = 0
+    while v > x[i + 1]:
+        i += 1
+    h = x[i + 1] - x[i]
+    s = (v - x[i]) / h
+    h00, h10, h01, h11 = 2 * s ** 3 - 3 * s ** 2 + 1, s ** 3 - 2 * s ** 2 + s, \
+        -2 * s ** 3 + 3 * s ** 2, s ** 3 - s ** 2
+    f = h00 * y[i] + h10 * h * m[i] + h01 * y[i + 1] + h11 * h * m[i + 1]
+    d00, d10, d01, d11 = (6 * s ** 2 - 6 * s) / h, 3 * s ** 2 - 4 * s + 1, \
+        (-6 * s ** 2 + 6 * s) / h, 3 * s ** 2 - 2 * s
+    df = d00 * y[i] + d10 * m[i] + d01 * y[i + 1] + d11 * m[i + 1]
+    return f, df
+
+
+def osc_solve(levels, freqs, ft):
+    """vctrl where the interpolated curve gives ft, and the local slope there."""
+    pts = sorted(zip(levels, freqs))
+    x, y = [p[0] for p in pts], [p[1] for p in pts]
+    m = pchip_slopes(x, y)
+    lo, hi = x[0] - 0.1, x[-1] + 0.1
+    for _ in range(80):
+        mid = 0.5 * (lo + hi)
+        if pchip_eval(x, y, m, mid)[0] < ft:
+            lo = mid
+        else:
+            hi = mid
+    v = 0.5 * (lo + hi)
+    return v, pchip_eval(x, y, m, v)[1]
+
+
+# ---------------------------------------------------------------- parameter folder
+def write_params(pdir, p):
+    """The run's parameter files, one for each model (model/*.sv read them at time 0)."""
+    pdir = pathlib.Path(pdir)
+    pdir.mkdir(parents=True, exist_ok=True)
+    with open(pdir / "osc.txt", "w") as fh:      # band  vctrl_V  f_Hz  (ascending vctrl)
+        for band, (lv, fs) in sorted(p["osc"].items()):
+            for v, f in sorted(zip(lv, fs)):
+                fh.write(f"{band} {v:.6f} {f:.6e}\n")
+    with open(pdir / "pump.txt", "w") as fh:     # code  vctrl_V  Iup_A  Idn_A
+        for (code, v), (u, d) in sorted(p["pump"].items()):
+            fh.write(f"{code} {v:.6f} {u:.6e} {d:.6e}\n")
+    with open(pdir / "aux.txt", "w") as fh:      # vctrl_V  Iaux_up/Iup(160)  Iaux_dn/Idn(160)
+        for v, (u, d) in sorted(p["aux"].items()):
+            mu, md = p["pump"][(160, v)]
+            fh.write(f"{v:.6f} {u / mu:.6e} {d / md:.6e}\n")
+    (pdir / "pfd.txt").write_text(f"{p['reset']:.6e}\n")       # reset pulse, s
+    R, C1, C2 = p["filter"]
+    (pdir / "lpf.txt").write_text(f"{R:.6e} {C1:.6e} {C2:.6e}\n")
+    pr = p.get("preset", dict(tap1=0.0, tap8=0.0, tap14=0.0, step=0.0, tau=1e-9))
+    (pdir / "preset.txt").write_text(
+        f"{pr['tap1']:.6e} {pr['tap8']:.6e} {pr['tap14']:.6e} {pr['step']:.6e} {pr['tau']:.6e}\n")
+    return pdir
+
+
+# ---------------------------------------------------------------- the locked step (model_match)
+def measure_step_params(c, wd, band, vlock):
+    """The block measurements of the locked step at this corner (about 2 CPU minutes): the
+    oscillator's f(vctrl) in `band` at 7 levels 15 mV apart around vlock, the pump's up and
+    down current at code 160 at three levels around vlock, cp_aux's, the reset pulse, and the
+    filter's R, C1, C2. Returns a dict for step_response (and write_params)."""
+    wd = pathlib.Path(wd)
+    wd.mkdir(parents=True, exist_ok=True)
+    levels = [round(vlock + 0.015 * k, 6) for k in range(-3, 4)]
+    osc, cpu = osc_table(c, wd, {band: levels}, tag="step_osc")
+    vcs = [round(vlock + d, 4) for d in (-0.03, 0.0, 0.03)]
+    main, aux, t = pump_table(c, wd, [160], vcs, tag="step_pump")
+    cpu += t
+    rst, t = reset_pulse(c, wd, tag="step_pfd")
+    cpu += t
+    return dict(corner=c["name"], osc=osc, pump=main, aux=aux, reset=rst,
+                filter=filter_values(c), cpu_s=cpu)
+
+
+def compile_model(wd, tb, out="sim"):
+    """iverilog -g2012 of model/*.sv (+ rtl/*.sv when `rtl` is set) and the bench `tb`."""
+    srcs = sorted(str(p) for p in MODEL.glob("*.sv"))
+    cmd = ["iverilog", "-g2012", "-o", str(pathlib.Path(wd) / out), "-I", str(MODEL)]
+    p = subprocess.run(cmd + srcs + [str(tb)], capture_output=True, text=True)
+    if p.returncode != 0:
+        raise BenchError(f"iverilog failed: {p.stderr[-2000:]}")
+    return pathlib.Path(wd) / out
+
+
+def run_vvp(wd, sim, args, log="vvp.log", timeout=1800):
+    p = subprocess.run(["vvp", "-n", str(sim)] + args, cwd=wd, capture_output=True, text=True,
+                       timeout=timeout)
+    (pathlib.Path(wd) / log).write_text(p.stdout + p.stderr)
+    if p.returncode != 0 or "ERROR" in p.stdout or "FATAL" in p.stdout:
+        raise BenchError(f"model run failed (exit {p.returncode}); see {pathlib.Path(wd) / log}")
+    return p.stdout
+
+
+def read_edges(path):
+    ref, div = [], []
+    for line in pathlib.Path(path).read_text().split("\n"):
+        s = line.split()
+        if len(s) == 2:
+            (ref if s[0] == "r" else div).append(float(s[1]) * 1e-12)
+    return np.array(ref), np.array(div)
+
+
+def pair_errors(ref, div):
+    """Divider edge minus reference edge for each reference edge (the nearest divider edge)."""
+    out = []
+    for tr in ref:
+        j = np.argmin(np.abs(div - tr))
+        out.append(div[j] - tr)
+    return np.array(out)
+
+
+def step_response(params, n=16, band=None, trim=160, step_ps=100.0, cycles=125, vlock=None,
+                  wd=None, red_en=1, settle_cycles=400, full=False):
+    """The model loop locked at N (no sequencer: the bench drives band, trim, en = 1 and
+    red_en as the registers would in manual mode), started at the model's own lock point
+    (vctrl where the interpolated curve gives N fref; vlock is only checked against it), run
+    `settle_cycles` reference cycles to settle, then the reference advanced by step_ps.
+    Returns e[k] (seconds), divider edge minus reference edge of each of the next `cycles`
+    reference cycles (k = 0 is the first advanced edge); with full=True a dict that also holds
+    the baseline before the step, the start point and the raw edges."""
+    if band is None:
+        band = sorted(params["osc"])[0]
+    wd = pathlib.Path(wd or params.get("wd") or kspice.workdir("modelrun"))
+    run = wd / f"step_n{n}_b{band}"
+    if run.exists():
+        shutil.rmtree(run)
+    run.mkdir(parents=True)
+    pdir = write_params(run / "params", params)
+    lv, fs = params["osc"][band]
+    v0, kv = osc_solve(lv, fs, n * FREF)
+    if vlock is not None and abs(v0 - vlock) > 0.05:
+        raise BenchError(f"the model's lock point {v0:.4f} V is far from {vlock:.4f} V")
+    sim = compile_model(run, MODEL / "tb" / "kv_step_tb.sv")
+    tstep = settle_cycles + 0.5
+    args = [f"+pdir={pdir}/", f"+n={n}", f"+band={band}", f"+trim={trim}", f"+red_en={red_en}",
+            f"+v0={v0:.9f}", f"+step_ps={step_ps}", f"+step_cycle={settle_cycles}",
+            f"+cycles={settle_cycles + cycles + 4}", "+edges=edges.txt"]
+    run_vvp(run, sim, args)
+    ref, div = read_edges(run / "edges.txt")
+    e = pair_errors(ref, div)
+    k0 = settle_cycles           # the first advanced reference edge
+    if len(e) < k0 + cycles:
+        raise BenchError(f"model step: {len(e)} reference edges, {k0 + cycles} needed")
+    res = e[k0:k0 + cycles]
+    if not full:
+        return res
+    return dict(e=res, baseline=e[k0 - 64:k0], v0=v0, kvco=kv, ref=ref, div=div, run=str(run),
+                t_step=ref[k0])
