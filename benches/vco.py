@@ -10,7 +10,12 @@ band overlap (specification, section 3, row band_overlap), the band steps, the
 in-band reach about f(0.50 VDD), the band and Vctrl chosen for 4.0 GHz and the
 gain there, then checks that point in a run of its own (frequency, duty, ring
 and buffer power; a second run one gain step away when the first misses 4.0 GHz
-by more than 0.5 %).  Each band's run has its own maximum time step (1/50 of its
+by more than 0.5 %), and (design review RV-1) the band chosen for 4.0 GHz in one stepped run
+over the window in 50 mV steps and at 15 mV either side of its 4.0 GHz point: the local
+slope there (kvco_lock_ghz_per_v, the one definition of Kvco, as the loop bench) and the ratio
+of the largest to the least 50 mV chord slope over the window (kvco_ratio; a flat or a kinked
+tuning curve moves it; an oscillator whose gain collapses near a window end, which a loop
+designed from the lock-point slope would not see, shows as a large ratio).  Each band's run has its own maximum time step (1/50 of its
 period at 0.50 V) and starts from the operating point with a small kick.  Last, the temperature hold: at the corner's process and
 supply, the bands chosen by the nearest-f(Vmid) rule for 4.0 and 2.5 GHz at
 -40 C must still reach their targets inside 0.20 to 0.50 V at 125 C, and the
@@ -36,6 +41,9 @@ T_COLD, T_HOT = -40.0, 125.0
 STEPS = 50                     # time steps per oscillator cycle (trap)
 N_START, N_SETTLE, N_MEAS = 3, 1, 3   # cycles: start-up, settle after a step, measured
 MARGIN = 1.25                         # segment length over the expected cycles
+PAIR_MEAS = 6                         # cycles measured at each level of the slope run
+PAIR_DV = 0.015                       # the local slope: a pair 15 mV either side (as the loop bench)
+SLOPE_GRID = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50]   # the window in 50 mV steps
 
 # Expected f(0.50 VDD) of band 0 by process and the band ratio: used only to
 # size the time step and the segment lengths (a segment holds its cycles with
@@ -133,6 +141,47 @@ set num_threads=1
                  "echo \"@@ ck_pr $&ck_pr\"\necho \"@@ ck_pd $&ck_pd\"\n")
     L.append(".endc\n")
     return "".join(L)
+
+
+def levels_body(c, band, levels, fguess):
+    """One transient of `band` with Vctrl stepped through `levels` (10 ps ramps), trap at
+    STEPS steps a cycle of the fastest level; each level lasts start (first level only), settle
+    and PAIR_MEAS measured cycles at its guessed frequency fguess(v) (a low guess)."""
+    vh = 0.5 * c['vdd']
+    bits = [(band >> i) & 1 for i in (3, 2, 1, 0)]
+    fmax = max(fguess(v) for v in levels)
+    pts, t, meas = [], 0.0, []
+    for i, v in enumerate(levels):
+        fg = fguess(v)
+        tl = MARGIN * ((N_START if i == 0 else N_SETTLE) + PAIR_MEAS) / fg
+        pts.append(f"{t + (0 if i == 0 else 10e-12):.6e} {v:.6f}")
+        td = t + 10e-12 + (N_START if i == 0 else N_SETTLE) / fg
+        meas.append(f"meas tran la{i} when v(out)={vh:.4f} rise=1 td={td:.4e}\n"
+                    f"meas tran lb{i} when v(out)={vh:.4f} rise={1 + PAIR_MEAS} td={td:.4e}\n"
+                    f"let lf{i} = {PAIR_MEAS}/(lb{i}-la{i})\n"
+                    f"echo \"@@ lf{i} $&lf{i}\"\n")
+        t += tl
+        pts.append(f"{t:.6e} {v:.6f}")
+    tstep = 1.0 / (STEPS * fmax)
+    return (f"""* ring + 8 banks + d2s, as the table runs; Vctrl stepped through {len(levels)} levels
+Xring vc b3 b2 b1 b0 p0 n0 p1 n1 p2 n2 p3 n3 vddr vss ring
+Xd2s p3 n3 out vddd vss d2s
+Ctree out vss {{20f*cspread}}
+Cpre  out vss {{1f*cspread}}
+Vddr vddr 0 {{vdd}}
+Vddd vddd 0 {{vdd}}
+Vss vss 0 0
+Vb3 b3 0 {bits[0] * c['vdd']}
+Vb2 b2 0 {bits[1] * c['vdd']}
+Vb1 b1 0 {bits[2] * c['vdd']}
+Vb0 b0 0 {bits[3] * c['vdd']}
+Vc vc 0 pwl({' '.join(pts)})
+Ik vss p0 pulse(0 200u 0 5p 5p 30p 1)
+.options method=trap
+.control
+set num_threads=1
+tran {tstep:.4e} {t:.4e} 0 {tstep:.4e}
+""" + "".join(meas) + ".endc\n")
 
 
 def run_table(c, wd, name, bands, temp=None, temp_factor=1.0, full=True):
@@ -272,6 +321,22 @@ def main():
                           expect=['ck_f', 'ck_duty', 'ck_pr', 'ck_pd'])
         CPU.append(figs['_cpu_s'])
 
+    # 2b. design review RV-1: the 4.0 GHz band over the window in 50 mV steps and the local
+    # slope at its lock point from a pair 15 mV either side, in one stepped run
+    val, _ = quad((VLO, vmid, VHI), tab[b4])
+    levels = SLOPE_GRID + [v4 - PAIR_DV, v4 + PAIR_DV]
+    sl = kspice.run(levels_body(c, b4, levels, lambda v: 0.9 * val(v)), c, wd, name='vco_slope',
+                    expect=[f"lf{i}" for i in range(len(levels))])
+    CPU.append(sl['_cpu_s'])
+    fg = [sl[f"lf{i}"] for i in range(len(SLOPE_GRID))]
+    slopes = [(b - a) / (SLOPE_GRID[1] - SLOPE_GRID[0]) for a, b in zip(fg, fg[1:])]
+    if min(slopes) <= 0:
+        raise BenchError(f"band {b4}: the tuning curve is not monotonic: {fg}")
+    k_lock = (sl[f"lf{len(levels) - 1}"] - sl[f"lf{len(levels) - 2}"]) / (2 * PAIR_DV)
+    print("# band %d over the window: %s GHz; slopes %s GHz/V" % (
+        b4, ' '.join(f"{x / 1e9:.4f}" for x in fg), ' '.join(f"{x / 1e9:.2f}" for x in slopes)),
+        flush=True)
+
     # 3. temperature hold at the corner's process and supply
     temps = {T_COLD: {}, T_HOT: {}}
     for t in temps:
@@ -309,7 +374,8 @@ def main():
     figure('reach_dn_min_pct', reach_dn)
     figure('band_4g', b4)
     figure('vctrl_4g_v', v4)
-    figure('kvco_4g_ghz_per_v', k4 / 1e9)
+    figure('kvco_lock_ghz_per_v', k_lock / 1e9)
+    figure('kvco_ratio', max(slopes) / min(slopes))
     figure('f_4g_check_ghz', figs['ck_f'] / 1e9)
     figure('duty_4g_pct', figs['ck_duty'])
     figure('ring_power_mw', figs['ck_pr'] * 1e3)

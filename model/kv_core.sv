@@ -14,7 +14,7 @@ module kv_core #(parameter real TICK = 100e-12) (
 );
   logic refm, divm;
   int   k, nupd;
-  real  i_main, i_aux, iup_now, idn_now, v_pre, tau_pre, v1;
+  real  i_main, i_aux, iup_now, idn_now, v_pre, tau_pre, v1, t_next;
   kv_red     u_red (.ref_i(ref_clk), .div_i(div), .up(up), .dn(dn), .en(en), .red_en(red_en),
                     .refm(refm), .divm(divm), .up2(up2), .dn2(dn2), .k(k));
   kv_pfd     u_pfd (.refm(refm), .divm(divm), .en(en), .up(up), .dn(dn));
@@ -25,8 +25,9 @@ module kv_core #(parameter real TICK = 100e-12) (
   kv_preset  u_pre (.pre_en(pre_en), .pre_step(pre_step), .pre_sel(pre_sel), .v_pre(v_pre),
                     .tau_pre(tau_pre));
   kv_lpf #(.TICK(TICK)) u_lpf (.i_main(i_main), .i_aux(i_aux), .pre_en(pre_en), .v_pre(v_pre),
-                    .tau_pre(tau_pre), .vctrl(vctrl), .v1(v1), .nupd(nupd));
-  kv_osc #(.HORIZON(TICK)) u_osc (.band(band), .vctrl(vctrl), .nupd(nupd), .clk(clkout),
+                    .tau_pre(tau_pre), .vctrl(vctrl), .v1(v1), .nupd(nupd),
+                    .t_next(t_next));
+  kv_osc     u_osc (.band(band), .vctrl(vctrl), .nupd(nupd), .t_next(t_next), .clk(clkout),
                     .theta(theta));
   kv_div     u_div (.clk(clkout), .n(n), .div(div));
   assign i_net = i_main + i_aux;

@@ -3,20 +3,22 @@
 //   Ct = C1 + C2, tau = R C1 C2 / Ct, vs = (C1 v1 + C2 vctrl) / Ct, vd = vctrl - v1
 //   vs += i dt / Ct;  vd = vd_inf + (vd - vd_inf) e^(-dt/tau),  vd_inf = i R C1 / Ct
 //   vctrl = vs + vd C1 / Ct;  v1 = vs - vd C2 / Ct
-// A step ends at every change of i, of the preset's state, and at least every TICK seconds;
-// nupd counts the steps (the oscillator steps with them).
+// A step ends at every change of i, of the preset's state, and at least every TICK seconds
+// (TICK_HELD while the preset holds vctrl and the pumps are off); nupd counts the steps and
+// t_next is the latest time of the next one (the oscillator steps with them).
 // While pre_en = 1 the preset's buffer holds vctrl: vctrl = v_pre + (vctrl - v_pre) e^(-dt/tau_pre)
 // (its measured settling), and C1 follows through R: v1 += (vctrl_mean - v1)(1 - e^(-dt/(R C1))).
 // Parameter file lpf.txt: "R_ohm C1_F C2_F"; +v0=V starts vctrl and v1 at V (else 0 V).
 `timescale 1ps/1fs
 `include "kv_params.svh"
-module kv_lpf #(parameter real TICK = 100e-12) (
+module kv_lpf #(parameter real TICK = 100e-12, parameter real TICK_HELD = 2e-9) (
   input  real  i_main, i_aux,
   input  logic pre_en,
   input  real  v_pre, tau_pre,
   output real  vctrl,
   output real  v1,
-  output int   nupd
+  output int   nupd,
+  output real  t_next
 );
   real R, C1, C2, Ct, tau, i_held, t_last;
   logic held;
@@ -35,6 +37,7 @@ module kv_lpf #(parameter real TICK = 100e-12) (
     t_last = 0.0;
     held = 1'b0;
     nupd = 0;
+    t_next = TICK;
   end
 
   task automatic advance();
@@ -58,6 +61,11 @@ module kv_lpf #(parameter real TICK = 100e-12) (
       end
     end
     t_last = t;
+  endtask
+
+  // after a step: the latest time of the next one, then the oscillator is told
+  task automatic notify();
+    t_next = t_last + (held ? TICK_HELD : TICK);
     nupd = nupd + 1;
   endtask
 
@@ -65,9 +73,13 @@ module kv_lpf #(parameter real TICK = 100e-12) (
     advance();
     i_held = i_main + i_aux;
     held = pre_en;
+    notify();
   end
   always begin
     #(TICK * 1e12);
-    advance();
+    if (!held || $realtime * 1e-12 >= t_next - 1e-15) begin
+      advance();
+      notify();
+    end
   end
 endmodule

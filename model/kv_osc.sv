@@ -8,16 +8,17 @@
 // the curve is S-shaped (RV-1), and Kvco is the local slope of this interpolant. Beyond the
 // measured levels f continues with the end point's slope.
 // Steps: theta advances at every update of vctrl (the filter's steps and events, counted by
-// nupd) by the trapezoid of f over the step; the crossings that fall within the next HORIZON
-// seconds are placed at (k - theta) / f from the step's start and scheduled. HORIZON is at least
-// the filter's longest step, so every crossing is placed at the last update before it.
+// nupd) by the trapezoid of f over the step; the crossings that fall before the filter's next
+// step at the latest (t_next) are placed at (k - theta) / f from the step's start and
+// scheduled, so every crossing is placed at the last update before it.
 // Parameter file osc.txt: lines "band vctrl_V f_Hz", ascending vctrl within a band.
 `timescale 1ps/1fs
 `include "kv_params.svh"
-module kv_osc #(parameter real HORIZON = 100e-12) (
+module kv_osc (
   input  logic [3:0] band,
   input  real        vctrl,
   input  int         nupd,
+  input  real        t_next,
   output logic       clk,
   output real        theta
 );
@@ -101,7 +102,7 @@ module kv_osc #(parameter real HORIZON = 100e-12) (
     theta = theta + 0.5 * (f + f_last) * (t - t_last);
     t_last = t;
     f_last = f;
-    while ((k_sched + 1.0 - theta) <= f * HORIZON) begin
+    while ((k_sched + 1.0 - theta) <= f * (t_next - t)) begin
       d = (k_sched + 1.0 - theta) / f;
       if (d < 0.0) d = 0.0;
       clk <= #(d * 1e12) 1'b1;

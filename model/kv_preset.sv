@@ -27,5 +27,5 @@ module kv_preset (
     if (i <= 8) return t1 + (t8 - t1) * (i - 1) / 7.0;
     return t8 + (t14 - t8) * (i - 8) / 6.0;
   endfunction
-  always_comb v_pre = tap(pre_sel) + (pre_step ? vstep : 0.0);
+  always @(*) v_pre = tap(pre_sel) + (pre_step ? vstep : 0.0);
 endmodule

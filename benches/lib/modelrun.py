@@ -8,7 +8,7 @@ Measurements, each through kspice (the corner's header and the cell netlist unde
   osc_table     ring + bank + d2s (+ 21 fF), one gear transient at 5 ps a band with vctrl stepped
                 through its levels (the transistor loop's method and step, design review RV-8);
                 frequency of each level from the output's rising edges after the level settles
-  pump_table    cp_main with cp_amp on its dump node and cp_aux, ideal vctrl and 5 uA bias: up and
+  pump_table    cp_main with cp_amp on its dump node and cp_aux, ideal vctrl, the bias cell: up and
                 down current of each code at each vctrl, cp_aux's up and down current at code 160
   reset_pulse   red + pfd loaded by cp_main and cp_aux (their real switch gates, design review
                 RV-11), ref and div edges together: the overlap of UP and DN at VDD/2
@@ -47,8 +47,10 @@ CLOAD = "21f"            # 20 fF clock-tree load + 1 fF of the prescaler's input
 # they size each level's length only; a level with too few edges fails the run
 F0_EST = {"tt": 1.62e9, "ss": 0.98e9, "ff": 2.15e9}
 R_EST = {"tt": 1.083, "ss": 1.09, "ff": 1.072}
-SETTLE_CYC = 2           # cycles left to settle after each vctrl step
-MEAS_CYC = 5             # cycles measured on each level
+SETTLE_CYC = 1           # cycles left to settle after each vctrl step (the ring follows at once)
+MEAS_CYC = 2             # cycles measured on each level at least (edges interpolated at VDD/2:
+                         # about 1e-4 of the period, against the 4e-3 of a 256-edge count)
+START_S = 0.5e-9         # the ring's start from its operating point with the kick
 
 
 def _bits(value, width, prefix):
@@ -60,24 +62,25 @@ def _logic(levels):
 
 
 def _f_guess(c, band, v):
-    """A low guess of f(band, v), for the level lengths only."""
+    """A low guess of f(band, v) from the oscillator bench's estimates, for the level lengths."""
     f = F0_EST[c["process"]] * R_EST[c["process"]] ** band
-    return 0.65 * f * (0.76 + 0.47 * (v - 0.20) / 0.30)
+    return 0.8 * f * (0.76 + 0.47 * (v - 0.20) / 0.30)
 
 
 # ---------------------------------------------------------------- oscillator
-def osc_deck(c, band, levels):
-    """One transient: vctrl held at each level in turn (10 ps ramps between them)."""
+def osc_deck(c, band, levels, guess):
+    """One transient: vctrl held at each level in turn (10 ps ramps between them); each level
+    lasts SETTLE_CYC + MEAS_CYC + 1 cycles at the guessed (low) frequency guess(v)."""
     vh = 0.5 * c["vdd"]
     pts, t, wins = [], 0.0, []
     for i, v in enumerate(levels):
-        f = _f_guess(c, band, v)
-        tl = (SETTLE_CYC + MEAS_CYC + 1.5) / f + (1.0e-9 if i == 0 else 0.0)
+        f = guess(v)
+        tl = (SETTLE_CYC + MEAS_CYC + 1.0) / f + (START_S if i == 0 else 0.0)
         if i == 0:
             pts.append(f"0 {v:.6f}")
         else:
             pts.append(f"{t + 10e-12:.6e} {v:.6f}")
-        wins.append((t + (1.0e-9 if i == 0 else 10e-12), t + tl, v))
+        wins.append((t + (START_S if i == 0 else 10e-12), t + tl, v, f))
         t += tl
         pts.append(f"{t:.6e} {v:.6f}")
     body = [_logic(_bits(band, 4, "band")), "Vdd vdd 0 {vdd}",
@@ -92,21 +95,23 @@ def osc_deck(c, band, levels):
     return "\n".join(body), wins, vh
 
 
-def osc_table(c, wd, band_levels, tag="osc"):
-    """{band: (levels, freqs)} for {band: [vctrl levels]}; and the CPU seconds."""
+def osc_table(c, wd, band_levels, tag="osc", guess=None):
+    """{band: (levels, freqs)} for {band: [vctrl levels]}, and the CPU seconds. guess(band, v)
+    is a low guess of the frequency (default: the oscillator bench's estimates); a level that
+    shows fewer than MEAS_CYC + 1 edges after settling fails the run."""
     out, cpu = {}, 0.0
+    g = guess or (lambda b, v: _f_guess(c, b, v))
     for band, levels in sorted(band_levels.items()):
-        body, wins, vh = osc_deck(c, band, levels)
+        body, wins, vh = osc_deck(c, band, levels, lambda v: g(band, v))
         r = kspice.run(body, c, wd, name=f"{tag}_b{band}", cells=["ring_stage", "bank", "d2s"],
                        parents=["ring"], expect=["done"])
         cpu += r["_cpu_s"]
         d = np.loadtxt(wd / f"osc_b{band}.txt", skiprows=1)
         e = edges(d[:, 0], d[:, 1], vh)
         fs = []
-        for (a, b, v), fg in zip(wins, [_f_guess(c, band, v) for _, _, v in wins]):
-            # settle: SETTLE_CYC cycles at the guessed (low) frequency, at least
-            ee = e[(e > a + SETTLE_CYC / (fg / 0.65)) & (e <= b)]
-            if len(ee) < 4:
+        for a, b, v, fg in wins:
+            ee = e[(e > a + SETTLE_CYC / fg) & (e <= b)]
+            if len(ee) < MEAS_CYC + 1:
                 raise BenchError(f"oscillator band {band} at {v:.4f} V: only {len(ee)} edges")
             fs.append((len(ee) - 1) / (ee[-1] - ee[0]))
         out[band] = (list(levels), fs)
@@ -115,19 +120,23 @@ def osc_table(c, wd, band_levels, tag="osc"):
 
 # ---------------------------------------------------------------- pump
 PUMP_NETS = r"""
-Iib  vdd ibm 5u
-Iib1 vdd iba 5u
+Vben ben 0 pwl(0 0 5n {vdd})
+Xb ben ib0 ib1 ib2 vdd 0 bias
+Vib ib0 ibm 0
+NLd2 ib2 ib2 0 0 nmos_rvt l=42n nfin=4
 Vm   vs vc 0
 Vma  vsa vca 0
 Xm up upb dn dnb t7 t6 t5 t4 t3 t2 t1 t0 ibm vc dump vbpc vbnc vdd 0 cp_main
-Xa vc dump iba vdd 0 cp_amp
+Xa vc dump ib1 vdd 0 cp_amp
 Xx up2 dn2 vbpc vbnc vca vdd 0 cp_aux
 Cw_dump dump 0 {0.15f*cspread}
 Cw_vbpc vbpc 0 {0.15f*cspread}
 Cw_vbnc vbnc 0 {0.15f*cspread}
+Cw_ib0 ib0 0 {0.15f*cspread}
+Cw_ib1 ib1 0 {0.15f*cspread}
 """
 T0_PUMP = 20e-9
-TSEG_PUMP = 40e-9
+TSEG_PUMP = 30e-9
 
 
 def _pwl(values, t0, tseg):
@@ -139,9 +148,11 @@ def _pwl(values, t0, tseg):
 
 
 def pump_table(c, wd, codes, vcs, tag="pump"):
-    """Up and down current of cp_main for each (code, vctrl) and cp_aux's at code 160:
-    returns ({(code, vc): (iup, idn)}, {vc: (iaux_up, iaux_dn)}, cpu_s). Each held state lasts
-    40 ns, means over its last 10 ns (ib is an ideal 5 uA: the bias cell has its own bench)."""
+    """Up and down current of cp_main for each (code, vctrl) and cp_aux's at code 160, fed by the
+    bias cell (ib0 to cp_main, ib1 to cp_amp), so that the currents carry the corner's ib as the
+    preset's step does (the trim relies on both following ib). Returns
+    ({(code, vc): (iup, idn)}, {vc: (iaux_up, iaux_dn)}, ib0, cpu_s). Each held state lasts
+    30 ns, means over its last 10 ns; a first, unmeasured state lets the servo start."""
     vdd = c["vdd"]
     # by code, then vctrl: the replica servo of cp_main re-settles least between segments
     seg = [(code, v, st) for code in codes for v in vcs for st in ("up", "dn")]
@@ -172,8 +183,11 @@ def pump_table(c, wd, codes, vcs, tag="pump"):
         L.append(f"meas tran {n} avg i({src}) from={t0:.6e} to={t1:.6e}")
         L.append(f'echo "@@ {n} $&{n}"')
         exp.append(n)
+    L.append(f"meas tran ib0 avg i(Vib) from={tend - 10e-9:.6e} to={tend:.6e}")
+    L.append('echo "@@ ib0 $&ib0"')
+    exp.append("ib0")
     L.append(".endc")
-    r = kspice.run("\n".join(L), c, wd, name=tag, cells=["cp_main", "cp_amp", "cp_aux"],
+    r = kspice.run("\n".join(L), c, wd, name=tag, cells=["cp_main", "cp_amp", "cp_aux", "bias"],
                    parents=[], expect=exp)
     main, aux = {}, {}
     for k, (code, v, st) in enumerate(seg):
@@ -191,17 +205,17 @@ def pump_table(c, wd, codes, vcs, tag="pump"):
     for key, (u, d) in list(main.items()) + list(aux.items()):
         if not (u > 0 and d > 0):
             raise BenchError(f"pump: no current at {key}: up {u}, down {d}")
-    return main, aux, r["_cpu_s"]
+    return main, aux, r["ib0"], r["_cpu_s"]
 
 
 # ---------------------------------------------------------------- detector
 def reset_pulse(c, wd, tag="pfd"):
     """Overlap of UP and DN at VDD/2 with ref and div edges together (lock), red + pfd driving
-    cp_main and cp_aux (5 uA ideal bias, vctrl an ideal source at 0.35 V). Mean over 6 cycles,
-    after 2; returns (reset_s, cpu_s)."""
+    cp_main and cp_aux (the bias cell, vctrl an ideal source at 0.35 V). Mean over the cycles
+    after 2 (4 cycles); returns (reset_s, cpu_s)."""
     from redlib import clock_pwl, pulses, overlap
     t0 = 4e-9
-    ref = [t0 + i * TREF for i in range(9)]
+    ref = [t0 + i * TREF for i in range(7)]
     body = f"""
 Vddd vdd 0 {{vdd}}
 Ven en 0 PWL(0 0 {t0 - TREF / 2:.6e} 0 {t0 - TREF / 2 + 20e-12:.6e} {{vdd}})
@@ -210,11 +224,12 @@ Vref ref 0 PWL({clock_pwl(ref)})
 Vdiv div 0 PWL({clock_pwl(ref)})
 Xred ref div up dn en red_en refm divm up2 dn2 vdd 0 red
 Xpfd refm divm en up upb dn dnb vdd 0 pfd
-Iib vdd ibm 5u
-Iib1 vdd iba 5u
+Vben ben 0 PWL(0 0 0.5n {{vdd}})
+Xb ben ib0 ib1 ib2 vdd 0 bias
+NLd2 ib2 ib2 0 0 nmos_rvt l=42n nfin=4
 Vc vc 0 0.35
-Xm up upb dn dnb t7 t6 t5 t4 t3 t2 t1 t0 ibm vc dump vbpc vbnc vdd 0 cp_main
-Xa vc dump iba vdd 0 cp_amp
+Xm up upb dn dnb t7 t6 t5 t4 t3 t2 t1 t0 ib0 vc dump vbpc vbnc vdd 0 cp_main
+Xa vc dump ib1 vdd 0 cp_amp
 Xx up2 dn2 vbpc vbnc vc vdd 0 cp_aux
 Vt7 t7 vdd 0
 Vt6 t6 0 0
@@ -247,7 +262,7 @@ echo "@@ done 1"
 quit
 .endc
 """
-    r = kspice.run(body, c, wd, name=tag, cells=["red", "pfd", "cp_main", "cp_amp", "cp_aux"],
+    r = kspice.run(body, c, wd, name=tag, cells=["red", "pfd", "cp_main", "cp_amp", "cp_aux", "bias"],
                    parents=[], expect=["done"])
     d = np.loadtxt(wd / "pfd.txt", skiprows=1)
     t, vh = d[:, 0], 0.5 * c["vdd"]
@@ -255,23 +270,68 @@ quit
     pu = pulses(t, d[:, 1], vh, a, b)
     pd = pulses(t, d[:, 2], vh, a - 0.1e-9, b)
     ov = overlap(pu, pd)
-    if len(ov) < 5 or min(ov) <= 0:
+    if len(ov) < 3 or min(ov) <= 0:
         raise BenchError(f"reset pulse: {len(ov)} UP pulses with overlap {ov}")
     return float(np.mean(ov)), r["_cpu_s"]
 
 
 # ---------------------------------------------------------------- preset
-def preset_meas(c, wd):
-    """The preset bench's settle deck: {'tap1','tap8','tap14','step','tau'} and cpu_s. tau is the
-    time constant of a first-order settling that takes the worst of the three tap changes to
-    1 mV in the cycles the deck measured."""
+def with_spread(c, rspread, cspread):
+    """The corner c with its resistor and capacitor spreads replaced (the design review's DR-1
+    test runs the trim with R and C skewed apart); decks run with it get a header with those
+    spreads (under signoff, the corner's header with its two .param values replaced)."""
+    c2 = dict(c, rspread=rspread, cspread=cspread)
+    return c2
+
+
+def _header_for(c):
+    """Header text of c: the signoff header with c's spreads written in, or kspice's own."""
+    h = os.environ.get("SIGNOFF_HEADER")
+    if not h:
+        return None
+    text = pathlib.Path(h).read_text()
+    for k in ("rspread", "cspread"):
+        text, n = re.subn(rf"(\b{k}\s*=\s*)[-+0-9.eE]+", rf"\g<1>{c[k]}", text)
+        if n == 0:
+            raise BenchError(f"the corner header has no {k} to replace")
+    return text
+
+
+def _run_with_header(body, c, wd, **kw):
+    """kspice.run with c's spreads in the header (also under signoff)."""
+    text = _header_for(c)
+    if text is None or (c["rspread"] == float(os.environ.get("SIGNOFF_RSPREAD", c["rspread"]))
+                        and c["cspread"] == float(os.environ.get("SIGNOFF_CSPREAD", c["cspread"]))):
+        return kspice.run(body, c, wd, **kw)
+    hf = pathlib.Path(wd) / f"header_{kw.get('name', 'deck')}.sp"
+    hf.write_text(text)
+    old = os.environ["SIGNOFF_HEADER"]
+    os.environ["SIGNOFF_HEADER"] = str(hf)
+    try:
+        return kspice.run(body, c, wd, **kw)
+    finally:
+        os.environ["SIGNOFF_HEADER"] = old
+
+
+def preset_meas(c, wd, tag="preset"):
+    """The preset bench's settle deck (preset + lpf + bias), with the bias cell's ib0 measured
+    into its diode load: {'tap1','tap8','tap14','step','tau','ib0'} and cpu_s. tau is the time
+    constant of a first-order settling that takes the worse of the two tap changes (8 -> 14,
+    14 -> 1) to 1 mV in the reference cycles the deck measured."""
     import importlib.util
     spec = importlib.util.spec_from_file_location("preset_bench", ROOT / "benches" / "preset.py")
     pb = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(pb)
     (wd / "vctrl.txt").unlink(missing_ok=True)
-    f = kspice.run(pb.settle_body(), c, wd, name="preset", cells=["preset", "lpf", "bias"],
-                   parents=[], expect=["vend"])
+    body = pb.settle_body()
+    if "NLd0 ib0 ib0 0 0" not in body or "\nlinearize" not in body:
+        raise BenchError("preset bench deck: no ib0 load to measure")
+    body = body.replace("NLd0 ib0 ib0 0 0", "Vib0 ib0 ib0x 0\nNLd0 ib0x ib0x 0 0")
+    # before `linearize`, which leaves only vctrl in its plot
+    body = body.replace("\nlinearize", "\nmeas tran ib0 avg i(Vib0) from=1.5u to=1.6u\n"
+                        "echo \"@@ ib0 $&ib0\"\nlinearize", 1)
+    f = _run_with_header(body, c, wd, name=tag, cells=["preset", "lpf", "bias"],
+                         parents=[], expect=["vend", "ib0"])
     means = pb.cycle_means(wd / "vctrl.txt")
     bounds = pb.TEV[1:] + [pb.TEND]
     res = [pb.settle(means, e, b) for e, b in zip(pb.TEV, bounds)]
@@ -284,7 +344,8 @@ def preset_meas(c, wd):
             taus.append(cyc * TREF / math.log(dv / 1e-3))
     if not taus:
         raise BenchError("preset: no settling measured")
-    return dict(tap1=tap1, tap8=tap8, tap14=tap14, step=stepped - tap1, tau=max(taus)), f["_cpu_s"]
+    return dict(tap1=tap1, tap8=tap8, tap14=tap14, step=stepped - tap1, tau=max(taus),
+                ib0=f["ib0"]), f["_cpu_s"]
 
 
 # ---------------------------------------------------------------- filter
@@ -395,7 +456,7 @@ def measure_step_params(c, wd, band, vlock):
     levels = [round(vlock + 0.015 * k, 6) for k in range(-3, 4)]
     osc, cpu = osc_table(c, wd, {band: levels}, tag="step_osc")
     vcs = [round(vlock + d, 4) for d in (-0.03, 0.0, 0.03)]
-    main, aux, t = pump_table(c, wd, [160], vcs, tag="step_pump")
+    main, aux, ib0, t = pump_table(c, wd, [160], vcs, tag="step_pump")
     cpu += t
     rst, t = reset_pulse(c, wd, tag="step_pfd")
     cpu += t
@@ -403,9 +464,15 @@ def measure_step_params(c, wd, band, vlock):
                 filter=filter_values(c), cpu_s=cpu)
 
 
-def compile_model(wd, tb, out="sim"):
-    """iverilog -g2012 of model/*.sv (+ rtl/*.sv when `rtl` is set) and the bench `tb`."""
+def compile_model(wd, tb, out="sim", rtl=False):
+    """iverilog -g2012 of model/*.sv (with rtl/*.sv, the logic as it is synthesised, when rtl is
+    set) and the bench `tb`."""
     srcs = sorted(str(p) for p in MODEL.glob("*.sv"))
+    if rtl:
+        r = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
+        if not r:
+            raise BenchError("no rtl/*.sv to compile")
+        srcs += r
     cmd = ["iverilog", "-g2012", "-o", str(pathlib.Path(wd) / out), "-I", str(MODEL)]
     p = subprocess.run(cmd + srcs + [str(tb)], capture_output=True, text=True)
     if p.returncode != 0:
