@@ -4,8 +4,20 @@
 // reference; n<4:0> and en come from flip-flops on the FALLING reference edge, 2 ns from the
 // divided edge that in lock sits on the rising one (architecture section 6, DR-9).
 module kavlin_ctrl #(
-  parameter int TRIM_P_DEFAULT = 107000,   // trim constant: code = TRIM_P / dcount
-  parameter int CHORD_TAPS     = 2,        // trim chord placed this many taps below the lock point
+  // TRIM_P_DEFAULT: the trim constant, code = TRIM_P / dcount (architecture section 4; design
+  // review DR-1, RV-1). One design value for every corner, from the model bench at tt
+  // (python3 benches/model.py --corner tt): K_target = wc / |Z(j wc)| at wc = 2 pi 5 MHz with
+  // R = 1.59 kOhm, C1 = 80 pF, C2 = 5.33 pF is 2.107e4 A/(V s); at each N = 10..16 the code
+  // that puts K = Icp(code) Kvco / N on it (Icp as measured per code, Kvco the local slope at
+  // the lock point) times that start-up's dcount gives 100852 to 105031 (CHORD_TAPS = 1);
+  // their geometric middle, 102920, leaves at most +-2.0 % at tt.
+  parameter int TRIM_P_DEFAULT = 102920,
+  // CHORD_TAPS: the trim's chord (from the tap, 80 mV up) starts this many taps below the tap
+  // nearest the predicted lock point. The tuning curve is S-shaped (RV-1): at tt, over
+  // N = 10..16, the local slope over the chord's slope spans 0.980 to 1.062 with 2, 0.995 to
+  // 1.022 with 1, 1.037 to 1.067 with 0 and 1.022 to 1.134 with 3 (model bench tables); 1 is
+  // the placement whose chord follows the local slope best.
+  parameter int CHORD_TAPS     = 1,
   parameter int W_BAND         = 256,
   parameter int W_TRIM         = 4096
 ) (
