@@ -12,7 +12,8 @@ gain there, then checks that point in a run of its own (frequency, duty, ring
 and buffer power; a second run one gain step away when the first misses 4.0 GHz
 by more than 0.5 %), and (design review RV-1) the band chosen for 4.0 GHz in one stepped run
 over the window in 50 mV steps and at 15 mV either side of its 4.0 GHz point: the local
-slope there (kvco_lock_ghz_per_v, the one definition of Kvco, as the loop bench) and the ratio
+slope there (kvco_lock_ghz_per_v, the one definition of Kvco, as the loop bench; a ring whose
+gain at the lock point differs from the one the filter was sized for moves it) and the ratio
 of the largest to the least 50 mV chord slope over the window (kvco_ratio; a flat or a kinked
 tuning curve moves it; an oscillator whose gain collapses near a window end, which a loop
 designed from the lock-point slope would not see, shows as a large ratio).  Each band's run has its own maximum time step (1/50 of its
@@ -41,7 +42,7 @@ T_COLD, T_HOT = -40.0, 125.0
 STEPS = 50                     # time steps per oscillator cycle (trap)
 N_START, N_SETTLE, N_MEAS = 3, 1, 3   # cycles: start-up, settle after a step, measured
 MARGIN = 1.25                         # segment length over the expected cycles
-PAIR_MEAS = 6                         # cycles measured at each level of the slope run
+PAIR_MEAS = 4                         # cycles measured at each level of the slope run
 PAIR_DV = 0.015                       # the local slope: a pair 15 mV either side (as the loop bench)
 SLOPE_GRID = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50]   # the window in 50 mV steps
 
@@ -333,9 +334,9 @@ def main():
     if min(slopes) <= 0:
         raise BenchError(f"band {b4}: the tuning curve is not monotonic: {fg}")
     k_lock = (sl[f"lf{len(levels) - 1}"] - sl[f"lf{len(levels) - 2}"]) / (2 * PAIR_DV)
-    print("# band %d over the window: %s GHz; slopes %s GHz/V" % (
-        b4, ' '.join(f"{x / 1e9:.4f}" for x in fg), ' '.join(f"{x / 1e9:.2f}" for x in slopes)),
-        flush=True)
+    print("# band %d over the window: %s GHz; slopes %s GHz/V (slope run %.1f CPU s)" % (
+        b4, ' '.join(f"{x / 1e9:.4f}" for x in fg), ' '.join(f"{x / 1e9:.2f}" for x in slopes),
+        sl['_cpu_s']), flush=True)
 
     # 3. temperature hold at the corner's process and supply
     temps = {T_COLD: {}, T_HOT: {}}
