@@ -7,12 +7,13 @@ RV-6, RV-8).
 1. Block measurements at this corner through $SIGNOFF_HEADER / $SIGNOFF_NETLIST (kspice; the
    functions are in benches/lib/modelrun.py): the preset's taps 1, 8, 14, its trim step and
    settling (with the bias cell, whose ib0 is read too); the pumps' up and down currents for
-   codes 64 to 255 at four vctrl levels, and cp_aux's, fed by the bias cell; the detector's
-   reset pulse with the pumps' switches as load; the oscillator (ring + bank + d2s + 21 fF, gear
-   at 5 ps as the transistor loop, RV-8) for every band at the three tap voltages, then for
-   each band whose range can hold one of the targets N x 250 MHz (N = 10..16) at 13 levels
-   25 mV apart over 0.20 to 0.50 V; the filter's R, C1, C2 from spice/lpf.sp with the corner's
-   spreads. They go to the run's parameter folder (params/), read by model/*.sv.
+   codes 64, 112, 160, 208, 255 at 0.22, 0.34, 0.46 V, and cp_aux's, fed by the bias cell; the
+   detector's reset pulse with the pumps' switches as load; the oscillator (ring + bank + d2s
+   + 21 fF, gear at 5 ps as the transistor loop, RV-8) for every band at the three tap
+   voltages, then for each band whose range (from the quadratic through its taps) can hold one
+   of the targets N x 250 MHz (N = 10..16) at 0.20 to 0.50 V in 50 mV steps, a step within
+   10 mV of a tap left out (nine or ten points with the taps); the filter's R, C1, C2 from
+   spice/lpf.sp with the corner's spreads. They go to the run's parameter folder (params/), read by model/*.sv.
 2. Model runs (Icarus, model/*.sv with rtl/*.sv as synthesised, bench model/tb/kv_model_tb.sv):
    start-ups at N = 10..14; N = 15 locked after its start-up, then N written to 16; N = 16
    locked, then the 3 pi reference step (1.5 cycles over three periods, red_en = 1, manual = 0:

@@ -50,25 +50,31 @@ preset's leak with pre_en = 0.
 | failures | specification, row model_checks: the bench's assertions (its docstring lists them) |
 | k_target, reset_ps, locked_n_count | the target K, the measured reset pulse, how many N locked |
 
-## Results
-
-See the section "Measured" below; each figure names its run.
-
 ## Measured
 
-Runs of `python3 benches/model.py --corner CORNER` on the commits named.
+`signoff sim signoff/kavlin.toml model --corner CORNER` on commit 1c87ce3 (rtl/ with
+TRIM_P_DEFAULT = 102920 and CHORD_TAPS = 1; the same figures as `python3 benches/model.py
+--corner CORNER` on that commit, the runs being deterministic).
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| settle_us | | | |
-| bw_min_mhz | | | |
-| bw_max_mhz | | | |
-| pm_min_deg | | | |
-| trim_error_pct | | | |
-| trim_error_rhi_cl_pct | | | |
-| trim_error_rlo_ch_pct | | | |
-| failures | | | |
-| bench_cpu_min | | | |
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| settle_us | 0.362 | 0.462 | 0.486 | <= 2.0 (stretch 1.0) |
+| bw_min_mhz | 4.908 | 5.158 | 4.945 | >= 3.5 |
+| bw_max_mhz | 5.089 | 5.346 | 5.215 | <= 6.5 |
+| pm_min_deg | 58.27 | 55.90 | 55.89 | >= 50 |
+| trim_error_pct | 2.048 | 7.989 | 4.983 | <= 5 |
+| trim_error_rhi_cl_pct (R x1.2, C x0.8, N = 16) | +0.787 | +5.839 | +3.228 | (DR-1) |
+| trim_error_rlo_ch_pct (R x0.8, C x1.2, N = 16) | +3.164 | +11.26 | +4.999 | (DR-1) |
+| failures | 0 | 0 | 0 | <= 0 |
+| reset_ps | 14.44 | 19.03 | 10.83 | |
+| bench_cpu_min | 7.61 | 6.62 | 6.27 | 8 (budget) |
+
+At N = 16 the skewed runs move K by -1.2 % and +1.1 % at tt against the corner's own N = 16
+(+2.0 %): the trim's R, C law (design review, DR-1) holds to about 1 %. trim_accuracy misses at
+ss: every N sits 3.6 to 8.0 % high there, the chord of the trim being flatter than the local
+slope on the lower part of the S-shaped curve where the ss lock points lie (the note on the
+trim's chord, in the notes folder, has the attempts). The 3 pi step peaks at 2.78 pi (tt),
+2.81 pi (ss), 2.73 pi (ff) with no cycle slip, no return to PRESET and lock regained.
 
 ## The locked step for model_match (benches/lib/modelrun.py)
 
