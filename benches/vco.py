@@ -7,16 +7,16 @@ For each of the 16 bands one transient steps Vctrl through 0.50 VDD (start-up),
 0.20 V and 0.50 V; the frequency is measured on the d2s output over several
 cycles once each step has settled.  From the table it prints the range, the
 band overlap (specification, section 3, row band_overlap), the band steps, the
-in-band reach about f(0.50 VDD), the band and Vctrl chosen for 4.0 GHz and the
-gain there, then checks that point in a run of its own (frequency, duty, ring
-and buffer power; a second run one gain step away when the first misses 4.0 GHz
-by more than 0.5 %), and (design review RV-1) the band chosen for 4.0 GHz in one stepped run
-over the window in 50 mV steps and at 15 mV either side of its 4.0 GHz point: the local
-slope there (kvco_lock_ghz_per_v, the one definition of Kvco, as the loop bench; a ring whose
-gain at the lock point differs from the one the filter was sized for moves it) and the ratio
-of the largest to the least 50 mV chord slope over the window (kvco_ratio; a flat or a kinked
-tuning curve moves it; an oscillator whose gain collapses near a window end, which a loop
-designed from the lock-point slope would not see, shows as a large ratio).  Each band's run has its own maximum time step (1/50 of its
+in-band reach about f(0.50 VDD) and the band chosen for 4.0 GHz.  That band (design review
+RV-1) is stepped in one run over the window in 50 mV steps; its 4.0 GHz point comes from the
+monotone cubic through those points (the curve is S-shaped: never one slope) and is checked
+in a run of its own (frequency, duty, ring and buffer power; a second run one local-slope step
+away when the first misses 4.0 GHz by more than 0.5 %); a pair 15 mV either side of it gives
+the local slope there (kvco_lock_ghz_per_v, the one definition of Kvco, as the loop bench; a
+ring whose gain at the lock point differs from the one the filter was sized for moves it),
+and kvco_ratio is the largest over the least 50 mV chord slope over the window (an oscillator
+whose gain collapses near a window end, which a loop designed from the lock-point slope would
+not see, shows as a large ratio).  Each band's run has its own maximum time step (1/50 of its
 period at 0.50 V) and starts from the operating point with a small kick.  Last, the temperature hold: at the corner's process and
 supply, the bands chosen by the nearest-f(Vmid) rule for 4.0 and 2.5 GHz at
 -40 C must still reach their targets inside 0.20 to 0.50 V at 125 C, and the
@@ -34,6 +34,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / 'lib'))
 import kspice  # noqa: E402
+import modelrun  # noqa: E402  (the monotone cubic of the model's oscillator table)
 from kspice import BenchError, figure  # noqa: E402
 
 VLO, VHI = 0.20, 0.50          # Vctrl window (specification, "Conditions")
@@ -309,34 +310,39 @@ def main():
     reach_up = min(100.0 * (tab[b][2] / tab[b][1] - 1.0) for b in bands)
     reach_dn = min(100.0 * (1.0 - tab[b][0] / tab[b][1]) for b in bands)
     b4 = nearest_band(tab, F_4G)
-    v4, k4 = solve_vctrl(vmid, tab[b4], F_4G)
 
-    # 2. the 4.0 GHz point in a run of its own: frequency, duty, power
-    figs = kspice.run(deck_body(c, [], check=(b4, v4, F_4G)), c, wd, name='vco_4g',
-                      expect=['ck_f', 'ck_duty', 'ck_pr', 'ck_pd'])
-    CPU.append(figs['_cpu_s'])
-    if abs(figs['ck_f'] / F_4G - 1.0) > 0.005:
-        # the table's quadratic missed by more than 0.5 %: one step along the gain
-        v4 += (F_4G - figs['ck_f']) / k4
-        figs = kspice.run(deck_body(c, [], check=(b4, v4, F_4G)), c, wd, name='vco_4g_2',
-                          expect=['ck_f', 'ck_duty', 'ck_pr', 'ck_pd'])
-        CPU.append(figs['_cpu_s'])
-
-    # 2b. design review RV-1: the 4.0 GHz band over the window in 50 mV steps and the local
-    # slope at its lock point from a pair 15 mV either side, in one stepped run
+    # 2. design review RV-1: the 4.0 GHz band over the window in 50 mV steps (one stepped run);
+    # its 4.0 GHz point from the monotone cubic through those points (never one slope: the
+    # curve is S-shaped), checked in a run of its own (frequency, duty, power), then the local
+    # slope there from a pair 15 mV either side (a second stepped run)
+    if not tab[b4][0] <= F_4G <= tab[b4][2]:
+        raise BenchError(f"4.0 GHz lies outside band {b4}")
     val, _ = quad((VLO, vmid, VHI), tab[b4])
-    levels = SLOPE_GRID + [v4 - PAIR_DV, v4 + PAIR_DV]
-    sl = kspice.run(levels_body(c, b4, levels, lambda v: 0.9 * val(v)), c, wd, name='vco_slope',
-                    expect=[f"lf{i}" for i in range(len(levels))])
+    sl = kspice.run(levels_body(c, b4, SLOPE_GRID, lambda v: 0.9 * val(v)), c, wd,
+                    name='vco_slope', expect=[f"lf{i}" for i in range(len(SLOPE_GRID))])
     CPU.append(sl['_cpu_s'])
     fg = [sl[f"lf{i}"] for i in range(len(SLOPE_GRID))]
     slopes = [(b - a) / (SLOPE_GRID[1] - SLOPE_GRID[0]) for a, b in zip(fg, fg[1:])]
     if min(slopes) <= 0:
         raise BenchError(f"band {b4}: the tuning curve is not monotonic: {fg}")
-    k_lock = (sl[f"lf{len(levels) - 1}"] - sl[f"lf{len(levels) - 2}"]) / (2 * PAIR_DV)
-    print("# band %d over the window: %s GHz; slopes %s GHz/V (slope run %.1f CPU s)" % (
-        b4, ' '.join(f"{x / 1e9:.4f}" for x in fg), ' '.join(f"{x / 1e9:.2f}" for x in slopes),
-        sl['_cpu_s']), flush=True)
+    v4, k4 = modelrun.osc_solve(SLOPE_GRID, fg, F_4G)
+    figs = kspice.run(deck_body(c, [], check=(b4, v4, F_4G)), c, wd, name='vco_4g',
+                      expect=['ck_f', 'ck_duty', 'ck_pr', 'ck_pd'])
+    CPU.append(figs['_cpu_s'])
+    if abs(figs['ck_f'] / F_4G - 1.0) > 0.005:
+        # the curve missed by more than 0.5 %: one step along its local slope
+        v4 += (F_4G - figs['ck_f']) / k4
+        figs = kspice.run(deck_body(c, [], check=(b4, v4, F_4G)), c, wd, name='vco_4g_2',
+                          expect=['ck_f', 'ck_duty', 'ck_pr', 'ck_pd'])
+        CPU.append(figs['_cpu_s'])
+    pr = kspice.run(levels_body(c, b4, [v4 - PAIR_DV, v4 + PAIR_DV], lambda v: 0.9 * val(v)),
+                    c, wd, name='vco_pair', expect=["lf0", "lf1"])
+    CPU.append(pr['_cpu_s'])
+    k_lock = (pr["lf1"] - pr["lf0"]) / (2 * PAIR_DV)
+    print("# band %d over the window: %s GHz; slopes %s GHz/V; 4.0 GHz point %.4f V "
+          "(slope and pair runs %.1f CPU s)" % (
+              b4, ' '.join(f"{x / 1e9:.4f}" for x in fg), ' '.join(f"{x / 1e9:.2f}" for x in slopes),
+              v4, sl['_cpu_s'] + pr['_cpu_s']), flush=True)
 
     # 3. temperature hold at the corner's process and supply
     temps = {T_COLD: {}, T_HOT: {}}
