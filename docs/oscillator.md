@@ -35,7 +35,7 @@ bleeders' R C, about 30 ns, is far longer than a run).
 | least reach below f(0.50 VDD) (%) | 20.48 | 18.39 | 22.25 | >= 17 |
 | band for 4.0 GHz | 11 | 15 | 4 |  |
 | Vctrl at 4.0 GHz (V) | 0.3342 | 0.3159 | 0.3745 | <= 0.45 at ss |
-| Kvco at the 4.0 GHz lock point, local slope from 15 mV either side (GHz/V; RV-1) | 8.596 | 7.368 | 9.096 | |
+| Kvco at the 4.0 GHz lock point, local slope from 15 mV either side (GHz/V; RV-1) | 8.487 | 7.341 | 9.048 | |
 | largest over least 50 mV slope of the 4.0 GHz band over 0.20 to 0.50 V (RV-1) | 2.782 | 1.822 | 4.247 | |
 | frequency of the 4.0 GHz check run (GHz) | 4.025 | 4.012 | 3.988 | 4.0 +- 1 % |
 | duty at 4.0 GHz, no mismatch (%) | 50.68 | 48.95 | 51.17 | 50 +- 1.5 |
@@ -46,9 +46,11 @@ bleeders' R C, about 30 ns, is far longer than a run).
 | bench CPU (min) | 3.649 | 3.391 | 3.891 | <= 5 |
 
 Produced by `python3 benches/vco.py --corner tt|ss|ff` (one run per corner, 2026-12-21); the two
-RV-1 rows by the same bench on commit cdc5ff9 (2026-12-22; trap at 50 steps a cycle, so about
+RV-1 rows by the same bench on commit 8dc0baf (2026-12-22; trap at 50 steps a cycle, so about
 1 % above the gear-at-5-ps figures of the loop and model benches, design review RV-8: 8.39 GHz/V
-at tt there). They replace the first build's "Kvco at 4.0 GHz" (6.175, 5.72, 6.666 GHz/V), the
+at tt there). That bench finds the 4.0 GHz point from the monotone cubic through seven points
+of the band (0.3309, 0.3141, 0.3756 V; check runs 3.996, 3.999, 3.999 GHz) instead of the
+quadratic through three; it took 3.82, 3.42, 3.04 CPU min on a loaded machine. They replace the first build's "Kvco at 4.0 GHz" (6.175, 5.72, 6.666 GHz/V), the
 derivative of a quadratic through three points, which RV-1 found 26 % low. The tuning curve of
 band 11 at tt, 0.20 to 0.50 V in 50 mV steps: 3.293, 3.447, 3.749, 4.166, 4.591, 4.944,
 5.204 GHz (slopes 3.06 to 8.52 GHz/V). The
