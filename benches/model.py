@@ -33,6 +33,9 @@ RV-6, RV-8).
                   at wc = 2 pi 5 MHz
    trim_error_rhi_cl_pct, trim_error_rlo_ch_pct   the same at N = 16 with R +20 %, C -20 % and
                   R -20 %, C +20 % (DR-1's test)
+   slips_3pi_red_off   cycle slips of the same 3 pi step with red_en = 0 (DR-5: the fallback
+                  slips; a range extension that does nothing would make the step with red_en = 1
+                  slip too, a failure)
    failures       failed assertions: band in range (the chosen band's measured range holds N
                   fref), monotonic binary search (each step moves away from the side its count
                   rules out), N + 1 and N - 1 inside the chosen band (DR-2, where they are
@@ -385,6 +388,8 @@ def main():
         jobs[f"start_n{n}"] = (pdir, [f"+scenario=0", f"+n={n}", f"+hold={HOLD}"])
     jobs["nstep"] = (pdir, ["+scenario=1", "+n=15", "+n2=16", f"+hold={HOLD}", "+after_ns=7000"])
     jobs["step3pi"] = (pdir, ["+scenario=2", "+n=16", f"+hold={HOLD}", "+after_ns=12000"])
+    jobs["step3pi_off"] = (pdir, ["+scenario=2", "+n=16", "+hold=2", "+after_ns=3000",
+                                  "+red_off=1"])
     jobs["noband"] = (pdir, ["+scenario=3", "+n=16", "+fref_mhz=600", "+after_ns=4000"])
     for key in SKEWS:
         jobs[f"skew_{key}"] = (skew_p[key][1], ["+scenario=0", "+n=16", "+hold=2"])
@@ -449,16 +454,17 @@ def main():
     else:
         fail("N step: N was never written (no lock at N = 15)")
 
-    # ---- 3 pi step
-    ev, end = res["step3pi"]
-    if ev["x"]:
+    # ---- 3 pi step (range extension on; and off, DR-5's other half, printed only)
+    def slips_of(ev):
         tx = ev["x"][0][0]
-        r_ = ev["r"]
-        e = [(t, k - th / 16.0) for k, (t, th, _) in enumerate(r_)]
+        e = [(t, k - th / 16.0) for k, (t, th, _) in enumerate(ev["r"])]
         before = [x for t, x in e if tx - 64 * 4000 < t < tx]
         after = [x for t, x in e[-64:]]
-        slips = abs(round(sum(after) / len(after) - sum(before) / len(before)))
         peak = max(abs(x - before[-1]) for t, x in e if t > tx)
+        return tx, abs(round(sum(after) / len(after) - sum(before) / len(before))), peak
+    ev, end = res["step3pi"]
+    if ev["x"]:
+        tx, slips, peak = slips_of(ev)
         print(f"# 3 pi step: error peak {2 * peak:.2f} pi, slips {slips}", flush=True)
         if slips:
             fail(f"3 pi step: {slips} cycle slip(s)")
@@ -470,6 +476,11 @@ def main():
             print("# 3 pi step: note: the second pump never acted")
     else:
         fail("3 pi step: the step was never applied (no lock at N = 16)")
+    ev, end = res["step3pi_off"]
+    slips_off = float("nan")
+    if ev["x"]:
+        _, slips_off, peak = slips_of(ev)
+        print(f"# 3 pi step with red_en = 0: slips {slips_off}", flush=True)
 
     # ---- unreachable reference
     ev, end = res["noband"]
@@ -508,6 +519,8 @@ def main():
     if tp:
         print(f"# TRIM_P that puts K on K_target: {min(tp):.0f} to {max(tp):.0f} over N; geometric "
               f"middle {math.sqrt(min(tp) * max(tp)):.0f}", flush=True)
+    if math.isfinite(slips_off):
+        figure("slips_3pi_red_off", slips_off)
     figure("k_target", kt)
     figure("reset_ps", p["reset"] * 1e12)
     figure("locked_n_count", len(per_n))

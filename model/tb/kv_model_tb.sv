@@ -6,7 +6,8 @@
 //   +scenario=1  start-up at +n, LOCKED, +hold windows, then N written to +n2 at t0; run +after_ns
 //   +scenario=2  start-up at +n, LOCKED, +hold windows, then the reference's phase advanced by
 //                +step_cyc cycles over +step_len reference periods (3 pi: 1.5 over 3, as the
-//                transistor step bench), red_en = 1 and manual = 0; run +after_ns
+//                transistor step bench), red_en = 1 and manual = 0 (+red_off=1: red_en
+//                written to 0 first, the fallback mode); run +after_ns
 //   +scenario=3  start-up at +n with the reference at +fref_mhz (one no band can reach): run
 //                +after_ns past the end of the band search
 // +tmax_us bounds every run. The log (+log) holds one line an event: "s T state", "b T band",
@@ -27,7 +28,7 @@ module kv_model_tb;
   logic red_en, en, pre_en, pre_step, bias_en, lock, lol, no_band, trim_err;
   logic clkout, div, up, dn, up2, dn2;
   real vctrl, i_net, theta;
-  int scenario, nn, n2, hold, fd, nviol;
+  int scenario, nn, n2, hold, fd, nviol, red_off;
   real fref, tref_ps, tmax, after_ns, step_cyc, step_len;
   real t_step_ps;
   string fname;
@@ -54,6 +55,7 @@ module kv_model_tb;
     if (!$value$plusargs("step_cyc=%f", step_cyc)) step_cyc = 1.5;
     if (!$value$plusargs("step_len=%f", step_len)) step_len = 3.0;
     if (!$value$plusargs("log=%s", fname)) fname = "model.log";
+    if (!$value$plusargs("red_off=%d", red_off)) red_off = 0;
     tref_ps = 1e6 / fref;
     t_step_ps = -1.0;
     nviol = 0;
@@ -136,6 +138,7 @@ module kv_model_tb;
       end
       2: begin
         wait_locked_hold();
+        if (red_off) bus_write(4'h6, 8'h00);     // CTRL: red_en = 0, manual = 0 (the fallback)
         @(negedge ref_clk);
         t_step_ps = $realtime + 1.0;
         $fdisplay(fd, "x %.3f %.4f", t_step_ps, step_cyc);
