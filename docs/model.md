@@ -48,6 +48,7 @@ preset's leak with pre_en = 0.
 | trim_error_pct | specification, row trim_accuracy: worst over N of abs(K/K_target - 1), K_target = wc/abs(Z(j wc)) at 5 MHz |
 | trim_error_rhi_cl_pct, trim_error_rlo_ch_pct | design review DR-1's test, signed: the trim at N = 16 with R x1.2, C x0.8 and R x0.8, C x1.2 (filter, preset step measured again, pump currents scaled by the bias cell's ib0 measured with those spreads; the oscillator keeps the corner's table) |
 | failures | specification, row model_checks: the bench's assertions (its docstring lists them) |
+| slips_3pi_red_off | the 3 pi step with red_en = 0 (the fallback), cycle slips: design review DR-5 expects the plain detector to slip |
 | k_target, reset_ps, locked_n_count | the target K, the measured reset pulse, how many N locked |
 
 ## Measured
@@ -68,6 +69,10 @@ TRIM_P_DEFAULT = 102920 and CHORD_TAPS = 1; the same figures as `python3 benches
 | failures | 0 | 0 | 0 | <= 0 |
 | reset_ps | 14.44 | 19.03 | 10.83 | |
 | bench_cpu_min | 7.61 | 6.62 | 6.27 | 8 (budget) |
+| slips_3pi_red_off (commit 920178e) | 1 | 1 | 1 | (DR-5: 1 or more) |
+
+On commit 920178e (the same bench with the red_en = 0 step added) the sign-off command's runs
+repeat every figure above at each corner, in 7.54 / 6.58 / 6.75 CPU minutes.
 
 At N = 16 the skewed runs move K by -1.2 % and +1.1 % at tt against the corner's own N = 16
 (+2.0 %): the trim's R, C law (design review, DR-1) holds to about 1 %. trim_accuracy misses at
