@@ -3,7 +3,7 @@
 // Bus synchronous to the reference's rising edge: a write when sel & wr, a read when sel & !wr,
 // rdata registered (valid after the edge that sampled the read) and held otherwise.
 module kavlin_regs #(
-  parameter int TRIM_P_DEFAULT = 107000
+  parameter int TRIM_P_DEFAULT = 102920   // kavlin_ctrl sets the design value
 ) (
   input  logic        clk,
   input  logic        rst_n,

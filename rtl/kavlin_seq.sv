@@ -29,7 +29,7 @@
 module kavlin_seq #(
   parameter int W_BAND      = 256,
   parameter int W_TRIM      = 4096,
-  parameter int CHORD_TAPS  = 2,
+  parameter int CHORD_TAPS  = 1,     // kavlin_ctrl sets the design value
   parameter int WAIT        = 64,
   parameter int BIAS_CYC    = 500,
   parameter int TIMEOUT_WIN = 32,

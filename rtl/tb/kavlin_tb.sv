@@ -25,6 +25,7 @@ module kavlin_tb;
   localparam real VLO     = 0.20, VHI = 0.50;   // control window
   localparam real T_PULL  = 1.0e6;       // ps: pull-in of the ideal loop after closing
   integer trim_p_def = 107000;           // the design's TRIM_P_DEFAULT, read at time 0
+  real    chord_taps = 2.0;              // the design's CHORD_TAPS, read at time 0
 
   real    fscale  = 1.0;                 // 0.45 or 4.0: a reference no band reaches
   real    phi0    = 0.0;                 // ps, divided edge after the rising reference edge
@@ -256,8 +257,8 @@ module kavlin_tb;
     else             pred = 8.0 + 6.0 * (256.0 - c8) / (c14 - c8);
     e = lt - pred; if (e < 0) e = -e;
     if (e > 0.6) fail($sformatf("%s: lock tap %0d, predicted %0.2f", what, lt, pred));
-    e = tt - (pred - 2.0); if (e < 0) e = -e;
-    if (e > 0.6) fail($sformatf("%s: trim tap %0d, expected near %0.2f", what, tt, pred - 2.0));
+    e = tt - (pred - chord_taps); if (e < 0) e = -e;
+    if (e > 0.6) fail($sformatf("%s: trim tap %0d, expected near %0.2f", what, tt, pred - chord_taps));
     // dcount and code
     dcm = cnt(b, vtap(tt) + dv_step, nn, 4096.0) - cnt(b, vtap(tt), nn, 4096.0);
     e = dci - dcm; if (e < 0) e = -e;
@@ -431,6 +432,7 @@ module kavlin_tb;
   initial begin : main
     if ($value$plusargs("cases=%s", cases)) ;
     trim_p_def = dut.TRIM_P_DEFAULT;
+    chord_taps = dut.CHORD_TAPS;
     trim_p_now = trim_p_def;
     dv_step = 0.077 * trim_p_def / 107000.0;
     if (dv_step < 0.04) dv_step = 0.04;
