@@ -1,0 +1,630 @@
+#!/usr/bin/env python3
+"""Bench `pump`: the detector-and-pump loop under mismatch, at one corner (specification rows
+static_phase_error and reference_spur; design review DR-8, DR-10, RV-4, RV-6, RV-7, RV-13).
+
+Circuit (one ngspice deck per run, blocks from the cell netlist): the transistor red, pfd,
+cp_main (trim at the power-up code 160), cp_amp, cp_aux, lpf, bias (bias_en = 1; ib0, ib1,
+ib2 to cp_main, cp_amp, preset) and the DISABLED preset (pre_en = 0, pre_sel = 8, pre_step = 0,
+its switched capacitor clocked by ref: its leak is on vctrl), red_en = 1, closed through
+behavioural parts of this deck (B-sources, never in spice/):
+  oscillator: phase x (output cycles beyond F0 t) integrates Kvco (vctrl - v0); C = 1 pF,
+      I = 0.1 pF x Kvco (vctrl - v0), so v(nx) = x / 10;
+  divider: ideal divide-by-16 of that phase, div = VDD/2 (1 + tanh(50 sin(2 pi (F0 (t - T0) +
+      10 v(nx)) / 16))), a rising edge where the divided phase is whole;
+  reference: ideal 250 MHz, 20 ps edges (a PULSE source; it crosses VDD/2 10 ps after it starts).
+Kvco and v0 are the transistor oscillator's local gain and 4.0 GHz point at THIS corner
+(RV-6), measured at the start of the run by a short oscillator search like the loop bench's:
+ring + bank + d2s with 21 fF, vctrl from an ideal source, gear at 5 ps; band by binary search at
+0.50 VDD (nearest of the two bracketing bands), v0 by a secant in that band (within 200 ppm of
+4.0 GHz), Kvco from the frequencies at v0 -+ 15 mV (RV-1: the local slope at the lock point).
+
+Mismatch: seeds 1..30. Each seed gives every transistor instance of every cell in the loop
+(red, pfd, cp_main, cp_amp, cp_aux, bias, preset) its own threshold offset, the BSIM-CMG
+instance parameter delvtrand, Gaussian with SIGMA_VT = 10 mV (the specification's conditions);
+a device drawn as k parallel instances has k lines and so k draws. The draw of an instance comes
+from numpy's generator seeded with (seed, crc32 of "cell.instance"): fixed for a seed, and the
+same instance keeps its draw when other devices are added. The bench checks, in every seed's
+loop run, that the values ngspice reports for six instances in five cells are the drawn ones
+and that they differ from one another (a deck that ignored the parameter, or gave every
+instance one value, fails). The nominal run (seed 0) has no offsets (RV-4).
+
+Per seed, three ngspice runs (at most two ngspice processes at once, one thread each):
+  dc:   cp_main (code 160) with cp_amp on its dump node, ib from ideal 5 uA sources, vctrl an
+        ideal source swept 0.20 to 0.50 V in 50 mV steps (DC sweeps): up current with up held,
+        down current with dn held, dump - vctrl with both idle (the amplifier's offset); and
+        the idle cp_aux and the disabled preset on ideal sources at v0 (their leaks).
+  open: the loop's deck with vctrl held at v0 by an ideal source and the divider's phase fixed
+        (x constant), 7 reference cycles: the net charge per cycle into vctrl over cycles 3 to 6
+        gives the predicted locked offset e_pred = -Q / Iup(v0). It only places the start.
+  loop: the closed loop started at its predicted lock (vctrl and the filter's capacitors at v0
+        by .ic, the divider's edges e_pred after the reference's, the preset's step network at
+        vctrl as in the loop bench; en raised on a falling reference edge), then S settling
+        cycles and the 64-cycle window.
+Settling test (limits by count of cycles): with e_k the divider edge minus the reference edge
+of cycle k (both at VDD/2), the mean of the last 8 settling cycles and the mean of the 8 before
+them differ by less than 0.05 ps, and the window's first and last 16-cycle means differ by less
+than 0.1 ps. S = 24; when the test fails the loop run is repeated from the window's last 16-cycle mean
+with S = 48 and then 96; a seed that still fails the test fails the bench.
+
+Figures (each from the 64-cycle window of the loop run):
+  spe_worst_ps    worst |mean e_k| over the 30 seeds (row static_phase_error). Catches: a dead or
+                  one-sided pump (the loop never locks, the error grows and the settling test
+                  fails: the bench exits non-zero); a large leak on vctrl or an up/down mismatch
+                  (the error grows as leak Tref / Icp and mismatch x reset width).
+  spe_seed_worst  the seed of spe_worst_ps.
+  spe_nominal_ps  mean e_k of the run with no mismatch (RV-4). Catches a systematic offset:
+                  charge injection, skew between up and upb, a leak.
+  ref_spur_dbc    worst over the seeds of 20 log10(Kvco A / (2 fref)), A the amplitude of
+                  vctrl's component at fref over the window (row reference_spur). Catches a
+                  pump pulse too wide or too unbalanced, a too small C2, a ripple from the
+                  preset's switched capacitor.
+  spur_nominal_dbc the same with no mismatch.
+  spe_spread_ps   standard deviation of the error over the 30 seeds. A netlist whose seeds
+                  change nothing (every seed equal) gives 0 and fails the bench's own check.
+  match_worst_pct worst over the seeds and over vctrl 0.20 to 0.45 V (code 160) of
+                  |Iup - Idn| / mean (RV-7, DR-8's 5 %). Catches an unmatched pump or a servo
+                  that does not hold the replica.
+  match_lock_worst_pct the same at the lock point v0 only.
+  amp_offset_worst_mv worst over the seeds and over vctrl 0.20 to 0.50 V of |dump - vctrl|
+                  (cp_amp's offset with its seed; RV-7, DR-8's 12 mV).
+  leak_worst_na   worst over the seeds of the idle cp_aux's and the disabled preset's leak onto
+                  vctrl at v0, together (RV-13).
+  kvco_ghz_per_v, v0_v, band, f0_ghz: the oscillator search at this corner (RV-6).
+  failures        the bench's own checks that failed (listed in the log); non-zero exit.
+The share of each term at the worst seed (DR-8's test) is printed in the log: current mismatch
+-(Iup - Idn)/Iup x the UP/DN overlap (reset pulse) measured in that run, leak -I Tref / Iup,
+and the rest (injection, the dump node's excursion, delay mismatch) as the remainder.
+
+The bench exits non-zero when any run fails, a measure is missing, or a check fails.
+"""
+import concurrent.futures as cf
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import zlib
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "lib"))
+import kspice  # noqa: E402
+import redlib  # noqa: E402
+import numpy as np  # noqa: E402
+
+T = redlib.TREF
+FREF = 1 / T
+N = 16
+F0 = N * FREF
+TRIM = 160
+T0 = 1e-9                    # first rising reference edge starts here
+SIGMA_VT = 0.010             # V: threshold offset sigma per transistor instance (specification)
+SEEDS = list(range(1, 31))
+WINDOW = 64                  # locked reference cycles (specification)
+SETTLE = [24, 48, 96]        # settling cycles of the loop run's attempts
+OPEN_CYCLES = 7
+TMAX = 200e-12               # largest time step: the loop is quiet between edges
+JOBS = 2                     # ngspice processes at once
+MIX_CELLS = ["red", "pfd", "cp_main", "cp_amp", "cp_aux", "bias", "preset"]
+LOOP_CELLS = MIX_CELLS + ["lpf"]
+CHECK_DEVS = ["xpfd.nup1", "xpfd.ndn1", "xcp.npu1", "xcp.nn1", "xamp.nmn1", "xred.ngp1"]
+VSWEEP = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50]
+
+
+# ---------------------------------------------------------------- runner with own netlist
+def run_deck(body, c, wd, name, netlist, parents=(), expect=(), timeout=3600):
+    """kspice.run with a given leaf netlist (this bench rewrites it with the seed's offsets)."""
+    wd = pathlib.Path(wd)
+    wd.mkdir(parents=True, exist_ok=True)
+    (wd / ".spiceinit").write_text(
+        f"osdi {kspice.PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n")
+    deck = (f"* Kavlin-Core bench deck {name} ({c['name']})\n" + kspice.header_text(c) + "\n"
+            + netlist + "\n" + kspice.parents_text(list(parents)) + "\n" + body + "\n.end\n")
+    (wd / f"{name}.sp").write_text(deck)
+    try:
+        p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=wd, capture_output=True,
+                           text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise kspice.BenchError(f"{name}: ngspice timed out after {timeout} s")
+    log = p.stdout + "\n" + p.stderr
+    (wd / f"{name}.log").write_text(log)
+    figs = {}
+    for k, v in kspice._FIG.findall(p.stdout):
+        try:
+            figs[k] = float(v)
+        except ValueError:
+            figs[k] = float("nan")
+    errs = [m.group(0) for m in kspice._ERR.finditer(log)]
+    if p.returncode != 0 or errs:
+        raise kspice.BenchError(f"{name}: ngspice exit {p.returncode}, {errs[:3]}; "
+                                f"see {wd / (name + '.log')}")
+    missing = [k for k in expect if k not in figs or not math.isfinite(figs[k])]
+    if missing:
+        raise kspice.BenchError(f"{name}: measures missing or not finite: {missing[:5]}; "
+                                f"see {wd / (name + '.log')}")
+    return figs
+
+
+# ---------------------------------------------------------------- mismatch
+_DEV = re.compile(r"^(N\S*)(\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+[^$\n]*?)(\s*\$.*)?$", re.I)
+
+
+def with_offsets(netlist, seed):
+    """The netlist with delvtrand on every transistor of MIX_CELLS, and {"cell.inst": value}."""
+    if seed == 0:
+        return netlist, {}
+    out, draws, cell = [], {}, None
+    for line in netlist.splitlines():
+        s = line.strip().lower()
+        if s.startswith(".subckt"):
+            cell = s.split()[1]
+        elif s.startswith(".ends"):
+            cell = None
+        elif cell in MIX_CELLS and line[:1] in "Nn":
+            m = _DEV.match(line)
+            if not m:
+                raise kspice.BenchError(f"cannot read the device line {line!r}")
+            inst = m.group(1).lower()
+            key = f"{cell}.{inst}"
+            rng = np.random.default_rng([seed, zlib.crc32(key.encode())])
+            v = float(rng.normal(0.0, SIGMA_VT))
+            draws[key] = v
+            line = f"{m.group(1)}{m.group(2)} delvtrand={v:.6e}{m.group(3) or ''}"
+        out.append(line)
+    if not draws:
+        raise kspice.BenchError("no transistor found for the mismatch draws")
+    return "\n".join(out), draws
+
+
+def inst_key(dev):
+    """'xpfd.nup1' -> 'pfd.nup1' (the deck's instance names)."""
+    x, d = dev.split(".")
+    return {"xpfd": "pfd", "xcp": "cp_main", "xamp": "cp_amp", "xred": "red"}[x] + "." + d
+
+
+# ---------------------------------------------------------------- oscillator search (RV-6)
+def osc_body(band, v):
+    lv = "\n".join(f"Vband{i} band{i} {'vdd' if (band >> i) & 1 else '0'} 0" for i in range(4))
+    return f"""{lv}
+Vdd vdd 0 {{vdd}}
+Vct vctrl 0 {v:.6f}
+Xring vctrl band3 band2 band1 band0 p0 n0 p1 n1 p2 n2 p3 n3 vdd 0 ring
+Xd2s p3 n3 out vdd 0 d2s
+Cload out 0 21f
+Ik 0 p0 PULSE(0 200u 0p 5p 5p 30p 1)
+.option method=gear rshunt=1e10
+.control
+tran 5p 4n 0 5p
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata osc.txt v(out)
+echo "@@ done 1"
+quit
+.endc
+"""
+
+
+def osc_freq(c, wd, band, v, tag, netlist):
+    """Output frequency of the ring in `band` at vctrl v: rising edges after 1 ns of 4 ns."""
+    d = wd / tag
+    run_deck(osc_body(band, v), c, d, "osc", netlist, parents=["ring"], expect=["done"])
+    w = redlib.read_wave(d / "osc.txt", ["out"])
+    e = redlib.edges(w["t"], w["out"], 0.5 * c["vdd"])
+    e = e[e > 1e-9]
+    if len(e) < 4:
+        return 0.0            # below about 1 GHz, or not running: lower than any target
+    return (len(e) - 1) / (e[-1] - e[0])
+
+
+def search(c, wd, netlist):
+    vmid = 0.5 * c["vdd"]
+    fmid = {}
+    lo, hi = 0, 15
+    while lo < hi:
+        b = (lo + hi + 1) // 2
+        fmid[b] = osc_freq(c, wd, b, vmid, f"b{b}", netlist)
+        if fmid[b] > F0:
+            hi = b - 1
+        else:
+            lo = b
+    for cand in (lo, lo + 1):
+        if cand <= 15 and cand not in fmid:
+            fmid[cand] = osc_freq(c, wd, cand, vmid, f"b{cand}", netlist)
+    cands = [k for k in (lo, lo + 1) if k in fmid and fmid[k] > 0]
+    if not cands:
+        raise kspice.BenchError("oscillator search: no band runs")
+    band = min(cands, key=lambda k: abs(math.log(fmid[k] / F0)))
+    va, vb = vmid - 0.03, vmid + 0.03
+    fa = osc_freq(c, wd, band, va, "s0", netlist)
+    fb = osc_freq(c, wd, band, vb, "s1", netlist)
+    for it in range(4):
+        if fb == fa:
+            raise kspice.BenchError("oscillator search: no gain")
+        vn = min(max(vb + (F0 - fb) * (vb - va) / (fb - fa), 0.10), c["vdd"] - 0.10)
+        fn = osc_freq(c, wd, band, vn, f"s{it + 2}", netlist)
+        va, fa, vb, fb = vb, fb, vn, fn
+        if abs(fn / F0 - 1) < 2e-4:
+            break
+    if abs(fb / F0 - 1) >= 2e-4:
+        raise kspice.BenchError(f"oscillator search: {fb / 1e9:.5f} GHz at {vb:.4f} V after "
+                                "the secant's last step")
+    with cf.ThreadPoolExecutor(JOBS) as ex:
+        lo_, hi_ = ex.map(lambda a: osc_freq(c, wd, band, vb + a, f"k{a:+.3f}", netlist),
+                          (-0.015, 0.015))
+    kvco = (hi_ - lo_) / 0.030
+    print(f"# search: f(0.50 VDD) by band {', '.join(f'{k}: {v / 1e9:.3f}' for k, v in sorted(fmid.items()))} GHz",
+          flush=True)
+    return band, vb, fb, kvco
+
+
+# ---------------------------------------------------------------- decks
+def loop_common(c, v0, kvco, x_expr):
+    vdd = c["vdd"]
+    trims = "\n".join(f"Vtr{i} trim{i} 0 {{{'vdd' if (TRIM >> i) & 1 else '0'}}}"
+                      for i in range(8))
+    return f"""
+Vddd vdd 0 {{vdd}}
+Ven en 0 PWL(0 0 {T0 + T / 2 + 0.1e-9:.6e} 0 {T0 + T / 2 + 0.12e-9:.6e} {{vdd}})
+Vre red_en 0 {{vdd}}
+Vbe bias_en 0 {{vdd}}
+Vpe pre_en 0 0
+Vps3 pre_sel3 0 {{vdd}}
+Vps2 pre_sel2 0 0
+Vps1 pre_sel1 0 0
+Vps0 pre_sel0 0 0
+Vpst pre_step 0 0
+{trims}
+* time-step breakpoints 50 ps before each rising and falling reference edge: the divider's
+* edges lie near the reference's and have no breakpoints of their own (without these the step
+* runs into a divider edge from 200 ps and stalls)
+Vbrk brk 0 PULSE(0 1 {T0 - 50e-12:.6e} 1p 1p {T / 2 - 1e-12:.6e} {T:.6e})
+Rbrk brk 0 1k
+Vref ref 0 PULSE(0 {{vdd}} {T0:.6e} 20p 20p {T / 2 - 20e-12:.6e} {T:.6e})
+* ideal divide-by-16 of the oscillator's phase
+Bdiv div 0 V = {{vdd}}*0.5*(1+tanh(50*sin(2*pi*({F0:.6e}*(time-{T0}) + {x_expr})/{N})))
+Xbias bias_en ib0 ib1 ib2 vdd 0 bias
+Xred ref div up dn en red_en refm divm up2 dn2 vdd 0 red
+Xpfd refm divm en up upb dn dnb vdd 0 pfd
+Xcp up upb dn dnb trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 ib0 vctrl dump vbpc vbnc vdd 0 cp_main
+Xamp vctrl dump ib1 vdd 0 cp_amp
+Xaux up2 dn2 vbpc vbnc vctrl vdd 0 cp_aux
+Xpre vctrl pre_en pre_sel3 pre_sel2 pre_sel1 pre_sel0 pre_step ref ib2 vdd 0 preset
+* wire load on the nets between blocks
+Cw_ref ref 0 {{0.15f*cspread}}
+Cw_div div 0 {{0.15f*cspread}}
+Cw_refm refm 0 {{0.15f*cspread}}
+Cw_divm divm 0 {{0.15f*cspread}}
+Cw_up up 0 {{0.15f*cspread}}
+Cw_upb upb 0 {{0.15f*cspread}}
+Cw_dn dn 0 {{0.15f*cspread}}
+Cw_dnb dnb 0 {{0.15f*cspread}}
+Cw_up2 up2 0 {{0.15f*cspread}}
+Cw_dn2 dn2 0 {{0.15f*cspread}}
+Cw_vctrl vctrl 0 {{0.15f*cspread}}
+Cw_ib0 ib0 0 {{0.15f*cspread}}
+Cw_ib1 ib1 0 {{0.15f*cspread}}
+Cw_ib2 ib2 0 {{0.15f*cspread}}
+Cw_dump dump 0 {{0.15f*cspread}}
+Cw_vbpc vbpc 0 {{0.15f*cspread}}
+Cw_vbnc vbnc 0 {{0.15f*cspread}}
+{redlib.TRAN_OPTIONS}
+"""
+
+
+def x_of(e):
+    """Oscillator phase x (output cycles) that puts the divider's VDD/2 crossing e after the
+    reference's (which is 10 ps after the PULSE starts)."""
+    return -F0 * (10e-12 + e)
+
+
+def lpf_nodes(netlist):
+    sub = kspice._subckts(netlist).get("lpf")
+    if not sub:
+        raise kspice.BenchError("no lpf cell in the netlist")
+    ports = sub.splitlines()[0].split()[2:]
+    nodes = set()
+    for line in sub.splitlines():
+        tk = line.split()
+        if tk and tk[0][0].upper() == "C" and not tk[0].lower().startswith("cw_"):
+            nodes |= {n for n in tk[1:3] if n not in ports and n != "0"}
+    return [f"xlpf.{n}" for n in sorted(nodes)]
+
+
+def preset_nodes(netlist):
+    """The disabled preset's step network sits at vctrl in steady state (the reference has been
+    switching it all along); it starts there, as in the loop bench."""
+    sub = kspice._subckts(netlist).get("preset", "")
+    for n in ("c", "m", "fb"):
+        if not re.search(rf"\s{n}\s", sub):
+            raise kspice.BenchError(f"preset has no node {n} to start at vctrl")
+    return ["xpre.c", "xpre.m", "xpre.fb"]
+
+
+def open_body(c, v0, kvco, e, netlist):
+    """vctrl held at v0 by an ideal source, divider phase fixed: net charge per cycle."""
+    tstop = T0 + OPEN_CYCLES * T
+    a, b = T0 + 3 * T - 0.5 * T, T0 + 6 * T + 0.5 * T   # cycles 3 to 6 (falling edge to edge)
+    ics = " ".join(f"v({n})={v0:.6f}" for n in preset_nodes(netlist))
+    return loop_common(c, v0, kvco, f"{x_of(e) / 1.0:.6e}") + f"""
+Vhold vh 0 {v0:.6f}
+Vmeas vh vctrl 0
+.ic {ics}
+.control
+tran 5p {tstop:.6e} 0 {TMAX:.4e}
+meas tran qa integ i(Vmeas) from={a:.6e} to={b:.6e}
+let q = qa / 4
+echo "@@ q $&q"
+quit
+.endc
+"""
+
+
+def loop_body(c, v0, kvco, e_start, cycles, netlist):
+    tstop = T0 + cycles * T + 0.5 * T
+    ics = " ".join(f"v({n})={v0:.6f}" for n in ["vctrl"] + lpf_nodes(netlist)
+                   + preset_nodes(netlist))
+    checks = "\n".join(f'echo "@@ dvt{k} $&@n.{d}[delvtrand]"' for k, d in enumerate(CHECK_DEVS))
+    return loop_common(c, v0, kvco, "10*v(nx)") + f"""
+* oscillator: phase x/10 (output cycles beyond F0 t) integrates Kvco (vctrl - v0)
+Bx 0 nx I = 1e-13*{kvco:.6e}*(v(vctrl)-{v0:.6f})
+Cx nx 0 1e-12
+Xlpf vctrl vdd 0 lpf
+.ic {ics} v(nx)={x_of(e_start) / 10:.6e}
+.control
+tran 5p {tstop:.6e} 0 {TMAX:.4e}
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata wave.txt v(ref) v(div) v(vctrl) v(up) v(dn) v(up2) v(dn2)
+{checks}
+echo "@@ done 1"
+quit
+.endc
+"""
+
+
+def dc_body(c, v0):
+    vdd = c["vdd"]
+    trims = "\n".join(f"Vtr{i} trim{i} 0 {vdd if (TRIM >> i) & 1 else 0}" for i in range(8))
+    v_lo, v_hi = VSWEEP[0], VSWEEP[-1]
+    dv = VSWEEP[1] - VSWEEP[0]
+    sweep = f"dc Vc {v_lo} {v_hi + 1e-6} {dv}"
+    pr = lambda v: "\n".join(f'let {v}{k} = {v}[{k}]\necho "@@ {v}{k} $&{v}{k}"'
+                              for k in range(len(VSWEEP)))
+    return f"""
+Vddd vdd 0 {{vdd}}
+{trims}
+Iib0 vdd ibm 5u
+Iib1 vdd iba 5u
+Iib2 vdd ibp 5u
+Vc vs 0 {v0:.6f}
+Vm vs vc 0
+* first sweep: up held
+Vup up 0 {vdd}
+Vupb upb 0 0
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+Xcp up upb dn dnb trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 ibm vc dump vbpc vbnc vdd 0 cp_main
+Xamp vc dump iba vdd 0 cp_amp
+* idle cp_aux and the disabled preset, each on its own ideal source at v0
+Vca vsa 0 {v0:.6f}
+Vma vsa vca 0
+Xaux 0 0 vbpc vbnc vca vdd 0 cp_aux
+Vcp vsp 0 {v0:.6f}
+Vmp vsp vcp 0
+Xpre vcp 0 {vdd} 0 0 0 0 0 ibp vdd 0 preset
+Cw_dump dump 0 {{0.15f*cspread}}
+.option rshunt=1e10
+.control
+op
+let ia = i(Vma)
+let ip = i(Vmp)
+echo "@@ leak_aux $&ia"
+echo "@@ leak_pre $&ip"
+{sweep}
+let iu = -i(Vm)
+{pr("iu")}
+alter Vup dc = 0
+alter Vupb dc = {vdd}
+alter Vdn dc = {vdd}
+alter Vdnb dc = 0
+{sweep}
+let id = i(Vm)
+{pr("id")}
+alter Vdn dc = 0
+alter Vdnb dc = {vdd}
+{sweep}
+let os = v(dump) - v(vc)
+{pr("os")}
+quit
+.endc
+"""
+
+
+def dc_expect():
+    return ["leak_aux", "leak_pre"] + [f"{p}{k}" for p in ("iu", "id", "os")
+                                       for k in range(len(VSWEEP))]
+
+
+# ---------------------------------------------------------------- analysis of a loop run
+def analyse(c, wave_path, s_cycles):
+    """Per-cycle error, settling test, window mean, fref amplitude, reset overlap."""
+    V = c["vdd"]
+    w = redlib.read_wave(wave_path, ["ref", "div", "vctrl", "up", "dn", "up2", "dn2"])
+    t = w["t"]
+    rr = redlib.edges(t, w["ref"], V / 2)
+    dd = redlib.edges(t, w["div"], V / 2)
+    # reference edges of the closed cycles: the first after en (cycle 1) onward, each with its
+    # divider edge inside the run
+    rr = rr[(rr > T0 + 0.5 * T) & (rr < t[-1] - 0.25 * T)]
+    if len(rr) < s_cycles + WINDOW or len(dd) < 2:
+        raise kspice.BenchError(f"{wave_path}: {len(rr)} reference cycles closed, "
+                                f"{s_cycles + WINDOW} needed")
+    e = np.array([dd[np.argmin(np.abs(dd - r))] - r for r in rr])
+    if np.max(np.abs(e)) > 0.25 * T:
+        raise kspice.BenchError(f"{wave_path}: divider edge {np.max(np.abs(e)) * 1e12:.0f} ps "
+                                "from the reference's: not locked")
+    es = e[:s_cycles]
+    win = e[s_cycles:s_cycles + WINDOW]
+    drift_settle = abs(np.mean(es[-8:]) - np.mean(es[-16:-8]))
+    drift_win = abs(np.mean(win[-16:]) - np.mean(win[:16]))
+    settled = drift_settle < 0.05e-12 and drift_win < 0.1e-12
+    # the window: from the falling reference edge before its first cycle, 64 periods
+    ta = rr[s_cycles] - 0.5 * T
+    tb = ta + WINDOW * T
+    m = (t >= ta) & (t <= tb)
+    tt, vv = t[m], w["vctrl"][m]
+    ph = np.exp(-2j * np.pi * FREF * tt)
+    amp = abs(2 / (tb - ta) * np.trapezoid(vv * ph, tt))
+    vmean = np.trapezoid(vv, tt) / (tb - ta)
+    pu = redlib.pulses(t, w["up"], V / 2, ta, tb)
+    pd = redlib.pulses(t, w["dn"], V / 2, ta - 0.25 * T, tb)
+    ov = redlib.overlap(pu, pd)
+    cp2 = len(redlib.pulses(t, w["up2"], V / 2, ta, tb, 5e-12)) + \
+        len(redlib.pulses(t, w["dn2"], V / 2, ta, tb, 5e-12))
+    return dict(e=e, spe=float(np.mean(win)), drift_settle=drift_settle, drift_win=drift_win,
+                settled=settled, amp=amp, vmean=vmean, reset=float(np.mean(ov)) if ov else 0.0,
+                n_up=len(pu), cp2=cp2, e_end=float(np.mean(win[-16:])))
+
+
+def one_seed(seed, c, base, netlist0, v0, kvco):
+    """dc, open and loop runs of one seed; returns its figures."""
+    wd = base / f"seed{seed:02d}"
+    net, draws = with_offsets(netlist0, seed)
+    r = {"seed": seed}
+    f = run_deck(dc_body(c, v0), c, wd / "dc", "dc", net, expect=dc_expect())
+    iu = np.array([f[f"iu{k}"] for k in range(len(VSWEEP))])
+    idn = np.array([f[f"id{k}"] for k in range(len(VSWEEP))])
+    os_ = np.array([f[f"os{k}"] for k in range(len(VSWEEP))])
+    vs = np.array(VSWEEP)
+    mt = 200 * np.abs(iu - idn) / (iu + idn)
+    r["match"] = float(np.max(mt[vs <= 0.45 + 1e-9]))
+    iu0, id0 = float(np.interp(v0, vs, iu)), float(np.interp(v0, vs, idn))
+    r["iu0"], r["id0"] = iu0, id0
+    r["match_lock"] = 200 * abs(iu0 - id0) / (iu0 + id0)
+    r["amp_os"] = float(np.max(np.abs(os_)))
+    r["amp_os_lock"] = float(np.interp(v0, vs, os_))
+    r["leak"] = f["leak_aux"] + f["leak_pre"]
+    # predicted lock: net charge per cycle at e = 0 with vctrl held at v0
+    g = run_deck(open_body(c, v0, kvco, 0.0, net), c, wd / "open", "open", net, expect=["q"])
+    # i(Vmeas) flows from the hold source into vctrl: q > 0 is charge delivered by the hold,
+    # i.e. the pumps take charge from vctrl; a later divider edge (e > 0) adds Iup e of up charge
+    r["q_open"] = g["q"]
+    e_start = g["q"] / iu0
+    for att, s_cycles in enumerate(SETTLE):
+        cycles = 1 + s_cycles + WINDOW + 1
+        tag = f"loop{att}"
+        h = run_deck(loop_body(c, v0, kvco, e_start, cycles, net), c, wd / tag, "loop", net,
+                     expect=["done"] + [f"dvt{k}" for k in range(len(CHECK_DEVS))])
+        a = analyse(c, wd / tag / "wave.txt", s_cycles)
+        if seed:
+            got = [h[f"dvt{k}"] for k in range(len(CHECK_DEVS))]
+            want = [draws[inst_key(d)] for d in CHECK_DEVS]
+            r["draws_ok"] = (all(abs(x - y) <= 1e-4 * abs(y) + 1e-9 for x, y in zip(got, want))
+                             and len(set(got)) == len(got))
+        else:
+            r["draws_ok"] = True
+        r.update(a)
+        r["attempts"] = att + 1
+        r["e_start"] = e_start
+        r["s_cycles"] = s_cycles
+        if a["settled"]:
+            break
+        e_start = a["e_end"]
+    return r
+
+
+def print_shares(r):
+    """DR-8's terms at one seed, in ps of divider-minus-reference offset."""
+    t_mis = -(r["iu0"] - r["id0"]) / r["iu0"] * r["reset"]
+    t_leak = -r["leak"] * T / r["iu0"]
+    rest = r["spe"] - t_mis - t_leak
+    print(f"# DR-8 terms at seed {r['seed']}: error {r['spe'] * 1e12:+.2f} ps = current mismatch "
+          f"{t_mis * 1e12:+.2f} ps ({100 * (r['iu0'] - r['id0']) / r['iu0']:+.2f} % of Iup over the "
+          f"{r['reset'] * 1e12:.1f} ps overlap) + static leak {t_leak * 1e12:+.3f} ps "
+          f"({r['leak'] * 1e9:+.2f} nA of cp_aux and preset at DC) + the rest {rest * 1e12:+.2f} ps "
+          f"(injection, the dump node's offset {r['amp_os_lock'] * 1e3:+.2f} mV and excursion, "
+          "delay mismatch, the preset's switched-capacitor path)", flush=True)
+
+
+def main():
+    name, c = kspice.corner_from_args()
+    base = kspice.workdir("pump") / name
+    netlist0 = kspice.netlist_text(LOOP_CELLS + ["ring_stage", "bank", "d2s"])
+    fails = []
+    print(f"# pump bench at {name}: sigma of the threshold offset {SIGMA_VT * 1e3:.0f} mV per "
+          f"transistor instance, seeds {SEEDS[0]}..{SEEDS[-1]} and the nominal run; "
+          f"trim {TRIM}, red_en = 1, preset disabled", flush=True)
+    band, v0, f0, kvco = search(c, base / "search", netlist0)
+    print(f"# oscillator search at {name}: band {band}, {f0 / 1e9:.5f} GHz at vctrl {v0:.4f} V, "
+          f"local Kvco {kvco / 1e9:.3f} GHz/V", flush=True)
+    res = {}
+    with cf.ThreadPoolExecutor(JOBS) as ex:
+        futs = {ex.submit(one_seed, s, c, base, netlist0, v0, kvco): s for s in [0] + SEEDS}
+        errs = []
+        for fu in cf.as_completed(futs):
+            s = futs[fu]
+            try:
+                r = fu.result()
+            except kspice.BenchError as e:
+                errs.append(f"seed {s}: {e}")
+                print(f"# seed {s}: FAILED: {e}", flush=True)
+                continue
+            res[s] = r
+            spur = 20 * math.log10(kvco * r["amp"] / (2 * FREF))
+            r["spur"] = spur
+            print(f"# seed {s:2d}: error {r['spe'] * 1e12:+7.3f} ps (start {r['e_start'] * 1e12:+.2f}, "
+                  f"{r['s_cycles']} settling cycles, drift {r['drift_settle'] * 1e12:.3f} / "
+                  f"{r['drift_win'] * 1e12:.3f} ps{'' if r['settled'] else ', NOT SETTLED'}), "
+                  f"spur {spur:6.1f} dBc, A {r['amp'] * 1e6:.2f} uV, vctrl {r['vmean']:.5f} V, "
+                  f"overlap {r['reset'] * 1e12:.1f} ps, match {r['match']:.2f} % "
+                  f"(lock {r['match_lock']:.2f} %), amp offset {r['amp_os'] * 1e3:.2f} mV "
+                  f"(lock {r['amp_os_lock'] * 1e3:+.2f}), leak {r['leak'] * 1e9:.2f} nA, "
+                  f"cp2 pulses {r['cp2']}", flush=True)
+    if errs:
+        raise kspice.BenchError("; ".join(errs))
+    seeds = [res[s] for s in SEEDS]
+    nom = res[0]
+    worst = max(seeds, key=lambda r: abs(r["spe"]))
+    spes = np.array([r["spe"] for r in seeds])
+    for r in [nom] + seeds:
+        if not r["settled"]:
+            fails.append(f"seed {r['seed']} did not settle in {SETTLE[-1]} cycles")
+        if not r["draws_ok"]:
+            fails.append(f"seed {r['seed']}: ngspice's delvtrand differs from the draws")
+        if r["n_up"] < WINDOW - 1:
+            fails.append(f"seed {r['seed']}: {r['n_up']} UP pulses in the window")
+        if r["cp2"]:
+            fails.append(f"seed {r['seed']}: second pump active in the window")
+    if np.std(spes) <= 0:
+        fails.append("every seed gives the same error: the offsets do not reach the circuit")
+    print_shares(worst)
+    print_shares(nom)
+    for msg in fails:
+        print(f"# FAIL: {msg}", flush=True)
+    kspice.figure("band", band, "{:d}")
+    kspice.figure("v0_v", v0)
+    kspice.figure("f0_ghz", f0 / 1e9, "{:.5f}")
+    kspice.figure("kvco_ghz_per_v", kvco / 1e9)
+    kspice.figure("spe_worst_ps", abs(worst["spe"]) * 1e12)
+    kspice.figure("spe_seed_worst", worst["seed"], "{:d}")
+    kspice.figure("spe_nominal_ps", nom["spe"] * 1e12)
+    kspice.figure("spe_spread_ps", float(np.std(spes)) * 1e12)
+    kspice.figure("ref_spur_dbc", max(r["spur"] for r in seeds))
+    kspice.figure("spur_nominal_dbc", nom["spur"])
+    kspice.figure("match_worst_pct", max(r["match"] for r in seeds))
+    kspice.figure("match_lock_worst_pct", max(r["match_lock"] for r in seeds))
+    kspice.figure("amp_offset_worst_mv", max(r["amp_os"] for r in seeds) * 1e3)
+    kspice.figure("leak_worst_na", max(abs(r["leak"]) for r in seeds) * 1e9)
+    kspice.figure("failures", len(fails), "{:d}")
+    return 1 if fails else 0
+
+
+if __name__ == "__main__":
+    if os.environ.get("KAVLIN_PUMP_SEEDS"):
+        SEEDS = [int(x) for x in os.environ["KAVLIN_PUMP_SEEDS"].split(",")]
+    try:
+        sys.exit(main())
+    except kspice.BenchError as e:
+        print(f"pump: {e}", file=sys.stderr)
+        sys.exit(2)
