@@ -2,25 +2,43 @@
 """Bench `detector`: block checks of the transistor detector (pfd) and range-extension
 detector (red) together, with ideal reference and divided clocks (20 ps edges) at one corner.
 
-One transient, in segments (reference period 4 ns):
+Deck "main", one transient in segments (reference period 4 ns):
   A  en = 0, ref and div toggling with div 1 ns late: up, dn, up2, dn2 must stay low (DR-4);
   B  en = 1 (raised on a falling reference edge), div on ref: the reset pulse (overlap of UP
      and DN at VDD/2), the refm-divm delay mismatch, the up/upb and dn/dnb skews, power;
-  C  div lags by 250 ps more each cycle up to 1.25 periods, then back to 0: k enters +1
-     (up2) near 2 pi and leaves it on the way back (section 5);
+  C  div lags from half a period by 250 ps more each cycle up to 1.25 periods, then back to
+     half a period and to 0: k enters +1 (up2) near 2 pi and leaves it on the way back
+     (section 5);
   D  the same with div leading: k enters and leaves -1 (dn2);
   E  red_en = 0 and div lagging out to 1.25 periods: up2 and dn2 stay low.
-The detector's outputs carry the pump's switch gates (cp_main: one 4-fin slvt gate on each of
-up, upb, dn, dnb, modelled as 0.3 fF) plus the 0.15 fF wire between blocks.
+The detector's outputs carry their real load (design review RV-11): an instance of cp_main
+(code 160, ib from an ideal 5 uA source) with cp_amp on its dump node and vctrl on an ideal
+0.35 V source, so up, upb, dn and dnb drive the pump's own steering switches (8-fin gates,
+with their drains and sources where they are in the pump), and up2, dn2 drive cp_aux; plus the
+0.15 fF wire between blocks.
 
-Figures: reset_ps (least and greatest reset pulse, printed reset_min_ps/reset_max_ps),
-match_ps (|refm-divm delay difference|), skew_ps (worst up/upb, dn/dnb crossing skew),
-en0_max_mv, red_en0_max_mv (largest output level where they must be low), k_plus, k_minus
-(1 when k entered and left +1, -1 exactly once each, at a lag within 10 % of a period of
-2 pi), locked_cp2 (up2/dn2 pulses in segment B), power_uw, failures.
+Deck "seeds" (design review RV-9): the same red and pfd under mismatch, seeds 1 to 30, each
+seed a copy of both cells with its own threshold offsets (delvtrand on every transistor,
+Gaussian, sigma 10 mV, numpy's generator seeded with (seed, crc32 of "cell.instance"), the
+pump bench's draws), all copies driven by one ideal ref and div with div on ref and en = 1;
+the refm/divm delay mismatch of each copy over its second and third cycles. Its pfd outputs
+carry a fixed 0.6 fF (the delays to refm and divm do not depend on them: mr and md are settled
+low in lock).
+
+Figures: reset_min_ps, reset_max_ps (least and greatest reset pulse, real load), match_ps
+(worst over the 30 seeds of |refm-divm delay difference|: a gated path slower on one side, or
+a mask gate drawn unlike its twin, fails it; the nominal netlist's figure is printed as
+match_nominal_ps), up_skew_ps and dn_skew_ps (worst crossing skew of up against upb and of dn
+against dnb at VDD/2, real load: a pass gate that is too weak or too strong for the load fails
+the 2 ps check), skew_ps (the larger), en0_max_mv, red_en0_max_mv (largest output level where
+they must be low), k_plus, k_minus (1 when k entered and left +1, -1 exactly once each, at a
+lag within 10 % of a period of 2 pi), locked_cp2 (up2/dn2 pulses in segment B), power_uw
+(red and pfd alone), failures.
 """
 import pathlib
+import re
 import sys
+import zlib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "lib"))
 import kspice  # noqa: E402
@@ -30,21 +48,92 @@ import numpy as np  # noqa: E402
 T = redlib.TREF
 STEP = 250e-12
 PEAK = 1.25 * T
-# pump switch gate load (cp_main's 4-fin slvt steering device) per detector output
-CPUMP = 0.3e-15
+START = 0.5 * T          # the k sweeps start from half a period of lag
+SIGMA_VT = 0.010         # V: threshold offset sigma per transistor instance (specification)
+SEEDS = list(range(1, 31))
+SKEW_MAX = 2e-12         # up/upb and dn/dnb crossing skew allowed
+
+
+def ramp():
+    n0, n = int(round(START / STEP)), int(round(PEAK / STEP))
+    up = [i * STEP for i in range(n0, n + 1)]
+    return up + up[-2::-1] + [0.0]
 
 
 def schedule():
     """Per reference cycle: (lag of the divided edge, en, red_en)."""
     cyc = [(1e-9, 0, 1)] * 5                        # A
     cyc += [(0.0, 1, 1)] * 6                        # B
-    n = int(round(PEAK / STEP))
-    ramp = [i * STEP for i in range(1, n + 1)] + [i * STEP for i in range(n - 1, -1, -1)]
-    cyc += [(x, 1, 1) for x in ramp]                # C
-    cyc += [(-x, 1, 1) for x in ramp]               # D
+    cyc += [(x, 1, 1) for x in ramp()]              # C
+    cyc += [(-x, 1, 1) for x in ramp()]             # D
     cyc += [(0.0, 1, 1)] * 2
     cyc += [(i * STEP, 1, 0) for i in range(1, n + 1)]   # E (red_en = 0)
     return cyc
+
+
+_DEV = re.compile(r"^(N\S*)(\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+[^$\n]*?)(\s*\$.*)?$", re.I)
+
+
+def seeded_cell(text, cell, seed):
+    """The subcircuit `cell` renamed CELL_sSEED, delvtrand on each transistor: Gaussian with
+    SIGMA_VT from numpy's generator seeded with (seed, crc32 of "cell.instance"), the draw the
+    pump bench gives the same instance."""
+    sub = kspice._subckts(text)[cell]
+    out = []
+    for line in sub.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".subckt") or low.startswith(".ends"):
+            line = re.sub(rf"\b{cell}\b", f"{cell}_s{seed}", line, count=1, flags=re.I)
+        elif line[:1] in "Nn":
+            m = _DEV.match(line)
+            if not m:
+                raise kspice.BenchError(f"cannot read the device line {line!r}")
+            key = f"{cell}.{m.group(1).lower()}"
+            v = float(np.random.default_rng([seed, zlib.crc32(key.encode())]).normal(0, SIGMA_VT))
+            line = f"{m.group(1)}{m.group(2)} delvtrand={v:.6e}{m.group(3) or ''}"
+        out.append(line)
+    return "\n".join(out)
+
+
+def seed_match(c, wd):
+    """refm/divm delay mismatch of each seed's red and pfd: {seed: ps}."""
+    V = c["vdd"]
+    text = kspice.netlist_text(["red", "pfd"])
+    cells = "\n".join(seeded_cell(text, cl, sd) for sd in SEEDS for cl in ("red", "pfd"))
+    ref = [1e-9 + i * T for i in range(3)]
+    L = ["Vddd vdd 0 {vdd}", "Ven en 0 {vdd}", "Vre red_en 0 {vdd}",
+         f"Vref ref 0 PWL({redlib.clock_pwl(ref)})", f"Vdiv div 0 PWL({redlib.clock_pwl(ref)})",
+         "Cw_ref ref 0 {0.15f*cspread}", "Cw_div div 0 {0.15f*cspread}", cells]
+    vec = []
+    for sd in SEEDS:
+        L.append(f"Xr{sd} ref div u{sd} d{sd} en red_en rm{sd} dm{sd} a{sd} b{sd} vdd 0 red_s{sd}")
+        L.append(f"Xp{sd} rm{sd} dm{sd} en u{sd} ub{sd} d{sd} db{sd} vdd 0 pfd_s{sd}")
+        for n in ("u", "ub", "d", "db", "a", "b"):
+            L.append(f"C{n}{sd} {n}{sd} 0 {{0.6f+0.15f*cspread}}")
+        for n in ("rm", "dm"):
+            L.append(f"C{n}{sd} {n}{sd} 0 {{0.15f*cspread}}")
+        vec += [f"v(rm{sd})", f"v(dm{sd})"]
+    tstop = ref[-1] + 0.25 * T
+    L += [redlib.TRAN_OPTIONS, ".control", f"tran 5p {tstop:.6e} 0 20p", "set wr_singlescale",
+          "set wr_vecnames", "option numdgt=12", f"wrdata seeds.txt v(ref) v(div) {' '.join(vec)}",
+          'echo "@@ done 1"', "quit", ".endc"]
+    # the seeded copies come in the body; the deck's own netlist holds no cell
+    f = kspice.run("\n".join(L), c, wd, name="detector_seeds", cells=[], parents=[],
+                   expect=["done"])
+    names = ["ref", "div"] + [x[2:-1] for x in vec]
+    w = redlib.read_wave(wd / "seeds.txt", names)
+    t = w["t"]
+    rr = redlib.edges(t, w["ref"], V / 2)[1:]
+    rd = redlib.edges(t, w["div"], V / 2)[1:]
+    out = {}
+    for sd in SEEDS:
+        rm = redlib.edges(t, w[f"rm{sd}"], V / 2)
+        dm = redlib.edges(t, w[f"dm{sd}"], V / 2)
+        rm, dm = rm[rm > rr[0] - 1e-12][:len(rr)], dm[dm > rd[0] - 1e-12][:len(rd)]
+        if len(rm) < len(rr) or len(dm) < len(rd):
+            raise kspice.BenchError(f"seed {sd}: refm or divm edges missing")
+        out[sd] = 1e12 * abs(np.mean(dm - rd) - np.mean(rm - rr))
+    return out, f["_cpu_s"]
 
 
 def main():
@@ -58,8 +147,8 @@ def main():
     div = [t0 + i * T + lag for i, (lag, _, _) in enumerate(cyc)]
     seg = {}
     idx = 0
-    for key, n in (("A", 5), ("B", 6), ("C", 2 * int(round(PEAK / STEP))),
-                   ("D", 2 * int(round(PEAK / STEP))), ("B2", 2), ("E", int(round(PEAK / STEP)))):
+    for key, n in (("A", 5), ("B", 6), ("C", len(ramp())), ("D", len(ramp())), ("B2", 2),
+                   ("E", int(round(PEAK / STEP)))):
         seg[key] = (ref[idx], ref[idx + n] if idx + n < len(ref) else ref[-1])
         idx += n
     # en rises on the falling reference edge before segment B; red_en falls before E
@@ -70,6 +159,7 @@ def main():
     print(f"# detector ({name}): stand-ins {behav if behav else 'none'}; transistor red and pfd")
     vec = ["v(ref)", "v(div)", "v(refm)", "v(divm)", "v(up)", "v(upb)", "v(dn)", "v(dnb)",
            "v(up2)", "v(dn2)", "i(vddd)"]
+    trims = "\n".join(f"Vtr{i} trim{i} 0 {{{'vdd' if (160 >> i) & 1 else '0'}}}" for i in range(8))
     body = f"""
 Vddd vdd 0 {{vdd}}
 Ven en 0 PWL({redlib.level_pwl(en_changes, 0)})
@@ -78,15 +168,28 @@ Vref ref 0 PWL({redlib.clock_pwl(ref)})
 Vdiv div 0 PWL({redlib.clock_pwl(div)})
 Xred ref div up dn en red_en refm divm up2 dn2 vdd 0 red
 Xpfd refm divm en up upb dn dnb vdd 0 pfd
-* pump switch gates (cp_main) and wire between blocks
-Cup up 0 {{{CPUMP}+0.15f*cspread}}
-Cupb upb 0 {{{CPUMP}+0.15f*cspread}}
-Cdn dn 0 {{{CPUMP}+0.15f*cspread}}
-Cdnb dnb 0 {{{CPUMP}+0.15f*cspread}}
+* real load (RV-11): cp_main with cp_amp on dump, cp_aux, on their own supply (power_uw is the
+* detectors' alone), ib from ideal sources, vctrl on an ideal source, code 160
+Vddp vddp 0 {{vdd}}
+Vvc vctrl 0 0.35
+Iib0 vddp ibm 5u
+Iib1 vddp iba 5u
+{trims}
+Xcp up upb dn dnb trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 ibm vctrl dump vbpc vbnc vddp 0 cp_main
+Xamp vctrl dump iba vddp 0 cp_amp
+Xaux up2 dn2 vbpc vbnc vctrl vddp 0 cp_aux
+* wire between blocks
+Cup up 0 {{0.15f*cspread}}
+Cupb upb 0 {{0.15f*cspread}}
+Cdn dn 0 {{0.15f*cspread}}
+Cdnb dnb 0 {{0.15f*cspread}}
 Crefm refm 0 {{0.15f*cspread}}
 Cdivm divm 0 {{0.15f*cspread}}
-Cup2 up2 0 {{0.3f+0.15f*cspread}}
-Cdn2 dn2 0 {{0.3f+0.15f*cspread}}
+Cup2 up2 0 {{0.15f*cspread}}
+Cdn2 dn2 0 {{0.15f*cspread}}
+Cdump dump 0 {{0.15f*cspread}}
+Cvbpc vbpc 0 {{0.15f*cspread}}
+Cvbnc vbnc 0 {{0.15f*cspread}}
 {redlib.TRAN_OPTIONS}
 .control
 tran 5p {tstop:.6e} 0 20p
@@ -98,7 +201,7 @@ echo "@@ done 1"
 quit
 .endc
 """
-    f = kspice.run(body, c, wd, name=f"detector_{name}", cells=["red", "pfd"], behav=behav,
+    f = kspice.run(body, c, wd, name=f"detector_{name}", cells=["red", "pfd", "cp_main", "cp_amp", "cp_aux"], behav=behav,
                    expect=["done"])
     w = redlib.read_wave(wd / "wave.txt", [v.replace("v(", "").replace("i(", "i_").rstrip(")")
                                            for v in vec])
@@ -129,13 +232,15 @@ quit
     d_ref = sel(rm)[:4] - sel(rr)[:4]
     d_div = sel(dm)[:4] - sel(rd)[:4]
     match = 1e12 * abs(np.mean(d_div) - np.mean(d_ref))
-    skews = []
+    skew = {}
     for p, pb in (("up", "upb"), ("dn", "dnb")):
         er, ef = sel(redlib.edges(t, w[p], h, True)), sel(redlib.edges(t, w[p], h, False))
         br, bf = sel(redlib.edges(t, w[pb], h, True)), sel(redlib.edges(t, w[pb], h, False))
         n = min(len(er), len(bf), len(ef), len(br))
-        skews += list(np.abs(er[:n] - bf[:n])) + list(np.abs(ef[:n] - br[:n]))
-    skew = 1e12 * max(skews)
+        s_on, s_off = er[:n] - bf[:n], ef[:n] - br[:n]     # > 0: the complement leads
+        print(f"# {p}/{pb} skew at VDD/2 (real load): {p} rising - {pb} falling "
+              f"{1e12 * np.mean(s_on):+.2f} ps, {p} falling - {pb} rising {1e12 * np.mean(s_off):+.2f} ps")
+        skew[p] = 1e12 * max(np.max(np.abs(s_on)), np.max(np.abs(s_off)))
     mb = (t >= a) & (t < b)
     cp2_locked = len(redlib.pulses(t, w["up2"], h, a, b, 5e-12)) + \
         len(redlib.pulses(t, w["dn2"], h, a, b, 5e-12))
@@ -168,10 +273,17 @@ quit
     print(f"# k +1: {kp_n} up2 pulse(s) (entered at lag {kp_lag:.3f} T), {kp_x} dn2 pulse(s)")
     print(f"# k -1: {kn_n} dn2 pulse(s) (entered at lag {kn_lag:.3f} T), {kn_x} up2 pulse(s)")
     print(f"# segment E reached lag {lag_e:.2f} T with red_en = 0")
+    ms, cpu_seeds = seed_match(c, wd)
+    seed_w = max(ms, key=ms.get)
+    match_w = ms[seed_w]
+    print("# refm/divm match by seed, ps: " + ", ".join(f"{k}: {v:.3f}" for k, v in ms.items()))
+    if len(set(round(v, 6) for v in ms.values())) < 2:
+        fails.append("every seed gives the same match: the offsets do not reach the circuit")
     checks = [
         ("reset pulse <= 25 ps", reset_max <= 25.0),
         ("reset pulse >= 8 ps (pump turn-on)", reset_min >= 8.0),
-        ("refm/divm match < 0.5 ps", match < 0.5),
+        ("refm/divm match < 0.5 ps, worst of 30 seeds", match_w < 0.5),
+        ("up/upb and dn/dnb skew <= 2 ps (real load)", max(skew.values()) <= SKEW_MAX * 1e12),
         ("en = 0 holds up, dn, up2, dn2 low", en0 < 0.1 * V),
         ("red_en = 0 holds up2, dn2 low", re0 < 0.1 * V),
         ("k enters and leaves +1", kp == 1),
@@ -184,15 +296,19 @@ quit
             fails.append(what)
     kspice.figure("reset_min_ps", reset_min)
     kspice.figure("reset_max_ps", reset_max)
-    kspice.figure("match_ps", match)
-    kspice.figure("skew_ps", skew)
+    kspice.figure("match_ps", match_w)
+    kspice.figure("match_seed_worst", seed_w)
+    kspice.figure("match_nominal_ps", match)
+    kspice.figure("up_skew_ps", skew["up"])
+    kspice.figure("dn_skew_ps", skew["dn"])
+    kspice.figure("skew_ps", max(skew.values()))
     kspice.figure("en0_max_mv", 1e3 * en0)
     kspice.figure("red_en0_max_mv", 1e3 * re0)
     kspice.figure("k_plus", kp)
     kspice.figure("k_minus", kn)
     kspice.figure("locked_cp2", cp2_locked)
     kspice.figure("power_uw", power_uw)
-    kspice.figure("cpu_s", f["_cpu_s"])
+    kspice.figure("cpu_s", f["_cpu_s"] + cpu_seeds)
     kspice.figure("failures", len(fails))
     return 1 if fails else 0
 

@@ -102,8 +102,9 @@ SEEDS = list(range(1, 31))
 WINDOW = 64                  # locked reference cycles (specification)
 SETTLE = [24, 48, 96]        # settling cycles of the loop run's attempts
 OPEN_CYCLES = 7
-TMAX = 200e-12               # largest time step: the loop is quiet between edges
-JOBS = 2                     # ngspice processes at once
+TMAX = [200e-12, 50e-12]     # largest time step: the loop is quiet between edges; a run that
+                             # stops with "Timestep too small" is repeated once at the second
+JOBS = int(os.environ.get("KAVLIN_PUMP_JOBS", "2"))   # ngspice processes at once (at most 2)
 MIX_CELLS = ["red", "pfd", "cp_main", "cp_amp", "cp_aux", "bias", "preset"]
 LOOP_CELLS = MIX_CELLS + ["lpf"]
 CHECK_DEVS = ["xpfd.nup1", "xpfd.ndn1", "xcp.npu1", "xcp.nn1", "xamp.nmn1", "xred.ngp1"]
@@ -111,8 +112,10 @@ VSWEEP = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50]
 
 
 # ---------------------------------------------------------------- runner with own netlist
-def run_deck(body, c, wd, name, netlist, parents=(), expect=(), timeout=3600):
-    """kspice.run with a given leaf netlist (this bench rewrites it with the seed's offsets)."""
+def run_deck(body, c, wd, name, netlist, parents=(), expect=(), timeout=3600, tolerate=None):
+    """kspice.run with a given leaf netlist (this bench rewrites it with the seed's offsets).
+    `tolerate`: a pattern of log lines that are not errors (the DC sweeps' gmin stepping
+    recovers from a singular matrix on its own; the sweep's measures must still all exist)."""
     wd = pathlib.Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
     (wd / ".spiceinit").write_text(
@@ -133,7 +136,9 @@ def run_deck(body, c, wd, name, netlist, parents=(), expect=(), timeout=3600):
             figs[k] = float(v)
         except ValueError:
             figs[k] = float("nan")
-    errs = [m.group(0) for m in kspice._ERR.finditer(log)]
+    scan = log if tolerate is None else "\n".join(
+        x for x in log.splitlines() if not re.search(tolerate, x))
+    errs = [m.group(0) for m in kspice._ERR.finditer(scan)]
     if p.returncode != 0 or errs:
         raise kspice.BenchError(f"{name}: ngspice exit {p.returncode}, {errs[:3]}; "
                                 f"see {wd / (name + '.log')}")
@@ -280,8 +285,10 @@ Vpst pre_step 0 0
 Vbrk brk 0 PULSE(0 1 {T0 - 50e-12:.6e} 1p 1p {T / 2 - 1e-12:.6e} {T:.6e})
 Rbrk brk 0 1k
 Vref ref 0 PULSE(0 {{vdd}} {T0:.6e} 20p 20p {T / 2 - 20e-12:.6e} {T:.6e})
-* ideal divide-by-16 of the oscillator's phase
-Bdiv div 0 V = {{vdd}}*0.5*(1+tanh(50*sin(2*pi*({F0:.6e}*(time-{T0}) + {x_expr})/{N})))
+* ideal divide-by-16 of the oscillator's phase; held at 0 for the operating point (it is low
+* there anyway: the divided phase is a quarter cycle from an edge), where its steep function of
+* nx stops the gmin and source stepping at ff
+Bdiv div 0 V = {{vdd}}*0.5*(1+tanh(50*sin(2*pi*({F0:.6e}*(time-{T0}) + {x_expr})/{N})))*u(time-1e-13)
 Xbias bias_en ib0 ib1 ib2 vdd 0 bias
 Xred ref div up dn en red_en refm divm up2 dn2 vdd 0 red
 Xpfd refm divm en up upb dn dnb vdd 0 pfd
@@ -307,7 +314,7 @@ Cw_ib2 ib2 0 {{0.15f*cspread}}
 Cw_dump dump 0 {{0.15f*cspread}}
 Cw_vbpc vbpc 0 {{0.15f*cspread}}
 Cw_vbnc vbnc 0 {{0.15f*cspread}}
-{redlib.TRAN_OPTIONS}
+{redlib.TRAN_OPTIONS} {os.environ.get("KAVLIN_PUMP_OPTIONS", "")}
 """
 
 
@@ -340,7 +347,7 @@ def preset_nodes(netlist):
     return ["xpre.c", "xpre.m", "xpre.fb"]
 
 
-def open_body(c, v0, kvco, e, netlist):
+def open_body(c, v0, kvco, e, netlist, tmax):
     """vctrl held at v0 by an ideal source, divider phase fixed: net charge per cycle."""
     tstop = T0 + OPEN_CYCLES * T
     a, b = T0 + 3 * T - 0.5 * T, T0 + 6 * T + 0.5 * T   # cycles 3 to 6 (falling edge to edge)
@@ -350,7 +357,7 @@ Vhold vh 0 {v0:.6f}
 Vmeas vh vctrl 0
 .ic {ics}
 .control
-tran 5p {tstop:.6e} 0 {TMAX:.4e}
+tran 5p {tstop:.6e} 0 {tmax:.4e}
 meas tran qa integ i(Vmeas) from={a:.6e} to={b:.6e}
 let q = qa / 4
 echo "@@ q $&q"
@@ -359,7 +366,7 @@ quit
 """
 
 
-def loop_body(c, v0, kvco, e_start, cycles, netlist):
+def loop_body(c, v0, kvco, e_start, cycles, netlist, tmax):
     tstop = T0 + cycles * T + 0.5 * T
     ics = " ".join(f"v({n})={v0:.6f}" for n in ["vctrl"] + lpf_nodes(netlist)
                    + preset_nodes(netlist))
@@ -371,7 +378,7 @@ Cx nx 0 1e-12
 Xlpf vctrl vdd 0 lpf
 .ic {ics} v(nx)={x_of(e_start) / 10:.6e}
 .control
-tran 5p {tstop:.6e} 0 {TMAX:.4e}
+tran 5p {tstop:.6e} 0 {tmax:.4e}
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
@@ -487,12 +494,28 @@ def analyse(c, wave_path, s_cycles):
                 n_up=len(pu), cp2=cp2, e_end=float(np.mean(win[-16:])))
 
 
+def run_retry(body_of, c, wd, name, net, expect):
+    """A run at the first largest step; if ngspice stops with "Timestep too small", once more
+    at the second (the log says so). Any other failure, or a second stall, fails the seed."""
+    for k, tm in enumerate(TMAX):
+        try:
+            f = run_deck(body_of(tm), c, wd, name, net, expect=expect)
+            f["_tmax"] = tm
+            return f
+        except kspice.BenchError as e:
+            if "Timestep too small" not in str(e) or k == len(TMAX) - 1:
+                raise
+            print(f"# {wd.parent.name}/{wd.name}: timestep too small at a {tm * 1e12:.0f} ps largest "
+                  f"step; repeated at {TMAX[k + 1] * 1e12:.0f} ps", flush=True)
+
+
 def one_seed(seed, c, base, netlist0, v0, kvco):
     """dc, open and loop runs of one seed; returns its figures."""
     wd = base / f"seed{seed:02d}"
     net, draws = with_offsets(netlist0, seed)
     r = {"seed": seed}
-    f = run_deck(dc_body(c, v0), c, wd / "dc", "dc", net, expect=dc_expect())
+    f = run_deck(dc_body(c, v0), c, wd / "dc", "dc", net, expect=dc_expect(),
+                 tolerate=r"^Warning: singular matrix")
     iu = np.array([f[f"iu{k}"] for k in range(len(VSWEEP))])
     idn = np.array([f[f"id{k}"] for k in range(len(VSWEEP))])
     os_ = np.array([f[f"os{k}"] for k in range(len(VSWEEP))])
@@ -506,7 +529,8 @@ def one_seed(seed, c, base, netlist0, v0, kvco):
     r["amp_os_lock"] = float(np.interp(v0, vs, os_))
     r["leak"] = f["leak_aux"] + f["leak_pre"]
     # predicted lock: net charge per cycle at e = 0 with vctrl held at v0
-    g = run_deck(open_body(c, v0, kvco, 0.0, net), c, wd / "open", "open", net, expect=["q"])
+    g = run_retry(lambda tm: open_body(c, v0, kvco, 0.0, net, tm), c, wd / "open", "open", net,
+                  ["q"])
     # i(Vmeas) flows from the hold source into vctrl: q > 0 is charge delivered by the hold,
     # i.e. the pumps take charge from vctrl; a later divider edge (e > 0) adds Iup e of up charge
     r["q_open"] = g["q"]
@@ -514,8 +538,8 @@ def one_seed(seed, c, base, netlist0, v0, kvco):
     for att, s_cycles in enumerate(SETTLE):
         cycles = 1 + s_cycles + WINDOW + 1
         tag = f"loop{att}"
-        h = run_deck(loop_body(c, v0, kvco, e_start, cycles, net), c, wd / tag, "loop", net,
-                     expect=["done"] + [f"dvt{k}" for k in range(len(CHECK_DEVS))])
+        h = run_retry(lambda tm: loop_body(c, v0, kvco, e_start, cycles, net, tm), c, wd / tag,
+                      "loop", net, ["done"] + [f"dvt{k}" for k in range(len(CHECK_DEVS))])
         a = analyse(c, wd / tag / "wave.txt", s_cycles)
         if seed:
             got = [h[f"dvt{k}"] for k in range(len(CHECK_DEVS))]
