@@ -36,10 +36,12 @@ Per seed, three ngspice runs (at most two ngspice processes at once, one thread 
   open: the loop's deck with vctrl held at v0 by an ideal source and the divider's phase fixed
         (x constant), 7 reference cycles: the net charge per cycle into vctrl over cycles 3 to 6
         gives the predicted locked offset e_pred = -Q / Iup(v0). It only places the start.
-  loop: the closed loop started at its predicted lock (vctrl and the filter's capacitors at v0
-        by .ic, the divider's edges e_pred after the reference's, the preset's step network at
-        vctrl as in the loop bench; en raised on a falling reference edge), then S settling
-        cycles and the 64-cycle window.
+  loop: the closed loop started at its predicted lock (vctrl held at v0 through a 10 kOhm
+        switch for the operating point (30 and 3 kOhm in the retries), its source raised by
+        the dc run's static leak times that resistance, and released at 0.1 ns, so the filter's capacitors start at v0;
+        the divider's edges e_pred after the reference's; the preset's step network at vctrl by
+        .ic as in the loop bench; en raised on a falling reference edge), then S settling cycles
+        and the 64-cycle window.
 Settling test (limits by count of cycles): with e_k the divider edge minus the reference edge
 of cycle k (both at VDD/2), the mean of the last 8 settling cycles and the mean of the 8 before
 them differ by less than 0.05 ps, and the window's first and last 16-cycle means differ by less
@@ -102,8 +104,6 @@ SEEDS = list(range(1, 31))
 WINDOW = 64                  # locked reference cycles (specification)
 SETTLE = [24, 48, 96]        # settling cycles of the loop run's attempts
 OPEN_CYCLES = 7
-TMAX = [200e-12, 50e-12]     # largest time step: the loop is quiet between edges; a run that
-                             # stops with "Timestep too small" is repeated once at the second
 JOBS = int(os.environ.get("KAVLIN_PUMP_JOBS", "2"))   # ngspice processes at once (at most 2)
 MIX_CELLS = ["red", "pfd", "cp_main", "cp_amp", "cp_aux", "bias", "preset"]
 LOOP_CELLS = MIX_CELLS + ["lpf"]
@@ -263,10 +263,16 @@ def search(c, wd, netlist):
 
 
 # ---------------------------------------------------------------- decks
-def loop_common(c, v0, kvco, x_expr):
+def loop_common(c, v0, kvco, x_expr, op_hold=True):
     vdd = c["vdd"]
     trims = "\n".join(f"Vtr{i} trim{i} 0 {{{'vdd' if (TRIM >> i) & 1 else '0'}}}"
                       for i in range(8))
+    # the loop run holds the divider at 0 for the operating point (it is low there anyway: the
+    # divided phase is a quarter cycle from an edge), where its steep function of nx stops the
+    # operating point at ff; in the open run (x constant) the same factor stops it instead
+    hold_note = ("; held at 0 for the operating point, where\n* its steep function of nx "
+                 "stops the gmin and source stepping at ff") if op_hold else ""
+    hold_expr = "*u(time-1e-13)" if op_hold else ""
     return f"""
 Vddd vdd 0 {{vdd}}
 Ven en 0 PWL(0 0 {T0 + T / 2 + 0.1e-9:.6e} 0 {T0 + T / 2 + 0.12e-9:.6e} {{vdd}})
@@ -285,10 +291,8 @@ Vpst pre_step 0 0
 Vbrk brk 0 PULSE(0 1 {T0 - 50e-12:.6e} 1p 1p {T / 2 - 1e-12:.6e} {T:.6e})
 Rbrk brk 0 1k
 Vref ref 0 PULSE(0 {{vdd}} {T0:.6e} 20p 20p {T / 2 - 20e-12:.6e} {T:.6e})
-* ideal divide-by-16 of the oscillator's phase; held at 0 for the operating point (it is low
-* there anyway: the divided phase is a quarter cycle from an edge), where its steep function of
-* nx stops the gmin and source stepping at ff
-Bdiv div 0 V = {{vdd}}*0.5*(1+tanh(50*sin(2*pi*({F0:.6e}*(time-{T0}) + {x_expr})/{N})))*u(time-1e-13)
+* ideal divide-by-16 of the oscillator's phase{hold_note}
+Bdiv div 0 V = {{vdd}}*0.5*(1+tanh(50*sin(2*pi*({F0:.6e}*(time-{T0}) + {x_expr})/{N}))){hold_expr}
 Xbias bias_en ib0 ib1 ib2 vdd 0 bias
 Xred ref div up dn en red_en refm divm up2 dn2 vdd 0 red
 Xpfd refm divm en up upb dn dnb vdd 0 pfd
@@ -352,7 +356,7 @@ def open_body(c, v0, kvco, e, netlist, tmax):
     tstop = T0 + OPEN_CYCLES * T
     a, b = T0 + 3 * T - 0.5 * T, T0 + 6 * T + 0.5 * T   # cycles 3 to 6 (falling edge to edge)
     ics = " ".join(f"v({n})={v0:.6f}" for n in preset_nodes(netlist))
-    return loop_common(c, v0, kvco, f"{x_of(e) / 1.0:.6e}") + f"""
+    return loop_common(c, v0, kvco, f"{x_of(e):.6e}", op_hold=False) + f"""
 Vhold vh 0 {v0:.6f}
 Vmeas vh vctrl 0
 .ic {ics}
@@ -366,16 +370,29 @@ quit
 """
 
 
-def loop_body(c, v0, kvco, e_start, cycles, netlist, tmax):
+def loop_body(c, v0, kvco, e_start, cycles, netlist, tmax, i_leak=0.0, hold_r=1e4):
     tstop = T0 + cycles * T + 0.5 * T
-    ics = " ".join(f"v({n})={v0:.6f}" for n in ["vctrl"] + lpf_nodes(netlist)
-                   + preset_nodes(netlist))
+    # the step network 0, 0.5 and 1 mV below vctrl (c, m, fb): three equal values, with the
+    # hold, stop the operating point at ff; the first transfer then moves vctrl by about 50 uV
+    ics = " ".join(f"v({n})={v0 - d:.7f}" for n, d in zip(preset_nodes(netlist),
+                                                          (0.0, 0.5e-3, 1.0e-3)))
+    lpf_nodes(netlist)          # the filter must have its capacitor nodes (checked, not set)
     checks = "\n".join(f'echo "@@ dvt{k} $&@n.{d}[delvtrand]"' for k, d in enumerate(CHECK_DEVS))
     return loop_common(c, v0, kvco, "10*v(nx)") + f"""
 * oscillator: phase x/10 (output cycles beyond F0 t) integrates Kvco (vctrl - v0)
 Bx 0 nx I = 1e-13*{kvco:.6e}*(v(vctrl)-{v0:.6f})
 Cx nx 0 1e-12
 Xlpf vctrl vdd 0 lpf
+* vctrl held at v0 through a switch of {hold_r:.0f} ohm for the operating point (so the filter's
+* capacitors start at v0) and released 0.1 ns later, before the first reference edge. The hold
+* source is raised by the static leak the dc run measured times that resistance, so vctrl
+* starts at v0.
+* (An .ic on vctrl, or a stiffer hold, together with the .ic of the preset's step network, stops
+* the operating point at ff.)
+Vhold hold 0 {v0 + i_leak * hold_r:.7f}
+Shold vctrl hold hctl 0 swhold
+Vhctl hctl 0 PWL(0 1 0.1n 1 0.11n 0)
+.model swhold sw(vt=0.5 vh=0 ron={hold_r:.0f} roff=1e15)
 .ic {ics} v(nx)={x_of(e_start) / 10:.6e}
 .control
 tran 5p {tstop:.6e} 0 {tmax:.4e}
@@ -494,19 +511,27 @@ def analyse(c, wave_path, s_cycles):
                 n_up=len(pu), cp2=cp2, e_end=float(np.mean(win[-16:])))
 
 
+ATTEMPTS = [(200e-12, 1e4), (200e-12, 3e4), (200e-12, 3e3), (50e-12, 1e4)]
+
+
 def run_retry(body_of, c, wd, name, net, expect):
-    """A run at the first largest step; if ngspice stops with "Timestep too small", once more
-    at the second (the log says so). Any other failure, or a second stall, fails the seed."""
-    for k, tm in enumerate(TMAX):
+    """A run at (largest step, hold resistance) of ATTEMPTS[0]; when ngspice stops (the
+    operating point at ff is marginal with the detectors' dynamic nodes at -40 C, and a step
+    can stall at a divider edge), the next attempt, each named in the log. A run that fails all
+    of them fails the seed."""
+    for k, (tm, hr) in enumerate(ATTEMPTS):
         try:
-            f = run_deck(body_of(tm), c, wd, name, net, expect=expect)
-            f["_tmax"] = tm
+            f = run_deck(body_of(tm, hr), c, wd, name, net, expect=expect)
+            f["_attempt"] = (tm, hr)
             return f
         except kspice.BenchError as e:
-            if "Timestep too small" not in str(e) or k == len(TMAX) - 1:
+            if k == len(ATTEMPTS) - 1:
                 raise
-            print(f"# {wd.parent.name}/{wd.name}: timestep too small at a {tm * 1e12:.0f} ps largest "
-                  f"step; repeated at {TMAX[k + 1] * 1e12:.0f} ps", flush=True)
+            why = "operating point" if "operating point" in str(e) or "initial" in str(e) \
+                else "time step"
+            print(f"# {wd.parent.name}/{wd.name}: {why} failed at a {tm * 1e12:.0f} ps largest step "
+                  f"and a {hr:.0f} ohm hold; repeated at {ATTEMPTS[k + 1][0] * 1e12:.0f} ps and "
+                  f"{ATTEMPTS[k + 1][1]:.0f} ohm", flush=True)
 
 
 def one_seed(seed, c, base, netlist0, v0, kvco):
@@ -529,7 +554,7 @@ def one_seed(seed, c, base, netlist0, v0, kvco):
     r["amp_os_lock"] = float(np.interp(v0, vs, os_))
     r["leak"] = f["leak_aux"] + f["leak_pre"]
     # predicted lock: net charge per cycle at e = 0 with vctrl held at v0
-    g = run_retry(lambda tm: open_body(c, v0, kvco, 0.0, net, tm), c, wd / "open", "open", net,
+    g = run_retry(lambda tm, hr: open_body(c, v0, kvco, 0.0, net, tm), c, wd / "open", "open", net,
                   ["q"])
     # i(Vmeas) flows from the hold source into vctrl: q > 0 is charge delivered by the hold,
     # i.e. the pumps take charge from vctrl; a later divider edge (e > 0) adds Iup e of up charge
@@ -538,7 +563,8 @@ def one_seed(seed, c, base, netlist0, v0, kvco):
     for att, s_cycles in enumerate(SETTLE):
         cycles = 1 + s_cycles + WINDOW + 1
         tag = f"loop{att}"
-        h = run_retry(lambda tm: loop_body(c, v0, kvco, e_start, cycles, net, tm), c, wd / tag,
+        h = run_retry(lambda tm, hr: loop_body(c, v0, kvco, e_start, cycles, net, tm, r["leak"], hr),
+                      c, wd / tag,
                       "loop", net, ["done"] + [f"dvt{k}" for k in range(len(CHECK_DEVS))])
         a = analyse(c, wd / tag / "wave.txt", s_cycles)
         if seed:
