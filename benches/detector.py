@@ -6,9 +6,8 @@ Deck "main", one transient in segments (reference period 4 ns):
   A  en = 0, ref and div toggling with div 1 ns late: up, dn, up2, dn2 must stay low (DR-4);
   B  en = 1 (raised on a falling reference edge), div on ref: the reset pulse (overlap of UP
      and DN at VDD/2), the refm-divm delay mismatch, the up/upb and dn/dnb skews, power;
-  C  div lags from half a period by 250 ps more each cycle up to 1.25 periods, then back to
-     half a period and to 0: k enters +1 (up2) near 2 pi and leaves it on the way back
-     (section 5);
+  C  div lags by 250 ps more each cycle up to 1.25 periods, then back to 0: k enters +1 (up2)
+     near 2 pi and leaves it on the way back (section 5);
   D  the same with div leading: k enters and leaves -1 (dn2);
   E  red_en = 0 and div lagging out to 1.25 periods: up2 and dn2 stay low.
 The detector's outputs carry their real load (design review RV-11): an instance of cp_main
@@ -20,8 +19,9 @@ with their drains and sources where they are in the pump), and up2, dn2 drive cp
 Deck "seeds" (design review RV-9): the same red and pfd under mismatch, seeds 1 to 30, each
 seed a copy of both cells with its own threshold offsets (delvtrand on every transistor,
 Gaussian, sigma 10 mV, numpy's generator seeded with (seed, crc32 of "cell.instance"), the
-pump bench's draws), all copies driven by one ideal ref and div with div on ref and en = 1;
-the refm/divm delay mismatch of each copy over its second and third cycles. Its pfd outputs
+pump bench's draws), all copies driven by one ideal ref and div with div on ref;
+en raised on the falling reference edge after the first; the refm/divm delay mismatch of each
+copy at the two reference edges after that. Its pfd outputs
 carry a fixed 0.6 fF (the delays to refm and divm do not depend on them: mr and md are settled
 low in lock).
 
@@ -41,14 +41,16 @@ import sys
 import zlib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "lib"))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import kspice  # noqa: E402
 import redlib  # noqa: E402
+import pump  # noqa: E402  (its runner with a given netlist)
 import numpy as np  # noqa: E402
 
 T = redlib.TREF
 STEP = 250e-12
 PEAK = 1.25 * T
-START = 0.5 * T          # the k sweeps start from half a period of lag
+START = STEP             # the k sweeps start one step from 0 (a jump of the lag is a frequency glitch)
 SIGMA_VT = 0.010         # V: threshold offset sigma per transistor instance (specification)
 SEEDS = list(range(1, 31))
 SKEW_MAX = 2e-12         # up/upb and dn/dnb crossing skew allowed
@@ -67,7 +69,7 @@ def schedule():
     cyc += [(x, 1, 1) for x in ramp()]              # C
     cyc += [(-x, 1, 1) for x in ramp()]             # D
     cyc += [(0.0, 1, 1)] * 2
-    cyc += [(i * STEP, 1, 0) for i in range(1, n + 1)]   # E (red_en = 0)
+    cyc += [(i * STEP, 1, 0) for i in range(1, int(round(PEAK / STEP)) + 1)]   # E (red_en = 0)
     return cyc
 
 
@@ -101,7 +103,10 @@ def seed_match(c, wd):
     text = kspice.netlist_text(["red", "pfd"])
     cells = "\n".join(seeded_cell(text, cl, sd) for sd in SEEDS for cl in ("red", "pfd"))
     ref = [1e-9 + i * T for i in range(3)]
-    L = ["Vddd vdd 0 {vdd}", "Ven en 0 {vdd}", "Vre red_en 0 {vdd}",
+    # en rises on the falling reference edge after the first (the operating point with en = 1
+    # and the clocks low leaves the flip-flops' dynamic nodes undetermined)
+    en = redlib.level_pwl([(ref[0] + T / 2 + 0.1e-9, 1)], 0)
+    L = ["Vddd vdd 0 {vdd}", f"Ven en 0 PWL({en})", "Vre red_en 0 {vdd}",
          f"Vref ref 0 PWL({redlib.clock_pwl(ref)})", f"Vdiv div 0 PWL({redlib.clock_pwl(ref)})",
          "Cw_ref ref 0 {0.15f*cspread}", "Cw_div div 0 {0.15f*cspread}", cells]
     vec = []
@@ -117,14 +122,22 @@ def seed_match(c, wd):
     L += [redlib.TRAN_OPTIONS, ".control", f"tran 5p {tstop:.6e} 0 20p", "set wr_singlescale",
           "set wr_vecnames", "option numdgt=12", f"wrdata seeds.txt v(ref) v(div) {' '.join(vec)}",
           'echo "@@ done 1"', "quit", ".endc"]
-    # the seeded copies come in the body; the deck's own netlist holds no cell
-    f = kspice.run("\n".join(L), c, wd, name="detector_seeds", cells=[], parents=[],
-                   expect=["done"])
+    # the seeded copies come in the body; the deck holds no other cell. Its operating point
+    # (30 copies, -40 C at ff) may pass through a singular-matrix warning in gmin stepping
+    # before the transient operating point converges: tolerated, the edges must all exist.
+    import resource
+    r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    pump.run_deck("\n".join(L), c, wd, "detector_seeds", "", expect=["done"],
+                  tolerate=r"^Warning: singular matrix")
+    r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    f = {"_cpu_s": (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)}
     names = ["ref", "div"] + [x[2:-1] for x in vec]
     w = redlib.read_wave(wd / "seeds.txt", names)
     t = w["t"]
     rr = redlib.edges(t, w["ref"], V / 2)[1:]
     rd = redlib.edges(t, w["div"], V / 2)[1:]
+    if len(rr) < 2:
+        raise kspice.BenchError("seeds deck: fewer than two reference edges after en")
     out = {}
     for sd in SEEDS:
         rm = redlib.edges(t, w[f"rm{sd}"], V / 2)

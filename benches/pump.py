@@ -318,7 +318,7 @@ Cw_ib2 ib2 0 {{0.15f*cspread}}
 Cw_dump dump 0 {{0.15f*cspread}}
 Cw_vbpc vbpc 0 {{0.15f*cspread}}
 Cw_vbnc vbnc 0 {{0.15f*cspread}}
-{redlib.TRAN_OPTIONS} {os.environ.get("KAVLIN_PUMP_OPTIONS", "")}
+{redlib.TRAN_OPTIONS} {{GMIN}} {os.environ.get("KAVLIN_PUMP_OPTIONS", "")}
 """
 
 
@@ -351,11 +351,18 @@ def preset_nodes(netlist):
     return ["xpre.c", "xpre.m", "xpre.fb"]
 
 
+def preset_ics(netlist, v0):
+    """.ic of the preset's step network: c, m, fb at 0, 0.5 and 1 mV below vctrl (three equal
+    values stop the operating point at ff); the first transfer then moves vctrl by about 50 uV."""
+    return " ".join(f"v({n})={v0 - d:.7f}" for n, d in zip(preset_nodes(netlist),
+                                                           (0.0, 0.5e-3, 1.0e-3)))
+
+
 def open_body(c, v0, kvco, e, netlist, tmax):
     """vctrl held at v0 by an ideal source, divider phase fixed: net charge per cycle."""
     tstop = T0 + OPEN_CYCLES * T
     a, b = T0 + 3 * T - 0.5 * T, T0 + 6 * T + 0.5 * T   # cycles 3 to 6 (falling edge to edge)
-    ics = " ".join(f"v({n})={v0:.6f}" for n in preset_nodes(netlist))
+    ics = preset_ics(netlist, v0)
     return loop_common(c, v0, kvco, f"{x_of(e):.6e}", op_hold=False) + f"""
 Vhold vh 0 {v0:.6f}
 Vmeas vh vctrl 0
@@ -372,10 +379,7 @@ quit
 
 def loop_body(c, v0, kvco, e_start, cycles, netlist, tmax, i_leak=0.0, hold_r=1e4):
     tstop = T0 + cycles * T + 0.5 * T
-    # the step network 0, 0.5 and 1 mV below vctrl (c, m, fb): three equal values, with the
-    # hold, stop the operating point at ff; the first transfer then moves vctrl by about 50 uV
-    ics = " ".join(f"v({n})={v0 - d:.7f}" for n, d in zip(preset_nodes(netlist),
-                                                          (0.0, 0.5e-3, 1.0e-3)))
+    ics = preset_ics(netlist, v0)
     lpf_nodes(netlist)          # the filter must have its capacitor nodes (checked, not set)
     checks = "\n".join(f'echo "@@ dvt{k} $&@n.{d}[delvtrand]"' for k, d in enumerate(CHECK_DEVS))
     return loop_common(c, v0, kvco, "10*v(nx)") + f"""
@@ -511,7 +515,10 @@ def analyse(c, wave_path, s_cycles):
                 n_up=len(pu), cp2=cp2, e_end=float(np.mean(win[-16:])))
 
 
-ATTEMPTS = [(200e-12, 1e4), (200e-12, 3e4), (200e-12, 3e3), (50e-12, 1e4)]
+# (largest step, hold resistance, gmin): gmin 1e-11 or 1e-10 S across each device (default
+# 1e-12) adds at most a few pA on vctrl
+ATTEMPTS = [(200e-12, 1e4, 1e-12), (200e-12, 1e4, 1e-11), (200e-12, 3e4, 1e-10),
+            (50e-12, 1e4, 1e-11)]
 
 
 def run_retry(body_of, c, wd, name, net, expect):
@@ -519,19 +526,21 @@ def run_retry(body_of, c, wd, name, net, expect):
     operating point at ff is marginal with the detectors' dynamic nodes at -40 C, and a step
     can stall at a divider edge), the next attempt, each named in the log. A run that fails all
     of them fails the seed."""
-    for k, (tm, hr) in enumerate(ATTEMPTS):
+    for k, (tm, hr, gm) in enumerate(ATTEMPTS):
         try:
-            f = run_deck(body_of(tm, hr), c, wd, name, net, expect=expect)
-            f["_attempt"] = (tm, hr)
+            f = run_deck(body_of(tm, hr).replace("{GMIN}", f"gmin={gm:.0e}"), c, wd, name, net,
+                         expect=expect)
+            f["_attempt"] = (tm, hr, gm)
             return f
         except kspice.BenchError as e:
             if k == len(ATTEMPTS) - 1:
                 raise
             why = "operating point" if "operating point" in str(e) or "initial" in str(e) \
                 else "time step"
-            print(f"# {wd.parent.name}/{wd.name}: {why} failed at a {tm * 1e12:.0f} ps largest step "
-                  f"and a {hr:.0f} ohm hold; repeated at {ATTEMPTS[k + 1][0] * 1e12:.0f} ps and "
-                  f"{ATTEMPTS[k + 1][1]:.0f} ohm", flush=True)
+            nt, nh, ng = ATTEMPTS[k + 1]
+            print(f"# {wd.parent.name}/{wd.name}: {why} failed at a {tm * 1e12:.0f} ps largest step, "
+                  f"a {hr:.0f} ohm hold and gmin {gm:.0e}; repeated at {nt * 1e12:.0f} ps, "
+                  f"{nh:.0f} ohm, gmin {ng:.0e}", flush=True)
 
 
 def one_seed(seed, c, base, netlist0, v0, kvco):

@@ -1,0 +1,14 @@
+# pump bench: the time step stalls at a divider edge
+
+**What failed.** With a 200 ps largest step and no breakpoints of its own, the loop deck
+stopped with "Timestep too small" at the behavioural divider's node; with breakpoints 50 ps
+before each reference edge it ran, but one seed at tt (seed 9) still stopped at 158.8 ns, at a
+falling edge, with the same message.
+
+**Cause.** The divider (a steep tanh of the integrated oscillator phase) has no breakpoints; a
+200 ps step that lands inside its edge fails Newton and the step collapses. The reference's
+PULSE edges carry breakpoints, and the divider's edges lie within a few ps of them in lock.
+
+**Fix.** A PULSE source with breakpoints 50 ps before each rising and falling reference edge
+(the step starts small there), and a run that still stalls is repeated once at a 50 ps largest
+step (the log names it).
