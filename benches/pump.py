@@ -47,6 +47,9 @@ of cycle k (both at VDD/2), the mean of the last 8 settling cycles and the mean 
 them differ by less than 0.05 ps, and the window's first and last 16-cycle means differ by less
 than 0.1 ps. S = 24; when the test fails the loop run is repeated from the window's last 16-cycle mean
 with S = 48 and then 96; a seed that still fails the test fails the bench.
+Numerical retries: a run whose operating point or time step fails is repeated with the next of
+ATTEMPTS (largest step, hold resistance, gmin), each named in the log; one that fails them all
+fails the bench (at ff the operating point still fails: see the note on it).
 
 Figures (each from the 64-cycle window of the loop run):
   spe_worst_ps    worst |mean e_k| over the 30 seeds (row static_phase_error). Catches: a dead or
@@ -69,8 +72,10 @@ Figures (each from the 64-cycle window of the loop run):
   match_lock_worst_pct the same at the lock point v0 only.
   amp_offset_worst_mv worst over the seeds and over vctrl 0.20 to 0.50 V of |dump - vctrl|
                   (cp_amp's offset with its seed; RV-7, DR-8's 12 mV).
-  leak_worst_na   worst over the seeds of the idle cp_aux's and the disabled preset's leak onto
-                  vctrl at v0, together (RV-13).
+  leak_worst_na   worst over the seeds of |static leak| drawn from vctrl at v0 by the idle
+                  cp_aux and the disabled preset together (dc run, reference static; RV-13).
+                  Catches a series device or a switch left leaking; the preset's switched-
+                  capacitor path is not in it (the loop run has it).
   kvco_ghz_per_v, v0_v, band, f0_ghz: the oscillator search at this corner (RV-6).
   failures        the bench's own checks that failed (listed in the log); non-zero exit.
 The share of each term at the worst seed (DR-8's test) is printed in the log: current mismatch

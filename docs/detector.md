@@ -92,3 +92,43 @@ CPU per corner: detector 1.5 to 2 min, red_range 3.6 to 4.5 min (two ngspice pro
 9.0 min (tt only, two processes).
 
 Device counts: pfd 26 (budget 30), red 70 (budget 70).
+
+## With the pump's real switches and under mismatch (design review RV-9, RV-11)
+
+The detector bench now loads the detector with its real load: an instance of cp_main (code
+160, ib from an ideal 5 uA source) with cp_amp on its dump node and vctrl on an ideal 0.35 V
+source, so up, upb, dn and dnb drive the pump's own 8-fin steering switches, and up2 and dn2
+drive cp_aux. The refm/divm delay match is the worst of 30 mismatch seeds (delvtrand on every
+transistor, Gaussian, 10 mV sigma, the pump bench's draws), in a second deck of 30 seeded
+copies of red and pfd.
+
+Run: `python3 benches/detector.py --corner tt`, commit 495749d (5.4 CPU minutes: the main
+deck 1.9, the 30-copy deck 3.5, against about 1 asked for). ss and ff were not run with the
+real load in the time given.
+
+| figure | tt | requirement |
+|---|---|---|
+| reset pulse (UP and DN overlap at VDD/2), least / greatest, ps | 14.28 / 14.29 | <= 25 (DR-8) |
+| refm/divm delay match, worst of 30 seeds, ps (seed) | 1.31 (17) | < 0.5 |
+| refm/divm delay match, nominal netlist, ps | 0.00004 | |
+| up rising - upb falling / up falling - upb rising, ps | -0.96 / +0.92 | |
+| dn rising - dnb falling / dn falling - dnb rising, ps | +0.38 / +0.20 | |
+| worst up/upb, dn/dnb skew, ps | 0.97, 0.39 | <= 2 (the bench's check) |
+| en = 0: largest up, dn, up2, dn2, mV | 0.90 | low |
+| red_en = 0: largest up2, dn2, mV | 0.51 | low |
+| k enters and leaves +1 and -1 once each | yes | |
+| up2/dn2 pulses in lock | 0 | 0 |
+| power, red + pfd, uW | 0.96 | 50 |
+
+The delay match under mismatch fails: 11 of the 30 seeds lie above 0.5 ps (seed by seed, ps:
+0.04, 0.02, 0.29, 0.08, 0.21, 0.26, 0.56, 0.34, 0.70, 0.43, 0.55, 0.11, 0.40, 0.68, 0.27,
+0.14, 1.31, 0.45, 0.33, 0.19, 0.44, 0.08, 0.44, 0.84, 0.42, 0.07, 0.10, 0.01, 0.38, 0.69).
+The gated paths are red's (a long, narrow delay inverter and a NOR on each side, one instance
+each); the pfd's clock inputs load them. Halving the spread needs about four times the gate
+area in those devices; that is red's owner's change and was not made here.
+
+The upb/dnb pass gate (1 fin, 42 nm, both halves) needs no re-balance with the real load: the
+complement crosses within 1 ps of the true output at tt (0.1 to 1.6 ps at tt and ss in an
+experiment with pfd, cp_main and cp_amp alone: a stronger gate, 21 nm or 2 fins, makes upb and
+dnb lead by 2 to 9 ps).
+

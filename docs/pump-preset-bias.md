@@ -51,6 +51,34 @@ output (only while pre_en = 1), sram series devices for pre_en = 0, and the trim
 80 mV nominal. A quarter of ib keeps Cs small enough for 16-fin gates to settle it in half a
 reference period; the step stays proportional to ib, so the trim's cancellation of ib holds.
 
+### Disabled preset: stacked series devices (design review RV-13)
+
+Each output series device is now two in series with the middle node clamped while pre_en = 0:
+Pse2 (rvt, 48 fins) from ob to sp and Pse1 (sram, 48 fins) from sp to vctrl, sp clamped to vss by
+Ncs; Nse2 (rvt) from on to sn and Nse1 (sram) from sn to vctrl, sn clamped to vdd by Pcs. Po and
+No hold ob and on near the rails, so the outer device leaks into its clamp and the inner one,
+on vctrl, sits with its gate beyond its source. 71 devices (67 before).
+
+Static leak of the disabled preset onto vctrl at the lock point, from the pump bench's dc run
+(reference static, so without the switched capacitor's path; nominal netlist):
+
+| | tt (0.334 V) | ss (0.318 V) | ff (0.378 V) |
+|---|---|---|---|
+| first cut (single sram series devices), nA drawn from vctrl | +0.21 | -10.4 | +0.29 |
+| stacked, clamped, nA | | +0.50 | |
+
+Runs: `python3 benches/pump.py --corner tt` (commit 30ffdec, first cut), `--corner ss` (commit
+30ffdec code, then commit 1431d69 with the stacked devices); ff from the dc run of the
+interrupted ff attempts (first cut). The preset bench (taps, step, settling with the stacked
+devices, and the leak from the operating point with the reference switching) was not rerun in
+the time given: the change is unverified there.
+
+The first cut's leak figures in the table below (4.6 / 15.8 / 9.1 nA) came from a leak deck
+that started from 0 V (uic): its floating nodes (ob, on, the step network) were still
+charging through off devices after 500 ns. The preset bench's leak deck now starts from the
+operating point and averages over the last 20 of 40 reference cycles, the static current
+printed beside it.
+
 ## bias
 
 Beta multiplier (N2 = 8 x N1, Rb = 13.8 kOhm), one diode-connected start-up device that conducts
@@ -82,6 +110,41 @@ only while vbp - vbn is large, en switches, three 5 uA PMOS outputs. 18 uW.
 | bias_start.start_ramp_us | 8.56 | 9.04 | 8.20 | us | from the start of a 10 us ramp |
 | bias_start.start_en_us | 0.0013 | 0.0007 | 0.0024 | us | from en rising |
 | bias_start.power_uw | 17.7 | 17.8 | 18.8 | uW | |
+
+## Detector-and-pump bench (`pump`; rows static_phase_error, reference_spur; RV-4, RV-7)
+
+Transistor red, pfd, cp_main (code 160), cp_amp, cp_aux, lpf, bias and the disabled preset,
+closed through a behavioural phase integrator of the corner's measured oscillator gain and an
+ideal divide-by-16; 30 mismatch seeds (delvtrand, Gaussian, 10 mV sigma on every transistor)
+and the nominal netlist. Each seed also gets a DC run of cp_main and cp_amp (up/down match
+over 0.20 to 0.45 V, the amplifier's offset over 0.20 to 0.50 V) and of the idle cp_aux and
+the disabled preset (static leak). Definitions and the broken circuit each figure catches are
+in the bench's header.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| oscillator search: band, v0 (V), Kvco (GHz/V) | 11, 0.3344, 8.385 | 15, 0.3181, 7.231 | 4, 0.3785, 8.869 | |
+| spe_worst_ps (seed) | 4.57 (11) | SS_SPE | not run | <= 10 |
+| spe_nominal_ps | -0.365 | SS_NOM | not run | below 1 (RV-4) |
+| spe_spread_ps (sigma over the seeds) | 1.50 | SS_SPREAD | | |
+| ref_spur_dbc (worst) | -50.2 | SS_SPUR | not run | <= -35 |
+| spur_nominal_dbc | -58.5 | SS_SPURN | | |
+| match_worst_pct, 0.20 to 0.45 V | 23.8 | SS_MATCH | | 5 (DR-8, at 2.2 sigma) |
+| match_lock_worst_pct, at v0 | 14.4 | SS_MLOCK | | |
+| amp_offset_worst_mv | 36.9 | SS_AMP | | 12 (DR-8, at 2.2 sigma) |
+| leak_worst_na (static, cp_aux + preset) | 0.42 | SS_LEAK | | |
+| CPU, minutes | 57 (27 runs) | SS_CPU | | 10 asked |
+
+tt: `python3 benches/pump.py --corner tt`, commit 30ffdec, first-cut preset; 26 of the 30 seeds
+and the nominal run (seed 9 stopped with "Timestep too small", seeds 17, 27 and 29 on a
+recovered singular-matrix warning in their DC sweep; the bench now retries the first and
+tolerates the second: commit f589128). ss: SS_RUN. ff: the operating point of the loop deck
+fails (note "pump bench: the operating point at ff"); no figures.
+
+The simulated match and offset replace the gm/I estimates of the first build (RV-7): 24 % and
+37 mV worst of 30 at tt against 5 % and 12 mV. Both are far outside DR-8's budget; the static
+phase error stays within the row's 10 ps because the current mismatch acts only over the
+13 ps overlap (at tt, seed 1: -11 % of Iup over 13.0 ps is +1.4 ps).
 
 ## Not met, and why
 
