@@ -8,7 +8,8 @@ vctrl is averaged over each reference cycle; a window's final value is the mean 
 cycles; settling = reference cycles after the event until the cycle mean stays within 1 mV of it.
 Deck "leak" (design review RV-13): three preset cells with pre_en = 0 on ideal vctrl sources at
 0.20, 0.35, 0.50 V, started from the operating point (the leakage balance of the floating nodes,
-as in a loop where the preset has been off for microseconds), then ref toggling for 40 cycles:
+as in a loop where the preset has been off for microseconds) with the step network at vctrl,
+then ref toggling for 40 cycles:
 the mean current over the last 20 (the switched capacitor's path included); the static current
 at the operating point is printed beside it.
 
@@ -70,15 +71,17 @@ def settle_body():
 def leak_body():
     """Three disabled presets on ideal vctrl sources; the run starts from the operating point
     (the preset is disabled for microseconds before the loop locks, so its floating nodes sit
-    at their leakage balance: a start from 0 V would measure their charging instead), then the
-    reference switches the step network for LEAK_CYCLES cycles; the leak is the mean current
-    into vctrl over the last half of them."""
+    at their leakage balance: a start from 0 V would measure their charging instead), with the
+    step network (c, m, fb) at vctrl, where the reference's switching holds it in steady state
+    (from its own leakage balance it would take many cycles to get there); then the reference
+    switches for LEAK_CYCLES cycles; the leak is the mean current into vctrl over the last half."""
     L = ["Vvdd vdd 0 {vdd}",
          "Vref ref 0 pulse(0 {vdd} 2n 20p 20p 1.98n 4n)",
          "Iib1 vdd ibx1 5u", "Iib2 vdd ibx2 5u", "Iib3 vdd ibx3 5u"]
     for k, v in enumerate(LEAK_V, 1):
         L += [f"Vc{k} vs{k} 0 {v}", f"Vm{k} vs{k} vc{k} 0",
-              f"Xp{k} vc{k} 0 0 0 0 0 0 ref ibx{k} vdd 0 preset"]
+              f"Xp{k} vc{k} 0 0 0 0 0 0 ref ibx{k} vdd 0 preset",
+              f".ic v(xp{k}.m)={v} v(xp{k}.c)={v} v(xp{k}.fb)={v}"]
     t1 = 2e-9 + LEAK_CYCLES * TREF
     t0 = t1 - LEAK_CYCLES // 2 * TREF
     L += [".options method=trap reltol=1e-4 abstol=1e-14 rshunt=1e12", ".control", "op"]

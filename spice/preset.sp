@@ -12,12 +12,8 @@
 *   0.2 mW, only while pre_en = 1).
 *   Feedback is sensed at vctrl, after the output series devices.
 * Enable: pre_en = 0 grounds the bias diode (all mirrors off), pulls Po's gate to vdd, and opens the
-*   series devices: on each side two in series (Pse2 then Pse1 on the up side, Nse2 then Nse1 on
-*   the down side) with their middle node clamped while disabled (design review RV-13): sp to vss,
-*   sn to vdd.  Po and No are large and hold ob and on near the rails, so an outer device sees the
-*   whole supply and leaks into its clamp; the inner device, on vctrl, then has its gate beyond
-*   its source (Vsg = vctrl - vdd for Pse1, Vgs = -vctrl for Nse1), about 3 decades of
-*   sub-threshold current below a single series device at zero gate drive (5 to 16 nA in the first cut).
+*   series devices Pse / Nse (sram flavour: Po and No are large and hold ob and on at the rails,
+*   so the series device alone must keep the leak low).
 * Trim step: pre_step = 1 turns on a copy of ib/4 at fb, so vctrl = tap + (ib/4) (Rsc + Rstep):
 *   Rsc = Tref / Cs, Cs switched at fref from ref (transmission gates A on ref, B on not ref);
 *   Rsc = 4 ns / 0.521 pF = 7.68 kOhm, Rstep = 56.3 kOhm: Rsc / (Rsc + Rstep) = 0.120 at tt,
@@ -26,7 +22,7 @@
 *   follows vctrl within a cycle and the step network adds no slow pole to the buffer's loop; Cff
 *   carries the feedback above 5.6 MHz.  m's ripple shortens the effective Rsc by a share that
 *   scales with Cs/Cm, a ratio of two capacitors of one kind, so the step keeps its T/C law.
-* Device count: mux 30 + select inverters 8 + buffer 15 + enable 10 + step 2 + switched capacitor 6 = 71.
+* Device count: mux 30 + select inverters 8 + buffer 15 + enable 6 + step 2 + switched capacitor 6 = 67.
 .subckt preset vctrl pre_en pre_sel3 pre_sel2 pre_sel1 pre_sel0 pre_step ref ib vdd vss
 * --- ladder
 Rlb  vss t0  {44.8k*rspread}                    $ 0.28 Rtot: tap 0 at 0.28 vdd
@@ -110,12 +106,8 @@ NPei  enb pre_en vdd vdd pmos_rvt l=21n nfin=1  $ inverter for pre_en
 NNei  enb pre_en vss vss nmos_rvt l=21n nfin=1  $ inverter for pre_en
 NNeb  ib  enb vss vss nmos_rvt l=21n nfin=2     $ pre_en = 0: bias diode to vss, every mirror off
 NPeg  g   pre_en vdd vdd pmos_rvt l=21n nfin=2  $ pre_en = 0: Po's gate to vdd
-NPse2 sp    enb ob vdd pmos_rvt l=21n nfin=48   $ series device, up side, outer: rvt (its leak goes to the clamp, not vctrl), 48 fins for 300 uA on
-NPse1 vctrl enb sp vdd pmos_sram l=21n nfin=48  $ series device, up side, inner: sram; disabled, sp at vss gives it Vsg = vctrl - vdd (reverse-biased)
-NNcs  sp    enb vss vss nmos_rvt l=21n nfin=2   $ clamp: pre_en = 0 holds sp at vss
-NNse2 sn    pre_en on vss nmos_rvt l=21n nfin=48 $ series device, down side, outer: rvt, 48 fins
-NNse1 vctrl pre_en sn vss nmos_sram l=21n nfin=48 $ series device, down side, inner: sram; disabled, sn at vdd gives it Vgs = -vctrl (reverse-biased)
-NPcs  sn    pre_en vdd vdd pmos_rvt l=21n nfin=2 $ clamp: pre_en = 0 holds sn at vdd
+NPse  vctrl enb ob vdd pmos_sram l=21n nfin=48  $ series device, up side: sram (high Vt) for the off leak, 48 fins for 300 uA on
+NNse  vctrl pre_en on vss nmos_sram l=21n nfin=48 $ series device, down side: sram (high Vt) for the off leak
 * --- trim step
 NNst  sk  ib  vss vss nmos_rvt l=42n nfin=1     $ ib/4 = 1.25 uA copy of ib (1 fin against Nib's 4)
 NNsw  fb  pre_step sk vss nmos_rvt l=21n nfin=1 $ pre_step = 1: the copy pulls ib/4 through Rsc + Rstep
@@ -173,8 +165,6 @@ Cw_bp bp vss {0.15f*cspread}
 Cw_tp tp vss {0.15f*cspread}
 Cw_b1 b1 vss {0.15f*cspread}
 Cw_ob ob vss {0.15f*cspread}
-Cw_sp sp vss {0.15f*cspread}
-Cw_sn sn vss {0.15f*cspread}
 Cw_on on vss {0.15f*cspread}
 Cw_gz gz vss {0.15f*cspread}
 Cw_enb enb vss {0.15f*cspread}

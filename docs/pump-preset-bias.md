@@ -51,33 +51,16 @@ output (only while pre_en = 1), sram series devices for pre_en = 0, and the trim
 80 mV nominal. A quarter of ib keeps Cs small enough for 16-fin gates to settle it in half a
 reference period; the step stays proportional to ib, so the trim's cancellation of ib holds.
 
-### Disabled preset: stacked series devices (design review RV-13)
+### Disabled preset's leak (design review RV-13): open
 
-Each output series device is now two in series with the middle node clamped while pre_en = 0:
-Pse2 (rvt, 48 fins) from ob to sp and Pse1 (sram, 48 fins) from sp to vctrl, sp clamped to vss by
-Ncs; Nse2 (rvt) from on to sn and Nse1 (sram) from sn to vctrl, sn clamped to vdd by Pcs. Po and
-No hold ob and on near the rails, so the outer device leaks into its clamp and the inner one,
-on vctrl, sits with its gate beyond its source. 71 devices (67 before).
-
-Static leak of the disabled preset onto vctrl at the lock point, from the pump bench's dc run
-(reference static, so without the switched capacitor's path; nominal netlist):
-
-| | tt (0.334 V) | ss (0.318 V) | ff (0.378 V) |
-|---|---|---|---|
-| first cut (single sram series devices), nA drawn from vctrl | +0.21 | -10.4 | +0.29 |
-| stacked, clamped, nA | | +0.50 | |
-
-Runs: `python3 benches/pump.py --corner tt` (commit 30ffdec, first cut), `--corner ss` (commit
-30ffdec code, then commit 1431d69 with the stacked devices); ff from the dc run of the
-interrupted ff attempts (first cut). The preset bench (taps, step, settling with the stacked
-devices, and the leak from the operating point with the reference switching) was not rerun in
-the time given: the change is unverified there.
-
-The first cut's leak figures in the table below (4.6 / 15.8 / 9.1 nA) came from a leak deck
-that started from 0 V (uic): its floating nodes (ob, on, the step network) were still
-charging through off devices after 500 ns. The preset bench's leak deck now starts from the
-operating point and averages over the last 20 of 40 reference cycles, the static current
-printed beside it.
+The cell is the first cut's. Static leak onto vctrl at the lock point, nominal netlist, from the
+pump bench's dc run (reference static; + is drawn from vctrl): +0.21 nA at tt, -10.4 nA at ss,
++0.29 nA at ff. The preset bench's leak (from the operating point, step network at vctrl,
+reference switching, worst of 0.20 / 0.35 / 0.50 V) at ss: 15.3 nA (`python3 benches/preset.py
+--corner ss`, this part's last commit). Three stacked-and-clamped variants cut the static leak at
+ss to 0.1 to 0.5 nA but cost the buffer's top tap at ss (0.373 or 0.414 V against 0.430 V) or
+stalled the time step; see the note "Preset: leak onto vctrl while disabled". The pump bench's
+ss run used the first of them (commit 1431d69).
 
 ## bias
 
@@ -153,12 +136,15 @@ phase error stays within the row's 10 ps because the current mismatch acts only 
 
 - Up/down match at ss (13.9 % at code 255 and 0.20 V; 5.4 % at 0.45 V): the down sink at 64 uA has
   no headroom at vctrl = 0.20 V. Codes 60 and 160 stay within 4.7 % over 0.20 to 0.45 V.
-- Mismatch estimates: up/down 13 to 25 % and amplifier offset 30 mV at 2.2 sigma against 5 % and
-  12 mV. With 10 mV per instance and gm/I of 5 to 14 /V, 5 % needs about 20 instances for each of
-  the four matching roles (80 devices) and 12 mV about four instances per input device; neither
-  fits 50 and 16. See the note on the DAC and the report.
+- Mismatch: simulated over 30 seeds (pump bench), up/down match 23.8 % and amplifier offset
+  36.9 mV at tt (worst of 30; the first build's gm/I estimates were 13 to 25 % and 30 mV at
+  2.2 sigma) against 5 % and 12 mV. With 10 mV per instance and gm/I of 5 to 14 /V, 5 % needs
+  about 20 instances for each of the four matching roles (80 devices) and 12 mV about four
+  instances per input device; neither fits 50 and 16. The DAC's bit devices are single
+  instances too, so Icp itself moves by up to about 25 % between seeds.
 - DAC gain per code (+-7 % at tt): note "cp_main: Icp per code moves with the code".
 - preset at ss: the buffer's offset at the ends of its range puts pre_sel 1 at 0.195 V, below the
-  window, and a tap change settles in 68 cycles; preset leak with pre_en = 0 is 5 to 16 nA.
+  window, and a tap change settles in 68 cycles (first cut; not rerun with the stacked series
+  devices). The leak with pre_en = 0: see "Disabled preset: stacked series devices".
 - cp_aux idle leak at ss (7.2 nA): the stacked rvt switches at 125 C; an sram switch on vctrl
   gave 3.6 nA but cut cp_aux's current to 0.90 of Icp.
