@@ -107,21 +107,21 @@ in the bench's header.
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | oscillator search: band, v0 (V), Kvco (GHz/V) | 11, 0.3344, 8.385 | 15, 0.3181, 7.231 | 4, 0.3785, 8.869 | |
-| spe_worst_ps (seed) | 4.57 (11) | SS_SPE | not run | <= 10 |
-| spe_nominal_ps | -0.365 | SS_NOM | not run | below 1 (RV-4) |
-| spe_spread_ps (sigma over the seeds) | 1.50 | SS_SPREAD | | |
-| ref_spur_dbc (worst) | -50.2 | SS_SPUR | not run | <= -35 |
-| spur_nominal_dbc | -58.5 | SS_SPURN | | |
-| match_worst_pct, 0.20 to 0.45 V | 23.8 | SS_MATCH | | 5 (DR-8, at 2.2 sigma) |
-| match_lock_worst_pct, at v0 | 14.4 | SS_MLOCK | | |
-| amp_offset_worst_mv | 36.9 | SS_AMP | | 12 (DR-8, at 2.2 sigma) |
-| leak_worst_na (static, cp_aux + preset) | 0.42 | SS_LEAK | | |
-| CPU, minutes | 57 (27 runs) | SS_CPU | | 10 asked |
+| spe_worst_ps (seed) | 4.57 (11) | 4.72 (9) | not run | <= 10 |
+| spe_nominal_ps | -0.365 | +0.081 | not run | below 1 (RV-4) |
+| spe_spread_ps (sigma over the seeds) | 1.50 | 1.93 | | |
+| ref_spur_dbc (worst) | -50.2 | -54.4 | not run | <= -35 |
+| spur_nominal_dbc | -58.5 | -55.8 | | |
+| match_worst_pct, 0.20 to 0.45 V | 23.8 | 44.9 | | 5 (DR-8, at 2.2 sigma) |
+| match_lock_worst_pct, at v0 | 14.4 | 21.6 | | |
+| amp_offset_worst_mv | 36.9 | 46.8 | | 12 (DR-8, at 2.2 sigma) |
+| leak_worst_na (static, cp_aux + preset) | 0.42 | 9.85 | | |
+| CPU, minutes | 57 (27 runs) | about 76 (two runs) | | 10 asked |
 
 tt: `python3 benches/pump.py --corner tt`, commit 30ffdec, first-cut preset; 26 of the 30 seeds
 and the nominal run (seed 9 stopped with "Timestep too small", seeds 17, 27 and 29 on a
 recovered singular-matrix warning in their DC sweep; the bench now retries the first and
-tolerates the second: commit f589128). ss: SS_RUN. ff: the operating point of the loop deck
+tolerates the second: commit f589128). ss: `python3 benches/pump.py --corner ss` in two runs of the same deck (seeds 0 to 15 with the code between commits 1431d69 and 495749d, stopped after seed 15; seeds 16 to 30 and the nominal again, commit 495749d's code, `KAVLIN_PUMP_SEEDS=16,...,30`), both with the stacked-series-device preset of commit 1431d69 (since withdrawn); the two nominal runs agree (+0.081 ps). DR-8's terms at ss, seed 24 (-3.98 ps): current mismatch -2.18 ps (+12.7 % of Iup over a 17.2 ps overlap), static leak +0.34 ps, the rest -2.14 ps; nominal: +0.31, +0.63 (cp_aux's -6.1 nA), -0.85 ps.  ff: the operating point of the loop deck
 fails (note "pump bench: the operating point at ff"); no figures.
 
 The simulated match and offset replace the gm/I estimates of the first build (RV-7): 24 % and

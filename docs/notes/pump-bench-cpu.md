@@ -2,7 +2,9 @@
 
 **What failed.** The issue gives the detector-and-pump bench 10 CPU minutes a corner for the
 oscillator search, the nominal run and 30 seeds. Measured at tt (`python3 benches/pump.py
---corner tt`, commit 30ffdec): 57 CPU minutes for the search and 31 runs (27 complete).
+--corner tt`, commit 30ffdec): 57 CPU minutes for the search and 31 runs (27 complete); at ss
+about 2 CPU minutes a seed as well (32 CPU minutes for seeds 16 to 30 with the search and the
+nominal run).
 
 **Cause.** The loop deck (red, pfd, cp_main, cp_amp, cp_aux, bias and the preset: about 250
 BSIM-CMG instances) takes about 210 time points a reference cycle at 4 to 5 ms each: about 100

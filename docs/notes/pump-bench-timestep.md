@@ -10,5 +10,5 @@ falling edge, with the same message.
 PULSE edges carry breakpoints, and the divider's edges lie within a few ps of them in lock.
 
 **Fix.** A PULSE source with breakpoints 50 ps before each rising and falling reference edge
-(the step starts small there), and a run that still stalls is repeated once at a 50 ps largest
-step (the log names it).
+(the step starts small there), and a run that still stalls is repeated with the next of the
+bench's retries (largest step, hold resistance, gmin; the log names each).
