@@ -6,17 +6,12 @@ Deck "settle": preset + lpf + bias (ib2 feeds the preset), ref an ideal 250 MHz 
   E1 pre_en rises with pre_sel = 8;  E2 pre_sel 8 -> 14;  E3 pre_sel 14 -> 1;  E4 pre_step rises.
 vctrl is averaged over each reference cycle; a window's final value is the mean of its last 8
 cycles; settling = reference cycles after the event until the cycle mean stays within 1 mV of it.
-Deck "leak" (design review RV-13): three preset cells with pre_en = 0 on ideal vctrl sources at
-0.20, 0.35, 0.50 V, started from the operating point (the leakage balance of the floating nodes,
-as in a loop where the preset has been off for microseconds) with the step network at vctrl,
-then ref toggling for 40 cycles:
-the mean current over the last 20 (the switched capacitor's path included); the static current
-at the operating point is printed beside it.
+Deck "leak": three preset cells with pre_en = 0 on ideal vctrl sources at 0.20, 0.35, 0.50 V, ref
+toggling, mean current over the last 50 ns of 500 ns.
 
 Figures: tap_lo_v (pre_sel 1), tap_mid_v (8), tap_hi_v (14), taps_in_window (1 when all three
 lie in 0.20 to 0.50 V), step_mv (pre_step at pre_sel 1), settle_cycles (worst of E1 to E3),
-settle_step_cycles (E4), leak_na (pre_en = 0, worst of the three, against the project's goal
-of 1 nA: a series device left on, or too leaky a one, fails it).
+settle_step_cycles (E4), leak_na (pre_en = 0, worst of the three).
 """
 import pathlib
 import sys
@@ -28,8 +23,6 @@ TREF = 4e-9
 TEV = [20e-9, 420e-9, 820e-9, 1220e-9]
 TEND = 1620e-9
 TSTEP = TREF / 50          # 50 time steps per reference cycle
-LEAK_V = [0.20, 0.35, 0.50]   # vctrl of the leak deck
-LEAK_CYCLES = 40           # reference cycles of the leak deck (the leak over the last 20)
 TE = 20e-12                # ref and control edges
 
 
@@ -69,27 +62,17 @@ def settle_body():
 
 
 def leak_body():
-    """Three disabled presets on ideal vctrl sources; the run starts from the operating point
-    (the preset is disabled for microseconds before the loop locks, so its floating nodes sit
-    at their leakage balance: a start from 0 V would measure their charging instead), with the
-    step network (c, m, fb) at vctrl, where the reference's switching holds it in steady state
-    (from its own leakage balance it would take many cycles to get there); then the reference
-    switches for LEAK_CYCLES cycles; the leak is the mean current into vctrl over the last half."""
-    L = ["Vvdd vdd 0 {vdd}",
+    L = ["Vvdd vdd 0 pwl(0 0 5n {vdd})",
          "Vref ref 0 pulse(0 {vdd} 2n 20p 20p 1.98n 4n)",
          "Iib1 vdd ibx1 5u", "Iib2 vdd ibx2 5u", "Iib3 vdd ibx3 5u"]
-    for k, v in enumerate(LEAK_V, 1):
+    for k, v in enumerate([0.20, 0.35, 0.50], 1):
         L += [f"Vc{k} vs{k} 0 {v}", f"Vm{k} vs{k} vc{k} 0",
               f"Xp{k} vc{k} 0 0 0 0 0 0 ref ibx{k} vdd 0 preset",
               f".ic v(xp{k}.m)={v} v(xp{k}.c)={v} v(xp{k}.fb)={v}"]
-    t1 = 2e-9 + LEAK_CYCLES * TREF
-    t0 = t1 - LEAK_CYCLES // 2 * TREF
-    L += [".options method=trap reltol=1e-4 abstol=1e-14 rshunt=1e12", ".control", "op"]
-    for k in range(1, len(LEAK_V) + 1):
-        L += [f"let ild{k} = i(Vm{k})", f'echo "@@ ild{k} $&ild{k}"']
-    L += [f"tran {TSTEP:.4e} {t1:.6e}"]
-    for k in range(1, len(LEAK_V) + 1):
-        L += [f"meas tran il{k} avg i(Vm{k}) from={t0:.6e} to={t1:.6e}", f'echo "@@ il{k} $&il{k}"']
+    L += [".options method=trap reltol=1e-4 abstol=1e-14", ".control",
+          f"tran {TSTEP:.4e} 500n uic"]
+    for k in (1, 2, 3):
+        L += [f"meas tran il{k} avg i(Vm{k}) from=450n to=500n", f'echo "@@ il{k} $&il{k}"']
     L.append(".endc")
     return "\n".join(L)
 
@@ -146,13 +129,9 @@ def main():
         kspice.figure("step_mv", (stepped - tap_lo) * 1e3)
         kspice.figure("settle_cycles", max(r[1] for r in res[:3]))
         kspice.figure("settle_step_cycles", res[3][1])
-        ks = range(1, len(LEAK_V) + 1)
         g = kspice.run(leak_body(), c, wd, name="leak", cells=["preset"],
-                       expect=[f"il{k}" for k in ks] + [f"ild{k}" for k in ks])
-        for k, v in zip(ks, LEAK_V):
-            print(f"# leak with pre_en = 0 at vctrl {v:.2f} V: {g[f'il{k}'] * 1e9:+.3f} nA with the "
-                  f"reference switching, {g[f'ild{k}'] * 1e9:+.3f} nA static (drawn from vctrl: +)")
-        kspice.figure("leak_na", max(abs(g[f"il{k}"]) for k in ks) * 1e9)
+                       expect=["il1", "il2", "il3"])
+        kspice.figure("leak_na", max(abs(g[f"il{k}"]) for k in (1, 2, 3)) * 1e9)
     except kspice.BenchError as e:
         print(f"preset: {e}", file=sys.stderr)
         return 1

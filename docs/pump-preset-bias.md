@@ -55,10 +55,11 @@ reference period; the step stays proportional to ib, so the trim's cancellation 
 
 The cell is the first cut's. Static leak onto vctrl at the lock point, nominal netlist, from the
 pump bench's dc run (reference static; + is drawn from vctrl): +0.21 nA at tt, -10.4 nA at ss,
-+0.29 nA at ff. The preset bench's leak (from the operating point, step network at vctrl,
-reference switching, worst of 0.20 / 0.35 / 0.50 V) at ss: 15.3 nA (`python3 benches/preset.py
---corner ss`, this part's last commit). Three stacked-and-clamped variants cut the static leak at
-ss to 0.1 to 0.5 nA but cost the buffer's top tap at ss (0.373 or 0.414 V against 0.430 V) or
++0.29 nA at ff. A leak deck started from the operating point with the step network at vctrl
+and the reference switching gave 15.3 nA at ss (10.5 nA static at 0.35 V) but stopped at the
+operating point at tt, so the preset bench keeps its first-cut leak deck (start from 0 V).
+Three stacked-and-clamped variants cut the static leak at ss to 0.1 to 0.5 nA but cost the
+buffer's top tap at ss (0.373 or 0.414 V against 0.430 V) or
 stalled the time step; see the note "Preset: leak onto vctrl while disabled". The pump bench's
 ss run used the first of them (commit 1431d69).
 

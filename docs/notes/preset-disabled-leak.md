@@ -6,10 +6,11 @@ pre_en = 0 (design review RV-13, against a goal of 1 nA).
 **Cause.** At ss (125 C) the up-side series device, a single 48-fin sram PMOS whose source ob
 the large, off Po holds near vdd, conducts its zero-gate-drive sub-threshold current into vctrl:
 from the operating point the static leak at the lock point is -10.4 nA at ss against +0.21 nA at
-tt and +0.29 nA at ff (pump bench's dc run; + is drawn from vctrl). The preset bench's leak deck
-now starts from the operating point with the step network at vctrl (the first cut started from
-0 V): 15.3 nA at ss with the reference switching, 10.5 nA static at 0.35 V
-(`python3 benches/preset.py --corner ss`, first-cut cell).
+tt and +0.29 nA at ff (pump bench's dc run; + is drawn from vctrl). A leak deck that starts from the operating point with the
+step network at vctrl gives 15.3 nA at ss with the reference switching, 10.5 nA static at
+0.35 V (`python3 benches/preset.py --corner ss` with that deck, first-cut cell), close to the
+first cut's figure; at tt its operating point stopped ("timestep too small"), so the preset
+bench keeps its first-cut deck.
 
 **Attempts.** Each series device as two in series, the middle node clamped while disabled (sp to
 vss, sn to vdd), outer device rvt 48 fins:
