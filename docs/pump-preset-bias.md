@@ -51,6 +51,18 @@ output (only while pre_en = 1), sram series devices for pre_en = 0, and the trim
 80 mV nominal. A quarter of ib keeps Cs small enough for 16-fin gates to settle it in half a
 reference period; the step stays proportional to ib, so the trim's cancellation of ib holds.
 
+### Disabled preset's leak (design review RV-13): open
+
+The cell is the first cut's. Static leak onto vctrl at the lock point, nominal netlist, from the
+pump bench's dc run (reference static; + is drawn from vctrl): +0.21 nA at tt, -10.4 nA at ss,
++0.29 nA at ff. A leak deck started from the operating point with the step network at vctrl
+and the reference switching gave 15.3 nA at ss (10.5 nA static at 0.35 V) but stopped at the
+operating point at tt, so the preset bench keeps its first-cut leak deck (start from 0 V).
+Three stacked-and-clamped variants cut the static leak at ss to 0.1 to 0.5 nA but cost the
+buffer's top tap at ss (0.373 or 0.414 V against 0.430 V) or
+stalled the time step; see the note "Preset: leak onto vctrl while disabled". The pump bench's
+ss run used the first of them (commit 1431d69).
+
 ## bias
 
 Beta multiplier (N2 = 8 x N1, Rb = 13.8 kOhm), one diode-connected start-up device that conducts
@@ -83,6 +95,41 @@ only while vbp - vbn is large, en switches, three 5 uA PMOS outputs. 18 uW.
 | bias_start.start_en_us | 0.0013 | 0.0007 | 0.0024 | us | from en rising |
 | bias_start.power_uw | 17.7 | 17.8 | 18.8 | uW | |
 
+## Detector-and-pump bench (`pump`; rows static_phase_error, reference_spur; RV-4, RV-7)
+
+Transistor red, pfd, cp_main (code 160), cp_amp, cp_aux, lpf, bias and the disabled preset,
+closed through a behavioural phase integrator of the corner's measured oscillator gain and an
+ideal divide-by-16; 30 mismatch seeds (delvtrand, Gaussian, 10 mV sigma on every transistor)
+and the nominal netlist. Each seed also gets a DC run of cp_main and cp_amp (up/down match
+over 0.20 to 0.45 V, the amplifier's offset over 0.20 to 0.50 V) and of the idle cp_aux and
+the disabled preset (static leak). Definitions and the broken circuit each figure catches are
+in the bench's header.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| oscillator search: band, v0 (V), Kvco (GHz/V) | 11, 0.3344, 8.385 | 15, 0.3181, 7.231 | 4, 0.3785, 8.869 | |
+| spe_worst_ps (seed) | 4.57 (11) | 4.72 (9) | not run | <= 10 |
+| spe_nominal_ps | -0.365 | +0.081 | not run | below 1 (RV-4) |
+| spe_spread_ps (sigma over the seeds) | 1.50 | 1.93 | | |
+| ref_spur_dbc (worst) | -50.2 | -54.4 | not run | <= -35 |
+| spur_nominal_dbc | -58.5 | -55.8 | | |
+| match_worst_pct, 0.20 to 0.45 V | 23.8 | 44.9 | | 5 (DR-8, at 2.2 sigma) |
+| match_lock_worst_pct, at v0 | 14.4 | 21.6 | | |
+| amp_offset_worst_mv | 36.9 | 46.8 | | 12 (DR-8, at 2.2 sigma) |
+| leak_worst_na (static, cp_aux + preset) | 0.42 | 9.85 | | |
+| CPU, minutes | 57 (27 runs) | about 76 (two runs) | | 10 asked |
+
+tt: `python3 benches/pump.py --corner tt`, commit 30ffdec, first-cut preset; 26 of the 30 seeds
+and the nominal run (seed 9 stopped with "Timestep too small", seeds 17, 27 and 29 on a
+recovered singular-matrix warning in their DC sweep; the bench now retries the first and
+tolerates the second: commit f589128). ss: `python3 benches/pump.py --corner ss` in two runs of the same deck (seeds 0 to 15 with the code between commits 1431d69 and 495749d, stopped after seed 15; seeds 16 to 30 and the nominal again, commit 495749d's code, `KAVLIN_PUMP_SEEDS=16,...,30`), both with the stacked-series-device preset of commit 1431d69 (since withdrawn); the two nominal runs agree (+0.081 ps). DR-8's terms at ss, seed 24 (-3.98 ps): current mismatch -2.18 ps (+12.7 % of Iup over a 17.2 ps overlap), static leak +0.34 ps, the rest -2.14 ps; nominal: +0.31, +0.63 (cp_aux's -6.1 nA), -0.85 ps.  ff: the operating point of the loop deck
+fails (note "pump bench: the operating point at ff"); no figures.
+
+The simulated match and offset replace the gm/I estimates of the first build (RV-7): 24 % and
+37 mV worst of 30 at tt against 5 % and 12 mV. Both are far outside DR-8's budget; the static
+phase error stays within the row's 10 ps because the current mismatch acts only over the
+13 ps overlap (at tt, seed 1: -11 % of Iup over 13.0 ps is +1.4 ps).
+
 ## Not met, and why
 
 - cp_main has 51 devices against a budget of 50: the servo's diode load (the balance of its two
@@ -90,12 +137,15 @@ only while vbp - vbn is large, en switches, three 5 uA PMOS outputs. 18 uW.
 
 - Up/down match at ss (13.9 % at code 255 and 0.20 V; 5.4 % at 0.45 V): the down sink at 64 uA has
   no headroom at vctrl = 0.20 V. Codes 60 and 160 stay within 4.7 % over 0.20 to 0.45 V.
-- Mismatch estimates: up/down 13 to 25 % and amplifier offset 30 mV at 2.2 sigma against 5 % and
-  12 mV. With 10 mV per instance and gm/I of 5 to 14 /V, 5 % needs about 20 instances for each of
-  the four matching roles (80 devices) and 12 mV about four instances per input device; neither
-  fits 50 and 16. See the note on the DAC and the report.
+- Mismatch: simulated over 30 seeds (pump bench), up/down match 23.8 % and amplifier offset
+  36.9 mV at tt (worst of 30; the first build's gm/I estimates were 13 to 25 % and 30 mV at
+  2.2 sigma) against 5 % and 12 mV. With 10 mV per instance and gm/I of 5 to 14 /V, 5 % needs
+  about 20 instances for each of the four matching roles (80 devices) and 12 mV about four
+  instances per input device; neither fits 50 and 16. The DAC's bit devices are single
+  instances too, so Icp itself moves by up to about 25 % between seeds.
 - DAC gain per code (+-7 % at tt): note "cp_main: Icp per code moves with the code".
 - preset at ss: the buffer's offset at the ends of its range puts pre_sel 1 at 0.195 V, below the
-  window, and a tap change settles in 68 cycles; preset leak with pre_en = 0 is 5 to 16 nA.
+  window, and a tap change settles in 68 cycles (first cut; not rerun with the stacked series
+  devices). The leak with pre_en = 0: see "Disabled preset: stacked series devices".
 - cp_aux idle leak at ss (7.2 nA): the stacked rvt switches at 125 C; an sram switch on vctrl
   gave 3.6 nA but cut cp_aux's current to 0.90 of Icp.
