@@ -33,7 +33,8 @@ against dnb at VDD/2, real load: a pass gate that is too weak or too strong for 
 the 2 ps check), skew_ps (the larger), en0_max_mv, red_en0_max_mv (largest output level where
 they must be low), k_plus, k_minus (1 when k entered and left +1, -1 exactly once each, at a
 lag within 10 % of a period of 2 pi), locked_cp2 (up2/dn2 pulses in segment B), power_uw
-(red and pfd alone), failures.
+(red and pfd alone), failures (the checks below other than the delay match, which its own row
+judges). The bench exits 1 only when a run fails or a measure is missing.
 """
 import pathlib
 import re
@@ -295,7 +296,6 @@ quit
     checks = [
         ("reset pulse <= 25 ps", reset_max <= 25.0),
         ("reset pulse >= 8 ps (pump turn-on)", reset_min >= 8.0),
-        ("refm/divm match < 0.5 ps, worst of 30 seeds", match_w < 0.5),
         ("up/upb and dn/dnb skew <= 2 ps (real load)", max(skew.values()) <= SKEW_MAX * 1e12),
         ("en = 0 holds up, dn, up2, dn2 low", en0 < 0.1 * V),
         ("red_en = 0 holds up2, dn2 low", re0 < 0.1 * V),
@@ -307,6 +307,10 @@ quit
         print(f"# {'pass' if ok else 'FAIL'}: {what}")
         if not ok:
             fails.append(what)
+    # the delay match has its own row (detector_delay_match, figure match_ps), so it is printed
+    # here but not counted in failures, which judges the other checks
+    print(f"# {'pass' if match_w < 0.5 else 'FAIL'}: refm/divm match < 0.5 ps, worst of 30 seeds"
+          " (row detector_delay_match)")
     kspice.figure("reset_min_ps", reset_min)
     kspice.figure("reset_max_ps", reset_max)
     kspice.figure("match_ps", match_w)
@@ -323,7 +327,7 @@ quit
     kspice.figure("power_uw", power_uw)
     kspice.figure("cpu_s", f["_cpu_s"] + cpu_seeds)
     kspice.figure("failures", len(fails))
-    return 1 if fails else 0
+    return 0          # a failed check is a figure that its row judges; only a failed run exits 1
 
 
 if __name__ == "__main__":
