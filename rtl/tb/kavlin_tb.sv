@@ -230,37 +230,65 @@ module kavlin_tb;
 
   integer trim_p_now = 107000;
 
-  // A start-up that ended LOCKED: band nearest the target, prediction, tap, dcount and code
-  // against this model for the N now set (the trim of the final N).
-  task automatic check_trim(input string what);
-    logic [7:0] chb, cht, dc0, dc1, taps, st;
-    integer     nn, b, bb, best, tt, lt, dci, code_int;
-    real        c1, c8, c14, pred, dcm, codem, e, ebest;
-    nn = n;
-    bus_read(A_CHB, chb); bus_read(A_CHT, cht); bus_read(A_DC0, dc0); bus_read(A_DC1, dc1);
-    bus_read(A_TAPS, taps); bus_read(A_STAT, st);
-    b = chb; tt = taps[3:0]; lt = taps[7:4]; dci = $signed({dc1, dc0});
-    // band: nearest count to the target at tap 8 (counts +-1 quantisation)
+  // The trim as the design does it, on this model, for N = nn: the band nearest the target at
+  // tap 8, the lock tap predicted piecewise linear through taps 1, 8, 14, the trim tap CHORD_TAPS
+  // below it, the dcount of two 4096-cycle counts, and the code TRIM_P / dcount.
+  function automatic int model_band(input int nn);
+    int  bb, best;
+    real e, ebest;
     best = 0; ebest = 1.0e9;
     for (bb = 0; bb < 16; bb++) begin
       e = cnt(bb, vtap(8), nn, 256.0) - 256.0; if (e < 0) e = -e;
       if (e < ebest) begin ebest = e; best = bb; end
     end
+    return best;
+  endfunction
+  function automatic real model_pred(input int b, input int nn);
+    real c1, c8, c14;
+    c1 = cnt(b, vtap(1), nn, 256.0); c8 = cnt(b, vtap(8), nn, 256.0);
+    c14 = cnt(b, vtap(14), nn, 256.0);
+    if (256.0 <= c8) return 1.0 + 7.0 * (256.0 - c1) / (c8 - c1);
+    else             return 8.0 + 6.0 * (256.0 - c8) / (c14 - c8);
+  endfunction
+  function automatic real model_dcount(input int b, input int tt, input int nn);
+    return cnt(b, vtap(tt) + dv_step, nn, 4096.0) - cnt(b, vtap(tt), nn, 4096.0);
+  endfunction
+  // the modelled code of a start-up at N = nn with the constant tp (the design's rule)
+  function automatic real model_code(input int nn, input integer tp);
+    int  b, tt;
+    real pred;
+    b = model_band(nn);
+    pred = model_pred(b, nn);
+    tt = $rtoi(pred - chord_taps + 0.5);
+    if (tt < 0) tt = 0;
+    return tp / model_dcount(b, tt, nn);
+  endfunction
+
+  // A start-up that ended LOCKED: band nearest the target, prediction, tap, dcount and code
+  // against this model for the N now set (the trim of the final N).
+  task automatic check_trim(input string what);
+    logic [7:0] chb, cht, dc0, dc1, taps, st;
+    integer     nn, b, best, tt, lt, dci, code_int;
+    real        pred, dcm, codem, e, ebest;
+    nn = n;
+    bus_read(A_CHB, chb); bus_read(A_CHT, cht); bus_read(A_DC0, dc0); bus_read(A_DC1, dc1);
+    bus_read(A_TAPS, taps); bus_read(A_STAT, st);
+    b = chb; tt = taps[3:0]; lt = taps[7:4]; dci = $signed({dc1, dc0});
+    // band: nearest count to the target at tap 8 (counts +-1 quantisation)
+    best = model_band(nn);
+    ebest = cnt(best, vtap(8), nn, 256.0) - 256.0; if (ebest < 0) ebest = -ebest;
     e = cnt(b, vtap(8), nn, 256.0) - 256.0; if (e < 0) e = -e;
     if (e > ebest + 1.0)
       fail($sformatf("%s: band %0d chosen, the nearest is %0d (N %0d)", what, b, best, nn));
     if (band !== chb[3:0]) fail($sformatf("%s: band output %0d, chosen %0d", what, band, b));
     // predicted lock tap from the three counts, piecewise linear
-    c1 = cnt(b, vtap(1), nn, 256.0); c8 = cnt(b, vtap(8), nn, 256.0);
-    c14 = cnt(b, vtap(14), nn, 256.0);
-    if (256.0 <= c8) pred = 1.0 + 7.0 * (256.0 - c1) / (c8 - c1);
-    else             pred = 8.0 + 6.0 * (256.0 - c8) / (c14 - c8);
+    pred = model_pred(b, nn);
     e = lt - pred; if (e < 0) e = -e;
     if (e > 0.6) fail($sformatf("%s: lock tap %0d, predicted %0.2f", what, lt, pred));
     e = tt - (pred - chord_taps); if (e < 0) e = -e;
     if (e > 0.6) fail($sformatf("%s: trim tap %0d, expected near %0.2f", what, tt, pred - chord_taps));
     // dcount and code
-    dcm = cnt(b, vtap(tt) + dv_step, nn, 4096.0) - cnt(b, vtap(tt), nn, 4096.0);
+    dcm = model_dcount(b, tt, nn);
     e = dci - dcm; if (e < 0) e = -e;
     if (e > 2.0) fail($sformatf("%s: dcount %0d, modelled %0.1f", what, dci, dcm));
     codem = trim_p_now / dcm;
@@ -423,7 +451,8 @@ module kavlin_tb;
 
   // ---------------------------------------------------------------- the sequence of tests
   integer t0c, lr0, pe0, dr9_bad, dr9_max, i, k, c_lw, lw_cycles, dr9_n = 1000;
-  real    t_case5, phimin, phimax;
+  real    t_case5, phimin, phimax, cdev, cbest;
+  integer n_good;
   logic [7:0] rd, stat;
   bit     ok, en_fell;
   string  what;
@@ -542,6 +571,20 @@ module kavlin_tb;
       dv_step = 0.077 * trim_p_def / 107000.0;
       if (dv_step < 0.04) dv_step = 0.04;
       if (dv_step > 0.12) dv_step = 0.12;
+      // a good trim again: the N whose modelled code (this model, the design's TRIM_P_DEFAULT
+      // and CHORD_TAPS) lies nearest the middle of 16..255, and at least 40 codes inside it
+      n_good = 0; cbest = 1.0e9;
+      for (i = 10; i <= 16; i++) begin
+        cdev = model_code(i, trim_p_def) - 135.5;
+        if (cdev < 0) cdev = -cdev;
+        if (cdev < cbest) begin cbest = cdev; n_good = i; end
+      end
+      if (cbest > 79.5)
+        fail($sformatf("no N gives a modelled code inside 56..215 (nearest N %0d, code %0.1f)",
+                       n_good, model_code(n_good, trim_p_def)));
+      $display("  good trim after the errors: N %0d, modelled code %0.1f", n_good,
+               model_code(n_good, trim_p_def));
+      bus_write(A_N, 8'(n_good));
       restart_req();
       startup_done("start-up after the trim errors", 40000);
       bus_read(A_STAT, stat);
