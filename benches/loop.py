@@ -1,22 +1,65 @@
 #!/usr/bin/env python3
 """Bench `loop`: the whole Kavlin-Core loop (kavlin_core) at N = 16, 4.0 GHz.
 
-There is no logic yet, so the bench sets what the sequencer will set:
+There is no sequencer in this bench, so it sets what the sequencer will set:
   1. band: a binary search on the oscillator alone (ring + d2s, vctrl from an ideal source at
      0.50 VDD, the band-search tap) for the band whose frequency is nearest 4.0 GHz;
-  2. vctrl: a secant search in that band for 4.0 GHz (oscillator alone);
-  3. a short run of the whole core with en = 0 (pumps off, vctrl and the filter's capacitors
-     started by .ic at that vctrl), giving the divider's phase;
-  4. the locked run: the same start, the reference placed so that its rising edges meet the
-     divider's, en raised on a falling reference edge, then about 0.45 us closed.
-Trim is the power-up code 160 (before trim).
+  2. vctrl: a secant search in that band for 4.0 GHz (oscillator alone), and the local gain
+     Kvco from a pair 15 mV either side (design review, RV-1);
+  3. two short runs of the whole core with en = 0 (pumps off, vctrl and the filter's capacitors
+     started by .ic and held): the first moves vctrl to the core's own 4.0 GHz point, the second
+     holds it OFFSET_PPM of frequency above (RV-12: an offset that only a working loop pulls in)
+     and gives the divider's phase and the release offset as measured;
+  4. the locked run, one ngspice run: the same start, the reference placed so that its rising
+     edges meet the divider's, en raised on a falling reference edge; a pull-in of PULL_NS, at
+     whose end the run stops and goes on (`resume`) only if the divider is within PULL_TOL_PPM
+     of fref (an open loop, which keeps the release offset, ends there: it costs the pull-in
+     only); then the 64-cycle lock window (RV-3: after the pull-in transient); then, at the
+     window's end, the reference advanced by 100 ps and 125 reference cycles (0.5 us) of its
+     response (item 5 of issue 6, row model_match);
+  5. the same step in the real-number model (benches/lib/modelrun.py), its parameters measured
+     in this run at this corner.
+Trim is the power-up code 160 (before trim). Gear at 5 ps (3 ps at ff: the note on the ff
+stall).
 
-Figures (specification, "Rows and figures"): locked (1 when, over the last 64 reference cycles,
-every divider rising edge lies within +-20 ps of its mean offset from the reference's rising edge
-and the output's mean frequency is within 100 ppm of N fref), cp2_pulses_locked (pulses of up2 or
-dn2 wider than 5 ps at VDD/2 in those cycles; printed only when locked), power_mw (mean supply
-power over those cycles), lock_time_us (from en rising to the first reference cycle after which
-every divider edge stays within +-20 ps of the final mean offset), and the search's results.
+Figures (specification, "Rows and figures", and the design review's tests):
+  locked            1 when, over the 64 reference cycles of the lock window, every divider rising
+                    edge lies within +-20 ps of its mean offset from the reference's rising edge
+                    and the output's mean frequency is within 100 ppm of N fref; an open loop
+                    reads 0 (it keeps the ~1000 ppm release offset: the run ends after the
+                    pull-in, or the window's frequency fails)
+  release_offset_ppm, release_offset_mv   the release offset as measured in the second phase
+                    run, and in vctrl (from this corner's Kvco)
+  pull_ppm          the divider's frequency error over 8 periods at the pull-in's end (an open
+                    loop reads about release_offset_ppm)
+  offset_ps, offset_spread_ps, freq_error_ppm, offset_drift_ps   the window's mean
+                    divider-minus-reference offset, its largest deviation, the output's
+                    frequency error and the drift of the offset over the window (mean of its
+                    last 8 cycles less its first 8); a window that still holds the pull-in's
+                    tail shows a drift of many ps
+  pull_in_us        from en to the first reference cycle after which every edge before the
+                    step stays within +-20 ps of the window's mean offset (a pull-in from the
+                    release offset, not an acquisition: the make target `acquire` is that)
+  cp2_pulses_locked intervals of up2 or dn2 above VDD/2 wider than 5 ps in the window, a level
+                    already high at its start or still high at its end included (RV-14: a
+                    second pump held on through the window counts 1; the count of rising edges
+                    missed it); printed only when locked. up2_high_ps, dn2_high_ps: their time
+                    above VDD/2 in the window
+  power_mw          mean supply power over the window
+  up_skew_on_ps, up_skew_off_ps, dn_skew_on_ps, dn_skew_off_ps   (RV-11) mean over the window of
+                    the complement's crossing minus the true output's at VDD/2, at the turn-on
+                    and the turn-off edge of each pulse (upb against up, dnb against dn; pairs
+                    within 50 ps, the log says how many); a slow pass gate on upb shows here
+  updn_overlap_ps   mean time per pulse that UP and DN are both above VDD/2 (the reset pulse)
+  f_gear_ghz, f_trap_1ps_ghz, gear_vs_trap_pct   (RV-8) the oscillator alone at the lock point
+                    under the loop's method and step, and under trap at 1 ps (24 cycles after
+                    12); the model is built with the loop's method and step
+  step_peak_ps, step_e_end_ps   the transistor loop's step response: largest |e[k]|, e at 0.5 us
+  model_peak_ps     the model's largest |e[k]|
+  step_error_pct    100 max|e_model - e_transistor| / max|e_transistor| over the 125 cycles
+                    (row model_match); e[k] = divider edge - reference edge of the k-th
+                    advanced reference cycle, less the mean offset before the step in each (the
+                    static phase error is not part of the step response)
 """
 import math
 import os
@@ -26,7 +69,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "lib"))
 import kspice  # noqa: E402
-from redlib import edges  # noqa: E402  (threshold crossings, shared with the detector benches)
+from redlib import edges, overlap, pulses  # noqa: E402  (shared with the detector benches)
 import numpy as np  # noqa: E402
 
 N = 16
@@ -35,20 +78,37 @@ TREF = 1 / FREF
 FTARGET = N * FREF
 TRIM = 160
 LOCK_CYCLES = 64
-CLOSED_NS = float(os.environ.get("KAVLIN_LOOP_CLOSED_NS", "300"))
 T_EN_NS = 20.0          # en rises here, after the start-up (a falling reference edge)
-TSTOP_NS = T_EN_NS + 4.0 + CLOSED_NS   # both core runs have this end time (the same deck until
-                        # vctrl is released; the phase run stops itself after its 22 ns)
+OFFSET_PPM = 1000.0     # RV-12: vctrl released this far above the 4.0 GHz point (in frequency)
+PULL_NS = 160.0         # RV-3: pull-in from en to the lock window (the linear loop's error
+                        # from a 1000 ppm release peaks near -26 ps at 45 ns and falls below
+                        # -11 ps by 160 ns)
+PULL_TOL_PPM = 400.0    # at the pull-in's end the divider is within this of fref, or the run
+                        # ends there (an open loop stays about OFFSET_PPM off)
+STEP_S = 100e-12        # item 5 (model_match): the reference advanced by 100 ps
+RESP_CYCLES = 125       # e[k] over the next 0.5 us
+I_W0 = math.ceil(PULL_NS * 1e-9 / TREF)        # reference edge that opens the window
+I_STEP = I_W0 + LOCK_CYCLES + 1                 # first advanced reference edge
+N_EDGES = I_STEP + RESP_CYCLES + 1
+TSTOP_NS = T_EN_NS + 4.0 + (N_EDGES + 0.5) * TREF * 1e9
+                        # every core run has this end time (the same deck until vctrl is
+                        # released; the phase runs stop themselves after their 22 ns)
 RAMP_PS = 200.0         # supply ramp: the divider's flip-flops have no operating point (uic)
 STEP_PS = 5.0           # 50 steps per 4 GHz cycle
+STEP_PS_FF = 3.0        # at ff (-40 C) the whole core stalls ("Timestep too small") at a
+                        # prescaler or divider edge with 5, 4 and 3.5 ps steps (at 0.43 ns,
+                        # 1.3 ns and 15 ns); the divider bench caps its step at 3 ps at ff for
+                        # the same reason (see the loop note on ff)
 METHOD = "gear"         # trap stalls at a TSPC edge of the divider ("Timestep too small");
                         # the search and the loop runs use the same method
 OPTIONS = os.environ.get("KAVLIN_LOOP_OPTIONS", "rshunt=1e10")
                         # 1e10 ohm to ground on every node (35 pA on vctrl): the kit's model
                         # stalls the step where a node is left with no DC path
-FF_OPTIONS = "chgtol=1e-16"   # at ff the whole core stalls in the bias cell at the start
-                              # ("Timestep too small" at xbias.vbn) with the default charge
-                              # tolerance; a tighter one runs (see the loop note on ff)
+
+
+def step_ps(c):
+    return STEP_PS_FF if c["process"] == "ff" else STEP_PS
+
 
 # Behavioural stand-ins in use (a stand-in for every cell whose transistor file is missing,
 # or as named in KAVLIN_BEHAV while a swap is being tried).
@@ -101,21 +161,23 @@ def ring_kick(node, t_ps):
     return f"Ik 0 {node} PULSE(0 200u {t_ps}p 5p 5p 30p 1)"
 
 
-def osc_freq(c, wd, band, vctrls, behav, tag):
+def osc_freq(c, wd, band, vctrls, behav, tag, method=None, step=None, rises=(3, 7)):
     """Oscillator alone (ring + d2s + 21 fF): output frequency at each vctrl, in Hz.
     One ngspice run for each vctrl (XSPICE stand-ins do not restart cleanly in one session)."""
     out, cpu = [], 0.0
     vh = 0.5 * c["vdd"]
+    h = step or step_ps(c)
+    tl = 10 if rises[1] <= 20 else 14
     for i, v in enumerate(vctrls):
         lv = bits(band, 4, "band")
         body = [logic_sources(lv), "Vdd vdd 0 {vdd}", f"Vct vctrl 0 {v:.6f}",
                 "Xring vctrl band3 band2 band1 band0 p0 n0 p1 n1 p2 n2 p3 n3 vdd 0 ring",
                 "Xd2s p3 n3 out vdd 0 d2s", "Cload out 0 21f", ring_kick("p0", 0),
-                f".option method={METHOD} {OPTIONS}", ".control", "set num_threads=1",
-                f"tran {STEP_PS}p 10n 0 {STEP_PS}p",
-                f"meas tran ta when v(out)={vh} rise=3",
-                f"meas tran tb when v(out)={vh} rise=7",
-                "let f = 4/(tb-ta)", 'echo "@@ f $&f"', "quit", ".endc"]
+                f".option method={method or METHOD} {OPTIONS}", ".control", "set num_threads=1",
+                f"tran {h}p {tl}n 0 {h}p",
+                f"meas tran ta when v(out)={vh} rise={rises[0]}",
+                f"meas tran tb when v(out)={vh} rise={rises[1]}",
+                f"let f = {rises[1] - rises[0]}/(tb-ta)", 'echo "@@ f $&f"', "quit", ".endc"]
         r = kspice.run("\n".join(body), c, wd, name=f"osc_{tag}_{i}", cells=CELLS, behav=behav,
                        parents=["ring"], expect=["f"])
         out.append(r["f"])
@@ -192,7 +254,23 @@ def preset_ic_nodes():
     return [f"xcore.xpre.{n}" for n in nodes]
 
 
-def core_deck(c, band, vstart, t_ref_ns, t_en_ns, tstop_ns, behav, with_en, stop_ns=None):
+def ref_pwl(edges_s):
+    """PWL text of the reference: low until its first rising edge, then a rising edge at each
+    time in edges_s (20 ps edges), high for half a reference period."""
+    half = 0.5 * TREF
+    pts = ["0 0"]
+    for t in edges_s:
+        pts += [f"{t - 0.01e-9:.7e} 0", f"{t + 0.01e-9:.7e} {{vdd}}",
+                f"{t + half - 0.01e-9:.7e} {{vdd}}", f"{t + half + 0.01e-9:.7e} 0"]
+    return " ".join(pts)
+
+
+def core_deck(c, band, vstart, ref_edges, t_en_ns, tstop_ns, behav, with_en, stop_ns=None,
+              check=None):
+    """The whole core at N = 16. ref_edges: the reference's rising edges (s), each crossing
+    VDD/2 at its time. check = (t_check_ns, t_meas_ns): the run stops at t_check_ns, measures
+    the divider's frequency over the 8 divider periods after t_meas_ns and goes on only if it is
+    within PULL_TOL_PPM of fref (an open loop keeps the release offset and ends there)."""
     lv = {}
     lv.update(bits(N, 5, "n"))
     lv.update(bits(band, 4, "band"))
@@ -200,18 +278,24 @@ def core_deck(c, band, vstart, t_ref_ns, t_en_ns, tstop_ns, behav, with_en, stop
     lv.update(bits(8, 4, "pre_sel"))
     lv.update(red_en=1, pre_en=0, pre_step=0, bias_en=1)
     vdd = c["vdd"]
-    half = TREF / 2 * 1e9
-    # ref: low until its first rising edge at t_ref_ns, then every Tref (20 ps edges). Until
-    # vctrl is released the phase run and the locked run are then the same deck, so the
-    # divider's phase read in the first holds in the second.
-    ref = (f"Vref ref 0 PULSE(0 {{vdd}} {t_ref_ns - 0.01:.6f}n 20p 20p {half - 0.02:.6f}n "
-           f"{TREF * 1e9:.6f}n)" if with_en else "Vref ref 0 0")
+    ref = f"Vref ref 0 PWL({ref_pwl(ref_edges)})" if with_en else "Vref ref 0 0"
     en = (f"Ven en 0 PWL(0 0 {t_en_ns:.6f}n 0 {t_en_ns + 0.02:.6f}n {{vdd}})" if with_en
           else "Ven en 0 0")
     ics = " ".join(f"v({n})={vstart:.6f}" for n in lpf_ic_nodes() + preset_ic_nodes())
-    # The bench holds vctrl at the searched value through an ideal switch until 2 ns before en,
+    # The bench holds vctrl at its start value through an ideal switch until 2 ns before en,
     # so the start-up of the blocks (uic) cannot move it; then the loop owns it.
     t_rel = t_en_ns - 2.0 if with_en else tstop_ns + 1.0
+    vh = 0.5 * vdd
+    ctl = ["*"]
+    if check:
+        tc, tm = check
+        ctl = [f"meas tran pa when v(div)={vh} rise=1 td={tm}n",
+               f"meas tran pb when v(div)={vh} rise=9 td={tm}n",
+               f"let ppm = (8/(pb-pa)/{FREF} - 1)*1e6",
+               'echo "@@ pull_ppm $&ppm"',
+               f"if abs(ppm) < {PULL_TOL_PPM}",
+               "  delete all", "  resume", "else",
+               '  echo "@@ pull_stop 1"', "end"]
     body = [logic_sources(lv), f"Vdd vdd 0 PWL(0 0 {RAMP_PS}p {{vdd}})", ref, en,
             "Xcore ref clkout div vctrl n4 n3 n2 n1 n0 band3 band2 band1 band0 trim7 trim6 trim5"
             " trim4 trim3 trim2 trim1 trim0 red_en en pre_en pre_sel3 pre_sel2 pre_sel1 pre_sel0"
@@ -221,12 +305,14 @@ def core_deck(c, band, vstart, t_ref_ns, t_en_ns, tstop_ns, behav, with_en, stop
             f"Vhctl hctl 0 PWL(0 1 {t_rel:.6f}n 1 {t_rel + 0.01:.6f}n 0)",
             ".model swhold sw(vt=0.5 vh=0 ron=10 roff=1e15)",
             f".ic {ics} {ring_ic('xcore.r', vdd)}",
-            f".option method={METHOD} {OPTIONS} {FF_OPTIONS if c['process'] == 'ff' else ''}",
+            f".option method={METHOD} {OPTIONS}",
             ".control", "set num_threads=1",
             (f"stop when time > {stop_ns}n" if stop_ns else "*"),
-            f"tran {STEP_PS}p {tstop_ns}n 0 {STEP_PS}p uic",
+            (f"stop when time > {check[0]}n" if check else "*"),
+            f"tran {step_ps(c)}p {tstop_ns}n 0 {step_ps(c)}p uic"] + ctl + [
             "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-            "wrdata wave.txt v(ref) v(div) v(clkout) v(vctrl) v(xcore.up2) v(xcore.dn2) i(vdd)",
+            "wrdata wave.txt v(ref) v(div) v(clkout) v(vctrl) v(xcore.up2) v(xcore.dn2) i(vdd)"
+            " v(xcore.up) v(xcore.upb) v(xcore.dn) v(xcore.dnb)",
             'echo "@@ done 1"', "rusage all", "quit", ".endc"]
     return "\n".join(body)
 
@@ -252,21 +338,79 @@ def pulses_wider(t, v, level, width):
     return n
 
 
+def window_figures(t, d, vh, t0, t1):
+    """RV-14 and RV-11 figures over [t0, t1] of the locked run's waveform."""
+    sel = (t >= t0) & (t <= t1)
+    tt, out = t[sel], {}
+    n2 = 0
+    for col, nm in ((5, "up2"), (6, "dn2")):
+        iv = high_intervals(tt, d[sel, col], vh)
+        n2 += sum(1 for a, b in iv if b - a > 5e-12)
+        out[f"{nm}_high_ps"] = sum(b - a for a, b in iv) * 1e12
+    out["cp2"] = n2
+    # up/upb and dn/dnb skew: the complement's crossing minus the true output's, at VDD/2,
+    # for the turn-on and the turn-off edge of every pulse in the window (mean of each)
+    for a, b, nm in ((8, 9, "up"), (10, 11, "dn")):
+        ra, fa = edges(tt, d[sel, a], vh, True), edges(tt, d[sel, a], vh, False)
+        rb, fb = edges(tt, d[sel, b], vh, True), edges(tt, d[sel, b], vh, False)
+        # pairs within 50 ps only: a runt pulse whose complement does not cross has no skew
+        on = [y for y in (fb[np.argmin(np.abs(fb - x))] - x for x in ra) if abs(y) < 50e-12]
+        off = [y for y in (rb[np.argmin(np.abs(rb - x))] - x for x in fa) if abs(y) < 50e-12]
+        print(f"{nm}/{nm}b: {len(ra)} pulses in the window, the complement crossing within "
+              f"50 ps at {len(on)} turn-on and {len(off)} turn-off edges", flush=True)
+        if on and off:
+            out[f"{nm}_skew_on_ps"] = float(np.mean(on)) * 1e12
+            out[f"{nm}_skew_off_ps"] = float(np.mean(off)) * 1e12
+    pu = pulses(tt, d[sel, 8], vh)
+    pd = pulses(tt, d[sel, 10], vh)
+    ov = overlap(pu, pd)
+    out["updn_overlap_ps"] = float(np.mean(ov)) * 1e12 if ov else 0.0
+    return out
+
+
+def high_intervals(t, v, level):
+    """Every interval of v above level inside t's span, a level held high at either end of the
+    span included (clipped to it): a second pump held on through the window is one interval."""
+    r = list(edges(t, v, level, True))
+    f = list(edges(t, v, level, False))
+    if v[0] > level:
+        r.insert(0, t[0])
+    out = []
+    for a in r:
+        later = [x for x in f if x > a]
+        out.append((a, later[0] if later else t[-1]))
+    return out
+
+
+def pair_offsets(re_, de):
+    return np.array([de[np.argmin(np.abs(de - tr))] - tr for tr in re_])
+
+
 def main():
     name, c = kspice.corner_from_args()
     wd = kspice.workdir("loop")
     behav = behav_list()
-    print(f"loop bench at {name}; behavioural stand-ins: {', '.join(behav) or 'none'}", flush=True)
+    print(f"loop bench at {name}; behavioural stand-ins: {', '.join(behav) or 'none'}; "
+          f"step {step_ps(c)} ps ({METHOD})", flush=True)
     band, vstart, fstart, kvco, cpu = search(c, wd, behav)
     print(f"search: band {band}, vctrl {vstart:.4f} V gives {fstart / 1e9:.5f} GHz, "
           f"Kvco {kvco / 1e9:.3f} GHz/V", flush=True)
-    # 3. divider phase with the loop open (vctrl held): the whole core's output frequency at the
-    # searched vctrl can differ a little from the oscillator alone's, so the phase run measures
-    # it over its last 12 ns and, if it is off by more than 100 ppm, corrects vctrl along the
-    # gain once and runs again
+    # RV-8: the oscillator at its lock point under the loop's method and step against trap at
+    # 1 ps (the same short deck, 24 cycles measured after 12)
+    (fg,), t1 = osc_freq(c, wd, band, [vstart], behav, "rv8_gear", rises=(12, 36))
+    (ft,), t2 = osc_freq(c, wd, band, [vstart], behav, "rv8_trap", method="trap", step=1.0,
+                         rises=(12, 36))
+    cpu += t1 + t2
+    # 3. divider phase with the loop open (vctrl held). The whole core's output frequency at the
+    # searched vctrl can differ a little from the oscillator alone's: the first phase run
+    # measures it over its last 12 ns and moves vctrl along the gain to the core's 4.0 GHz
+    # point; RV-12: the second is held OFFSET_PPM of frequency above that point, the value the
+    # loop is released from (only a working loop pulls it in), and measures that offset.
     pre_ns = T_EN_NS + 2.0
+    dv = OFFSET_PPM * 1e-6 * FTARGET / kvco
+    vhold = vstart
     for attempt in range(2):
-        r = kspice.run(core_deck(c, band, vstart, 1.0, T_EN_NS, TSTOP_NS, behav, False,
+        r = kspice.run(core_deck(c, band, vhold, [], T_EN_NS, TSTOP_NS, behav, False,
                                  stop_ns=pre_ns), c, wd,
                        name=f"phase{attempt}", behav=behav, expect=["done"])
         cpu += r["_cpu_s"]
@@ -277,77 +421,114 @@ def main():
         if len(ce) < 20:
             raise kspice.BenchError("phase run: the output is not running")
         fcore = (len(ce) - 1) / (ce[-1] - ce[0])
-        print(f"phase run {attempt}: vctrl {vstart:.5f} V gives {fcore / 1e9:.5f} GHz in the core",
+        print(f"phase run {attempt}: vctrl {vhold:.5f} V gives {fcore / 1e9:.5f} GHz in the core",
               flush=True)
-        if abs(fcore / FTARGET - 1) < 1e-4 or attempt == 1:
-            break
-        vstart += (FTARGET - fcore) / kvco
+        if attempt == 0:
+            vstart = vhold + (FTARGET - fcore) / kvco     # the core's 4.0 GHz point
+            vhold = vstart + dv
+    vrel = vhold
+    rel_ppm = (fcore / FTARGET - 1) * 1e6
     de = edges(t, vdiv, 0.5 * c["vdd"])
     if len(de) < 2:
         raise kspice.BenchError("phase run: fewer than two divider edges")
     tdiv = N / fcore          # the divider's period from the core's measured output frequency
                               # (its first intervals, while it powers up, are not periods)
     # the first reference rising edge after en (en rises on a falling reference edge, half a
-    # period before) is placed on the divider's predicted edge
+    # period before) is placed on the divider's predicted edge; the deck is the same as the
+    # second phase run's until vctrl is released
     k = math.ceil((T_EN_NS * 1e-9 + 0.5 * TREF - de[-1]) / tdiv)
     t_first = de[-1] + k * tdiv
     t_en = t_first - 0.5 * TREF
-    t_ref0 = t_first
-    tstop = TSTOP_NS
-    # 4. the locked run
-    r = kspice.run(core_deck(c, band, vstart, t_ref0 * 1e9, t_en * 1e9, tstop, behav, True),
-                   c, wd, name="locked", behav=behav, expect=["done"])
+    i_w0, i_step, n_edges = I_W0, I_STEP, N_EDGES
+    ref_edges = [t_first + i * TREF - (STEP_S if i >= i_step else 0.0) for i in range(n_edges)]
+    t_check = ref_edges[i_w0] - 1e-9
+    tstop = TSTOP_NS * 1e-9
+    # 4. the locked run: pull-in, the window, the reference step and its response
+    r = kspice.run(core_deck(c, band, vrel, ref_edges, t_en * 1e9, tstop * 1e9, behav, True,
+                             check=(t_check * 1e9, t_check * 1e9 - 37.0)),
+                   c, wd, name="locked", behav=behav, expect=["done", "pull_ppm"])
     cpu += r["_cpu_s"]
+    kspice.figure("band", band, "{:d}")
+    kspice.figure("vctrl_start_v", vstart)
+    kspice.figure("kvco_ghz_per_v", kvco / 1e9)
+    kspice.figure("release_offset_mv", dv * 1e3)
+    kspice.figure("release_offset_ppm", rel_ppm)
+    kspice.figure("pull_ppm", r["pull_ppm"])
+    kspice.figure("f_gear_ghz", fg / 1e9, "{:.5f}")
+    kspice.figure("f_trap_1ps_ghz", ft / 1e9, "{:.5f}")
+    kspice.figure("gear_vs_trap_pct", (fg / ft - 1) * 100)
+    if "pull_stop" in r:
+        print(f"not pulled in: the divider is {r['pull_ppm']:+.0f} ppm off at "
+              f"{(t_check - t_en) * 1e9:.0f} ns after en; the run ended there", flush=True)
+        kspice.figure("locked", 0, "{:d}")
+        kspice.figure("cpu_min", cpu / 60)
+        return
     d = read_wave(wd / "wave.txt")
     t = d[:, 0]
     vh = 0.5 * c["vdd"]
     re_ = edges(t, d[:, 1], vh)
     de = edges(t, d[:, 2], vh)
     ce = edges(t, d[:, 3], vh)
-    re_ = re_[(re_ > t_en) & (re_ < t[-1] - 0.5 * TREF)]   # each with its divider edge inside
-    # pair each reference edge with the nearest divider edge
-    offs = []
-    for tr in re_:
-        j = np.argmin(np.abs(de - tr))
-        offs.append(de[j] - tr)
-    offs = np.array(offs)
-    if len(offs) < LOCK_CYCLES + 1:
-        raise kspice.BenchError(f"locked run: only {len(offs)} reference cycles closed")
-    win = offs[-LOCK_CYCLES:]
-    t0, t1 = re_[-LOCK_CYCLES - 1], re_[-1]
+    if len(re_) != n_edges:
+        raise kspice.BenchError(f"locked run: {len(re_)} reference edges, {n_edges} placed")
+    offs = pair_offsets(re_, de)
+    win = offs[i_w0:i_w0 + LOCK_CYCLES + 1]
+    t0, t1 = re_[i_w0], re_[i_w0 + LOCK_CYCLES]
     mean_off = float(np.mean(win))
     spread = float(np.max(np.abs(win - mean_off)))
+    drift = float(np.mean(win[-8:]) - np.mean(win[:8]))
     cw = ce[(ce >= t0) & (ce <= t1)]
     fout = (len(cw) - 1) / (cw[-1] - cw[0])
     ppm = (fout / FTARGET - 1) * 1e6
     locked = int(spread <= 20e-12 and abs(ppm) <= 100)
     sel = (t >= t0) & (t <= t1)
-    ivdd = -d[sel, 7]
-    tt = t[sel]
-    pmw = float(np.trapezoid(ivdd, tt) / (tt[-1] - tt[0]) * c["vdd"] * 1e3)
-    inside = np.abs(offs - mean_off) <= 20e-12
-    bad = np.nonzero(~inside)[0]
+    pmw = float(np.trapezoid(-d[sel, 7], t[sel]) / (t1 - t0) * c["vdd"] * 1e3)
+    wf = window_figures(t, d, vh, t0, t1)
+    # the pull-in: from en to the first reference cycle after which every edge before the
+    # step stays within +-20 ps of the window's mean offset
+    pre = offs[:i_step]
+    bad = np.nonzero(np.abs(pre - mean_off) > 20e-12)[0]
     k0 = bad[-1] + 1 if len(bad) else 0
-    lock_time = (re_[k0] - t_en) * 1e6 if k0 < len(re_) else float("nan")
-    cp2 = pulses_wider(tt, d[sel, 5], vh, 5e-12) + pulses_wider(tt, d[sel, 6], vh, 5e-12)
+    pull_in = (re_[k0] - t_en) * 1e6
+    # item 5: the 100 ps step. e[k] = divider edge - reference edge of the k-th advanced
+    # reference cycle, less the window's mean offset (the static error is not the response)
+    e_tr = offs[i_step:i_step + RESP_CYCLES] - mean_off
     np.savetxt(wd / "lock_offsets.csv", np.column_stack([re_ - t_en, offs]), delimiter=",",
                header="t_after_en_s,div_minus_ref_s", comments="")
     (wd / "lock_meta.txt").write_text(
         f"{t_en:.12e}\nloop bench, corner {name}, N = {N}, band {band}; "
-        f"stand-ins: {', '.join(behav) or 'none'}; locked = {locked}\n")
-    print(f"offset mean {mean_off * 1e12:.2f} ps, spread +-{spread * 1e12:.2f} ps, "
-          f"fout {fout / 1e9:.6f} GHz ({ppm:+.1f} ppm)", flush=True)
-    kspice.figure("band", band, "{:d}")
-    kspice.figure("vctrl_start_v", vstart)
-    kspice.figure("kvco_ghz_per_v", kvco / 1e9)
+        f"stand-ins: {', '.join(behav) or 'none'}; locked = {locked}\n"
+        f"{t0 - t_en:.12e} {t1 - t_en:.12e} {re_[i_step] - t_en:.12e}\n")
+    print(f"window {(t0 - t_en) * 1e9:.0f} to {(t1 - t_en) * 1e9:.0f} ns after en: offset mean "
+          f"{mean_off * 1e12:.2f} ps, spread +-{spread * 1e12:.2f} ps, drift "
+          f"{drift * 1e12:+.2f} ps, fout {fout / 1e9:.6f} GHz ({ppm:+.1f} ppm)", flush=True)
     kspice.figure("locked", locked, "{:d}")
+    kspice.figure("pull_in_us", pull_in)
     kspice.figure("offset_ps", mean_off * 1e12)
     kspice.figure("offset_spread_ps", spread * 1e12)
+    kspice.figure("offset_drift_ps", drift * 1e12)
     kspice.figure("freq_error_ppm", ppm)
     kspice.figure("power_mw", pmw)
     if locked:
-        kspice.figure("cp2_pulses_locked", cp2, "{:d}")
-        kspice.figure("lock_time_us", lock_time)
+        kspice.figure("cp2_pulses_locked", wf["cp2"], "{:d}")
+    for k in ("up2_high_ps", "dn2_high_ps", "up_skew_on_ps", "up_skew_off_ps", "dn_skew_on_ps",
+              "dn_skew_off_ps", "updn_overlap_ps"):
+        if k in wf:
+            kspice.figure(k, wf[k])
+    kspice.figure("step_peak_ps", float(np.max(np.abs(e_tr))) * 1e12)
+    kspice.figure("step_e_end_ps", float(e_tr[-1]) * 1e12)
+    # the same step in the model, its parameters measured in this run at this corner
+    import modelrun
+    mp = modelrun.measure_step_params(c, wd / "model", band, vstart)
+    cpu += mp.get("cpu_s", 0.0)
+    m = modelrun.step_response(mp, n=N, band=band, trim=TRIM, step_ps=STEP_S * 1e12,
+                               cycles=RESP_CYCLES, vlock=vstart, wd=wd / "model", full=True)
+    e_m = np.asarray(m["e"]) - float(np.mean(m["baseline"]))
+    err = 100 * float(np.max(np.abs(e_m - e_tr))) / float(np.max(np.abs(e_tr)))
+    np.savetxt(wd / f"step_{name}.csv", np.column_stack([np.arange(RESP_CYCLES), e_tr, e_m]),
+               delimiter=",", header="k,e_transistor_s,e_model_s", comments="")
+    kspice.figure("model_peak_ps", float(np.max(np.abs(e_m))) * 1e12)
+    kspice.figure("step_error_pct", err)
     kspice.figure("cpu_min", cpu / 60)
 
 

@@ -12,9 +12,10 @@ divider in this deck (B-sources, never in spice/):
   ref = ideal 250 MHz (20 ps edges, a PWL source) whose edge times come from its own phase
       integrator p (reference cycles) of a frequency offset of 125 MHz for three reference
       periods: p = 1.5 cycles = 3 pi (also written as the node np for the phase readout).
-Kvco and v0 are 8.34 GHz/V and 0.3364 V for f0 = 4.0 GHz: the transistor oscillator's gain and
-4.0 GHz point at tt, from the loop bench's oscillator search (KAVLIN_KVCO_GHZ_V, KAVLIN_V0_V
-override them).  The loop starts locked at N = 16 (vctrl and the filter's
+Kvco and v0 are the transistor oscillator's gain and 4.0 GHz point at this corner, measured in
+this run (design review, RV-6) by the loop bench's oscillator search (ring + bank + d2s alone:
+the band nearest 4.0 GHz at 0.50 VDD, a secant on vctrl in it, the local slope from a pair
+15 mV either side); the log prints them.  The loop starts locked at N = 16 (vctrl and the filter's
 capacitors at v0, div on ref), the pumps are enabled on a falling reference edge, the step
 starts at 20 reference periods and the run lasts 150 reference periods with range extension
 on (0.52 us after the step; the last 64 are the locked window) and 90 with it off (enough to
@@ -23,7 +24,11 @@ read the slip).  The maximum step is 10 ps: the closed B-source divider stalled 
 
 Figures: slips_red_on, slips_red_off (whole reference cycles lost: the final ref - div phase,
 p - x/16, rounded; 0 = no cycle slip; 1 is expected with red_en = 0), cp2_pulses_locked
-(up2/dn2 pulses wider than 5 ps at VDD/2 in the last 64 cycles, red on), err_peak_pi (largest
+(intervals of up2 or dn2 above VDD/2 wider than 5 ps in the last 64 cycles, red on, a level
+already high at the window's start or still high at its end included, so that a second pump
+held on through the window counts (design review, RV-14: it catches up2 stuck high, which the
+count of rising edges missed); up2_high_ps and dn2_high_ps, their time above VDD/2 there),
+osc_band, osc_v0_v, osc_kvco_ghz_per_v (this corner's oscillator, RV-6), err_peak_pi (largest
 ref - div phase error, in pi, red on), final_err_ps (mean divided edge minus reference edge
 at VDD/2 over the last 8 cycles, red on; the reference's PWL edge crosses VDD/2 10 ps after its
 start, the divider's at its phase), k_transitions_on.
@@ -37,13 +42,15 @@ import threading
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "lib"))
 import kspice  # noqa: E402
 import redlib  # noqa: E402
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import loop  # noqa: E402  (the loop bench's oscillator search, run here at this corner)
 import numpy as np  # noqa: E402
 
 T = redlib.TREF
 N = 16
 F0 = 4.0e9
-KVCO = float(os.environ.get("KAVLIN_KVCO_GHZ_V", "8.34")) * 1e9   # loop bench search, tt, band 11
-V0 = float(os.environ.get("KAVLIN_V0_V", "0.3364"))   # 4.0 GHz point of that search
+KVCO = None             # measured at the bench's corner in main() (RV-6)
+V0 = None
 CYCLES = int(os.environ.get("KAVLIN_STEP_CYCLES", "150"))      # red on
 CYCLES_OFF = int(os.environ.get("KAVLIN_STEP_CYCLES_OFF", "90"))  # red off: to read the slip
 STEP_AT = 20
@@ -160,13 +167,16 @@ def lpf_internal_nodes():
 
 
 def main():
+    global KVCO, V0
     name, c = kspice.corner_from_args()
-    if name != "tt":
-        print(f"# red_step at {name}: the design review asks for tt; this corner runs as well, with "
-              "the oscillator's gain and 4.0 GHz point measured at tt")
     V = c["vdd"]
     base = kspice.workdir("red_step") / name
     behav = redlib.choose_cells(CELLS)
+    (base / "osc").mkdir(parents=True, exist_ok=True)
+    band, V0, f1, KVCO, cpu_osc = loop.search(c, base / "osc", [])
+    V0 = round(V0, 6)
+    print(f"# oscillator at {name}: band {band}, {f1 / 1e9:.5f} GHz at {V0:.4f} V, "
+          f"Kvco {KVCO / 1e9:.3f} GHz/V (local slope, +-15 mV)", flush=True)
     print(f"# red_step ({name}): stand-ins {behav if behav else 'none'}; transistor cells "
           f"{[x for x in CELLS if x not in behav]}; Kvco {KVCO / 1e9:.3f} GHz/V, v0 {V0} V, "
           f"{CYCLES} reference cycles ({CYCLES_OFF} with red_en = 0)")
@@ -187,6 +197,8 @@ def main():
     th = [threading.Thread(target=one, args=a) for a in (("on", 1), ("off", 0))]
     for x in th:
         x.start()
+        if os.environ.get("KAVLIN_SERIAL"):           # one process at a time (while designing)
+            x.join()
     for x in th:
         x.join()
     r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -210,7 +222,12 @@ def main():
         out[tag]["spe_ps"] = 1e12 * float(np.mean(pair[-8:])) if len(pair) else float("nan")
         pu = redlib.pulses(t, w["up2"], V / 2, min_width=5e-12)
         pd = redlib.pulses(t, w["dn2"], V / 2, min_width=5e-12)
-        out[tag]["cp2_locked"] = sum(1 for p in pu + pd if p[1] > tl)
+        # RV-14: intervals above VDD/2 in the window, a level held high at either end included
+        iu = loop.high_intervals(t[m], w["up2"][m], V / 2)
+        idn = loop.high_intervals(t[m], w["dn2"][m], V / 2)
+        out[tag]["cp2_locked"] = sum(1 for a, b in iu + idn if b - a > 5e-12)
+        out[tag]["up2_high_ps"] = 1e12 * sum(b - a for a, b in iu)
+        out[tag]["dn2_high_ps"] = 1e12 * sum(b - a for a, b in idn)
         out[tag]["k_tr"] = 2 * len([p for p in pu + pd if p[1] - p[0] > 50e-12])
         out[tag]["vctrl_end"] = float(np.mean(w["vctrl"][m]))
         print(f"# red {tag}: final ref - div {e[-1]:+.4f} cycles, peak {e.max():+.3f} cycles, "
@@ -227,13 +244,18 @@ def main():
         print(f"# FAIL: {msg}")
     kspice.figure("slips_red_on", out["on"]["slips"])
     kspice.figure("slips_red_off", out["off"]["slips"])
+    kspice.figure("osc_band", band, "{:d}")
+    kspice.figure("osc_v0_v", V0)
+    kspice.figure("osc_kvco_ghz_per_v", KVCO / 1e9)
     kspice.figure("cp2_pulses_locked", out["on"]["cp2_locked"])
+    kspice.figure("up2_high_ps", out["on"]["up2_high_ps"])
+    kspice.figure("dn2_high_ps", out["on"]["dn2_high_ps"])
     kspice.figure("err_peak_pi", 2 * out["on"]["peak"])
     kspice.figure("final_err_ps", out["on"]["spe_ps"])
     kspice.figure("k_transitions_on", out["on"]["k_tr"])
-    kspice.figure("cpu_s", cpu)
+    kspice.figure("cpu_s", cpu + cpu_osc)
     kspice.figure("failures", len(fails))
-    return 1 if fails else 0
+    return 0        # the figures carry the result (the rows judge them); non-zero only when a run fails
 
 
 if __name__ == "__main__":

@@ -4,10 +4,14 @@
 * -2..+2; the pumps deliver Icp x s, so the average current is Icp x dphi / 2pi for |dphi| < 4pi.
 * A reference edge goes either to the detector (refm) or to k, never to both, and never to
 * neither; likewise a divided edge.  One decision flip-flop per clock domain chooses:
-*   mr (on ref) = UP + k(-1) and not DN   : mask this reference edge, it moves k up
+*   mr (on ref) = UP + kn and not kp and not DN : mask this reference edge, it moves k up
 *                 (0 -> +1 when UP is still high; -1 -> 0 when DN is low: the hand-back)
-*   md (on div) = DN + k(+1) and not UP   : mask this divided edge, it moves k down
+*   md (on div) = DN + kp and not kn and not UP : mask this divided edge, it moves k down
 *                 (0 -> -1 when DN is still high; +1 -> 0 when UP is low: the hand-back)
+* Each cross-term is gated by the other flip-flop (design review, RV-10): at a hand-back from
+* +1 the divided edge sets kn while kp is still set, until the two cancel through rk; without
+* the /kp term the reference sampler would read "kn and not DN" in that moment and mask the next
+* reference edge as a hand-back from -1 (a 2 pi slip).  k = -1 mirrors it with /kn in md.
 * Masking at the entry to +1 too makes the entry exact: a reference edge that the sampler calls
 * "UP still high" never reaches the detector, so an edge arriving while the detector's reset is
 * still running can never be lost by both.  The mask and the k step come from the same node
@@ -24,7 +28,7 @@
 * itself opens arrives well after the hold time: in lock the samplers read 0 and cp_aux idles.
 * With red_en = 0, k = 0 and mr = UP, md = DN: the only edges masked are those that the detector
 * ignores anyway (its flip-flop already set), so the detector behaves as a plain one.
-* Device count: 4 + 2 x 13 + 2 x 6 + 2 x 10 + 8 = 70.
+* Device count: 4 + 2 x 15 + 2 x 6 + 2 x 10 + 8 = 74.
 .subckt red ref div up dn en red_en refm divm up2 dn2 vdd vss
 * --- sampler inputs (also the D-input delay)
 Nip1 ub  up  vdd vdd pmos_rvt l=21n nfin=1  $ ub = not UP; minimum size, input load on the detector
@@ -34,11 +38,13 @@ Nin2 wb  dn  vss vss nmos_rvt l=21n nfin=1  $
 * --- mr: TSPC flip-flop on ref, output mr = (UP + kn and not DN) sampled at the rising ref edge
 Nap1 ar0 ub  vdd vdd pmos_rvt l=21n nfin=2  $ stage 1 pull-up: ub = 0 (UP high): a = 1
 Nap2 ar1 knb vdd vdd pmos_rvt l=21n nfin=2  $ kn = 1 ...
-Nap3 ar0 dn  ar1 vdd pmos_rvt l=21n nfin=2  $ ... and DN = 0: a = 1
+Nap4 ar2 up2 ar1 vdd pmos_rvt l=21n nfin=2  $ ... and kp = 0 (RV-10; up2 = kp) ...
+Nap3 ar0 dn  ar2 vdd pmos_rvt l=21n nfin=2  $ ... and DN = 0: a = 1
 Nap0 ar  ref ar0 vdd pmos_rvt l=21n nfin=2  $ clocked pull-up next to a (no charge sharing into a while ref is high)
 Nan1 ar  ub  an1 vss nmos_rvt l=21n nfin=1  $ pull-down: UP low and (kn low or DN high)
 Nan2 an1 knb vss vss nmos_rvt l=21n nfin=1  $
 Nan3 an1 dn  vss vss nmos_rvt l=21n nfin=1  $
+Nan4 an1 up2 vss vss nmos_rvt l=21n nfin=1  $ (or kp high: RV-10)
 Nbp1 br  ref vdd vdd pmos_rvt l=21n nfin=1  $ stage 2 precharge while ref low
 Nbn1 br  ar  bn1 vss nmos_rvt l=21n nfin=2  $ stage 2 evaluate: br falls when a = 1
 Nbn2 bn1 ref vss vss nmos_rvt l=21n nfin=2  $ clocked foot
@@ -48,11 +54,13 @@ Ncn2 cn1 br  vss vss nmos_rvt l=21n nfin=2  $
 * --- md: the same on div, md = (DN + kp and not UP)
 Ndp1 ad0 wb  vdd vdd pmos_rvt l=21n nfin=2  $ as Nap1
 Ndp2 ad1 kpb vdd vdd pmos_rvt l=21n nfin=2  $ as Nap2
-Ndp3 ad0 up  ad1 vdd pmos_rvt l=21n nfin=2  $ as Nap3
+Ndp4 ad2 dn2 ad1 vdd pmos_rvt l=21n nfin=2  $ as Nap4: kn = 0 (dn2 = kn)
+Ndp3 ad0 up  ad2 vdd pmos_rvt l=21n nfin=2  $ as Nap3
 Ndp0 ad  div ad0 vdd pmos_rvt l=21n nfin=2  $ as Nap0
 Ndn1 ad  wb  dn1 vss nmos_rvt l=21n nfin=1  $ as Nan1
 Ndn2 dn1 kpb vss vss nmos_rvt l=21n nfin=1  $ as Nan2
 Ndn3 dn1 up  vss vss nmos_rvt l=21n nfin=1  $ as Nan3
+Ndn4 dn1 dn2 vss vss nmos_rvt l=21n nfin=1  $ as Nan4
 Nep1 bd  div vdd vdd pmos_rvt l=21n nfin=1  $ as Nbp1
 Nen1 bd  ad  en1 vss nmos_rvt l=21n nfin=2  $ as Nbn1
 Nen2 en1 div vss vss nmos_rvt l=21n nfin=2  $ as Nbn2
@@ -109,6 +117,7 @@ Cw_wb  wb  vss {0.15f*cspread}
 Cw_ar0 ar0 vss {0.15f*cspread}
 Cw_ar  ar  vss {0.15f*cspread}
 Cw_ar1 ar1 vss {0.15f*cspread}
+Cw_ar2 ar2 vss {0.15f*cspread}
 Cw_an1 an1 vss {0.15f*cspread}
 Cw_br  br  vss {0.15f*cspread}
 Cw_bn1 bn1 vss {0.15f*cspread}
@@ -117,6 +126,7 @@ Cw_cn1 cn1 vss {0.15f*cspread}
 Cw_ad0 ad0 vss {0.15f*cspread}
 Cw_ad  ad  vss {0.15f*cspread}
 Cw_ad1 ad1 vss {0.15f*cspread}
+Cw_ad2 ad2 vss {0.15f*cspread}
 Cw_dn1 dn1 vss {0.15f*cspread}
 Cw_bd  bd  vss {0.15f*cspread}
 Cw_en1 en1 vss {0.15f*cspread}

@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+"""Make target `acquire` (design review, RV-2): one whole transistor run at tt from the
+sequencer's hand-off, acquiring; outside the sign-off (about 35 CPU minutes per simulated
+microsecond).
+
+The start is the one the sequencer hands to the loop (architecture, section 7):
+  band     the band search's result: the loop bench's oscillator search at the 0.50 VDD tap (the
+           band nearest 4.0 GHz there); no secant search, no hold of vctrl;
+  vctrl    driven by the enabled preset at tap 8 (0.50 VDD) with the reference running (vctrl,
+           the filter's capacitors and the preset's step network start there by .ic, so the
+           run needs no 64-cycle preset settling); at the hand-off pre_en falls and en rises,
+           on a falling reference edge, and vctrl is released from the tap;
+  phase    the reference's rising edge half a period (2 ns) from the divider's at the hand-off,
+           read from a first short run of the same deck with en = 0;
+  red_en = 1, trim at the power-up code 160, N = 16.
+Figures: band, vtap_v (vctrl at the hand-off), locked (the loop bench's definition over the
+last 64 reference cycles of the run), lock_time_us (from en rising to the first reference cycle
+after which every divider edge stays within +-20 ps of the final mean offset; a run that does
+not lock prints locked = 0 and no lock time), k_entries (entries of the range extension, up2 or
+dn2 pulses longer than 1 ns).
+
+Usage: benches/acquire.py [--corner tt] [--us 2.5]
+"""
+import math
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "lib"))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import kspice  # noqa: E402
+import loop  # noqa: E402  (the loop bench's search, sources and start of the core)
+from redlib import edges, pulses  # noqa: E402
+import numpy as np  # noqa: E402
+
+N, TREF, FTARGET = loop.N, loop.TREF, loop.FTARGET
+PRE_SEL = 8               # tap 8: 0.28 + 8 x 0.0275 = 0.50 VDD, the band-search tap
+T_HAND_NS = 30.0          # hand-off (en rises, pre_en falls): the nearest falling reference edge
+
+
+def deck(c, band, vtap, t_ref_ns, t_hand_ns, tstop_ns, stop_ns=None):
+    lv = {}
+    lv.update(loop.bits(N, 5, "n"))
+    lv.update(loop.bits(band, 4, "band"))
+    lv.update(loop.bits(loop.TRIM, 8, "trim"))
+    lv.update(loop.bits(PRE_SEL, 4, "pre_sel"))
+    lv.update(red_en=1, pre_step=0, bias_en=1)
+    half = 0.5 * TREF * 1e9
+    ics = " ".join(f"v({n})={vtap:.6f}" for n in loop.lpf_ic_nodes() + loop.preset_ic_nodes())
+    body = [loop.logic_sources(lv), f"Vdd vdd 0 PWL(0 0 {loop.RAMP_PS}p {{vdd}})",
+            f"Vref ref 0 PULSE(0 {{vdd}} {t_ref_ns - 0.01:.6f}n 20p 20p {half - 0.02:.6f}n "
+            f"{TREF * 1e9:.6f}n)",
+            f"Ven en 0 PWL(0 0 {t_hand_ns:.6f}n 0 {t_hand_ns + 0.02:.6f}n {{vdd}})",
+            f"Vpre pre_en 0 PWL(0 {{vdd}} {t_hand_ns:.6f}n {{vdd}} {t_hand_ns + 0.02:.6f}n 0)",
+            "Xcore ref clkout div vctrl n4 n3 n2 n1 n0 band3 band2 band1 band0 trim7 trim6 trim5"
+            " trim4 trim3 trim2 trim1 trim0 red_en en pre_en pre_sel3 pre_sel2 pre_sel1 pre_sel0"
+            " pre_step bias_en vdd 0 kavlin_core",
+            "Cload clkout 0 20f",
+            f".ic {ics} {loop.ring_ic('xcore.r', c['vdd'])}",
+            f".option method={loop.METHOD} {loop.OPTIONS}",
+            ".control", "set num_threads=1",
+            (f"stop when time > {stop_ns}n" if stop_ns else "*"),
+            f"tran {loop.step_ps(c)}p {tstop_ns}n 0 {loop.step_ps(c)}p uic",
+            "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+            "wrdata wave.txt v(ref) v(div) v(clkout) v(vctrl) v(xcore.up2) v(xcore.dn2)",
+            'echo "@@ done 1"', "quit", ".endc"]
+    return "\n".join(body)
+
+
+def main():
+    name, c = kspice.corner_from_args()
+    us = float(sys.argv[sys.argv.index("--us") + 1]) if "--us" in sys.argv else 2.5
+    wd = kspice.workdir("acquire")
+    vh = 0.5 * c["vdd"]
+    band, _, _, _, cpu = loop.search(c, wd, [])
+    vtap = 0.28 * c["vdd"] + PRE_SEL * 0.0275 * c["vdd"]   # the tap's ladder value (start only)
+    tstop = T_HAND_NS + us * 1e3
+    print(f"acquire at {name}: band {band}, vctrl from tap {PRE_SEL} ({vtap:.4f} V), "
+          f"{us} us after the hand-off", flush=True)
+    # the divider's phase at the hand-off: the same deck with en = 0 up to the hand-off
+    r = kspice.run(deck(c, band, vtap, 1.0, tstop + 1.0, tstop, stop_ns=T_HAND_NS), c, wd,
+                   name="phase", expect=["done"])
+    cpu += r["_cpu_s"]
+    d = loop.read_wave(wd / "wave.txt")
+    de = edges(d[:, 0], d[:, 2], vh)
+    if len(de) < 3:
+        raise kspice.BenchError("phase run: the divider is not running")
+    vtap_run = float(d[-1, 4])
+    # reference edges every TREF from t_ref; choose t_ref so that the first reference rising
+    # edge after the hand-off comes half a period after the divider's last edge before it
+    t_hand = T_HAND_NS * 1e-9
+    t_r = de[-1] + 0.5 * TREF
+    while t_r < t_hand + 0.5 * TREF:
+        t_r += TREF
+    # en rises on the falling reference edge half a period before that edge
+    t_hand = t_r - 0.5 * TREF
+    t_ref0 = t_r - math.floor((t_r - 0.5e-9) / TREF) * TREF
+    r = kspice.run(deck(c, band, vtap, t_ref0 * 1e9, t_hand * 1e9, tstop), c, wd,
+                   name="acquire", expect=["done"])
+    cpu += r["_cpu_s"]
+    d = loop.read_wave(wd / "wave.txt")
+    t = d[:, 0]
+    re_ = edges(t, d[:, 1], vh)
+    de = edges(t, d[:, 2], vh)
+    ce = edges(t, d[:, 3], vh)
+    re_ = re_[(re_ > t_hand) & (re_ < t[-1] - 0.5 * TREF)]
+    offs = loop.pair_offsets(re_, de)
+    win = offs[-loop.LOCK_CYCLES:]
+    t0, t1 = re_[-loop.LOCK_CYCLES - 1], re_[-1]
+    mean_off = float(np.mean(win))
+    spread = float(np.max(np.abs(win - mean_off)))
+    cw = ce[(ce >= t0) & (ce <= t1)]
+    ppm = ((len(cw) - 1) / (cw[-1] - cw[0]) / FTARGET - 1) * 1e6
+    locked = int(spread <= 20e-12 and abs(ppm) <= 100)
+    ks = [p for col in (5, 6) for p in pulses(t, d[:, col], vh) if p[1] - p[0] > 1e-9]
+    np.savetxt(wd / "acquire_offsets.csv", np.column_stack([re_ - t_hand, offs]), delimiter=",",
+               header="t_after_en_s,div_minus_ref_s", comments="")
+    kspice.figure("band", band, "{:d}")
+    kspice.figure("vtap_v", vtap_run)
+    kspice.figure("locked", locked, "{:d}")
+    kspice.figure("offset_spread_ps", spread * 1e12)
+    kspice.figure("freq_error_ppm", ppm)
+    kspice.figure("k_entries", len(ks), "{:d}")
+    if locked:
+        bad = np.nonzero(np.abs(offs - mean_off) > 20e-12)[0]
+        k0 = bad[-1] + 1 if len(bad) else 0
+        kspice.figure("lock_time_us", (re_[k0] - t_hand) * 1e6)
+    kspice.figure("cpu_min", cpu / 60)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except kspice.BenchError as e:
+        print(f"acquire failed: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,239 @@
+#!/usr/bin/env python3
+"""Bench `red_handback`: the hand-back race of the range-extension detector (design review,
+RV-10), at one corner.
+
+Transistor red, pfd, cp_main, cp_amp, cp_aux and bias (each cell's stand-in only while its
+transistor file is missing; the log names them), vctrl held at 0.35 V by an ideal source whose
+current is the pumps' output, trim at the power-up code 160, ideal reference at 250 MHz and an
+ideal divided clock placed edge by edge (the deck of the range-extension bench).
+
+One trial for each hand-back lead d = 0, 5, ..., 120 ps: en low for one reference cycle (k = 0,
+the detector reset), then the divided edge lags the reference by 0.5 T (main pump alone), 1.05 T
+twice (a reference edge finds UP still high: k enters +1), then T - d for two cycles, so the
+divided edge of the hand-back (the first that finds UP low while k = +1) comes d before the next
+reference edge (a third cycle at T - d spaces the trial from the next one's en-low cycle). The
+mirror run negates every lag: k = -1, and the hand-back reference edge comes d before a divided
+edge. The two runs go in two ngspice processes.
+
+For each cycle the pump current averaged over one period is compared with Icp x s, s the mean
+over the same window of the ideal range-extended detector's state for that trial's edges
+(+1 at every reference edge, -1 at every divided edge, saturating at +-2, started at 0 when en
+rises, the edges delayed by the measured path delay); Icp is fitted over the 0.5 T cycles. A
+trial slips when a cycle around the hand-back (the cycle before it to the one after it) differs
+from Icp x s by more than 0.5 Icp (a lost or doubled edge moves the cycle's charge by about a
+whole Icp x T).
+
+Figures: handback_slips (slipped trials over both runs; the circuit it catches: red's mr and md
+cross-terms without the other flip-flop's gate, which mask the reference edge after a hand-back
+from +1 as a hand-back from -1), handback_k_missed (trials in which k never entered, which would
+make the trial say nothing; counted as failures), icp_ua, failures.
+"""
+import os
+import pathlib
+import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "lib"))
+import kspice  # noqa: E402
+import redlib  # noqa: E402
+import numpy as np  # noqa: E402
+
+T = redlib.TREF
+LEADS = [5e-12 * i for i in range(25)]       # 0 to 120 ps in 5 ps steps
+PATTERN = [0.5, 1.05, 1.05]                 # lags (T) before the hand-back cycles
+HB_CYCLES = 3                               # cycles at T - d (the last one only spaces the
+                                            # next trial's en-low cycle from the race)
+VCTRL = 0.35
+TRIM = 160
+CELLS = ["red", "pfd", "cp_main", "cp_amp", "cp_aux", "bias"]
+TRIAL = 1 + len(PATTERN) + HB_CYCLES        # reference cycles a trial (the first with en low)
+
+
+def plan(sign):
+    """Reference edges, divided edges, en changes and per-trial bookkeeping."""
+    t0 = 2e-9
+    ref, div, en, trials = [], [], [], []
+    i = 0
+    for d in LEADS:
+        lags = [None] + [x * T for x in PATTERN] + [T - d] * HB_CYCLES
+        first = len(ref)
+        for j, lag in enumerate(lags):
+            tr = t0 + i * T
+            ref.append(tr)
+            if lag is None:
+                # en low over this cycle: both clocks edge-free around it, k and the detector reset
+                en += [(tr - 0.45 * T, 0), (tr + 0.3 * T, 1)]
+                div.append(None)
+            else:
+                div.append(tr + sign * lag)
+            i += 1
+        trials.append(dict(d=d, first=first, hb=first + 1 + len(PATTERN)))
+    return ref, div, en, trials
+
+
+def deck(c, ref, div, en):
+    trims = "\n".join(f"Vtr{i} trim{i} 0 {{{'vdd' if (TRIM >> i) & 1 else '0'}}}"
+                      for i in range(8))
+    # the en-low cycle has no reference or divided edge (its slot stays low)
+    ref_on = [r for r, x in zip(ref, div) if x is not None]
+    div_on = sorted(x for x in div if x is not None)
+    tstop = ref[-1] + T
+    body = f"""
+Vddd vdd 0 {{vdd}}
+Ven en 0 PWL({redlib.level_pwl(en, 1)})
+Vre red_en 0 {{vdd}}
+Vbe bias_en 0 {{vdd}}
+Vref ref 0 PWL({redlib.clock_pwl(ref_on)})
+Vdiv div 0 PWL({redlib.clock_pwl(div_on)})
+Vct vctrl 0 {VCTRL}
+Vib2 ib2 0 0.35
+{trims}
+Xbias bias_en ib0 ib1 ib2 vdd 0 bias
+Xred ref div up dn en red_en refm divm up2 dn2 vdd 0 red
+Xpfd refm divm en up upb dn dnb vdd 0 pfd
+Xcp up upb dn dnb trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 ib0 vctrl dump vbpc vbnc vdd 0 cp_main
+Xamp vctrl dump ib1 vdd 0 cp_amp
+Xaux up2 dn2 vbpc vbnc vctrl vdd 0 cp_aux
+* wire load on the nets between blocks
+Cw_refm refm 0 {{0.15f*cspread}}
+Cw_divm divm 0 {{0.15f*cspread}}
+Cw_up up 0 {{0.15f*cspread}}
+Cw_upb upb 0 {{0.15f*cspread}}
+Cw_dn dn 0 {{0.15f*cspread}}
+Cw_dnb dnb 0 {{0.15f*cspread}}
+Cw_up2 up2 0 {{0.15f*cspread}}
+Cw_dn2 dn2 0 {{0.15f*cspread}}
+Cw_ib0 ib0 0 {{0.15f*cspread}}
+Cw_ib1 ib1 0 {{0.15f*cspread}}
+Cw_dump dump 0 {{0.15f*cspread}}
+Cw_vbpc vbpc 0 {{0.15f*cspread}}
+Cw_vbnc vbnc 0 {{0.15f*cspread}}
+{redlib.TRAN_OPTIONS}
+.control
+tran 5p {tstop:.6e} 0 20p
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata wave.txt v(ref) v(div) v(up) v(up2) v(dn2) i(vct)
+echo "@@ done 1"
+quit
+.endc
+"""
+    return body
+
+
+def analyse(c, w, ref, div, trials):
+    t = w["t"]
+    h = c["vdd"] / 2
+    i_out = w["i_vct"]             # current into the ideal source = the pumps' output
+    ci = redlib.cumulative(t, i_out)
+    ur = redlib.edges(t, w["up"], h)
+    # path delay: reference edge -> UP rising edge in the first trial's 0.5 T cycle
+    r1 = ref[trials[0]["first"] + 1]
+    d0 = ur[ur > r1][0] - r1
+    rows = []          # (trial index, cycle index, I, S)
+    for n, tr in enumerate(trials):
+        idx = list(range(tr["first"] + 1, tr["first"] + TRIAL))
+        rr = [ref[i] + d0 for i in idx]
+        dd = [div[i] + d0 for i in idx]
+        ta = ref[idx[0]] - T / 4
+        tb = ref[idx[-1]] + 3 * T / 4
+        sel = (t >= ta) & (t <= tb)
+        st = redlib.ideal_state(t[sel], rr, dd, 2).astype(float)
+        cs = np.zeros(len(t))
+        cs[sel] = redlib.cumulative(t[sel], st)
+        for i in idx:
+            a, b = ref[i] - T / 4, ref[i] + 3 * T / 4
+            I = (np.interp(b, t, ci) - np.interp(a, t, ci)) / T
+            S = (np.interp(b, t[sel], cs[sel]) - np.interp(a, t[sel], cs[sel])) / T
+            rows.append((n, i, I, S))
+    return rows, d0
+
+
+def main():
+    name, c = kspice.corner_from_args()
+    V = c["vdd"]
+    base = kspice.workdir("red_handback") / name
+    behav = redlib.choose_cells(CELLS)
+    runs = {}
+    for tag, sign in (("plus", 1), ("minus", -1)):
+        ref, div, en, trials = plan(sign)
+        wd = base / tag
+        wd.mkdir(parents=True, exist_ok=True)
+        runs[tag] = (ref, div, en, trials, wd)
+    child = None
+    if os.environ.get("KAVLIN_HB_CHILD") is None:
+        print(f"# red_handback ({name}): stand-ins {behav if behav else 'none'}; leads 0 to "
+              f"{LEADS[-1] * 1e12:.0f} ps, {len(LEADS)} trials a side", flush=True)
+        env = dict(os.environ, KAVLIN_HB_CHILD="minus")
+        child = subprocess.Popen([sys.executable, __file__] + sys.argv[1:], env=env,
+                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        if os.environ.get("KAVLIN_SERIAL"):       # one process at a time (while designing)
+            child_out = child.communicate()[0]
+    tags = [os.environ["KAVLIN_HB_CHILD"]] if os.environ.get("KAVLIN_HB_CHILD") else ["plus"]
+    cpu = 0.0
+    for tag in tags:
+        ref, div, en, trials, wd = runs[tag]
+        f = kspice.run(deck(c, ref, div, en), c, wd, name=f"red_handback_{tag}_{name}",
+                       cells=CELLS, behav=behav, expect=["done"])
+        cpu += f["_cpu_s"]
+    if os.environ.get("KAVLIN_HB_CHILD"):
+        print(f"child_cpu {cpu:.1f}")
+        return 0
+    out = child_out if os.environ.get("KAVLIN_SERIAL") else child.communicate()[0]
+    if child.returncode != 0:
+        raise kspice.BenchError(f"mirror run failed: {out.strip()[-400:]}")
+    cpu += float(out.split("child_cpu")[-1].split()[0])
+    fails = []
+    slips = missed = 0
+    icps = []
+    res = {}
+    for tag in ("plus", "minus"):
+        ref, div, en, trials, wd = runs[tag]
+        w = redlib.read_wave(wd / "wave.txt", ["ref", "div", "up", "up2", "dn2", "i_vct"])
+        rows, d0 = analyse(c, w, ref, div, trials)
+        # Icp from the 0.5 T cycles (main pump alone, s = +-0.5)
+        sel = [(I, S) for (n, i, I, S) in rows if i == trials[n]["first"] + 1]
+        icp = float(np.polyfit([s for _, s in sel] + [0.0], [x for x, _ in sel] + [0.0], 1)[0])
+        icps.append(abs(icp))
+        res[tag] = (rows, icp, w, trials, d0)
+    icp = float(np.mean(icps))
+    for tag in ("plus", "minus"):
+        rows, _, w, trials, d0 = res[tag]
+        pk = redlib.pulses(w["t"], w["up2" if tag == "plus" else "dn2"], V / 2, min_width=5e-12)
+        line = []
+        for n, tr in enumerate(trials):
+            t_a = runs[tag][0][tr["first"] + 1]
+            t_b = runs[tag][0][tr["hb"]]
+            if not any(t_a <= p[0] <= t_b for p in pk):
+                missed += 1
+            # the race falls in cycle hb (k = -1: the hand-back reference edge, then the divided
+            # edge d later) or hb + 1 (k = +1); the last cycle meets the next en-low cycle
+            bad = [abs(I - icp * S) / icp for (m, i, I, S) in rows
+                   if m == n and tr["hb"] - 1 <= i <= tr["hb"] + 1]
+            worst = max(bad)
+            if worst > 0.5:
+                slips += 1
+            line.append(f"{tr['d'] * 1e12:.0f}:{worst:.2f}")
+        print(f"# {tag}: path delay {d0 * 1e12:.1f} ps; lead (ps): worst |I - Icp s| / Icp "
+              f"from the hand-back on: {' '.join(line)}")
+    if missed:
+        fails.append(f"k did not enter in {missed} trials")
+    if slips:
+        fails.append(f"{slips} trials slipped at the hand-back")
+    for msg in fails:
+        print(f"# FAIL: {msg}")
+    kspice.figure("handback_slips", slips, "{:d}")
+    kspice.figure("handback_k_missed", missed, "{:d}")
+    kspice.figure("icp_ua", icp * 1e6)
+    kspice.figure("cpu_min", cpu / 60)
+    kspice.figure("failures", len(fails), "{:d}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except kspice.BenchError as e:
+        print(f"red_handback: {e}", file=sys.stderr)
+        sys.exit(2)

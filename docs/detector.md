@@ -24,8 +24,8 @@ goes to the detector or to k:
 
 | flip-flop | clock | output high when | effect |
 |---|---|---|---|
-| mr | ref | UP is high, or k = -1 and DN is low | the reference edge is masked from refm and steps k up |
-| md | div | DN is high, or k = +1 and UP is low | the divided edge is masked from divm and steps k down |
+| mr | ref | UP is high, or kn is set, kp is not and DN is low | the reference edge is masked from refm and steps k up |
+| md | div | DN is high, or kp is set, kn is not and UP is low | the divided edge is masked from divm and steps k down |
 
 So k enters +1 when a reference edge finds UP still high (and that edge, which the detector
 would ignore, is withheld from it), and leaves +1 at the first divided edge that finds UP low
@@ -34,6 +34,14 @@ would ignore, is withheld from it), and leaves +1 at the first divided edge that
 cannot disagree. Masking at the entry as well makes the entry exact: an edge that arrives while
 the detector's reset is still running is either taken by the detector or withheld and counted
 in k, never lost by both.
+
+Each cross-term is gated by the other flip-flop (design review, RV-10). At a hand-back from
++1 the divided edge sets kn while kp is still set, until the two cancel through the reset; a
+reference edge arriving in that moment would otherwise read "kn set and DN low" and be masked
+as a hand-back from -1, a lost reference edge (a 2 pi slip). With the /kp term (one series PMOS
+and one parallel NMOS in mr's first stage, the mirror in md's) it goes to the detector. The
+hand-back bench sweeps the divided edge of the hand-back from 0 to 120 ps ahead of the
+reference edge in 5 ps steps, and the mirror, at every corner (figure handback_slips).
 
 k is a second small phase detector: kp and kn are D = 1 flip-flops clocked by the rising edges
 of mr and md, reset when both are set (a step up and a step down cancel, leaving a reset-length
