@@ -19,8 +19,8 @@ There is no sequencer in this bench, so it sets what the sequencer will set:
      response (item 5 of issue 6, row model_match);
   5. the same step in the real-number model (benches/lib/modelrun.py), its parameters measured
      in this run at this corner.
-Trim is the power-up code 160 (before trim). Gear at 5 ps (3 ps at ff: the note on the ff
-stall).
+Trim is the power-up code 160 (before trim). Gear at 5 ps; at ff with chgtol = 1e-16 (the note
+on the ff stall).
 
 Figures (specification, "Rows and figures", and the design review's tests):
   locked            1 when, over the 64 reference cycles of the lock window, every divider rising
@@ -95,10 +95,11 @@ TSTOP_NS = T_EN_NS + 4.0 + (N_EDGES + 0.5) * TREF * 1e9
                         # released; the phase runs stop themselves after their 22 ns)
 RAMP_PS = 200.0         # supply ramp: the divider's flip-flops have no operating point (uic)
 STEP_PS = 5.0           # 50 steps per 4 GHz cycle
-STEP_PS_FF = 3.0        # at ff (-40 C) the whole core stalls ("Timestep too small") at a
-                        # prescaler or divider edge with 5, 4 and 3.5 ps steps (at 0.43 ns,
-                        # 1.3 ns and 15 ns); the divider bench caps its step at 3 ps at ff for
-                        # the same reason (see the loop note on ff)
+FF_OPTIONS = "chgtol=1e-16"   # at ff (-40 C) the whole core stalls ("Timestep too small") at a
+                              # prescaler or divider edge with default tolerances, at 5, 4, 3.5
+                              # and 3 ps steps (at 0.43, 1.3, 15 and 1.5 ns); a charge tolerance
+                              # of 1e-16 runs through, at about 2.7 times the CPU (the loop note
+                              # on the ff stall; design review RV-5 stays open)
 METHOD = "gear"         # trap stalls at a TSPC edge of the divider ("Timestep too small");
                         # the search and the loop runs use the same method
 OPTIONS = os.environ.get("KAVLIN_LOOP_OPTIONS", "rshunt=1e10")
@@ -107,7 +108,7 @@ OPTIONS = os.environ.get("KAVLIN_LOOP_OPTIONS", "rshunt=1e10")
 
 
 def step_ps(c):
-    return STEP_PS_FF if c["process"] == "ff" else STEP_PS
+    return STEP_PS
 
 
 # Behavioural stand-ins in use (a stand-in for every cell whose transistor file is missing,
@@ -305,7 +306,7 @@ def core_deck(c, band, vstart, ref_edges, t_en_ns, tstop_ns, behav, with_en, sto
             f"Vhctl hctl 0 PWL(0 1 {t_rel:.6f}n 1 {t_rel + 0.01:.6f}n 0)",
             ".model swhold sw(vt=0.5 vh=0 ron=10 roff=1e15)",
             f".ic {ics} {ring_ic('xcore.r', vdd)}",
-            f".option method={METHOD} {OPTIONS}",
+            f".option method={METHOD} {OPTIONS} {FF_OPTIONS if c['process'] == 'ff' else ''}",
             ".control", "set num_threads=1",
             (f"stop when time > {stop_ns}n" if stop_ns else "*"),
             (f"stop when time > {check[0]}n" if check else "*"),

@@ -22,9 +22,9 @@ without effect at 5 ps: itl4 = 50 and 200, reltol = 1e-4, abstol = 1e-10 with vn
 gmin = 1e-10, rshunt = 1e8, trtol = 1, the Sparse 1.3 solver instead of KLU, trap instead of
 gear, chgtol = 5e-16; the bank's floating plates started at vdd by .ic stalled earlier.
 
-**Fix (partial).** At ff the loop bench runs at default tolerances with its step capped at
-3 ps (the divider bench's cap at ff), which ran where 3.5, 4 and 5 ps stalled; on the first 6 ns
-it takes 31 CPU seconds against 57 with chgtol = 1e-16 at 5 ps and 17 at tt (5 ps): about 1.8
-times tt's CPU per simulated nanosecond, against the 1.3 that RV-5 asks. The real fix is in the
-prescaler and divider (first stages with no series stack that can float at -40 C), which this
-build did not make.
+**Fix: not found in this build.** A step cap is no way round it: 3 ps (the divider bench's cap
+at ff) ran the first 6 ns at 31 CPU seconds (against 57 with chgtol = 1e-16 at 5 ps and 17 at
+tt, 5 ps), but the loop bench's second phase run at ff stalled with it at 1.5 ns ("trouble with
+node xcore.ib1"). The loop bench keeps chgtol = 1e-16 at ff, with which the whole run goes
+through, at about 2.7 times tt's CPU (design review RV-5 stays open). The real fix is in the
+prescaler and divider: first stages with no series stack that can float at -40 C.
