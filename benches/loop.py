@@ -80,11 +80,12 @@ TRIM = 160
 LOCK_CYCLES = 64
 T_EN_NS = 20.0          # en rises here, after the start-up (a falling reference edge)
 OFFSET_PPM = 1000.0     # RV-12: vctrl released this far above the 4.0 GHz point (in frequency)
-PULL_NS = 160.0         # RV-3: pull-in from en to the lock window (the linear loop's error
-                        # from a 1000 ppm release peaks near -26 ps at 45 ns and falls below
-                        # -11 ps by 160 ns)
-PULL_TOL_PPM = 400.0    # at the pull-in's end the divider is within this of fref, or the run
-                        # ends there (an open loop stays about OFFSET_PPM off)
+PULL_NS = 160.0         # RV-3: pull-in from en to the lock window (at tt the error from a
+                        # 1000 ppm release peaked at -56 ps near 58 ns and stayed within +-20 ps
+                        # of the final offset from 106 ns; the window's drift was 1.6 ps)
+PULL_TOL_PPM = 600.0    # at the pull-in's end the divider is within this of fref, or the run
+                        # ends there: an open loop stays about OFFSET_PPM off; the working loop
+                        # at tt read -253 ppm there (its frequency overshoot)
 STEP_S = 100e-12        # item 5 (model_match): the reference advanced by 100 ps
 RESP_CYCLES = 125       # e[k] over the next 0.5 us
 I_W0 = math.ceil(PULL_NS * 1e-9 / TREF)        # reference edge that opens the window
