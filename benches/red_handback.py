@@ -23,9 +23,11 @@ trial slips when a cycle around the hand-back (the cycle before it to the one af
 from Icp x s by more than 0.5 Icp (a lost or doubled edge moves the cycle's charge by about a
 whole Icp x T).
 
-Figures: handback_slips (slipped trials over both runs; the circuit it catches: red's mr and md
-cross-terms without the other flip-flop's gate, which mask the reference edge after a hand-back
-from +1 as a hand-back from -1), handback_k_missed (trials in which k never entered, which would
+Figures: handback_slips (failed trials over both runs: a lost or doubled edge, or k entering
+again just after its hand-back; the circuits it catches: red's mr and md cross-terms without the
+other flip-flop's gate, which mask the reference edge after a hand-back from +1 as a hand-back
+from -1, and a sampler that reads the detector's output still high while the detector's own
+reset clears it), handback_k_missed (trials in which k never entered, which would
 make the trial say nothing; counted as failures), icp_ua, failures.
 """
 import os

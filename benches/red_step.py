@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Bench `red_step` (design review DR-5): a 3 pi reference phase step with range extension on
-and off, typical corner.
+and off, at every corner.
 
 Transistor red, pfd, cp_main, cp_amp, cp_aux, lpf and bias (each cell's stand-in only while its
 transistor file is missing; the log names them) closed through a behavioural oscillator and
@@ -84,7 +84,9 @@ Rbrk brk 0 1k
 Vref ref 0 PWL({redlib.clock_pwl(ref_edges())})
 Vp np 0 PWL({phase_pwl()})
 * oscillator: phase x/10 (output cycles beyond f0 t) integrates Kvco (vctrl - v0); ideal /16
-Bx 0 nx I = 1e-13*{KVCO:.6e}*(v(vctrl)-{V0})
+* (off during the operating point, time = 0: nx has no DC path but the 10 GOhm shunt, and at ff
+* the operating point failed on it; on within the first ps)
+Bx 0 nx I = 1e-13*{KVCO:.6e}*(v(vctrl)-{V0})*min(time*1e12, 1)
 Cx nx 0 1e-12
 Bdiv div 0 V = {{vdd}}*0.5*(1+tanh(50*sin(2*pi*({F0:.6e}*(time-{T0}) + 10*v(nx))/{N})))
 Xbias bias_en ib0 ib1 ib2 vdd 0 bias
