@@ -5,7 +5,8 @@ and off, at every corner.
 Transistor red, pfd, cp_main, cp_amp, cp_aux, lpf and bias (each cell's stand-in only while its
 transistor file is missing; the log names them) closed through a behavioural oscillator and
 divider in this deck (B-sources, never in spice/):
-  oscillator phase x (output cycles, beyond f0 t) integrates Kvco (vctrl - v0):
+  oscillator phase x (output cycles, beyond f0 t) integrates Kvco (vctrl - v0), saturating
+      0.1 V from v0 (0.1 V tanh((vctrl - v0) / 0.1 V)):
       C = 1 pF, I = 0.1 pF x Kvco (vctrl - v0), so v(nx) = x / 10 (in output cycles, the
       step stalled at the first edges: see the note on the step bench's convergence);
   div = ideal divide-by-16 of the oscillator's phase: edges where (f0 (t - t0) + x) / 16 is whole;
@@ -85,8 +86,10 @@ Vref ref 0 PWL({redlib.clock_pwl(ref_edges())})
 Vp np 0 PWL({phase_pwl()})
 * oscillator: phase x/10 (output cycles beyond f0 t) integrates Kvco (vctrl - v0); ideal /16
 * (off during the operating point, time = 0: nx has no DC path but the 10 GOhm shunt, and at ff
-* the operating point failed on it; on within the first ps)
-Bx 0 nx I = 1e-13*{KVCO:.6e}*(v(vctrl)-{V0})*min(time*1e12, 1)
+* the operating point failed on it; on within the first ps). The gain saturates 0.1 V from v0
+* (tanh: within 0.3 % of the slope for 10 mV), about +-20 % of f0 as a ring's range does, so a
+* loop that runs away (a broken pump) ends at a bounded frequency instead of stalling the step
+Bx 0 nx I = 1e-13*{KVCO:.6e}*0.1*tanh((v(vctrl)-{V0})/0.1)*min(time*1e12, 1)
 Cx nx 0 1e-12
 Bdiv div 0 V = {{vdd}}*0.5*(1+tanh(50*sin(2*pi*({F0:.6e}*(time-{T0}) + 10*v(nx))/{N})))
 Xbias bias_en ib0 ib1 ib2 vdd 0 bias
