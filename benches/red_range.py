@@ -19,7 +19,9 @@ cycles either side of each k transition and of each 2 pi crossing), slips (cycle
 current differs from the previous cycle's by more than 0.5 Icp, over the whole sweep),
 k_transitions (up2/dn2 entries and exits; 4 expected), icp_ua; then, with red_en = 0, the +3 pi
 half again: wrap_seen (1 when the current wraps: a drop of more than 0.5 Icp while the lag
-grows) and red_off_cp2 (up2/dn2 pulses, 0 expected).  The two runs go in two ngspice processes.
+grows) and red_off_cp2 (intervals of up2 or dn2 above VDD/2 wider than 5 ps, a level held high
+from the start or to the end included, 0 expected: design review RV-14, a second pump held on
+has no edge to count; it catches up2 or dn2 stuck high).  The two runs go in two ngspice processes.
 """
 import os
 import pathlib
@@ -131,6 +133,16 @@ def k_edges(t, w, h):
     return real(pu, pd), real(pd, pu)
 
 
+def high_intervals(t, v, level):
+    """Every interval of v above level, a level high at either end of the run included (the
+    loop bench's count, design review RV-14)."""
+    r = list(redlib.edges(t, v, level, True))
+    f = list(redlib.edges(t, v, level, False))
+    if v[0] > level:
+        r.insert(0, t[0])
+    return [(a, next((x for x in f if x > a), t[-1])) for a in r]
+
+
 def start(c, name, body, behav, wd):
     return body
 
@@ -220,7 +232,9 @@ def main():
     drops = (np.diff(I0) < -0.5 * icp) & grow
     wrap = 1 if drops.any() else 0
     pu0, pd0 = k_edges(w["t"], w, V / 2)
-    off_cp2 = len(pu0) + len(pd0)
+    tw = w["t"]
+    off_cp2 = sum(1 for col in ("up2", "dn2") for a, b in high_intervals(tw, w[col], V / 2)
+                  if b - a > 5e-12)
     if not wrap:
         fails.append("no wrap seen with red_en = 0")
     if off_cp2:
