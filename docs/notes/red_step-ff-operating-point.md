@@ -1,0 +1,16 @@
+# red_step: the operating point at ff fails with range extension on
+
+**What failed.** `python3 benches/red_step.py --corner ff` (with the oscillator measured at ff:
+band 4, v0 0.3785 V, Kvco 8.84 GHz/V): the red_en = 1 run ends before its first time point,
+"Transient op failed, timestep too small ... initial timepoint: trouble with node vctrl", after
+gmin and source stepping failed; the red_en = 0 run of the same deck runs through. The first
+build's run at ff stopped the same way (design review, RV-5).
+
+**Cause.** Not found. Switching the behavioural oscillator's integrator off during the operating
+point (its node has no DC path but the 10 GOhm shunt) did not change it, so the node that
+ngspice names is not the cause; the difference between the two runs is red_en, that is red's
+k flip-flops and their keepers, which have two stable states at the operating point.
+
+**Fix.** Not made in this build: red_step at ff prints no figure (RV-5's "red_step runs at ff"
+stays open). A likely way is to start this deck from a supply ramp (uic) with red's k nodes set
+by .ic at k = 0, as the loop bench starts the whole core.
