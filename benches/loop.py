@@ -85,7 +85,7 @@ PULL_NS = 160.0         # RV-3: pull-in from en to the lock window (at tt the er
                         # of the final offset from 106 ns; the window's drift was 1.6 ps)
 PULL_TOL_PPM = 600.0    # at the pull-in's end the divider is within this of fref, or the run
                         # ends there: an open loop stays about OFFSET_PPM off; the working loop
-                        # at tt read -253 ppm there (its frequency overshoot)
+                        # read -253 ppm there at tt and -422 ppm at ss (its frequency overshoot)
 STEP_S = 100e-12        # item 5 (model_match): the reference advanced by 100 ps
 RESP_CYCLES = 125       # e[k] over the next 0.5 us
 I_W0 = math.ceil(PULL_NS * 1e-9 / TREF)        # reference edge that opens the window
