@@ -103,6 +103,9 @@ def main():
     de = edges(t, d[:, 2], vh)
     ce = edges(t, d[:, 3], vh)
     re_ = re_[(re_ > t_hand) & (re_ < t[-1] - 0.5 * TREF)]
+    if len(re_) < loop.LOCK_CYCLES + 1:
+        raise kspice.BenchError(f"{len(re_)} reference cycles after the hand-off: the lock window "
+                                f"needs {loop.LOCK_CYCLES + 1} (run longer, --us)")
     offs = loop.pair_offsets(re_, de)
     win = offs[-loop.LOCK_CYCLES:]
     t0, t1 = re_[-loop.LOCK_CYCLES - 1], re_[-1]
