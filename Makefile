@@ -3,7 +3,7 @@
 PY ?= /usr/bin/python3
 CORNER ?= tt
 
-.PHONY: setup lock test vco preset pump clean
+.PHONY: setup lock test vco preset pump clean acquire handback step-plot
 
 # The one set-up of a fresh machine (the same list .ci/run installs): Debian packages, and a check
 # of the machine's own tools (ngspice, signoff, Icarus, Verilator, Yosys) and of the ASAP7 kit.
@@ -13,6 +13,21 @@ setup:
 lock: setup
 	$(PY) benches/loop.py --corner $(CORNER)
 	$(PY) plots/lock.py build/dev/loop plots/lock_$(CORNER).png
+	$(PY) plots/step.py build/dev/loop $(CORNER) plots/step_$(CORNER).png
+
+# the step plot again from the last `make lock` run folder
+step-plot:
+	$(PY) plots/step.py build/dev/loop $(CORNER) plots/step_$(CORNER).png
+
+# design review RV-2: one transistor run at tt from the sequencer's hand-off (outside the
+# sign-off: about 35 CPU minutes per simulated microsecond); ACQ_US sets the run's length
+ACQ_US ?= 2.5
+acquire:
+	$(PY) benches/acquire.py --corner tt --us $(ACQ_US)
+
+# design review RV-10: the hand-back sweep of the range-extension detector
+handback:
+	$(PY) benches/red_handback.py --corner $(CORNER)
 
 vco:
 	$(PY) benches/vco.py --corner $(CORNER)

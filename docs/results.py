@@ -24,6 +24,8 @@ for r in rows:
     bench, _, fig = r["figure"].partition(".")
     for c in ("tt", "ss", "ff"):
         log = run / "spec" / bench / c / "command.log"
+        if not log.exists() and c == "tt":          # a bench with no_corners: one log, at tt
+            log = run / "spec" / bench / "command.log"
         if not log.exists():
             continue
         for line in log.read_text(errors="replace").splitlines():
