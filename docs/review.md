@@ -8,13 +8,37 @@ signoff/kavlin.toml`), whose figures stand in the README's table and in
 
 | finding | what the design does now | test or run that covers it | result, or the build that will |
 |---|---|---|---|
-| DR-1 trim holds the wrong quantity | the preset's trim step is ib·(Rstep + Rsc), Rsc a switched capacitor at fref, Rsc/(Rstep + Rsc) = 0.12 at tt (the step takes ib/4) | preset bench, figure step_mv at every corner; trim_accuracy and the R/C-skew model runs need the sequencer and the model | step 78.1 / 87.9 / 68.5 mV at tt / ss / ff (`python3 benches/preset.py`); trim_accuracy: next build (logic and model), pending |
-| DR-2 binary bank gives uneven bands | bank of 15 thermometer-decoded capacitors graded geometrically, decoded by its own switch network, bottom plates bled to vss | vco bench: goals step_max_pct <= 12, step_min_pct >= 0, reach_up_min_pct >= 21 and reach_dn_min_pct >= 17 (the wider reach of the second review's case 1) at every corner; the model's N +- 1 assertion needs the model | largest step 8.9 / 10.9 / 7.7 %, monotonic, reach +24.3 / +22.9 / +23.2 % and -20.5 / -18.4 / -22.3 % at tt / ss / ff (`python3 benches/vco.py`; CI run in the README) |
+| DR-1 trim holds the wrong quantity | the preset's trim step is ib·(Rstep + Rsc), Rsc a switched capacitor at fref, Rsc/(Rstep + Rsc) = 0.12 at tt (the step takes ib/4) | preset bench, figure step_mv at every corner; trim_accuracy and the R/C-skew model runs need the sequencer and the model | step 78.1 / 87.9 / 68.5 mV at tt / ss / ff (`python3 benches/preset.py`); the sequencer's trim (code = TRIM_P / dcount, two 4096-cycle counts) is built: trim_accuracy 2.05 / 7.99 / 4.98 %, R +20 % C -20 % at N = 16 +0.79 / +5.84 / +3.23 %, R -20 % C +20 % +3.16 / +11.26 / +5.00 % (model runs, see below): ss misses, pending |
+| DR-2 binary bank gives uneven bands | bank of 15 thermometer-decoded capacitors graded geometrically, decoded by its own switch network, bottom plates bled to vss | vco bench: goals step_max_pct <= 12, step_min_pct >= 0, reach_up_min_pct >= 21 and reach_dn_min_pct >= 17 (the wider reach of the second review's case 1) at every corner; the model's assertion that N + 1 and N - 1 lie inside the chosen band | largest step 8.9 / 10.9 / 7.7 %, monotonic, reach +24.3 / +22.9 / +23.2 % and -20.5 / -18.4 / -22.3 % at tt / ss / ff (`python3 benches/vco.py`; CI run in the README); the model's N +- 1 assertion holds at every corner (model runs, failures 0) |
 | DR-3 band table too short | band table 1.28 to 7.16 GHz at tt; prescaler TSPC 2/3 at the full rate | rows range_low, range_high, band_overlap at every corner (vco bench); divider bench counts N = 10 to 16 at 13 GHz at ff and 8 GHz at tt (goal div_failures <= 0); 2x wire load: the wire-load study (later build) | see the README's table (CI); divider: 0 failures at every corner, 13 GHz at ff (`python3 benches/divider.py`) |
-| DR-4 pumps run while the loop is open | pfd en holds both flip-flops in reset and red forces k = 0 | en_hold bench (ref and div toggling, en = 0, preset on): goal vctrl_dev_mv <= 1 at every corner; detector bench checks up = dn = 0 with en = 0; the model's assertion needs the model | vctrl held within 0.0002 / 0.0012 / 0.00002 mV at tt / ss / ff (`signoff sim signoff/kavlin.toml en_hold`); model: next build |
-| DR-5 hand-back races the reset | red masks the first divided edge that finds UP low (and the reference edge that finds DN low); mask and k step come from one flip-flop per side; no su/sd | red_step bench: 3π reference step on the transistor detector-and-pump loop, goals slips_red_on <= 0 and slips_red_off >= 1; red_range bench from 0 past ±3π and back at every corner; the model's 3π step needs the model | slips 0 with range extension on, 1 with it off (tt, `python3 benches/red_step.py`); red_range: no slip, error <= 3.8 % of Icp at every corner (`python3 benches/red_range.py`) |
+| DR-4 pumps run while the loop is open | pfd en holds both flip-flops in reset and red forces k = 0 | en_hold bench (ref and div toggling, en = 0, preset on): goal vctrl_dev_mv <= 1 at every corner; detector bench checks up = dn = 0 with en = 0; the model's assertion of no pump current outside CLOSE, LOCK_WAIT and LOCKED; the logic bench's check that en is high only there | vctrl held within 0.0002 / 0.0012 / 0.00002 mV at tt / ss / ff (`signoff sim signoff/kavlin.toml en_hold`); model: no pump current outside those states at any corner (model runs); logic bench: 0 cycles with en high outside them (`python3 benches/logic.py`) |
+| DR-5 hand-back races the reset | red masks the first divided edge that finds UP low (and the reference edge that finds DN low); mask and k step come from one flip-flop per side; no su/sd | red_step bench: 3π reference step on the transistor detector-and-pump loop, goals slips_red_on <= 0 and slips_red_off >= 1; red_range bench from 0 past ±3π and back at every corner; the model's 3π step at every corner | slips 0 with range extension on, 1 with it off (tt, `python3 benches/red_step.py`); red_range: no slip, error <= 3.8 % of Icp at every corner (`python3 benches/red_range.py`); model: no slip, no return to PRESET and lock regained with red_en = 1, one slip with red_en = 0, at tt, ss and ff (model runs) |
 | DR-6 preset window moves with temperature | ladder in fractions of VDD (a string between vdd and vss), decision taps at 0.3075 and 0.665 VDD | preset bench: goals tap_lo_v >= 0.20 V and tap_hi_v <= 0.50 V at every corner | tap 1 at 0.212 / 0.195 / 0.226 V, tap 14 at 0.465 / 0.431 / 0.489 V at tt / ss / ff: the ss low tap misses by 5 mV (buffer offset at its range's end), pending |
 | DR-7 preset settling biases counts | buffered preset (amplifier of cp_amp's kind, 300 uA output stage); the 64-cycle wait is the logic's | preset bench: goal settle_cycles <= 64 at every corner | 34 / 68 / 25 cycles at tt / ss / ff (`python3 benches/preset.py`; 78 at ss in `signoff sim ... preset` with the resized filter): ss misses, pending |
-| DR-8 static phase error under mismatch | reset pulse 13.9 / 18.5 / 10.6 ps; pump devices in five parallel instances with an up/down replica servo; complementary amplifier input | detector bench goal reset_max_ps <= 25; pump_unit goals match_max_pct <= 5, match_est_pct <= 5, amp_offset_est_mv <= 12; static_phase_error over 30 seeds needs the pump bench (later build) | reset met at every corner; match 3.7 / 13.9 / 1.7 %, estimated 2.2-sigma match 18.6 / 13.1 / 24.7 % and amplifier offset 29.9 / 30.4 / 29.7 mV (`python3 benches/pump_unit.py`): not met within the device budgets, pending |
-| DR-9 lock detector samples a changing count | (logic) count sampled on the falling reference edge, then retimed | the logic's RTL bench with div at random phases | next build (logic), pending |
-| DR-10 CPU budget | the loop bench starts the transistor loop at its lock point (oscillator search, vctrl held, reference placed on the divider's edge) and runs 300 ns closed, the last 64 cycles judged | `.ci/run` prints the CPU minutes of each bench at each corner (figure bench_cpu_min); the README records them | loop 17.3 / 15.0 / 46.1 CPU min at tt / ss / ff (ff with chgtol 1e-16); the whole sign-off 118.8 CPU min against 180 (CI run on cd7d0df, listed in the README) |
+| DR-8 static phase error under mismatch | reset pulse 13.9 / 18.5 / 10.6 ps; pump devices in five parallel instances with an up/down replica servo; complementary amplifier input | detector bench goal reset_max_ps <= 25; pump_unit goals match_max_pct <= 5, match_est_pct <= 5, amp_offset_est_mv <= 12; static_phase_error and the simulated match and offset over 30 seeds from the pump bench (`make pump`, by hand: beyond the sign-off's CPU) | reset met at every corner; match 3.7 / 13.9 / 1.7 % (`python3 benches/pump_unit.py`); static phase error, worst of the seeds, 4.57 ps at tt (26 of 30 seeds ran) and 4.72 ps at ss, spur -50.2 / -54.4 dBc, at the worst ss seed current mismatch -2.18 ps, leak +0.34 ps, the rest -2.14 ps; simulated worst match 23.8 / 44.9 % and amplifier offset 36.9 / 46.8 mV (pump by hand, see below); ff: the pump deck's operating point fails: pending |
+| DR-9 lock detector samples a changing count | (logic) count sampled on the falling reference edge, then retimed | the logic's RTL bench with div at 1000 phases (fixed seed) around the rising reference edge; planted fault fault_lockdet_rising (count sampled on the rising edge) | all 1000 lock within five windows, slowest 1026 cycles (`python3 benches/logic.py`, commit 591f472); the planted fault leaves 62 phases unlocked (by hand) |
+| DR-10 CPU budget | the loop bench starts the transistor loop at its lock point (oscillator search, vctrl held, reference placed on the divider's edge) and runs 300 ns closed, the last 64 cycles judged | `.ci/run` prints the CPU minutes of each bench at each corner (figure bench_cpu_min); the README records them | first build: loop 17.3 / 15.0 / 46.1 CPU min at tt / ss / ff, the whole sign-off 118.8 CPU min (CI run on cd7d0df). This build: the loop's release, window and step take about 55 CPU min at tt and ss (loop by hand), the step runs at tt only in the sign-off, and the pump bench (57 to 76 CPU min a corner) runs by hand; the whole sign-off's CPU is in the README from the CI run: over 180, pending |
+
+## Review of the first build (RV-1 to RV-14)
+
+Runs named here: "model runs" are `signoff sim signoff/kavlin.toml model --corner C` on commit
+920178e; "loop by hand" is `python3 benches/loop.py --corner C` on commits 6855fa7 (tt) and
+0b43d53 (ss); "pump by hand" is `python3 benches/pump.py --corner C` on commits 30ffdec (tt) and
+1431d69 (ss); "CI" is the sign-off run of `.ci/run` named in the README.
+
+| finding | what the design does now | test or run that covers it | result, or what is left |
+|---|---|---|---|
+| RV-1 Kvco is S-shaped | one Kvco, the local slope at the lock point, in the loop, the model and the vco bench; the model's oscillator is a monotone cubic through 9 to 10 measured points per lockable band; the trim's chord starts one tap below the predicted lock tap (CHORD_TAPS = 1, note on the trim's chord) | vco bench figures kvco_lock_ghz_per_v and kvco_ratio at every corner; row trim_accuracy (model bench) | Kvco at the lock point 8.49 / 7.34 / 9.05 GHz/V, slope ratio 2.78 / 1.82 / 4.25 at tt / ss / ff (`python3 benches/vco.py`, commit 8dc0baf); trim error 2.05 / 7.99 / 4.98 % (model runs): ss misses after four recorded attempts, pending |
+| RV-2 the transistor loop never acquires | `make acquire`: one transistor run at tt from the sequencer's hand-off (band search, vctrl from the preset tap, reference half a period off, red_en = 1) | the make target, outside the sign-off | written; a 0.05 us run went through its search, phase run and acquisition; the whole run (about 35 CPU min per simulated us) not made: pending |
+| RV-3 the lock window holds the start transient | the loop closes 160 ns before its 64-cycle window (pull-in from the RV-12 release) | loop bench figures offset_spread_ps, offset_drift_ps, freq_error_ppm, pull_in_us | tt: spread +-1.17 ps, drift +1.55 ps, -5.8 ppm, pull-in 0.106 us; ss: +-2.33 ps, +3.83 ps, -15.2 ppm, 0.122 us (loop by hand); CI: see the README |
+| RV-4 +4.5 ps nominal static phase error | not mended; cause narrowed: the pump bench's ideal divider gives -0.37 ps at tt (+0.08 at ss), and an ideal divider edge about 3 times steeper gives +4.6 ps: the detector's input stage is sensitive to the divider's edge rate (note on the nominal error) | pump bench's spe_nominal_ps; loop bench's offset_ps | loop offset +2.91 ps at tt, -1.44 ps at ss (loop by hand): above 1 ps at tt, pending |
+| RV-5 ff at chgtol 1e-16 | not mended: the stall lies in the prescaler and divider (with their stand-ins the core runs at ff at default tolerances); every solver option tried is in the note on the ff stall | loop/ff CPU against loop/tt; red_step at ff | ff still needs chgtol = 1e-16; red_step's operating point fails at ff with range extension on: pending |
+| RV-6 a bench uses another corner's figures | red_step, pump and the model measure the oscillator's band, lock point and gain at their own corner in the same run | each bench prints the gain it measured | red_step at tt: band 11, 0.3344 V, 8.383 GHz/V; pump at ss: band 15, 0.3181 V, 7.231 GHz/V |
+| RV-7 own rows in the specification's table; two estimates | the mismatch rows read the 30-seed pump bench's simulated figures; the second review's cases in Markdown in docs/ | the sign-off's goals cannot bound a bench's figure (they see only spec.ROW): the own rows stay [[spec]] entries marked as the project's; a tool row of the pending list says so | simulated worst match 23.8 / 44.9 % and amplifier offset 36.9 / 46.8 mV at tt / ss (pump by hand): not met, pending |
+| RV-8 integration method | the model's oscillator table is measured under gear at 5 ps, the loop's own method and step | loop bench figures f_gear_ghz, f_trap_1ps_ghz, gear_vs_trap_pct | gear 5 ps is 0.93 % (tt) and 1.01 % (ss) below trap at 1 ps (loop by hand); the vco bench stays on trap |
+| RV-9 two figures that cannot fail | lock_time_us is gone from the placed start (pull_in_us from the RV-12 release instead); the refm/divm match is the worst of 30 seeds | detector bench match_ps (row detector_delay_match) | 1.31 ps at tt (`python3 benches/detector.py`, commit 495749d), 1.88 ps at ss: fails, pending (red's single-instance gated paths) |
+| RV-10 a hand-back can lose a reference edge | red gates each cross-term with the other flip-flop (four devices) | red_handback bench: k = +1 and -1, hand-back edge 0 to 120 ps ahead in 5 ps steps, at every corner (own row handback_slips) | one trial of 50 fails at tt (k = -1, 55 ps: k re-enters through a race with the detector's reset, not the cross-term; the first-cut red gives the same): pending |
+| RV-11 detector judged against half its load | the detector bench loads pfd with cp_main, cp_amp and cp_aux; the pass gate keeps its size (a stronger one makes the complement lead by 2 to 9 ps) | detector bench reset_max_ps, up_skew_ps, dn_skew_ps; loop bench skew and overlap in the window | reset 14.3 ps, skews 0.97 / 0.39 ps at tt (commit 495749d); in the loop at ss the skews stay within 2.5 ps, overlap 17.8 ps |
+| RV-12 the lock row cannot fail for an open loop | vctrl released 1000 ppm of frequency above the core's 4.0 GHz point, printed as release_offset_ppm; the run stops after the pull-in unless the divider is within 600 ppm | planted fault pfd_en_low (pfd en tied low in the core), row lock_typical | by hand at tt: the patched copy reads locked = 0 and stops at 161 ns; CI: the faults check |
+| RV-13 the disabled preset leaks | not mended: three stacked-and-clamped variants cut the leak to 0.1 to 0.5 nA at ss but cost the top tap at ss or stalled; the first cut stands (note on the preset's leak) | the pump bench takes the disabled preset's leak | 10.4 nA static, 15.3 nA switching at ss (pump by hand): pending |
+| RV-14 a second pump held on counts 0 | the loop, red_step and red_range count intervals above VDD/2, a level held through the window included | planted fault red_up2_held_high on row range_extension_checks (red_step's loop runs away under it and its step stalls, a crash and no catch) | by hand at tt: failures 3 on the patched copy, 0 on the clean one; CI: the faults check |
