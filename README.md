@@ -4,9 +4,12 @@ Kavlin-Core is an integer-N clock multiplier for the core clock of a many-core a
 a 250 MHz reference multiplied by N = 10 to 16 to 2.5 to 4.0 GHz, with a 5 MHz loop bandwidth,
 on 0.7 V, pre-layout on the ASAP7 predictive FinFET kit. Its phase-frequency detector carries
 a range-extension detector and a second charge pump that double the detector's linear range
-(to ±4π), so that frequency steps settle without cycle slips. This is the first build: every
-analog block as first-cut transistors, closed into the whole loop at N = 16. The start-up and
-lock logic, the block models and the jitter budget are the next builds (see "Status").
+(to ±4π), so that frequency steps settle without cycle slips. This is the second build: every
+analog block as first-cut transistors closed into the whole loop at N = 16; the start-up, lock and
+register logic (`rtl/`, synthesisable SystemVerilog) with its self-checking bench; real-number
+SystemVerilog models of every block (`model/`) whose parameters each run measures at its corner,
+closed around the real logic; and a 30-seed detector-and-pump bench. The jitter budget, the duty
+bench, the doubled wire loads and the logic's flow are the next builds (see "Status").
 
 ## Block diagram
 
@@ -132,23 +135,30 @@ every corner: spread +-16.1 / +-12.9 / +-2.6 ps, -68.7 / -54.6 / -0.8 ppm at tt 
 
 ## Status
 
-This build holds every analog block as first-cut transistors and the whole transistor loop.
-What is not met yet, and what is not built yet (the logic, the real-number models, the jitter
-budget, the 30-seed pump and duty benches, the wire-load study, the flow), stands with its
-reason in `signoff/pending`. The design failures met on the way, each with its cause and fix,
-are in `docs/notes/`; the review table is `docs/review.md`, and the second review's cases are in
-`docs/second-review.md`.
+Built: every analog block as first-cut transistors and the whole transistor loop; the logic
+(sequencer with band search and pump-current trim, lock and loss-of-lock detection, registers:
+`docs/logic.md`, `docs/registers.md`) and its RTL bench; the real-number models and the model
+bench around the real logic (`docs/model.md`); the loop's release 1000 ppm off, its lock window
+after the pull-in and the 100 ps step against the model; the hand-back sweep of the
+range-extension detector; the 30-seed detector-and-pump bench, which runs by hand (`make pump`)
+because it costs 57 to 76 CPU minutes a corner. What is not met yet, and what is not built yet
+(the jitter budget, the duty bench, the wire-load study, the flow, the integration package), stands
+with its reason in `signoff/pending`, which `.ci/run` prints. The design failures met on the way,
+each with its cause and fix, are in `docs/notes/`; the review table (DR-1 to DR-10, RV-1 to RV-14)
+is `docs/review.md`, and the second review's cases are in `docs/second-review.md`.
 
 ## Set up and run
 
 The project needs, on the machine: ngspice 45 (with OSDI), the ASAP7 kit under `$PDK_ROOT`
-(BSIM-CMG OSDI model and model cards), Python 3 with NumPy and Matplotlib, GNU make, and the
-sign-off command `signoff`, a tool the project needs and does not carry. `.ci/run` installs the
-Debian packages (it checks the rest and stops if they are missing).
+(BSIM-CMG OSDI model and model cards), Icarus Verilog, Verilator and Yosys (the logic), Python 3
+with NumPy and Matplotlib, GNU make, and the sign-off command `signoff`, a tool the project needs
+and does not carry. Both commands below first run `make setup` (`.ci/setup.sh`, the same set-up
+as `.ci/run`): it installs the Debian packages and checks the rest, stopping if one is missing.
 
 ```
-make lock     # the main job: the whole transistor loop locking at tt; prints its lock
-              # figures and writes the lock-transient plot plots/lock_tt.png
+make lock     # the main job: the whole transistor loop locking at tt (released 1000 ppm off),
+              # its lock figures, the 100 ps step against the model, and the plots
+              # plots/lock_tt.png and plots/step_tt.png
 make test     # the sign-off: signoff run signoff/kavlin.toml (what .ci/run calls)
 ```
 
@@ -158,7 +168,9 @@ everything that failed stands, with its reason, on the pending list `signoff/pen
 
 While designing, each bench also runs on its own at one corner, e.g.
 `python3 benches/vco.py --corner ss`, or through the sign-off command with
-`signoff sim signoff/kavlin.toml vco --corner ss`.
+`signoff sim signoff/kavlin.toml vco --corner ss`. Outside the sign-off: `make pump CORNER=ss`
+(the 30-seed detector-and-pump bench), `make acquire` (the transistor loop from the sequencer's
+hand-off, design review RV-2), `make handback CORNER=tt`.
 
 ## Repository
 
@@ -166,12 +178,15 @@ While designing, each bench also runs on its own at one corner, e.g.
 spice/         one block a file (.subckt CELL), ring.sp and kavlin_core.sp the parents,
                behav/ the behavioural stand-ins the loop was first closed on
 benches/       command benches of the sign-off (python scripts writing plain ngspice decks),
-               lib/kspice.py the shared runner
-signoff/       kavlin.toml (benches and the project's goals), the locked kavlin.limits.toml,
-               pending (what is not met yet, with its reason)
-docs/          block datasheets, the review table (review.md), the logic's rules (logic.md),
+               lib/kspice.py the shared runner, lib/modelrun.py the model's runner
+rtl/           the logic (kavlin_ctrl and its modules); rtl/tb/ its self-checking bench
+model/         real-number SystemVerilog block models; model/tb/ the model's loop benches
+signoff/       kavlin.toml (benches, the project's own rows, planted faults), the locked
+               kavlin.limits.toml, pending (what is not met yet, with its reason)
+docs/          block datasheets, the model's datasheet, the logic and its register map, the
+               review table (review.md), the second review's cases (second-review.md),
                notes/ (design failures: what failed, cause, fix)
-docs/second-review.md  the cases of the second plan review (one docs/ folder in Markdown, RV-7)
+tests/cases/   the logic bench's stimuli and the planted faults (patches)
 plots/         small PNGs beside the scripts that draw them
-.ci/run        CI: installs, runs `make test`, prints the pending list and CPU per bench
+.ci/run        CI: set-up (.ci/setup.sh, as `make setup`), `make test`, the pending list, CPU per bench
 ```
