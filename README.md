@@ -25,11 +25,12 @@ div -+->| k,mask| divm  | TSPC, |  en    | + cp_amp  |  |    +-----+       | rin
      |                                                                    | bias |--> ib0 cp_main, ib1      |
      |                                                                    +------+    cp_amp, ib2 preset    |
      +---- divider (counter, n<4:0>) <--- pout --- prescaler (TSPC 2/3, modin = div) <-----------------------+
+                 n, band, trim, red_en, en, pre_en, pre_sel, pre_step, bias_en  <--  logic (rtl/, on ref)  <--  div, up2|dn2
 ```
 
 Cells, ports and conventions: "Kavlin-Core blocks: ports and conventions" (`docs/blocks.md`);
 datasheets of the blocks: `docs/oscillator.md`, `docs/detector.md`,
-`docs/pump-preset-bias.md`, `docs/divider.md`.
+`docs/pump-preset-bias.md`, `docs/divider.md`; the logic: `docs/logic.md`, `docs/registers.md`; the model: `docs/model.md`.
 
 ## Results
 
