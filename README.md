@@ -137,9 +137,10 @@ total                     179.50 CPU min (sign-off budget: 180)
 no CPU figure from: loop/ff
 ```
 
-That run was read before it finished: when these figures were taken, the ff loop (about 57 CPU
-minutes into its run, at chgtol 1e-16, design review RV-5) and the planted faults had not ended, so
-its verdict and the faults check are not in this table. Every failing item among the finished
+That run was read before it finished: its ff loop ended with no figure (the locked run, at
+chgtol 1e-16, design review RV-5, ran past the bench runner's 3600 s limit: rows lock and
+second_pump_idle at ff are pending), and the planted faults had not ended, so its verdict and
+the faults check are not in this table. Every failing item among the finished
 rows is on the pending list. The whole loop locked at tt and ss: spread ±1.17 / ±2.33 ps,
 −5.8 / −15.2 ppm, 0 second-pump pulses, 0.712 mW at tt, after a release 1000 ppm off
 (RV-12); the 100 ps step at tt differs from the model by 9.39 % of its peak (model_match). The
