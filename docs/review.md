@@ -32,7 +32,7 @@ Runs named here: "model runs" are `signoff sim signoff/kavlin.toml model --corne
 | RV-2 the transistor loop never acquires | `make acquire`: one transistor run at tt from the sequencer's hand-off (band search, vctrl from the preset tap, reference half a period off, red_en = 1) | the make target, outside the sign-off | written; a 0.05 us run went through its search, phase run and acquisition; the whole run (about 35 CPU min per simulated us) not made: pending |
 | RV-3 the lock window holds the start transient | the loop closes 160 ns before its 64-cycle window (pull-in from the RV-12 release) | loop bench figures offset_spread_ps, offset_drift_ps, freq_error_ppm, pull_in_us | tt: spread +-1.17 ps, drift +1.55 ps, -5.8 ppm, pull-in 0.106 us; ss: +-2.33 ps, +3.83 ps, -15.2 ppm, 0.122 us (loop by hand); CI: see the README |
 | RV-4 +4.5 ps nominal static phase error | not mended; cause narrowed: the pump bench's ideal divider gives -0.37 ps at tt (+0.08 at ss), and an ideal divider edge about 3 times steeper gives +4.6 ps: the detector's input stage is sensitive to the divider's edge rate (note on the nominal error) | pump bench's spe_nominal_ps; loop bench's offset_ps | loop offset +2.91 ps at tt, -1.44 ps at ss (loop by hand): above 1 ps at tt, pending |
-| RV-5 ff at chgtol 1e-16 | not mended: the stall lies in the prescaler and divider (with their stand-ins the core runs at ff at default tolerances); every solver option tried is in the note on the ff stall | loop/ff CPU against loop/tt; red_step at ff | ff still needs chgtol = 1e-16; red_step's operating point fails at ff with range extension on: pending |
+| RV-5 ff at chgtol 1e-16 | not mended: the stall lies in the prescaler and divider (with their stand-ins the core runs at ff at default tolerances); every solver option tried is in the note on the ff stall | loop/ff CPU against loop/tt; red_step at ff | ff still needs chgtol = 1e-16; in the CI run of e1e671b the ff loop's locked run passed the runner's 3600 s limit with no figure (lock at ff pending); red_step's operating point fails at ff with range extension on: pending |
 | RV-6 a bench uses another corner's figures | red_step, pump and the model measure the oscillator's band, lock point and gain at their own corner in the same run | each bench prints the gain it measured | red_step at tt: band 11, 0.3344 V, 8.383 GHz/V; pump at ss: band 15, 0.3181 V, 7.231 GHz/V |
 | RV-7 own rows in the specification's table; two estimates | the mismatch rows read the 30-seed pump bench's simulated figures; the second review's cases in Markdown in docs/ | the sign-off's goals cannot bound a bench's figure (they see only spec.ROW): the own rows stay [[spec]] entries marked as the project's; a tool row of the pending list says so | simulated worst match 23.8 / 44.9 % and amplifier offset 36.9 / 46.8 mV at tt / ss (pump by hand): not met, pending |
 | RV-8 integration method | the model's oscillator table is measured under gear at 5 ps, the loop's own method and step | loop bench figures f_gear_ghz, f_trap_1ps_ghz, gear_vs_trap_pct | gear 5 ps is 0.93 % (tt) and 1.01 % (ss) below trap at 1 ps (loop by hand); the vco bench stays on trap |
