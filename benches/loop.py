@@ -69,6 +69,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "lib"))
 import kspice  # noqa: E402
+import redlib  # noqa: E402
 from redlib import edges, overlap, pulses  # noqa: E402  (shared with the detector benches)
 import numpy as np  # noqa: E402
 
@@ -263,14 +264,9 @@ def preset_ic_nodes():
 
 
 def ref_pwl(edges_s):
-    """PWL text of the reference: low until its first rising edge, then a rising edge at each
-    time in edges_s (20 ps edges), high for half a reference period."""
-    half = 0.5 * TREF
-    pts = ["0 0"]
-    for t in edges_s:
-        pts += [f"{t - 0.01e-9:.7e} 0", f"{t + 0.01e-9:.7e} {{vdd}}",
-                f"{t + half - 0.01e-9:.7e} {{vdd}}", f"{t + half + 0.01e-9:.7e} 0"]
-    return " ".join(pts)
+    """PWL text of the reference whose rising edges cross VDD/2 at the times in edges_s: the
+    shared clock of redlib, each 20 ps edge started half an edge early."""
+    return redlib.clock_pwl([t - 0.5 * redlib.TEDGE for t in edges_s])
 
 
 def core_deck(c, band, vstart, ref_edges, t_en_ns, tstop_ns, behav, with_en, stop_ns=None,
