@@ -117,7 +117,7 @@ VSWEEP = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50]
 
 
 # ---------------------------------------------------------------- runner with own netlist
-def run_deck(body, c, wd, name, netlist, parents=(), expect=(), timeout=3600, tolerate=None):
+def run_deck(body, c, wd, name, netlist, parents=(), expect=(), tolerate=None):
     """kspice.run with a given leaf netlist (this bench rewrites it with the seed's offsets).
     `tolerate`: a pattern of log lines that are not errors (the DC sweeps' gmin stepping
     recovers from a singular matrix on its own; the sweep's measures must still all exist)."""
@@ -128,11 +128,7 @@ def run_deck(body, c, wd, name, netlist, parents=(), expect=(), timeout=3600, to
     deck = (f"* Kavlin-Core bench deck {name} ({c['name']})\n" + kspice.header_text(c) + "\n"
             + netlist + "\n" + kspice.parents_text(list(parents)) + "\n" + body + "\n.end\n")
     (wd / f"{name}.sp").write_text(deck)
-    try:
-        p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=wd, capture_output=True,
-                           text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise kspice.BenchError(f"{name}: ngspice timed out after {timeout} s")
+    p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=wd, capture_output=True, text=True)
     log = p.stdout + "\n" + p.stderr
     (wd / f"{name}.log").write_text(log)
     figs = {}

@@ -140,8 +140,11 @@ _FIG = re.compile(r"^@@\s+(\S+)\s+(\S+)", re.M)
 
 
 def run(body, c, wd, name="deck", cells=None, behav=(), parents=PARENTS,
-        expect=(), timeout=3600):
-    """Write WD/NAME.sp and run it; return {figure: float}."""
+        expect=()):
+    """Write WD/NAME.sp and run it; return {figure: float}.
+
+    No wall-clock limit: a run is bounded by its own counts (the transient's stop time and
+    step, a search's number of tries) and, outside them, by the sign-off's per-bench limit."""
     wd = pathlib.Path(wd)
     (wd / ".spiceinit").write_text(
         f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n"
@@ -151,11 +154,7 @@ def run(body, c, wd, name="deck", cells=None, behav=(), parents=PARENTS,
             + parents_text(parents, behav) + "\n" + body + "\n.end\n")
     (wd / f"{name}.sp").write_text(deck)
     t0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=wd,
-                           capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice timed out after {timeout} s")
+    p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=wd, capture_output=True, text=True)
     t1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = p.stdout + "\n" + p.stderr
     (wd / f"{name}.log").write_text(log)

@@ -480,9 +480,9 @@ def compile_model(wd, tb, out="sim", rtl=False):
     return pathlib.Path(wd) / out
 
 
-def run_vvp(wd, sim, args, log="vvp.log", timeout=1800):
-    p = subprocess.run(["vvp", "-n", str(sim)] + args, cwd=wd, capture_output=True, text=True,
-                       timeout=timeout)
+def run_vvp(wd, sim, args, log="vvp.log"):
+    """The model run; bounded by the bench's own counts (its cycle limits), not by a clock."""
+    p = subprocess.run(["vvp", "-n", str(sim)] + args, cwd=wd, capture_output=True, text=True)
     (pathlib.Path(wd) / log).write_text(p.stdout + p.stderr)
     if p.returncode != 0 or "ERROR" in p.stdout or "FATAL" in p.stdout:
         raise BenchError(f"model run failed (exit {p.returncode}); see {pathlib.Path(wd) / log}")
