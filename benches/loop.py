@@ -65,6 +65,7 @@ import math
 import os
 import pathlib
 import re
+import resource
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "lib"))
@@ -81,26 +82,33 @@ TRIM = 160
 LOCK_CYCLES = 64
 T_EN_NS = 20.0          # en rises here, after the start-up (a falling reference edge)
 OFFSET_PPM = 1000.0     # RV-12: vctrl released this far above the 4.0 GHz point (in frequency)
-PULL_NS = 160.0         # RV-3: pull-in from en to the lock window (at tt the error from a
-                        # 1000 ppm release peaked at -56 ps near 58 ns and stayed within +-20 ps
-                        # of the final offset from 106 ns; the window's drift was 1.6 ps)
-PULL_TOL_PPM = 600.0    # at the pull-in's end the divider is within this of fref, or the run
-                        # ends there: an open loop stays about OFFSET_PPM off; the working loop
-                        # read -253 ppm there at tt and -422 ppm at ss (its frequency overshoot)
+PULL_NS = 144.0         # RV-3: pull-in from en to the lock window (in the sign-off run of
+                        # e1e671b the error from a 1000 ppm release stayed within +-20 ps of the
+                        # window's offset from 106 ns after en at tt and 122 ns at ss; the
+                        # window's drift was 1.6 ps at tt and 3.8 ps at ss with a 160 ns pull-in)
+CHECK_NS = 74.0         # the pull-in check, this long after en: the run stops, measures the
+                        # divider's frequency over the 8 periods before and goes on only if it
+                        # has moved below CHECK_FRAC of the release offset (an open loop keeps
+                        # it and ends there, after the pull-in's first half only). In the same
+                        # sign-off run the working loop's 8-period frequency at 74 ns read
+                        # -59 ppm at tt and +495 ppm at ss, on its way through the overshoot
+CHECK_FRAC = 0.75       # 750 ppm for the 1000 ppm release: ss's 495 ppm passes, an open loop's
+                        # 1000 ppm does not (the frequency's resolution over 32 ns is ~10 ppm)
 STEP_S = 100e-12        # item 5 (model_match): the reference advanced by 100 ps
-STEP_CORNERS = ("tt",)  # the step runs at these corners in the sign-off (DR-10): the 0.5 us of
-                        # response costs about 25 CPU min at tt and ss, and about 2.7 times that
-                        # at ff (chgtol, see the note on the ff stall), beyond the sign-off's
-                        # 180 CPU min; elsewhere the run ends after the lock window, and
-                        # model_match stands on the pending list for those corners.
-                        # KAVLIN_LOOP_STEP=1 runs it at any corner while designing.
+STEP_CORNERS = ("tt", "ss", "ff")  # the step runs at every corner (row model_match: all);
+                        # KAVLIN_LOOP_STEP=0 ends the run after the lock window while designing
 RESP_CYCLES = 125       # e[k] over the next 0.5 us
 I_W0 = math.ceil(PULL_NS * 1e-9 / TREF)        # reference edge that opens the window
 I_STEP = I_W0 + LOCK_CYCLES + 1                 # first advanced reference edge
-N_EDGES = I_STEP + RESP_CYCLES + 1
-TSTOP_NS = T_EN_NS + 4.0 + (N_EDGES + 0.5) * TREF * 1e9
+N_EDGES = I_STEP + RESP_CYCLES                  # the last one is e[124]'s
+TSTOP_NS = T_EN_NS + 4.0 + (N_EDGES + 1.5) * TREF * 1e9
                         # every core run has this end time (the same deck until vctrl is
-                        # released; the phase runs stop themselves after their 22 ns)
+                        # released); each stops itself earlier (`stop when`): the phase runs
+                        # after PHASE_NS, the locked run 3/4 of a period after its last edge
+PHASE_NS = 10.0         # each phase run: the divider has its cycle from about 4 ns (its edges
+FMEAS_NS = 6.0          # came at 0.17, 1.02, 3.28 ns, then every 4.0 ns); the output's frequency
+                        # over the last FMEAS_NS (24 cycles, edges interpolated to ~0.1 ps:
+                        # ~10 ppm against the 1000 ppm release offset)
 RAMP_PS = 200.0         # supply ramp: the divider's flip-flops have no operating point (uic)
 STEP_PS = 5.0           # 50 steps per 4 GHz cycle
 FF_OPTIONS = "chgtol=1e-16"   # at ff (-40 C) the whole core stalls ("Timestep too small") at a
@@ -170,28 +178,58 @@ def ring_kick(node, t_ps):
     return f"Ik 0 {node} PULSE(0 200u {t_ps}p 5p 5p 30p 1)"
 
 
-def osc_freq(c, wd, band, vctrls, behav, tag, method=None, step=None, rises=(3, 7)):
+# rough f(0.50 VDD) of band 0 and the ratio from band to band, by process (the oscillator
+# bench's estimates): they size each oscillator run's length only
+F0_EST = {"tt": 1.62e9, "ss": 0.98e9, "ff": 2.15e9}
+R_EST = {"tt": 1.083, "ss": 1.09, "ff": 1.072}
+
+
+def osc_len_ns(c, band, rises, f_est=None, margin=0.7):
+    """Length of an oscillator run: its last measured rise at `margin` of the estimated
+    frequency (a run too short for its measures is run once more, 2.5 times as long)."""
+    f = f_est or F0_EST[c["process"]] * R_EST[c["process"]] ** band
+    return 0.3 + (rises[1] + 1.5) / (margin * f) * 1e9
+
+
+def osc_freq(c, wd, band, vctrls, behav, tag, method=None, step=None, rises=(3, 7), f_est=None,
+             margin=0.7):
     """Oscillator alone (ring + d2s + 21 fF): output frequency at each vctrl, in Hz.
-    One ngspice run for each vctrl (XSPICE stand-ins do not restart cleanly in one session)."""
+    One ngspice run for each vctrl (XSPICE stand-ins do not restart cleanly in one session);
+    each as long as its measures need at the estimated frequency (osc_len_ns)."""
     out, cpu = [], 0.0
+    for i, v in enumerate(vctrls):
+        tl = osc_len_ns(c, band, rises, f_est, margin)
+        for attempt in range(2):
+            t0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+            try:
+                r = kspice.run(osc_deck(c, band, v, tl, method, step, rises), c, wd,
+                               name=f"osc_{tag}_{i}", cells=CELLS, behav=behav,
+                               parents=["ring"], expect=["f"])
+            except kspice.BenchError:
+                if attempt or "out of interval" not in (wd / f"osc_{tag}_{i}.log").read_text():
+                    raise
+                tl *= 2.5         # too short for its last rise: once more, longer
+                continue
+            finally:
+                t1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+                cpu += (t1.ru_utime - t0.ru_utime) + (t1.ru_stime - t0.ru_stime)
+            out.append(r["f"])
+            break
+    return out, cpu
+
+
+def osc_deck(c, band, v, tl, method, step, rises):
     vh = 0.5 * c["vdd"]
     h = step or step_ps(c)
-    tl = 10 if rises[1] <= 20 else 14
-    for i, v in enumerate(vctrls):
-        lv = bits(band, 4, "band")
-        body = [logic_sources(lv), "Vdd vdd 0 {vdd}", f"Vct vctrl 0 {v:.6f}",
-                "Xring vctrl band3 band2 band1 band0 p0 n0 p1 n1 p2 n2 p3 n3 vdd 0 ring",
-                "Xd2s p3 n3 out vdd 0 d2s", "Cload out 0 21f", ring_kick("p0", 0),
-                f".option method={method or METHOD} {OPTIONS}", ".control", "set num_threads=1",
-                f"tran {h}p {tl}n 0 {h}p",
-                f"meas tran ta when v(out)={vh} rise={rises[0]}",
-                f"meas tran tb when v(out)={vh} rise={rises[1]}",
-                f"let f = {rises[1] - rises[0]}/(tb-ta)", 'echo "@@ f $&f"', "quit", ".endc"]
-        r = kspice.run("\n".join(body), c, wd, name=f"osc_{tag}_{i}", cells=CELLS, behav=behav,
-                       parents=["ring"], expect=["f"])
-        out.append(r["f"])
-        cpu += r["_cpu_s"]
-    return out, cpu
+    body = [logic_sources(bits(band, 4, "band")), "Vdd vdd 0 {vdd}", f"Vct vctrl 0 {v:.6f}",
+            "Xring vctrl band3 band2 band1 band0 p0 n0 p1 n1 p2 n2 p3 n3 vdd 0 ring",
+            "Xd2s p3 n3 out vdd 0 d2s", "Cload out 0 21f", ring_kick("p0", 0),
+            f".option method={method or METHOD} {OPTIONS}", ".control", "set num_threads=1",
+            f"tran {h}p {tl:.3f}n 0 {h}p",
+            f"meas tran ta when v(out)={vh} rise={rises[0]}",
+            f"meas tran tb when v(out)={vh} rise={rises[1]}",
+            f"let f = {rises[1] - rises[0]}/(tb-ta)", 'echo "@@ f $&f"', "quit", ".endc"]
+    return "\n".join(body)
 
 
 def search(c, wd, behav):
@@ -216,19 +254,19 @@ def search(c, wd, behav):
             fmid[cand] = f
     band = min((k for k in (b, b + 1) if k in fmid), key=lambda k: abs(math.log(fmid[k] / FTARGET)))
     v0, v1 = vmid - 0.03, vmid + 0.03
-    (f0, f1), t = osc_freq(c, wd, band, [v0, v1], behav, "sec0")
+    (f0, f1), t = osc_freq(c, wd, band, [v0, v1], behav, "sec0", f_est=fmid[band])
     cpu += t
     for it in range(3):       # secant on vctrl
         v2 = v1 + (FTARGET - f1) * (v1 - v0) / (f1 - f0)
         v2 = min(max(v2, 0.05), c["vdd"] - 0.05)
-        (f2,), t = osc_freq(c, wd, band, [v2], behav, f"sec{it + 1}")
+        (f2,), t = osc_freq(c, wd, band, [v2], behav, f"sec{it + 1}", f_est=FTARGET)
         cpu += t
         v0, f0, v1, f1 = v1, f1, v2, f2
         if abs(f2 / FTARGET - 1) < 2e-4:
             break
     # the gain at the lock point, from a pair 15 mV either side (the secant's last pair can be
     # too close together for the frequency's resolution)
-    (fa, fb), t = osc_freq(c, wd, band, [v1 - 0.015, v1 + 0.015], behav, "kvco")
+    (fa, fb), t = osc_freq(c, wd, band, [v1 - 0.015, v1 + 0.015], behav, "kvco", f_est=f1)
     cpu += t
     kvco = (fb - fa) / 0.030
     return band, v1, f1, kvco, cpu
@@ -272,10 +310,10 @@ def ref_pwl(edges_s):
 def core_deck(c, band, vstart, ref_edges, t_en_ns, tstop_ns, behav, with_en, stop_ns=None,
               check=None, end_ns=None):
     """The whole core at N = 16. ref_edges: the reference's rising edges (s), each crossing
-    VDD/2 at its time. check = (t_check_ns, t_meas_ns): the run stops at t_check_ns, measures
-    the divider's frequency over the 8 divider periods after t_meas_ns and goes on only if it is
-    within PULL_TOL_PPM of fref (an open loop keeps the release offset and ends there).
-    end_ns: where the resumed run stops (the end of the lock window, at a corner with no step);
+    VDD/2 at its time. check = (t_check_ns, t_meas_ns, max_ppm): the run stops at t_check_ns,
+    measures the divider's frequency over the 8 divider periods after t_meas_ns and goes on only
+    if it lies below max_ppm above fref (an open loop keeps the release offset and ends there).
+    end_ns: where the resumed run stops (3/4 of a period after the last reference edge);
     tstop_ns stays the same in every core run, so the divider powers up alike."""
     lv = {}
     lv.update(bits(N, 5, "n"))
@@ -294,12 +332,12 @@ def core_deck(c, band, vstart, ref_edges, t_en_ns, tstop_ns, behav, with_en, sto
     vh = 0.5 * vdd
     ctl = ["*"]
     if check:
-        tc, tm = check
+        tc, tm, max_ppm = check
         ctl = [f"meas tran pa when v(div)={vh} rise=1 td={tm}n",
                f"meas tran pb when v(div)={vh} rise=9 td={tm}n",
                f"let ppm = (8/(pb-pa)/{FREF} - 1)*1e6",
                'echo "@@ pull_ppm $&ppm"',
-               f"if abs(ppm) < {PULL_TOL_PPM}",
+               f"if ppm < {max_ppm:.1f}",
                "  delete all"] + ([f"  stop when time > {end_ns}n"] if end_ns else []) + [
                "  resume", "else",
                '  echo "@@ pull_stop 1"', "end"]
@@ -402,18 +440,13 @@ def main():
     band, vstart, fstart, kvco, cpu = search(c, wd, behav)
     print(f"search: band {band}, vctrl {vstart:.4f} V gives {fstart / 1e9:.5f} GHz, "
           f"Kvco {kvco / 1e9:.3f} GHz/V", flush=True)
-    # RV-8: the oscillator at its lock point under the loop's method and step against trap at
-    # 1 ps (the same short deck, 24 cycles measured after 12)
-    (fg,), t1 = osc_freq(c, wd, band, [vstart], behav, "rv8_gear", rises=(12, 36))
-    (ft,), t2 = osc_freq(c, wd, band, [vstart], behav, "rv8_trap", method="trap", step=1.0,
-                         rises=(12, 36))
-    cpu += t1 + t2
+    vsearch = vstart
     # 3. divider phase with the loop open (vctrl held). The whole core's output frequency at the
     # searched vctrl can differ a little from the oscillator alone's: the first phase run
-    # measures it over its last 12 ns and moves vctrl along the gain to the core's 4.0 GHz
+    # measures it over its last FMEAS_NS and moves vctrl along the gain to the core's 4.0 GHz
     # point; RV-12: the second is held OFFSET_PPM of frequency above that point, the value the
     # loop is released from (only a working loop pulls it in), and measures that offset.
-    pre_ns = T_EN_NS + 2.0
+    pre_ns = PHASE_NS
     dv = OFFSET_PPM * 1e-6 * FTARGET / kvco
     vhold = vstart
     for attempt in range(2):
@@ -424,7 +457,7 @@ def main():
         d = read_wave(wd / "wave.txt")
         t, vdiv = d[:, 0], d[:, 2]
         ce = edges(t, d[:, 3], 0.5 * c["vdd"])
-        ce = ce[ce > pre_ns * 1e-9 - 12e-9]
+        ce = ce[ce > (pre_ns - FMEAS_NS) * 1e-9]
         if len(ce) < 20:
             raise kspice.BenchError("phase run: the output is not running")
         fcore = (len(ce) - 1) / (ce[-1] - ce[0])
@@ -447,20 +480,21 @@ def main():
     t_first = de[-1] + k * tdiv
     t_en = t_first - 0.5 * TREF
     i_w0, i_step, n_edges = I_W0, I_STEP, N_EDGES
-    with_step = name in STEP_CORNERS or os.environ.get("KAVLIN_LOOP_STEP") == "1"
+    with_step = (name in STEP_CORNERS) != (os.environ.get("KAVLIN_LOOP_STEP") == "0")
     ref_edges = [t_first + i * TREF - (STEP_S if i >= i_step else 0.0) for i in range(n_edges)]
-    t_check = ref_edges[i_w0] - 1e-9
+    # the pull-in check: 8 divider periods ending CHECK_NS after en
+    t_check = t_en + CHECK_NS * 1e-9 + 0.5e-9
     tstop = TSTOP_NS * 1e-9
-    end_ns = None
-    if not with_step:         # the run ends 3/4 of a period after the window's last edge
+    if not with_step:         # the run ends after the window
         n_edges = i_step
         ref_edges = ref_edges[:n_edges]
-        end_ns = (ref_edges[-1] + 0.75 * TREF) * 1e9
-        print(f"no reference step at {name} (STEP_CORNERS): the run ends after the lock window",
-              flush=True)
-    # 4. the locked run: pull-in, the window, the reference step and its response
+        print(f"no reference step at {name} (KAVLIN_LOOP_STEP=0): the run ends after the lock "
+              f"window", flush=True)
+    end_ns = (ref_edges[-1] + 0.75 * TREF) * 1e9
+    # 4. the locked run: pull-in (its check), the window, the reference step and its response
+    check = (t_check * 1e9, t_check * 1e9 - 33.0, CHECK_FRAC * rel_ppm)
     r = kspice.run(core_deck(c, band, vrel, ref_edges, t_en * 1e9, tstop * 1e9, behav, True,
-                             check=(t_check * 1e9, t_check * 1e9 - 37.0), end_ns=end_ns),
+                             check=check, end_ns=end_ns),
                    c, wd, name="locked", behav=behav, expect=["done", "pull_ppm"])
     cpu += r["_cpu_s"]
     kspice.figure("band", band, "{:d}")
@@ -469,15 +503,23 @@ def main():
     kspice.figure("release_offset_mv", dv * 1e3)
     kspice.figure("release_offset_ppm", rel_ppm)
     kspice.figure("pull_ppm", r["pull_ppm"])
-    kspice.figure("f_gear_ghz", fg / 1e9, "{:.5f}")
-    kspice.figure("f_trap_1ps_ghz", ft / 1e9, "{:.5f}")
-    kspice.figure("gear_vs_trap_pct", (fg / ft - 1) * 100)
     if "pull_stop" in r:
-        print(f"not pulled in: the divider is {r['pull_ppm']:+.0f} ppm off at "
-              f"{(t_check - t_en) * 1e9:.0f} ns after en; the run ended there", flush=True)
+        print(f"not pulled in: the divider is {r['pull_ppm']:+.0f} ppm above fref at "
+              f"{CHECK_NS:.0f} ns after en (limit {check[2]:+.0f}); the run ended there",
+              flush=True)
         kspice.figure("locked", 0, "{:d}")
         kspice.figure("cpu_min", cpu / 60)
         return
+    # RV-8: the oscillator at the searched lock point under the loop's method and step against
+    # trap at 1 ps (the same short deck, 24 cycles measured after 12)
+    (fg,), t1 = osc_freq(c, wd, band, [vsearch], behav, "rv8_gear", rises=(12, 36),
+                         f_est=fstart, margin=0.95)
+    (ft,), t2 = osc_freq(c, wd, band, [vsearch], behav, "rv8_trap", method="trap", step=1.0,
+                         rises=(12, 36), f_est=fstart, margin=0.95)
+    cpu += t1 + t2
+    kspice.figure("f_gear_ghz", fg / 1e9, "{:.5f}")
+    kspice.figure("f_trap_1ps_ghz", ft / 1e9, "{:.5f}")
+    kspice.figure("gear_vs_trap_pct", (fg / ft - 1) * 100)
     d = read_wave(wd / "wave.txt")
     t = d[:, 0]
     vh = 0.5 * c["vdd"]
