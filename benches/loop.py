@@ -105,10 +105,11 @@ TSTOP_NS = T_EN_NS + 4.0 + (N_EDGES + 1.5) * TREF * 1e9
                         # every core run has this end time (the same deck until vctrl is
                         # released); each stops itself earlier (`stop when`): the phase runs
                         # after PHASE_NS, the locked run 3/4 of a period after its last edge
-PHASE_NS = 10.0         # each phase run: the divider has its cycle from about 4 ns (its edges
-FMEAS_NS = 6.0          # came at 0.17, 1.02, 3.28 ns, then every 4.0 ns); the output's frequency
-                        # over the last FMEAS_NS (24 cycles, edges interpolated to ~0.1 ps:
-                        # ~10 ppm against the 1000 ppm release offset)
+PHASE_NS = T_EN_NS + 2.0   # each phase run ends 2 ns after en's time and measures the output's
+FMEAS_NS = 12.0            # frequency over its last 12 ns: the core's frequency is still moving
+                           # in its first 10 ns (at tt, 3.99532 GHz over 4 to 10 ns against
+                           # 3.99954 over 10 to 22 ns, 1055 ppm apart), so a shorter phase run
+                           # would misplace the release offset
 RAMP_PS = 200.0         # supply ramp: the divider's flip-flops have no operating point (uic)
 STEP_PS = 5.0           # 50 steps per 4 GHz cycle
 FF_OPTIONS = "chgtol=1e-16"   # at ff (-40 C) the whole core stalls ("Timestep too small") at a
