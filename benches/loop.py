@@ -11,27 +11,32 @@ There is no sequencer in this bench, so it sets what the sequencer will set:
      holds it OFFSET_PPM of frequency above (RV-12: an offset that only a working loop pulls in)
      and gives the divider's phase and the release offset as measured;
   4. the locked run, one ngspice run: the same start, the reference placed so that its rising
-     edges meet the divider's, en raised on a falling reference edge; a pull-in of PULL_NS, at
-     whose end the run stops and goes on (`resume`) only if the divider is within PULL_TOL_PPM
-     of fref (an open loop, which keeps the release offset, ends there: it costs the pull-in
-     only); then the 64-cycle lock window (RV-3: after the pull-in transient); then, at the
-     window's end, the reference advanced by 100 ps and 125 reference cycles (0.5 us) of its
-     response (item 5 of issue 6, row model_match);
-  5. the same step in the real-number model (benches/lib/modelrun.py), its parameters measured
+     edges meet the divider's, en raised on a falling reference edge; CHECK_NS after en the run
+     stops and goes on (`resume`) only if the divider's frequency has left the release offset
+     (below CHECK_FRAC of it: an open loop, which keeps it, ends there and costs the first
+     half of the pull-in only); the pull-in ends PULL_NS after en; then the 64-cycle lock window
+     (RV-3: after the pull-in transient); then, at the window's end, the reference advanced by
+     100 ps and 125 reference cycles (0.5 us) of its response (item 5 of issue 6, row
+     model_match), at every corner; the run stops 3/4 of a period after the last one;
+  5. RV-8's two oscillator runs (after the check, so that an open loop does not pay for them);
+  6. the same step in the real-number model (benches/lib/modelrun.py), its parameters measured
      in this run at this corner.
-Trim is the power-up code 160 (before trim). Gear at 5 ps; at ff with chgtol = 1e-16 (the note
-on the ff stall).
+Every run lasts as long as its measures need (the note on the loop bench's CPU). Trim is the
+power-up code 160 (before trim). Gear at 5 ps; at ff with chgtol = 1e-16 (the note on the ff
+stall).
 
 Figures (specification, "Rows and figures", and the design review's tests):
   locked            1 when, over the 64 reference cycles of the lock window, every divider rising
                     edge lies within +-20 ps of its mean offset from the reference's rising edge
                     and the output's mean frequency is within 100 ppm of N fref; an open loop
-                    reads 0 (it keeps the ~1000 ppm release offset: the run ends after the
-                    pull-in, or the window's frequency fails)
+                    reads 0 (it keeps the ~1000 ppm release offset: the run ends at the
+                    pull-in check, or the window's frequency fails)
   release_offset_ppm, release_offset_mv   the release offset as measured in the second phase
                     run, and in vctrl (from this corner's Kvco)
-  pull_ppm          the divider's frequency error over 8 periods at the pull-in's end (an open
-                    loop reads about release_offset_ppm)
+  pull_ppm          the divider's frequency error over the 8 periods before the pull-in check
+                    (an open loop reads about release_offset_ppm; the working loop at tt, in the
+                    sign-off run of e1e671b, about -60 ppm there, on its way through its
+                    frequency overshoot)
   offset_ps, offset_spread_ps, freq_error_ppm, offset_drift_ps   the window's mean
                     divider-minus-reference offset, its largest deviation, the output's
                     frequency error and the drift of the offset over the window (mean of its
@@ -111,12 +116,14 @@ FMEAS_NS = 12.0            # frequency over its last 12 ns: the core's frequency
                            # 3.99954 over 10 to 22 ns, 1055 ppm apart), so a shorter phase run
                            # would misplace the release offset
 RAMP_PS = 200.0         # supply ramp: the divider's flip-flops have no operating point (uic)
-STEP_PS = 5.0           # 50 steps per 4 GHz cycle
+STEP_PS = 5.0           # 50 steps per 4 GHz cycle; ngspice takes every step at this cap, and the
+                        # whole core stalls at 6, 7 and 10 ps at tt (the note on its CPU)
 FF_OPTIONS = "chgtol=1e-16"   # at ff (-40 C) the whole core stalls ("Timestep too small") at a
                               # prescaler or divider edge with default tolerances, at 5, 4, 3.5
-                              # and 3 ps steps (at 0.43, 1.3, 15 and 1.5 ns); a charge tolerance
-                              # of 1e-16 runs through, at about 2.7 times the CPU (the loop note
-                              # on the ff stall; design review RV-5 stays open)
+                              # and 3 ps steps (at 0.43, 1.3, 15 and 1.5 ns), and with
+                              # reltol = 1e-4 (0.72 ns); a charge tolerance of 1e-16 runs through,
+                              # at 3 to 4 times the CPU per ns (the loop note on the ff stall,
+                              # second attempt; design review RV-5 stays open)
 METHOD = "gear"         # trap stalls at a TSPC edge of the divider ("Timestep too small");
                         # the search and the loop runs use the same method
 OPTIONS = os.environ.get("KAVLIN_LOOP_OPTIONS", "rshunt=1e10")
