@@ -6,12 +6,14 @@ There is no sequencer in this bench, so it sets what the sequencer will set:
      0.50 VDD, the band-search tap) for the band whose frequency is nearest 4.0 GHz;
   2. vctrl: a secant search in that band for 4.0 GHz (oscillator alone), and the local gain
      Kvco from a pair 15 mV either side (design review, RV-1);
-  3. two short runs of the whole core with en = 0 (pumps off, vctrl and the filter's capacitors
-     started by .ic and held): the first moves vctrl to the core's own 4.0 GHz point, the second
-     holds it OFFSET_PPM of frequency above (RV-12: an offset that only a working loop pulls in)
-     and gives the divider's phase and the release offset as measured;
-  4. the locked run, one ngspice run: the same start, the reference placed so that its rising
-     edges meet the divider's, en raised on a falling reference edge; CHECK_NS after en the run
+  3. a short run of the whole core with en = 0 (pumps off, vctrl and the filter's capacitors
+     started by .ic and held, PHASE_NS long): it moves vctrl to the core's own 4.0 GHz point
+     and gives the divider's phase;
+  4. the locked run, one ngspice run: the same start with vctrl held OFFSET_PPM of frequency
+     above that point until 2 ns before en (RV-12: an offset that only a working loop pulls in;
+     the run measures it), the reference placed so that its rising edges meet the divider's
+     (the phase run's edges in the ratio of the two frequencies), en raised on a falling
+     reference edge; CHECK_NS after en the run
      stops and goes on (`resume`) only if the divider's frequency has left the release offset
      (below CHECK_FRAC of it: an open loop, which keeps it, ends there and costs the first
      half of the pull-in only); the pull-in ends PULL_NS after en; then the 64-cycle lock window
@@ -31,8 +33,9 @@ Figures (specification, "Rows and figures", and the design review's tests):
                     and the output's mean frequency is within 100 ppm of N fref; an open loop
                     reads 0 (it keeps the ~1000 ppm release offset: the run ends at the
                     pull-in check, or the window's frequency fails)
-  release_offset_ppm, release_offset_mv   the release offset as measured in the second phase
-                    run, and in vctrl (from this corner's Kvco)
+  release_offset_ppm, release_offset_mv   the release offset as measured in the locked run
+                    over the 8 ns before vctrl is released, and in vctrl (from this corner's
+                    Kvco)
   pull_ppm          the divider's frequency error over the 8 periods before the pull-in check
                     (an open loop reads about release_offset_ppm; the working loop at tt, in the
                     sign-off run of e1e671b, about -60 ppm there, on its way through its
@@ -110,11 +113,12 @@ TSTOP_NS = T_EN_NS + 4.0 + (N_EDGES + 1.5) * TREF * 1e9
                         # every core run has this end time (the same deck until vctrl is
                         # released); each stops itself earlier (`stop when`): the phase runs
                         # after PHASE_NS, the locked run 3/4 of a period after its last edge
-PHASE_NS = T_EN_NS + 2.0   # each phase run ends 2 ns after en's time and measures the output's
-FMEAS_NS = 12.0            # frequency over its last 12 ns: the core's frequency is still moving
-                           # in its first 10 ns (at tt, 3.99532 GHz over 4 to 10 ns against
-                           # 3.99954 over 10 to 22 ns, 1055 ppm apart), so a shorter phase run
-                           # would misplace the release offset
+PHASE_NS = 16.0         # the phase run ends here and measures the output's frequency over its
+FMEAS_NS = 8.0          # last FMEAS_NS (the locked run measures the release offset over the
+                        # FMEAS_NS before vctrl is released): the core's frequency still moves in
+                        # its first 10 ns (at tt, 3.99532 GHz over 4 to 10 ns against 3.99954
+                        # over 10 to 22 ns; +921 ppm over 10 to 14 ns and +1002 over 14 to 18 ns
+                        # with vctrl held 1000 ppm high)
 RAMP_PS = 200.0         # supply ramp: the divider's flip-flops have no operating point (uic)
 STEP_PS = 5.0           # 50 steps per 4 GHz cycle; ngspice takes every step at this cap, and the
                         # whole core stalls at 6, 7 and 10 ps at tt (the note on its CPU)
@@ -450,42 +454,40 @@ def main():
           f"Kvco {kvco / 1e9:.3f} GHz/V", flush=True)
     vsearch = vstart
     # 3. divider phase with the loop open (vctrl held). The whole core's output frequency at the
-    # searched vctrl can differ a little from the oscillator alone's: the first phase run
-    # measures it over its last FMEAS_NS and moves vctrl along the gain to the core's 4.0 GHz
-    # point; RV-12: the second is held OFFSET_PPM of frequency above that point, the value the
-    # loop is released from (only a working loop pulls it in), and measures that offset.
-    pre_ns = PHASE_NS
+    # searched vctrl can differ a little from the oscillator alone's: the phase run measures it
+    # over its last FMEAS_NS and moves vctrl along the gain to the core's 4.0 GHz point; RV-12:
+    # the locked run holds vctrl OFFSET_PPM of frequency above that point, the value the loop is
+    # released from (only a working loop pulls it in), and measures that offset itself before
+    # the release.
     dv = OFFSET_PPM * 1e-6 * FTARGET / kvco
-    vhold = vstart
-    for attempt in range(2):
-        r = kspice.run(core_deck(c, band, vhold, [], T_EN_NS, TSTOP_NS, behav, False,
-                                 stop_ns=pre_ns), c, wd,
-                       name=f"phase{attempt}", behav=behav, expect=["done"])
-        cpu += r["_cpu_s"]
-        d = read_wave(wd / "wave.txt")
-        t, vdiv = d[:, 0], d[:, 2]
-        ce = edges(t, d[:, 3], 0.5 * c["vdd"])
-        ce = ce[ce > (pre_ns - FMEAS_NS) * 1e-9]
-        if len(ce) < 20:
-            raise kspice.BenchError("phase run: the output is not running")
-        fcore = (len(ce) - 1) / (ce[-1] - ce[0])
-        print(f"phase run {attempt}: vctrl {vhold:.5f} V gives {fcore / 1e9:.5f} GHz in the core",
-              flush=True)
-        if attempt == 0:
-            vstart = vhold + (FTARGET - fcore) / kvco     # the core's 4.0 GHz point
-            vhold = vstart + dv
-    vrel = vhold
-    rel_ppm = (fcore / FTARGET - 1) * 1e6
+    r = kspice.run(core_deck(c, band, vstart, [], T_EN_NS, TSTOP_NS, behav, False,
+                             stop_ns=PHASE_NS), c, wd, name="phase", behav=behav, expect=["done"])
+    cpu += r["_cpu_s"]
+    d = read_wave(wd / "wave.txt")
+    t, vdiv = d[:, 0], d[:, 2]
+    ce = edges(t, d[:, 3], 0.5 * c["vdd"])
+    ce = ce[ce > (PHASE_NS - FMEAS_NS) * 1e-9]
+    if len(ce) < 20:
+        raise kspice.BenchError("phase run: the output is not running")
+    fcore = (len(ce) - 1) / (ce[-1] - ce[0])
+    print(f"phase run: vctrl {vstart:.5f} V gives {fcore / 1e9:.5f} GHz in the core", flush=True)
+    vphase = vstart
+    vstart = vphase + (FTARGET - fcore) / kvco     # the core's 4.0 GHz point
+    vrel = vstart + dv
+    frel = fcore + kvco * (vrel - vphase)          # the output's frequency at vrel, by the gain
     de = edges(t, vdiv, 0.5 * c["vdd"])
     if len(de) < 2:
         raise kspice.BenchError("phase run: fewer than two divider edges")
-    tdiv = N / fcore          # the divider's period from the core's measured output frequency
-                              # (its first intervals, while it powers up, are not periods)
+    # the locked run is the same deck as the phase run until vctrl is released, but held at vrel
+    # from the start: its divider edges come earlier in the ratio of the two frequencies (both
+    # runs start alike from the supply ramp), and its period is N / frel (the first intervals,
+    # while the divider powers up, are not periods)
+    de_rel = de[-1] * fcore / frel
+    tdiv = N / frel
     # the first reference rising edge after en (en rises on a falling reference edge, half a
-    # period before) is placed on the divider's predicted edge; the deck is the same as the
-    # second phase run's until vctrl is released
-    k = math.ceil((T_EN_NS * 1e-9 + 0.5 * TREF - de[-1]) / tdiv)
-    t_first = de[-1] + k * tdiv
+    # period before) is placed on the divider's predicted edge
+    k = math.ceil((T_EN_NS * 1e-9 + 0.5 * TREF - de_rel) / tdiv)
+    t_first = de_rel + k * tdiv
     t_en = t_first - 0.5 * TREF
     i_w0, i_step, n_edges = I_W0, I_STEP, N_EDGES
     with_step = (name in STEP_CORNERS) != (os.environ.get("KAVLIN_LOOP_STEP") == "0")
@@ -500,11 +502,25 @@ def main():
               f"window", flush=True)
     end_ns = (ref_edges[-1] + 0.75 * TREF) * 1e9
     # 4. the locked run: pull-in (its check), the window, the reference step and its response
-    check = (t_check * 1e9, t_check * 1e9 - 33.0, CHECK_FRAC * rel_ppm)
+    check = (t_check * 1e9, t_check * 1e9 - 33.0, CHECK_FRAC * OFFSET_PPM)
     r = kspice.run(core_deck(c, band, vrel, ref_edges, t_en * 1e9, tstop * 1e9, behav, True,
                              check=check, end_ns=end_ns),
                    c, wd, name="locked", behav=behav, expect=["done", "pull_ppm"])
     cpu += r["_cpu_s"]
+    d = read_wave(wd / "wave.txt")
+    t = d[:, 0]
+    vh = 0.5 * c["vdd"]
+    # the release offset: the output's frequency over the FMEAS_NS before vctrl is released
+    t_rel = t_en - 2e-9
+    ce = edges(t, d[:, 3], vh)
+    ce = ce[(ce > t_rel - FMEAS_NS * 1e-9) & (ce < t_rel)]
+    if len(ce) < 20:
+        raise kspice.BenchError("locked run: the output is not running before the release")
+    rel_ppm = ((len(ce) - 1) / (ce[-1] - ce[0]) / FTARGET - 1) * 1e6
+    de = edges(t, d[:, 2], vh)
+    de = de[de > t_en]
+    print(f"locked run: released at {rel_ppm:+.0f} ppm; the first divider edge after en came "
+          f"{(de[0] - t_first) * 1e12:+.1f} ps after the reference's", flush=True)
     kspice.figure("band", band, "{:d}")
     kspice.figure("vctrl_start_v", vstart)
     kspice.figure("kvco_ghz_per_v", kvco / 1e9)
@@ -528,9 +544,6 @@ def main():
     kspice.figure("f_gear_ghz", fg / 1e9, "{:.5f}")
     kspice.figure("f_trap_1ps_ghz", ft / 1e9, "{:.5f}")
     kspice.figure("gear_vs_trap_pct", (fg / ft - 1) * 100)
-    d = read_wave(wd / "wave.txt")
-    t = d[:, 0]
-    vh = 0.5 * c["vdd"]
     re_ = edges(t, d[:, 1], vh)
     de = edges(t, d[:, 2], vh)
     ce = edges(t, d[:, 3], vh)
