@@ -53,3 +53,13 @@ moved to 74 ns after en, so that an open loop ends there, and RV-8's two oscilla
 it. The phase runs stay 22 ns: the core's frequency still moves in its first 10 ns (3.99532 GHz
 over 4 to 10 ns at tt against 3.99954 GHz over 10 to 22 ns), so a shorter one misplaces the
 release offset.
+
+**Result.** `python3 benches/loop.py --corner tt`, commit 55450c5: 46.1 CPU minutes (locked
+run 43.2, phase run 0.6, oscillator and model runs 2.3), locked = 1, step_error_pct 9.11;
+at ss, same commit: 44.0 CPU minutes, locked = 1, step_error_pct 8.26. The same bench at
+commit 9052161 (two phase runs of 22 ns) took 45.3 at tt, against 57.8 in the sign-off run.
+With the planted fault pfd_en_low at tt (commit 55450c5, patched copy) the run ends at the
+pull-in check: locked = 0 at 5.84 CPU minutes. ff was not run: at chgtol = 1e-16 the whole
+core costs about 11 CPU s per ns (the sign-off run's phase runs), so the locked run with the
+step would take about 170 CPU minutes. The 25-minute target is not met: a 5 ps cap leaves
+the locked run at about 43 minutes at tt.
