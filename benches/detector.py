@@ -173,15 +173,13 @@ def main():
     print(f"# detector ({name}): stand-ins {behav if behav else 'none'}; transistor red and pfd")
     vec = ["v(ref)", "v(div)", "v(refm)", "v(divm)", "v(up)", "v(upb)", "v(dn)", "v(dnb)",
            "v(up2)", "v(dn2)", "i(vddd)"]
-    trims = "\n".join(f"Vtr{i} trim{i} 0 {{{'vdd' if (160 >> i) & 1 else '0'}}}" for i in range(8))
+    trims = redlib.trim_sources(160)
     body = f"""
 Vddd vdd 0 {{vdd}}
 Ven en 0 PWL({redlib.level_pwl(en_changes, 0)})
 Vre red_en 0 PWL({redlib.level_pwl(re_changes, 1)})
 Vref ref 0 PWL({redlib.clock_pwl(ref)})
 Vdiv div 0 PWL({redlib.clock_pwl(div)})
-Xred ref div up dn en red_en refm divm up2 dn2 vdd 0 red
-Xpfd refm divm en up upb dn dnb vdd 0 pfd
 * real load (RV-11): cp_main with cp_amp on dump, cp_aux, on their own supply (power_uw is the
 * detectors' alone), ib from ideal sources, vctrl on an ideal source, code 160
 Vddp vddp 0 {{vdd}}
@@ -189,21 +187,7 @@ Vvc vctrl 0 0.35
 Iib0 vddp ibm 5u
 Iib1 vddp iba 5u
 {trims}
-Xcp up upb dn dnb trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 ibm vctrl dump vbpc vbnc vddp 0 cp_main
-Xamp vctrl dump iba vddp 0 cp_amp
-Xaux up2 dn2 vbpc vbnc vctrl vddp 0 cp_aux
-* wire between blocks
-Cup up 0 {{0.15f*cspread}}
-Cupb upb 0 {{0.15f*cspread}}
-Cdn dn 0 {{0.15f*cspread}}
-Cdnb dnb 0 {{0.15f*cspread}}
-Crefm refm 0 {{0.15f*cspread}}
-Cdivm divm 0 {{0.15f*cspread}}
-Cup2 up2 0 {{0.15f*cspread}}
-Cdn2 dn2 0 {{0.15f*cspread}}
-Cdump dump 0 {{0.15f*cspread}}
-Cvbpc vbpc 0 {{0.15f*cspread}}
-Cvbnc vbnc 0 {{0.15f*cspread}}
+{redlib.instances(bias=False, pump_vdd="vddp", ib=("ibm", "iba"))}
 {redlib.TRAN_OPTIONS}
 .control
 tran 5p {tstop:.6e} 0 20p

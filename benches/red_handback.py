@@ -74,8 +74,7 @@ def plan(sign):
 
 
 def deck(c, ref, div, en):
-    trims = "\n".join(f"Vtr{i} trim{i} 0 {{{'vdd' if (TRIM >> i) & 1 else '0'}}}"
-                      for i in range(8))
+    trims = redlib.trim_sources(TRIM)
     # the en-low cycle has no reference or divided edge (its slot stays low)
     ref_on = [r for r, x in zip(ref, div) if x is not None]
     div_on = sorted(x for x in div if x is not None)
@@ -90,26 +89,7 @@ Vdiv div 0 PWL({redlib.clock_pwl(div_on)})
 Vct vctrl 0 {VCTRL}
 Vib2 ib2 0 0.35
 {trims}
-Xbias bias_en ib0 ib1 ib2 vdd 0 bias
-Xred ref div up dn en red_en refm divm up2 dn2 vdd 0 red
-Xpfd refm divm en up upb dn dnb vdd 0 pfd
-Xcp up upb dn dnb trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 ib0 vctrl dump vbpc vbnc vdd 0 cp_main
-Xamp vctrl dump ib1 vdd 0 cp_amp
-Xaux up2 dn2 vbpc vbnc vctrl vdd 0 cp_aux
-* wire load on the nets between blocks
-Cw_refm refm 0 {{0.15f*cspread}}
-Cw_divm divm 0 {{0.15f*cspread}}
-Cw_up up 0 {{0.15f*cspread}}
-Cw_upb upb 0 {{0.15f*cspread}}
-Cw_dn dn 0 {{0.15f*cspread}}
-Cw_dnb dnb 0 {{0.15f*cspread}}
-Cw_up2 up2 0 {{0.15f*cspread}}
-Cw_dn2 dn2 0 {{0.15f*cspread}}
-Cw_ib0 ib0 0 {{0.15f*cspread}}
-Cw_ib1 ib1 0 {{0.15f*cspread}}
-Cw_dump dump 0 {{0.15f*cspread}}
-Cw_vbpc vbpc 0 {{0.15f*cspread}}
-Cw_vbnc vbnc 0 {{0.15f*cspread}}
+{redlib.instances()}
 {redlib.TRAN_OPTIONS}
 .control
 tran 5p {tstop:.6e} 0 20p

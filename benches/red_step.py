@@ -63,8 +63,7 @@ T0 = 1e-9                # first rising reference edge
 
 
 def deck(red_en, lpf_nodes, cycles):
-    trims = "\n".join(f"Vtr{i} trim{i} 0 {{{'vdd' if (TRIM >> i) & 1 else '0'}}}"
-                      for i in range(8))
+    trims = redlib.trim_sources(TRIM)
     ts = T0 + STEP_AT * T - T / 2
     fdev = STEP_CYC / (STEP_LEN * T)
     tstop = T0 + cycles * T
@@ -92,30 +91,7 @@ Vp np 0 PWL({phase_pwl()})
 Bx 0 nx I = 1e-13*{KVCO:.6e}*0.1*tanh((v(vctrl)-{V0})/0.1)*min(time*1e12, 1)
 Cx nx 0 1e-12
 Bdiv div 0 V = {{vdd}}*0.5*(1+tanh(50*sin(2*pi*({F0:.6e}*(time-{T0}) + 10*v(nx))/{N})))
-Xbias bias_en ib0 ib1 ib2 vdd 0 bias
-Xred ref div up dn en red_en refm divm up2 dn2 vdd 0 red
-Xpfd refm divm en up upb dn dnb vdd 0 pfd
-Xcp up upb dn dnb trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 ib0 vctrl dump vbpc vbnc vdd 0 cp_main
-Xamp vctrl dump ib1 vdd 0 cp_amp
-Xaux up2 dn2 vbpc vbnc vctrl vdd 0 cp_aux
-Xlpf vctrl vdd 0 lpf
-* wire load on the nets between blocks
-Cw_ref ref 0 {{0.15f*cspread}}
-Cw_div div 0 {{0.15f*cspread}}
-Cw_refm refm 0 {{0.15f*cspread}}
-Cw_divm divm 0 {{0.15f*cspread}}
-Cw_up up 0 {{0.15f*cspread}}
-Cw_upb upb 0 {{0.15f*cspread}}
-Cw_dn dn 0 {{0.15f*cspread}}
-Cw_dnb dnb 0 {{0.15f*cspread}}
-Cw_up2 up2 0 {{0.15f*cspread}}
-Cw_dn2 dn2 0 {{0.15f*cspread}}
-Cw_vctrl vctrl 0 {{0.15f*cspread}}
-Cw_ib0 ib0 0 {{0.15f*cspread}}
-Cw_ib1 ib1 0 {{0.15f*cspread}}
-Cw_dump dump 0 {{0.15f*cspread}}
-Cw_vbpc vbpc 0 {{0.15f*cspread}}
-Cw_vbnc vbnc 0 {{0.15f*cspread}}
+{redlib.instances(lpf=True, clock_wire=True)}
 .ic {ics} v(nx)=0
 {redlib.TRAN_OPTIONS}
 .control

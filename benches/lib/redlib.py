@@ -1,5 +1,6 @@
-"""Helpers shared by the detector benches (detector, red_range, red_step): cell choice,
-ideal clock sources with edges at given times, and waveform edges."""
+"""Helpers shared by the detector benches (detector, red_range, red_step, red_handback): cell
+choice, the detector-and-pump instance block, ideal clock sources with edges at given times, and
+waveform edges."""
 import pathlib
 import numpy as np
 import kspice
@@ -20,6 +21,44 @@ def choose_cells(names):
     if behav & {"cp_main", "cp_aux"}:
         behav |= {"cp_main", "cp_aux"} & set(names)
     return sorted(behav)
+
+
+def trim_sources(code):
+    """Ideal sources on the pump's trim inputs trim0..trim7 for a trim code."""
+    return "\n".join(f"Vtr{i} trim{i} 0 {{{'vdd' if (code >> i) & 1 else '0'}}}"
+                     for i in range(8))
+
+
+WIRE = "{0.15f*cspread}"     # wire load on a net between blocks (specification, "Conditions")
+
+
+def instances(bias=True, lpf=False, pump_vdd="vdd", ib=("ib0", "ib1"), clock_wire=False):
+    """The detector-and-pump instance lines as the core connects them: red, pfd, cp_main (trim
+    on trim7..trim0, output on vctrl), cp_amp on the dump node, cp_aux; with bias (ib0, ib1 from
+    bias_en's bias cell) or, with bias=False, the pumps' reference currents on the nodes `ib`
+    from the deck's own sources; with lpf, the loop filter on vctrl.  The pumps sit on pump_vdd
+    (a deck that measures the detectors' own power feeds them apart).  Then the wire load on
+    every net between these blocks (ref and div too with clock_wire, for a deck whose clocks do
+    not come from an ideal source)."""
+    i0, i1 = ib
+    lines = []
+    if bias:
+        lines.append("Xbias bias_en ib0 ib1 ib2 vdd 0 bias")
+    lines += [
+        "Xred ref div up dn en red_en refm divm up2 dn2 vdd 0 red",
+        "Xpfd refm divm en up upb dn dnb vdd 0 pfd",
+        "Xcp up upb dn dnb trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 "
+        f"{i0} vctrl dump vbpc vbnc {pump_vdd} 0 cp_main",
+        f"Xamp vctrl dump {i1} {pump_vdd} 0 cp_amp",
+        f"Xaux up2 dn2 vbpc vbnc vctrl {pump_vdd} 0 cp_aux"]
+    if lpf:
+        lines.append("Xlpf vctrl vdd 0 lpf")
+    nets = (["ref", "div"] if clock_wire else []) + \
+        "refm divm up upb dn dnb up2 dn2".split() + (["vctrl"] if lpf else []) + \
+        (["ib0", "ib1"] if bias else []) + ["dump", "vbpc", "vbnc"]
+    lines.append("* wire load on the nets between blocks")
+    lines += [f"Cw_{n} {n} 0 {WIRE}" for n in nets]
+    return "\n".join(lines)
 
 
 def clock_pwl(rise_times, vname="{vdd}", high=None):
