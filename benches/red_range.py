@@ -17,8 +17,9 @@ hand-backs.  Icp is the slope fitted over the cycles with |s| < 0.9 (main pump a
 Figures: range_err_max_pct (worst |I - Icp s| as % of Icp over |dphi| < 4 pi, leaving out two
 cycles either side of each k transition and of each 2 pi crossing), slips (cycles whose average
 current differs from the previous cycle's by more than 0.5 Icp, over the whole sweep),
-k_transitions (up2/dn2 entries and exits; 4 expected), icp_ua; then, with red_en = 0, the +3 pi
-half again: wrap_seen (1 when the current wraps: a drop of more than 0.5 Icp while the lag
+k_transitions (up2/dn2 entries and exits; 4 expected), icp_ua; then, with red_en = 0, the lag from
+0 to +3 pi again (the half in which the current wraps; the way back would add no check):
+wrap_seen (1 when the current wraps: a drop of more than 0.5 Icp while the lag
 grows) and red_off_cp2 (intervals of up2 or dn2 above VDD/2 wider than 5 ps, a level held high
 from the start or to the end included, 0 expected: design review RV-14, a second pump held on
 has no edge to count; it catches up2 or dn2 stuck high).  The two runs go in two ngspice processes.
@@ -39,15 +40,22 @@ PEAK = 1.5 * T
 VCTRL = 0.35
 TRIM = 160
 CELLS = ["red", "pfd", "cp_main", "cp_amp", "cp_aux", "bias"]
+# Largest time step: between the clocks' edges nothing switches (the pumps hold a steady
+# current into the ideal vctrl source), so the step there is bounded only by this; at the edges
+# the step control and the sources' breakpoints set it (a few fs to a few ps).
+TMAX = 100e-12
 
 
 def lags(full):
+    """Lag of each divided edge on its reference edge: four cycles at 0 (the path delay is read
+    there), then with full (red_en = 1) 0 to +PEAK and back, 0 to -PEAK and back, two cycles at
+    0; without (red_en = 0) 0 to +PEAK only, the half where the wrap shows (the lag growing)."""
     n = int(round(PEAK / STEP))
-    leg = [i * STEP for i in range(1, n + 1)] + [i * STEP for i in range(n - 1, -1, -1)]
-    out = [0.0] * 4 + leg
-    if full:
-        out += [-x for x in leg]
-    return out + [0.0] * 2
+    rise = [i * STEP for i in range(1, n + 1)]
+    if not full:
+        return [0.0] * 4 + rise
+    leg = rise + [i * STEP for i in range(n - 1, -1, -1)]
+    return [0.0] * 4 + leg + [-x for x in leg] + [0.0] * 2
 
 
 def deck(c, lag, red_en):
@@ -69,7 +77,7 @@ Vib2 ib2 0 0.35
 {redlib.instances()}
 {redlib.TRAN_OPTIONS}
 .control
-tran 5p {tstop:.6e} 0 20p
+tran 20p {tstop:.6e} 0 {TMAX:.3e}
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
