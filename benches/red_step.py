@@ -16,12 +16,14 @@ divider in this deck (B-sources, never in spice/):
 Kvco and v0 are the transistor oscillator's gain and 4.0 GHz point at this corner, measured in
 this run (design review, RV-6) by the loop bench's oscillator search (ring + bank + d2s alone:
 the band nearest 4.0 GHz at 0.50 VDD, a secant on vctrl in it, the local slope from a pair
-15 mV either side); the log prints them.  The loop starts locked at N = 16 (vctrl and the filter's
-capacitors at v0, div on ref), the pumps are enabled on a falling reference edge, the step
-starts at 20 reference periods and the run lasts 150 reference periods with range extension
-on (0.52 us after the step; the last 64 are the locked window) and 90 with it off (enough to
-read the slip).  The maximum step is 10 ps: the closed B-source divider stalled the step at
-20 and 40 ps.  Both runs go in two ngspice processes at once.
+15 mV either side; each oscillator run stops soon after the edge its measure reads); the log
+prints them.  The loop starts locked at N = 16 (vctrl and the filter's capacitors at v0, div
+on ref), red_en rises while en is still low, the pumps are enabled on a falling reference
+edge, the step starts at 6 reference periods and the run lasts 90 reference periods with
+range extension on (k is back at 0 within about 7 periods of the step; the last 64 are the
+window) and 38 with it off (enough to read the slip).  The maximum step is 10 ps: the closed
+B-source divider stalled the step at 20 and 40 ps.  Both runs go in two ngspice processes at
+once.
 
 Figures: slips_red_on, slips_red_off (whole reference cycles lost: the final ref - div phase,
 p - x/16, rounded; 0 = no cycle slip; 1 is expected with red_en = 0), cp2_pulses_locked
@@ -31,9 +33,11 @@ held on through the window counts (design review, RV-14: it catches up2 stuck hi
 count of rising edges missed); up2_high_ps and dn2_high_ps, their time above VDD/2 there),
 osc_band, osc_v0_v, osc_kvco_ghz_per_v (this corner's oscillator, RV-6), err_peak_pi (largest
 ref - div phase error, in pi, red on), final_err_ps (mean divided edge minus reference edge
-at VDD/2 over the last 8 cycles, red on; the reference's PWL edge crosses VDD/2 10 ps after its
+at VDD/2 over the last 8 cycles, red on: the loop's slow tail is still settling there, -14 ps at
+150 cycles at tt, so it is a reading of the run's end, not a static phase error; the reference's PWL edge crosses VDD/2 10 ps after its
 start, the divider's at its phase), k_transitions_on.
 """
+import math
 import os
 import pathlib
 import resource
@@ -52,9 +56,16 @@ N = 16
 F0 = 4.0e9
 KVCO = None             # measured at the bench's corner in main() (RV-6)
 V0 = None
-CYCLES = int(os.environ.get("KAVLIN_STEP_CYCLES", "150"))      # red on
-CYCLES_OFF = int(os.environ.get("KAVLIN_STEP_CYCLES_OFF", "90"))  # red off: to read the slip
-STEP_AT = 20
+# Lengths in reference cycles.  Before the step the loop is placed at lock and the phase error
+# drifts by 0.003 cycles over 16 cycles (tt), so 6 cycles do.  With red on, k is back at 0 7
+# cycles after the step starts (tt); the 64-cycle window starts 20 cycles after it.  With red
+# off the error is within 1 +- 0.15 cycles from 8 cycles after the step (tt), so 32 cycles
+# read the slip.  (The first build ran 20 cycles before the step, 150 and 90 in all.)
+STEP_AT = 6
+CYCLES = int(os.environ.get("KAVLIN_STEP_CYCLES", str(STEP_AT + 20 + 64)))      # red on
+CYCLES_OFF = int(os.environ.get("KAVLIN_STEP_CYCLES_OFF", str(STEP_AT + 32)))  # red off
+TMAX_PS = float(os.environ.get("KAVLIN_STEP_TMAX_PS", "10"))   # see the note on convergence
+T_RED_EN = 0.5e-9        # red_en rises here in the red-on run, with en still low
 STEP_CYC = 1.5           # 3 pi
 STEP_LEN = 3             # over three reference periods
 TRIM = 160
@@ -68,10 +79,15 @@ def deck(red_en, lpf_nodes, cycles):
     fdev = STEP_CYC / (STEP_LEN * T)
     tstop = T0 + cycles * T
     ics = " ".join(f"v({n})={V0}" for n in ["vctrl"] + lpf_nodes)
+    # red_en is low at the operating point and rises at T_RED_EN, while en is still low (k held
+    # at 0): the operating point is the red-off run's (with red_en high from the start it failed
+    # at ff, design review RV-5; note on it), and setting red_en before CLOSE is a sequence the
+    # logic has (the register written while the loop is open)
+    red_en_src = (f"PWL(0 0 {T_RED_EN:.4e} 0 {T_RED_EN + 20e-12:.4e} {{vdd}})" if red_en else "0")
     return f"""
 Vddd vdd 0 {{vdd}}
 Ven en 0 PWL(0 0 {T0 + T / 2 + 0.1e-9:.6e} 0 {T0 + T / 2 + 0.12e-9:.6e} {{vdd}})
-Vre red_en 0 {{{'vdd' if red_en else '0'}}}
+Vre red_en 0 {red_en_src}
 Vbe bias_en 0 {{vdd}}
 Vib2 ib2 0 0.35
 {trims}
@@ -95,7 +111,7 @@ Bdiv div 0 V = {{vdd}}*0.5*(1+tanh(50*sin(2*pi*({F0:.6e}*(time-{T0}) + 10*v(nx))
 .ic {ics} v(nx)=0
 {redlib.TRAN_OPTIONS}
 .control
-tran 5p {tstop:.6e} 0 10p
+tran 5p {tstop:.6e} 0 {TMAX_PS:g}p
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
@@ -134,6 +150,88 @@ def phase_pwl():
             f"{T0 + (CYCLES + 1) * T:.7e} {STEP_CYC}")
 
 
+# The oscillator search of the loop bench (design review RV-1, RV-6), with each oscillator run
+# stopped soon after the rising edge that its measure needs: the loop bench's runs last 10 ns,
+# and the 7th rise comes at 1.5 to 2.1 ns at tt (3.2 to 4.5 GHz), so the rest is never read.
+# A run stops at OSC_STOP_NS; one whose 7th rise comes later (a slower band) is run again to
+# the loop bench's 10 ns.  The transient up to the stop is the same as in the longer run (the
+# same step and breakpoints), so the frequencies are the loop bench's.
+OSC_STOP_NS = (3, 10)
+
+
+def osc_freq(c, wd, band, vctrls, behav, tag, rises=(3, 7)):
+    """Oscillator alone (ring + d2s + 21 fF), as the loop bench's osc_freq: output frequency at
+    each vctrl, in Hz, one ngspice run each."""
+    out, cpu = [], 0.0
+    vh = 0.5 * c["vdd"]
+    h = loop.step_ps(c)
+    for i, v in enumerate(vctrls):
+        for n_try, tl in enumerate(OSC_STOP_NS):
+            body = [loop.logic_sources(loop.bits(band, 4, "band")), "Vdd vdd 0 {vdd}",
+                    f"Vct vctrl 0 {v:.6f}",
+                    "Xring vctrl band3 band2 band1 band0 p0 n0 p1 n1 p2 n2 p3 n3 vdd 0 ring",
+                    "Xd2s p3 n3 out vdd 0 d2s", "Cload out 0 21f", loop.ring_kick("p0", 0),
+                    f".option method={loop.METHOD} {loop.OPTIONS}", ".control",
+                    "set num_threads=1", f"tran {h}p {tl}n 0 {h}p",
+                    f"meas tran ta when v(out)={vh} rise={rises[0]}",
+                    f"meas tran tb when v(out)={vh} rise={rises[1]}",
+                    f"let f = {rises[1] - rises[0]}/(tb-ta)", 'echo "@@ f $&f"', "quit", ".endc"]
+            r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+            try:
+                r = kspice.run("\n".join(body), c, wd, name=f"osc_{tag}_{i}", cells=loop.CELLS,
+                               behav=behav, parents=["ring"], expect=["f"])
+            except kspice.BenchError:
+                if n_try + 1 == len(OSC_STOP_NS):
+                    raise
+                continue
+            finally:
+                r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+                cpu += (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
+            out.append(r["f"])
+            break
+    return out, cpu
+
+
+def osc_search(c, wd, behav):
+    """The loop bench's search (loop.search): the band nearest 4.0 GHz at 0.50 VDD by a binary
+    search, a secant on vctrl in it, the local slope from a pair 15 mV either side."""
+    cpu = 0.0
+    vmid = 0.5 * c["vdd"]
+    lo, hi = 0, 15
+    fmid = {}
+    while lo < hi:
+        b = (lo + hi + 1) // 2
+        (f,), t = osc_freq(c, wd, b, [vmid], behav, f"b{b}")
+        cpu += t
+        fmid[b] = f
+        if f > loop.FTARGET:
+            hi = b - 1
+        else:
+            lo = b
+    b = lo
+    for cand in (b, b + 1):
+        if 0 <= cand <= 15 and cand not in fmid:
+            (f,), t = osc_freq(c, wd, cand, [vmid], behav, f"b{cand}")
+            cpu += t
+            fmid[cand] = f
+    band = min((k for k in (b, b + 1) if k in fmid),
+               key=lambda k: abs(math.log(fmid[k] / loop.FTARGET)))
+    v0, v1 = vmid - 0.03, vmid + 0.03
+    (f0, f1), t = osc_freq(c, wd, band, [v0, v1], behav, "sec0")
+    cpu += t
+    for it in range(3):
+        v2 = v1 + (loop.FTARGET - f1) * (v1 - v0) / (f1 - f0)
+        v2 = min(max(v2, 0.05), c["vdd"] - 0.05)
+        (f2,), t = osc_freq(c, wd, band, [v2], behav, f"sec{it + 1}")
+        cpu += t
+        v0, f0, v1, f1 = v1, f1, v2, f2
+        if abs(f2 / loop.FTARGET - 1) < 2e-4:
+            break
+    (fa, fb), t = osc_freq(c, wd, band, [v1 - 0.015, v1 + 0.015], behav, "kvco")
+    cpu += t
+    return band, v1, f1, (fb - fa) / 0.030, cpu
+
+
 def lpf_internal_nodes():
     """Nodes of the filter's capacitors inside the lpf cell (for .ic at v0)."""
     text = (kspice.ROOT / "spice" / "lpf.sp").read_text()
@@ -154,7 +252,7 @@ def main():
     base = kspice.workdir("red_step") / name
     behav = redlib.choose_cells(CELLS)
     (base / "osc").mkdir(parents=True, exist_ok=True)
-    band, V0, f1, KVCO, cpu_osc = loop.search(c, base / "osc", [])
+    band, V0, f1, KVCO, cpu_osc = osc_search(c, base / "osc", [])
     V0 = round(V0, 6)
     print(f"# oscillator at {name}: band {band}, {f1 / 1e9:.5f} GHz at {V0:.4f} V, "
           f"Kvco {KVCO / 1e9:.3f} GHz/V (local slope, +-15 mV)", flush=True)
