@@ -7,19 +7,20 @@ transistor file is missing; the log names them), vctrl held at 0.35 V by an idea
 current is the pumps' output, trim at the power-up code 160, ideal reference at 250 MHz and an
 ideal divided clock placed edge by edge (the deck of the range-extension bench).
 
-One trial for each hand-back lead d = 0, 5, ..., 120 ps: en low for one reference cycle (k = 0,
-the detector reset), then the divided edge lags the reference by 0.5 T (main pump alone), 1.05 T
-twice (a reference edge finds UP still high: k enters +1), then T - d for two cycles, so the
-divided edge of the hand-back (the first that finds UP low while k = +1) comes d before the next
-reference edge (a third cycle at T - d spaces the trial from the next one's en-low cycle). The
-mirror run negates every lag: k = -1, and the hand-back reference edge comes d before a divided
-edge. The two runs go in two ngspice processes.
+One trial for each hand-back lead d = 0, 5, ..., 120 ps: en low in one reference slot that has
+no clock edge (k = 0, the detector reset; the run starts there, with en low), then the divided
+edge lags the reference by 0.5 T (main pump alone), 1.05 T (the next reference edge finds UP
+still high: k enters +1), then T - d for two cycles: the first divided edge at T - d finds UP low
+while k = +1 (the hand-back) and comes d before the next reference edge, which opens the second
+T - d cycle. The mirror run negates every lag: k = -1 enters at the 1.05 T cycle's divided edge,
+and the hand-back reference edge (the first T - d cycle's) comes d before a divided edge.
+The two runs go in two ngspice processes.
 
 For each cycle the pump current averaged over one period is compared with Icp x s, s the mean
 over the same window of the ideal range-extended detector's state for that trial's edges
 (+1 at every reference edge, -1 at every divided edge, saturating at +-2, started at 0 when en
 rises, the edges delayed by the measured path delay); Icp is fitted over the 0.5 T cycles. A
-trial slips when a cycle around the hand-back (the cycle before it to the one after it) differs
+trial slips when a cycle around the hand-back (the 1.05 T cycle and both T - d cycles) differs
 from Icp x s by more than 0.5 Icp (a lost or doubled edge moves the cycle's charge by about a
 whole Icp x T).
 
@@ -42,9 +43,13 @@ import numpy as np  # noqa: E402
 
 T = redlib.TREF
 LEADS = [5e-12 * i for i in range(25)]       # 0 to 120 ps in 5 ps steps
-PATTERN = [0.5, 1.05, 1.05]                 # lags (T) before the hand-back cycles
-HB_CYCLES = 3                               # cycles at T - d (the last one only spaces the
-                                            # next trial's en-low cycle from the race)
+PATTERN = [0.5, 1.05]                       # lags (T) before the hand-back cycles
+HB_CYCLES = 2                               # cycles at T - d: the hand-back and the race
+EN_LOW = (0.1, 0.35)                        # en low over this part of the en-low slot (T)
+# Largest time step: between the clocks' edges nothing switches (the pumps hold a steady
+# current into the ideal vctrl source; the en-low slot has no edge), so the step there is
+# bounded only by this; at the edges the step control and the sources' breakpoints set it.
+TMAX = 100e-12
 VCTRL = 0.35
 TRIM = 160
 CELLS = ["red", "pfd", "cp_main", "cp_amp", "cp_aux", "bias"]
@@ -63,13 +68,20 @@ def plan(sign):
             tr = t0 + i * T
             ref.append(tr)
             if lag is None:
-                # en low over this cycle: both clocks edge-free around it, k and the detector reset
-                en += [(tr - 0.45 * T, 0), (tr + 0.3 * T, 1)]
+                # en low in this slot, which has no clock edge: k and the detector reset.  It
+                # falls after the last divided edge of the trial before (T - d before this
+                # slot, plus its reset) and rises before the first divided edge of this trial
+                # (0.5 T into the slot on the mirror side); the run starts with en low (DR-4:
+                # the state before CLOSE), so its operating point has the detector in reset.
+                if first:
+                    en.append((tr + EN_LOW[0] * T, 0))
+                en.append((tr + EN_LOW[1] * T, 1))
                 div.append(None)
             else:
                 div.append(tr + sign * lag)
             i += 1
-        trials.append(dict(d=d, first=first, hb=first + 1 + len(PATTERN)))
+        trials.append(dict(d=d, first=first, hb=first + 1 + len(PATTERN),
+                           t_en=t0 + first * T + EN_LOW[1] * T))
     return ref, div, en, trials
 
 
@@ -81,7 +93,7 @@ def deck(c, ref, div, en):
     tstop = ref[-1] + T
     body = f"""
 Vddd vdd 0 {{vdd}}
-Ven en 0 PWL({redlib.level_pwl(en, 1)})
+Ven en 0 PWL({redlib.level_pwl(en, 0)})
 Vre red_en 0 {{vdd}}
 Vbe bias_en 0 {{vdd}}
 Vref ref 0 PWL({redlib.clock_pwl(ref_on)})
@@ -92,7 +104,7 @@ Vib2 ib2 0 0.35
 {redlib.instances()}
 {redlib.TRAN_OPTIONS}
 .control
-tran 5p {tstop:.6e} 0 20p
+tran 20p {tstop:.6e} 0 {TMAX:.3e}
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
@@ -185,12 +197,15 @@ def main():
         pk = redlib.pulses(w["t"], w["up2" if tag == "plus" else "dn2"], V / 2, min_width=5e-12)
         line = []
         for n, tr in enumerate(trials):
-            t_a = runs[tag][0][tr["first"] + 1]
-            t_b = runs[tag][0][tr["hb"]]
+            # from en rising to half a period after the hand-back cycle's reference edge: k
+            # enters at the 1.05 T cycle's second reference edge (+1) or divided edge (-1)
+            t_a = tr["t_en"]
+            t_b = runs[tag][0][tr["hb"]] + T / 2
             if not any(t_a <= p[0] <= t_b for p in pk):
                 missed += 1
-            # the race falls in cycle hb (k = -1: the hand-back reference edge, then the divided
-            # edge d later) or hb + 1 (k = +1); the last cycle meets the next en-low cycle
+            # the race falls in cycle hb - 1 (k = -1: the hand-back reference edge, then the
+            # divided edge d later) or hb + 1 (k = +1: the hand-back divided edge ends cycle
+            # hb, the reference edge d later opens hb + 1); the next slot is en low
             bad = [abs(I - icp * S) / icp for (m, i, I, S) in rows
                    if m == n and tr["hb"] - 1 <= i <= tr["hb"] + 1]
             worst = max(bad)

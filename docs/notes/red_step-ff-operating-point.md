@@ -14,3 +14,13 @@ k flip-flops and their keepers, which have two stable states at the operating po
 **Fix.** Not made in this build: red_step at ff prints no figure (RV-5's "red_step runs at ff"
 stays open). A likely way is to start this deck from a supply ramp (uic) with red's k nodes set
 by .ic at k = 0, as the loop bench starts the whole core.
+
+**Later (red_en low at the operating point).** The red-on run now starts with red_en low (the
+red-off run's operating point) and raises it at 0.5 ns while en is still low. At ff
+(`python3 benches/red_step.py --corner ff`, commit 0281de1: band 4, v0 0.378454 V, Kvco
+8.844 GHz/V) its operating point converges (gmin stepping fails, source stepping succeeds) and
+the red-off run runs through, but the red-on transient stops at 36.4 ns, inside the step, at a
+divided edge with up2 high and vctrl at 0.435 V: "Timestep too small ... trouble with node nx",
+the closed B-source divider's stall of the note on the step bench's convergence, now at a
+10 ps largest step. Not mended: a 5 ps largest step is the next try (it costs about one CPU
+minute more per corner); red_step at ff still prints no figure.
