@@ -10,10 +10,14 @@ RV-6, RV-8).
    codes 64, 112, 160, 208, 255 at 0.22, 0.34, 0.46 V, and cp_aux's, fed by the bias cell; the
    detector's reset pulse with the pumps' switches as load; the oscillator (ring + bank + d2s
    + 21 fF, gear at 5 ps as the transistor loop, RV-8) for every band at the three tap
-   voltages, then for each band whose range (from the quadratic through its taps) can hold one
-   of the targets N x 250 MHz (N = 10..16) at 0.20 to 0.50 V in 50 mV steps, a step within
-   10 mV of a tap left out (nine or ten points with the taps); the filter's R, C1, C2 from
-   spice/lpf.sp with the corner's spreads. They go to the run's parameter folder (params/), read by model/*.sv.
+   voltages, then for each band the loop can lock in (for each N = 10..16, the band the
+   sequencer's search chooses from the frequencies at tap 8, the nearest to N x 250 MHz, and
+   the runner-up where the two lie within 2 % alike; at N = 16 also at each skewed run's own
+   tap 8) at 0.20 to 0.50 V in 50 mV steps, a step within 10 mV of a tap left out (nine or ten
+   points with the taps); the preset again with R and C skewed (DR-1, below); the filter's R,
+   C1, C2 from spice/lpf.sp with the corner's spreads. They go to the run's parameter folder
+   (params/), read by model/*.sv. A band the search chooses without a full table fails the
+   run's assertions (failures).
 2. Model runs (Icarus, model/*.sv with rtl/*.sv as synthesised, bench model/tb/kv_model_tb.sv):
    start-ups at N = 10..14; N = 15 locked after its start-up, then N written to 16; N = 16
    locked, then the 3 pi reference step (1.5 cycles over three periods, red_en = 1, manual = 0:
@@ -74,6 +78,9 @@ TAP_GAP = 0.010                # a grid level this near a tap is left out (the t
 FC = 5e6
 HOLD = 8                       # windows held after LOCKED
 SKEWS = {"rhi_cl": (1.2, 0.8), "rlo_ch": (0.8, 1.2)}
+AMBIG = 0.02                   # two bands whose tap-8 frequencies lie this near N fref alike
+                               # (in |f/(N fref) - 1|): both measured over the window (a count
+                               # is 256 edges, so the search's rounding is 0.4 % a count)
 FAILS = []
 
 
@@ -83,16 +90,25 @@ def fail(what):
 
 
 # ------------------------------------------------------------------ measurements
-def quad_range(levels, freqs):
-    """f at 0.20 and 0.50 V from the quadratic through three points (only to choose which bands
-    get the full table)."""
-    (x0, x1, x2), (y0, y1, y2) = levels, freqs
+def lock_bands(osc, searches):
+    """Bands the sequencer's search can choose: for each (tap 8 voltage, [N]), the band whose
+    frequency at tap 8 (the monotone cubic through its tap points) lies nearest N fref, and the
+    next nearest when it lies within AMBIG of it. Sorted."""
+    out = set()
+    for v8, ns in searches:
+        f8 = {b: mr.pchip_eval(*_xy3(osc, b), v8)[0] for b in range(16)}
+        for n in ns:
+            ft = n * FREF
+            d = sorted((abs(f8[b] / ft - 1), b) for b in range(16))
+            out.add(d[0][1])
+            if d[1][0] - d[0][0] < AMBIG:
+                out.add(d[1][1])
+    return sorted(out)
 
-    def q(x):
-        return (y0 * (x - x1) * (x - x2) / ((x0 - x1) * (x0 - x2))
-                + y1 * (x - x0) * (x - x2) / ((x1 - x0) * (x1 - x2))
-                + y2 * (x - x0) * (x - x1) / ((x2 - x0) * (x2 - x1)))
-    return q(0.20), q(0.50)
+
+def _xy3(osc, b):
+    x, y = osc[b]
+    return x, y, mr.pchip_slopes(x, y)
 
 
 def measure(c, wd):
@@ -117,14 +133,25 @@ def measure(c, wd):
             (wd1 / f"b{b}").mkdir(exist_ok=True)
             g = None
             if prev is not None:
+                # the band two below, times the corner's band-ratio estimate squared less 8 %:
+                # a low guess, as each level's length needs (the least two-band ratio measured
+                # at 0.50 VDD is 1.168 at tt, 1.171 at ss, 1.114 at ff; this gives 1.079, 1.093,
+                # 1.057)
                 fp = dict(zip(*prev))
-                g = (lambda band, v, fp=fp: min(fp.values()) if v not in fp else fp[v])
+                r2 = 0.92 * mr.R_EST[c["process"]] ** 2
+                g = (lambda band, v, fp=fp, r2=r2:
+                     r2 * (min(fp.values()) if v not in fp else fp[v]))
             t, x = mr.osc_table(c, wd1 / f"b{b}", {b: taps}, f"taps{b}", g)
             got[b] = t[b]
             prev = t[b]
             cp += x
         return got, cp
     ch = [pool.submit(chain, list(range(0, 16, 2))), pool.submit(chain, list(range(1, 16, 2)))]
+    skew_f = {}
+    for key, (rs, cs) in SKEWS.items():
+        (wd / f"skew_{key}").mkdir(exist_ok=True)
+        skew_f[key] = pool.submit(mr.preset_meas, mr.with_spread(c, rs, cs), wd / f"skew_{key}",
+                                  f"preset_{key}")
     osc = {}
     cpu["osc_taps"] = 0.0
     for fu in ch:
@@ -132,13 +159,16 @@ def measure(c, wd):
         osc.update(t)
         cpu["osc_taps"] += cp
     main, aux, ib0_pump, cpu["pump"] = pump_f.result()
-    # the bands that can hold a target
-    targets = [n * FREF for n in NS]
-    full = []
-    for b in range(16):
-        lo, hi = quad_range(*osc[b])
-        if any(lo <= ft <= hi for ft in targets):
-            full.append(b)
+    # the skewed spreads' preset (design review DR-1): its tap 8 is where the band search of
+    # the skewed runs counts, so it takes part in choosing the bands measured over the window
+    skew_pre = {}
+    for key, fu in skew_f.items():
+        skew_pre[key], cpu[f"preset_{key}"] = fu.result()
+    # the bands the loop can lock in: for each N, the band the sequencer's search chooses from
+    # the counts at tap 8 (the nearest to N fref), and the runner-up where the two lie within
+    # AMBIG of each other (the counts' rounding, and the skewed runs' own tap 8 at N = 16)
+    full = lock_bands(osc, [(taps[1], NS)] + [(round(skew_pre[k]["tap8"], 5), [16])
+                                              for k in SKEWS])
     print(f"# bands measured over the window: {full}", flush=True)
     grid = [v for v in GRID if all(abs(v - t) > TAP_GAP for t in taps)]
     wd2 = wd / "osc_full"
@@ -171,7 +201,7 @@ def measure(c, wd):
         if any(y <= x for x, y in zip(fs, fs[1:])):
             print(f"# note: band {b} table not monotonic in vctrl: {[round(f / 1e9, 4) for f in fs]}")
     p = dict(osc=osc, pump=main, aux=aux, reset=rst, filter=mr.filter_values(c), preset=pre,
-             ib0_pump=ib0_pump, full=full, taps=taps)
+             ib0_pump=ib0_pump, full=full, taps=taps, skew_pre=skew_pre)
     print(f"# reset pulse {rst * 1e12:.2f} ps; pump code 160 at 0.34 V: up "
           f"{main[(160, 0.34)][0] * 1e6:.3f} uA, down {main[(160, 0.34)][1] * 1e6:.3f} uA; "
           f"ib0 {ib0_pump * 1e6:.3f} uA", flush=True)
@@ -374,8 +404,7 @@ def main():
     for key, (rs, cs) in SKEWS.items():
         c2 = mr.with_spread(c, rs, cs)
         w2 = wd / f"skew_{key}"
-        w2.mkdir(exist_ok=True)
-        pre2, _ = mr.preset_meas(c2, w2, tag=f"preset_{key}")
+        pre2 = p["skew_pre"][key]
         sc = pre2["ib0"] / p["preset"]["ib0"]
         p2 = dict(p, preset=pre2, filter=mr.filter_values(c2),
                   pump={k: (u * sc, d * sc) for k, (u, d) in p["pump"].items()})

@@ -20,9 +20,19 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / 'lib'))
 import kspice  # noqa: E402
 
 TREF = 4e-9
+WIN = 400e-9               # each event's window (the bench's settling figure reaches 92 cycles)
 TEV = [20e-9, 420e-9, 820e-9, 1220e-9]
 TEND = 1620e-9
-TSTEP = TREF / 50          # 50 time steps per reference cycle
+
+
+def events(win=WIN):
+    """(event times, end) for windows of `win` seconds."""
+    return [20e-9 + k * win for k in range(4)], 20e-9 + 4 * win
+TSTEP = TREF / 50          # the waveform's grid (linearize): 50 points per reference cycle
+TMAX = TREF / 20           # the largest step: the reference's edges set the steps around them,
+                           # the filter settles over tens of cycles (taps and step within 2 uV
+                           # of a TREF/50 step at tt; TREF/10 stops with "timestep too small"
+                           # in the bias cell's start at ss)
 TE = 20e-12                # ref and control edges
 
 
@@ -33,29 +43,30 @@ def step_src(name, node, t_on, t_off=None, vdd="{vdd}"):
     return f"{name} {node} 0 pwl({pts})"
 
 
-def settle_body():
+def settle_body(win=WIN):
+    tev, tend = events(win)
     L = ["Vvdd vdd 0 pwl(0 0 5n {vdd})",
          "Vref ref 0 pulse(0 {vdd} 2n 20p 20p 1.98n 4n)",
          "Vben ben 0 pwl(0 0 5n {vdd})",
          "Xb ben ib0 ib1 ib2 vdd 0 bias",
          "NLd0 ib0 ib0 0 0 nmos_rvt l=42n nfin=4",
          "NLd1 ib1 ib1 0 0 nmos_rvt l=42n nfin=4",
-         step_src("Ven", "pre_en", TEV[0]),
+         step_src("Ven", "pre_en", tev[0]),
          # pre_sel: 8 (1000) from E1, 14 (1110) from E2, 1 (0001) from E3
-         step_src("Vs3", "s3", 0, TEV[2]),
-         step_src("Vs2", "s2", TEV[1], TEV[2]),
-         step_src("Vs1", "s1", TEV[1], TEV[2]),
-         step_src("Vs0", "s0", TEV[2]),
-         step_src("Vst", "pre_step", TEV[3]),
+         step_src("Vs3", "s3", 0, tev[2]),
+         step_src("Vs2", "s2", tev[1], tev[2]),
+         step_src("Vs1", "s1", tev[1], tev[2]),
+         step_src("Vs0", "s0", tev[2]),
+         step_src("Vst", "pre_step", tev[3]),
          "Xp vctrl pre_en s3 s2 s1 s0 pre_step ref ib2 vdd 0 preset",
          "Xf vctrl vdd 0 lpf",
          "Cw_vctrl vctrl 0 {0.15f*cspread}",
          ".options method=trap reltol=1e-4 abstol=1e-13",
          ".control",
-         f"tran {TSTEP:.4e} {TEND:.6e} uic",
+         f"tran {TSTEP:.4e} {tend:.6e} 0 {TMAX:.4e} uic",
          "linearize v(vctrl)",
          "wrdata vctrl.txt v(vctrl)",
-         "meas tran vend find v(vctrl) at=1.6u",
+         f"meas tran vend find v(vctrl) at={tend - 20e-9:.6e}",
          'echo "@@ vend $&vend"',
          ".endc"]
     return "\n".join(L)
@@ -70,7 +81,7 @@ def leak_body():
               f"Xp{k} vc{k} 0 0 0 0 0 0 ref ibx{k} vdd 0 preset",
               f".ic v(xp{k}.m)={v} v(xp{k}.c)={v} v(xp{k}.fb)={v}"]
     L += [".options method=trap reltol=1e-4 abstol=1e-14", ".control",
-          f"tran {TSTEP:.4e} 500n uic"]
+          f"tran {TSTEP:.4e} 500n 0 {TMAX:.4e} uic"]
     for k in (1, 2, 3):
         L += [f"meas tran il{k} avg i(Vm{k}) from=450n to=500n", f'echo "@@ il{k} $&il{k}"']
     L.append(".endc")

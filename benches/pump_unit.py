@@ -80,7 +80,9 @@ def body(vdd):
     L.append(f"Vdnb dnb 0 {pwl([vdd * (1 - STATES[st][1]) for _, _, st in seg])}")
     L += [".options method=gear reltol=1e-4 abstol=1e-13", ".control"]
     tend = T0 + len(seg) * TSEG
-    L.append(f"tran 0.05n {tend:.6e} uic")
+    # 0.05 ns steps at each change (the PWL breakpoints), 0.15 ns at most where the states are
+    # held and nothing switches (the model bench's pump table moves by 2e-5 against 0.05 ns)
+    L.append(f"tran 0.05n {tend:.6e} 0 0.15n uic")
     L.append("let dv = v(dump) - v(vc)")
     for k, (code, vi, st) in enumerate(seg[:-1]):
         t1 = T0 + (k + 1) * TSEG

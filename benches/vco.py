@@ -41,9 +41,19 @@ VLO, VHI = 0.20, 0.50          # Vctrl window (specification, "Conditions")
 F_4G, F_25G = 4.0e9, 2.5e9     # targets of the temperature hold
 T_COLD, T_HOT = -40.0, 125.0
 STEPS = 50                     # time steps per oscillator cycle (trap)
-N_START, N_SETTLE, N_MEAS = 3, 1, 3   # cycles: start-up, settle after a step, measured
-MARGIN = 1.25                         # segment length over the expected cycles
-PAIR_MEAS = 4                         # cycles measured at each level of the slope run
+N_START, N_SETTLE, N_MEAS = 3, 1, 2   # cycles: start-up, settle after a step, measured (the
+                                      # period from VDD/2 crossings of one polarity, interpolated
+                                      # between steps of 1/50 cycle: 2 cycles give it to 1e-4)
+SLACK = 0.5                           # the first crossing after the settling falls within half
+                                      # a cycle (rising or falling, whichever comes first)
+MARGIN = 1.1                          # segment length over the cycles it needs, at the low
+                                      # estimate below (the estimates run 3 to 35 % low)
+PAIR_MEAS = 4                         # cycles measured at each level of the pair run
+SLOPE_MEAS = 2                        # cycles measured at each level of the 50 mV grid
+MID_MEAS = 3                          # cycles measured at 0.50 VDD right after the start: the
+                                      # ring still drifts there (band 1 reads 0.33 % lower over
+                                      # 2 cycles than over 3 at tt), so its first level keeps 3
+CHECK_START = 3                       # cycles before the 4.0 GHz check run's 20 measured
 PAIR_DV = 0.015                       # the local slope: a pair 15 mV either side (as the loop bench)
 SLOPE_GRID = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50]   # the window in 50 mV steps
 
@@ -96,9 +106,9 @@ set num_threads=1
         fm, fl, fh = (f_est(c['process'], band, k, tf) for k in ('mid', VLO, VHI))
         # segment ends: start-up at Vmid, then 0.20 V, then 0.50 V (a run that only
         # chooses a band stops after Vmid)
-        t1 = MARGIN * (N_START + N_MEAS) / fm
-        t2 = t1 + MARGIN * (N_SETTLE + N_MEAS) / fl
-        t3 = t2 + MARGIN * (N_SETTLE + N_MEAS) / fh
+        t1 = MARGIN * (N_START + MID_MEAS + SLACK) / fm
+        t2 = t1 + MARGIN * (N_SETTLE + N_MEAS + SLACK) / fl
+        t3 = t2 + MARGIN * (N_SETTLE + N_MEAS + SLACK) / fh
         # maximum step: 1/50 of the band's shortest period (at 0.50 V)
         tstep = 1.0 / (STEPS * (fh if full else fm))
         tend = t3 if full else t1
@@ -113,16 +123,17 @@ set num_threads=1
             ff = (fm, fl, fh)[seg]
             td = t0 + 10e-12 + nset / ff
             n = f"{tag}_{key}"
-            L.append(f"meas tran ta_{n} when v(out)={vh:.4f} rise=1 td={td:.4e}\n"
-                     f"meas tran tb_{n} when v(out)={vh:.4f} rise={1 + N_MEAS} td={td:.4e}\n"
-                     f"let f_{n} = {N_MEAS}/(tb_{n}-ta_{n})\n"
+            nm = MID_MEAS if key == 'mid' else N_MEAS
+            L.append(f"meas tran ta_{n} when v(out)={vh:.4f} cross=1 td={td:.4e}\n"
+                     f"meas tran tb_{n} when v(out)={vh:.4f} cross={1 + 2 * nm} td={td:.4e}\n"
+                     f"let f_{n} = {nm}/(tb_{n}-ta_{n})\n"
                      f"echo \"@@ f_{n} $&f_{n}\"\n")
     if check is not None:
         band, vct, fexp = check
         bits = [(band >> i) & 1 for i in (3, 2, 1, 0)]
-        t1 = (N_START + 26) / fexp
+        t1 = (CHECK_START + 26) / fexp
         tstep = 1.0 / (STEPS * fexp)
-        td = N_START / fexp
+        td = CHECK_START / fexp
         L.append(f"alterparam k3={bits[0]}\nalterparam k2={bits[1]}\n"
                  f"alterparam k1={bits[2]}\nalterparam k0={bits[3]}\n"
                  f"alterparam ta={2 * t1:.4e}\nalterparam tb={3 * t1:.4e}\nalterparam tc={4 * t1:.4e}\n"
@@ -145,22 +156,23 @@ set num_threads=1
     return "".join(L)
 
 
-def levels_body(c, band, levels, fguess):
+def levels_body(c, band, levels, fguess, meas=PAIR_MEAS):
     """One transient of `band` with Vctrl stepped through `levels` (10 ps ramps), trap at
-    STEPS steps a cycle of the fastest level; each level lasts start (first level only), settle
-    and PAIR_MEAS measured cycles at its guessed frequency fguess(v) (a low guess)."""
+    STEPS steps a cycle of the fastest level; each level lasts start (first level only), settle,
+    `meas` measured cycles and half a cycle's slack at its guessed frequency fguess(v) (a low
+    guess)."""
     vh = 0.5 * c['vdd']
     bits = [(band >> i) & 1 for i in (3, 2, 1, 0)]
     fmax = max(fguess(v) for v in levels)
-    pts, t, meas = [], 0.0, []
+    pts, t, ms = [], 0.0, []
     for i, v in enumerate(levels):
         fg = fguess(v)
-        tl = MARGIN * ((N_START if i == 0 else N_SETTLE) + PAIR_MEAS) / fg
+        tl = MARGIN * ((N_START if i == 0 else N_SETTLE) + meas + SLACK) / fg
         pts.append(f"{t + (0 if i == 0 else 10e-12):.6e} {v:.6f}")
         td = t + 10e-12 + (N_START if i == 0 else N_SETTLE) / fg
-        meas.append(f"meas tran la{i} when v(out)={vh:.4f} rise=1 td={td:.4e}\n"
-                    f"meas tran lb{i} when v(out)={vh:.4f} rise={1 + PAIR_MEAS} td={td:.4e}\n"
-                    f"let lf{i} = {PAIR_MEAS}/(lb{i}-la{i})\n"
+        ms.append(f"meas tran la{i} when v(out)={vh:.4f} cross=1 td={td:.4e}\n"
+                  f"meas tran lb{i} when v(out)={vh:.4f} cross={1 + 2 * meas} td={td:.4e}\n"
+                  f"let lf{i} = {meas}/(lb{i}-la{i})\n"
                     f"echo \"@@ lf{i} $&lf{i}\"\n")
         t += tl
         pts.append(f"{t:.6e} {v:.6f}")
@@ -183,7 +195,7 @@ Ik vss p0 pulse(0 200u 0 5p 5p 30p 1)
 .control
 set num_threads=1
 tran {tstep:.4e} {t:.4e} 0 {tstep:.4e}
-""" + "".join(meas) + ".endc\n")
+""" + "".join(ms) + ".endc\n")
 
 
 def run_table(c, wd, name, bands, temp=None, temp_factor=1.0, full=True):
@@ -318,7 +330,7 @@ def main():
     if not tab[b4][0] <= F_4G <= tab[b4][2]:
         raise BenchError(f"4.0 GHz lies outside band {b4}")
     val, _ = quad((VLO, vmid, VHI), tab[b4])
-    sl = kspice.run(levels_body(c, b4, SLOPE_GRID, lambda v: 0.9 * val(v)), c, wd,
+    sl = kspice.run(levels_body(c, b4, SLOPE_GRID, lambda v: 0.9 * val(v), SLOPE_MEAS), c, wd,
                     name='vco_slope', expect=[f"lf{i}" for i in range(len(SLOPE_GRID))])
     CPU.append(sl['_cpu_s'])
     fg = [sl[f"lf{i}"] for i in range(len(SLOPE_GRID))]

@@ -50,7 +50,13 @@ R_EST = {"tt": 1.083, "ss": 1.09, "ff": 1.072}
 SETTLE_CYC = 1           # cycles left to settle after each vctrl step (the ring follows at once)
 MEAS_CYC = 2             # cycles measured on each level at least (edges interpolated at VDD/2:
                          # about 1e-4 of the period, against the 4e-3 of a 256-edge count)
+SLACK_CYC = 0.5          # the first VDD/2 crossing after the settling, rising or falling, comes
+                         # within half a cycle: MEAS_CYC + 1 crossings of one polarity follow
 START_S = 0.5e-9         # the ring's start from its operating point with the kick
+PRESET_WIN = 400e-9      # the preset deck's window an event (100 reference cycles): the 8 -> 14
+                         # change settles within 1 mV in 78 cycles at ss (19 at tt), so a
+                         # shorter window would move the taps and the trim step
+RESET_CYC = 6            # reference edges of the reset-pulse run: 3 pulses measured after 2
 
 
 def _bits(value, width, prefix):
@@ -70,12 +76,12 @@ def _f_guess(c, band, v):
 # ---------------------------------------------------------------- oscillator
 def osc_deck(c, band, levels, guess):
     """One transient: vctrl held at each level in turn (10 ps ramps between them); each level
-    lasts SETTLE_CYC + MEAS_CYC + 1 cycles at the guessed (low) frequency guess(v)."""
+    lasts SETTLE_CYC + MEAS_CYC + SLACK_CYC cycles at the guessed (low) frequency guess(v)."""
     vh = 0.5 * c["vdd"]
     pts, t, wins = [], 0.0, []
     for i, v in enumerate(levels):
         f = guess(v)
-        tl = (SETTLE_CYC + MEAS_CYC + 1.0) / f + (START_S if i == 0 else 0.0)
+        tl = (SETTLE_CYC + MEAS_CYC + SLACK_CYC) / f + (START_S if i == 0 else 0.0)
         if i == 0:
             pts.append(f"0 {v:.6f}")
         else:
@@ -97,8 +103,10 @@ def osc_deck(c, band, levels, guess):
 
 def osc_table(c, wd, band_levels, tag="osc", guess=None):
     """{band: (levels, freqs)} for {band: [vctrl levels]}, and the CPU seconds. guess(band, v)
-    is a low guess of the frequency (default: the oscillator bench's estimates); a level that
-    shows fewer than MEAS_CYC + 1 edges after settling fails the run."""
+    is a low guess of the frequency (default: the oscillator bench's estimates). A level's
+    frequency is the mean of its rising and its falling crossings' (each polarity with
+    MEAS_CYC + 1 crossings or more after the settling: cycles over the time they span); a level
+    where neither polarity has them fails the run."""
     out, cpu = {}, 0.0
     g = guess or (lambda b, v: _f_guess(c, b, v))
     for band, levels in sorted(band_levels.items()):
@@ -107,13 +115,18 @@ def osc_table(c, wd, band_levels, tag="osc", guess=None):
                        parents=["ring"], expect=["done"])
         cpu += r["_cpu_s"]
         d = np.loadtxt(wd / f"osc_b{band}.txt", skiprows=1)
-        e = edges(d[:, 0], d[:, 1], vh)
+        pol = [edges(d[:, 0], d[:, 1], vh, True), edges(d[:, 0], d[:, 1], vh, False)]
         fs = []
         for a, b, v, fg in wins:
-            ee = e[(e > a + SETTLE_CYC / fg) & (e <= b)]
-            if len(ee) < MEAS_CYC + 1:
-                raise BenchError(f"oscillator band {band} at {v:.4f} V: only {len(ee)} edges")
-            fs.append((len(ee) - 1) / (ee[-1] - ee[0]))
+            got = []
+            for e in pol:
+                ee = e[(e > a + SETTLE_CYC / fg) & (e <= b)]
+                if len(ee) >= MEAS_CYC + 1:
+                    got.append((len(ee) - 1) / (ee[-1] - ee[0]))
+            if not got:
+                raise BenchError(f"oscillator band {band} at {v:.4f} V: fewer than "
+                                 f"{MEAS_CYC + 1} crossings of either polarity")
+            fs.append(sum(got) / len(got))
         out[band] = (list(levels), fs)
     return out, cpu
 
@@ -171,7 +184,9 @@ def pump_table(c, wd, codes, vcs, tag="pump"):
     L.append(f"Vdnb dnb 0 {_pwl([vdd * (1 - states[st][1]) for _, _, st in seg], T0_PUMP, TSEG_PUMP)}")
     L += [".options method=gear reltol=1e-4 abstol=1e-13", ".control"]
     tend = T0_PUMP + len(seg) * TSEG_PUMP
-    L.append(f"tran 0.05n {tend:.6e} uic")
+    # the steps at each change (the PWL breakpoints, 0.05 ns); 0.15 ns at most where the states
+    # are held and nothing switches (the currents move by 2e-5 against 0.05 ns throughout)
+    L.append(f"tran 0.05n {tend:.6e} 0 0.15n uic")
     exp = []
     for k, (code, v, st) in enumerate(seg):
         if k == 0:
@@ -212,10 +227,10 @@ def pump_table(c, wd, codes, vcs, tag="pump"):
 def reset_pulse(c, wd, tag="pfd"):
     """Overlap of UP and DN at VDD/2 with ref and div edges together (lock), red + pfd driving
     cp_main and cp_aux (the bias cell, vctrl an ideal source at 0.35 V). Mean over the cycles
-    after 2 (4 cycles); returns (reset_s, cpu_s)."""
+    after 2 (RESET_CYC - 3 cycles); returns (reset_s, cpu_s)."""
     from redlib import clock_pwl, pulses, overlap
     t0 = 4e-9
-    ref = [t0 + i * TREF for i in range(7)]
+    ref = [t0 + i * TREF for i in range(RESET_CYC)]
     body = f"""
 Vddd vdd 0 {{vdd}}
 Ven en 0 PWL(0 0 {t0 - TREF / 2:.6e} 0 {t0 - TREF / 2 + 20e-12:.6e} {{vdd}})
@@ -323,18 +338,19 @@ def preset_meas(c, wd, tag="preset"):
     pb = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(pb)
     (wd / "vctrl.txt").unlink(missing_ok=True)
-    body = pb.settle_body()
+    tev, tend = pb.events(PRESET_WIN)
+    body = pb.settle_body(PRESET_WIN)
     if "NLd0 ib0 ib0 0 0" not in body or "\nlinearize" not in body:
         raise BenchError("preset bench deck: no ib0 load to measure")
     body = body.replace("NLd0 ib0 ib0 0 0", "Vib0 ib0 ib0x 0\nNLd0 ib0x ib0x 0 0")
     # before `linearize`, which leaves only vctrl in its plot
-    body = body.replace("\nlinearize", "\nmeas tran ib0 avg i(Vib0) from=1.5u to=1.6u\n"
-                        "echo \"@@ ib0 $&ib0\"\nlinearize", 1)
+    body = body.replace("\nlinearize", f"\nmeas tran ib0 avg i(Vib0) from={tend - 120e-9:.6e} "
+                        f"to={tend - 20e-9:.6e}\necho \"@@ ib0 $&ib0\"\nlinearize", 1)
     f = _run_with_header(body, c, wd, name=tag, cells=["preset", "lpf", "bias"],
                          parents=[], expect=["vend", "ib0"])
     means = pb.cycle_means(wd / "vctrl.txt")
-    bounds = pb.TEV[1:] + [pb.TEND]
-    res = [pb.settle(means, e, b) for e, b in zip(pb.TEV, bounds)]
+    bounds = tev[1:] + [tend]
+    res = [pb.settle(means, e, b) for e, b in zip(tev, bounds)]
     tap8, tap14, tap1, stepped = res[0][0], res[1][0], res[2][0], res[3][0]
     # first-order settling: |dV| e^(-t/tau) = 1 mV at the measured cycle count (tap changes E2, E3)
     taus = []
