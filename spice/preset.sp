@@ -11,9 +11,11 @@
 *   output conductance, 3 mS, keeps vctrl within 1 mV while the filter's C1 charges through R;
 *   0.2 mW, only while pre_en = 1).
 *   Feedback is sensed at vctrl, after the output series devices.
-* Enable: pre_en = 0 grounds the bias diode (all mirrors off), pulls Po's gate to vdd, and opens the
-*   series devices Pse / Nse (sram flavour: Po and No are large and hold ob and on at the rails,
-*   so the series device alone must keep the leak low).
+* Enable: pre_en = 0 grounds the bias diode (all mirrors off), pulls Po's gate to vdd, opens the
+*   series devices Pse / Nse (sram flavour), and clamps ob to vss and on to vdd (Ncb, Pcn), so each
+*   series device sees vctrl at its source and a gate 0.2 to 0.5 V beyond off: its sub-threshold
+*   leak at 125 C (10 nA with ob held near vdd by the off Po) falls well below what stays (RV-13).
+*   What stays is gate current of the switched capacitor's gate A (note on the disabled leak).
 * Trim step: pre_step = 1 turns on a copy of ib/4 at fb, so vctrl = tap + (ib/4) (Rsc + Rstep):
 *   Rsc = Tref / Cs, Cs switched at fref from ref (transmission gates A on ref, B on not ref);
 *   Rsc = 4 ns / 0.521 pF = 7.68 kOhm, Rstep = 56.3 kOhm: Rsc / (Rsc + Rstep) = 0.120 at tt,
@@ -22,7 +24,7 @@
 *   follows vctrl within a cycle and the step network adds no slow pole to the buffer's loop; Cff
 *   carries the feedback above 5.6 MHz.  m's ripple shortens the effective Rsc by a share that
 *   scales with Cs/Cm, a ratio of two capacitors of one kind, so the step keeps its T/C law.
-* Device count: mux 30 + select inverters 8 + buffer 15 + enable 6 + step 2 + switched capacitor 6 = 67.
+* Device count: mux 30 + select inverters 8 + buffer 15 + enable 8 + step 2 + switched capacitor 6 = 69.
 .subckt preset vctrl pre_en pre_sel3 pre_sel2 pre_sel1 pre_sel0 pre_step ref ib vdd vss
 * --- ladder
 Rlb  vss t0  {44.8k*rspread}                    $ 0.28 Rtot: tap 0 at 0.28 vdd
@@ -108,6 +110,8 @@ NNeb  ib  enb vss vss nmos_rvt l=21n nfin=2     $ pre_en = 0: bias diode to vss,
 NPeg  g   pre_en vdd vdd pmos_rvt l=21n nfin=2  $ pre_en = 0: Po's gate to vdd
 NPse  vctrl enb ob vdd pmos_sram l=21n nfin=48  $ series device, up side: sram (high Vt) for the off leak, 48 fins for 300 uA on
 NNse  vctrl pre_en on vss nmos_sram l=21n nfin=48 $ series device, down side: sram (high Vt) for the off leak
+NNcb  ob  enb vss vss nmos_rvt l=21n nfin=2     $ pre_en = 0: ob to vss, so vctrl is Pse's source and its gate (vdd) is 0.2 to 0.5 V beyond off
+NPcn  on  pre_en vdd vdd pmos_rvt l=21n nfin=2  $ pre_en = 0: on to vdd, so vctrl is Nse's source and its gate (vss) is 0.2 to 0.5 V beyond off
 * --- trim step
 NNst  sk  ib  vss vss nmos_rvt l=42n nfin=1     $ ib/4 = 1.25 uA copy of ib (1 fin against Nib's 4)
 NNsw  fb  pre_step sk vss nmos_rvt l=21n nfin=1 $ pre_step = 1: the copy pulls ib/4 through Rsc + Rstep

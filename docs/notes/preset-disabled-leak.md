@@ -24,6 +24,20 @@ vss, sn to vdd), outer device rvt 48 fins:
 The pump bench at ss ran with attempt 1 (commit 1431d69): its disabled-preset leak is what that
 run saw.
 
+**Attempt 4 (kept).** Clamp the series devices' inner nodes while disabled: ob to vss, on to vdd
+(two 2-fin rvt devices). Each series device then has vctrl at its source and its gate 0.2 to 0.5 V
+beyond off. Preset bench leak_na: 3.94 nA at ss (was 15.8), 4.59 at tt, 9.11 at ff (unchanged);
+taps and settling at ss 0.1951 / 0.3302 / 0.4298 V, 79 cycles (were 0.1951 / 0.3302 / 0.4299 V,
+78 cycles); settle_cycles 43 at tt, 32 at ff (`python3 benches/preset.py --corner C`, before and
+after the change). What stays is gate current, not temperature: the leak deck with ref held low
+gives 0.00 / 0.04 nA at 0.20 / 0.35 V at tt. The source is gate A of the switched capacitor: its
+16-fin NMOS, on half the time with its gate at vdd over vctrl.
+
+**Attempt 5.** Gate the switched capacitor's clock with pre_en (both gates open while disabled)
+and a 4-fin PMOS keeper from fb or m to vctrl. The static leak at tt fell to 0.06 / 0.16 nA at
+0.35 / 0.50 V, but the bench's leak deck stopped with "Timestep too small" on the ref source's
+branch, and without the keeper m drifts, so 0.50 V read 29 nA at 500 ns. Not kept.
+
 **Fix.** Not found in the time given: every stacked variant costs the top tap at ss, which the
 band search needs (DR-6). The cell is back to the first cut (single sram series devices). Next
 to try: the stack with a larger outer PMOS and the buffer's output stage sized for the extra
