@@ -17,8 +17,9 @@ hand-backs.  Icp is the slope fitted over the cycles with |s| < 0.9 (main pump a
 Figures: range_err_max_pct (worst |I - Icp s| as % of Icp over |dphi| < 4 pi, leaving out two
 cycles either side of each k transition and of each 2 pi crossing), slips (cycles whose average
 current differs from the previous cycle's by more than 0.5 Icp, over the whole sweep),
-k_transitions (up2/dn2 entries and exits; 4 expected), icp_ua; then, with red_en = 0, the +3 pi
-half again: wrap_seen (1 when the current wraps: a drop of more than 0.5 Icp while the lag
+k_transitions (up2/dn2 entries and exits; 4 expected), icp_ua; then, with red_en = 0, the lag from
+0 to +3 pi again (the half in which the current wraps; the way back would add no check):
+wrap_seen (1 when the current wraps: a drop of more than 0.5 Icp while the lag
 grows) and red_off_cp2 (intervals of up2 or dn2 above VDD/2 wider than 5 ps, a level held high
 from the start or to the end included, 0 expected: design review RV-14, a second pump held on
 has no edge to count; it catches up2 or dn2 stuck high).  The two runs go in two ngspice processes.
@@ -39,23 +40,29 @@ PEAK = 1.5 * T
 VCTRL = 0.35
 TRIM = 160
 CELLS = ["red", "pfd", "cp_main", "cp_amp", "cp_aux", "bias"]
+# Largest time step: between the clocks' edges nothing switches (the pumps hold a steady
+# current into the ideal vctrl source), so the step there is bounded only by this; at the edges
+# the step control and the sources' breakpoints set it (a few fs to a few ps).
+TMAX = 100e-12
 
 
 def lags(full):
+    """Lag of each divided edge on its reference edge: four cycles at 0 (the path delay is read
+    there), then with full (red_en = 1) 0 to +PEAK and back, 0 to -PEAK and back, two cycles at
+    0; without (red_en = 0) 0 to +PEAK only, the half where the wrap shows (the lag growing)."""
     n = int(round(PEAK / STEP))
-    leg = [i * STEP for i in range(1, n + 1)] + [i * STEP for i in range(n - 1, -1, -1)]
-    out = [0.0] * 4 + leg
-    if full:
-        out += [-x for x in leg]
-    return out + [0.0] * 2
+    rise = [i * STEP for i in range(1, n + 1)]
+    if not full:
+        return [0.0] * 4 + rise
+    leg = rise + [i * STEP for i in range(n - 1, -1, -1)]
+    return [0.0] * 4 + leg + [-x for x in leg] + [0.0] * 2
 
 
 def deck(c, lag, red_en):
     t0 = 2e-9
     ref = [t0 + i * T for i in range(len(lag) + 1)]
     div = [t0 + i * T + x for i, x in enumerate(lag)]
-    trims = "\n".join(f"Vtr{i} trim{i} 0 {{{'vdd' if (TRIM >> i) & 1 else '0'}}}"
-                      for i in range(8))
+    trims = redlib.trim_sources(TRIM)
     tstop = ref[-1]
     body = f"""
 Vddd vdd 0 {{vdd}}
@@ -67,29 +74,10 @@ Vdiv div 0 PWL({redlib.clock_pwl(div)})
 Vct vctrl 0 {VCTRL}
 Vib2 ib2 0 0.35
 {trims}
-Xbias bias_en ib0 ib1 ib2 vdd 0 bias
-Xred ref div up dn en red_en refm divm up2 dn2 vdd 0 red
-Xpfd refm divm en up upb dn dnb vdd 0 pfd
-Xcp up upb dn dnb trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 ib0 vctrl dump vbpc vbnc vdd 0 cp_main
-Xamp vctrl dump ib1 vdd 0 cp_amp
-Xaux up2 dn2 vbpc vbnc vctrl vdd 0 cp_aux
-* wire load on the nets between blocks
-Cw_refm refm 0 {{0.15f*cspread}}
-Cw_divm divm 0 {{0.15f*cspread}}
-Cw_up up 0 {{0.15f*cspread}}
-Cw_upb upb 0 {{0.15f*cspread}}
-Cw_dn dn 0 {{0.15f*cspread}}
-Cw_dnb dnb 0 {{0.15f*cspread}}
-Cw_up2 up2 0 {{0.15f*cspread}}
-Cw_dn2 dn2 0 {{0.15f*cspread}}
-Cw_ib0 ib0 0 {{0.15f*cspread}}
-Cw_ib1 ib1 0 {{0.15f*cspread}}
-Cw_dump dump 0 {{0.15f*cspread}}
-Cw_vbpc vbpc 0 {{0.15f*cspread}}
-Cw_vbnc vbnc 0 {{0.15f*cspread}}
+{redlib.instances()}
 {redlib.TRAN_OPTIONS}
 .control
-tran 5p {tstop:.6e} 0 20p
+tran 20p {tstop:.6e} 0 {TMAX:.3e}
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
