@@ -35,8 +35,8 @@ vco:
 preset:
 	$(PY) benches/preset.py --corner $(CORNER)
 
-# The 30-seed detector-and-pump bench (rows static_phase_error, reference_spur), run by hand: about
-# 60 to 80 CPU minutes per corner, beyond the sign-off's budget (see signoff/pending).
+# The 30-seed detector-and-pump bench (rows static_phase_error, reference_spur; a bench of the
+# sign-off, `signoff sim signoff/kavlin.toml pump --corner tt`), one corner by hand.
 pump:
 	$(PY) benches/pump.py --corner $(CORNER)
 

@@ -34,8 +34,9 @@ Per seed, three ngspice runs (at most two ngspice processes at once, one thread 
         down current with dn held, dump - vctrl with both idle (the amplifier's offset); and
         the idle cp_aux and the disabled preset on ideal sources at v0 (their leaks).
   open: the loop's deck with vctrl held at v0 by an ideal source and the divider's phase fixed
-        (x constant), 7 reference cycles: the net charge per cycle into vctrl over cycles 3 to 6
-        gives the predicted locked offset e_pred = -Q / Iup(v0). It only places the start.
+        (x constant), 4 reference cycles: the net charge per cycle into vctrl over cycles 2 and
+        3 (en rises before cycle 1; with nothing moving, each cycle after it repeats the one
+        before) gives the predicted locked offset e_pred = -Q / Iup(v0). It only places the start.
   loop: the closed loop started at its predicted lock (vctrl held at v0 through a 10 kOhm
         switch for the operating point (30 and 3 kOhm in the retries), its source raised by
         the dc run's static leak times that resistance, and released at 0.1 ns, so the filter's capacitors start at v0;
@@ -48,8 +49,19 @@ them differ by less than 0.05 ps, and the window's first and last 16-cycle means
 than 0.1 ps. S = 24; when the test fails the loop run is repeated from the window's last 16-cycle mean
 with S = 48 and then 96; a seed that still fails the test fails the bench.
 Numerical retries: a run whose operating point or time step fails is repeated with the next of
-ATTEMPTS (largest step, hold resistance, gmin), each named in the log; one that fails them all
-fails the bench (at ff the operating point still fails: see the note on it).
+ATTEMPTS (start, largest step, hold resistance, gmin), each named in the log; one that fails them
+all fails the bench. The second attempt is the power-up start: no operating point (`uic`), every
+node at 0 V but the filter, vctrl, dump, the oscillator's phase and the preset's step network
+(.ic at v0), the supplies and logic levels ramped from 0 V in 50 ps, vctrl held at v0 until
+2.5 ns and en raised at 3.1 ns as always. At ff (-40 C) the operating point of the detectors'
+dynamic nodes is nearly singular for most netlists (note on the pump bench's operating point);
+the circuit starts from power-up there, and each seed's log line names its start.
+
+Cost (per seed: dc about 1.5 CPU s, open about 4, loop about 0.8 CPU s a reference cycle at tt):
+the loop run is almost all of it, about 200 time points a cycle, nearly all within 100 ps after
+each reference edge where the detectors, the pumps and the preset's switched capacitor switch
+(steps of 0.1 to 2 ps set by ngspice's truncation-error control); between the edges the step is
+already the 200 ps cap. The 64-cycle window, the settling cycles and the 31 runs set the rest.
 
 Figures (each from the 64-cycle window of the loop run):
   spe_worst_ps    worst |mean e_k| over the 30 seeds (row static_phase_error). Catches: a dead or
@@ -107,12 +119,14 @@ T0 = 1e-9                    # first rising reference edge starts here
 SIGMA_VT = 0.010             # V: threshold offset sigma per transistor instance (specification)
 SEEDS = list(range(1, 31))
 WINDOW = 64                  # locked reference cycles (specification)
-SETTLE = [24, 48, 96]        # settling cycles of the loop run's attempts
-OPEN_CYCLES = 7
+SETTLE = [48, 96]            # most settling cycles of the loop run's attempts
+S_FIRST, S_STEP = 16, 8      # window placements tried in a run: 16, 24, ... settling cycles
+OPEN_CYCLES = 4              # open run: en at cycle 1, the charge of cycles 2 and 3
 JOBS = int(os.environ.get("KAVLIN_PUMP_JOBS", "2"))   # ngspice processes at once (at most 2)
 MIX_CELLS = ["red", "pfd", "cp_main", "cp_amp", "cp_aux", "bias", "preset"]
 LOOP_CELLS = MIX_CELLS + ["lpf"]
 CHECK_DEVS = ["xpfd.nup1", "xpfd.ndn1", "xcp.npu1", "xcp.nn1", "xamp.nmn1", "xred.ngp1"]
+CPU = {}                     # CPU seconds of each ngspice run, by its folder
 VSWEEP = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50]
 
 
@@ -128,7 +142,16 @@ def run_deck(body, c, wd, name, netlist, parents=(), expect=(), tolerate=None):
     deck = (f"* Kavlin-Core bench deck {name} ({c['name']})\n" + kspice.header_text(c) + "\n"
             + netlist + "\n" + kspice.parents_text(list(parents)) + "\n" + body + "\n.end\n")
     (wd / f"{name}.sp").write_text(deck)
-    p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=wd, capture_output=True, text=True)
+    with open(wd / f"{name}.out", "w") as fo, open(wd / f"{name}.err", "w") as fe:
+        p = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=wd, stdout=fo, stderr=fe,
+                             text=True)
+        _, status, ru = os.wait4(p.pid, 0)
+    p.returncode = os.waitstatus_to_exitcode(status)
+    p.stdout = (wd / f"{name}.out").read_text()
+    p.stderr = (wd / f"{name}.err").read_text()
+    # CPU of this one run (its own rusage: the two worker threads' runs do not mix)
+    key = str(wd.relative_to(wd.parents[1]))
+    CPU[key] = CPU.get(key, 0.0) + ru.ru_utime + ru.ru_stime    # retries included
     log = p.stdout + "\n" + p.stderr
     (wd / f"{name}.log").write_text(log)
     figs = {}
@@ -288,7 +311,10 @@ Vpst pre_step 0 0
 {trims}
 * time-step breakpoints 50 ps before each rising and falling reference edge: the divider's
 * edges lie near the reference's and have no breakpoints of their own (without these the step
-* runs into a divider edge from 200 ps and stalls)
+* runs into a divider edge from 200 ps and stalls). Its 1 ps edges restart the step from about
+* 0.1 ps there, so the step reaches the edges growing from below (a triangle with single corners
+* 50 ps before the edges, 16 % fewer time points at tt, stalled at ff at a reference edge:
+* note on the pump bench's cost)
 Vbrk brk 0 PULSE(0 1 {T0 - 50e-12:.6e} 1p 1p {T / 2 - 1e-12:.6e} {T:.6e})
 Rbrk brk 0 1k
 Vref ref 0 PULSE(0 {{vdd}} {T0:.6e} 20p 20p {T / 2 - 20e-12:.6e} {T:.6e})
@@ -362,7 +388,7 @@ def preset_ics(netlist, v0):
 def open_body(c, v0, kvco, e, netlist, tmax):
     """vctrl held at v0 by an ideal source, divider phase fixed: net charge per cycle."""
     tstop = T0 + OPEN_CYCLES * T
-    a, b = T0 + 3 * T - 0.5 * T, T0 + 6 * T + 0.5 * T   # cycles 3 to 6 (falling edge to edge)
+    a, b = T0 + 2 * T - 0.5 * T, T0 + 3 * T + 0.5 * T   # cycles 2 and 3 (falling edge to edge)
     ics = preset_ics(netlist, v0)
     return loop_common(c, v0, kvco, f"{x_of(e):.6e}", op_hold=False) + f"""
 Vhold vh 0 {v0:.6f}
@@ -371,7 +397,7 @@ Vmeas vh vctrl 0
 .control
 tran 5p {tstop:.6e} 0 {tmax:.4e}
 meas tran qa integ i(Vmeas) from={a:.6e} to={b:.6e}
-let q = qa / 4
+let q = qa / 2
 echo "@@ q $&q"
 quit
 .endc
@@ -476,8 +502,10 @@ def dc_expect():
 
 
 # ---------------------------------------------------------------- analysis of a loop run
-def analyse(c, wave_path, s_cycles):
-    """Per-cycle error, settling test, window mean, fref amplitude, reset overlap."""
+def analyse(c, wave_path, s_max):
+    """Per-cycle error, settling test, window mean, fref amplitude, reset overlap. The window
+    is placed after S = 16, 24, ... s_max settling cycles, the first S that passes the settling
+    test (or s_max when none does)."""
     V = c["vdd"]
     w = redlib.read_wave(wave_path, ["ref", "div", "vctrl", "up", "dn", "up2", "dn2"])
     t = w["t"]
@@ -486,26 +514,31 @@ def analyse(c, wave_path, s_cycles):
     # reference edges of the closed cycles: the first after en (cycle 1) onward, each with its
     # divider edge inside the run
     rr = rr[(rr > T0 + 0.5 * T) & (rr < t[-1] - 0.25 * T)]
-    if len(rr) < s_cycles + WINDOW or len(dd) < 2:
+    if len(rr) < s_max + WINDOW or len(dd) < 2:
         raise kspice.BenchError(f"{wave_path}: {len(rr)} reference cycles closed, "
-                                f"{s_cycles + WINDOW} needed")
+                                f"{s_max + WINDOW} needed")
     e = np.array([dd[np.argmin(np.abs(dd - r))] - r for r in rr])
     if np.max(np.abs(e)) > 0.25 * T:
         raise kspice.BenchError(f"{wave_path}: divider edge {np.max(np.abs(e)) * 1e12:.0f} ps "
                                 "from the reference's: not locked")
-    es = e[:s_cycles]
-    win = e[s_cycles:s_cycles + WINDOW]
-    drift_settle = abs(np.mean(es[-8:]) - np.mean(es[-16:-8]))
-    drift_win = abs(np.mean(win[-16:]) - np.mean(win[:16]))
-    settled = drift_settle < 0.05e-12 and drift_win < 0.1e-12
+    for s_cycles in list(range(S_FIRST, s_max, S_STEP)) + [s_max]:
+        es = e[:s_cycles]
+        win = e[s_cycles:s_cycles + WINDOW]
+        drift_settle = abs(np.mean(es[-8:]) - np.mean(es[-16:-8]))
+        drift_win = abs(np.mean(win[-16:]) - np.mean(win[:16]))
+        settled = drift_settle < 0.05e-12 and drift_win < 0.1e-12
+        if settled:
+            break
     # the window: from the falling reference edge before its first cycle, 64 periods
     ta = rr[s_cycles] - 0.5 * T
     tb = ta + WINDOW * T
-    m = (t >= ta) & (t <= tb)
-    tt, vv = t[m], w["vctrl"][m]
-    ph = np.exp(-2j * np.pi * FREF * tt)
-    amp = abs(2 / (tb - ta) * np.trapezoid(vv * ph, tt))
-    vmean = np.trapezoid(vv, tt) / (tb - ta)
+    # vctrl on a uniform 0.25 ps grid (linear between ngspice's time points, as it computed
+    # them), its mean removed: the trapezoid rule on the raw points (200 ps apart between the
+    # edges) let the 0.33 V mean leak into the fref component by hundreds of uV
+    g = np.linspace(ta, tb, int(round((tb - ta) / 0.25e-12)) + 1)
+    vv = np.interp(g, t, w["vctrl"])
+    vmean = np.trapezoid(vv, g) / (tb - ta)
+    amp = abs(2 / (tb - ta) * np.trapezoid((vv - vmean) * np.exp(-2j * np.pi * FREF * g), g))
     pu = redlib.pulses(t, w["up"], V / 2, ta, tb)
     pd = redlib.pulses(t, w["dn"], V / 2, ta - 0.25 * T, tb)
     ov = redlib.overlap(pu, pd)
@@ -513,35 +546,69 @@ def analyse(c, wave_path, s_cycles):
         len(redlib.pulses(t, w["dn2"], V / 2, ta, tb, 5e-12))
     return dict(e=e, spe=float(np.mean(win)), drift_settle=drift_settle, drift_win=drift_win,
                 settled=settled, amp=amp, vmean=vmean, reset=float(np.mean(ov)) if ov else 0.0,
-                n_up=len(pu), cp2=cp2, e_end=float(np.mean(win[-16:])))
+                n_up=len(pu), cp2=cp2, e_end=float(np.mean(win[-16:])), s_cycles=s_cycles)
 
 
-# (largest step, hold resistance, gmin): gmin 1e-11 or 1e-10 S across each device (default
-# 1e-12) adds at most a few pA on vctrl
-ATTEMPTS = [(200e-12, 1e4, 1e-12), (200e-12, 1e4, 1e-11), (200e-12, 3e4, 1e-10),
-            (50e-12, 1e4, 1e-11)]
+# (largest step, hold resistance, gmin, start): gmin 1e-11 or 1e-10 S across each device
+# (default 1e-12) adds at most a few pA on vctrl. start "op": from the operating point; start
+# "power-up": no operating point, every node at 0 V (the filter, vctrl, the oscillator's phase
+# and the preset's step network at their .ic) and the supplies and logic levels ramped from 0 V
+# in TRAMP, vctrl held at v0 until HOLD_PU, before en rises: the start the circuit has at power-up
+# (at ff, -40 C, the operating point of the detectors' dynamic nodes is nearly singular: see the
+# note on it).
+ATTEMPTS = [(200e-12, 1e4, 1e-12, "op"), (200e-12, 1e4, 1e-12, "power-up"),
+            (200e-12, 1e4, 1e-11, "op"), (200e-12, 3e4, 1e-10, "op"),
+            (50e-12, 1e4, 1e-11, "power-up")]
+TRAMP = 50e-12
+HOLD_PU = 2.5e-9
 
 
-def run_retry(body_of, c, wd, name, net, expect):
-    """A run at (largest step, hold resistance) of ATTEMPTS[0]; when ngspice stops (the
-    operating point at ff is marginal with the detectors' dynamic nodes at -40 C, and a step
-    can stall at a divider edge), the next attempt, each named in the log. A run that fails all
-    of them fails the seed."""
-    for k, (tm, hr, gm) in enumerate(ATTEMPTS):
+def power_up(body, ic_nodes=()):
+    """The deck `body` started at power-up: `tran ... uic`, every {vdd} source a ramp from 0 V,
+    vctrl's hold released at HOLD_PU, `ic_nodes` ("node=value") added to the .ic."""
+    out = []
+    for line in body.splitlines():
+        m = re.match(r"^(V\S+\s+\S+\s+0)\s+\{vdd\}\s*$", line)
+        if m:
+            line = f"{m.group(1)} PWL(0 0 {TRAMP:.3e} {{vdd}})"
+        elif line.startswith("tran "):
+            line += " uic"
+        elif line.startswith("Vhctl "):
+            line = f"Vhctl hctl 0 PWL(0 1 {HOLD_PU:.4e} 1 {HOLD_PU + 1e-11:.4e} 0)"
+        elif line.startswith(".ic ") and ic_nodes:
+            line += " " + " ".join(ic_nodes)
+        out.append(line)
+    if not any(x.endswith(" uic") for x in out):
+        raise kspice.BenchError("power-up start: the deck has no tran line")
+    return "\n".join(out)
+
+
+def run_retry(body_of, c, wd, name, net, expect, ic_nodes=()):
+    """A run with ATTEMPTS[0]; when ngspice stops (the operating point at ff is marginal with
+    the detectors' dynamic nodes at -40 C, and a step can stall at a divider edge), the next
+    attempt, each named in the log (the failed attempt's log is kept as NAME.log.failK). A run
+    that fails all of them fails the seed."""
+    for k, (tm, hr, gm, st) in enumerate(ATTEMPTS):
+        body = body_of(tm, hr).replace("{GMIN}", f"gmin={gm:.0e}")
+        if st == "power-up":
+            body = power_up(body, ic_nodes)
         try:
-            f = run_deck(body_of(tm, hr).replace("{GMIN}", f"gmin={gm:.0e}"), c, wd, name, net,
-                         expect=expect)
-            f["_attempt"] = (tm, hr, gm)
+            f = run_deck(body, c, wd, name, net, expect=expect)
+            f["_attempt"] = (tm, hr, gm, st)
             return f
         except kspice.BenchError as e:
+            lp = wd / f"{name}.log"
+            log = lp.read_text() if lp.exists() else str(e)
+            if lp.exists():
+                lp.rename(wd / f"{name}.log.fail{k}")
             if k == len(ATTEMPTS) - 1:
                 raise
-            why = "operating point" if "operating point" in str(e) or "initial" in str(e) \
-                else "time step"
-            nt, nh, ng = ATTEMPTS[k + 1]
-            print(f"# {wd.parent.name}/{wd.name}: {why} failed at a {tm * 1e12:.0f} ps largest step, "
-                  f"a {hr:.0f} ohm hold and gmin {gm:.0e}; repeated at {nt * 1e12:.0f} ps, "
-                  f"{nh:.0f} ohm, gmin {ng:.0e}", flush=True)
+            why = "operating point" if re.search(r"operating point|initial timepoint|op failed",
+                                                 log) else "time step"
+            nt, nh, ng, ns = ATTEMPTS[k + 1]
+            print(f"# {wd.parent.name}/{wd.name}: {why} failed (start {st}, {tm * 1e12:.0f} ps "
+                  f"largest step, {hr:.0f} ohm hold, gmin {gm:.0e}); repeated with start {ns}, "
+                  f"{nt * 1e12:.0f} ps, {nh:.0f} ohm, gmin {ng:.0e}", flush=True)
 
 
 def one_seed(seed, c, base, netlist0, v0, kvco):
@@ -570,13 +637,15 @@ def one_seed(seed, c, base, netlist0, v0, kvco):
     # i.e. the pumps take charge from vctrl; a later divider edge (e > 0) adds Iup e of up charge
     r["q_open"] = g["q"]
     e_start = g["q"] / iu0
-    for att, s_cycles in enumerate(SETTLE):
-        cycles = 1 + s_cycles + WINDOW + 1
+    for att, s_max in enumerate(SETTLE):
+        cycles = 1 + s_max + WINDOW + 1
         tag = f"loop{att}"
         h = run_retry(lambda tm, hr: loop_body(c, v0, kvco, e_start, cycles, net, tm, r["leak"], hr),
                       c, wd / tag,
-                      "loop", net, ["done"] + [f"dvt{k}" for k in range(len(CHECK_DEVS))])
-        a = analyse(c, wd / tag / "wave.txt", s_cycles)
+                      "loop", net, ["done"] + [f"dvt{k}" for k in range(len(CHECK_DEVS))],
+                      ic_nodes=[f"v({n})={v0:.6f}" for n in ["vctrl", "dump"] + lpf_nodes(net)])
+        r["start"] = h["_attempt"][3]
+        a = analyse(c, wd / tag / "wave.txt", s_max)
         if seed:
             got = [h[f"dvt{k}"] for k in range(len(CHECK_DEVS))]
             want = [draws[inst_key(d)] for d in CHECK_DEVS]
@@ -587,10 +656,11 @@ def one_seed(seed, c, base, netlist0, v0, kvco):
         r.update(a)
         r["attempts"] = att + 1
         r["e_start"] = e_start
-        r["s_cycles"] = s_cycles
         if a["settled"]:
             break
         e_start = a["e_end"]
+    pre = f"seed{seed:02d}/"
+    r["cpu"] = {k[len(pre):]: v for k, v in CPU.items() if k.startswith(pre)}
     return r
 
 
@@ -634,13 +704,19 @@ def main():
             spur = 20 * math.log10(kvco * r["amp"] / (2 * FREF))
             r["spur"] = spur
             print(f"# seed {s:2d}: error {r['spe'] * 1e12:+7.3f} ps (start {r['e_start'] * 1e12:+.2f}, "
-                  f"{r['s_cycles']} settling cycles, drift {r['drift_settle'] * 1e12:.3f} / "
+                  f"{r['s_cycles']} settling cycles, start {r['start']}, drift {r['drift_settle'] * 1e12:.3f} / "
                   f"{r['drift_win'] * 1e12:.3f} ps{'' if r['settled'] else ', NOT SETTLED'}), "
                   f"spur {spur:6.1f} dBc, A {r['amp'] * 1e6:.2f} uV, vctrl {r['vmean']:.5f} V, "
                   f"overlap {r['reset'] * 1e12:.1f} ps, match {r['match']:.2f} % "
                   f"(lock {r['match_lock']:.2f} %), amp offset {r['amp_os'] * 1e3:.2f} mV "
                   f"(lock {r['amp_os_lock'] * 1e3:+.2f}), leak {r['leak'] * 1e9:.2f} nA, "
                   f"cp2 pulses {r['cp2']}", flush=True)
+    srch = sum(v for k, v in CPU.items() if k.startswith("search/"))
+    print(f"# CPU: oscillator search {srch:.0f} s in "
+          f"{sum(1 for k in CPU if k.startswith('search/'))} runs", flush=True)
+    for s in sorted(res):
+        print(f"# CPU seed {s:2d}: " + ", ".join(f"{k} {v:.1f} s"
+                                             for k, v in sorted(res[s]["cpu"].items())), flush=True)
     if errs:
         raise kspice.BenchError("; ".join(errs))
     seeds = [res[s] for s in SEEDS]
