@@ -41,13 +41,15 @@ Per seed, three ngspice runs (at most two ngspice processes at once, one thread 
         switch for the operating point (30 and 3 kOhm in the retries), its source raised by
         the dc run's static leak times that resistance, and released at 0.1 ns, so the filter's capacitors start at v0;
         the divider's edges e_pred after the reference's; the preset's step network at vctrl by
-        .ic as in the loop bench; en raised on a falling reference edge), then S settling cycles
-        and the 64-cycle window.
+        .ic as in the loop bench; en raised on a falling reference edge), then 48 settling
+        cycles at most and the 64-cycle window.
 Settling test (limits by count of cycles): with e_k the divider edge minus the reference edge
 of cycle k (both at VDD/2), the mean of the last 8 settling cycles and the mean of the 8 before
 them differ by less than 0.05 ps, and the window's first and last 16-cycle means differ by less
-than 0.1 ps. S = 24; when the test fails the loop run is repeated from the window's last 16-cycle mean
-with S = 48 and then 96; a seed that still fails the test fails the bench.
+than 0.1 ps. The window is placed after S = 16, 24, 32, 40 or 48 settling cycles of the one
+run, the first S that passes the test; when none does the loop run is repeated from the last
+window's final 16-cycle mean, 96 settling cycles at most (S = 16 to 96); a seed that still
+fails the test fails the bench.
 Numerical retries: a run whose operating point or time step fails is repeated with the next of
 ATTEMPTS (start, largest step, hold resistance, gmin), each named in the log; one that fails them
 all fails the bench. The second attempt is the power-up start: no operating point (`uic`), every
@@ -72,7 +74,8 @@ Figures (each from the 64-cycle window of the loop run):
   spe_nominal_ps  mean e_k of the run with no mismatch (RV-4). Catches a systematic offset:
                   charge injection, skew between up and upb, a leak.
   ref_spur_dbc    worst over the seeds of 20 log10(Kvco A / (2 fref)), A the amplitude of
-                  vctrl's component at fref over the window (row reference_spur). Catches a
+                  vctrl's component at fref over the window (row reference_spur), vctrl taken
+                  on a uniform 0.25 ps grid with its mean removed. Catches a
                   pump pulse too wide or too unbalanced, a too small C2, a ripple from the
                   preset's switched capacitor.
   spur_nominal_dbc the same with no mismatch.
