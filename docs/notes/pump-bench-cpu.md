@@ -1,24 +1,34 @@
-# pump bench: 30 seeds do not fit 10 CPU minutes a corner
+# pump bench: 30 seeds do not fit the CPU budget of a corner
 
-**What failed.** The issue gives the detector-and-pump bench 10 CPU minutes a corner for the
-oscillator search, the nominal run and 30 seeds. Measured at tt (`python3 benches/pump.py
---corner tt`, commit 30ffdec): 57 CPU minutes for the search and 31 runs (27 complete); at ss
-about 2 CPU minutes a seed as well (32 CPU minutes for seeds 16 to 30 with the search and the
-nominal run).
+**What failed.** The issue gives the detector-and-pump bench 10 CPU minutes a corner (the
+lead's later plan 7) for the oscillator search, the nominal run and 30 seeds. The first cut took
+57 CPU minutes at tt (`python3 benches/pump.py --corner tt`, commit 30ffdec) and about 2 CPU
+minutes a seed at ss.
 
-**Cause.** The loop deck (red, pfd, cp_main, cp_amp, cp_aux, bias and the preset: about 250
-BSIM-CMG instances) takes about 210 time points a reference cycle at 4 to 5 ms each: about 100
-around the rising edges (the UP and DN pulses step at about 1 ps), 75 around the falling edges
-(the flip-flops' precharge and the preset's switched capacitor), and one every 200 ps between
-them. That is about 0.9 CPU s a simulated reference cycle, and each seed needs the 64-cycle
-window plus its settling (24 cycles) and the 7-cycle open run that places its start: about
-100 s a seed. Tried, on one seed at tt against the default settings (-1.218 ps): trtol 10
-(-1.217 ps, no saving once the settling is counted), trtol 12 and 25 (0.2 to 0.3 ps off in
-the transient), reltol 2e-3 (-1.130 ps and twice the fref amplitude), chgtol 1e-16 (no change),
-a 400 ps largest step (no saving), KLU (singular matrix), no breakpoints before the edges
-("Timestep too small" at a divider edge).
+**Where it goes** (the bench now logs the CPU of every ngspice run; search and seeds 0 and 1
+at tt, commit f75251d with that logging): oscillator search 52 s in 10 runs; dc 1.4 to 1.7 s;
+open run (7 cycles) 6.4 to 8.7 s; loop run with 24 settling cycles 73 to 78 s (90.5 cycles,
+19 045 time points, 0.8 s a cycle, about 3.9 ms a point for about 250 BSIM-CMG instances);
+seed 1 failed the settling test at 24 cycles and was rerun from scratch with 48 (114 s), after
+two failed operating points each time. The loop run is the cost: per reference cycle about 210
+time points, 92 within 100 ps after the rising edge (UP and DN, the reset, red's delay
+inverters), 77 around the falling edge (the flip-flops' precharge and the preset's switched
+capacitor), and between the edges the step is already the 200 ps cap (ten points a cycle).
 
-**Fix.** None within the specification's definition (64 locked cycles for each of 30 seeds);
-the start is placed at the predicted lock, so the settling costs 24 cycles rather than about
-100. The bench asks for `minutes = 40` of wall time with two ngspice processes. The budget is
-the lead's decision (design review DR-10).
+**Tried.** A 5 ps cap is not what this bench runs (its cap is 200 ps); a 50 ps and a 20 ps cap
+on the same nominal seed move the error by 0.0001 and 0.002 ps and cost 24 % and 76 % more
+points. A breakpoint triangle with single corners 50 ps before the edges, instead of the pulse
+with 1 ps edges, saves 16 % of the points at tt and stalled at ff on the divider's node at a
+reference edge (three seeds, op and power-up starts), so the pulse stays. KLU: within the
+machine's timing noise on a 12-cycle deck. Gear: 39 % more points. Earlier (first cut): trtol,
+reltol and chgtol changes moved the figure or saved nothing.
+
+**Fix (the waste removed).** The open run is 4 cycles (the charge of cycles 2 and 3: with the
+phase fixed, each cycle after en repeats the one before) instead of 7. The loop run has room
+for 48 settling cycles and places the window after the first of 16, 24, ... 48 that passes the
+settling test, instead of running 24 and rerunning from scratch with 48 (and 96) on a failure:
+the seeds that needed the rerun cost 2.5 times a seed that did not. The 64-cycle window, the 30
+seeds, the nominal run and the settling test are unchanged. The result is still about 5 times
+the 7-minute plan: with 31 runs of at least 80 closed cycles at about 0.8 CPU s a cycle, no
+setting found here brings a corner under about 35 CPU minutes without changing the figure.
+The budget is the lead's decision (design review DR-10).

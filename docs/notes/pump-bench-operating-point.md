@@ -21,3 +21,14 @@ same settings failed on the next seed.
 
 **Fix.** Not found in the time given: the pump bench has no figures at ff. The bench keeps the
 retries (largest step, hold resistance, gmin) that carry tt and ss through their rare stalls.
+
+**Later (power-up start).** A run whose operating point fails is now repeated from the start
+the circuit has at power-up: no operating point (`tran ... uic`), every node at 0 V but the
+filter, vctrl, dump, the oscillator's phase and the preset's step network (.ic at v0), the
+supplies and logic levels ramped from 0 V in 50 ps, vctrl held at v0 through the hold switch
+until 2.5 ns and en raised at 3.1 ns as before. The bench's log names the start of every seed.
+At ff (search and seeds 0 and 1, `KAVLIN_PUMP_SEEDS=1 python3 benches/pump.py --corner ff`,
+with the breakpoint triangle then tried) the nominal deck's operating point passed and seed 1's
+failed; seed 1 ran from power-up. The cost of that start: the bias and the amplifier come up
+during the first cycles, so the error swings (to -4.5 ps at ff, -20 ps at tt in a trial of the
+nominal seed) and needs more settling cycles than a start from the operating point.

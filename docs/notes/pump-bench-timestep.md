@@ -12,3 +12,8 @@ PULSE edges carry breakpoints, and the divider's edges lie within a few ps of th
 **Fix.** A PULSE source with breakpoints 50 ps before each rising and falling reference edge
 (the step starts small there), and a run that still stalls is repeated with the next of the
 bench's retries (largest step, hold resistance, gmin; the log names each).
+
+**Later.** A breakpoint source with single corners 50 ps before the edges (a triangle, 16 %
+fewer time points at tt) stalled at ff with "Timestep too small ... trouble with node div" at a
+reference edge, in both starts; the pulse with 1 ps edges ran the same ff deck through 25
+cycles. The pulse stays.
