@@ -52,7 +52,7 @@ window's final 16-cycle mean, 96 settling cycles at most (S = 16 to 96); a seed 
 fails the test fails the bench.
 Numerical retries: a run whose operating point or time step fails is repeated with the next of
 ATTEMPTS (start, largest step, hold resistance, gmin), each named in the log; one that fails them
-all fails the bench. The second attempt is the power-up start: no operating point (`uic`), every
+all fails the bench. The fourth and fifth attempts are the power-up start: no operating point (`uic`), every
 node at 0 V but the filter, vctrl, dump, the oscillator's phase and the preset's step network
 (.ic at v0), the supplies and logic levels ramped from 0 V in 50 ps, vctrl held at v0 until
 2.5 ns and en raised at 3.1 ns as always. At ff (-40 C) the operating point of the detectors'
@@ -559,8 +559,11 @@ def analyse(c, wave_path, s_max):
 # in TRAMP, vctrl held at v0 until HOLD_PU, before en rises: the start the circuit has at power-up
 # (at ff, -40 C, the operating point of the detectors' dynamic nodes is nearly singular: see the
 # note on it).
-ATTEMPTS = [(200e-12, 1e4, 1e-12, "op"), (200e-12, 1e4, 1e-12, "power-up"),
-            (200e-12, 1e4, 1e-11, "op"), (200e-12, 3e4, 1e-10, "op"),
+# The operating point's attempts come first: one that fails costs a few CPU seconds, while the
+# power-up start swings the error by several ps (the bias and the amplifier come up while the
+# reference runs) and needs more settling cycles.
+ATTEMPTS = [(200e-12, 1e4, 1e-12, "op"), (200e-12, 1e4, 1e-11, "op"),
+            (200e-12, 3e4, 1e-10, "op"), (200e-12, 1e4, 1e-12, "power-up"),
             (50e-12, 1e4, 1e-11, "power-up")]
 TRAMP = 50e-12
 HOLD_PU = 2.5e-9
