@@ -41,13 +41,13 @@ Per seed, three ngspice runs (at most two ngspice processes at once, one thread 
         switch for the operating point (30 and 3 kOhm in the retries), its source raised by
         the dc run's static leak times that resistance, and released at 0.1 ns, so the filter's capacitors start at v0;
         the divider's edges e_pred after the reference's; the preset's step network at vctrl by
-        .ic as in the loop bench; en raised on a falling reference edge), then 48 settling
+        .ic as in the loop bench; en raised on a falling reference edge), then 32 settling
         cycles at most and the 64-cycle window.
 Settling test (limits by count of cycles): with e_k the divider edge minus the reference edge
 of cycle k (both at VDD/2), the mean of the last 8 settling cycles and the mean of the 8 before
 them differ by less than 0.05 ps, and the window's first and last 16-cycle means differ by less
-than 0.1 ps. The window is placed after S = 16, 24, 32, 40 or 48 settling cycles of the one
-run, the first S that passes the test; when none does the loop run is repeated from the last
+than 0.1 ps. The window is placed after S = 16, 24 or 32 settling cycles of the one run, the
+first S that passes the test; when none does the loop run is repeated from the last
 window's final 16-cycle mean, 96 settling cycles at most (S = 16 to 96); a seed that still
 fails the test fails the bench.
 Numerical retries: a run whose operating point or time step fails is repeated with the next of
@@ -122,7 +122,7 @@ T0 = 1e-9                    # first rising reference edge starts here
 SIGMA_VT = 0.010             # V: threshold offset sigma per transistor instance (specification)
 SEEDS = list(range(1, 31))
 WINDOW = 64                  # locked reference cycles (specification)
-SETTLE = [48, 96]            # most settling cycles of the loop run's attempts
+SETTLE = [32, 96]            # most settling cycles of the loop run's attempts
 S_FIRST, S_STEP = 16, 8      # window placements tried in a run: 16, 24, ... settling cycles
 OPEN_CYCLES = 4              # open run: en at cycle 1, the charge of cycles 2 and 3
 JOBS = int(os.environ.get("KAVLIN_PUMP_JOBS", "2"))   # ngspice processes at once (at most 2)
