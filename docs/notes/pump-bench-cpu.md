@@ -32,3 +32,11 @@ seeds, the nominal run and the settling test are unchanged. The result is still 
 the 7-minute plan: with 31 runs of at least 80 closed cycles at about 0.8 CPU s a cycle, no
 setting found here brings a corner under about 35 CPU minutes without changing the figure.
 The budget is the lead's decision (design review DR-10).
+
+**Measured after the fix** (`signoff sim signoff/kavlin.toml pump --corner tt`, commit 7dba6cd,
+with the first loop run's room at 48 settling cycles): 70.6 CPU minutes (36 minutes of
+wall time, two ngspice processes); search 48 s, dc 1 to 2 s, open 3.6 to 6.4 s, the loop run 88
+to 121 s a seed, plus a rerun of 125 to 160 s for 6 seeds. Seed 9 stopped with "Timestep too
+small" at node nx at 1.6 to 1.9 ns (the operating point's starts) and at node div at 145 and 157
+ns (the power-up starts): the bench exited 2. At ff (commit bf80f88) 4 of 19 finished seeds
+stopped the same way and two did not settle in 96 cycles; that run was ended unfinished.
