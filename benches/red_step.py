@@ -150,88 +150,6 @@ def phase_pwl():
             f"{T0 + (CYCLES + 1) * T:.7e} {STEP_CYC}")
 
 
-# The oscillator search of the loop bench (design review RV-1, RV-6), with each oscillator run
-# stopped soon after the rising edge that its measure needs: the loop bench's runs last 10 ns,
-# and the 7th rise comes at 1.5 to 2.1 ns at tt (3.2 to 4.5 GHz), so the rest is never read.
-# A run stops at OSC_STOP_NS; one whose 7th rise comes later (a slower band) is run again to
-# the loop bench's 10 ns.  The transient up to the stop is the same as in the longer run (the
-# same step and breakpoints), so the frequencies are the loop bench's.
-OSC_STOP_NS = (3, 10)
-
-
-def osc_freq(c, wd, band, vctrls, behav, tag, rises=(3, 7)):
-    """Oscillator alone (ring + d2s + 21 fF), as the loop bench's osc_freq: output frequency at
-    each vctrl, in Hz, one ngspice run each."""
-    out, cpu = [], 0.0
-    vh = 0.5 * c["vdd"]
-    h = loop.step_ps(c)
-    for i, v in enumerate(vctrls):
-        for n_try, tl in enumerate(OSC_STOP_NS):
-            body = [loop.logic_sources(loop.bits(band, 4, "band")), "Vdd vdd 0 {vdd}",
-                    f"Vct vctrl 0 {v:.6f}",
-                    "Xring vctrl band3 band2 band1 band0 p0 n0 p1 n1 p2 n2 p3 n3 vdd 0 ring",
-                    "Xd2s p3 n3 out vdd 0 d2s", "Cload out 0 21f", loop.ring_kick("p0", 0),
-                    f".option method={loop.METHOD} {loop.OPTIONS}", ".control",
-                    "set num_threads=1", f"tran {h}p {tl}n 0 {h}p",
-                    f"meas tran ta when v(out)={vh} rise={rises[0]}",
-                    f"meas tran tb when v(out)={vh} rise={rises[1]}",
-                    f"let f = {rises[1] - rises[0]}/(tb-ta)", 'echo "@@ f $&f"', "quit", ".endc"]
-            r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-            try:
-                r = kspice.run("\n".join(body), c, wd, name=f"osc_{tag}_{i}", cells=loop.CELLS,
-                               behav=behav, parents=["ring"], expect=["f"])
-            except kspice.BenchError:
-                if n_try + 1 == len(OSC_STOP_NS):
-                    raise
-                continue
-            finally:
-                r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-                cpu += (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
-            out.append(r["f"])
-            break
-    return out, cpu
-
-
-def osc_search(c, wd, behav):
-    """The loop bench's search (loop.search): the band nearest 4.0 GHz at 0.50 VDD by a binary
-    search, a secant on vctrl in it, the local slope from a pair 15 mV either side."""
-    cpu = 0.0
-    vmid = 0.5 * c["vdd"]
-    lo, hi = 0, 15
-    fmid = {}
-    while lo < hi:
-        b = (lo + hi + 1) // 2
-        (f,), t = osc_freq(c, wd, b, [vmid], behav, f"b{b}")
-        cpu += t
-        fmid[b] = f
-        if f > loop.FTARGET:
-            hi = b - 1
-        else:
-            lo = b
-    b = lo
-    for cand in (b, b + 1):
-        if 0 <= cand <= 15 and cand not in fmid:
-            (f,), t = osc_freq(c, wd, cand, [vmid], behav, f"b{cand}")
-            cpu += t
-            fmid[cand] = f
-    band = min((k for k in (b, b + 1) if k in fmid),
-               key=lambda k: abs(math.log(fmid[k] / loop.FTARGET)))
-    v0, v1 = vmid - 0.03, vmid + 0.03
-    (f0, f1), t = osc_freq(c, wd, band, [v0, v1], behav, "sec0")
-    cpu += t
-    for it in range(3):
-        v2 = v1 + (loop.FTARGET - f1) * (v1 - v0) / (f1 - f0)
-        v2 = min(max(v2, 0.05), c["vdd"] - 0.05)
-        (f2,), t = osc_freq(c, wd, band, [v2], behav, f"sec{it + 1}")
-        cpu += t
-        v0, f0, v1, f1 = v1, f1, v2, f2
-        if abs(f2 / loop.FTARGET - 1) < 2e-4:
-            break
-    (fa, fb), t = osc_freq(c, wd, band, [v1 - 0.015, v1 + 0.015], behav, "kvco")
-    cpu += t
-    return band, v1, f1, (fb - fa) / 0.030, cpu
-
-
 def lpf_internal_nodes():
     """Nodes of the filter's capacitors inside the lpf cell (for .ic at v0)."""
     text = (kspice.ROOT / "spice" / "lpf.sp").read_text()
@@ -252,7 +170,7 @@ def main():
     base = kspice.workdir("red_step") / name
     behav = redlib.choose_cells(CELLS)
     (base / "osc").mkdir(parents=True, exist_ok=True)
-    band, V0, f1, KVCO, cpu_osc = osc_search(c, base / "osc", [])
+    band, V0, f1, KVCO, cpu_osc = loop.search(c, base / "osc", [])   # RV-1, RV-6
     V0 = round(V0, 6)
     print(f"# oscillator at {name}: band {band}, {f1 / 1e9:.5f} GHz at {V0:.4f} V, "
           f"Kvco {KVCO / 1e9:.3f} GHz/V (local slope, +-15 mV)", flush=True)
