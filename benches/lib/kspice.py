@@ -66,9 +66,18 @@ def corner_from_args(argv=None):
 
 
 def header_text(c):
+    """The corner's header: signoff's (with c's resistor and capacitor spreads written into
+    its two .param lines, so that a deck run with a skewed copy of the corner, as the model
+    bench's DR-1 trim test does, gets those spreads), or kspice's own while designing.
+    Nothing here changes the process's environment: benches run decks from several threads."""
     h = os.environ.get("SIGNOFF_HEADER")
     if h:
-        return pathlib.Path(h).read_text()
+        text = pathlib.Path(h).read_text()
+        for k in ("rspread", "cspread"):
+            text, n = re.subn(rf"(\b{k}\s*=\s*)[-+0-9.eE]+", rf"\g<1>{c[k]}", text)
+            if n == 0:
+                raise BenchError(f"the corner header {h} has no {k} to write")
+        return text
     return (f"* {c['name']}\n"
             f".include {PDK_ROOT}/asap7/models/ngspice/{MODELS[c['process']]}\n"
             f".temp {c['temp']}\n"
@@ -153,14 +162,21 @@ def run(body, c, wd, name="deck", cells=None, behav=(), parents=PARENTS,
             + header_text(c) + "\n" + netlist_text(cells, behav) + "\n"
             + parents_text(parents, behav) + "\n" + body + "\n.end\n")
     (wd / f"{name}.sp").write_text(deck)
-    t0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=wd, capture_output=True, text=True)
-    t1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = p.stdout + "\n" + p.stderr
+    # this run's own CPU from wait4 (benches run decks from two threads: the difference of
+    # RUSAGE_CHILDREN before and after would count the other thread's runs that ended meanwhile)
+    fo, fe = wd / f"{name}.stdout", wd / f"{name}.stderr"
+    with open(fo, "w") as ho, open(fe, "w") as he:
+        p = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=wd, stdout=ho, stderr=he)
+        _, status, ru = os.wait4(p.pid, 0)
+        p.returncode = os.waitstatus_to_exitcode(status)
+    stdout = fo.read_text(errors="replace")
+    log = stdout + "\n" + fe.read_text(errors="replace")
+    fo.unlink()
+    fe.unlink()
     (wd / f"{name}.log").write_text(log)
-    cpu = (t1.ru_utime - t0.ru_utime) + (t1.ru_stime - t0.ru_stime)
+    cpu = ru.ru_utime + ru.ru_stime
     figs = {}
-    for k, v in _FIG.findall(p.stdout):
+    for k, v in _FIG.findall(stdout):
         try:
             figs[k] = float(v)
         except ValueError:

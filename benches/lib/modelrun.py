@@ -299,35 +299,6 @@ def with_spread(c, rspread, cspread):
     return c2
 
 
-def _header_for(c):
-    """Header text of c: the signoff header with c's spreads written in, or kspice's own."""
-    h = os.environ.get("SIGNOFF_HEADER")
-    if not h:
-        return None
-    text = pathlib.Path(h).read_text()
-    for k in ("rspread", "cspread"):
-        text, n = re.subn(rf"(\b{k}\s*=\s*)[-+0-9.eE]+", rf"\g<1>{c[k]}", text)
-        if n == 0:
-            raise BenchError(f"the corner header has no {k} to replace")
-    return text
-
-
-def _run_with_header(body, c, wd, **kw):
-    """kspice.run with c's spreads in the header (also under signoff)."""
-    text = _header_for(c)
-    if text is None or (c["rspread"] == float(os.environ.get("SIGNOFF_RSPREAD", c["rspread"]))
-                        and c["cspread"] == float(os.environ.get("SIGNOFF_CSPREAD", c["cspread"]))):
-        return kspice.run(body, c, wd, **kw)
-    hf = pathlib.Path(wd) / f"header_{kw.get('name', 'deck')}.sp"
-    hf.write_text(text)
-    old = os.environ["SIGNOFF_HEADER"]
-    os.environ["SIGNOFF_HEADER"] = str(hf)
-    try:
-        return kspice.run(body, c, wd, **kw)
-    finally:
-        os.environ["SIGNOFF_HEADER"] = old
-
-
 def preset_meas(c, wd, tag="preset"):
     """The preset bench's settle deck (preset + lpf + bias), with the bias cell's ib0 measured
     into its diode load: {'tap1','tap8','tap14','step','tau','ib0'} and cpu_s. tau is the time
@@ -346,7 +317,7 @@ def preset_meas(c, wd, tag="preset"):
     # before `linearize`, which leaves only vctrl in its plot
     body = body.replace("\nlinearize", f"\nmeas tran ib0 avg i(Vib0) from={tend - 120e-9:.6e} "
                         f"to={tend - 20e-9:.6e}\necho \"@@ ib0 $&ib0\"\nlinearize", 1)
-    f = _run_with_header(body, c, wd, name=tag, cells=["preset", "lpf", "bias"],
+    f = kspice.run(body, c, wd, name=tag, cells=["preset", "lpf", "bias"],
                          parents=[], expect=["vend", "ib0"])
     means = pb.cycle_means(wd / "vctrl.txt")
     bounds = tev[1:] + [tend]
