@@ -21,8 +21,10 @@ prints them.  The loop starts locked at N = 16 (vctrl and the filter's capacitor
 on ref), red_en rises while en is still low, the pumps are enabled on a falling reference
 edge, the step starts at 6 reference periods and the run lasts 90 reference periods with
 range extension on (k is back at 0 within about 7 periods of the step; the last 64 are the
-window) and 38 with it off (enough to read the slip).  The maximum step is 10 ps: the closed
-B-source divider stalled the step at 20 and 40 ps.  Both runs go in two ngspice processes at
+window) and 38 with it off (enough to read the slip).  The maximum step is 5 ps in the red-on
+run and 10 ps in the red-off run: the closed B-source divider stalled the step at 20 and 40 ps,
+and the red-on run at ff at 10 ps (note on red_step at ff; ngspice has one largest step for a
+whole run, so it cannot be narrowed to the step's periods).  Both runs go in two ngspice processes at
 once.
 
 Figures: slips_red_on, slips_red_off (whole reference cycles lost: the final ref - div phase,
@@ -64,7 +66,10 @@ V0 = None
 STEP_AT = 6
 CYCLES = int(os.environ.get("KAVLIN_STEP_CYCLES", str(STEP_AT + 20 + 64)))      # red on
 CYCLES_OFF = int(os.environ.get("KAVLIN_STEP_CYCLES_OFF", str(STEP_AT + 32)))  # red off
-TMAX_PS = float(os.environ.get("KAVLIN_STEP_TMAX_PS", "10"))   # see the note on convergence
+# Largest step: 10 ps (red off) and 5 ps (red on, which stalled inside the step at ff at 10 ps);
+# see the notes on the step bench's convergence and on red_step at ff
+TMAX_PS = float(os.environ.get("KAVLIN_STEP_TMAX_PS", "10"))        # red_en = 0
+TMAX_PS_ON = float(os.environ.get("KAVLIN_STEP_TMAX_PS_ON", "5"))   # red_en = 1
 T_RED_EN = 0.5e-9        # red_en rises here in the red-on run, with en still low
 STEP_CYC = 1.5           # 3 pi
 STEP_LEN = 3             # over three reference periods
@@ -111,7 +116,7 @@ Bdiv div 0 V = {{vdd}}*0.5*(1+tanh(50*sin(2*pi*({F0:.6e}*(time-{T0}) + 10*v(nx))
 .ic {ics} v(nx)=0
 {redlib.TRAN_OPTIONS}
 .control
-tran 5p {tstop:.6e} 0 {TMAX_PS:g}p
+tran 5p {tstop:.6e} 0 {TMAX_PS_ON if red_en else TMAX_PS:g}p
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
@@ -185,8 +190,10 @@ def main():
         wd = base / tag
         wd.mkdir(parents=True, exist_ok=True)
         try:
-            kspice.run(deck(red_en, nodes, CYCLES if red_en else CYCLES_OFF), c, wd,
-                       name=f"red_step_{tag}", cells=CELLS, behav=behav, expect=["done"])
+            f = kspice.run(deck(red_en, nodes, CYCLES if red_en else CYCLES_OFF), c, wd,
+                           name=f"red_step_{tag}", cells=CELLS, behav=behav, expect=["done"])
+            print(f"# red {tag}: {f['_cpu_s']:.1f} CPU s at a largest step of "
+                  f"{TMAX_PS_ON if red_en else TMAX_PS:g} ps", flush=True)
             res[tag] = redlib.read_wave(wd / "wave.txt",
                                         ["ref", "div", "np", "nx", "vctrl", "up2", "dn2"])
         except kspice.BenchError as e:
