@@ -97,7 +97,15 @@ Pump current fitted over |dphi| < 2 pi: 41.5 uA at tt, 40.6 uA at ss, 43.3 uA at
 cycle (16 points per 2 pi); k enters and leaves at lags of 1.06 and 0.94 periods.
 
 CPU per corner: detector 1.5 to 2 min, red_range 3.6 to 4.5 min (two ngspice processes), red_step
-9.0 min (tt only, two processes).
+4.3 (tt), 4.0 (ss) and 4.4 (ff) min with its oscillator search (`KAVLIN_SERIAL=1 python3
+benches/red_step.py --corner C`, commit 432e1b4).
+
+The 3 pi step at every corner (the same runs; the oscillator is the transistor one's gain and
+4.0 GHz point at that corner, the red-on run at a 5 ps largest step): cycles slipped 0 / 1 (red
+on / off) at tt, ss and ff; up2/dn2 intervals in the last 64 cycles 0, 0, 0; peak phase error
+2.80, 2.85, 2.77 pi. The hand-back bench (`KAVLIN_SERIAL=1 python3 benches/red_handback.py
+--corner C`, commit fe86aaf) gives handback_slips 1 at ss and at ff as at tt (one mirror trial,
+80 ps at ss and 40 ps at ff: the note on the hand-back's re-entry).
 
 Device counts: pfd 26 (budget 30), red 70 (budget 70).
 

@@ -23,3 +23,36 @@ path is a little faster, did not show it at 5 ps steps.
 reset is clearing as "still high": for example, gate the sampler's D input with the reset (DN
 and not rst), or delay the sampler's clock past the reset pulse on the side that is not being
 masked. The hand-back bench's figure handback_slips stays at 1 until then.
+
+**Later (ss and ff).** `KAVLIN_SERIAL=1 python3 benches/red_handback.py --corner ss` and
+`--corner ff` (commit fe86aaf; the bench ran through at both, its start with en low of the note
+on its start holds there):
+
+| corner | handback_slips | handback_k_missed | icp_ua | failures | cpu_min | failing trial | path delay (plus / minus) |
+|---|---|---|---|---|---|---|---|
+| ss | 1 | 0 | 38.94 | 1 | 2.42 | mirror, lead 80 ps (1.03 Icp) | 60.1 / 60.7 ps |
+| ff | 1 | 0 | 42.10 | 1 | 3.02 | mirror, lead 40 ps (1.03 Icp) | 36.4 / 36.8 ps |
+
+Every other trial on both sides stayed within 0.06 (ss) and 0.05 (ff) Icp. The failing lead
+follows the detector's path delay (tt 55 ps at 46 ps, ss 80 at 60.7, ff 40 at 36.8), as the
+race with the detector's reset described above would. The waveform differs from tt's in how it
+ends: at ff (lead 40 ps) dn2 rises at 174.100 ns, 50 ps after the second T - d cycle's divided
+edge (174.050 ns at VDD/2), and stays high until the next trial's en-low slot (182.445 ns); the
+reference edge at 178.01 ns (UP rises at 178.037 ns) does not hand k back. At ss (lead 80 ps)
+dn2 is high from 334.19 ns to 342.48 ns in the same way. One lead below (ff 35 ps, ss 75 ps),
+k re-enters -1 at the same place and is handed back at the next reference edge; that carries
+the same charge as the ideal detector's DN and the bench does not count it.
+
+**Found with it: the mirror run's divided clock overlaps itself.** In the mirror run ngspice
+warns "voltage source vdiv has non-increasing PWL time points" 25 times (once a trial; the plus
+run has none). The 1.05 T cycle's divided edge comes 0.2 ns before the 0.5 T cycle's divided
+pulse (high for T/2) ends, so div falls at the reference edge and rises again 20 ps later:
+k = -1 is entered by a divided edge 10 ps after the reference edge (through the race above),
+not by one 0.05 T before it. The bench's ideal detector uses the intended edge (about 0.05 Icp
+in that cycle). A copy of the bench with divided pulses T/4 wide (not committed; `python3
+build/scratch/benches/red_handback_q.py --corner ff`, same commit) has no warning, enters k = -1
+at 165.851 ns as intended, and gives the same result: handback_slips 1, the mirror's 40 ps trial
+(1.00 Icp, dn2 high from 174.10 ns to the en-low slot), every other trial within 0.03 Icp,
+icp_ua 42.95, 3.20 CPU min. So the overlap is not the cause of the slip. The bench itself is
+unchanged (its clocks are what it measures); narrower divided pulses in the mirror run are the
+fix to make there.

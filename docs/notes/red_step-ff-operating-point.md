@@ -24,3 +24,16 @@ divided edge with up2 high and vctrl at 0.435 V: "Timestep too small ... trouble
 the closed B-source divider's stall of the note on the step bench's convergence, now at a
 10 ps largest step. Not mended: a 5 ps largest step is the next try (it costs about one CPU
 minute more per corner); red_step at ff still prints no figure.
+
+**Later (5 ps largest step).** With a 5 ps largest step the red-on run at ff runs through the
+step. First with both runs at 5 ps (`KAVLIN_SERIAL=1 KAVLIN_STEP_TMAX_PS=5 python3
+benches/red_step.py --corner ff`, commit fe86aaf): slips_red_on 0, slips_red_off 1,
+cp2_pulses_locked 0 (up2 and dn2 0 ps high in the window), err_peak_pi 2.772, final_err_ps
++19.73, k_transitions_on 2, 5.07 CPU min. ngspice has one largest step for a whole transient
+(the tran line's; no option sets it while a run goes on), and a breakpoint cuts the next step to
+a tenth of the gap to the following one, so a dense breakpoint source over the step's periods
+would cost more than the cap it stands for. The cap is therefore set on the whole red-on run
+(the one that stalled) and the red-off run keeps 10 ps (it ran through at ff at 10 ps), at every
+corner, so that the three corners are run alike. The figures at ff with that (commit 432e1b4)
+are in the note on the step bench's convergence. The rows step_3pi_slips_on, step_3pi_slips_off
+and step_3pi_second_pump_idle at ff now have a figure; the sign-off has not been run on it.
