@@ -85,7 +85,7 @@ def plan(sign):
     return ref, div, en, trials
 
 
-def deck(c, ref, div, en):
+def deck(c, ref, div, en, div_high=T / 2):
     trims = redlib.trim_sources(TRIM)
     # the en-low cycle has no reference or divided edge (its slot stays low)
     ref_on = [r for r, x in zip(ref, div) if x is not None]
@@ -97,7 +97,7 @@ Ven en 0 PWL({redlib.level_pwl(en, 0)})
 Vre red_en 0 {{vdd}}
 Vbe bias_en 0 {{vdd}}
 Vref ref 0 PWL({redlib.clock_pwl(ref_on)})
-Vdiv div 0 PWL({redlib.clock_pwl(div_on)})
+Vdiv div 0 PWL({redlib.clock_pwl(div_on, high=div_high)})
 Vct vctrl 0 {VCTRL}
 Vib2 ib2 0 0.35
 {trims}
@@ -168,7 +168,10 @@ def main():
     cpu = 0.0
     for tag in tags:
         ref, div, en, trials, wd = runs[tag]
-        f = kspice.run(deck(c, ref, div, en), c, wd, name=f"red_handback_{tag}_{name}",
+        # the mirror run's divided edges come 0.45 T apart (the 0.5 T lag, then the 1.05 T
+        # lag one slot later): its pulses are T/4 wide so that each ends before the next edge
+        # (the edges, which are all the detectors see, are unchanged)
+        f = kspice.run(deck(c, ref, div, en, T / 2 if sign > 0 else T / 4), c, wd, name=f"red_handback_{tag}_{name}",
                        cells=CELLS, behav=behav, expect=["done"])
         cpu += f["_cpu_s"]
     if os.environ.get("KAVLIN_HB_CHILD"):

@@ -66,9 +66,16 @@ def clock_pwl(rise_times, vname="{vdd}", high=None):
     reference period later (or `high` later)."""
     h = TREF / 2 if high is None else high
     pts = ["0 0"]
+    last = 0.0
     for t in rise_times:
+        # a pulse that overlaps the next edge would give a PWL whose time goes backwards,
+        # which ngspice only warns about (and then draws another clock): refuse it here
+        if t <= last:
+            raise kspice.BenchError(f"clock edge at {t:.4e} s before the previous pulse ends "
+                                    f"({last:.4e} s): pulses of {h:.3e} s overlap")
         pts += [f"{t:.7e} 0", f"{t + TEDGE:.7e} {vname}", f"{t + h:.7e} {vname}",
                 f"{t + h + TEDGE:.7e} 0"]
+        last = t + h + TEDGE
     return " ".join(pts)
 
 

@@ -56,3 +56,11 @@ at 165.851 ns as intended, and gives the same result: handback_slips 1, the mirr
 icp_ua 42.95, 3.20 CPU min. So the overlap is not the cause of the slip. The bench itself is
 unchanged (its clocks are what it measures); narrower divided pulses in the mirror run are the
 fix to make there.
+
+**The mirror run's divided pulses (mended).** The mirror run's divided pulses were T/2 wide
+while two of its divided edges come 0.45 T apart, so each trial's PWL went back in time and
+ngspice drew a 20 ps glitch instead (it only warns). The mirror run's divided pulses are now T/4
+wide (the edges are unchanged), and the clock writer of the detector benches refuses pulses
+that overlap the next edge. At tt (`python3 benches/red_handback.py --corner tt`, the commit
+that made the change): no warning in either run, handback_slips 1 (the mirror trial at a 55 ps
+lead, as before), icp_ua 41.01 (40.13 with the glitch), 3.13 CPU min.
