@@ -144,7 +144,7 @@ def workdir(bench):
 
 
 _ERR = re.compile(r"(^Error|error:|aborted|Timestep too small|singular matrix|"
-                  r"simulation\(s\) aborted|no such vector|not found)", re.I | re.M)
+                  r"simulation\(s\) aborted|no such vector|not found|non-increasing PWL)", re.I | re.M)
 _FIG = re.compile(r"^@@\s+(\S+)\s+(\S+)", re.M)
 
 
