@@ -37,7 +37,8 @@ TE = 20e-12                # ref and control edges
 
 
 def step_src(name, node, t_on, t_off=None, vdd="{vdd}"):
-    pts = f"0 0 {t_on:.6e} 0 {t_on + TE:.6e} {vdd}"
+    # a source that rises at 0 has no second point at 0 (a PWL time must increase)
+    pts = ("0 0" + (f" {t_on:.6e} 0" if t_on > 0 else "")) + f" {t_on + TE:.6e} {vdd}"
     if t_off is not None:
         pts += f" {t_off:.6e} {vdd} {t_off + TE:.6e} 0"
     return f"{name} {node} 0 pwl({pts})"
