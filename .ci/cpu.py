@@ -32,7 +32,7 @@ for log in logs:
     rows.append((str(rel), float(m[-1])))
 for name, v in rows:
     print(f"{name:42s} {v:7.2f} CPU min")
-print(f"{"total":42s} {total:7.2f} CPU min (sign-off budget: 180)")
+print(f"{'total':42s} {total:7.2f} CPU min (sign-off budget: 180)")
 if missing:
     print("no CPU figure from: " + ", ".join(missing))
     sys.exit(1)
