@@ -19,7 +19,20 @@ after which every divider edge stays within +-20 ps of the final mean offset; a 
 not lock prints locked = 0 and no lock time), k_entries (entries of the range extension, up2 or
 dn2 pulses longer than 1 ns).
 
-Usage: benches/acquire.py [--corner tt] [--us 2.5]
+The model's lock time for the same start is printed beside it (design review RV-2): the block
+measurements of the model's locked step (modelrun.measure_step_params: the oscillator's f(vctrl)
+in the search's band at 7 levels 15 mV apart around the tap's vctrl, the pump at code 160, the
+reset pulse and the filter, at this corner, in this run) and the model loop (model/tb/kv_step_tb)
+with vctrl and the filter started at the tap's vctrl, N = 16, trim 160, red_en = 1, its
+reference edge moved half a period (2 ns) ahead after its first cycle, so that it comes half a
+period away from the divider's edge, as in the transistor run. The same definitions (the last 64
+reference cycles' spread within +-20 ps; lock time from the hand-off, half a period before that
+first moved reference edge, to the first cycle after which every divider edge stays within
++-20 ps of the final mean) give model_locked and model_lock_time_us. Where the model's start
+differs: its en is high from its first cycle (one cycle of coincident edges before the move),
+and its oscillator starts at its own phase, not the transistor divider's.
+
+Usage: benches/acquire.py [--corner tt] [--us 2.5] [--model-only]
 """
 import math
 import pathlib
@@ -28,6 +41,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "lib"))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import kspice  # noqa: E402
+import modelrun as mr  # noqa: E402
 import loop  # noqa: E402  (the loop bench's search, sources and start of the core)
 from redlib import edges, pulses  # noqa: E402
 import numpy as np  # noqa: E402
@@ -66,6 +80,45 @@ def deck(c, band, vtap, t_ref_ns, t_hand_ns, tstop_ns, stop_ns=None):
     return "\n".join(body)
 
 
+def lock_figures(re_, de):
+    """(mean offset, spread, index of the first reference edge from which every divider edge
+    stays within +-20 ps of the mean) over the last LOCK_CYCLES reference edges of re_."""
+    offs = loop.pair_offsets(re_, de)
+    win = offs[-loop.LOCK_CYCLES:]
+    mean_off = float(np.mean(win))
+    spread = float(np.max(np.abs(win - mean_off)))
+    bad = np.nonzero(np.abs(offs - mean_off) > 20e-12)[0]
+    k0 = bad[-1] + 1 if len(bad) else 0
+    return offs, mean_off, spread, k0
+
+
+def model_acquire(c, wd, band, vtap, us):
+    """The model loop from the same start (see the docstring); prints its figures."""
+    wm = pathlib.Path(wd) / "model"
+    p = mr.measure_step_params(c, wm, band, vtap)
+    run = wm / "acquire"
+    run.mkdir(parents=True, exist_ok=True)
+    pdir = mr.write_params(run / "params", p)
+    sim = mr.compile_model(run, mr.MODEL / "tb" / "kv_step_tb.sv")
+    cycles = int(math.ceil(us * 1e-6 / TREF)) + 2
+    mr.run_vvp(run, sim, [f"+pdir={pdir}/", f"+n={N}", f"+band={band}", "+trim=160",
+                          "+red_en=1", f"+v0={vtap:.6f}", "+step_ps=2000", "+step_cycle=1",
+                          f"+cycles={cycles}", "+edges=edges.txt"])
+    ref, div = mr.read_edges(run / "edges.txt")
+    if len(ref) < loop.LOCK_CYCLES + 2 or len(div) < loop.LOCK_CYCLES:
+        raise kspice.BenchError(f"model run: {len(ref)} reference and {len(div)} divider edges")
+    t_hand = ref[1] - 0.5 * TREF
+    re_ = ref[1:]
+    re_ = re_[re_ < div[-1] - 0.5 * TREF]
+    offs, mean_off, spread, k0 = lock_figures(re_, div)
+    locked = int(spread <= 20e-12)
+    kspice.figure("model_locked", locked, "{:d}")
+    kspice.figure("model_offset_spread_ps", spread * 1e12)
+    if locked:
+        kspice.figure("model_lock_time_us", (re_[k0] - t_hand) * 1e6)
+    return p["cpu_s"]
+
+
 def main():
     name, c = kspice.corner_from_args()
     us = float(sys.argv[sys.argv.index("--us") + 1]) if "--us" in sys.argv else 2.5
@@ -76,6 +129,10 @@ def main():
     tstop = T_HAND_NS + us * 1e3
     print(f"acquire at {name}: band {band}, vctrl from tap {PRE_SEL} ({vtap:.4f} V), "
           f"{us} us after the hand-off", flush=True)
+    cpu += model_acquire(c, wd, band, vtap, us)
+    if "--model-only" in sys.argv:
+        kspice.figure("cpu_min", cpu / 60)
+        return
     # the divider's phase at the hand-off: the same deck with en = 0 up to the hand-off
     r = kspice.run(deck(c, band, vtap, 1.0, tstop + 1.0, tstop, stop_ns=T_HAND_NS), c, wd,
                    name="phase", expect=["done"])
@@ -106,11 +163,8 @@ def main():
     if len(re_) < loop.LOCK_CYCLES + 1:
         raise kspice.BenchError(f"{len(re_)} reference cycles after the hand-off: the lock window "
                                 f"needs {loop.LOCK_CYCLES + 1} (run longer, --us)")
-    offs = loop.pair_offsets(re_, de)
-    win = offs[-loop.LOCK_CYCLES:]
+    offs, mean_off, spread, k0 = lock_figures(re_, de)
     t0, t1 = re_[-loop.LOCK_CYCLES - 1], re_[-1]
-    mean_off = float(np.mean(win))
-    spread = float(np.max(np.abs(win - mean_off)))
     cw = ce[(ce >= t0) & (ce <= t1)]
     ppm = ((len(cw) - 1) / (cw[-1] - cw[0]) / FTARGET - 1) * 1e6
     locked = int(spread <= 20e-12 and abs(ppm) <= 100)
@@ -124,8 +178,6 @@ def main():
     kspice.figure("freq_error_ppm", ppm)
     kspice.figure("k_entries", len(ks), "{:d}")
     if locked:
-        bad = np.nonzero(np.abs(offs - mean_off) > 20e-12)[0]
-        k0 = bad[-1] + 1 if len(bad) else 0
         kspice.figure("lock_time_us", (re_[k0] - t_hand) * 1e6)
     kspice.figure("cpu_min", cpu / 60)
 
