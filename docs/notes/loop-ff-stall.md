@@ -56,3 +56,113 @@ unchanged, and the loop bench keeps chgtol = 1e-16 at ff. Design review RV-5 sta
 is left to try is a cell whose internal nodes see slower edges (the prescaler's modout edge
 falls 0.5 V within one 5 ps step at the stall), checked first on the prescaler-alone deck,
 which stalls within a second of CPU.
+
+**Third attempt (RV-5): the pair runs on its own deck, the whole core at ff still stalls.** Scratch
+runs, gear, default tolerances, one change each, at most two ngspice runs at a time; the pair
+deck is the divider bench's 4 GHz deck under gear at N = 16 (prescaler alone: modin from a
+pulse), the first build's cells those of 8cda82e.
+- A replacement prescaler first, as the previous attempt proposed: each flip-flop's logic moved
+  out of the clocked stack into a static NAND2 (A' = NAND(out, NOT B), B' = NAND(A, modin)) in
+  front of a plain TSPC flip-flop whose first stage is a clocked inverter (no stack with two
+  devices off). Prescaler alone at ff: stalls at 127.5 ps with a 5 ps cap and at 215.6 ps with
+  10 ps, as the first build does (127.5 ps). Not kept: the latch style is not the cause.
+- A chain of eight static inverters (no clocked or floating node), driven by an ideal 4 GHz
+  pulse or sine, 0.12 fF of wire a stage at ff, 100 ns, stalls the same way ("Timestep too
+  small", the step cut to 6e-24 s, "trouble with node i1"):
+
+  | chain (fins, extra load) | ff, 5 ps | ff, 10 ps | tt, 5 ps | tt, 7 ps | tt, 10 ps |
+  |---|---|---|---|---|---|
+  | 2, 0.12 fF | stall 1.50 ns (sine: 0.04 ns) | stall 0.12 ns | ran | stall 1.51 ns | stall 0.25 ns |
+  | 2, 0.25 fF | ran | stall 0.50 ns | | | |
+  | 2, 1 fF | ran | ran | | | |
+  | 1, 0.12 fF | ran | stall 0.12 ns | | | |
+  | 4, 0.12 fF | stall 0.87 ns | | ran | | |
+  | 4, 0.12 fF, chgtol = 1e-16 | ran (20 ns) | | | | |
+
+  The whole core's pattern: tt runs at 5 ps and stalls at 7 and 10 ps (the note on the loop
+  bench's CPU), ff stalls at 5 ps, a tighter charge tolerance runs; slower edges (one fin, or
+  more load) make it rarer. The deck: `.include` of the corner's model card, its `.temp`,
+  `Vdd vdd 0 pwl(0 0 50p VDD)`, `Vck i0 0 pulse(0 VDD 100p 10p 10p 115p 250p)`, stages
+  `Np<k> i<k+1> i<k> vdd vdd pmos_rvt l=21n nfin=F`, `Nn<k> i<k+1> i<k> 0 0 nmos_rvt l=21n
+  nfin=F`, `C<k> i<k+1> 0 CL` (stage 0 two fins), `.option method=gear`, `.tran CAP 100n 0 CAP
+  uic`.
+- In the chain the trigger is the kit model's gate-to-channel tunneling current. With a scratch
+  copy of the model card with igcmod = 0 (a diagnosis only; the kit is not changed) the chain
+  runs the 100 ns at ff with 5, 10 and 20 ps (pulse and sine) and at tt with 10 and 20 ps;
+  with igcmod = 0 on the NMOS only it still stalls at 0.12 ns (ff, 10 ps), on the PMOS only at
+  52 ns. The PMOS gate current (ff, -40 C; source, drain and bulk at VDD, DC sweep of the gate)
+  is 1.5 mA at -4.4 V, 1.6 A at -4.8 V (about a decade per 50 mV) and 14 A at -6 V; 5.9 A at
+  -5 V at tt. ngspice applies no voltage limiting to this model, so a Newton iterate that
+  overshoots a node a few volts outside the rails at a sharp edge meets amperes of gate
+  current and the iteration does not come back (the later tries start from the failed
+  iterate: even a 6e-24 s step does not converge, and the node ngspice names is arbitrary). A
+  tighter reltol or chgtol only shortens the steps at edges. The prescaler alone and the pair
+  still stall at their first edges with igcmod = 0 (127.5 ps; the same iteration counts): a
+  second trigger there, a fast falling gate pushing a low node below vss (modout 0.43 V within
+  one step, flip-flop A's a_x to -75 mV); an NMOS driven below vss this way has, outside the
+  rails, a falling current (0.17 mA at most, at -1.17 V, with its gate at 0): a negative
+  conductance for Newton.
+- The fix kept (f270288): every device of both cells one fin (the kit's smallest), which slows
+  every internal edge. With two fins left on the two output inverters (pout, div) the pair
+  still stalled at 1.40 ns (div falling 0.43 V within one step, the prescaler's b_w pushed to
+  -81 mV). With one fin everywhere the pair runs 20 ns (8.4 CPU s) and 200 ns (76.9 CPU s) at
+  ff under gear at 5 ps with default tolerances; the first build stalled at 0.13 ns. At 10 ps
+  it still stalls, at 0.09 ns. The prescaler alone (f270288) runs 20 ns at 5 ps (2.2 CPU s) and
+  stalls at 0.23 ns with 10 ps and 0.67 ns with 20 ps. The divider bench (trap) at ff at 5 ps instead of its 3 ps
+  still stalls (7.9 ns at 4 GHz, 17.4 ns at 1.8 GHz), so it keeps 3 ps there.
+- The cells still meet the divider bench, `python3 benches/divider.py --corner C --freq F` for
+  each of the bench's frequencies (one ngspice run at a time beside a loop run), netlists of
+  f270288: no failure at 4.0, 8 and 1.2 GHz at tt, 4.0, 6 and 0.9 GHz at ss, 4.0, 13 and
+  1.8 GHz at ff; beyond the bench, 10 GHz at tt, 16 GHz at ff, 7 and 0.6 GHz at ss. Power at
+  4.0 GHz, N = 16: 5.8, 5.8, 6.1 uW at tt, ss, ff (first build 9.0, 8.4, 10.1); input
+  capacitance 0.475, 0.474, 0.500 fF (0.97, 0.91, 1.07); div high 1.238, 1.230, 1.243 ns.
+- The whole core at ff is not fixed by it. `python3 benches/loop.py --corner ff` with the ff
+  option at default (the bench's FF_OPTIONS empty, step at ff; not committed): the phase run
+  stalls at 4.02 ns (the first build: 0.43 ns), bench_cpu_min = 0.767; the sharpest nodes at
+  the stall are the range detector's (red: ddb and md falling 0.33 V within one step). With
+  red as its stand-in (KAVLIN_BEHAV=red, a scratch copy of the bench with the ff option
+  empty) the phase run passes its 16 ns and the locked run stalls at 24.03 ns in the
+  detector-and-pump logic's reset path (pfd: rs1 rising and yu, yd falling 0.2 V within one
+  step), 2.9 CPU minutes in. With both red and pfd as stand-ins the phase run stalls at
+  2.52 ns ("cause unrecorded"), the largest moves of the last step in the divider's cell 3
+  (b3b rising 0.32 V, a3_y and b3_y falling 0.3 V within one step, clocked by o2 from cell 2's
+  one-fin inverter): in the core the one-fin divider is not clear of it either, though the
+  pair alone ran 200 ns. So the loop bench keeps chgtol = 1e-16 at ff and ff stays out of
+  STEP_CORNERS; RV-5 stays open. The one-fin cells are kept: they remove the pair's own stall
+  on the divider bench's deck, move the core's first stall from 0.43 to 4.0 ns and cost less
+  power. What is left: slower edges where the core still meets the stall (red, pfd, the
+  divider's cell 3), each checked on its own benches (red's matched paths, the pfd's reset
+  width), or a simulator set-up that bounds the Newton step; a 900 ns ff run is the test.
+- At tt with a larger cap (a scratch copy of the loop bench with STEP_PS changed): with 7 ps
+  the phase run (16 ns) now passes (the first build's core stalled at 1.03 ns) but the locked
+  run stalls at 35.79 ns, at a reference edge in red (divm rising 0.32 V and ddb falling 0.13 V
+  within one step), 2.4 CPU minutes in; with 10 ps the phase run stalls at 2.10 ns. The loop
+  bench stays at 5 ps.
+- The loop at tt with the one-fin cells, `python3 benches/loop.py --corner tt` (commit f270288,
+  cells of f270288, run folder given by KAVLIN_DEV_DIR as a relative path): locked = 1,
+  release_offset_ppm 1136, pull_ppm 2.5, pull_in_us 0.11, offset_ps -1.52, offset_spread_ps
+  3.39, offset_drift_ps 3.34, freq_error_ppm -17.6, power_mw 0.708, cp2_pulses_locked 0,
+  updn_overlap_ps 13.0, f_gear_ghz 3.99976 against f_trap_1ps_ghz 4.03726, step_peak_ps 102,
+  step_e_end_ps 1.66; 49.8 CPU minutes beside another run. The model's step then failed to
+  start (vvp was handed the relative path of its run folder from inside that folder); the
+  bench's last item done again on the same run folder with an absolute path (a scratch copy
+  of those lines: the model's parameters measured at tt, its step, the transistor e[k] from
+  the run's lock_offsets.csv, the same step_peak_ps and step_e_end_ps): model_peak_ps 99.9,
+  step_error_pct 10.2 (limit 20; 9.11 at 55450c5).
+- The loop at ss with the one-fin cells, `python3 benches/loop.py --corner ss` (commit d47c861,
+  cells of f270288, the same relative run folder): locked = 1, release_offset_ppm 956,
+  pull_ppm 552, pull_in_us 0.122, offset_ps -6.57, offset_spread_ps 3.31, offset_drift_ps 2.13,
+  freq_error_ppm -19.1, power_mw 0.528, cp2_pulses_locked 0, updn_overlap_ps 18.5,
+  step_peak_ps 101.6, step_e_end_ps 2.18; 46.6 CPU minutes beside another run; the model's
+  step done again as at tt: model_peak_ps 100.0, step_error_pct 9.66 (8.26 at 55450c5).
+
+
+**Why the one-fin cells are not merged in this build.** They are kept on the side branch
+s4-pres (commit f270288 and its notes). They fix the pair's own stall, but not the core's at ff
+(which keeps chgtol = 1e-16, so they save no CPU), and their slower output edge moves the whole
+loop's nominal offset at ss from -1.0 ps (clean-clone run of fe86aaf) to -6.6 ps (the run
+above): the range-extension detector's delay still depends on the divider's edge rate (design
+review RV-4; note on the nominal error), and with it most of the 10 ps static phase error
+budget would be gone at ss before any mismatch. They go in together with the detector's
+identical input buffers (also on a side branch, s4-rv4), which remove that dependence, with the
+loop run at every corner.
