@@ -102,7 +102,7 @@ pulse), the first build's cells those of 8cda82e.
   one step, flip-flop A's a_x to -75 mV); an NMOS driven below vss this way has, outside the
   rails, a falling current (0.17 mA at most, at -1.17 V, with its gate at 0): a negative
   conductance for Newton.
-- The fix kept (f270288): every device of both cells one fin (the kit's smallest), which slows
+- The change made (f270288, on the side branch s4-pres): every device of both cells one fin (the kit's smallest), which slows
   every internal edge. With two fins left on the two output inverters (pout, div) the pair
   still stalled at 1.40 ns (div falling 0.43 V within one step, the prescaler's b_w pushed to
   -81 mV). With one fin everywhere the pair runs 20 ns (8.4 CPU s) and 200 ns (76.9 CPU s) at
@@ -128,7 +128,7 @@ pulse), the first build's cells those of 8cda82e.
   (b3b rising 0.32 V, a3_y and b3_y falling 0.3 V within one step, clocked by o2 from cell 2's
   one-fin inverter): in the core the one-fin divider is not clear of it either, though the
   pair alone ran 200 ns. So the loop bench keeps chgtol = 1e-16 at ff and ff stays out of
-  STEP_CORNERS; RV-5 stays open. The one-fin cells are kept: they remove the pair's own stall
+  STEP_CORNERS; RV-5 stays open. The one-fin cells remove the pair's own stall
   on the divider bench's deck, move the core's first stall from 0.43 to 4.0 ns and cost less
   power. What is left: slower edges where the core still meets the stall (red, pfd, the
   divider's cell 3), each checked on its own benches (red's matched paths, the pfd's reset
