@@ -47,11 +47,15 @@ Settling test (limits by count of cycles): with e_k the divider edge minus the r
 of cycle k (both at VDD/2), the mean of the last 8 settling cycles and the mean of the 8 before
 them differ by less than 0.05 ps, and the window's first and last 16-cycle means differ by less
 than 0.1 ps. The window is placed after S = 16, 24 or 32 settling cycles of the one run, the
-first S that passes the test; when none does the loop run is repeated from the last
-window's final 16-cycle mean, 96 settling cycles at most (S = 16 to 96); a seed that still
-fails the test fails the bench.
+first S that passes the test; the run applies the test itself (ngspice measures of the same
+edges, control language) when it reaches the end of the window for S, and ends there when it
+passes, so a run that settles in 16 cycles is 82.5 reference periods long, not 98.5; when none
+does the loop run is repeated from the last window's final 16-cycle mean, 96 settling cycles at
+most (S = 16 to 96); a seed that still fails the test fails the bench.
 Numerical retries: a run whose operating point or time step fails is repeated with the next of
-ATTEMPTS (start, largest step, hold resistance, gmin), each named in the log; one that fails them
+ATTEMPTS (start, largest step, hold resistance, gmin), each named in the log; a stalled time step
+("Timestep too small" at a divider edge that lies away from the reference's breakpoints) is
+first repeated from the same start with a 10 ps largest step (FINE_STEP); one that fails them
 all fails the bench. The fourth and fifth attempts are the power-up start: no operating point (`uic`), every
 node at 0 V but the filter, vctrl, dump, the oscillator's phase and the preset's step network
 (.ic at v0), the supplies and logic levels ramped from 0 V in 50 ps, vctrl held at v0 until
@@ -158,6 +162,14 @@ def run_deck(body, c, wd, name, netlist, parents=(), expect=(), tolerate=None):
     log = p.stdout + "\n" + p.stderr
     (wd / f"{name}.log").write_text(log)
     figs = {}
+    # ngspice's own counts (rusage all, in the loop deck): time points and Newton iterations
+    for k, pat in (("_points", r"Transient timepoints = (\d+)"),
+                   ("_iters", r"Transient iterations = (\d+)"),
+                   ("_rejected", r"Rejected timepoints = (\d+)"),
+                   ("_load_s", r"Transient load time = (\S+)")):
+        m = re.search(pat, p.stdout)
+        if m:
+            figs[k] = float(m.group(1))
     for k, v in kspice._FIG.findall(p.stdout):
         try:
             figs[k] = float(v)
@@ -407,8 +419,51 @@ quit
 """
 
 
-def loop_body(c, v0, kvco, e_start, cycles, netlist, tmax, i_leak=0.0, hold_r=1e4):
-    tstop = T0 + cycles * T + 0.5 * T
+def t_stop(s):
+    """End of a loop run whose window follows s settling cycles (cycle 0, s, 64, one more)."""
+    return T0 + (1 + s + WINDOW + 1) * T + 0.5 * T
+
+
+def settle_control(c, s_max):
+    """ngspice control lines that apply the settling test in the run itself: the run stops at
+    t_stop(S) for S = 16, 24, ... below s_max; when the test passes for S (the same test and
+    edges as analyse: e_k = the first divider crossing of VDD/2 after r_k - T/2, minus r_k) it
+    ends there, else it resumes to the next S. A run that settles at 16 cycles so ends 16 cycles
+    (0.4 of a seed's cost at s_max 32... see the note on the third attempt) sooner. The run
+    prints the S it stopped at (@@ s_stop); analyse repeats the test on the written waves."""
+    vh = c["vdd"] / 2
+    out = []
+    ss = list(range(S_FIRST, s_max, S_STEP))
+    for i, s in enumerate(ss):
+        out.append("if settled < 0.5")
+        out.append("let ok = 1")
+        for name, ks in (("a", range(s - 16, s - 8)), ("b", range(s - 8, s)),
+                         ("c", range(s, s + 16)), ("d", range(s + WINDOW - 16, s + WINDOW))):
+            out.append(f"let s{name} = 0")
+            for k in ks:
+                tr = T0 + 10e-12 + (k + 1) * T      # e[k] belongs to this reference crossing
+                out += ["let dk = -1",
+                        f"meas tran dk when v(div)={vh:.4f} rise=1 td={tr - T / 2:.6e}",
+                        "if dk < 0", "let ok = 0", "end",
+                        f"let s{name} = s{name} + dk - {tr:.6e}"]
+        out += ["let d1 = abs(sb - sa) / 8", "let d2 = abs(sd - sc) / 16",
+                "if ok > 0.5", "if d1 < 0.05e-12", "if d2 < 0.1e-12",
+                "let settled = 1", f"let s_stop = {s}", "end", "end", "end",
+                "if settled < 0.5", "delete all"]
+        if i + 1 < len(ss):
+            out.append(f"stop when time > {t_stop(ss[i + 1]):.6e}")
+        out += ["resume", "end", "end"]
+    return "\n".join(out)
+
+
+# a meas of the in-run settling test that finds no divider edge (a seed far from lock) prints
+# an error line; the test then counts that S as not settled, and analyse decides
+SETTLE_TOLERATE = r"^Error: measure\s+dk\s|^\s*meas tran dk when .* failed!"
+
+
+def loop_body(c, v0, kvco, e_start, s_max, netlist, tmax, i_leak=0.0, hold_r=1e4):
+    tstop = t_stop(s_max)
+    first = t_stop(S_FIRST) if S_FIRST < s_max else None
     ics = preset_ics(netlist, v0)
     lpf_nodes(netlist)          # the filter must have its capacitor nodes (checked, not set)
     checks = "\n".join(f'echo "@@ dvt{k} $&@n.{d}[delvtrand]"' for k, d in enumerate(CHECK_DEVS))
@@ -427,14 +482,27 @@ Vhold hold 0 {v0 + i_leak * hold_r:.7f}
 Shold vctrl hold hctl 0 swhold
 Vhctl hctl 0 PWL(0 1 0.1n 1 0.11n 0)
 .model swhold sw(vt=0.5 vh=0 ron={hold_r:.0f} roff=1e15)
+* the oscillator's phase held at its start by the same switch (1 ohm with Cx: 1 ps), so an
+* operating point found by the transient op (after gmin and source stepping fail, seed 9 at
+* tt) keeps it: left free, that op integrated Kvco (vctrl - v0) over its ramp and gave
+* v(nx) = -208 V, a random divider phase, with the node's convergence test relative to 208 V
+Vnxh nxh 0 {x_of(e_start) / 10:.6e}
+Snx nx nxh hctl 0 swnx
+.model swnx sw(vt=0.5 vh=0 ron=1 roff=1e15)
 .ic {ics} v(nx)={x_of(e_start) / 10:.6e}
 .control
+let settled = 0
+let s_stop = {s_max}
+{f"stop when time > {first:.6e}" if first else ""}
 tran 5p {tstop:.6e} 0 {tmax:.4e}
+{settle_control(c, s_max)}
+echo "@@ s_stop $&s_stop"
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata wave.txt v(ref) v(div) v(vctrl) v(up) v(dn) v(up2) v(dn2)
 {checks}
+rusage all
 echo "@@ done 1"
 quit
 .endc
@@ -565,6 +633,15 @@ def analyse(c, wave_path, s_max):
 ATTEMPTS = [(200e-12, 1e4, 1e-12, "op"), (200e-12, 1e4, 1e-11, "op"),
             (200e-12, 3e4, 1e-10, "op"), (200e-12, 1e4, 1e-12, "power-up"),
             (50e-12, 1e4, 1e-11, "power-up")]
+# A run whose time step stalls ("Timestep too small") is repeated from the same start with the
+# largest step FINE_STEP before the next attempt. The stall comes where a step crosses an edge
+# of the ideal divider: its B-source has no time-step control of its own (ngspice's truncation
+# error does not see a node a B-source drives), and its breakpoints (BRK) sit 50 ps before the
+# reference's edges, so a divider edge far from the reference's (a seed out of lock, the
+# power-up start's swing) is crossed by steps of 15 to 200 ps, and the step then collapses
+# (note on the pump bench's third attempt). 10 ps steps cross none of its 31 ps edges in one
+# go; they cost about 2.5 times the points, only in the runs that stalled.
+FINE_STEP = 10e-12
 TRAMP = 50e-12
 HOLD_PU = 2.5e-9
 
@@ -589,17 +666,24 @@ def power_up(body, ic_nodes=()):
     return "\n".join(out)
 
 
-def run_retry(body_of, c, wd, name, net, expect, ic_nodes=()):
+def run_retry(body_of, c, wd, name, net, expect, ic_nodes=(), tolerate=None):
     """A run with ATTEMPTS[0]; when ngspice stops (the operating point at ff is marginal with
     the detectors' dynamic nodes at -40 C, and a step can stall at a divider edge), the next
-    attempt, each named in the log (the failed attempt's log is kept as NAME.log.failK). A run
-    that fails all of them fails the seed."""
-    for k, (tm, hr, gm, st) in enumerate(ATTEMPTS):
+    attempt, each named in the log (the failed attempt's log is kept as NAME.log.failK). A time
+    step that stalls is first repeated with the same start and FINE_STEP. A run that fails all
+    of them fails the seed."""
+    plan = []
+    for tm, hr, gm, st in ATTEMPTS:
+        plan.append((tm, hr, gm, st, False))
+        plan.append((min(tm, FINE_STEP), hr, gm, st, True))   # only after a stalled step
+    k, i = 0, 0
+    while i < len(plan):
+        tm, hr, gm, st, fine = plan[i]
         body = body_of(tm, hr).replace("{GMIN}", f"gmin={gm:.0e}")
         if st == "power-up":
             body = power_up(body, ic_nodes)
         try:
-            f = run_deck(body, c, wd, name, net, expect=expect)
+            f = run_deck(body, c, wd, name, net, expect=expect, tolerate=tolerate)
             f["_attempt"] = (tm, hr, gm, st)
             return f
         except kspice.BenchError as e:
@@ -607,11 +691,14 @@ def run_retry(body_of, c, wd, name, net, expect, ic_nodes=()):
             log = lp.read_text() if lp.exists() else str(e)
             if lp.exists():
                 lp.rename(wd / f"{name}.log.fail{k}")
-            if k == len(ATTEMPTS) - 1:
-                raise
+            k += 1
             why = "operating point" if re.search(r"operating point|initial timepoint|op failed",
                                                  log) else "time step"
-            nt, nh, ng, ns = ATTEMPTS[k + 1]
+            # after a stalled step the same start with FINE_STEP; otherwise the next attempt
+            i += 1 if (why == "time step" and not fine) else (2 if not fine else 1)
+            if i >= len(plan):
+                raise
+            nt, nh, ng, ns, _ = plan[i]
             print(f"# {wd.parent.name}/{wd.name}: {why} failed (start {st}, {tm * 1e12:.0f} ps "
                   f"largest step, {hr:.0f} ohm hold, gmin {gm:.0e}); repeated with start {ns}, "
                   f"{nt * 1e12:.0f} ps, {nh:.0f} ohm, gmin {ng:.0e}", flush=True)
@@ -644,14 +731,16 @@ def one_seed(seed, c, base, netlist0, v0, kvco):
     r["q_open"] = g["q"]
     e_start = g["q"] / iu0
     for att, s_max in enumerate(SETTLE):
-        cycles = 1 + s_max + WINDOW + 1
         tag = f"loop{att}"
-        h = run_retry(lambda tm, hr: loop_body(c, v0, kvco, e_start, cycles, net, tm, r["leak"], hr),
+        h = run_retry(lambda tm, hr: loop_body(c, v0, kvco, e_start, s_max, net, tm, r["leak"], hr),
                       c, wd / tag,
-                      "loop", net, ["done"] + [f"dvt{k}" for k in range(len(CHECK_DEVS))],
-                      ic_nodes=[f"v({n})={v0:.6f}" for n in ["vctrl", "dump"] + lpf_nodes(net)])
+                      "loop", net, ["done", "s_stop"] + [f"dvt{k}" for k in range(len(CHECK_DEVS))],
+                      ic_nodes=[f"v({n})={v0:.6f}" for n in ["vctrl", "dump"] + lpf_nodes(net)],
+                      tolerate=SETTLE_TOLERATE)
         r["start"] = h["_attempt"][3]
-        a = analyse(c, wd / tag / "wave.txt", s_max)
+        a = analyse(c, wd / tag / "wave.txt", int(round(h["s_stop"])))
+        r["run"] = {k: h.get(k) for k in ("_points", "_iters", "_rejected", "_load_s")}
+        r["run"]["cycles"] = t_stop(int(round(h["s_stop"]))) / T
         if seed:
             got = [h[f"dvt{k}"] for k in range(len(CHECK_DEVS))]
             want = [draws[inst_key(d)] for d in CHECK_DEVS]
@@ -721,8 +810,16 @@ def main():
     print(f"# CPU: oscillator search {srch:.0f} s in "
           f"{sum(1 for k in CPU if k.startswith('search/'))} runs", flush=True)
     for s in sorted(res):
+        ru = res[s]["run"]
+        lc = res[s]["cpu"].get(f"loop{res[s]['attempts'] - 1}", float("nan"))
+        acc = ru["_points"] - ru["_rejected"] if ru.get("_points") else 0
+        per = (f"; last loop run {ru['cycles']:.1f} cycles, {acc:.0f} accepted time points "
+               f"({acc / ru['cycles']:.0f} a cycle) and {ru['_rejected']:.0f} rejected, "
+               f"{ru['_iters']:.0f} Newton iterations, {1e3 * lc / acc:.2f} ms an accepted "
+               f"point (load {ru['_load_s']:.1f} s)" if acc else "")
         print(f"# CPU seed {s:2d}: " + ", ".join(f"{k} {v:.1f} s"
-                                             for k, v in sorted(res[s]["cpu"].items())), flush=True)
+                                             for k, v in sorted(res[s]["cpu"].items())) + per,
+              flush=True)
     if errs:
         raise kspice.BenchError("; ".join(errs))
     seeds = [res[s] for s in SEEDS]
