@@ -68,6 +68,10 @@ the loop run is almost all of it, about 200 time points a cycle, nearly all with
 each reference edge where the detectors, the pumps and the preset's switched capacitor switch
 (steps of 0.1 to 2 ps set by ngspice's truncation-error control); between the edges the step is
 already the 200 ps cap. The 64-cycle window, the settling cycles and the 31 runs set the rest.
+Measured (nominal seed at tt, ngspice's rusage, printed for every seed): 210 accepted time
+points a cycle, 3.7 Newton iterations a point, 4.2 ms a point, 90 % of it the evaluation of the
+256 BSIM-CMG instances (3.9 us each); the floor the definition sets, 31 runs x (64 + at least 16
+settling + 2.5) cycles, is about 43 CPU minutes a corner (note on the pump bench's third attempt).
 
 Figures (each from the 64-cycle window of the loop run):
   spe_worst_ps    worst |mean e_k| over the 30 seeds (row static_phase_error). Catches: a dead or
