@@ -40,3 +40,7 @@ to 121 s a seed, plus a rerun of 125 to 160 s for 6 seeds. Seed 9 stopped with "
 small" at node nx at 1.6 to 1.9 ns (the operating point's starts) and at node div at 145 and 157
 ns (the power-up starts): the bench exited 2. At ff (commit bf80f88) 4 of 19 finished seeds
 stopped the same way and two did not settle in 96 cycles; that run was ended unfinished.
+
+**Third attempt.** Cost per point measured with ngspice's rusage (4.2 ms a point at tt, 90 % of
+it the 256 BSIM-CMG instances), the floor of a corner (about 43 CPU minutes), and the run that
+ends at the first window that passes the settling test: note on the pump bench's third attempt.

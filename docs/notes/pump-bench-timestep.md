@@ -17,3 +17,9 @@ bench's retries (largest step, hold resistance, gmin; the log names each).
 fewer time points at tt) stalled at ff with "Timestep too small ... trouble with node div" at a
 reference edge, in both starts; the pulse with 1 ps edges ran the same ff deck through 25
 cycles. The pulse stays.
+
+**Third attempt.** The stall's trigger is a divider edge away from the reference's: ngspice does
+not control the time step at a node a B-source drives, so only the breakpoints resolve the
+divider's edges. A stalled run is now repeated from the same start with 10 ps steps, and the
+oscillator's phase is held with vctrl for the operating point (note on the pump bench's third
+attempt).
