@@ -57,7 +57,8 @@ loop runs, ran through with the 10 ps retry, and ended 118 ps from lock and stil
 
 ## 2. Where the CPU goes, and the floor the definition sets
 
-Nominal seed at tt (`KAVLIN_PUMP_SEEDS=1 python3 benches/pump.py --corner tt`, commit 0559447;
+Nominal seed at tt (`KAVLIN_PUMP_SEEDS=1 python3 benches/pump.py --corner tt`, the bench of
+commit 0559447 with a 1 ohm then tried between the divider's B-source and div, since removed;
 ngspice's `rusage all` in the loop deck, now in the bench's log for every seed):
 
 | | nominal loop run |
@@ -91,10 +92,12 @@ waves), CPU of the loop run.
   the end of the window for S = 16, 24, ..., applies the settling test there with ngspice
   measures of the same divider edges (the first crossing of VDD/2 after r_k - T/2), ends when it
   passes and else resumes (`resume`) to the next S; analyse repeats the test on the written
-  waves and places the window as before. Before (whole 98.5-period run, commit fe86aaf and the
-  phase hold): -0.36292 ps, A 1.9509 uV (-89.705 dBc), 20 799 accepted points, 79.8 CPU s.
-  After: -0.36292 ps, 1.9509 uV, 17 415 points, 73.0 CPU s (the waveform up to the stop is the
-  same to the last digit written). A seed that settles at S = 16 costs 84 % of a whole run; at
+  waves and places the window as before. Before (whole 98.5-period run: commit fe86aaf with the
+  phase hold and the 1 ohm): -0.36292 ps, A 1.9509 uV (-89.705 dBc), 20 799 accepted points,
+  79.8 CPU s. After (the same plus the in-run test): -0.36292 ps, 1.9509 uV, 17 415 points,
+  73.0 CPU s (the waveform up to the stop is the same to the last digit written). Commit fe86aaf
+  itself gave -0.36303 ps, 1.9513 uV. At ss the runs ended after 82.8 periods for 4 seeds and
+  90.8 for 15 (section 4). A seed that settles at S = 16 costs 84 % of a whole run; at
   S = 24, 92 %; at 32, the same.
 - **Not tried, and why.** Starting each seed from the nominal run's settled filter state: the
   seeds already start with the filter and vctrl at v0 and the divider's phase at the open run's
@@ -139,16 +142,24 @@ The rows pass at ss (10 ps, -35 dBc); the project's own goals do not: the pump's
 45 % over 0.20 to 0.45 V (DR-8 asks 5 %) and the amplifier's offset 47 mV (DR-8: 12 mV).
 
 **ff** (`python3 benches/pump.py --corner ff`, commit a838cc4 (the bench of 0559447 with its
-docstring), started 15:33 UTC, two ngspice processes): FF_STATUS
+docstring), started 15:33 UTC, two ngspice processes): **not finished.** It was ended at 16:16 UTC, at
+the deadline, with the nominal run and seeds 1 to 18 done (19 and 20 running), so it printed
+no figures and no CPU summary; 43 minutes of wall time with both processes busy is about 86 CPU
+minutes for those 19 runs.
 
 Band 4, v0 0.3785 V, Kvco 8.869 GHz/V. Nominal: -0.357 ps, -90.2 dBc, settled at S = 16 from
-the operating point. FF_FIGURES
-Seeds 9, 11 and 12 did not pass the settling test in 96 cycles: seed 9 is the dead down current
-above (-118 ps, still drifting; -69 dBc); seed 11 swings between -8.8 and -5.0 ps with a period
+the operating point. Over seeds 1 to 18: 13 settled, their worst error -1.26 ps (seed 4) and
+worst spur -84.6 dBc; match worst 199.8 % (seed 9; 34.5 % without it), amplifier offset worst
+35.8 mV. Five did not settle in 96 cycles, each of which fails the bench:
+seed 9 is the dead down current above (-118 ps, still drifting; -69 dBc); seed 11 swings between -8.8 and -5.0 ps with a period
 of about 150 reference cycles (its down current is there: 42.8 uA against 49.6 uA up, amplifier
-offset -22 mV), seed 12 similarly (settling drift 1.07 ps). Seed 9 stalled in both loop runs at
-200 ps and ran through with the 10 ps retry; the other starts that failed were operating points
-(the power-up start as before).
+offset -22 mV), seed 12 similarly (settling drift 1.07 ps); seeds 15 and 16 started from
+power-up (their operating points failed) and were still swinging at the end (seed 16's first
+run ended 159 ps from lock, its second at -26.5 ps, -68 dBc). Three of the nineteen runs
+started from power-up, sixteen from the operating point. Steps stalled in seed 9 (both loop
+runs, op start) and seeds 15, 16 and 20 (power-up starts); each ran through with the 10 ps
+retry, which so works without the 1 ohm the scratch decks had. So at ff the bench now finishes
+its runs, and what remains is the loop's own settling from these starts, not the numerics.
 
 **tt**: not run in this session (the ff run took the time left). The nominal seed and seed 1 at
 tt ran with the committed bench apart from a 1 ohm then between the divider's B-source and div,
