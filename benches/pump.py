@@ -433,7 +433,7 @@ def settle_control(c, s_max):
     t_stop(S) for S = 16, 24, ... below s_max; when the test passes for S (the same test and
     edges as analyse: e_k = the first divider crossing of VDD/2 after r_k - T/2, minus r_k) it
     ends there, else it resumes to the next S. A run that settles at 16 cycles so ends 16 cycles
-    (0.4 of a seed's cost at s_max 32... see the note on the third attempt) sooner. The run
+    sooner (82.5 periods, not 98.5: 16 % of the run). The run
     prints the S it stopped at (@@ s_stop); analyse repeats the test on the written waves."""
     vh = c["vdd"] / 2
     out = []
