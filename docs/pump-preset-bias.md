@@ -108,22 +108,29 @@ in the bench's header.
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | oscillator search: band, v0 (V), Kvco (GHz/V) | 11, 0.3344, 8.385 | 15, 0.3181, 7.231 | 4, 0.3785, 8.869 | |
-| spe_worst_ps (seed) | 4.57 (11) | 4.72 (9) | not run | <= 10 |
-| spe_nominal_ps | -0.365 | +0.081 | not run | below 1 (RV-4) |
-| spe_spread_ps (sigma over the seeds) | 1.50 | 1.93 | | |
-| ref_spur_dbc (worst) | -50.2 | -54.4 | not run | <= -35 |
-| spur_nominal_dbc | -58.5 | -55.8 | | |
-| match_worst_pct, 0.20 to 0.45 V | 23.8 | 44.9 | | 5 (DR-8, at 2.2 sigma) |
+| spe_worst_ps (seed) | 4.62 (29 seeds; seed 9 stalled) | 4.672 (9) | -1.26 over 13 settled seeds; 5 did not settle | <= 10 |
+| spe_nominal_ps | -0.37 | +0.050 | -0.357 | below 1 (RV-4) |
+| spe_spread_ps (sigma over the seeds) | | 1.926 | | |
+| ref_spur_dbc (worst) | -82.3 | -88.81 | -84.6 (13 settled seeds) | <= -35 |
+| spur_nominal_dbc | | -92.99 | -90.2 | |
+| match_worst_pct, 0.20 to 0.45 V | 23.8 | 44.88 | 199.8 (seed 9), 34.5 without it | 5 (DR-8, at 2.2 sigma) |
 | match_lock_worst_pct, at v0 | 14.4 | 21.6 | | |
-| amp_offset_worst_mv | 36.9 | 46.8 | | 12 (DR-8, at 2.2 sigma) |
+| amp_offset_worst_mv | 36.9 | 46.8 | 35.8 | 12 (DR-8, at 2.2 sigma) |
 | leak_worst_na (static, cp_aux + preset) | 0.42 | 9.85 | | |
-| CPU, minutes | 57 (27 runs) | about 76 (two runs) | | 10 asked |
+| CPU, minutes | about 70 | 52.9 | about 86 for 19 runs (not finished) | 10 asked |
 
-tt: `python3 benches/pump.py --corner tt`, commit 30ffdec, first-cut preset; 26 of the 30 seeds
-and the nominal run (seed 9 stopped with "Timestep too small", seeds 17, 27 and 29 on a
-recovered singular-matrix warning in their DC sweep; the bench now retries the first and
-tolerates the second: commit f589128). ss: `python3 benches/pump.py --corner ss` in two runs of the same deck (seeds 0 to 15 with the code between commits 1431d69 and 495749d, stopped after seed 15; seeds 16 to 30 and the nominal again, commit 495749d's code, `KAVLIN_PUMP_SEEDS=16,...,30`), both with the stacked-series-device preset of commit 1431d69 (since withdrawn); the two nominal runs agree (+0.081 ps). DR-8's terms at ss, seed 24 (-3.98 ps): current mismatch -2.18 ps (+12.7 % of Iup over a 17.2 ps overlap), static leak +0.34 ps, the rest -2.14 ps; nominal: +0.31, +0.63 (cp_aux's -6.1 nA), -0.85 ps.  ff: the operating point of the loop deck
-fails (note "pump bench: the operating point at ff"); no figures.
+tt: the run of commit 7dba6cd (`signoff sim signoff/kavlin.toml pump --corner tt`, note on the
+pump bench's cost) with the fref amplitude fix (note on the spur amplitude), 29 seeds: seed 9
+stopped with "Timestep too small". Its cause, found since, is the circuit's: for seed 9 cp_main's
+down current is 1.04 uA against 39.2 uA up (amplifier offset -27 mV), and the loop does not lock
+(note on the pump bench's third attempt). The bench now runs such a seed to its end and fails
+it; tt has not been rerun with it. ss: `python3 benches/pump.py --corner ss`, commit 0559447:
+exit 0, failures 0, every seed settled; DR-8's terms at seed 9 (-4.67 ps): current mismatch
+-3.57 ps (+19.5 % of Iup over an 18.3 ps overlap), static leak +1.09 ps (-9.85 nA), the rest
+-2.19 ps. ff: `python3 benches/pump.py --corner ff`, commit a838cc4, ended unfinished with the
+nominal run and seeds 1 to 18 done: seed 9's down current is 16 nA (it drifts, -118 ps), seeds
+11 and 12 swing by about 2 to 4 ps with a period of about 150 cycles, seeds 15 and 16 (power-up
+starts) did not settle in 96 cycles.
 
 The simulated match and offset replace the gm/I estimates of the first build (RV-7): 24 % and
 37 mV worst of 30 at tt against 5 % and 12 mV. Both are far outside DR-8's budget; the static
