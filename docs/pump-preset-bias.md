@@ -119,8 +119,10 @@ in the bench's header.
 | leak_worst_na (static, cp_aux + preset) | 0.42 | 9.85 | | |
 | CPU, minutes | about 70 | 52.9 | about 86 for 19 runs (not finished) | 10 asked |
 
-tt: the run of commit 7dba6cd (`signoff sim signoff/kavlin.toml pump --corner tt`, note on the
-pump bench's cost) with the fref amplitude fix (note on the spur amplitude), 29 seeds: seed 9
+tt: the earlier 29-seed run (note on the pump bench's cost: `signoff sim signoff/kavlin.toml pump
+--corner tt`, commit 7dba6cd, 70.6 CPU min; its spur as the bench gives it after the fref
+amplitude fix of the note on the spur amplitude; the commit of that last tt run is not recorded
+in the notes, and the match, offset and leak are the first cut's, commit 30ffdec): seed 9
 stopped with "Timestep too small". Its cause, found since, is the circuit's: for seed 9 cp_main's
 down current is 1.04 uA against 39.2 uA up (amplifier offset -27 mV), and the loop does not lock
 (note on the pump bench's third attempt). The bench now runs such a seed to its end and fails
