@@ -72,13 +72,18 @@ Nr4  nrs vbnc vss vss nmos_slvt l=21n nfin=1   $ replica of Nn, instance 4 of 5
 Nr5  nrs vbnc vss vss nmos_slvt l=21n nfin=1   $ replica of Nn, instance 5 of 5
 * --- servo amplifier, two stages so vbnc can swing over 0.05 to vdd - 0.05 at any vctrl:
 *     stage 1: NMOS pair (slvt: works down to vctrl = 0.20 V) with the PMOS diode Pl on x's side;
-*     stage 2: Pcs mirrors Pl 1:1 into the 1 uA sink Ncl, so the balance (1 uA in Na, x = vctrl)
-*     holds at every corner.  x high -> o1 low -> vbnc high.
-NNt   tl  ib   vss vss nmos_rvt l=42n nfin=8    $ tail 2 uA (8 Iu): slow servo, small power
-NNa   o1  x    tl  vss nmos_slvt l=21n nfin=2   $ input on x: x high pulls o1 down
-NNb   vdd vctrl tl vss nmos_slvt l=21n nfin=2   $ input on vctrl (its drain needs no load)
-NPl   o1  o1  vdd vdd pmos_slvt l=21n nfin=4    $ stage-1 load: diode, slvt so o1 stays high (Na saturated at vctrl = 0.5 V)
-NPcs  vbnc o1 vdd vdd pmos_slvt l=21n nfin=4    $ stage 2: copy of Pl; carries Ncl's 1 uA when Na carries 1 uA
+*     stage 2: Pcs mirrors Pl 1:4 into the 1 uA sink Ncl.  x high -> o1 low -> vbnc high.
+*     Balance (x = vctrl): Na carries 1/16 of the tail (0.25 uA), Pcs 4 x 0.25 = 1 uA = Ncl.
+*     Pull-up reserve: with x above vctrl Na takes the whole tail and Pcs sources 4 x 4 = 16 uA
+*     against Ncl's 1 uA.  A pair balanced at half the tail leaves only 2:1, which one seed's
+*     draws on Ncl, Nt and Pl (about 40 mV together) used up: vbnc stuck low, the down current
+*     dead (note on the seed-9 down current).  The pair's fins are in the balance's ratio, 1:15,
+*     so both inputs run at 0.25 uA a fin and x = vctrl holds with no systematic offset.
+NNt   tl  ib   vss vss nmos_rvt l=42n nfin=16   $ tail 4 uA (16 Iu): 16x the balance current of Na
+NNa   o1  x    tl  vss nmos_slvt l=21n nfin=1   $ input on x, 0.25 uA at balance: x high pulls o1 down
+NNb   vdd vctrl tl vss nmos_slvt l=21n nfin=15  $ input on vctrl, 3.75 uA: 15 fins, same 0.25 uA a fin as Na (no systematic offset)
+NPl   o1  o1  vdd vdd pmos_slvt l=21n nfin=1    $ stage-1 load: diode, one fin at Na's 0.25 uA (slvt so o1 stays high, Na saturated at vctrl = 0.5 V)
+NPcs  vbnc o1 vdd vdd pmos_slvt l=21n nfin=4    $ stage 2: 4x Pl: 1 uA = Ncl at balance, up to 16 uA when Na takes the whole tail
 NNcl  vbnc ib  vss vss nmos_rvt l=42n nfin=4    $ stage-2 sink 1 uA (4 Iu): vbnc slews down at 2 V/us
 Cc   vbnc vss {0.5p*cspread}                   $ servo dominant pole (x is fast); holds vbnc through pump edges
 Cp   vbpc vdd {200f*cspread}                   $ holds vbpc through pump edges
