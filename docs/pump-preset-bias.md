@@ -26,6 +26,10 @@ blocks: ports and conventions"); no port was changed.
   two-stage amplifier holds at vctrl by driving vbnc. The replica sees the working pump's drain
   voltages, so the down current equals the up current at any vctrl without cascodes (there is no
   headroom for them: 0.215 V above vctrl = 0.45 V at ss). vbnc holds 0.5 pF, vbpc 0.2 pF.
+  The amplifier's pair is balanced at 1/16 of its 4 uA tail (1:15 fins) and its output stage
+  copies the diode 1:4 into a 1 uA sink, so vbnc can be pulled up with 16 times the sink's
+  current: a pair balanced at half its tail left 2:1, which one mismatch seed used up (note
+  "cp_main: the down current dies under one mismatch draw").
 
 ## cp_amp
 
@@ -70,17 +74,19 @@ only while vbp - vbn is large, en switches, three 5 uA PMOS outputs. 18 uW.
 
 ## Measured (each `python3 benches/NAME.py --corner C`)
 
+The pump_unit rows: commit 87997aa (the servo's reserve fix); the others as before it.
+
 | figure | tt | ss | ff | unit | note |
 |---|---|---|---|---|---|
-| pump_unit.icp_ua | 40.43 | 37.92 | 41.99 | uA | code 160, 0.35 V |
-| pump_unit.match_max_pct | 3.69 | 13.9 | 1.69 | % | 0.20 to 0.45 V, codes 60/160/255 |
-| pump_unit.match_050_pct | 2.54 | 8.47 | 1.63 | % | at 0.50 V |
-| pump_unit.aux_ratio | 0.981 | 0.964 | 0.982 | | cp_aux / cp_main (worse of up and down) |
+| pump_unit.icp_ua | 40.35 | 37.73 | 41.90 | uA | code 160, 0.35 V |
+| pump_unit.match_max_pct | 1.49 | 2.93 | 0.73 | % | 0.20 to 0.45 V, codes 60/160/255 |
+| pump_unit.match_050_pct | 1.07 | 4.19 | 0.79 | % | at 0.50 V |
+| pump_unit.aux_ratio | 0.981 | 0.965 | 0.982 | | cp_aux / cp_main (worse of up and down) |
 | pump_unit.leak_na | 0.110 | 7.24 | 0.123 | nA | cp_aux idle |
-| pump_unit.amp_offset_mv | 3.87 | 8.40 | 1.16 | mV | systematic, 0.20 to 0.50 V, idle |
+| pump_unit.amp_offset_mv | 3.90 | 8.61 | 1.17 | mV | systematic, 0.20 to 0.50 V, idle |
 | pump_unit.amp_offset_pulse_mv | 44.3 | 60.8 | 45.4 | mV | while dump absorbs a full Icp (code 255) |
-| pump_unit.dac_lin_pct | 7.13 | 15.2 | 6.02 | % | Icp/code at 60 and 255 against 160 |
-| pump_unit.match_est_pct | 18.6 | 13.1 | 24.7 | % | 2.2 sigma, from gm/I and 5 instances |
+| pump_unit.dac_lin_pct | 7.06 | 15.3 | 5.89 | % | Icp/code at 60 and 255 against 160 |
+| pump_unit.match_est_pct | 18.6 | 13.2 | 24.8 | % | 2.2 sigma, from gm/I and 5 instances |
 | pump_unit.amp_offset_est_mv | 29.9 | 30.4 | 29.7 | mV | 2.2 sigma, both pairs |
 | preset.tap_lo_v | 0.2122 | 0.1946 | 0.2256 | V | pre_sel 1 |
 | preset.tap_mid_v | 0.3493 | 0.3303 | 0.3673 | V | pre_sel 8 |
@@ -135,9 +141,14 @@ phase error stays within the row's 10 ps because the current mismatch acts only 
 - cp_main has 51 devices against a budget of 50: the servo's diode load (the balance of its two
   stages at every corner) was added after the budget was full; the lead decides.
 
-- Up/down match at ss (13.9 % at code 255 and 0.20 V; 5.4 % at 0.45 V): the down sink at 64 uA has
-  no headroom at vctrl = 0.20 V. Codes 60 and 160 stay within 4.7 % over 0.20 to 0.45 V.
-- Mismatch: simulated over 30 seeds (pump bench), up/down match 23.8 % and amplifier offset
+- Up/down match at ss, nominal: was 13.9 % at code 255 and 0.20 V, put here to the down sink's
+  headroom; the cause was the servo's 2:1 pull-up reserve (note "cp_main: the down current dies
+  under one mismatch draw"). Since commit 87997aa: 2.93 % (pump_unit at ss).
+- Mismatch, dc run of the pump bench with the cell of commit 87997aa (all 30 seeds have a working
+  pump at tt, ss and ff; note "cp_main: the down current dies under one mismatch draw"): up/down
+  match worst 14.1 / 18.1 / 19.1 % and amplifier offset 37.7 / 44.5 / 35.8 mV at tt / ss / ff,
+  against 5 % and 12 mV. The loop runs' figures in the table above are the earlier cell's.
+  Earlier cell: simulated over 30 seeds (pump bench), up/down match 23.8 % and amplifier offset
   36.9 mV at tt (worst of 30; the first build's gm/I estimates were 13 to 25 % and 30 mV at
   2.2 sigma) against 5 % and 12 mV. With 10 mV per instance and gm/I of 5 to 14 /V, 5 % needs
   about 20 instances for each of the four matching roles (80 devices) and 12 mV about four
