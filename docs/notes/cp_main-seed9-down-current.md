@@ -89,4 +89,26 @@ after (87997aa):
 | amp_offset_pulse_mv | 44.25 / 44.25 | 60.83 / 60.83 | 45.42 / 45.42 |
 | dac_lin_pct | 7.13 / 7.06 | 15.2 / 15.3 | 6.02 / 5.89 |
 
-The loop runs of the pump bench with the fixed cell: see the section below.
+## Loop runs with the fixed cell
+
+`KAVLIN_PUMP_SEEDS=9 python3 benches/pump.py --corner tt`, commit 87997aa (the nominal run and
+seed 9; 6.0 CPU minutes, two ngspice processes):
+
+| | seed 0 (nominal) | seed 9 |
+|---|---|---|
+| static phase error | -0.388 ps (S = 16, op start) | -0.982 ps (S = 40 in the second loop run, power-up start) |
+| settling drift (settle / window) | 0.004 / 0.012 ps | 0.013 / 0.070 ps |
+| reference spur | -89.7 dBc | -89.1 dBc |
+| match (0.20 to 0.45 V / at v0) | 0.64 / 0.25 % | 4.49 / 3.67 % |
+| amplifier offset (worst / at v0) | 3.83 / +0.13 mV | 37.71 / -26.70 mV |
+| CPU | 82 s | 230 s |
+
+Seed 9 now locks at tt (before: no lock, its error running away by about 2 ps a cycle). DR-8's
+terms at seed 9: current mismatch +0.48 ps (-3.74 % of Iup over a 12.9 ps overlap), static leak
+-0.04 ps, the rest -1.42 ps (cp_amp's -26.7 mV offset on dump among it). Its operating point
+failed in all three op attempts of both loop runs and the bench started it from power-up; the
+first loop run (32 settling cycles at most) did not pass the settling test, the second did at
+S = 40. The bench's exit was 1 with one failure, its own check that the seeds' errors differ
+(spread 0 with one seed run): an artefact of running one seed, not a failure of the circuit.
+The nominal run before the fix gave -0.363 ps and -89.7 dBc (note on the pump bench's third
+attempt, commit fe86aaf with the in-run test); the fix moves it by 0.025 ps.
