@@ -110,5 +110,6 @@ failed in all three op attempts of both loop runs and the bench started it from 
 first loop run (32 settling cycles at most) did not pass the settling test, the second did at
 S = 40. The bench's exit was 1 with one failure, its own check that the seeds' errors differ
 (spread 0 with one seed run): an artefact of running one seed, not a failure of the circuit.
-The nominal run before the fix gave -0.363 ps and -89.7 dBc (note on the pump bench's third
-attempt, commit fe86aaf with the in-run test); the fix moves it by 0.025 ps.
+The nominal run before the fix gave -0.363 ps and -89.7 dBc with an earlier state of the bench
+(note on the pump bench's third attempt); the nominal run at 123096b was not repeated here, so the
+0.025 ps between them is not the fix's alone.
