@@ -30,12 +30,18 @@ Zeroing one cp_main instance's draw at a time (the seed's other draws kept; scra
 under build/ using the bench's `with_offsets` and `dc_body`): only three restore the down
 current, each alone: Ncl (+19.7 mV draw, 20 mV lower threshold: 1.79 uA instead of about 1; down
 current back to 40.0 uA at 0.20 V), Nt (-7.2 mV, weaker tail: 30.0 uA) and Pl (+12.0 mV,
-stronger diode, so Pcs copies less: 36.9 uA). Together about 38 mV against the reserve's. No
+stronger diode, so Pcs copies less: 36.9 uA). Less Pcs's own +1.4 mV, they sum to 37.5 mV
+against the ratio, more than the 2.25:1 reserve allows at tt. No
 other of the 51 draws moves the down current by more than 0.1 uA. At ff (-40 C) the same draws
 weigh more (steeper weak-inversion slope): 16 nA. At ss the reserve was just enough, but x sat
-149 mV above vctrl (the replica's drains no longer those of the pump: 44.9 % mismatch). The same
-limit is the cause of the nominal pump's 13.9 % mismatch at ss at code 255 and 0.20 V (the down
-sink needs a high vbnc there), which the datasheet had put to the sink's headroom.
+149 mV above vctrl (the replica's drains no longer those of the pump: 44.9 % mismatch).
+
+The balance at half the tail also cost the nominal pump at ss, code 255, vctrl 0.20 V (pump_unit:
+13.9 %, which the datasheet had put to the down sink's headroom). In a dc op there (scratch,
+nominal netlist) the tail sits in triode at 1.6 uA instead of 2, Na must still carry about 1 uA
+for Ncl's balance, and x rises 12 mV above vctrl: 57.9 uA down against 60.5 up (4.3 %). In
+pump_unit's 40 ns held states the rest comes from vbnc's slew upward, which the same 2:1 ratio
+limits to (2.25 - 1) uA into 0.6 pF, about 2 V/us.
 
 **Fix (commit 87997aa).** Keep the topology and the device count (51); move the pair's
 balance to 1/16 of its tail so that the pull-up can exceed the sink by 16:1:
@@ -45,7 +51,8 @@ balance, up to 16 uA when Na takes the whole tail), Ncl unchanged (1 uA). The sm
 from x to vbnc is unchanged (Na's gm is a quarter, Pcs/Pl four times), so the loop's dominant
 pole on vbnc (0.5 pF) and its speed stay; a step of vctrl by +0.10 and -0.15 V with dn held
 settles x without overshoot at tt, ss and ff (seed 9, scratch transient). The tail draws 2 uA
-more (1.4 uW at tt).
+more (1.4 uW at tt). The same ss dc op after the fix: x 4.6 mV above vctrl, 59.5 uA down against
+60.5 up (1.7 %); vbnc's upward slew is now up to about 15 uA into 0.6 pF.
 
 Reserve left after the fix, seed 9 with an extra threshold shift on Ncl only (more sink): the
 down current holds to +60 mV at ff (28.6 to 35.8 uA over 0.20 to 0.45 V against 35.9 to 39.7 up;
@@ -110,6 +117,16 @@ failed in all three op attempts of both loop runs and the bench started it from 
 first loop run (32 settling cycles at most) did not pass the settling test, the second did at
 S = 40. The bench's exit was 1 with one failure, its own check that the seeds' errors differ
 (spread 0 with one seed run): an artefact of running one seed, not a failure of the circuit.
+
+`KAVLIN_PUMP_SEEDS=9 python3 benches/pump.py --corner ff`, commit 7197042 (cp_main as in
+87997aa; 7.5 CPU minutes): nominal -0.430 ps (S = 32, op start, drift 0.024 / 0.085 ps),
+-90.7 dBc; seed 9 -0.382 ps, -89.8 dBc, match 8.89 % (7.78 % at v0), amplifier offset 31.1 mV
+(-25.9 at v0), power-up start in both loop runs. Before the fix seed 9 ended 118 ps from lock and
+still drifting. Seed 9 still fails the bench at ff, by the settling test's edge: the run's own
+in-run test passed at S = 48, but the analysis of the written waves gives a window drift of
+0.1002 ps against the test's 0.1 ps (settling drift 0.013 ps), so the bench reports "did not
+settle in 96 cycles" (with the spread check above: exit 1, two failures). The in-run test and
+the analysis disagree at the boundary; this is the bench's matter and was left as it is.
 The nominal run before the fix gave -0.363 ps and -89.7 dBc with an earlier state of the bench
 (note on the pump bench's third attempt); the nominal run at 123096b was not repeated here, so the
 0.025 ps between them is not the fix's alone.
