@@ -118,7 +118,7 @@ first loop run (32 settling cycles at most) did not pass the settling test, the 
 S = 40. The bench's exit was 1 with one failure, its own check that the seeds' errors differ
 (spread 0 with one seed run): an artefact of running one seed, not a failure of the circuit.
 
-`KAVLIN_PUMP_SEEDS=9 python3 benches/pump.py --corner ff`, commit 7197042 (cp_main as in
+`KAVLIN_PUMP_SEEDS=9 python3 benches/pump.py --corner ff`, commit 357ef8e (cp_main as in
 87997aa; 7.5 CPU minutes): nominal -0.430 ps (S = 32, op start, drift 0.024 / 0.085 ps),
 -90.7 dBc; seed 9 -0.382 ps, -89.8 dBc, match 8.89 % (7.78 % at v0), amplifier offset 31.1 mV
 (-25.9 at v0), power-up start in both loop runs. Before the fix seed 9 ended 118 ps from lock and
