@@ -130,3 +130,11 @@ the analysis disagree at the boundary; this is the bench's matter and was left a
 The nominal run before the fix gave -0.363 ps and -89.7 dBc with an earlier state of the bench
 (note on the pump bench's third attempt); the nominal run at 123096b was not repeated here, so the
 0.025 ps between them is not the fix's alone.
+
+## Not run
+
+Of the other benches with cp_main in their decks only en_hold ran with the fixed cell
+(`python3 benches/en_hold.py --corner tt`, commit 357ef8e's netlist: vctrl_dev_mv 0.00016 against
+1, held vctrl 0.3493 V as before). loop, red_step, red_range, red_handback, detector, model and
+acquire were not rerun, nor the whole pump bench (30 seeds) at any corner, nor CI. The dc-run
+table above comes from a scratch script, not from a committed bench.
