@@ -40,8 +40,8 @@ The balance at half the tail also cost the nominal pump at ss, code 255, vctrl 0
 13.9 %, which the datasheet had put to the down sink's headroom). In a dc op there (scratch,
 nominal netlist) the tail sits in triode at 1.6 uA instead of 2, Na must still carry about 1 uA
 for Ncl's balance, and x rises 12 mV above vctrl: 57.9 uA down against 60.5 up (4.3 %). In
-pump_unit's 40 ns held states the rest comes from vbnc's slew upward, which the same 2:1 ratio
-limits to (2.25 - 1) uA into 0.6 pF, about 2 V/us.
+pump_unit's 40 ns held states the rest is probably vbnc's slew upward, which the same 2:1 ratio
+limits to (2.25 - 1) uA into 0.6 pF, about 2 V/us (an estimate; the waves were not examined).
 
 **Fix (commit 87997aa).** Keep the topology and the device count (51); move the pair's
 balance to 1/16 of its tail so that the pull-up can exceed the sink by 16:1:
