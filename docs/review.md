@@ -15,7 +15,7 @@ signoff/kavlin.toml`), whose figures stand in the README's table and in
 | DR-5 hand-back races the reset | red masks the first divided edge that finds UP low (and the reference edge that finds DN low); mask and k step come from one flip-flop per side; no su/sd | red_step bench: 3π reference step on the transistor detector-and-pump loop, goals slips_red_on <= 0 and slips_red_off >= 1; red_range bench from 0 past ±3π and back at every corner; the model's 3π step at every corner | slips 0 with range extension on, 1 with it off (tt, `python3 benches/red_step.py`); red_range: no slip, error <= 3.8 % of Icp at every corner (`python3 benches/red_range.py`); model: no slip, no return to PRESET and lock regained with red_en = 1, one slip with red_en = 0, at tt, ss and ff (model runs) |
 | DR-6 preset window moves with temperature | ladder in fractions of VDD (a string between vdd and vss), decision taps at 0.3075 and 0.665 VDD | preset bench: goals tap_lo_v >= 0.20 V and tap_hi_v <= 0.50 V at every corner | tap 1 at 0.212 / 0.195 / 0.226 V, tap 14 at 0.465 / 0.431 / 0.489 V at tt / ss / ff: the ss low tap misses by 5 mV (buffer offset at its range's end), pending |
 | DR-7 preset settling biases counts | buffered preset (amplifier of cp_amp's kind, 300 uA output stage); the 64-cycle wait is the logic's | preset bench: goal settle_cycles <= 64 at every corner | 34 / 68 / 25 cycles at tt / ss / ff (`python3 benches/preset.py`; 78 at ss in `signoff sim ... preset` with the resized filter): ss misses, pending |
-| DR-8 static phase error under mismatch | reset pulse 13.9 / 18.5 / 10.6 ps; pump devices in five parallel instances with an up/down replica servo; complementary amplifier input | detector bench goal reset_max_ps <= 25; pump_unit goals match_max_pct <= 5, match_est_pct <= 5, amp_offset_est_mv <= 12; static_phase_error and the simulated match and offset over 30 seeds from the pump bench (`make pump`, by hand: beyond the sign-off's CPU) | reset met at every corner; match 3.7 / 13.9 / 1.7 % (`python3 benches/pump_unit.py`); static phase error, worst of the seeds, 4.57 ps at tt (26 of 30 seeds ran) and 4.72 ps at ss, spur -50.2 / -54.4 dBc, at the worst ss seed current mismatch -2.18 ps, leak +0.34 ps, the rest -2.14 ps; simulated worst match 23.8 / 44.9 % and amplifier offset 36.9 / 46.8 mV (pump by hand, see below); ff: the pump deck's operating point fails: pending |
+| DR-8 static phase error under mismatch | reset pulse 14.4 / 19.0 / 10.8 ps; pump devices in five parallel instances with an up/down replica servo whose pull-up can exceed its sink 16:1 (note on seed 9's down current); complementary amplifier input | detector bench goal reset_max_ps <= 25; pump_unit goals match_max_pct <= 5, match_est_pct <= 5, amp_offset_est_mv <= 12; static_phase_error and the simulated match and offset over 30 seeds from the pump bench (`make pump`, by hand: beyond the sign-off's CPU) | reset met at every corner; match 1.49 / 2.93 / 0.73 % at tt / ss / ff (`python3 benches/pump_unit.py`, commit 87997aa; 13.9 % at ss before the servo fix); static phase error, worst of 30 seeds, 4.67 ps at ss, spur -88.8 dBc (`python3 benches/pump.py --corner ss`, commit 0559447, before the servo fix); with the old servo seed 9's down current died at tt and ff (1.04 uA, 16 nA) and its loop did not lock; with the fix it locks at -0.98 ps (tt) and -0.38 ps (ff); the 30 seeds at tt and ff with the fixed cell not run; simulated worst match 14.1 / 18.1 / 19.1 % and amplifier offset 37.7 / 44.5 / 35.8 mV (dc runs of the pump bench's decks, note on seed 9's down current) against 5 % and 12 mV: pending |
 | DR-9 lock detector samples a changing count | (logic) count sampled on the falling reference edge, then retimed | the logic's RTL bench with div at 1000 phases (fixed seed) around the rising reference edge; planted fault fault_lockdet_rising (count sampled on the rising edge) | all 1000 lock within five windows, slowest 1026 cycles (`python3 benches/logic.py`, commit 591f472); the planted fault leaves 62 phases unlocked (by hand) |
 | DR-10 CPU budget | the loop bench starts the transistor loop at its lock point (oscillator search, vctrl held, reference placed on the divider's edge) and runs 300 ns closed, the last 64 cycles judged | `.ci/run` prints the CPU minutes of each bench at each corner (figure bench_cpu_min); the README records them | first build: loop 17.3 / 15.0 / 46.1 CPU min at tt / ss / ff, the whole sign-off 118.8 CPU min (CI run on cd7d0df). This build: the loop's release, window and step take about 55 CPU min at tt and ss (loop by hand), the step runs at tt only in the sign-off, and the pump bench (57 to 76 CPU min a corner) runs by hand; the whole sign-off's CPU is in the README from the CI run: over 180, pending |
 
