@@ -155,13 +155,18 @@ Built: every analog block as first-cut transistors and the whole transistor loop
 (sequencer with band search and pump-current trim, lock and loss-of-lock detection, registers:
 `docs/logic.md`, `docs/registers.md`) and its RTL bench; the real-number models and the model
 bench around the real logic (`docs/model.md`); the loop's release 1000 ppm off, its lock window
-after the pull-in and the 100 ps step against the model; the hand-back sweep of the
-range-extension detector; the 30-seed detector-and-pump bench, which runs by hand (`make pump`)
-because it costs 57 to 76 CPU minutes a corner. What is not met yet, and what is not built yet
-(the jitter budget, the duty bench, the wire-load study, the flow, the integration package), stands
-with its reason in `signoff/pending`, which `.ci/run` prints. The design failures met on the way,
-each with its cause and fix, are in `docs/notes/`; the review table (DR-1 to DR-10, RV-1 to RV-14)
-is `docs/review.md`, and the second review's cases are in `docs/second-review.md`.
+after the pull-in and the 100 ps step against the model (at tt and ss); the hand-back sweep of
+the range-extension detector; the 3π step at every corner; the 30-seed detector-and-pump bench,
+which runs by hand (`make pump`) because it costs about 53 CPU minutes a corner (the
+specification's 64-cycle windows alone set a floor near 43); `make acquire`, the transistor
+loop from the sequencer's hand-off with the model's lock time for the same start. What is not
+met yet, and what is not built yet (the jitter budget, the duty bench, the wire-load study, the
+flow, the integration package), stands with its reason in `signoff/pending`, which `.ci/run`
+prints; among the unmet: the sign-off's CPU (over 180 minutes with the faults), ff at a tight
+charge tolerance (design review RV-5), the nominal static error (RV-4), the detector's delay
+match, the hand-back re-entry, the trim at ss. The design failures met on the way, each with
+its cause and fix, are in `docs/notes/`; the review table (DR-1 to DR-10, RV-1 to RV-14) is
+`docs/review.md`, and the second review's cases are in `docs/second-review.md`.
 
 ## Set up and run
 
