@@ -102,7 +102,7 @@ pulse), the first build's cells those of 8cda82e.
   one step, flip-flop A's a_x to -75 mV); an NMOS driven below vss this way has, outside the
   rails, a falling current (0.17 mA at most, at -1.17 V, with its gate at 0): a negative
   conductance for Newton.
-- The change made (f270288, on the side branch s4-pres): every device of both cells one fin (the kit's smallest), which slows
+- The change made (f270288; kept as the patch one-fin-prescaler-divider.patch in the notes' alternatives folder): every device of both cells one fin (the kit's smallest), which slows
   every internal edge. With two fins left on the two output inverters (pout, div) the pair
   still stalled at 1.40 ns (div falling 0.43 V within one step, the prescaler's b_w pushed to
   -81 mV). With one fin everywhere the pair runs 20 ns (8.4 CPU s) and 200 ns (76.9 CPU s) at
@@ -157,12 +157,12 @@ pulse), the first build's cells those of 8cda82e.
   step done again as at tt: model_peak_ps 100.0, step_error_pct 9.66 (8.26 at 55450c5).
 
 
-**Why the one-fin cells are not merged in this build.** They are kept on the side branch
-s4-pres (commit f270288 and its notes). They fix the pair's own stall, but not the core's at ff
+**Why the one-fin cells are not merged in this build.** They are kept as a patch
+(one-fin-prescaler-divider.patch in the notes' alternatives folder, the cells of f270288). They fix the pair's own stall, but not the core's at ff
 (which keeps chgtol = 1e-16, so they save no CPU), and their slower output edge moves the whole
 loop's nominal offset at ss from -1.0 ps (clean-clone run of fe86aaf) to -6.6 ps (the run
 above): the range-extension detector's delay still depends on the divider's edge rate (design
 review RV-4; note on the nominal error), and with it most of the 10 ps static phase error
 budget would be gone at ss before any mismatch. They go in together with the detector's
-identical input buffers (also on a side branch, s4-rv4), which remove that dependence, with the
+identical input buffers (also kept as a patch there, red-input-buffers.patch), which remove that dependence, with the
 loop run at every corner.

@@ -34,7 +34,7 @@ than the samplers), or the divider's output edge is given the reference's slope;
 red's and the divider's owner. The pump bench's ideal divider keeps its 31 ps edge (its nominal
 figure depends on that choice, as this test shows).
 
-## Attempt: identical fast input buffers in red (kept on the side branch s4-rv4, not merged)
+## Attempt: identical fast input buffers in red (not merged; kept as red-input-buffers.patch in the notes' alternatives folder)
 
 **What was tried.** ref and div reach everything in red (the samplers' clocks and the long,
 narrow delay inverters of the matched paths) only through two identical inverters each: the
