@@ -53,32 +53,32 @@ preset's leak with pre_en = 0.
 
 ## Measured
 
-The sign-off run of `.ci/run` on a clean clone of commit 2af0452 (the model bench at each
+The sign-off run of `.ci/run` on a clean clone of commit da96918 (the model bench at each
 corner; the runs are deterministic, and `python3 benches/model.py --corner CORNER` gives the
 same figures).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| settle_us | 0.362 | 0.466 | 0.486 | <= 2.0 (stretch 1.0) |
-| bw_min_mhz | 4.935 | 5.160 | 4.943 | >= 3.5 |
-| bw_max_mhz | 5.071 | 5.337 | 5.213 | <= 6.5 |
-| pm_min_deg | 58.28 | 55.92 | 55.89 | >= 50 |
-| trim_error_pct | 1.583 | 7.771 | 4.920 | <= 5 |
-| trim_error_rhi_cl_pct (R x1.2, C x0.8, N = 16) | +1.590 | +6.437 | +3.300 | (DR-1) |
-| trim_error_rlo_ch_pct (R x0.8, C x1.2, N = 16) | +2.733 | +11.76 | +5.072 | (DR-1) |
+| settle_us | 0.362 | 0.466 | 0.862 | <= 2.0 (stretch 1.0) |
+| bw_min_mhz | 4.926 | 5.129 | 4.938 | >= 3.5 |
+| bw_max_mhz | 5.063 | 5.326 | 5.202 | <= 6.5 |
+| pm_min_deg | 58.29 | 55.95 | 55.88 | >= 50 |
+| trim_error_pct | 1.657 | 7.52 | 4.679 | <= 5 |
+| trim_error_rhi_cl_pct (R x1.2, C x0.8, N = 16) | +1.425 | +6.281 | +3.074 | (DR-1) |
+| trim_error_rlo_ch_pct (R x0.8, C x1.2, N = 16) | +2.561 | +11.68 | +4.838 | (DR-1) |
 | failures | 0 | 0 | 0 | <= 0 |
 | reset_ps | 14.43 | 19.02 | 10.82 | |
 | slips_3pi_red_off | 1 | 1 | 1 | (DR-5: 1 or more) |
-| bench_cpu_min | 5.35 | 5.76 | 4.88 | 4 (budget) |
+| bench_cpu_min | 6.041 | 6.087 | 5.269 | 4 (budget) |
 
 The CPU is that of a run beside the rest of the sign-off (by hand, one bench alone: 4.2 at tt).
 An earlier sign-off run (commit 2d768d8) gave wrong figures at tt, and the run of fe86aaf at ss
 (trim error 85.9 % and 64.7 %): the skewed runs' header reached the other threads' decks through
 the process's environment (note on the header race); mended since.
 
-At N = 16 the skewed runs give K +1.59 % and +2.73 % off its target at tt against the corner's
-own N = 16 (+1.58 %): the trim's R, C law (design review, DR-1) holds to about 1.2 %. trim_accuracy misses at
-ss: every N sits 3.7 to 7.8 % high there, the chord of the trim being flatter than the local
+At N = 16 the skewed runs give K +1.43 % and +2.56 % off its target at tt against the corner's
+own N = 16 (+1.42 %): the trim's R, C law (design review, DR-1) holds to about 1.2 %. trim_accuracy misses at
+ss: every N sits 3.0 to 7.5 % high there, the chord of the trim being flatter than the local
 slope on the lower part of the S-shaped curve where the ss lock points lie (the note on the
 trim's chord, in the notes folder, has the attempts). The 3 pi step peaks at 2.78 pi (tt),
 2.81 pi (ss), 2.73 pi (ff) with no cycle slip, no return to PRESET and lock regained.
