@@ -8,7 +8,7 @@ signoff/kavlin.toml`), whose figures stand in the README's table and in
 
 | finding | what the design does now | test or run that covers it | result, or the build that will |
 |---|---|---|---|
-| DR-1 trim holds the wrong quantity | the preset's trim step is ib·(Rstep + Rsc), Rsc a switched capacitor at fref, Rsc/(Rstep + Rsc) = 0.12 at tt (the step takes ib/4) | preset bench, figure step_mv at every corner; trim_accuracy and the R/C-skew model runs need the sequencer and the model | step 78.1 / 87.9 / 68.5 mV at tt / ss / ff (`python3 benches/preset.py`); the sequencer's trim (code = TRIM_P / dcount, two 4096-cycle counts) is built: trim_accuracy 2.05 / 7.99 / 4.98 %, R +20 % C -20 % at N = 16 +0.79 / +5.84 / +3.23 %, R -20 % C +20 % +3.16 / +11.26 / +5.00 % (model runs, see below): ss misses, pending |
+| DR-1 trim holds the wrong quantity | the preset's trim step is ib·(Rstep + Rsc), Rsc a switched capacitor at fref, Rsc/(Rstep + Rsc) = 0.12 at tt (the step takes ib/4) | preset bench, figure step_mv at every corner; trim_accuracy and the R/C-skew model runs need the sequencer and the model | step 78.1 / 87.9 / 68.5 mV at tt / ss / ff (`python3 benches/preset.py`); the sequencer's trim (code = TRIM_P / dcount, two 4096-cycle counts) is built: trim_accuracy 1.66 / 7.52 / 4.68 %, R +20 % C -20 % at N = 16 +1.43 / +6.28 / +3.07 %, R -20 % C +20 % +2.56 / +11.68 / +4.84 % (CI): ss misses, pending |
 | DR-2 binary bank gives uneven bands | bank of 15 thermometer-decoded capacitors graded geometrically, decoded by its own switch network, bottom plates bled to vss | vco bench: goals step_max_pct <= 12, step_min_pct >= 0, reach_up_min_pct >= 21 and reach_dn_min_pct >= 17 (the wider reach of the second review's case 1) at every corner; the model's assertion that N + 1 and N - 1 lie inside the chosen band | largest step 8.9 / 10.9 / 7.7 %, monotonic, reach +24.3 / +22.9 / +23.2 % and -20.5 / -18.4 / -22.3 % at tt / ss / ff (`python3 benches/vco.py`; CI run in the README); the model's N +- 1 assertion holds at every corner (model runs, failures 0) |
 | DR-3 band table too short | band table 1.28 to 7.16 GHz at tt; prescaler TSPC 2/3 at the full rate | rows range_low, range_high, band_overlap at every corner (vco bench); divider bench counts N = 10 to 16 at 13 GHz at ff and 8 GHz at tt (goal div_failures <= 0); 2x wire load: the wire-load study (later build) | see the README's table (CI); divider: 0 failures at every corner, 13 GHz at ff (`python3 benches/divider.py`) |
 | DR-4 pumps run while the loop is open | pfd en holds both flip-flops in reset and red forces k = 0 | en_hold bench (ref and div toggling, en = 0, preset on): goal vctrl_dev_mv <= 1 at every corner; detector bench checks up = dn = 0 with en = 0; the model's assertion of no pump current outside CLOSE, LOCK_WAIT and LOCKED; the logic bench's check that en is high only there | vctrl held within 0.0002 / 0.0012 / 0.00002 mV at tt / ss / ff (`signoff sim signoff/kavlin.toml en_hold`); model: no pump current outside those states at any corner (model runs); logic bench: 0 cycles with en high outside them (`python3 benches/logic.py`) |
@@ -28,7 +28,7 @@ Runs named here: "model runs" are `signoff sim signoff/kavlin.toml model --corne
 
 | finding | what the design does now | test or run that covers it | result, or what is left |
 |---|---|---|---|
-| RV-1 Kvco is S-shaped | one Kvco, the local slope at the lock point, in the loop, the model and the vco bench; the model's oscillator is a monotone cubic through 9 to 10 measured points per lockable band; the trim's chord starts one tap below the predicted lock tap (CHORD_TAPS = 1, note on the trim's chord) | vco bench figures kvco_lock_ghz_per_v and kvco_ratio at every corner; row trim_accuracy (model bench) | Kvco at the lock point 8.49 / 7.34 / 9.05 GHz/V, slope ratio 2.78 / 1.82 / 4.25 at tt / ss / ff (`python3 benches/vco.py`, commit 8dc0baf); trim error 2.05 / 7.99 / 4.98 % (model runs): ss misses after four recorded attempts, pending |
+| RV-1 Kvco is S-shaped | one Kvco, the local slope at the lock point, in the loop, the model and the vco bench; the model's oscillator is a monotone cubic through 9 to 10 measured points per lockable band; the trim's chord starts one tap below the predicted lock tap (CHORD_TAPS = 1, note on the trim's chord) | vco bench figures kvco_lock_ghz_per_v and kvco_ratio at every corner; row trim_accuracy (model bench) | Kvco at the lock point 8.49 / 7.34 / 9.05 GHz/V, slope ratio 2.78 / 1.82 / 4.25 at tt / ss / ff (`python3 benches/vco.py`, commit 8dc0baf); trim error 1.66 / 7.52 / 4.68 % (CI): ss misses after four recorded attempts, pending |
 | RV-2 the transistor loop never acquires | `make acquire`: one transistor run at tt from the sequencer's hand-off (band search, vctrl from the preset tap, reference half a period off, red_en = 1), and the model loop from the same start (band, tap, half-period phase; its blocks measured at tt in the same run) | the make target, outside the sign-off | transistor run (commit f75251d, 2.5 us): locked, lock time 0.39 us after the hand-off, no range-extension entry, 122 CPU min; the model for the same start: locked, 0.458 us (`benches/acquire.py --corner tt --model-only`, commit a300bc5, 1.5 CPU min); the whole target printing both has not been run again: pending |
 | RV-3 the lock window holds the start transient | the loop closes 160 ns before its 64-cycle window (pull-in from the RV-12 release) | loop bench figures offset_spread_ps, offset_drift_ps, freq_error_ppm, pull_in_us | tt: spread +-1.17 ps, drift +1.55 ps, -5.8 ppm, pull-in 0.106 us; ss: +-2.33 ps, +3.83 ps, -15.2 ppm, 0.122 us (loop by hand); CI: see the README |
 | RV-4 +4.5 ps nominal static phase error | not mended. Found: red's input stages convert the difference between the divider's and the reference's edge slopes into about 5 ps of offset (note on the nominal error); identical fast input buffers in red remove that (skew 0.0 to 0.2 ps between a 31 ps and a 10 ps edge) but leave +2.5 ps at tt from the pump side, the pfd's upb pulse 1.7 to 3.5 ps narrower than dn's; the buffered red is kept as a patch in the notes' alternatives folder, not merged (it stalls red_step at ff, adds CPU, and reaches +2.5 ps, not 1) | loop bench offset_ps at every corner; the pump bench's nominal run | loop offset +2.54 / -1.02 / +3.90 ps at tt / ss / ff (CI of fe86aaf): above 1 ps, pending |
