@@ -17,7 +17,7 @@ signoff/kavlin.toml`), whose figures stand in the README's table and in
 | DR-7 preset settling biases counts | buffered preset (amplifier of cp_amp's kind, 300 uA output stage); the 64-cycle wait is the logic's | preset bench: goal settle_cycles <= 64 at every corner | 34 / 68 / 25 cycles at tt / ss / ff (`python3 benches/preset.py`; 78 at ss in `signoff sim ... preset` with the resized filter): ss misses, pending |
 | DR-8 static phase error under mismatch | reset pulse 14.4 / 19.0 / 10.8 ps; pump devices in five parallel instances with an up/down replica servo whose pull-up can exceed its sink 16:1 (note on seed 9's down current); complementary amplifier input | detector bench goal reset_max_ps <= 25; pump_unit goals match_max_pct <= 5, match_est_pct <= 5, amp_offset_est_mv <= 12; static_phase_error and the simulated match and offset over 30 seeds from the pump bench (`make pump`, by hand: beyond the sign-off's CPU) | reset met at every corner; match 1.49 / 2.93 / 0.73 % at tt / ss / ff (`python3 benches/pump_unit.py`, commit 87997aa; 13.9 % at ss before the servo fix); static phase error, worst of 30 seeds, 4.67 ps at ss, spur -88.8 dBc (`python3 benches/pump.py --corner ss`, commit 0559447, before the servo fix); with the old servo seed 9's down current died at tt and ff (1.04 uA, 16 nA) and its loop did not lock; with the fix it locks at -0.98 ps (tt) and -0.38 ps (ff); the 30 seeds at tt and ff with the fixed cell not run; simulated worst match 14.1 / 18.1 / 19.1 % and amplifier offset 37.7 / 44.5 / 35.8 mV (dc runs of the pump bench's decks, note on seed 9's down current) against 5 % and 12 mV: pending |
 | DR-9 lock detector samples a changing count | (logic) count sampled on the falling reference edge, then retimed | the logic's RTL bench with div at 1000 phases (fixed seed) around the rising reference edge; planted fault fault_lockdet_rising (count sampled on the rising edge) | all 1000 lock within five windows, slowest 1026 cycles (`python3 benches/logic.py`, commit 591f472); the planted fault leaves 62 phases unlocked (by hand) |
-| DR-10 CPU budget | the loop bench starts the transistor loop at its lock point (oscillator search, vctrl held, reference placed on the divider's edge) and runs 300 ns closed, the last 64 cycles judged | `.ci/run` prints the CPU minutes of each bench at each corner (figure bench_cpu_min); the README records them | first build: loop 17.3 / 15.0 / 46.1 CPU min at tt / ss / ff, the whole sign-off 118.8 CPU min (CI run on cd7d0df). This build: the loop's release, window and step take about 55 CPU min at tt and ss (loop by hand), the step runs at tt only in the sign-off, and the pump bench (57 to 76 CPU min a corner) runs by hand; the whole sign-off's CPU is in the README from the CI run: over 180, pending |
+| DR-10 CPU budget | the loop bench starts the transistor loop at its lock point (oscillator search, vctrl held, reference placed on the divider's edge) and runs closed to its 64-cycle window and the 100 ps step; the pump bench uses a phase integrator and an ideal divider | `.ci/run` prints the CPU minutes of each bench at each corner, the planted faults' reruns included (figure bench_cpu_min); the README records them | CI: 283 CPU min with the faults (loop 53.9 / 51.2 / 69.8 at tt / ss / ff, beside the rest of the run; faults 16.5), against 180; by hand, alone, the loop takes about 44 at tt. Three recorded attempts (notes on the loop bench's CPU and on the pump bench's third attempt): the loop's locked run at gear 5 ps stalls at any larger cap (RV-5), and the pump bench's 64-cycle windows set a floor near 43 CPU min a corner, so it runs by hand: pending |
 
 ## Review of the first build (RV-1 to RV-14)
 
@@ -31,15 +31,15 @@ they stand.
 |---|---|---|---|
 | RV-1 Kvco is S-shaped | one Kvco, the local slope at the lock point, in the loop, the model and the vco bench; the model's oscillator is a monotone cubic through 9 to 10 measured points per lockable band; the trim's chord starts one tap below the predicted lock tap (CHORD_TAPS = 1, note on the trim's chord) | vco bench figures kvco_lock_ghz_per_v and kvco_ratio at every corner; row trim_accuracy (model bench) | Kvco at the lock point 8.49 / 7.34 / 9.05 GHz/V, slope ratio 2.78 / 1.82 / 4.25 at tt / ss / ff (`python3 benches/vco.py`, commit 8dc0baf); trim error 1.66 / 7.52 / 4.68 % (CI): ss misses after four recorded attempts, pending |
 | RV-2 the transistor loop never acquires | `make acquire`: one transistor run at tt from the sequencer's hand-off (band search, vctrl from the preset tap, reference half a period off, red_en = 1), and the model loop from the same start (band, tap, half-period phase; its blocks measured at tt in the same run) | the make target, outside the sign-off | transistor run (commit f75251d, 2.5 us): locked, lock time 0.39 us after the hand-off, no range-extension entry, 122 CPU min; the model for the same start: locked, 0.458 us (`benches/acquire.py --corner tt --model-only`, commit a300bc5, 1.5 CPU min); the whole target printing both has not been run again: pending |
-| RV-3 the lock window holds the start transient | the loop closes 160 ns before its 64-cycle window (pull-in from the RV-12 release) | loop bench figures offset_spread_ps, offset_drift_ps, freq_error_ppm, pull_in_us | tt: spread +-1.17 ps, drift +1.55 ps, -5.8 ppm, pull-in 0.106 us; ss: +-2.33 ps, +3.83 ps, -15.2 ppm, 0.122 us (loop by hand); CI: see the README |
+| RV-3 the lock window holds the start transient | the loop closes after its pull-in (from the RV-12 release) before its 64-cycle window | loop bench figures offset_spread_ps, offset_drift_ps, freq_error_ppm, pull_in_us | CI: spread ±5.11 / ±5.45 / ±3.52 ps, drift 4.67 / 7.23 / 2.98 ps, -23.2 / -31.4 / -15.3 ppm at tt / ss / ff, all within the lock row; pull_in_us 0.066 at tt but 0.002 at ss and ff, which is not yet explained (read from this run, not investigated) |
 | RV-4 +4.5 ps nominal static phase error | not mended. Found: red's input stages convert the difference between the divider's and the reference's edge slopes into about 5 ps of offset (note on the nominal error); identical fast input buffers in red remove that (skew 0.0 to 0.2 ps between a 31 ps and a 10 ps edge) but leave +2.5 ps at tt from the pump side, the pfd's upb pulse 1.7 to 3.5 ps narrower than dn's; the buffered red is kept as a patch in the notes' alternatives folder, not merged (it stalls red_step at ff, adds CPU, and reaches +2.5 ps, not 1) | loop bench offset_ps at every corner; the pump bench's nominal run | loop offset +2.54 / -1.02 / +3.90 ps at tt / ss / ff (CI of fe86aaf): above 1 ps, pending |
 | RV-5 ff at chgtol 1e-16 | not mended after three recorded attempts (note on the ff stall): the trigger is the kit model's gate tunneling current outside the rails, which a Newton overshoot at a sharp edge meets (a chain of static inverters stalls the same way; with the tunneling switched off in a scratch copy of the model card it runs); one-fin prescaler and divider run alone at ff at default tolerances, but the core then stalls in red and pfd (kept as a patch in the notes' alternatives folder, not merged: their slower edge moves the ss offset to -6.6 ps). red_step runs at ff with a 5 ps largest step in its red-on run | loop/ff CPU against loop/tt; red_step at ff | loop/ff 60.1 CPU min at chgtol 1e-16 against 44.2 at tt, locked at ff, no step at ff (CI of fe86aaf); red_step at ff: slips 0 on, 1 off (`python3 benches/red_step.py --corner ff`, commit 432e1b4); model_match at ff and the CPU: pending |
 | RV-6 a bench uses another corner's figures | red_step, pump and the model measure the oscillator's band, lock point and gain at their own corner in the same run | each bench prints the gain it measured | red_step at tt: band 11, 0.3344 V, 8.383 GHz/V; pump at ss: band 15, 0.3181 V, 7.231 GHz/V |
 | RV-7 own rows in the specification's table; two estimates | the mismatch rows read the 30-seed pump bench's simulated figures; the second review's cases in Markdown in docs/ | the sign-off's goals cannot bound a bench's figure (they see only spec.ROW): the own rows stay [[spec]] entries marked as the project's; a tool row of the pending list says so | simulated worst match 23.8 / 44.9 % and amplifier offset 36.9 / 46.8 mV at tt / ss (pump by hand): not met, pending |
-| RV-8 integration method | the model's oscillator table is measured under gear at 5 ps, the loop's own method and step | loop bench figures f_gear_ghz, f_trap_1ps_ghz, gear_vs_trap_pct | gear 5 ps is 0.93 % (tt) and 1.01 % (ss) below trap at 1 ps (loop by hand); the vco bench stays on trap |
+| RV-8 integration method | the model's oscillator table is measured under gear at 5 ps, the loop's own method and step | loop bench figures f_gear_ghz, f_trap_1ps_ghz, gear_vs_trap_pct | CI: gear 5 ps is 0.93 / 1.01 / 0.85 % below trap at 1 ps at tt / ss / ff; the vco bench stays on trap |
 | RV-9 two figures that cannot fail | lock_time_us is gone from the placed start (pull_in_us from the RV-12 release instead); the refm/divm match is the worst of 30 seeds | detector bench match_ps (row detector_delay_match) | 1.31 / 1.87 / 1.00 ps at tt / ss / ff (CI of fe86aaf): fails, pending; red's input buffers (the patch in the notes' alternatives folder) give 0.68 / 1.25 / 0.53 ps |
 | RV-10 a hand-back can lose a reference edge | red gates each cross-term with the other flip-flop (four devices) | red_handback bench: k = +1 and -1, hand-back edge 0 to 120 ps ahead in 5 ps steps, at every corner (own row handback_slips); its mirror run's divided pulses no longer overlap the next edge (note on the re-entry) | one mirror trial of 50 fails at every corner, lead 55 / 80 / 40 ps at tt / ss / ff, following the detector's path delay: k re-enters through a race between red's sampler and the detector's own reset (not the cross-term); not mended in red: pending |
 | RV-11 detector judged against half its load | the detector bench loads pfd with cp_main, cp_amp and cp_aux; the pass gate keeps its size (a stronger one makes the complement lead by 2 to 9 ps) | detector bench reset_max_ps, up_skew_ps, dn_skew_ps; loop bench skew and overlap in the window | reset 14.3 ps, skews 0.97 / 0.39 ps at tt (commit 495749d); in the loop at ss the skews stay within 2.5 ps, overlap 17.8 ps |
-| RV-12 the lock row cannot fail for an open loop | vctrl released 1000 ppm of frequency above the core's 4.0 GHz point, printed as release_offset_ppm; the run stops after the pull-in unless the divider is within 600 ppm | planted fault pfd_en_low (pfd en tied low in the core), row lock_typical | by hand at tt: the patched copy reads locked = 0 and stops at 161 ns; CI: the faults check |
+| RV-12 the lock row cannot fail for an open loop | vctrl released 1000 ppm of frequency above the core's 4.0 GHz point, printed as release_offset_ppm; the run stops after the pull-in unless the divider is within 600 ppm | planted fault pfd_en_low (pfd en tied low in the core), row lock_typical | by hand at tt: the patched copy reads locked = 0 and stops at 161 ns; CI: caught (faults check) |
 | RV-13 the disabled preset leaks | its output stage is clamped off while disabled (note on the preset's leak) | preset bench leak_na; the pump bench takes the disabled preset's leak | 4.2 nA at tt (`python3 benches/preset.py --corner tt`), 3.5 to 3.9 nA at ss (was 15.8), 9.1 at ff, against the 1 nA goal: the rest is the switched capacitor's gate current; pending |
-| RV-14 a second pump held on counts 0 | the loop, red_step and red_range count intervals above VDD/2, a level held through the window included | planted fault red_up2_held_high on row range_extension_checks (red_step's loop runs away under it and its step stalls, a crash and no catch) | by hand at tt: failures 3 on the patched copy, 0 on the clean one; CI: the faults check |
+| RV-14 a second pump held on counts 0 | the loop, red_step and red_range count intervals above VDD/2, a level held through the window included | planted fault red_up2_held_high on row range_extension_checks (red_step's loop runs away under it and its step stalls, a crash and no catch) | CI: failures 3 (20 and 21 slips) on the patched copy at tt and ss, 0 on the clean one; at ff the patched copy's red_en = 0 run fails its operating point since cp_main's servo fix, a crash and no catch (note on the fault's ff operating point): a listed miss, pending |
