@@ -171,7 +171,8 @@ def main():
         # the mirror run's divided edges come 0.45 T apart (the 0.5 T lag, then the 1.05 T
         # lag one slot later): its pulses are T/4 wide so that each ends before the next edge
         # (the edges, which are all the detectors see, are unchanged)
-        f = kspice.run(deck(c, ref, div, en, T / 2 if sign > 0 else T / 4), c, wd, name=f"red_handback_{tag}_{name}",
+        high = T / 2 if tag == "plus" else T / 4
+        f = kspice.run(deck(c, ref, div, en, high), c, wd, name=f"red_handback_{tag}_{name}",
                        cells=CELLS, behav=behav, expect=["done"])
         cpu += f["_cpu_s"]
     if os.environ.get("KAVLIN_HB_CHILD"):

@@ -64,3 +64,8 @@ wide (the edges are unchanged), and the clock writer of the detector benches ref
 that overlap the next edge. At tt (`python3 benches/red_handback.py --corner tt`, the commit
 that made the change): no warning in either run, handback_slips 1 (the mirror trial at a 55 ps
 lead, as before), icp_ua 41.01 (40.13 with the glitch), 3.13 CPU min.
+The run above drew T/4 pulses in the plus run too: the width was chosen from a loop variable
+left over from the planning loop (always the mirror's sign), not from the run's own side. Now
+chosen by the run's tag, the plus run keeps its T/2 pulses as intended; at tt
+(`python3 benches/red_handback.py --corner tt`, the commit that made the change): handback_slips
+1 (the same mirror trial), icp_ua 40.94, 3.79 CPU min.
