@@ -83,20 +83,20 @@ Rbl12 x12 vss {1meg*rspread}
 Rbl13 x13 vss {1meg*rspread}
 Rbl14 x14 vss {1meg*rspread}
 Rbl15 x15 vss {1meg*rspread}
-* --- wire load on every local net
-Cw_x1  x1  vss {0.15f*cspread}
-Cw_x2  x2  vss {0.15f*cspread}
-Cw_x3  x3  vss {0.15f*cspread}
-Cw_x4  x4  vss {0.15f*cspread}
-Cw_x5  x5  vss {0.15f*cspread}
-Cw_x6  x6  vss {0.15f*cspread}
-Cw_x7  x7  vss {0.15f*cspread}
-Cw_x8  x8  vss {0.15f*cspread}
-Cw_x9  x9  vss {0.15f*cspread}
-Cw_x10 x10 vss {0.15f*cspread}
-Cw_x11 x11 vss {0.15f*cspread}
-Cw_x12 x12 vss {0.15f*cspread}
-Cw_x13 x13 vss {0.15f*cspread}
-Cw_x14 x14 vss {0.15f*cspread}
-Cw_x15 x15 vss {0.15f*cspread}
+* --- wire load on every local net: 0.15 fF times wire_x (2 from the wire-load study on)
+Cw_x1  x1  vss {0.15f*wire_x*cspread}
+Cw_x2  x2  vss {0.15f*wire_x*cspread}
+Cw_x3  x3  vss {0.15f*wire_x*cspread}
+Cw_x4  x4  vss {0.15f*wire_x*cspread}
+Cw_x5  x5  vss {0.15f*wire_x*cspread}
+Cw_x6  x6  vss {0.15f*wire_x*cspread}
+Cw_x7  x7  vss {0.15f*wire_x*cspread}
+Cw_x8  x8  vss {0.15f*wire_x*cspread}
+Cw_x9  x9  vss {0.15f*wire_x*cspread}
+Cw_x10 x10 vss {0.15f*wire_x*cspread}
+Cw_x11 x11 vss {0.15f*wire_x*cspread}
+Cw_x12 x12 vss {0.15f*wire_x*cspread}
+Cw_x13 x13 vss {0.15f*wire_x*cspread}
+Cw_x14 x14 vss {0.15f*wire_x*cspread}
+Cw_x15 x15 vss {0.15f*wire_x*cspread}
 .ends bank

@@ -1,5 +1,7 @@
 * Kavlin-Core: the whole analog loop (architecture, section 1). Parent cell: instances and the
-* 0.15 fF wire load of every net between blocks only (the ring's own nets are in ring.sp).
+* 0.15 fF wire load of every net between blocks only (the ring's own nets are in ring.sp). The
+* two nets the prescaler drives (pout, modout) carry the ring's, bank's and prescaler's wire load,
+* 0.15 fF times wire_x (specification, "Conditions": wire_x = 2 from the wire-load study on).
 * The 20 fF clock-tree load on clkout is the user's, placed by the benches.
 .subckt kavlin_core ref clkout div vctrl n4 n3 n2 n1 n0 band3 band2 band1 band0
 + trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 red_en en pre_en pre_sel3 pre_sel2 pre_sel1
@@ -36,6 +38,6 @@ Cw_ib2 ib2 vss {0.15f*cspread}
 Cw_dump dump vss {0.15f*cspread}
 Cw_vbpc vbpc vss {0.15f*cspread}
 Cw_vbnc vbnc vss {0.15f*cspread}
-Cw_modout modout vss {0.15f*cspread}
-Cw_pout pout vss {0.15f*cspread}
+Cw_modout modout vss {0.15f*wire_x*cspread} $ the prescaler's own state output: its wire load follows the prescaler's
+Cw_pout pout vss {0.15f*wire_x*cspread} $ the prescaler's output, the divider's clock: its wire load follows the prescaler's
 .ends kavlin_core

@@ -25,7 +25,8 @@
 * second stage is precharged while in is low and evaluates on the rising edge, the third stage
 * passes the result while in is high.  The output equals the first-stage gate's value at the
 * edge.  Minimum length everywhere: this is the fastest node of the chip (about 12 GHz at ff).
-* Every local net carries 0.15 fF of wire (scaled by cspread).
+* Every local net carries 0.15 fF of wire times wire_x (the deck's wire-load factor: 2, the
+* layout's stand-in, from the wire-load study on; 1 for that study's first run), scaled by cspread.
 
 .subckt prescaler in modin modout out vdd vss
 * --- flip-flop A: first stage NOR(A, B), output a = A
@@ -59,18 +60,18 @@ Nni1  modout b_q vss  vss nmos_rvt l=21n nfin=2 $   through it into flip-flop A
 Npo1  out  a     vdd  vdd pmos_rvt l=21n nfin=4 $ output inverter: sharp edges into about 2 fF
 Nno1  out  a     vss  vss nmos_rvt l=21n nfin=4 $   of divider clock load
 * --- wire load of the local nets
-Cw_a    a    vss {0.15f*cspread}
-Cw_a_p1 a_p1 vss {0.15f*cspread}
-Cw_a_p2 a_p2 vss {0.15f*cspread}
-Cw_a_x  a_x  vss {0.15f*cspread}
-Cw_a_y  a_y  vss {0.15f*cspread}
-Cw_a_t  a_t  vss {0.15f*cspread}
-Cw_a_u  a_u  vss {0.15f*cspread}
-Cw_b_p1 b_p1 vss {0.15f*cspread}
-Cw_b_x  b_x  vss {0.15f*cspread}
-Cw_b_w  b_w  vss {0.15f*cspread}
-Cw_b_y  b_y  vss {0.15f*cspread}
-Cw_b_t  b_t  vss {0.15f*cspread}
-Cw_b_u  b_u  vss {0.15f*cspread}
-Cw_b_q  b_q  vss {0.15f*cspread}
+Cw_a    a    vss {0.15f*wire_x*cspread}
+Cw_a_p1 a_p1 vss {0.15f*wire_x*cspread}
+Cw_a_p2 a_p2 vss {0.15f*wire_x*cspread}
+Cw_a_x  a_x  vss {0.15f*wire_x*cspread}
+Cw_a_y  a_y  vss {0.15f*wire_x*cspread}
+Cw_a_t  a_t  vss {0.15f*wire_x*cspread}
+Cw_a_u  a_u  vss {0.15f*wire_x*cspread}
+Cw_b_p1 b_p1 vss {0.15f*wire_x*cspread}
+Cw_b_x  b_x  vss {0.15f*wire_x*cspread}
+Cw_b_w  b_w  vss {0.15f*wire_x*cspread}
+Cw_b_y  b_y  vss {0.15f*wire_x*cspread}
+Cw_b_t  b_t  vss {0.15f*wire_x*cspread}
+Cw_b_u  b_u  vss {0.15f*wire_x*cspread}
+Cw_b_q  b_q  vss {0.15f*wire_x*cspread}
 .ends prescaler

@@ -19,5 +19,5 @@ Nlnb outp outn t   vss nmos_rvt l=42n nfin=12 $ matched to Nlna
 Ntv t vctrl vss vss nmos_slvt l=42n nfin=10 $ tuning tail, slvt part: keeps gain at the bottom of the window
 Ntl t vctrl vss vss nmos_lvt  l=42n nfin=12 $ tuning tail, lvt part: steeper at the top, reach +21 % over f(Vmid)
 Ntf t vdd   vss vss nmos_rvt l=42n nfin=10 $ floor tail: sets f(0.20 V) near 0.8 f(Vmid), span about 0.45
-Cw_t t vss {0.15f*cspread}
+Cw_t t vss {0.15f*wire_x*cspread} $ wire load of the tail: 0.15 fF times wire_x
 .ends ring_stage

@@ -77,13 +77,32 @@ def header_text(c):
             text, n = re.subn(rf"(\b{k}\s*=\s*)[-+0-9.eE]+", rf"\g<1>{c[k]}", text)
             if n == 0:
                 raise BenchError(f"the corner header {h} has no {k} to write")
+        if not _WIRE.search(text):
+            raise BenchError(f"the corner header {h} includes no wire-load file (spice/wire_*.sp)")
         return text
     return (f"* {c['name']}\n"
             f".include {PDK_ROOT}/asap7/models/ngspice/{MODELS[c['process']]}\n"
             f".temp {c['temp']}\n"
             f".param vdd={c['vdd']}\n"
             f".param rspread={c['rspread']}\n"
-            f".param cspread={c['cspread']}\n")
+            f".param cspread={c['cspread']}\n"
+            f".include \"{ROOT / 'spice' / ('wire_' + wire_from_args() + '.sp')}\"\n")
+
+
+# The wire-load factor of the ring, its bank and the prescaler (specification, "Conditions"):
+# signoff's header includes spice/wire_$wire.sp (kavlin.toml's [vars] wire, 2x by default);
+# while designing, --wire 1x|2x (default 2x).
+_WIRE = re.compile(r"^\.include\s+\"?\S*spice/wire_(1x|2x)\.sp\"?\s*$", re.M)
+
+
+def wire_from_args(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    w = "2x"
+    if "--wire" in argv:
+        w = argv[argv.index("--wire") + 1]
+    if w not in ("1x", "2x"):
+        raise BenchError(f"unknown wire load {w!r} (1x or 2x)")
+    return w
 
 
 _SUBCKT = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", re.I | re.M | re.S)
