@@ -47,7 +47,14 @@ Figures (specification, "Rows and figures", and the design review's tests):
                     tail shows a drift of many ps
   pull_in_us        from en to the first reference cycle after which every edge before the
                     step stays within +-20 ps of the window's mean offset (a pull-in from the
-                    release offset, not an acquisition: the make target `acquire` is that)
+                    release offset, not an acquisition: the make target `acquire` is that).
+                    It reads one reference cycle (0.002 us after en at 4 ns) when the pull-in's
+                    phase excursion never leaves +-20 ps, as at ss and ff in the clean-clone run
+                    of da96918 (released 865 and 985 ppm off, against 1123 at tt, where it read
+                    0.066 us): so it is printed beside
+  pull_peak_ps      the largest |divider-minus-reference offset - the window's mean| of the
+                    edges from en to the step: the pull-in's phase excursion itself (an open loop
+                    never gets here: it ends at the pull-in check)
   cp2_pulses_locked intervals of up2 or dn2 above VDD/2 wider than 5 ps in the window, a level
                     already high at its start or still high at its end included (RV-14: a
                     second pump held on through the window counts 1; the count of rising edges
@@ -568,6 +575,7 @@ def main():
     bad = np.nonzero(np.abs(pre - mean_off) > 20e-12)[0]
     k0 = bad[-1] + 1 if len(bad) else 0
     pull_in = (re_[k0] - t_en) * 1e6
+    pull_peak = float(np.max(np.abs(pre - mean_off))) * 1e12
     # item 5: the 100 ps step. e[k] = divider edge - reference edge of the k-th advanced
     # reference cycle, less the window's mean offset (the static error is not the response)
     e_tr = offs[i_step:i_step + RESP_CYCLES] - mean_off
@@ -583,6 +591,7 @@ def main():
           f"{drift * 1e12:+.2f} ps, fout {fout / 1e9:.6f} GHz ({ppm:+.1f} ppm)", flush=True)
     kspice.figure("locked", locked, "{:d}")
     kspice.figure("pull_in_us", pull_in)
+    kspice.figure("pull_peak_ps", pull_peak)
     kspice.figure("offset_ps", mean_off * 1e12)
     kspice.figure("offset_spread_ps", spread * 1e12)
     kspice.figure("offset_drift_ps", drift * 1e12)
