@@ -3,7 +3,8 @@
 
 Wiring as at the top (architecture, section 6; both cells' headers): prescaler in = clkout,
 modin = div, out = divider in; div loaded by one minimum inverter (the detector's input) and
-every net between the cells carrying its 0.15 fF wire.  clkout is an ideal pulse through two
+every net between the cells carrying its 0.15 fF wire (the prescaler's two output nets, modout and
+pout, 0.15 fF times wire_x, as in the core).  clkout is an ideal pulse through two
 minimum inverters (rvt, nfin = 2), as the output buffer drives it; a 0 V source in series with
 the prescaler's input measures the charge it draws.
 
@@ -83,11 +84,11 @@ def pwl_bit(bit, times, h, vdd_expr="{vdd}"):
     return f"Vrq{bit} rq{bit} 0 pwl({' '.join(pts)})"
 
 
-def deck(f_ghz, c):
+def deck(f_ghz, c, tmax=None):
     tin = 1e-9 / f_ghz
     times, tstop = schedule(tin)
     vh = c["vdd"] / 2
-    h = min(tin / STEPS, TMAX[c["name"]])
+    h = min(tin / STEPS, tmax or TMAX[c["name"]])
     # source breakpoints on the step grid (no slivers of a step)
     tr = 2 * h if 2 * h > 10e-12 else h * max(1, round(10e-12 / h))
     lines = [f"* divider bench, {f_ghz} GHz input",
@@ -107,8 +108,8 @@ def deck(f_ghz, c):
              "Xdiv pout n4 n3 n2 n1 n0 div vdd 0 divider",
              "Cw_clkout clkout 0 {0.15f*cspread}",
              "Cw_div div 0 {0.15f*cspread}",
-             "Cw_modout modout 0 {0.15f*cspread}",
-             "Cw_pout pout 0 {0.15f*cspread}",
+             "Cw_modout modout 0 {0.15f*wire_x*cspread}  $ the prescaler's nets: its wire load",
+             "Cw_pout pout 0 {0.15f*wire_x*cspread}",
              "* the detector's input: one minimum inverter on div",
              "Nlp divl div vdrv vdrv pmos_rvt l=21n nfin=2",
              "Nln divl div 0 0 nmos_rvt l=21n nfin=2",
@@ -168,11 +169,23 @@ def check(counts):
 def run_one(f_ghz, c, base):
     wd = base / f"f{f_ghz:g}".replace(".", "p")
     wd.mkdir(parents=True, exist_ok=True)
-    body, tin, times, tstop = deck(f_ghz, c)
     wave = wd / "wave.txt"
-    wave.unlink(missing_ok=True)         # never read an earlier run's waveform
-    figs = kspice.run(body, c, wd, name="divider", parents=(), expect=("t_div2",),
-                      cells=["prescaler", "divider"])
+    tmax = TMAX[c["name"]]
+    for attempt in range(2):
+        body, tin, times, tstop = deck(f_ghz, c, tmax)
+        wave.unlink(missing_ok=True)     # never read an earlier run's waveform
+        try:
+            figs = kspice.run(body, c, wd, name="divider", parents=(), expect=("t_div2",),
+                              cells=["prescaler", "divider"])
+            break
+        except kspice.BenchError as e:
+            # the stall of the note on the divider's time step, met at tt with the doubled wire
+            # load: once more at 3/5 of the step (a finer step only resolves the edges better)
+            if attempt or "Timestep too small" not in str(e):
+                raise
+            print(f"# {f_ghz:g} GHz: 'Timestep too small' at a {tmax * 1e12:.1f} ps step; "
+                  f"again at {0.6 * tmax * 1e12:.1f} ps", flush=True)
+            tmax *= 0.6
     if not wave.exists():
         raise kspice.BenchError(f"{f_ghz} GHz: no waveform written")
     d = np.loadtxt(wave)

@@ -21,3 +21,17 @@ the table's bottom, where most steps are quiet.
 
 **Still open.** A run at 11 GHz at tt (beyond the bench's 8 GHz) stalls the same way at 1.8 ps
 steps, at a clock edge ("trouble with node vamm#branch"); 10 GHz at tt runs and counts.
+
+## At the doubled wire load (2026-12-22)
+
+**What failed.** In the first sign-off run with the doubled wire load on the prescaler (spec
+run of 79941df on a clean clone), the divider bench at tt stopped at 4.0 GHz with "Timestep too
+small" at 44.4 ns under its 5 ps cap: the same stall on a TSPC stack node, moved by the added
+0.15 fF on each of the prescaler's nets (the deck, rerun alone, stalls at the same time).
+**Fix.** A run that stalls is run once more at 3/5 of its step cap (3 ps at tt and ss), and the
+log says so; a finer step only resolves the edges better, and the counts are judged as before.
+The same deck (that run's header and cells, the bench's 1x prescaler output nets) stalls at
+5 ps and counts every N correctly at 3 ps: div_failures 0, 36 CPU s at 4.0 GHz. The bench now
+also gives the prescaler's two output nets (modout, pout) the prescaler's wire load, as the core
+does; with them, `python3 benches/divider.py --corner tt` (after e69296e) ran at 5 ps without a
+stall: div_failures 0, fmax_ok_ghz 8, fmin_ok_ghz 1.2, power_uw 10.7, 1.14 CPU min.
