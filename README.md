@@ -196,7 +196,9 @@ everything that failed stands, with its reason, on the pending list `signoff/pen
 
 While designing, each bench also runs on its own at one corner, e.g.
 `python3 benches/vco.py --corner ss`, or through the sign-off command with
-`signoff sim signoff/kavlin.toml vco --corner ss`. Outside the sign-off: `make pump CORNER=ss`
+`signoff sim signoff/kavlin.toml vco --corner ss`; the deck benches (en_hold, pump_unit) run only
+through it, which supplies their models, corner and cells: `signoff sim signoff/kavlin.toml
+pump_unit --corner ss`. Outside the sign-off: `make pump CORNER=ss`
 (the 30-seed detector-and-pump bench), `make acquire` (the transistor loop from the sequencer's
 hand-off, design review RV-2), `make handback CORNER=tt`.
 
@@ -205,8 +207,10 @@ hand-off, design review RV-2), `make handback CORNER=tt`.
 ```
 spice/         one block a file (.subckt CELL), ring.sp and kavlin_core.sp the parents,
                behav/ the behavioural stand-ins the loop was first closed on
-benches/       command benches of the sign-off (python scripts writing plain ngspice decks),
-               lib/kspice.py the shared runner, lib/modelrun.py the model's runner
+benches/       benches of the sign-off: plain ngspice decks (*.sp: en_hold, pump_unit) and
+               command benches (python scripts writing plain ngspice decks, for the benches
+               that search or loop over runs), lib/kspice.py the commands' shared runner,
+               lib/modelrun.py the model's runner
 rtl/           the logic (kavlin_ctrl and its modules); rtl/tb/ its self-checking bench
 model/         real-number SystemVerilog block models; model/tb/ the model's loop benches
 signoff/       kavlin.toml (benches, the project's own rows, planted faults), the locked

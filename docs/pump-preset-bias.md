@@ -72,9 +72,13 @@ ss run used the first of them (commit 1431d69).
 Beta multiplier (N2 = 8 x N1, Rb = 13.8 kOhm), one diode-connected start-up device that conducts
 only while vbp - vbn is large, en switches, three 5 uA PMOS outputs. 18 uW.
 
-## Measured (each `python3 benches/NAME.py --corner C`)
+## Measured
 
-The pump_unit rows: commit 87997aa (the servo's reserve fix); the others as before it.
+The pump_unit and en_hold rows: the deck benches, `signoff sim signoff/kavlin.toml BENCH --corner C`
+at commit aa9bd24 (pump_unit's figures are those of its earlier Python bench at commit 87997aa,
+the servo's reserve fix, to the printed digits; en_hold's mean now spans cycles 35 to 74, see the
+note "Benches as decks: en_hold and pump_unit"). The others: `python3 benches/NAME.py --corner C`,
+as before that fix.
 
 | figure | tt | ss | ff | unit | note |
 |---|---|---|---|---|---|
@@ -83,11 +87,12 @@ The pump_unit rows: commit 87997aa (the servo's reserve fix); the others as befo
 | pump_unit.match_050_pct | 1.07 | 4.19 | 0.79 | % | at 0.50 V |
 | pump_unit.aux_ratio | 0.981 | 0.965 | 0.982 | | cp_aux / cp_main (worse of up and down) |
 | pump_unit.leak_na | 0.110 | 7.24 | 0.123 | nA | cp_aux idle |
-| pump_unit.amp_offset_mv | 3.90 | 8.61 | 1.17 | mV | systematic, 0.20 to 0.50 V, idle |
+| pump_unit.amp_offset_mv | 3.89 | 8.61 | 1.17 | mV | systematic, 0.20 to 0.50 V, idle |
 | pump_unit.amp_offset_pulse_mv | 44.3 | 60.8 | 45.4 | mV | while dump absorbs a full Icp (code 255) |
 | pump_unit.dac_lin_pct | 7.06 | 15.3 | 5.89 | % | Icp/code at 60 and 255 against 160 |
 | pump_unit.match_est_pct | 18.6 | 13.2 | 24.8 | % | 2.2 sigma, from gm/I and 5 instances |
 | pump_unit.amp_offset_est_mv | 29.9 | 30.4 | 29.7 | mV | 2.2 sigma, both pairs |
+| pump_unit.amp_offset_est_one_pair_mv | 46.2 | 48.2 | 45.4 | mV | 2.2 sigma, one pair alone (range ends) |
 | preset.tap_lo_v | 0.2122 | 0.1946 | 0.2256 | V | pre_sel 1 |
 | preset.tap_mid_v | 0.3493 | 0.3303 | 0.3673 | V | pre_sel 8 |
 | preset.tap_hi_v | 0.4645 | 0.4311 | 0.4885 | V | pre_sel 14 |
@@ -95,7 +100,7 @@ The pump_unit rows: commit 87997aa (the servo's reserve fix); the others as befo
 | preset.settle_cycles | 34 | 68 | 25 | cycles | worst of pre_en rising and two tap changes |
 | preset.settle_step_cycles | 31 | 52 | 19 | cycles | |
 | preset.leak_na | 4.59 | 15.8 | 9.11 | nA | pre_en = 0 |
-| en_hold.vctrl_dev_mv | 0.0003 | 0.0020 | 0.00004 | mV | transistor pfd and red |
+| en_hold.vctrl_dev_mv | 0.00013 | 0.0011 | 0.000018 | mV | transistor pfd and red; cycles 35 to 74 |
 | bias_start.ib0_ua | 5.04 | 5.29 | 5.10 | uA | ib1, ib2 equal |
 | bias_start.start_ramp_us | 8.56 | 9.04 | 8.20 | us | from the start of a 10 us ramp |
 | bias_start.start_en_us | 0.0013 | 0.0007 | 0.0024 | us | from en rising |

@@ -11,11 +11,11 @@ signoff/kavlin.toml`), whose figures stand in the README's table and in
 | DR-1 trim holds the wrong quantity | the preset's trim step is ib·(Rstep + Rsc), Rsc a switched capacitor at fref, Rsc/(Rstep + Rsc) = 0.12 at tt (the step takes ib/4) | preset bench, figure step_mv at every corner; trim_accuracy and the R/C-skew model runs need the sequencer and the model | step 78.1 / 87.9 / 68.5 mV at tt / ss / ff (`python3 benches/preset.py`); the sequencer's trim (code = TRIM_P / dcount, two 4096-cycle counts) is built: trim_accuracy 1.66 / 7.52 / 4.68 %, R +20 % C -20 % at N = 16 +1.43 / +6.28 / +3.07 %, R -20 % C +20 % +2.56 / +11.68 / +4.84 % (CI): ss misses, pending |
 | DR-2 binary bank gives uneven bands | bank of 15 thermometer-decoded capacitors graded geometrically, decoded by its own switch network, bottom plates bled to vss | vco bench: goals step_max_pct <= 12, step_min_pct >= 0, reach_up_min_pct >= 21 and reach_dn_min_pct >= 17 (the wider reach of the second review's case 1) at every corner; the model's assertion that N + 1 and N - 1 lie inside the chosen band | largest step 8.9 / 10.9 / 7.7 %, monotonic, reach +24.3 / +22.9 / +23.2 % and -20.5 / -18.4 / -22.3 % at tt / ss / ff (`python3 benches/vco.py`; CI run in the README); the model's N +- 1 assertion holds at every corner (CI, model bench failures 0) |
 | DR-3 band table too short | band table 1.28 to 7.16 GHz at tt; prescaler TSPC 2/3 at the full rate | rows range_low, range_high, band_overlap at every corner (vco bench); divider bench counts N = 10 to 16 at 13 GHz at ff and 8 GHz at tt (goal div_failures <= 0); 2x wire load: the wire-load study (later build) | see the README's table (CI); divider: 0 failures at every corner, 13 GHz at ff (`python3 benches/divider.py`) |
-| DR-4 pumps run while the loop is open | pfd en holds both flip-flops in reset and red forces k = 0 | en_hold bench (ref and div toggling, en = 0, preset on): goal vctrl_dev_mv <= 1 at every corner; detector bench checks up = dn = 0 with en = 0; the model's assertion of no pump current outside CLOSE, LOCK_WAIT and LOCKED; the logic bench's check that en is high only there | vctrl held within 0.0002 / 0.0012 / 0.00002 mV at tt / ss / ff (`signoff sim signoff/kavlin.toml en_hold`); model: no pump current outside those states at any corner (CI, model bench failures 0); logic bench: 0 cycles with en high outside them (`python3 benches/logic.py`) |
+| DR-4 pumps run while the loop is open | pfd en holds both flip-flops in reset and red forces k = 0 | en_hold bench (ref and div toggling, en = 0, preset on): goal vctrl_dev_mv <= 1 at every corner; detector bench checks up = dn = 0 with en = 0; the model's assertion of no pump current outside CLOSE, LOCK_WAIT and LOCKED; the logic bench's check that en is high only there | vctrl held within 0.00013 / 0.0011 / 0.000018 mV at tt / ss / ff (the deck bench, `signoff sim signoff/kavlin.toml en_hold --corner C`, commit aa9bd24); model: no pump current outside those states at any corner (CI, model bench failures 0); logic bench: 0 cycles with en high outside them (`python3 benches/logic.py`) |
 | DR-5 hand-back races the reset | red masks the first divided edge that finds UP low (and the reference edge that finds DN low); mask and k step come from one flip-flop per side; no su/sd | red_step bench: 3π reference step on the transistor detector-and-pump loop, goals slips_red_on <= 0 and slips_red_off >= 1; red_range bench from 0 past ±3π and back at every corner; the model's 3π step at every corner | slips 0 with range extension on, 1 with it off (tt, `python3 benches/red_step.py`); red_range: no slip, error <= 3.8 % of Icp at every corner (`python3 benches/red_range.py`); model: no slip, no return to PRESET and lock regained with red_en = 1, one slip with red_en = 0, at tt, ss and ff (CI, model bench) |
 | DR-6 preset window moves with temperature | ladder in fractions of VDD (a string between vdd and vss), decision taps at 0.3075 and 0.665 VDD | preset bench: goals tap_lo_v >= 0.20 V and tap_hi_v <= 0.50 V at every corner | tap 1 at 0.212 / 0.195 / 0.226 V, tap 14 at 0.465 / 0.431 / 0.489 V at tt / ss / ff: the ss low tap misses by 5 mV (buffer offset at its range's end), pending |
 | DR-7 preset settling biases counts | buffered preset (amplifier of cp_amp's kind, 300 uA output stage); the 64-cycle wait is the logic's | preset bench: goal settle_cycles <= 64 at every corner | 34 / 68 / 25 cycles at tt / ss / ff (`python3 benches/preset.py`; 78 at ss in `signoff sim ... preset` with the resized filter): ss misses, pending |
-| DR-8 static phase error under mismatch | reset pulse 14.4 / 19.0 / 10.8 ps; pump devices in five parallel instances with an up/down replica servo whose pull-up can exceed its sink 16:1 (note on seed 9's down current); complementary amplifier input | detector bench goal reset_max_ps <= 25; pump_unit goals match_max_pct <= 5, match_est_pct <= 5, amp_offset_est_mv <= 12; static_phase_error and the simulated match and offset over 30 seeds from the pump bench (`make pump`, by hand: beyond the sign-off's CPU) | reset met at every corner; match 1.49 / 2.93 / 0.73 % at tt / ss / ff (`python3 benches/pump_unit.py`, commit 87997aa; 13.9 % at ss before the servo fix); static phase error, worst of 30 seeds, 4.67 ps at ss, spur -88.8 dBc (`python3 benches/pump.py --corner ss`, commit 0559447, before the servo fix); with the old servo seed 9's down current died at tt and ff (1.04 uA, 16 nA) and its loop did not lock; with the fix it locks at -0.98 ps (tt) and -0.38 ps (ff); the 30 seeds at tt and ff with the fixed cell not run; simulated worst match 14.1 / 18.1 / 19.1 % and amplifier offset 37.7 / 44.5 / 35.8 mV (dc runs of the pump bench's decks, note on seed 9's down current) against 5 % and 12 mV: pending |
+| DR-8 static phase error under mismatch | reset pulse 14.4 / 19.0 / 10.8 ps; pump devices in five parallel instances with an up/down replica servo whose pull-up can exceed its sink 16:1 (note on seed 9's down current); complementary amplifier input | detector bench goal reset_max_ps <= 25; pump_unit goals match_max_pct <= 5, match_est_pct <= 5, amp_offset_est_mv <= 12; static_phase_error and the simulated match and offset over 30 seeds from the pump bench (`make pump`, by hand: beyond the sign-off's CPU) | reset met at every corner; match 1.49 / 2.93 / 0.73 % at tt / ss / ff (`python3 benches/pump_unit.py`, commit 87997aa, and the same from the deck bench, `signoff sim signoff/kavlin.toml pump_unit --corner C`, commit aa9bd24; 13.9 % at ss before the servo fix); static phase error, worst of 30 seeds, 4.67 ps at ss, spur -88.8 dBc (`python3 benches/pump.py --corner ss`, commit 0559447, before the servo fix); with the old servo seed 9's down current died at tt and ff (1.04 uA, 16 nA) and its loop did not lock; with the fix it locks at -0.98 ps (tt) and -0.38 ps (ff); the 30 seeds at tt and ff with the fixed cell not run; simulated worst match 14.1 / 18.1 / 19.1 % and amplifier offset 37.7 / 44.5 / 35.8 mV (dc runs of the pump bench's decks, note on seed 9's down current) against 5 % and 12 mV: pending |
 | DR-9 lock detector samples a changing count | (logic) count sampled on the falling reference edge, then retimed | the logic's RTL bench with div at 1000 phases (fixed seed) around the rising reference edge; planted fault fault_lockdet_rising (count sampled on the rising edge) | all 1000 lock within five windows, slowest 1026 cycles (`python3 benches/logic.py`, commit 591f472); the planted fault leaves 62 phases unlocked (by hand) |
 | DR-10 CPU budget | the loop bench starts the transistor loop at its lock point (oscillator search, vctrl held, reference placed on the divider's edge) and runs closed to its 64-cycle window and the 100 ps step; the pump bench uses a phase integrator and an ideal divider | `.ci/run` prints the CPU minutes of each bench at each corner, the planted faults' reruns included (figure bench_cpu_min); the README records them | CI: 283 CPU min with the faults (loop 53.9 / 51.2 / 69.8 at tt / ss / ff, beside the rest of the run; faults 16.5), against 180; by hand, alone, the loop takes about 44 at tt. Three recorded attempts (notes on the loop bench's CPU and on the pump bench's third attempt): the loop's locked run at gear 5 ps stalls at any larger cap (RV-5), and the pump bench's 64-cycle windows set a floor near 43 CPU min a corner, so it runs by hand: pending |
 
