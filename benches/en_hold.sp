@@ -107,6 +107,8 @@ echo "vctrl_dev_mv = $&vctrl_dev_mv"
 echo "vctrl_v = $&vend"
 echo "up_mean_v = $&upn"
 echo "up2_mean_v = $&up2n"
+* ngspice's own analysis time, "Total analysis time (seconds) = X": the CPU that .ci/cpu.py counts
+rusage time
 .endc
 
 .end

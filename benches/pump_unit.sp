@@ -238,6 +238,8 @@ echo "dac_lin_pct = $&dac_lin"
 echo "match_est_pct = $&match_est_pct"
 echo "amp_offset_est_mv = $&amp_offset_est_mv"
 echo "amp_offset_est_one_pair_mv = $&amp_offset_est_one_pair_mv"
+* ngspice's own analysis time, "Total analysis time (seconds) = X": the CPU that .ci/cpu.py counts
+rusage time
 .endc
 
 .end
