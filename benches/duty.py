@@ -1,0 +1,341 @@
+#!/usr/bin/env python3
+"""duty bench (rows duty_low and duty_high): the output duty cycle of the transistor oscillator
+at 4.0 GHz under mismatch, at one corner.
+
+Circuit (deck template benches/duty.sp; this script fills in only the numbers it found and the
+seed's cell copies, and runs it through kspice): the ring (four ring_stage cells, one bank on
+each of its eight nodes) with the d2s buffer on p3/n3, 20 fF clock-tree load plus 1 fF of
+prescaler input on the output, band<3:0> and Vctrl from ideal sources; trap with a largest step
+of 1/50 of the 4.0 GHz period, from the operating point with a 6 fC kick into p0.
+
+Mismatch: seeds 1 to 30. Every transistor INSTANCE draws its own threshold offset, the
+BSIM-CMG instance parameter delvtrand, Gaussian with SIGMA_VT = 10 mV (specification,
+"Conditions"). The ring's four ring_stage and eight bank instances are each given their own
+copy of the subcircuit (ring_stage_xs0 .. ring_stage_xs3, bank_xbp0 .. bank_xbn3, the ring
+itself as ring_mm pointing at them; d2s as d2s_mm), so 4 x 11 + 8 x 32 + 12 = 312 draws a seed.
+The draw of a device comes from numpy's generator seeded with (seed, crc32 of its instance path,
+e.g. "xring.xs2.nna"): fixed for a seed, and a device keeps its draw when others are added.
+Every run reads back the delvtrand that ngspice applied to eight devices in five copies and
+fails unless they equal the draws and differ from one another. The nominal run (seed 0) has
+every offset at 0.
+
+Band and Vctrl (RV-1: the tuning curve is S-shaped, never one slope): once per corner, without
+mismatch, the band by a search on f(0.50 VDD) (the band whose f(0.50 VDD) is nearest
+4.0 GHz, architecture section 4), then that band over the window in 50 mV steps in one run
+(the vco bench's decks, benches/vco.py levels_body) and its 4.0 GHz point v0 with the local
+slope k there from the monotone cubic through those points. Each seed then runs at v0; when its
+measured frequency f is more than TOL (1 %) from 4.0 GHz, it runs again at
+v + (4.0 GHz - f) / k (in the next band when that leaves the window), up to MAX_RUNS runs; a
+seed still outside 4.0 GHz +- 1 % fails the bench. The duty of a seed is that of its accepted
+run.
+
+Duty: high time over period at VDD/2 at the output, averaged over 20 cycles after settling:
+100 * sum(f_k - r_k) / (r_21 - r_1), k = 1..20, with r_k the rising and f_k the falling
+crossings after the settling delay of SETTLE cycles (measured at tt, nominal: the duty of
+cycle 2 after the kick is within 0.01 % of cycle 50's); frequency 20 / (r_21 - r_1).
+
+Figures: duty_min_pct, duty_max_pct (rows duty_low, duty_high: least and greatest over the 30
+seeds), duty_seed_min, duty_seed_max (their seeds), duty_nominal_pct (seed 0), duty_mean_pct,
+duty_sigma_pct, f_seed_NN_ghz and duty_seed_NN_pct for each seed, f_err_max_pct (worst
+|f / 4.0 GHz - 1| of the accepted runs), band_4g, vctrl_4g_v, kvco_ghz_per_v, runs (ngspice
+runs of the seeds) and cpu_min; kspice prints bench_cpu_min. The bench exits non-zero when a
+run fails, a measure is missing, a draw was not applied, or a seed stays outside 4.0 GHz +- 1 %.
+
+Run while designing:  python3 benches/duty.py --corner tt   [--wire 1x] [--seeds 1,2,3]
+"""
+import concurrent.futures as cf
+import math
+import os
+import pathlib
+import re
+import sys
+import zlib
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / 'lib'))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import kspice  # noqa: E402
+import modelrun  # noqa: E402  (the monotone cubic: osc_solve)
+import vco  # noqa: E402  (the vco bench's stepped-Vctrl deck, for the nominal search)
+from kspice import BenchError, figure  # noqa: E402
+
+F_T = 4.0e9                    # target output frequency
+TOL = 0.01                     # 4.0 GHz +- 1 % (specification, rows duty_low and duty_high)
+SIGMA_VT = 0.010               # V: threshold offset sigma per transistor instance (specification)
+SEEDS = list(range(1, 31))
+STEPS = 50                     # time steps per cycle (trap)
+SETTLE = 2                     # cycles after the kick before the first measured rising edge
+CYCLES = 20                    # measured cycles
+F_LOW = 0.95                   # the run is long enough for 21 rising edges down to 0.95 F_T
+MAX_RUNS = 4                   # runs of one seed at most (the first at v0, then corrections)
+JOBS = 2                       # ngspice processes at once (at most 2)
+VLO, VHI = vco.VLO, vco.VHI    # the Vctrl window
+MIX_CELLS = ("ring_stage", "bank", "d2s")
+TEMPLATE = pathlib.Path(__file__).resolve().parent / 'duty.sp'
+_DEV = re.compile(r"^(N\S*)(\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+[^$\n]*?)(\s*\$.*)?$", re.I)
+_CHECK = re.compile(r"^echo \"@@ (dvt_(\S+)) ", re.M)
+
+
+# ---------------------------------------------------------------- the seed's cell copies
+def draw(seed, path):
+    """delvtrand of the device at instance path `path` (e.g. 'xring.xs0.npa') for `seed`."""
+    if seed == 0:
+        return 0.0
+    return float(np.random.default_rng([seed, zlib.crc32(path.encode())]).normal(0.0, SIGMA_VT))
+
+
+def copy_cell(sub, cell, new, prefix, seed, draws):
+    """Subcircuit text `sub` of `cell` renamed `new`, each transistor with its own delvtrand."""
+    out = []
+    for line in sub.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".subckt") or low.startswith(".ends"):
+            line = re.sub(rf"\b{cell}\b", new, line, count=1, flags=re.I)
+        elif line[:1] in "Nn":
+            m = _DEV.match(line)
+            if not m or 'delvtrand' in low:
+                raise BenchError(f"cannot give a draw to the device line {line!r}")
+            path = f"{prefix}.{m.group(1).lower()}"
+            v = draw(seed, path)
+            draws[path] = v
+            line = f"{m.group(1)}{m.group(2)} delvtrand={v:.6e}{m.group(3) or ''}"
+        elif low.startswith("x"):
+            raise BenchError(f"{cell}: a subcircuit instance inside a leaf cell ({line!r}): "
+                             "its devices would share draws")
+        out.append(line)
+    return "\n".join(out)
+
+
+def seed_cells(seed):
+    """This seed's copies: ring_mm with one ring_stage or bank copy per instance, d2s_mm.
+    Returns (text, {instance path: draw})."""
+    subs = kspice._subckts(kspice.netlist_text(list(MIX_CELLS)))
+    ring = kspice._subckts(kspice.parents_text(["ring"])).get("ring")
+    for k in MIX_CELLS:
+        if k not in subs:
+            raise BenchError(f"the cell netlist has no {k}")
+    if ring is None:
+        raise BenchError("no ring parent (spice/ring.sp)")
+    draws, parts, lines = {}, [], []
+    for line in ring.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".subckt") or low.startswith(".ends"):
+            line = re.sub(r"\bring\b", "ring_mm", line, count=1, flags=re.I)
+        elif low.startswith("x"):
+            body, _, comment = line.partition("$")
+            tok = body.split()
+            inst, cell = tok[0].lower(), tok[-1].lower()
+            if cell not in MIX_CELLS:
+                raise BenchError(f"ring: instance {tok[0]} of {cell}, which has no draws here")
+            new = f"{cell}_{inst}"
+            parts.append(copy_cell(subs[cell], cell, new, f"xring.{inst}", seed, draws))
+            line = " ".join(tok[:-1] + [new]) + (f" ${comment}" if comment else "")
+        elif line[:1] in "Nn":
+            raise BenchError("ring: a transistor in the parent: not drawn by this bench")
+        lines.append(line)
+    parts.append("\n".join(lines))
+    parts.append(copy_cell(subs["d2s"], "d2s", "d2s_mm", "xd2s", seed, draws))
+    if len(draws) < 300:
+        raise BenchError(f"only {len(draws)} transistors drawn")
+    return "\n".join(parts), draws
+
+
+# ---------------------------------------------------------------- one run of the template
+def fill(template, values):
+    text = template
+    for k, v in values.items():
+        text = text.replace(f"<<{k}>>", v)
+    left = re.findall(r"<<\w+>>", text)
+    if left:
+        raise BenchError(f"template values not filled: {sorted(set(left))}")
+    return text
+
+
+def run_seed_once(c, wd, seed, band, v, cells, draws, name):
+    """One transient of the template; returns (f, duty, check list)."""
+    template = TEMPLATE.read_text()
+    tstep = 1.0 / (STEPS * F_T)
+    td = SETTLE / F_T
+    tstop = td + (CYCLES + 1.5) / (F_LOW * F_T)
+    bits = {f"b{i}": str((band >> i) & 1) for i in range(4)}
+    body = fill(template, dict(cells=cells, vctrl=f"{v:.6f}", tstep=f"{tstep:.4e}",
+                               tstop=f"{tstop:.4e}", td=f"{td:.4e}",
+                               vh=f"{0.5 * c['vdd']:.5f}", **bits))
+    checks = _CHECK.findall(body)
+    for _, path in checks:
+        if path not in draws:
+            raise BenchError(f"the template reads back {path}, which this netlist does not have")
+    expect = ([f"r{k}" for k in range(1, CYCLES + 2)] + [f"f{k}" for k in range(1, CYCLES + 1)]
+              + [n for n, _ in checks])
+    figs = kspice.run(body, c, wd, name=name, cells=list(MIX_CELLS), parents=["ring"],
+                      expect=expect)
+    r = np.array([figs[f"r{k}"] for k in range(1, CYCLES + 2)])
+    f = np.array([figs[f"f{k}"] for k in range(1, CYCLES + 1)])
+    if not (np.all(np.diff(r) > 0) and np.all(f > r[:-1]) and np.all(f < r[1:])):
+        raise BenchError(f"{wd}/{name}: the output's edges do not alternate")
+    freq = CYCLES / (r[-1] - r[0])
+    duty = 100.0 * float(np.sum(f - r[:-1])) / (r[-1] - r[0])
+    got = [(path, figs[n], draws[path]) for n, path in checks]
+    ok = all(abs(g - w) <= 1e-4 * abs(w) + 1e-9 for _, g, w in got)
+    if seed:
+        ok = ok and len({round(g, 9) for _, g, _ in got}) == len(got)
+    if not ok:
+        raise BenchError(f"seed {seed}: the delvtrand ngspice applied differs from the draws: "
+                         + ", ".join(f"{p} {g:.4e} (drawn {w:.4e})" for p, g, w in got))
+    return freq, duty, figs['_cpu_s']
+
+
+def one_seed(c, base, seed, band0, v0, k):
+    """Band and Vctrl for 4.0 GHz +- 1 % at this seed, and the duty there."""
+    wd = base / f"seed{seed:02d}"
+    wd.mkdir(parents=True, exist_ok=True)
+    cells, draws = seed_cells(seed)
+    band, v, hist, cpu = band0, v0, [], 0.0
+    for i in range(MAX_RUNS):
+        freq, duty, cs = run_seed_once(c, wd, seed, band, v, cells, draws, f"run{i}")
+        cpu += cs
+        hist.append((band, v, freq, duty))
+        if abs(freq / F_T - 1.0) <= TOL:
+            return dict(seed=seed, band=band, v=v, f=freq, duty=duty, runs=i + 1, hist=hist,
+                        cpu=cpu, ndraws=len(draws))
+        # a measured correction by the local slope; another band when it leaves the window
+        vn = v + (F_T - freq) / k
+        if vn > VHI and band < 15:
+            band, vn = band + 1, v
+        elif vn < VLO and band > 0:
+            band, vn = band - 1, v
+        v = min(max(vn, VLO), VHI)
+    raise BenchError(f"seed {seed}: not within 4.0 GHz +- 1 % after {MAX_RUNS} runs: "
+                     + "; ".join(f"band {b} {vv:.4f} V {ff / 1e9:.4f} GHz" for b, vv, ff, _ in hist))
+
+
+# ---------------------------------------------------------------- nominal search
+CPU = []
+
+
+def f_mid(c, wd, band, known):
+    """f(0.50 VDD) of `band` (vco bench deck, no mismatch, 3 measured cycles). The run's length
+    and step follow a low guess: 0.7 of the vco bench's estimate, or 0.8 of the nearest band
+    already measured scaled by the band ratio."""
+    vmid = 0.5 * c['vdd']
+    if known:
+        near = min(known, key=lambda x: abs(x - band))
+        guess = 0.8 * known[near] * vco.R_EST[c['process']] ** (band - near)
+    else:
+        guess = 0.7 * vco.f_est(c['process'], band, 'mid')
+    figs = kspice.run(vco.levels_body(c, band, [vmid], lambda v: guess, 3), c, wd,
+                      name=f"mid_b{band}", expect=["lf0"])
+    CPU.append(figs['_cpu_s'])
+    return figs["lf0"]
+
+
+def search(c, wd):
+    """Band nearest 4.0 GHz by f(0.50 VDD), its 4.0 GHz point and local slope."""
+    # the search starts at the band the vco bench's estimate of the band table predicts, then
+    # jumps by the band ratio until 4.0 GHz is bracketed by neighbours (two or three runs
+    # where the estimate is right; 16 at most): the band table is monotonic (row band_monotonic)
+    fm = {}
+    ratio = vco.R_EST[c['process']]
+    b = int(round(math.log(F_T / vco.f_est(c['process'], 0, 'mid')) / math.log(ratio)))
+    b = min(max(b, 0), 15)
+    lo = hi = None                 # highest band below F_T, lowest band above it
+    for _ in range(16):
+        fm[b] = f_mid(c, wd, b, fm)
+        # the next band: the jump the band ratio predicts from this one's frequency, at least
+        # one band towards 4.0 GHz and never past a band already measured on the other side
+        jump = int(round(math.log(F_T / fm[b]) / math.log(ratio)))
+        if fm[b] <= F_T:
+            lo = b if lo is None else max(lo, b)
+            nxt = b + max(jump, 1)
+            nxt = min(nxt, hi - 1) if hi is not None else nxt
+        else:
+            hi = b if hi is None else min(hi, b)
+            nxt = b + min(jump, -1)
+            nxt = max(nxt, lo + 1) if lo is not None else nxt
+        nxt = min(max(nxt, 0), 15)
+        if (lo is not None and hi is not None and hi == lo + 1) or nxt in fm:
+            break
+        b = nxt
+    cands = [x for x in (lo, hi) if x is not None]
+    band = min(cands, key=lambda x: abs(math.log(fm[x] / F_T)))
+    grid = vco.SLOPE_GRID
+    g0 = 0.75 * fm[band]
+    figs = kspice.run(vco.levels_body(c, band, grid, lambda v: g0 * (1 + 1.5 * (v - grid[0])),
+                                      vco.SLOPE_MEAS),
+                      c, wd, name="grid", expect=[f"lf{i}" for i in range(len(grid))])
+    CPU.append(figs['_cpu_s'])
+    fg = [figs[f"lf{i}"] for i in range(len(grid))]
+    if any(b <= a for a, b in zip(fg, fg[1:])):
+        raise BenchError(f"band {band}: tuning curve not monotonic: {fg}")
+    if not fg[0] <= F_T <= fg[-1]:
+        raise BenchError(f"band {band}: 4.0 GHz outside {fg[0] / 1e9:.3f} to {fg[-1] / 1e9:.3f} GHz")
+    v0, k = modelrun.osc_solve(grid, fg, F_T)
+    print(f"# search: f(0.50 VDD) by band {', '.join(f'{b}: {x / 1e9:.4f}' for b, x in sorted(fm.items()))}"
+          f" GHz; band {band} over {grid[0]:.2f} to {grid[-1]:.2f} V: "
+          f"{' '.join(f'{x / 1e9:.4f}' for x in fg)} GHz; 4.0 GHz at {v0:.4f} V, "
+          f"local slope {k / 1e9:.3f} GHz/V", flush=True)
+    return band, v0, k
+
+
+def main():
+    cname, c = kspice.corner_from_args()
+    wd = kspice.workdir('duty' if os.environ.get('SIGNOFF_DIR') else f'duty/{cname}')
+    seeds = SEEDS
+    if '--seeds' in sys.argv:          # designing aid only: a few seeds
+        seeds = [int(x) for x in sys.argv[sys.argv.index('--seeds') + 1].split(',')]
+    print(f"# duty bench at {cname}: threshold offset sigma {SIGMA_VT * 1e3:.0f} mV per transistor "
+          f"instance (delvtrand), seeds {seeds[0]}..{seeds[-1]} and the nominal run (seed 0); "
+          f"trap, {STEPS} steps a cycle; duty over {CYCLES} cycles after {SETTLE}", flush=True)
+    (wd / 'search').mkdir(parents=True, exist_ok=True)
+    band, v0, k = search(c, wd / 'search')
+    res, errs = {}, []
+    with cf.ThreadPoolExecutor(JOBS) as ex:
+        futs = {ex.submit(one_seed, c, wd, s, band, v0, k): s for s in [0] + seeds}
+        for fu in cf.as_completed(futs):
+            s = futs[fu]
+            try:
+                r = fu.result()
+            except BenchError as e:
+                errs.append(f"seed {s}: {e}")
+                print(f"# seed {s}: FAILED: {e}", flush=True)
+                continue
+            res[s] = r
+            print(f"# seed {s:2d}: band {r['band']} vctrl {r['v']:.4f} V, {r['f'] / 1e9:.4f} GHz, "
+                  f"duty {r['duty']:.3f} %, {r['runs']} run(s), {r['cpu']:.1f} CPU s"
+                  + ("" if r['runs'] == 1 else "; runs: " + "; ".join(
+                      f"band {b} {vv:.4f} V {ff / 1e9:.4f} GHz" for b, vv, ff, _ in r['hist'])),
+                  flush=True)
+    if errs:
+        raise BenchError("; ".join(errs))
+    ds = np.array([res[s]['duty'] for s in seeds])
+    if len(seeds) > 1 and np.ptp(ds) == 0.0:
+        raise BenchError("every seed gives the same duty: the offsets do not reach the circuit")
+    smin = seeds[int(np.argmin(ds))]
+    smax = seeds[int(np.argmax(ds))]
+    figure('duty_min_pct', float(ds.min()))
+    figure('duty_max_pct', float(ds.max()))
+    figure('duty_seed_min', smin, "{:d}")
+    figure('duty_seed_max', smax, "{:d}")
+    figure('duty_nominal_pct', res[0]['duty'])
+    figure('duty_mean_pct', float(ds.mean()))
+    figure('duty_sigma_pct', float(ds.std(ddof=1)) if len(ds) > 1 else 0.0)
+    figure('f_nominal_ghz', res[0]['f'] / 1e9)
+    figure('f_err_max_pct', max(100 * abs(res[s]['f'] / F_T - 1) for s in [0] + seeds))
+    figure('band_4g', band, "{:d}")
+    figure('vctrl_4g_v', v0)
+    figure('kvco_ghz_per_v', k / 1e9)
+    figure('runs', sum(res[s]['runs'] for s in [0] + seeds), "{:d}")
+    figure('draws_per_seed', res[seeds[0]]['ndraws'], "{:d}")
+    for s in seeds:
+        figure(f'f_seed_{s:02d}_ghz', res[s]['f'] / 1e9, "{:.5g}")
+        figure(f'duty_seed_{s:02d}_pct', res[s]['duty'], "{:.5g}")
+    figure('cpu_min', (sum(CPU) + sum(res[s]['cpu'] for s in res)) / 60.0)
+
+
+if __name__ == '__main__':
+    try:
+        main()
+    except BenchError as e:
+        print(f"duty bench failed: {e}", file=sys.stderr)
+        sys.exit(1)
