@@ -42,6 +42,8 @@ runs of the seeds) and cpu_min; kspice prints bench_cpu_min. The bench exits non
 run fails, a measure is missing, a draw was not applied, or a seed stays outside 4.0 GHz +- 1 %.
 
 Run while designing:  python3 benches/duty.py --corner tt   [--wire 1x] [--seeds 1,2,3]
+  designing aids (never under the sign-off): --mix ring|stages|banks|d2s puts the draws on
+  those instances only (the others at 0); --steps N runs N time steps a cycle.
 """
 import concurrent.futures as cf
 import math
@@ -72,6 +74,11 @@ MAX_RUNS = 4                   # runs of one seed at most (the first at v0, then
 JOBS = 2                       # ngspice processes at once (at most 2)
 VLO, VHI = vco.VLO, vco.VHI    # the Vctrl window
 MIX_CELLS = ("ring_stage", "bank", "d2s")
+# the instance paths that get draws: all (the rows); designing aid `--mix ring|stages|banks|d2s`
+# draws only there (the others at 0), to tell which instances move the duty
+MIXES = {"all": ("xring.", "xd2s."), "ring": ("xring.",), "d2s": ("xd2s.",),
+         "stages": ("xring.xs",), "banks": ("xring.xb",)}
+MIX = MIXES["all"]
 TEMPLATE = pathlib.Path(__file__).resolve().parent / 'duty.sp'
 _DEV = re.compile(r"^(N\S*)(\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+[^$\n]*?)(\s*\$.*)?$", re.I)
 _CHECK = re.compile(r"^echo \"@@ (dvt_(\S+)) ", re.M)
@@ -80,7 +87,7 @@ _CHECK = re.compile(r"^echo \"@@ (dvt_(\S+)) ", re.M)
 # ---------------------------------------------------------------- the seed's cell copies
 def draw(seed, path):
     """delvtrand of the device at instance path `path` (e.g. 'xring.xs0.npa') for `seed`."""
-    if seed == 0:
+    if seed == 0 or not any(path.startswith(m) for m in MIX):
         return 0.0
     return float(np.random.default_rng([seed, zlib.crc32(path.encode())]).normal(0.0, SIGMA_VT))
 
@@ -178,8 +185,9 @@ def run_seed_once(c, wd, seed, band, v, cells, draws, name):
     duty = 100.0 * float(np.sum(f - r[:-1])) / (r[-1] - r[0])
     got = [(path, figs[n], draws[path]) for n, path in checks]
     ok = all(abs(g - w) <= 1e-4 * abs(w) + 1e-9 for _, g, w in got)
-    if seed:
-        ok = ok and len({round(g, 9) for _, g, _ in got}) == len(got)
+    if seed:                       # the drawn ones (all, but under --mix) differ
+        nz = [g for _, g, w in got if w != 0.0]
+        ok = ok and len(nz) >= 2 and len({round(g, 9) for g in nz}) == len(nz)
     if not ok:
         raise BenchError(f"seed {seed}: the delvtrand ngspice applied differs from the draws: "
                          + ", ".join(f"{p} {g:.4e} (drawn {w:.4e})" for p, g, w in got))
@@ -281,12 +289,22 @@ def search(c, wd):
 def main():
     cname, c = kspice.corner_from_args()
     wd = kspice.workdir('duty' if os.environ.get('SIGNOFF_DIR') else f'duty/{cname}')
+    global MIX, STEPS
     seeds = SEEDS
+    mix = 'all'
+    if '--mix' in sys.argv:            # designing aid only: draws on some instances
+        mix = sys.argv[sys.argv.index('--mix') + 1]
+        MIX = MIXES[mix]
+        wd = wd / f"mix_{mix}"
+    if '--steps' in sys.argv:          # designing aid only: time steps a cycle
+        STEPS = int(sys.argv[sys.argv.index('--steps') + 1])
+        wd = wd / f"steps{STEPS}"
     if '--seeds' in sys.argv:          # designing aid only: a few seeds
         seeds = [int(x) for x in sys.argv[sys.argv.index('--seeds') + 1].split(',')]
     print(f"# duty bench at {cname}: threshold offset sigma {SIGMA_VT * 1e3:.0f} mV per transistor "
           f"instance (delvtrand), seeds {seeds[0]}..{seeds[-1]} and the nominal run (seed 0); "
-          f"trap, {STEPS} steps a cycle; duty over {CYCLES} cycles after {SETTLE}", flush=True)
+          f"trap, {STEPS} steps a cycle; duty over {CYCLES} cycles after {SETTLE}"
+          + ("" if mix == 'all' else f"; draws only on {', '.join(MIX)} (designing aid)"), flush=True)
     (wd / 'search').mkdir(parents=True, exist_ok=True)
     band, v0, k = search(c, wd / 'search')
     res, errs = {}, []
