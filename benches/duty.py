@@ -27,7 +27,9 @@ slope k there from the monotone cubic through those points. Each seed then runs 
 measured frequency f is more than TOL (1 %) from 4.0 GHz, it runs again at
 v + (4.0 GHz - f) / k (in the next band when that leaves the window), up to MAX_RUNS runs; a
 seed still outside 4.0 GHz +- 1 % fails the bench. The duty of a seed is that of its accepted
-run.
+run. A run stops after its first PROBE (5) measured cycles when their frequency is already more
+than 1 % off (the deck's probe, `stop when` and `resume`): a missed run then costs about a
+quarter of a whole one (f is then the probe's 5-cycle figure, good to about 0.05 %).
 
 Duty: high time over period at VDD/2 at the output, averaged over 20 cycles after settling:
 100 * sum(f_k - r_k) / (r_21 - r_1), k = 1..20, with r_k the rising and f_k the falling
@@ -68,6 +70,7 @@ SIGMA_VT = 0.010               # V: threshold offset sigma per transistor instan
 SEEDS = list(range(1, 31))
 STEPS = 50                     # time steps per cycle (trap)
 SETTLE = 2                     # cycles after the kick before the first measured rising edge
+PROBE = 5                      # cycles of the probe: the run stops there when 1 % off
 CYCLES = 20                    # measured cycles
 F_LOW = 0.95                   # the run is long enough for 21 rising edges down to 0.95 F_T
 MAX_RUNS = 4                   # runs of one seed at most (the first at v0, then corrections)
@@ -80,6 +83,7 @@ MIXES = {"all": ("xring.", "xd2s."), "ring": ("xring.",), "d2s": ("xd2s.",),
          "stages": ("xring.xs",), "banks": ("xring.xb",)}
 MIX = MIXES["all"]
 TEMPLATE = pathlib.Path(__file__).resolve().parent / 'duty.sp'
+TEMPLATE_TEXT = TEMPLATE.read_text()   # read once: every run of the bench uses the same deck
 _DEV = re.compile(r"^(N\S*)(\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+[^$\n]*?)(\s*\$.*)?$", re.I)
 _CHECK = re.compile(r"^echo \"@@ (dvt_(\S+)) ", re.M)
 
@@ -161,28 +165,29 @@ def fill(template, values):
 
 def run_seed_once(c, wd, seed, band, v, cells, draws, name):
     """One transient of the template; returns (f, duty, check list)."""
-    template = TEMPLATE.read_text()
+    template = TEMPLATE_TEXT
     tstep = 1.0 / (STEPS * F_T)
     td = SETTLE / F_T
     tstop = td + (CYCLES + 1.5) / (F_LOW * F_T)
+    tprobe = td + (PROBE + 1.5) / (F_LOW * F_T)
     bits = {f"b{i}": str((band >> i) & 1) for i in range(4)}
     body = fill(template, dict(cells=cells, vctrl=f"{v:.6f}", tstep=f"{tstep:.4e}",
-                               tstop=f"{tstop:.4e}", td=f"{td:.4e}",
+                               tstop=f"{tstop:.4e}", td=f"{td:.4e}", tprobe=f"{tprobe:.4e}",
+                               ftarget=f"{F_T:.6e}", tol=f"{TOL:g}",
                                vh=f"{0.5 * c['vdd']:.5f}", **bits))
     checks = _CHECK.findall(body)
     for _, path in checks:
         if path not in draws:
             raise BenchError(f"the template reads back {path}, which this netlist does not have")
-    expect = ([f"r{k}" for k in range(1, CYCLES + 2)] + [f"f{k}" for k in range(1, CYCLES + 1)]
-              + [n for n, _ in checks])
+    edges = [f"r{k}" for k in range(1, CYCLES + 2)] + [f"f{k}" for k in range(1, CYCLES + 1)]
     figs = kspice.run(body, c, wd, name=name, cells=list(MIX_CELLS), parents=["ring"],
-                      expect=expect)
-    r = np.array([figs[f"r{k}"] for k in range(1, CYCLES + 2)])
-    f = np.array([figs[f"f{k}"] for k in range(1, CYCLES + 1)])
-    if not (np.all(np.diff(r) > 0) and np.all(f > r[:-1]) and np.all(f < r[1:])):
-        raise BenchError(f"{wd}/{name}: the output's edges do not alternate")
-    freq = CYCLES / (r[-1] - r[0])
-    duty = 100.0 * float(np.sum(f - r[:-1])) / (r[-1] - r[0])
+                      expect=["fprobe", "full"] + [n for n, _ in checks])
+    full = figs["full"] > 0.5
+    if full != (abs(figs["fprobe"] / F_T - 1.0) <= TOL):
+        raise BenchError(f"{wd}/{name}: the probe's decision differs from the bench's tolerance")
+    missing = [k for k in edges if k not in figs or not math.isfinite(figs[k])]
+    if full and missing:
+        raise BenchError(f"{wd}/{name}: measures missing: {missing[:5]}")
     got = [(path, figs[n], draws[path]) for n, path in checks]
     ok = all(abs(g - w) <= 1e-4 * abs(w) + 1e-9 for _, g, w in got)
     if seed:                       # the drawn ones (all, but under --mix) differ
@@ -191,7 +196,15 @@ def run_seed_once(c, wd, seed, band, v, cells, draws, name):
     if not ok:
         raise BenchError(f"seed {seed}: the delvtrand ngspice applied differs from the draws: "
                          + ", ".join(f"{p} {g:.4e} (drawn {w:.4e})" for p, g, w in got))
-    return freq, duty, figs['_cpu_s']
+    if not full:                   # the probe missed 4.0 GHz +- 1 %: the run ended there
+        return figs["fprobe"], float('nan'), figs['_cpu_s'], False
+    r = np.array([figs[f"r{k}"] for k in range(1, CYCLES + 2)])
+    f = np.array([figs[f"f{k}"] for k in range(1, CYCLES + 1)])
+    if not (np.all(np.diff(r) > 0) and np.all(f > r[:-1]) and np.all(f < r[1:])):
+        raise BenchError(f"{wd}/{name}: the output's edges do not alternate")
+    freq = CYCLES / (r[-1] - r[0])
+    duty = 100.0 * float(np.sum(f - r[:-1])) / (r[-1] - r[0])
+    return freq, duty, figs['_cpu_s'], True
 
 
 def one_seed(c, base, seed, band0, v0, k):
@@ -201,10 +214,10 @@ def one_seed(c, base, seed, band0, v0, k):
     cells, draws = seed_cells(seed)
     band, v, hist, cpu = band0, v0, [], 0.0
     for i in range(MAX_RUNS):
-        freq, duty, cs = run_seed_once(c, wd, seed, band, v, cells, draws, f"run{i}")
+        freq, duty, cs, full = run_seed_once(c, wd, seed, band, v, cells, draws, f"run{i}")
         cpu += cs
         hist.append((band, v, freq, duty))
-        if abs(freq / F_T - 1.0) <= TOL:
+        if full and abs(freq / F_T - 1.0) <= TOL:
             return dict(seed=seed, band=band, v=v, f=freq, duty=duty, runs=i + 1, hist=hist,
                         cpu=cpu, ndraws=len(draws))
         # a measured correction by the local slope; another band when it leaves the window

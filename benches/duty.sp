@@ -29,8 +29,22 @@ Ik vss p0 pulse(0 200u 0 5p 5p 30p 1)
 .options method=trap
 .control
 set num_threads=1
-* trap, largest step 1/50 of the 4.0 GHz period
+* trap, largest step 1/50 of the 4.0 GHz period. The run first stops after the settling delay
+* and 5 cycles (the probe): when the frequency over those 5 cycles is more than 1 % from
+* 4.0 GHz the run ends there (the script corrects Vctrl and runs again), else it goes on to
+* the 20 measured cycles (the 5 probe cycles are the first of them)
+stop when time > <<tprobe>>
 tran <<tstep>> <<tstop>> 0 <<tstep>>
+meas tran p1 when v(out)=<<vh>> rise=1 td=<<td>>
+meas tran p6 when v(out)=<<vh>> rise=6 td=<<td>>
+let fprobe = 5/(p6-p1)
+echo "@@ fprobe $&fprobe"
+let full = 0
+if abs(fprobe/<<ftarget>> - 1) <= <<tol>>
+let full = 1
+* drop the probe's stop (it would stop the run again at the next time point) and go on
+delete all
+resume
 * 21 rising edges of out at VDD/2 after the settling delay, and the 20 falling edges after the
 * first of them: cycle k is high from r<k> to f<k>, its period r<k+1> - r<k>
 meas tran r1 when v(out)=<<vh>> rise=1 td=<<td>>
@@ -116,6 +130,8 @@ echo "@@ f17 $&f17"
 echo "@@ f18 $&f18"
 echo "@@ f19 $&f19"
 echo "@@ f20 $&f20"
+end
+echo "@@ full $&full"
 * the offsets ngspice really applied, read back from eight instances in five copies (the
 * script compares them with its draws: a deck that ignored delvtrand, or gave two instances
 * one value, fails)
