@@ -44,7 +44,7 @@ runs of the seeds) and cpu_min; kspice prints bench_cpu_min. The bench exits non
 run fails, a measure is missing, a draw was not applied, or a seed stays outside 4.0 GHz +- 1 %.
 
 Run while designing:  python3 benches/duty.py --corner tt   [--wire 1x] [--seeds 1,2,3]
-  designing aids (never under the sign-off): --mix ring|stages|banks|d2s puts the draws on
+  designing aids (never under the sign-off): --mix ring|stages|banks|d2s|d2s_in|d2s_out puts the draws on
   those instances only (the others at 0); --steps N runs N time steps a cycle.
 """
 import concurrent.futures as cf
@@ -77,10 +77,13 @@ MAX_RUNS = 4                   # runs of one seed at most (the first at v0, then
 JOBS = 2                       # ngspice processes at once (at most 2)
 VLO, VHI = vco.VLO, vco.VHI    # the Vctrl window
 MIX_CELLS = ("ring_stage", "bank", "d2s")
-# the instance paths that get draws: all (the rows); designing aid `--mix ring|stages|banks|d2s`
-# draws only there (the others at 0), to tell which instances move the duty
+# the instance paths that get draws: all (the rows); the designing aid `--mix NAME` draws only
+# there (the others at 0), to tell which instances move the duty (d2s_in: the input inverters,
+# d2s_out: the output inverter; a prefix also takes a device's parallel instances NAME_k)
 MIXES = {"all": ("xring.", "xd2s."), "ring": ("xring.",), "d2s": ("xd2s.",),
-         "stages": ("xring.xs",), "banks": ("xring.xb",)}
+         "stages": ("xring.xs",), "banks": ("xring.xb",),
+         "d2s_in": ("xd2s.npa", "xd2s.nna", "xd2s.npb", "xd2s.nnb"),
+         "d2s_out": ("xd2s.npo", "xd2s.nno")}
 MIX = MIXES["all"]
 TEMPLATE = pathlib.Path(__file__).resolve().parent / 'duty.sp'
 TEMPLATE_TEXT = TEMPLATE.read_text()   # read once: every run of the bench uses the same deck
