@@ -1,0 +1,72 @@
+# Output duty cycle at 4.0 GHz under mismatch
+
+A section of the oscillator datasheet (ring, bank, d2s; see the oscillator's own page for the
+cells). Rows duty_low and duty_high of the specification (section 3): high time over period
+at VDD/2 at the output, averaged over 20 cycles, band and Vctrl set to 4.0 GHz +- 1 %, 20 fF
+load; least and greatest over the 30 mismatch seeds, at every corner; limits 47 % and 53 %.
+The architecture's own budget for d2s is 50 +- 1.5 % at 2.2 sigma (section 2).
+
+## Method (bench `duty`, benches/duty.py with its deck template benches/duty.sp)
+
+- Circuit: the transistor ring (four ring_stage cells, one bank on each of its eight nodes),
+  d2s on p3/n3, 20 fF clock-tree load plus 1 fF of prescaler input on the output; band<3:0>
+  and Vctrl from ideal sources; the doubled wire load of the ring and its bank (wire_x = 2,
+  the design from the wire-load study on). Trap, largest step 1/50 of the 4.0 GHz period
+  (5 ps), started from the operating point with a 6 fC kick into p0.
+- Mismatch: every transistor instance draws its own delvtrand, Gaussian, sigma 10 mV
+  (specification, "Conditions"); each of the four ring_stage and eight bank instances gets
+  its own copy of the subcircuit, so a seed carries 312 draws (4 x 11 + 8 x 32 + 12). Seeds
+  1 to 30, fixed; the nominal run (seed 0) has no offsets. Every run reads back the
+  delvtrand that ngspice applied on eight devices in five copies and fails unless they are
+  the drawn values and differ.
+- Band and Vctrl: once per corner without mismatch, the band whose f(0.50 VDD) is nearest
+  4.0 GHz, then that band over 0.20 to 0.50 V in 50 mV steps and the 4.0 GHz point v0 with
+  its local slope from the monotone cubic through those points (design review RV-1). Each
+  seed runs at v0; a seed more than 1 % off runs again at Vctrl corrected by its measured
+  error over the local slope (a 5-cycle probe ends the missed run early). Every accepted run
+  is within 1 % of 4.0 GHz (f_err_max_pct below); no seed needed another band.
+- Duty: the 21 rising and 20 falling crossings of VDD/2 after 2 settling cycles (the duty of
+  cycle 2 after the kick is within 0.01 point of cycle 50's, nominal at tt);
+  duty = sum(fall_k - rise_k) / (rise_21 - rise_1).
+
+## Measured
+
+Runs: `signoff sim signoff/kavlin.toml duty --corner tt` (ss, ff), one corner at a time, on
+commit 3bf35d7 (2026-12-22), wire_x = 2.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| duty, least over 30 seeds (%) (duty_low) | 48.30 | **45.51** | 49.28 | >= 47 |
+| duty, greatest over 30 seeds (%) (duty_high) | 51.72 | 49.55 | 52.43 | <= 53 |
+| seed of the least / greatest | 25 / 8 | 25 / 22 | 25 / 22 | |
+| duty without mismatch (seed 0) (%) | 50.44 | 48.14 | 51.11 | |
+| mean / standard deviation over the seeds (%) | 50.35 / 0.90 | 48.01 / 1.19 | 51.06 / 0.76 | |
+| seeds outside 47 to 53 % | none | 1, 3, 9, 18, 25, 26 | none | |
+| band, Vctrl at 4.0 GHz (nominal), local slope | 11, 0.3582 V, 8.18 GHz/V | 15, 0.3877 V, 5.88 GHz/V | 4, 0.3812 V, 9.11 GHz/V | |
+| seed frequencies at v0, first run (GHz) | 3.893 to 4.055 | 3.925 to 4.044 | 3.905 to 4.060 | |
+| worst frequency error of the accepted runs (%) | 0.95 | 0.92 | 0.87 | <= 1 |
+| seeds that needed a second run | 10 | 6 | 11 | |
+| bench CPU (min) | 4.19 | 3.87 | 4.16 | 5 (architecture, section 8) |
+
+Worst seeds (duty %, accepted frequency): tt: 25 (48.30), 26 (48.92), 9 (48.94) low; 8
+(51.72), 22 (51.71), 2 (51.62) high. ss: 25 (45.51), 9 (45.63), 18 (46.13), 26, 1, 3 below
+47; 22 (49.55) highest. ff: 25 (49.28), 26 (49.88) low; 22 (52.43), 2 (52.27) high. Seed 25
+is the lowest at every corner and seed 22 among the highest: the offsets move the duty the
+same way at every corner, and the corner moves the whole spread (about 2.3 points from tt
+to ss, the nominal's own shift).
+
+**Row duty_low fails at ss (45.51 % against 47 %).** The cause (nominal offset of the
+buffer at ss, and mismatch split about equally between the ring and d2s) and the proposed
+fix are in the note on the duty at ss. The cells were not changed by this bench.
+
+Which instances move the duty, at ss (same bench with draws on some instances only,
+`python3 benches/duty.py --corner ss --mix d2s` and `--mix ring`, commit 84efffb): d2s
+alone gives a standard deviation of 0.95 point (46.42 % to 49.71 %), the ring alone (its
+stages and banks) 0.81 point (46.74 % to 49.84 %); together 1.19 (45.51 % to 49.55 %).
+
+## Not run
+
+- The 1x wire load (`--wire 1x`) was not run with this bench.
+- The numerical check of the 5 ps step against a finer one is in the note on the duty at
+  ss where it was run; the stop and resume of the probe move a duty by up to 0.05 point
+  (ff, nominal 51.15 % in a run without the probe on commit 27d8125, 51.11 % with it).
