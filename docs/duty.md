@@ -43,30 +43,52 @@ commit 3bf35d7 (2026-12-22), wire_x = 2.
 | mean / standard deviation over the seeds (%) | 50.35 / 0.90 | 48.01 / 1.19 | 51.06 / 0.76 | |
 | seeds outside 47 to 53 % | none | 1, 3, 9, 18, 25, 26 | none | |
 | band, Vctrl at 4.0 GHz (nominal), local slope | 11, 0.3582 V, 8.18 GHz/V | 15, 0.3877 V, 5.88 GHz/V | 4, 0.3812 V, 9.11 GHz/V | |
-| seed frequencies at v0, first run (GHz) | 3.893 to 4.055 | 3.925 to 4.044 | 3.905 to 4.060 | |
+| seed frequencies at v0, first run (GHz; a missed run's from its 5-cycle probe) | 3.893 to 4.055 | 3.925 to 4.044 | 3.905 to 4.060 | |
 | worst frequency error of the accepted runs (%) | 0.95 | 0.92 | 0.87 | <= 1 |
 | seeds that needed a second run | 10 | 6 | 11 | |
 | bench CPU (min) | 4.19 | 3.87 | 4.16 | 5 (architecture, section 8) |
 
-Worst seeds (duty %, accepted frequency): tt: 25 (48.30), 26 (48.92), 9 (48.94) low; 8
-(51.72), 22 (51.71), 2 (51.62) high. ss: 25 (45.51), 9 (45.63), 18 (46.13), 26, 1, 3 below
-47; 22 (49.55) highest. ff: 25 (49.28), 26 (49.88) low; 22 (52.43), 2 (52.27) high. Seed 25
-is the lowest at every corner and seed 22 among the highest: the offsets move the duty the
-same way at every corner, and the corner moves the whole spread (about 2.3 points from tt
-to ss, the nominal's own shift).
+Worst seeds (duty %, at the accepted run's frequency in GHz): tt: 25 (48.30 at 3.970), 26
+(48.92 at 3.976), 9 (48.94 at 4.020) low; 8 (51.72 at 3.998), 22 (51.71 at 4.001), 2 (51.62
+at 4.001) high. ss: 25 (45.51 at 3.969), 9 (45.63 at 4.027), 18 (46.13 at 4.011), and 26, 1,
+3 below 47; 22 (49.55 at 3.967) highest. ff: 25 (49.28 at 3.965), 26 (49.88 at 3.970) low;
+22 (52.43 at 3.999), 2 (52.27 at 3.999) high. Seed 25 is the lowest at every corner and
+seed 22 among the highest: the offsets move the duty the same way at every corner, and the
+corner moves the whole spread (2.3 points from tt to ss, the nominal's own shift). Every
+seed's frequency and duty are printed by the bench (f_seed_NN_ghz, duty_seed_NN_pct).
 
-**Row duty_low fails at ss (45.51 % against 47 %).** The cause (nominal offset of the
-buffer at ss, and mismatch split about equally between the ring and d2s) and the proposed
-fix are in the note on the duty at ss. The cells were not changed by this bench.
+**Row duty_low fails at ss (45.51 % against 47 %).** The cause: the buffer's nominal duty
+falls to 48.14 % at ss (50.44 % at tt, 51.11 % at ff), and mismatch spreads the seeds by
+1.19 point there, split about equally between the ring and d2s. Which instances move the
+duty, at ss (the same bench with draws on some instances only, `python3 benches/duty.py
+--corner ss --mix d2s` and `--mix ring`, commit 84efffb): d2s alone gives a standard
+deviation of 0.95 point (46.42 % to 49.71 %), the ring alone (its stages and banks) 0.81
+point (46.74 % to 49.84 %); together 1.19 (45.51 % to 49.55 %). The cells were not changed
+by this bench; the note on the duty at ss has the cause in full and the attempts.
 
-Which instances move the duty, at ss (same bench with draws on some instances only,
-`python3 benches/duty.py --corner ss --mix d2s` and `--mix ring`, commit 84efffb): d2s
-alone gives a standard deviation of 0.95 point (46.42 % to 49.71 %), the ring alone (its
-stages and banks) 0.81 point (46.74 % to 49.84 %); together 1.19 (45.51 % to 49.55 %).
+Proposed fix, tried on a copy (patch in the notes' alternatives, d2s-split-20-17): d2s with
+every device but its 1-fin latch drawn as parallel instances of 1 or 2 fins, input inverters
+P 4 / N 2 fins, output and dummy P 20 / N 17. Same bench, all 30 seeds, commit c433eff:
+
+| corner | least (seed) | greatest (seed) | nominal | sigma |
+|---|---|---|---|---|
+| ss | 48.06 (15) | 51.48 (19) | 49.93 | 0.93 |
+| tt | 49.35 (15) | 52.49 (7) | 51.09 | 0.88 |
+| ff | 49.88 (25) | 52.60 (22) | 51.31 | 0.78 |
+
+It meets both rows at every corner, the least margin 0.40 point (ff, high side). Before it is
+merged the vco bench and the loop must run again with it (it loads p3 and n3 with one fin
+more).
+
+## Numerical check
+
+The 5 ps step against 1 ps (`python3 benches/duty.py --corner ss --steps 250 --seeds 25`,
+commit c433eff): nominal 48.12 % against 48.14 %, seed 25 45.48 % against 45.51 %; the
+frequency reads 0.3 % higher at 1 ps (design review RV-8), within the bench's 1 %. The probe's
+stop and resume move a duty by up to 0.04 point (ff nominal 51.15 % without the probe, commit
+27d8125, 51.11 % with it).
 
 ## Not run
 
-- The 1x wire load (`--wire 1x`) was not run with this bench.
-- The numerical check of the 5 ps step against a finer one is in the note on the duty at
-  ss where it was run; the stop and resume of the probe move a duty by up to 0.05 point
-  (ff, nominal 51.15 % in a run without the probe on commit 27d8125, 51.11 % with it).
+- The 1x wire load (`--wire 1x`) with this bench.
+- The proposed d2s in the vco bench, the loop, or the sign-off.
