@@ -34,7 +34,13 @@ quarter of a whole one (f is then the probe's 5-cycle figure, good to about 0.05
 Duty: high time over period at VDD/2 at the output, averaged over 20 cycles after settling:
 100 * sum(f_k - r_k) / (r_21 - r_1), k = 1..20, with r_k the rising and f_k the falling
 crossings after the settling delay of SETTLE cycles (measured at tt, nominal: the duty of
-cycle 2 after the kick is within 0.01 % of cycle 50's); frequency 20 / (r_21 - r_1).
+cycle 2 after the kick is within 0.01 point of cycle 50's); frequency 20 / (r_21 - r_1). At 1 ps
+steps instead of 5 ps the duty moves by 0.03 point at most (ss, nominal and seed 25).
+
+Cost (measured, ngspice's rusage): about 7 CPU s a whole run (1250 time points of 312
+BSIM-CMG instances, most of them the banks' static switches), 1.5 s a probe that misses;
+31 seeds with 6 to 11 second runs and the search (10 to 20 s) take 3.9 to 4.2 CPU min a corner
+(architecture, section 8: 5), more on a machine busy with other simulations.
 
 Figures: duty_min_pct, duty_max_pct (rows duty_low, duty_high: least and greatest over the 30
 seeds), duty_seed_min, duty_seed_max (their seeds), duty_nominal_pct (seed 0), duty_mean_pct,
@@ -44,8 +50,8 @@ runs of the seeds) and cpu_min; kspice prints bench_cpu_min. The bench exits non
 run fails, a measure is missing, a draw was not applied, or a seed stays outside 4.0 GHz +- 1 %.
 
 Run while designing:  python3 benches/duty.py --corner tt   [--wire 1x] [--seeds 1,2,3]
-  designing aids (never under the sign-off): --mix ring|stages|banks|d2s|d2s_in|d2s_out puts the draws on
-  those instances only (the others at 0); --steps N runs N time steps a cycle.
+  designing aids (never under the sign-off): --mix ring|stages|banks|d2s|d2s_in|d2s_out puts
+  the draws on those instances only (the others at 0); --steps N runs N time steps a cycle.
 """
 import concurrent.futures as cf
 import math
