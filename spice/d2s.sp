@@ -5,19 +5,65 @@
 * whatever the ring's rise/fall asymmetry.  b drives the output inverter; a
 * drives an identical dummy so that both halves see the same load.
 * The ring feeds it from p3/n3.
+* Mismatch (duty bench, rows duty_low and duty_high): every device but the 1-fin latch is
+* drawn as parallel instances of 1 or 2 fins, so its threshold offset averages over them;
+* the output inverter's P:N of 20:17 keeps the nominal duty within 49.9 to 51.3 % over the
+* corners (16:18 gave 48.1 to 51.1 % on the doubled wire load).
 .subckt d2s inp inn out vdd vss
-Npa a inp vdd vdd pmos_rvt l=21n nfin=3  $ input inverter, small load on the ring node; P:N 3:2 centres the duty (tt 50.7 %, ss 49.0 %)
-Nna a inp vss vss nmos_rvt l=21n nfin=2  $ input inverter
-Npb b inn vdd vdd pmos_rvt l=21n nfin=3  $ matched to Npa
-Nnb b inn vss vss nmos_rvt l=21n nfin=2  $ matched to Nna
+Npa a inp vdd vdd pmos_rvt l=21n nfin=1 $ input inverter as 4 one-fin instances (4 draws): P 4 with N 2 sets the centre
+Npa_2 a inp vdd vdd pmos_rvt l=21n nfin=1
+Npa_3 a inp vdd vdd pmos_rvt l=21n nfin=1
+Npa_4 a inp vdd vdd pmos_rvt l=21n nfin=1
+Nna a inp vss vss nmos_rvt l=21n nfin=1 $ input inverter, 2 one-fin instances
+Nna_2 a inp vss vss nmos_rvt l=21n nfin=1
+Npb b inn vdd vdd pmos_rvt l=21n nfin=1 $ matched to Npa, 4 one-fin instances
+Npb_2 b inn vdd vdd pmos_rvt l=21n nfin=1
+Npb_3 b inn vdd vdd pmos_rvt l=21n nfin=1
+Npb_4 b inn vdd vdd pmos_rvt l=21n nfin=1
+Nnb b inn vss vss nmos_rvt l=21n nfin=1 $ matched to Nna, 2 one-fin instances
+Nnb_2 b inn vss vss nmos_rvt l=21n nfin=1
 Nlpa a b vdd vdd pmos_rvt l=21n nfin=1   $ latch: aligns a and b at the crossing
 Nlna a b vss vss nmos_rvt l=21n nfin=1   $ latch
 Nlpb b a vdd vdd pmos_rvt l=21n nfin=1   $ matched to Nlpa
 Nlnb b a vss vss nmos_rvt l=21n nfin=1   $ matched to Nlna
-Npo out b vdd vdd pmos_rvt l=21n nfin=16 $ output: 21 fF at a fan-out near the input stage's, so the two stages' rise/fall skews cancel
-Nno out b vss vss nmos_rvt l=21n nfin=18 $ output pull-down, a little stronger than Npo for 50 % at tt
-Npd dm  a vdd vdd pmos_rvt l=21n nfin=16 $ dummy of Npo: equal load on a and b
-Nnd dm  a vss vss nmos_rvt l=21n nfin=18 $ dummy of Nno
+Npo out b vdd vdd pmos_rvt l=21n nfin=2 $ output pull-up, 10 two-fin instances: P 20 / N 17 compresses the corners (ss 49.9, ff 51.3 %)
+Npo_2 out b vdd vdd pmos_rvt l=21n nfin=2
+Npo_3 out b vdd vdd pmos_rvt l=21n nfin=2
+Npo_4 out b vdd vdd pmos_rvt l=21n nfin=2
+Npo_5 out b vdd vdd pmos_rvt l=21n nfin=2
+Npo_6 out b vdd vdd pmos_rvt l=21n nfin=2
+Npo_7 out b vdd vdd pmos_rvt l=21n nfin=2
+Npo_8 out b vdd vdd pmos_rvt l=21n nfin=2
+Npo_9 out b vdd vdd pmos_rvt l=21n nfin=2
+Npo_10 out b vdd vdd pmos_rvt l=21n nfin=2
+Nno out b vss vss nmos_rvt l=21n nfin=2 $ output pull-down, 8 two-fin instances and one of one fin
+Nno_2 out b vss vss nmos_rvt l=21n nfin=2
+Nno_3 out b vss vss nmos_rvt l=21n nfin=2
+Nno_4 out b vss vss nmos_rvt l=21n nfin=2
+Nno_5 out b vss vss nmos_rvt l=21n nfin=2
+Nno_6 out b vss vss nmos_rvt l=21n nfin=2
+Nno_7 out b vss vss nmos_rvt l=21n nfin=2
+Nno_8 out b vss vss nmos_rvt l=21n nfin=2
+Nno_9 out b vss vss nmos_rvt l=21n nfin=1
+Npd dm  a vdd vdd pmos_rvt l=21n nfin=2 $ dummy of Npo, same instances
+Npd_2 dm  a vdd vdd pmos_rvt l=21n nfin=2
+Npd_3 dm  a vdd vdd pmos_rvt l=21n nfin=2
+Npd_4 dm  a vdd vdd pmos_rvt l=21n nfin=2
+Npd_5 dm  a vdd vdd pmos_rvt l=21n nfin=2
+Npd_6 dm  a vdd vdd pmos_rvt l=21n nfin=2
+Npd_7 dm  a vdd vdd pmos_rvt l=21n nfin=2
+Npd_8 dm  a vdd vdd pmos_rvt l=21n nfin=2
+Npd_9 dm  a vdd vdd pmos_rvt l=21n nfin=2
+Npd_10 dm  a vdd vdd pmos_rvt l=21n nfin=2
+Nnd dm  a vss vss nmos_rvt l=21n nfin=2 $ dummy of Nno, same instances
+Nnd_2 dm  a vss vss nmos_rvt l=21n nfin=2
+Nnd_3 dm  a vss vss nmos_rvt l=21n nfin=2
+Nnd_4 dm  a vss vss nmos_rvt l=21n nfin=2
+Nnd_5 dm  a vss vss nmos_rvt l=21n nfin=2
+Nnd_6 dm  a vss vss nmos_rvt l=21n nfin=2
+Nnd_7 dm  a vss vss nmos_rvt l=21n nfin=2
+Nnd_8 dm  a vss vss nmos_rvt l=21n nfin=2
+Nnd_9 dm  a vss vss nmos_rvt l=21n nfin=1
 Cw_a  a  vss {0.15f*cspread}
 Cw_b  b  vss {0.15f*cspread}
 Cw_dm dm vss {0.15f*cspread}

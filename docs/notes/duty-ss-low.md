@@ -19,7 +19,7 @@ and ff (49.28 to 52.43 %) meet both rows. Run: `signoff sim signoff/kavlin.toml 
   output inverter's P and N each move one edge. In the ring, offsets in the last stage and
   its banks make p3 and n3 no longer mirror images, and the d2s crossing moves with them.
 
-**Fix (proposed, not applied: spice/ is not changed by the duty bench's build).** A d2s with
+**Fix (applied to spice/d2s.sp after the duty bench's build, from the patch below).** A d2s with
 every device but the 1-fin latch drawn as parallel instances (1-fin instances in the input
 inverters, 2-fin ones in the output and its dummy: the specification's k draws for a device
 of k instances), input inverters P 4 / N 2 fins, output and dummy P 20 / N 17 fins. The patch
@@ -62,3 +62,10 @@ Its cost: the input inverters load p3 and n3 with 6 fins against 5 (band 15 at s
 run again with it. Its least margin is 0.40 point, at ff's high side (52.60 %); the CPU of
 the tt and ff runs (5.6 and 5.0 min) was taken on a machine running many other simulations
 at once and 42 more devices a seed (the same bench on the cells as built: 4.2 and 4.2 min).
+
+**Applied.** The patch was applied to spice/d2s.sp (commit after 3bffe11). With it, by hand on
+the merged main: `python3 benches/duty.py --corner ss`: duty_min_pct 48.06 (seed 15),
+duty_max_pct 51.48 (seed 19), nominal 49.93 %, worst frequency error 0.92 %, 4.83 CPU min;
+`python3 benches/vco.py --corner ss`: f_high 4.493 GHz, f_low 0.7869 GHz, Vctrl at 4.0 GHz
+0.388 V, Kvco 5.80 GHz/V, d2s power 0.1015 mW (0.0995 before). tt and ff, the loop and the
+whole sign-off with it are the next clean-clone run's.
