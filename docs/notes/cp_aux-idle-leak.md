@@ -1,0 +1,84 @@
+# cp_aux: idle leak into vctrl (row second_pump_leak)
+
+**Status: not merged.** The T switch below is kept as the patch
+docs/notes/alternatives/cp_aux-t-switch.patch; spice/cp_aux.sp is still the first cut. Its time
+step at ff moves between 14 s and a stop with small changes (below), and the whole loop at ff
+(design review RV-5: it already needs chgtol = 1e-16) and the planted faults on red_range at ff
+have not been run with it. It goes in after those runs. The figures below were measured on the
+patch's branch.
+
+**What failed.** The first cut's second pump leaked 7.24 nA into vctrl while idle at ss (125 C),
+against the architecture's "idle leak < 1 nA" (section 2, cp_aux): `python3 benches/pump_unit.py
+--corner ss` at commit e69296e, leak_na 7.24 (0.110 at tt, 0.123 at ff), aux_ratio 0.9649 (tt
+0.9809, ff 0.9817).
+
+**Cause.** Each switch was two stacked rvt devices with a floating middle node. The source and the
+sink stay on while idle, so the up stack's top sits at vdd and the down stack's bottom at vss; the
+middle node settles where the two devices' leaks balance, and the device on vctrl keeps Vgs = 0
+with a large Vds. The stack cut the leak by about 3 only. Split by side at ss (the side trial with
+the up clamp only, below): the down stack drew about +2 nA from vctrl, so the up stack sourced
+about 9 nA.
+A higher threshold on the device on vctrl is not enough on the up side: its gate drive while on
+is only about vctrl (gate at 0, source near vctrl), so an sram device loses current (an earlier
+trial in the datasheet: 3.6 nA and 0.90 of Icp).
+
+**Fix (T switch).** While idle, a one-fin clamp ties each stack's middle node to the far rail:
+up2 = 0 puts pm at vss (NMOS, gate up2b), dn2 = 0 puts nm at vdd (PMOS, gate dn2). The device on
+vctrl then has its gate reverse-biased, by vdd - vctrl on the up side and by vctrl on the down side,
+and the upper devices' leak goes through the clamps into the rails. The on path is the first
+cut's (same switch sizes), so aux_ratio does not move.
+
+## Attempts
+
+Leak and ratio from `python3 benches/pump_unit.py --corner C` in the worktree; speed from a
+scratch deck that is not committed (cp_main at code 160 and cp_amp setting vbpc and vbnc, cp_aux
+on an ideal vctrl at 0.20, 0.35, 0.50 V, 1 ns up2 or dn2 pulses with 20 ps edges, largest step
+5 ps): t90 is the time from the start of the up2/dn2 edge to 90 % of the held current, Qerr the
+charge of a 1 ns pulse minus held current x 1 ns.
+
+| attempt | leak_na ss / tt / ff | aux_ratio ss | t90 up, ps (ss, 0.20/0.35/0.50 V) | t90 down, ps | Qerr up / down, fC (ss) | pump_unit CPU at ff |
+|---|---|---|---|---|---|---|
+| first cut (e69296e) | 7.24 / 0.110 / 0.123 | 0.9649 | 42.5 / 52.5 / 67.5 | 23.5 / 20.5 / 20.0 | -0.61 to -0.65 / +0.44 to +0.46 | 18.1 s |
+| 1: clamps (rvt, 1 fin), inverter 2 fins | 0.2155 / 0.0348 / 0.0471 | 0.9651 | 52.5 / 62.5 / 77.5 | 17.5 / 27.5 / 27.5 | -0.02 to -0.11 / +0.18 to +0.20 | 239.5 s |
+| 2: as 1, inverter Pi/Ni 4 fins | 0.2155 / 0.0348 / stopped | 0.9651 | 42.5 / 47.5 / 20.5 | 17.5 / 27.5 / 27.5 | -0.04 to -0.15 / +0.18 to +0.20 | "Timestep too small" |
+| 3: as 2, 1 GOhm bleeds on pm and nm (kept, commit 0de0ac8) | 0.2155 / 0.0348 / 0.0471 | 0.9651 | 42.5 / 47.5 / 20.5 | 17.5 / 27.5 / 27.5 | -0.04 to -0.15 / +0.18 to +0.20 | 105.6 s (94.3 s before the commit) |
+
+Attempts 1 and 2 and the side trials ran from the working tree on e69296e and were not
+committed; the first cut's speed and ff CPU come from an export of e69296e. aux_ratio at tt and
+ff with attempt 3: 0.9809 and 0.9817 (first cut 0.9809, 0.9817); the other pump_unit figures
+are the first cut's to the printed digits.
+
+Attempt 1 met the leak at every corner, but slowed the up side by about 10 ps (pm must charge
+from 0 before current reaches vctrl). Attempt 2 widened the up inverter so
+up2b, which drives 49 fins of gate, falls faster: the up side is now as fast as the first cut or
+faster. The down side is 7 ps slower at 0.35 and 0.50 V (nm discharges from vdd) and 6 ps faster
+at 0.20 V, and both sides put less stray charge into vctrl at each turn-on. At ff the pump bench then stopped with "Timestep too small" at
+1.226 us (code 160, 0.45 V, cp_main's up held, cp_aux idle), as the first cut did before its bleeds
+(note on the idle stacked switch's time step). Attempt 3 adds 1 GOhm bleeds on the clamped middle
+nodes (pm to vdd, nm to vss), which keep them off the rails; the ff run then completes.
+
+Range extension with attempt 3 (commit 0de0ac8), against the first cut (export of e69296e):
+- `python3 benches/red_range.py --corner tt`: range_err_max_pct 2.521 (first cut 2.525), slips 0,
+  k_transitions 4, wrap_seen 1, red_off_cp2 0, failures 0; CPU 105.5 s (114.3 s).
+- `python3 benches/red_step.py --corner tt`: slips_red_on 0, slips_red_off 1, cp2_pulses_locked 0,
+  err_peak_pi 2.813, final_err_ps -158.1, k_transitions_on 2, failures 0 (all as the first cut);
+  CPU 326.6 s (324.6 s).
+
+Side trials (ss unless said, `python3 benches/pump_unit.py`, not kept):
+- up clamp only: leak 2.03 nA (the down stack's +1.6 to +2.0 nA): both clamps are needed.
+- no down clamp, down switch on vctrl sram 20 fins: leak 0.64 nA but aux_ratio 0.932 (the sink
+  loses headroom).
+- sram clamps (they turn off earlier on the edge): no speed gain; with attempt 3 the ff run
+  stopped.
+- attempt 3 with 10 MOhm bleeds: the ff run stopped; with 2-fin clamps: 250 s at ff; clamps to
+  the sink's and the source's drains instead of the rails: 517 s at ff; either clamp alone:
+  14 to 16 s at ff.
+
+## What stays open
+
+- The ff time step. In the pump bench at ff the kept cell costs 94 to 106 s of CPU against 18 s for the
+  first cut. The extra steps are in two held segments (code 160 at 0.45 V with up held, code 255
+  at 0.45 V with dn held): about 3100 to 3200 time points each where the first cut takes 234 (attempt 3 before the commit). Nothing moves there
+  by more than femtoamperes. Small changes move the cost between 14 s and a stop. The larger benches
+  at ff (pump, loop, red_range, red_step) were not run with this cell.
+- The pump bench's dc run (30 seeds) was not rerun; its leak_worst_na is the first cut's.
