@@ -6,6 +6,7 @@ Decks (templates beside this script; the script fills in the numbers it found):
   jitter_osc.sp    ring + banks + d2s + 21 fF, vctrl stepped: the 4.0 GHz lock point
   jitter_isf.sp    the same ring at the lock point, trap at 200 steps a cycle, NKICK charge kicks
   jitter_noise.sp  the ring frozen at NPTS bias points of its free cycle, .noise of each node
+                   (the d2s buffer, on the ring's nodes by its gates only, left out)
   jitter_loop.sp   cp_main (code 160) + cp_amp + cp_aux + bias + lpf: Icp and .noise into vctrl
 and, for the reset overlap of the locked pumps, modelrun.reset_pulse (red + pfd + both pumps).
 

@@ -1,11 +1,14 @@
-* jitter bench, ring noise deck: the ring (four ring_stage, eight banks) with the d2s buffer and
-* 21 fF, band @BAND@, vctrl @VCTRL@ V, frozen at @NPTS@ bias points of one cycle: each ring node
-* is held by an ideal source at its voltage at that point of the impulse-sensitivity run's free
-* cycle (the tails, the banks' plates and the d2s find their own operating point).  The noise
-* current into each held node (its short-circuit noise current: the charge that node's ISF
-* weighs) is read through a unit transresistance (H, noiseless) as v(o_NODE); .noise per node
-* and bias point with every device's contribution (thermal and flicker apart) written to
-* nz_<point>_<node>.raw.  .options sparse: KLU breaks .noise on this kit.
+* jitter bench, ring noise deck: the ring (four ring_stage, eight banks), band @BAND@, vctrl
+* @VCTRL@ V, frozen at @NPTS@ bias points of one cycle: each ring node is held by an ideal source
+* at its voltage at that point of the impulse-sensitivity run's free cycle (the tails and the
+* banks' plates find their own operating point).  The noise current into each held node (its
+* short-circuit noise current: the charge that node's ISF weighs) is read through a unit
+* transresistance (H, noiseless) as v(o_NODE); .noise per node and bias point with every
+* device's contribution (thermal and flicker apart) written to nz_<point>_<node>.raw.
+* The d2s buffer is left out: it hangs on p3/n3 by its gates only, so it draws no current from
+* the held nodes and injects none of its noise into them (with it in, at tt its devices made
+* 3e-8 of the ring's white term), and at ff its latch node made the operating point's gmin
+* stepping report a singular matrix.  .options sparse: KLU breaks .noise on this kit.
 Vddr vdd 0 {vdd}
 Vss vss 0 0
 Vb3 band3 0 @B3@
@@ -14,9 +17,6 @@ Vb1 band1 0 @B1@
 Vb0 band0 0 @B0@
 Vct vctrl 0 @VCTRL@
 Xring vctrl band3 band2 band1 band0 p0 n0 p1 n1 p2 n2 p3 n3 vdd vss ring
-Xd2s p3 n3 out vdd vss d2s
-Ctree out vss {20f*cspread}
-Cpre  out vss {1f*cspread}
 Vh_p0 p0 0 0.35
 Vh_p1 p1 0 0.35
 Vh_p2 p2 0 0.35
