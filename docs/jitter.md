@@ -30,8 +30,9 @@ header with the wire-load file, the leaf cells). About 5 CPU minutes at tt.
    curve (periodic linear interpolation), and the log prints each node's deviation from it. A
    second run at 0.5 fC repeats the first 16 kicks: the shift is linear in the charge.
 3. **Device noise at the cycle's bias points.** The free cycle's eight node voltages at 16 points
-   hold the ring's nodes (ideal sources; tails, bank plates and d2s find their own operating
-   point); `.noise` (`.options sparse`) of the short-circuit noise current into each held node,
+   hold the ring's nodes (ideal sources; tails and bank plates find their own operating point;
+   the d2s, on the ring by its gates only, is left out of this deck: note
+   `docs/notes/jitter-ff-noise-singular.md`); `.noise` (`.options sparse`) of the short-circuit noise current into each held node,
    every device's contribution written, thermal and flicker (the model's 1/f part) apart:
    128 noise analyses in one ngspice run.
 4. **Free-ring phase noise** (single-sided, rad²/Hz; L = S_φ/2), each device and node a source
@@ -61,11 +62,12 @@ header with the wire-load file, the leaf cells). About 5 CPU minutes at tt.
 ## The run
 
 Command `python3 benches/jitter.py --corner tt --trnoise` (wire 2x, the design's), commit
-be77ac0, run folder `build/dev/jitter/tt` (2026-12-22, 21:03 to 21:18 UTC; its log kept
-there as `jitter_trnoise_run.log`). The sign-off command's run,
-`signoff sim signoff/kavlin.toml jitter --corner tt` at commit ebf97e9 (the same bench; run
-folder `build/signoff/kavlin.sim.jitter/spec/jitter/tt`), printed the same figures (rj_ps =
-1.568, rows jitter and jitter_4ps met at tt) in 4.5 CPU minutes.
+57ac12f, run folder `build/dev/jitter/tt` (2026-12-22, 21:48 to 22:03 UTC; its log kept
+there as `jitter_trnoise_run.log`). The first run of the bench, at be77ac0 with the d2s still
+in the noise deck, printed the same figures to the last digit. The sign-off command's run,
+`signoff sim signoff/kavlin.toml jitter --corner tt` at commit 57ac12f (run folder
+`build/signoff/kavlin.sim.jitter/spec/jitter/tt`), printed the same figures again (rj_ps =
+1.568; rows jitter and jitter_4ps met at tt, on the schematic) in 5.0 CPU minutes.
 
 | figure | value |
 |---|---|
@@ -84,7 +86,7 @@ folder `build/signoff/kavlin.sim.jitter/spec/jitter/tt`), printed the same figur
 | free ring L(1 MHz) | −88.9 dBc/Hz |
 | closed loop L(1 MHz) | −104.2 dBc/Hz |
 | **rj_ps (estimate)** | **1.568 ps** (row jitter ≤ 5 ps, stretch ≤ 4 ps) |
-| CPU of the bench's runs | 5.0 min (the check's runs: 11.4 min more) |
+| CPU of the bench's runs | 5.1 min (the check's runs: 11.9 min more) |
 
 Each source's share of rj² (10 kHz to 125 MHz):
 
@@ -114,7 +116,7 @@ off pumps' leakage) and count for well under 1 %.
 
 ## Check against a transient-noise run (item 3 of the issue "oscillator margins")
 
-Same command and run (`--trnoise`, `benches/jitter_check.py`, deck `jitter_trnoise.sp`): the
+Same command and run (57ac12f, `--trnoise`, `benches/jitter_check.py`, deck `jitter_trnoise.sp`): the
 free ring at the lock point with a white current-noise source on each ring node, trrandom type
 2 (Gaussian), a new sample every 2.5 ps, sigma = sqrt(100·S_j/(2·2.5 ps)) with S_j the node's
 thermal noise current from the bench's .noise, averaged over the cycle's bias points
@@ -163,7 +165,16 @@ the intended and the check read 0.73 (note `docs/notes/jitter-trrandom-type.md`)
 - The lock point and Kvco come from trap at 100 steps a cycle; the ISF run at 200 steps reads
   4.0027 GHz (0.07 % high), left as it is.
 
-## Not done
+## Other corners and the 1x wire load (by hand; the rows are tt only)
 
-- Only tt was run (the rows are tt only); the bench runs at ss and ff by hand but has not been.
-- The 1x wire design (`--wire 1x`) was not run.
+| run | commit | band, vctrl | Kvco | Icp | t_ov | h_rms (rad/C) | L(1 MHz) free / loop | rj_ps (estimate) | largest shares |
+|---|---|---|---|---|---|---|---|---|---|
+| `--corner ss` | 11dd282 (d2s in the noise deck) | 15, 0.3859 V | 5.905 GHz/V | 38.38 µA | 19.0 ps | 2.299e13 | −87.2 / −99.4 dBc/Hz | 2.010 | tails th 31.9 %, inverters th 28.7 %, R 22.4 %, latch th 14.1 % |
+| `--corner ff` | 57ac12f | 4, 0.3804 V | 8.976 GHz/V | 42.43 µA | 10.8 ps | 1.069e13 | −91.7 / −108.1 dBc/Hz | 1.238 | R 48.4 %, tails th 27.0 %, inverters th 13.4 %, latch th 7.6 % |
+| `--corner tt --wire 1x` (`KAVLIN_DEV_DIR=build/dev/jitter_1x/tt`) | 11dd282 (d2s in the noise deck) | 11, 0.3302 V | 8.551 GHz/V | 41.78 µA | 14.4 ps | 1.890e13 | −88.4 / −104.2 dBc/Hz | 1.605 | tails th 35.8 %, R 35.7 %, inverters th 14.1 %, latch th 11.0 % |
+
+Each about 4.5 to 4.7 CPU minutes. At 1x the nodes carry less charge, so a kick moves them
+more (h_rms 1.890e13 against 1.735e13 rad/C) and the estimate is a little higher than with the
+doubled wire load (1.605 against 1.568 ps). The first ff run (at 11dd282) failed in the noise
+deck (note `docs/notes/jitter-ff-noise-singular.md`); the ss and 1x runs used that deck with
+the d2s in it, which at tt changed no printed figure.
