@@ -446,6 +446,13 @@ def loop_noise(c, wd, v4):
 # ---------------------------------------------------------------- main
 def main():
     cname, c = kspice.corner_from_args()
+    if os.environ.get("SIGNOFF_CORNER") and cname != "tt":
+        # the sign-off runs every command bench at every corner; the rows jitter and jitter_4ps
+        # are at tt only (specification, section 3), so the estimate is made there alone (by
+        # hand it runs at any corner: 2.010 ps at ss, 1.238 ps at ff, docs/jitter.md)
+        print(f"jitter: the rows jitter and jitter_4ps are at tt only (specification, section 3); "
+              f"no estimate is made at {cname} in the sign-off", flush=True)
+        return
     wd = kspice.workdir("jitter" if os.environ.get("SIGNOFF_DIR") else f"jitter/{cname}")
     print(f"# jitter bench, corner {cname}, wire {kspice.wire_from_args() if not os.environ.get('SIGNOFF_HEADER') else 'from the header'}",
           flush=True)
