@@ -482,15 +482,33 @@ def main():
     vstart = vphase + (FTARGET - fcore) / kvco     # the core's 4.0 GHz point
     vrel = vstart + dv
     frel = fcore + kvco * (vrel - vphase)          # the output's frequency at vrel, by the gain
-    de = edges(t, vdiv, 0.5 * c["vdd"])
+    # The locked run holds vctrl at vrel from the start, and the divider powers up from the
+    # supply ramp in whatever state the oscillator's first cycles leave it: at another vctrl it
+    # can resolve into another state (at ff with the doubled wire load the first divider edge
+    # came 995 ps early when it was predicted from the phase run at vstart by the frequency
+    # ratio; note on the loop's divider phase). So a second phase run holds vctrl at vrel: the
+    # same deck as the locked run until vctrl is released, so its divider edges are the locked
+    # run's, and its period is N over the output frequency it measures (the first intervals,
+    # while the divider powers up, are not periods).
+    r = kspice.run(core_deck(c, band, vrel, [], T_EN_NS, TSTOP_NS, behav, False,
+                             stop_ns=PHASE_NS), c, wd, name="phase_rel", behav=behav,
+                   expect=["done"])
+    cpu += r["_cpu_s"]
+    d = read_wave(wd / "wave.txt")
+    t = d[:, 0]
+    ce = edges(t, d[:, 3], 0.5 * c["vdd"])
+    ce = ce[ce > (PHASE_NS - FMEAS_NS) * 1e-9]
+    if len(ce) < 20:
+        raise kspice.BenchError("phase run at the release point: the output is not running")
+    frel_meas = (len(ce) - 1) / (ce[-1] - ce[0])
+    de = edges(t, d[:, 2], 0.5 * c["vdd"])
     if len(de) < 2:
-        raise kspice.BenchError("phase run: fewer than two divider edges")
-    # the locked run is the same deck as the phase run until vctrl is released, but held at vrel
-    # from the start: its divider edges come earlier in the ratio of the two frequencies (both
-    # runs start alike from the supply ramp), and its period is N / frel (the first intervals,
-    # while the divider powers up, are not periods)
-    de_rel = de[-1] * fcore / frel
-    tdiv = N / frel
+        raise kspice.BenchError("phase run at the release point: fewer than two divider edges")
+    print(f"phase run at the release point: vctrl {vrel:.5f} V gives {frel_meas / 1e9:.5f} GHz "
+          f"(by the gain {frel / 1e9:.5f}); last divider edge at {de[-1] * 1e9:.4f} ns",
+          flush=True)
+    de_rel = de[-1]
+    tdiv = N / frel_meas
     # the first reference rising edge after en (en rises on a falling reference edge, half a
     # period before) is placed on the divider's predicted edge
     k = math.ceil((T_EN_NS * 1e-9 + 0.5 * TREF - de_rel) / tdiv)
@@ -574,7 +592,12 @@ def main():
     pre = offs[:i_step]
     bad = np.nonzero(np.abs(pre - mean_off) > 20e-12)[0]
     k0 = bad[-1] + 1 if len(bad) else 0
-    pull_in = (re_[k0] - t_en) * 1e6
+    if k0 < len(pre):
+        pull_in = (re_[k0] - t_en) * 1e6
+    else:       # never within +-20 ps of the window's mean before the step: not locked
+        pull_in = None
+        print("pull-in: the last edge before the step is still more than 20 ps from the "
+              "window's mean offset (no pull_in_us)", flush=True)
     pull_peak = float(np.max(np.abs(pre - mean_off))) * 1e12
     # item 5: the 100 ps step. e[k] = divider edge - reference edge of the k-th advanced
     # reference cycle, less the window's mean offset (the static error is not the response)
@@ -590,7 +613,8 @@ def main():
           f"{mean_off * 1e12:.2f} ps, spread +-{spread * 1e12:.2f} ps, drift "
           f"{drift * 1e12:+.2f} ps, fout {fout / 1e9:.6f} GHz ({ppm:+.1f} ppm)", flush=True)
     kspice.figure("locked", locked, "{:d}")
-    kspice.figure("pull_in_us", pull_in)
+    if pull_in is not None:
+        kspice.figure("pull_in_us", pull_in)
     kspice.figure("pull_peak_ps", pull_peak)
     kspice.figure("offset_ps", mean_off * 1e12)
     kspice.figure("offset_spread_ps", spread * 1e12)
