@@ -21,3 +21,22 @@ first edge, both runs have one end time and the phase run stops itself), so the 
 the first holds in the second. The phase run also measures the core's output frequency at the
 held vctrl and corrects vctrl once along the gain when it is more than 100 ppm off (the core
 ran 0.8 % fast at ff against the oscillator alone).
+
+## Again at ff with the doubled wire load (2026-12-22)
+
+**What failed.** In the spec run of 79941df on a clean clone (the design's first run at 2x
+wire load) the loop bench at ff placed the reference 995 ps after the first divider edge after
+en ("the first divider edge after en came -995.2 ps after the reference's"): four output
+cycles. The loop pulled the error in (pull_ppm -9438 at the check) but was not settled in the
+window, and the bench then crashed on the pull-in figure (no edge before the step lay within
+±20 ps of the window's mean), so the rows lock, second_pump_idle and model_match had no figure
+at ff.
+**Cause.** The locked run holds vctrl at the release point vrel from the start, while the phase
+run held it at the search's point (3.7 mV apart at ff, where the core runs 0.85 % fast against
+the oscillator alone, plus the 1000 ppm release). The prediction scaled the phase run's last
+divider edge by the ratio of the two frequencies, which holds only when the divider powers up
+into the same state; with the doubled wire load on the prescaler it did not.
+**Fix.** A second phase run holds vctrl at vrel: the same deck as the locked run until vctrl is
+released, so its divider edges are the locked run's; the period is N over the output frequency
+it measures. It costs one more 16 ns run of the core (about 1 CPU minute at tt, 3 at ff). The
+pull-in figure is left out, with a line in the log, when the window never pulls in.
