@@ -1,11 +1,11 @@
 # cp_aux: idle leak into vctrl (row second_pump_leak)
 
-**Status: not merged.** The T switch below is kept as the patch
+**Status: not merged.** The kept cell below (attempt 4) is the patch
 docs/notes/alternatives/cp_aux-t-switch.patch; spice/cp_aux.sp is still the first cut. Its time
 step at ff moves between 14 s and a stop with small changes (below), and the whole loop at ff
-(design review RV-5: it already needs chgtol = 1e-16) and the planted faults on red_range at ff
-have not been run with it. It goes in after those runs. The figures below were measured on the
-patch's branch.
+(design review RV-5: it already needs chgtol = 1e-16), the planted faults on red_range at ff and
+the pump bench have not been run with it. It goes in after those runs. The figures below were
+measured on the patch's branch.
 
 **What failed.** The first cut's second pump leaked 7.24 nA into vctrl while idle at ss (125 C),
 against the architecture's "idle leak < 1 nA" (section 2, cp_aux): `python3 benches/pump_unit.py
@@ -41,7 +41,8 @@ charge of a 1 ns pulse minus held current x 1 ns.
 | first cut (e69296e) | 7.24 / 0.110 / 0.123 | 0.9649 | 42.5 / 52.5 / 67.5 | 23.5 / 20.5 / 20.0 | -0.61 to -0.65 / +0.44 to +0.46 | 18.1 s |
 | 1: clamps (rvt, 1 fin), inverter 2 fins | 0.2155 / 0.0348 / 0.0471 | 0.9651 | 52.5 / 62.5 / 77.5 | 17.5 / 27.5 / 27.5 | -0.02 to -0.11 / +0.18 to +0.20 | 239.5 s |
 | 2: as 1, inverter Pi/Ni 4 fins | 0.2155 / 0.0348 / stopped | 0.9651 | 42.5 / 47.5 / 20.5 | 17.5 / 27.5 / 27.5 | -0.04 to -0.15 / +0.18 to +0.20 | "Timestep too small" |
-| 3: as 2, 1 GOhm bleeds on pm and nm (kept, commit 0de0ac8) | 0.2155 / 0.0348 / 0.0471 | 0.9651 | 42.5 / 47.5 / 20.5 | 17.5 / 27.5 / 27.5 | -0.04 to -0.15 / +0.18 to +0.20 | 105.6 s (94.3 s before the commit) |
+| 3: as 2, 1 GOhm bleeds on pm and nm (commit 0de0ac8) | 0.2155 / 0.0348 / 0.0471 | 0.9651 | 42.5 / 47.5 / 20.5 | 17.5 / 27.5 / 27.5 | -0.04 to -0.15 / +0.18 to +0.20 | 105.6 s (94.3 s before the commit) |
+| 4: as 3 without the bleed on nm (kept, commit 134f6b7) | 0.2155 / 0.0348 / 0.0471 | 0.9651 | as 3 (not rerun) | as 3 (not rerun) | as 3 (not rerun) | 114.0 s |
 
 Attempts 1 and 2 and the side trials ran from the working tree on e69296e and were not
 committed; the first cut's speed and ff CPU come from an export of e69296e. aux_ratio at tt and
@@ -55,14 +56,32 @@ faster. The down side is 7 ps slower at 0.35 and 0.50 V (nm discharges from vdd)
 at 0.20 V, and both sides put less stray charge into vctrl at each turn-on. At ff the pump bench then stopped with "Timestep too small" at
 1.226 us (code 160, 0.45 V, cp_main's up held, cp_aux idle), as the first cut did before its bleeds
 (note on the idle stacked switch's time step). Attempt 3 adds 1 GOhm bleeds on the clamped middle
-nodes (pm to vdd, nm to vss), which keep them off the rails; the ff run then completes.
+nodes (pm to vdd, nm to vss), which keep them off the rails; the ff run then completes. But
+`python3 benches/red_step.py --corner ff` with attempt 3 failed at its operating point (gmin and
+source stepping failed, "Timestep too small ... initial timepoint", both runs), where the first
+cut runs through (export of e69296e: slips_red_on 0, slips_red_off 1, err_peak_pi 2.762,
+final_err_ps 15.28, 310 CPU s). On that deck's operating point alone (its transient cut to
+0.2 ns), attempts 1 and 2, either clamp alone, 100 MOhm bleeds, 2-fin clamps and a bleed on pm
+only all converge; attempt 3 and 3-fin inverters do not. Attempt 4 keeps the bleed on pm only:
+the operating point converges and the ff pump bench completes (114 s; 100 MOhm bleeds stopped it,
+a bleed on nm only took 293 s). Attempt 4's pump_unit figures at ff come from an export of
+0de0ac8 with attempt 4's cell (the same netlist as 134f6b7); at ss and tt from 134f6b7.
+`python3 benches/red_step.py --corner ff` at 134f6b7: slips_red_on 0, slips_red_off 1,
+cp2_pulses_locked 0, err_peak_pi 2.762, final_err_ps 15.3, k_transitions_on 2, failures 0, CPU
+277.5 s (first cut: 0 / 1 / 0, 2.762, 15.28, 2, 310.2 s).
 
-Range extension with attempt 3 (commit 0de0ac8), against the first cut (export of e69296e):
+Range extension at tt with attempt 4 (commit 134f6b7): `python3 benches/red_range.py --corner tt`
+range_err_max_pct 2.522, slips 0, k_transitions 4, wrap_seen 1, red_off_cp2 0, failures 0, CPU
+113.6 s; `python3 benches/red_step.py --corner tt` slips_red_on 0, slips_red_off 1,
+cp2_pulses_locked 0, err_peak_pi 2.813, final_err_ps -158.1, k_transitions_on 2, failures 0, CPU
+268.4 s. With attempt 3 (commit 0de0ac8), against the first cut (export of e69296e):
 - `python3 benches/red_range.py --corner tt`: range_err_max_pct 2.521 (first cut 2.525), slips 0,
   k_transitions 4, wrap_seen 1, red_off_cp2 0, failures 0; CPU 105.5 s (114.3 s).
 - `python3 benches/red_step.py --corner tt`: slips_red_on 0, slips_red_off 1, cp2_pulses_locked 0,
   err_peak_pi 2.813, final_err_ps -158.1, k_transitions_on 2, failures 0 (all as the first cut);
   CPU 326.6 s (324.6 s).
+- `python3 benches/red_range.py --corner ff`: range_err_max_pct 2.344 (first cut 2.373), slips 0,
+  k_transitions 4, failures 0; CPU 137.1 s (134.4 s).
 
 Side trials (ss unless said, `python3 benches/pump_unit.py`, not kept):
 - up clamp only: leak 2.03 nA (the down stack's +1.6 to +2.0 nA): both clamps are needed.
@@ -76,9 +95,11 @@ Side trials (ss unless said, `python3 benches/pump_unit.py`, not kept):
 
 ## What stays open
 
-- The ff time step. In the pump bench at ff the kept cell costs 94 to 106 s of CPU against 18 s for the
-  first cut. The extra steps are in two held segments (code 160 at 0.45 V with up held, code 255
+- The ff time step. In the pump bench at ff the kept cell costs 114 s of CPU (attempt 3: 94 to
+  106 s) against 18 s for the first cut. The extra steps are in two held segments (code 160 at 0.45 V with up held, code 255
   at 0.45 V with dn held): about 3100 to 3200 time points each where the first cut takes 234 (attempt 3 before the commit). Nothing moves there
-  by more than femtoamperes. Small changes move the cost between 14 s and a stop. The larger benches
-  at ff (pump, loop, red_range, red_step) were not run with this cell.
+  by more than femtoamperes. Small changes move the cost between 14 s and a stop, and the step
+  bench's operating point at ff between converging and failing. The pump, loop, acquire and
+  en_hold benches were not run with this cell at any corner, nor red_range and red_step at ss,
+  nor red_range at ff with attempt 4.
 - The pump bench's dc run (30 seeds) was not rerun; its leak_worst_na is the first cut's.
