@@ -41,6 +41,11 @@ Ho o 0 Vh 1
 Vin in 0 dc 0 ac 1
 Rin in 0 1k
 .options sparse
+* the idle second pump's internal nodes start where it idles (up2b high, the up stack at vdd,
+* the down stack at vss): at tt in the clean-clone run of 3f1c735, with vctrl 0.24 mV away
+* from the bench's own run, the operating point's gmin stepping met a singular matrix at
+* xx.up2b without it; the operating point itself is the same (iup 41.0343 uA with and without)
+.nodeset v(xx.up2b)={vdd} v(xx.ps)={vdd} v(xx.pm)={vdd} v(xx.nm)=0 v(xx.ns)=0
 .control
 set num_threads=1
 set filetype=ascii
