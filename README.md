@@ -4,12 +4,16 @@ Kavlin-Core is an integer-N clock multiplier for the core clock of a many-core a
 a 250 MHz reference multiplied by N = 10 to 16 to 2.5 to 4.0 GHz, with a 5 MHz loop bandwidth,
 on 0.7 V, pre-layout on the ASAP7 predictive FinFET kit. Its phase-frequency detector carries
 a range-extension detector and a second charge pump that double the detector's linear range
-(to ±4π), so that frequency steps settle without cycle slips. This is the second build: every
+(to ±4π), so that frequency steps settle without cycle slips. This is the third build: every
 analog block as first-cut transistors closed into the whole loop at N = 16; the start-up, lock and
 register logic (`rtl/`, synthesisable SystemVerilog) with its self-checking bench; real-number
 SystemVerilog models of every block (`model/`) whose parameters each run measures at its corner,
-closed around the real logic; and a 30-seed detector-and-pump bench. The jitter budget, the duty
-bench, the doubled wire loads and the logic's flow are the next builds (see "Status").
+closed around the real logic; a 30-seed detector-and-pump bench; the random-jitter budget (an
+estimate from the ring's impulse sensitivity and .noise, `docs/jitter.md`), the 30-seed duty
+bench (`docs/duty.md`), and the wire-load study (`docs/wire-load.md`): since it, the ring, its
+banks and the prescaler carry twice the wire load of every other net (0.30 fF a net), the
+layout's stand-in on a kit where nothing analog is drawn, and every figure below is at that load.
+The logic's flow and the integration package are the next builds (see "Status").
 
 ## Block diagram
 
@@ -163,17 +167,24 @@ Built: every analog block as first-cut transistors and the whole transistor loop
 `docs/logic.md`, `docs/registers.md`) and its RTL bench; the real-number models and the model
 bench around the real logic (`docs/model.md`); the loop's release 1000 ppm off, its lock window
 after the pull-in and the 100 ps step against the model (at tt and ss); the hand-back sweep of
-the range-extension detector; the 3π step at every corner; the 30-seed detector-and-pump bench,
-which runs by hand (`make pump`) because it costs about 53 CPU minutes a corner (the
-specification's 64-cycle windows alone set a floor near 43); `make acquire`, the transistor
-loop from the sequencer's hand-off with the model's lock time for the same start. What is not
-met yet, and what is not built yet (the jitter budget, the duty bench, the wire-load study, the
-flow, the integration package), stands with its reason in `signoff/pending`, which `.ci/run`
-prints; among the unmet: the sign-off's CPU (over 180 minutes with the faults), ff at a tight
-charge tolerance (design review RV-5), the nominal static error (RV-4), the detector's delay
-match, the hand-back re-entry, the trim at ss. The design failures met on the way, each with
-its cause and fix, are in `docs/notes/`; the review table (DR-1 to DR-10, RV-1 to RV-14) is
-`docs/review.md`, and the second review's cases are in `docs/second-review.md`.
+the range-extension detector; the 3π step at every corner; the jitter budget (bench `jitter`,
+tt) and the duty bench (`duty`, 30 seeds at every corner); the wire-load study, after which the
+design carries the doubled wire load (`docs/wire-load.md`; `signoff run signoff/kavlin.toml -D
+wire=1x` runs the design at 1x); two benches as plain ngspice decks (en_hold, pump_unit); the
+30-seed detector-and-pump bench, which runs by hand (`make pump`) because it costs about 53 CPU
+minutes a corner (the specification's 64-cycle windows alone set a floor near 43); `make
+acquire`, the transistor loop from the sequencer's hand-off with the model's lock time for the
+same start. What is not met yet, and what is not built yet (the flow, the integration package),
+stands with its reason in `signoff/pending`, which `.ci/run` prints; among the unmet: the
+sign-off's CPU (over 180 minutes), ff at a tight charge tolerance (design review RV-5), the
+nominal static error (RV-4), the detector's delay match, the hand-back re-entry, the trim at ss,
+the preset at ss and the second pump's idle leak (for the last two a redesign is kept as a patch
+beside its note, not merged: the preset's moves the trim at ss, the second pump's has not run in
+the loop at ff). The command benches other than jitter and duty still write their decks from
+Python rather than from a template beside the script (on the pending list). The
+design failures met on the way, each with its cause and fix, are in `docs/notes/`; the review
+table (DR-1 to DR-10, RV-1 to RV-14) is `docs/review.md`, and the second review's cases are in
+`docs/second-review.md`.
 
 ## Set up and run
 
@@ -202,22 +213,31 @@ pump_unit --corner ss`. Outside the sign-off: `make pump CORNER=ss`
 (the 30-seed detector-and-pump bench), `make acquire` (the transistor loop from the sequencer's
 hand-off, design review RV-2), `make handback CORNER=tt`.
 
+The design carries the doubled wire load on the ring, its banks and the prescaler (every deck's
+header includes `spice/wire_2x.sp`). The wire-load study's 1x run is `signoff run
+signoff/kavlin.toml -D wire=1x`; a command bench run by hand takes `--wire 1x`, e.g.
+`python3 benches/duty.py --corner ss --wire 1x`. The jitter check against a transient-noise run
+of the free ring runs by hand: `python3 benches/jitter.py --corner tt --trnoise`.
+
 ## Repository
 
 ```
 spice/         one block a file (.subckt CELL), ring.sp and kavlin_core.sp the parents,
+               wire_2x.sp and wire_1x.sp the wire-load factor of the ring, banks and prescaler,
                behav/ the behavioural stand-ins the loop was first closed on
-benches/       benches of the sign-off: plain ngspice decks (*.sp: en_hold, pump_unit) and
-               command benches (python scripts writing plain ngspice decks, for the benches
-               that search or loop over runs), lib/kspice.py the commands' shared runner,
-               lib/modelrun.py the model's runner
+benches/       benches of the sign-off: plain ngspice decks (en_hold.sp, pump_unit.sp) and
+               command benches (python scripts that search or loop over runs; jitter and duty
+               fill deck templates beside them, jitter_*.sp and duty.sp), lib/kspice.py
+               the commands' shared runner, lib/modelrun.py the model's runner
 rtl/           the logic (kavlin_ctrl and its modules); rtl/tb/ its self-checking bench
 model/         real-number SystemVerilog block models; model/tb/ the model's loop benches
 signoff/       kavlin.toml (benches, the project's own rows, planted faults), the locked
                kavlin.limits.toml, pending (what is not met yet, with its reason)
 docs/          block datasheets, the model's datasheet, the logic and its register map, the
-               review table (review.md), the second review's cases (second-review.md),
-               notes/ (design failures: what failed, cause, fix)
+               jitter budget, the duty bench, the wire-load study (and their generators
+               results.py, wire_load.py), the review table (review.md), the second review's
+               cases (second-review.md), notes/ (design failures: what failed, cause, fix;
+               alternatives/ the designs tried and not merged, as patches)
 tests/cases/   the logic bench's stimuli and the planted faults (patches)
 plots/         small PNGs beside the scripts that draw them
 .ci/run        CI: set-up (.ci/setup.sh, as `make setup`), `make test`, the pending list, CPU per bench

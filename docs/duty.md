@@ -29,7 +29,29 @@ The architecture's own budget for d2s is 50 +- 1.5 % at 2.2 sigma (section 2).
   cycle 2 after the kick is within 0.01 point of cycle 50's, nominal at tt);
   duty = sum(fall_k - rise_k) / (rise_21 - rise_1).
 
-## Measured
+## Measured (the design: the resized d2s, doubled wire load)
+
+The clean-clone run of `.ci/run` at b7b5449 (2026-12-22), bench `duty`, wire_x = 2, with d2s
+resized as below (input inverters P 4 / N 2 fins, output and dummy P 20 / N 17, every device but
+the 1-fin latch drawn as parallel instances of 1 or 2 fins):
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| duty, least over 30 seeds (%) (duty_low) | 49.35 | 48.06 | 49.88 | >= 47 |
+| duty, greatest over 30 seeds (%) (duty_high) | 52.49 | 51.48 | 52.60 | <= 53 |
+| seed of the least / greatest | 15 / 7 | 15 / 19 | 25 / 22 | |
+| duty without mismatch (seed 0) (%) | 51.09 | 49.93 | 51.31 | |
+| mean / standard deviation over the seeds (%) | 51.00 / 0.88 | 49.86 / 0.93 | 51.22 / 0.78 | |
+| worst frequency error of the accepted runs (%) | 0.96 | 0.92 | 0.87 | <= 1 |
+| bench CPU (min) | 5.59 | 5.09 | 5.68 | 5 (architecture, section 8) |
+
+Both rows are met at every corner; the least margin is 0.40 point (ff, high side). The bench
+takes a little over its 5 CPU minutes a corner on the loaded CI machine (3.9 to 4.8 by hand).
+At 1x wire load the same buffer gives 49.58 to 52.95 / 48.47 to 52.87 / 49.92 to 52.65 % at
+tt / ss / ff (`signoff sim signoff/kavlin.toml duty --corner C -D wire=1x`, clean clone of
+ded2123): it is centred for the doubled load (the wire-load study's page).
+
+## Measured with the first output buffer (before its resizing)
 
 Runs: `signoff sim signoff/kavlin.toml duty --corner tt` (ss, ff), one corner at a time, on
 commit 3bf35d7 (2026-12-22), wire_x = 2.
@@ -57,7 +79,7 @@ seed 22 among the highest: the offsets move the duty the same way at every corne
 corner moves the whole spread (2.3 points from tt to ss, the nominal's own shift). Every
 seed's frequency and duty are printed by the bench (f_seed_NN_ghz, duty_seed_NN_pct).
 
-**Row duty_low fails at ss (45.51 % against 47 %).** The cause: the buffer's nominal duty
+**Row duty_low failed at ss with this buffer (45.51 % against 47 %).** The cause: the buffer's nominal duty
 falls to 48.14 % at ss (50.44 % at tt, 51.11 % at ff), and mismatch spreads the seeds by
 1.19 point there, split about equally between the ring and d2s. Which instances move the
 duty, at ss (the same bench with draws on some instances only, `python3 benches/duty.py
@@ -66,7 +88,8 @@ deviation of 0.95 point (46.42 % to 49.71 %), the ring alone (its stages and ban
 point (46.74 % to 49.84 %); together 1.19 (45.51 % to 49.55 %). The cells were not changed
 by this bench; the note on the duty at ss has the cause in full and the attempts.
 
-Proposed fix, tried on a copy (patch in the notes' alternatives, d2s-split-20-17): d2s with
+The fix, tried first on a copy (the patch d2s-split-20-17 in the notes' alternatives) and
+then applied to spice/d2s.sp: d2s with
 every device but its 1-fin latch drawn as parallel instances of 1 or 2 fins, input inverters
 P 4 / N 2 fins, output and dummy P 20 / N 17. Same bench, all 30 seeds, commit c433eff:
 
@@ -76,9 +99,8 @@ P 4 / N 2 fins, output and dummy P 20 / N 17. Same bench, all 30 seeds, commit c
 | tt | 49.35 (15) | 52.49 (7) | 51.09 | 0.88 |
 | ff | 49.88 (25) | 52.60 (22) | 51.31 | 0.78 |
 
-It meets both rows at every corner, the least margin 0.40 point (ff, high side). Before it is
-merged the vco bench and the loop must run again with it (it loads p3 and n3 with one fin
-more).
+It meets both rows at every corner, the least margin 0.40 point (ff, high side); the clean-clone
+run above, with the vco bench and the loop, carries it.
 
 ## Numerical check
 
@@ -90,5 +112,4 @@ stop and resume move a duty by up to 0.04 point (ff nominal 51.15 % without the 
 
 ## Not run
 
-- The 1x wire load (`--wire 1x`) with this bench.
-- The proposed d2s in the vco bench, the loop, or the sign-off.
+- The first buffer at 1x wire load (the 1x runs above are of the resized buffer).

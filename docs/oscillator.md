@@ -11,7 +11,7 @@ clock-tree load plus 1 fF of prescaler input. Ports as in the project's port lis
 |---|---|---|
 | ring_stage | 11 | 48-fin inverters, 12-fin latch, l = 42 nm (flicker); tail: 10-fin slvt + 12-fin lvt gated by vctrl, 10-fin rvt floor gated by vdd, for a band span of about 0.45 of f(0.50 VDD) |
 | bank | 32 (+15 bleeder R) | PMOS series/parallel network decoding band<3:0> (x_i at vdd when band < i), 15 capacitors 1.82 to 6.68 fF graded from measured band loads; 1 Mohm bleeder on every bottom plate |
-| d2s | 12 | 3/2-fin input inverters, 1-fin latch, 16/18-fin output and an identical dummy on 21 fF |
+| d2s | 54 | input inverters P 4 / N 2 fins and output P 20 / N 17 fins (with an identical dummy on the other side), each drawn as parallel 1- or 2-fin instances so that its threshold offset averages over them; 1-fin latch (the duty page: resized for the duty at ss at 2x wire load) |
 | ring (parent) | 4 ring_stage + 8 bank = 300 devices | |
 
 Why the bleeders: a carry (band 7 to 8, 11 to 12) leaves a whole subtree of the network
@@ -22,7 +22,39 @@ ring's frequency (omega R C above 40 in every band where a capacitor is off, at 
 0.7 uA per on capacitor. Benches must start the ring from its operating point (the
 bleeders' R C, about 30 ns, is far longer than a run).
 
-## Measured (vco bench, one run per corner)
+## Measured at the doubled wire load (the design)
+
+Since the wire-load study the ring, its banks and the prescaler carry 0.30 fF on each net (the
+wire-load study's page). Vco bench in the clean-clone run of `.ci/run` at b7b5449 (2026-12-22),
+with the resized d2s:
+
+| figure | tt | ss | ff | aim |
+|---|---|---|---|---|
+| lowest band at 0.20 V (GHz) | 1.279 | 0.7869 | 2.196 | <= 2.5 |
+| highest band at 0.50 V (GHz) | 6.512 | 4.493 | 9.222 | >= 4.0 |
+| least band overlap (%) | 78.48 | 73.12 | 82.69 | >= 10 |
+| largest band step (%) | 8.41 | 10.07 | 7.523 | <= 12 |
+| least band step (%) | 6.834 | 7.794 | 4.865 | > 0 |
+| least reach above f(0.50 VDD) (%) | 24.54 | 23.1 | 23.28 | >= 21 |
+| least reach below f(0.50 VDD) (%) | 20.57 | 18.51 | 22.35 | >= 17 |
+| band for 4.0 GHz | 11 | 15 | 4 |  |
+| Vctrl at 4.0 GHz (V) | 0.3583 | 0.388 | 0.3812 | <= 0.45 |
+| Kvco at the 4.0 GHz point, local slope (GHz/V; RV-1) | 8.233 | 5.802 | 8.891 |  |
+| largest over least 50 mV slope of that band (RV-1) | 2.785 | 1.814 | 4.247 |  |
+| frequency of the 4.0 GHz check run (GHz) | 4 | 4 | 3.997 | 4.0 +- 1 % |
+| duty at 4.0 GHz, no mismatch (%) | 51.11 | 49.93 | 51.29 |  |
+| ring power at 4.0 GHz (mW) | 0.4503 | 0.2911 | 0.8165 |  |
+| d2s power at 4.0 GHz (mW) | 0.09762 | 0.1015 | 0.09154 |  |
+| temperature hold, least margin (%) | 5.045 | 11.59 | 0.7458 | > 0 |
+| bench CPU (min) | 3.217 | 2.749 | 2.798 | <= 5 |
+
+Tuning curves at tt at 2x: `plots/tuning_tt.png` (drawn by `plots/tuning.py` from that run's
+vco_table.csv). The duty under mismatch (30 seeds, every corner) is on the duty page, and the
+ring's random jitter with its phase noise by source (free ring and closed loop,
+`plots/phase_noise_tt.png`) on the jitter page. At ff the temperature hold keeps only 0.75 %
+(2.04 % at 1x): the band chosen at one temperature extreme still reaches 4.0 GHz at the other.
+
+## Measured at 1x wire load (vco bench, one run per corner, first build)
 
 | figure | tt | ss | ff | aim |
 |---|---|---|---|---|
@@ -81,4 +113,4 @@ section 4). Temperature hold: at the corner's process and supply, the band chose
 -40 C for 4.0 and 2.5 GHz must still reach its target inside 0.20 to 0.50 V at 125 C, and
 the band chosen at 125 C at -40 C; the least margin is in % of the target.
 
-Tuning curves at tt: `plots/tuning_tt.png`.
+Tuning curves at tt (now at 2x, above): `plots/tuning_tt.png`.
