@@ -186,7 +186,7 @@ def pump_table(c, wd, codes, vcs, tag="pump"):
     tend = T0_PUMP + len(seg) * TSEG_PUMP
     # the steps at each change (the PWL breakpoints, 0.05 ns); 0.15 ns at most where the states
     # are held and nothing switches (the currents move by 2e-5 against 0.05 ns throughout)
-    L.append(f"tran 0.05n {tend:.6e} 0 0.15n uic")
+    L.append(f"tran 0.05n {tend:.6e} 0 @TMAX@ uic")
     exp = []
     for k, (code, v, st) in enumerate(seg):
         if k == 0:
@@ -202,8 +202,19 @@ def pump_table(c, wd, codes, vcs, tag="pump"):
     L.append('echo "@@ ib0 $&ib0"')
     exp.append("ib0")
     L.append(".endc")
-    r = kspice.run("\n".join(L), c, wd, name=tag, cells=["cp_main", "cp_amp", "cp_aux", "bias"],
-                   parents=[], expect=exp)
+    deck = "\n".join(L)
+    try:
+        r = kspice.run(deck.replace("@TMAX@", "0.15n"), c, wd, name=tag,
+                       cells=["cp_main", "cp_amp", "cp_aux", "bias"], parents=[], expect=exp)
+    except BenchError as e:
+        # the bias cell's vbn node can stall the 0.15 ns cap ("Timestep too small": the loop
+        # bench's step_pump at tt in the clean-clone run of b7b5449); the same deck at 0.1 ns
+        # gave the same currents to six digits (note on the pump table's time step)
+        if "Timestep too small" not in str(e):
+            raise
+        print(f"# {tag}: 'Timestep too small' at a 0.15 ns cap; again at 0.1 ns", flush=True)
+        r = kspice.run(deck.replace("@TMAX@", "0.1n"), c, wd, name=tag,
+                       cells=["cp_main", "cp_amp", "cp_aux", "bias"], parents=[], expect=exp)
     main, aux = {}, {}
     for k, (code, v, st) in enumerate(seg):
         if k == 0:

@@ -1,0 +1,16 @@
+# The model's pump table: a stall at the bias cell's vbn
+
+**What failed.** In the clean-clone run of `.ci/run` at b7b5449 (2026-12-22), the loop bench at
+tt locked (offset 1.64 ps, second pump idle) and ran its 100 ps step on transistors, then
+stopped in the model's block measurements for the same step: the deck `step_pump` (cp_main,
+cp_amp and cp_aux fed by the bias cell, held states of 30 ns at vctrl 0.3317, 0.3617 and
+0.3917 V) ended with "Timestep too small" at 20.6 ns, "trouble with node xb.vbn". The bench
+exited non-zero, so every loop row at tt had no value and the run's verdict was SIGNOFF FAIL.
+The same deck had run at ss in that run, and at tt in the spec run of 79941df (vctrl 0.3614 V
+there, 0.3617 here): a numerical stall on a start-up edge of the bias cell, which the preset
+and second-pump redesigns of this build also met.
+**Fix.** The pump table runs once more at a 0.1 ns cap (against 0.15 ns) when its run stalls,
+and the log says so. That deck (the run's own header and cells) stalls at 0.15 ns and runs at
+0.1 ns and at 0.09 ns with the same currents to six digits (up 41.6929 uA at 0.3317 V, ib0
+5.13147 uA); through `modelrun.pump_table` with that run's header and cells the retry is taken
+and gives those currents. No clean-clone run has confirmed it in the whole loop bench yet.
