@@ -10,7 +10,7 @@ signoff/kavlin.toml`), whose figures stand in the README's table and in
 |---|---|---|---|
 | DR-1 trim holds the wrong quantity | the preset's trim step is ib·(Rstep + Rsc), Rsc a switched capacitor at fref, Rsc/(Rstep + Rsc) = 0.12 at tt (the step takes ib/4) | preset bench, figure step_mv at every corner; trim_accuracy and the R/C-skew model runs need the sequencer and the model | step 78.1 / 87.9 / 68.5 mV at tt / ss / ff (`python3 benches/preset.py`); the sequencer's trim (code = TRIM_P / dcount, two 4096-cycle counts) is built: trim_accuracy 1.66 / 7.52 / 4.68 %, R +20 % C -20 % at N = 16 +1.43 / +6.28 / +3.07 %, R -20 % C +20 % +2.56 / +11.68 / +4.84 % (CI): ss misses, pending |
 | DR-2 binary bank gives uneven bands | bank of 15 thermometer-decoded capacitors graded geometrically, decoded by its own switch network, bottom plates bled to vss | vco bench: goals step_max_pct <= 12, step_min_pct >= 0, reach_up_min_pct >= 21 and reach_dn_min_pct >= 17 (the wider reach of the second review's case 1) at every corner; the model's assertion that N + 1 and N - 1 lie inside the chosen band | largest step 8.9 / 10.9 / 7.7 %, monotonic, reach +24.3 / +22.9 / +23.2 % and -20.5 / -18.4 / -22.3 % at tt / ss / ff (`python3 benches/vco.py`; CI run in the README); the model's N +- 1 assertion holds at every corner (CI, model bench failures 0) |
-| DR-3 band table too short | band table 1.28 to 7.16 GHz at tt; prescaler TSPC 2/3 at the full rate | rows range_low, range_high, band_overlap at every corner (vco bench); divider bench counts N = 10 to 16 at 13 GHz at ff and 8 GHz at tt (goal div_failures <= 0); 2x wire load: the wire-load study (later build) | see the README's table (CI); divider: 0 failures at every corner, 13 GHz at ff (`python3 benches/divider.py`) |
+| DR-3 band table too short | band table 1.28 to 6.51 GHz at tt at the doubled wire load (1.28 to 7.16 at 1x); prescaler TSPC 2/3 at the full rate | rows range_low, range_high, band_overlap at every corner (vco bench); divider bench counts N = 10 to 16 at 13 GHz at ff, 8 GHz at tt and 6 GHz at ss (goal div_failures <= 0); the wire-load study at 1x and 2x | CI of b7b5449 (2x): 1.279 to 6.512 / 0.787 to 4.493 / 2.196 to 9.222 GHz at tt / ss / ff, divider 0 failures at every corner; every row at 1x and 2x in the wire-load study's page |
 | DR-4 pumps run while the loop is open | pfd en holds both flip-flops in reset and red forces k = 0 | en_hold bench (ref and div toggling, en = 0, preset on): goal vctrl_dev_mv <= 1 at every corner; detector bench checks up = dn = 0 with en = 0; the model's assertion of no pump current outside CLOSE, LOCK_WAIT and LOCKED; the logic bench's check that en is high only there | vctrl held within 0.00013 / 0.0011 / 0.000018 mV at tt / ss / ff (the deck bench, `signoff sim signoff/kavlin.toml en_hold --corner C`, commit aa9bd24); model: no pump current outside those states at any corner (CI, model bench failures 0); logic bench: 0 cycles with en high outside them (`python3 benches/logic.py`) |
 | DR-5 hand-back races the reset | red masks the first divided edge that finds UP low (and the reference edge that finds DN low); mask and k step come from one flip-flop per side; no su/sd | red_step bench: 3π reference step on the transistor detector-and-pump loop, goals slips_red_on <= 0 and slips_red_off >= 1; red_range bench from 0 past ±3π and back at every corner; the model's 3π step at every corner | slips 0 with range extension on, 1 with it off (tt, `python3 benches/red_step.py`); red_range: no slip, error <= 3.8 % of Icp at every corner (`python3 benches/red_range.py`); model: no slip, no return to PRESET and lock regained with red_en = 1, one slip with red_en = 0, at tt, ss and ff (CI, model bench) |
 | DR-6 preset window moves with temperature | ladder in fractions of VDD (a string between vdd and vss), decision taps at 0.3075 and 0.665 VDD | preset bench: goals tap_lo_v >= 0.20 V and tap_hi_v <= 0.50 V at every corner | tap 1 at 0.212 / 0.195 / 0.226 V, tap 14 at 0.465 / 0.431 / 0.489 V at tt / ss / ff: the ss low tap misses by 5 mV (buffer offset at its range's end), pending |
@@ -29,14 +29,14 @@ they stand.
 
 | finding | what the design does now | test or run that covers it | result, or what is left |
 |---|---|---|---|
-| RV-1 Kvco is S-shaped | one Kvco, the local slope at the lock point, in the loop, the model and the vco bench; the model's oscillator is a monotone cubic through 9 to 10 measured points per lockable band; the trim's chord starts one tap below the predicted lock tap (CHORD_TAPS = 1, note on the trim's chord) | vco bench figures kvco_lock_ghz_per_v and kvco_ratio at every corner; row trim_accuracy (model bench) | Kvco at the lock point 8.49 / 7.34 / 9.05 GHz/V, slope ratio 2.78 / 1.82 / 4.25 at tt / ss / ff (`python3 benches/vco.py`, commit 8dc0baf); trim error 1.66 / 7.52 / 4.68 % (CI): ss misses after four recorded attempts, pending |
+| RV-1 Kvco is S-shaped | one Kvco, the local slope at the lock point, in the loop, the model, the vco bench and the jitter bench; the model's oscillator is a monotone cubic through 9 to 10 measured points per lockable band; the trim's chord starts one tap below the predicted lock tap (CHORD_TAPS = 1, note on the trim's chord) | vco bench figures kvco_lock_ghz_per_v and kvco_ratio at every corner; row trim_accuracy (model bench) | CI of b7b5449 (2x wire load): Kvco at the lock point 8.23 / 5.80 / 8.89 GHz/V, slope ratio 2.79 / 1.81 / 4.25 at tt / ss / ff (at 1x 8.49 / 7.34 / 9.05: at 2x the ss lock point sits higher on the curve, where it flattens); trim error 4.21 / 6.77 / 4.92 % (1.66 / 7.52 / 4.68 at 1x): ss misses after four recorded attempts, pending |
 | RV-2 the transistor loop never acquires | `make acquire`: one transistor run at tt from the sequencer's hand-off (band search, vctrl from the preset tap, reference half a period off, red_en = 1), and the model loop from the same start (band, tap, half-period phase; its blocks measured at tt in the same run) | the make target, outside the sign-off | transistor run (commit f75251d, 2.5 us): locked, lock time 0.39 us after the hand-off, no range-extension entry, 122 CPU min; the model for the same start: locked, 0.458 us (`benches/acquire.py --corner tt --model-only`, commit a300bc5, 1.5 CPU min); the whole target printing both has not been run again: pending |
-| RV-3 the lock window holds the start transient | the loop closes after its pull-in (from the RV-12 release) before its 64-cycle window | loop bench figures offset_spread_ps, offset_drift_ps, freq_error_ppm, pull_in_us | CI: spread ±5.11 / ±5.45 / ±3.52 ps, drift 4.67 / 7.23 / 2.98 ps, -23.2 / -31.4 / -15.3 ppm at tt / ss / ff, all within the lock row; pull_in_us 0.066 at tt but 0.002 at ss and ff, which is not yet explained (read from this run, not investigated) |
+| RV-3 the lock window holds the start transient | the loop closes after its pull-in (from the RV-12 release) before its 64-cycle window | loop bench figures offset_spread_ps, offset_drift_ps, freq_error_ppm, pull_in_us, pull_peak_ps (the pull-in's largest excursion from the window's mean) | clean-clone run of b7b5449 (2x): spread ±4.76 / ±8.98 ps, drift 4.07 / 13.09 ps, -21.9 / -57.7 ppm at tt / ss, within the lock row; at ss the window is less settled than at 1x (drift 7.23 ps in the CI of da96918). pull_in_us read 0.002 us at ss and ff in the CI of da96918 because the pull-in's excursion never left ±20 ps (15.9 ps at ss); pull_peak_ps now prints it: 24.58 / 19.83 ps at tt / ss |
 | RV-4 +4.5 ps nominal static phase error | not mended. Found: red's input stages convert the difference between the divider's and the reference's edge slopes into about 5 ps of offset (note on the nominal error); identical fast input buffers in red remove that (skew 0.0 to 0.2 ps between a 31 ps and a 10 ps edge) but leave +2.5 ps at tt from the pump side, the pfd's upb pulse 1.7 to 3.5 ps narrower than dn's; the buffered red is kept as a patch in the notes' alternatives folder, not merged (it stalls red_step at ff, adds CPU, and reaches +2.5 ps, not 1) | loop bench offset_ps at every corner; the pump bench's nominal run | loop offset +2.54 / -1.02 / +3.90 ps at tt / ss / ff (CI of fe86aaf): above 1 ps, pending |
 | RV-5 ff at chgtol 1e-16 | not mended after three recorded attempts (note on the ff stall): the trigger is the kit model's gate tunneling current outside the rails, which a Newton overshoot at a sharp edge meets (a chain of static inverters stalls the same way; with the tunneling switched off in a scratch copy of the model card it runs); one-fin prescaler and divider run alone at ff at default tolerances, but the core then stalls in red and pfd (kept as a patch in the notes' alternatives folder, not merged: their slower edge moves the ss offset to -6.6 ps). red_step runs at ff with a 5 ps largest step in its red-on run | loop/ff CPU against loop/tt; red_step at ff | loop/ff 60.1 CPU min at chgtol 1e-16 against 44.2 at tt, locked at ff, no step at ff (CI of fe86aaf); red_step at ff: slips 0 on, 1 off (`python3 benches/red_step.py --corner ff`, commit 432e1b4); model_match at ff and the CPU: pending |
 | RV-6 a bench uses another corner's figures | red_step, pump and the model measure the oscillator's band, lock point and gain at their own corner in the same run | each bench prints the gain it measured | red_step at tt: band 11, 0.3344 V, 8.383 GHz/V; pump at ss: band 15, 0.3181 V, 7.231 GHz/V |
 | RV-7 own rows in the specification's table; two estimates | the mismatch rows read the 30-seed pump bench's simulated figures; the second review's cases in Markdown in docs/ | the sign-off's goals cannot bound a bench's figure (they see only spec.ROW): the own rows stay [[spec]] entries marked as the project's; a tool row of the pending list says so | simulated worst match 23.8 / 44.9 % and amplifier offset 36.9 / 46.8 mV at tt / ss (pump by hand): not met, pending |
-| RV-8 integration method | the model's oscillator table is measured under gear at 5 ps, the loop's own method and step | loop bench figures f_gear_ghz, f_trap_1ps_ghz, gear_vs_trap_pct | CI: gear 5 ps is 0.93 / 1.01 / 0.85 % below trap at 1 ps at tt / ss / ff; the vco bench stays on trap |
+| RV-8 integration method | the model's oscillator table is measured under gear at 5 ps, the loop's own method and step; the jitter bench's impulse-sensitivity run is trap at 200 steps a cycle | loop bench figures f_gear_ghz, f_trap_1ps_ghz, gear_vs_trap_pct; the jitter bench's log (method and step of its ISF run) | clean-clone run of b7b5449 (2x wire load): gear 5 ps is 0.96 / 1.04 % below trap at 1 ps at tt / ss (0.93 / 1.01 / 0.85 % at tt / ss / ff at 1x, CI of da96918); the vco bench stays on trap; the jitter bench's ISF run is trap at 200 steps a cycle (T/200), its kicks linear (h at 0.5 fC over h at 0.25 fC: 1.005) |
 | RV-9 two figures that cannot fail | lock_time_us is gone from the placed start (pull_in_us from the RV-12 release instead); the refm/divm match is the worst of 30 seeds | detector bench match_ps (row detector_delay_match) | 1.31 / 1.87 / 1.00 ps at tt / ss / ff (CI of fe86aaf): fails, pending; red's input buffers (the patch in the notes' alternatives folder) give 0.68 / 1.25 / 0.53 ps |
 | RV-10 a hand-back can lose a reference edge | red gates each cross-term with the other flip-flop (four devices) | red_handback bench: k = +1 and -1, hand-back edge 0 to 120 ps ahead in 5 ps steps, at every corner (own row handback_slips); its mirror run's divided pulses no longer overlap the next edge (note on the re-entry) | one mirror trial of 50 fails at every corner, lead 55 / 80 / 40 ps at tt / ss / ff, following the detector's path delay: k re-enters through a race between red's sampler and the detector's own reset (not the cross-term); not mended in red: pending |
 | RV-11 detector judged against half its load | the detector bench loads pfd with cp_main, cp_amp and cp_aux; the pass gate keeps its size (a stronger one makes the complement lead by 2 to 9 ps) | detector bench reset_max_ps, up_skew_ps, dn_skew_ps; loop bench skew and overlap in the window | reset 14.3 ps, skews 0.97 / 0.39 ps at tt (commit 495749d); in the loop at ss the skews stay within 2.5 ps, overlap 17.8 ps |
