@@ -17,7 +17,9 @@ import sys
 root = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/kavlin")
 logs = (sorted(root.glob("spec/*/*/command.log")) + sorted(root.glob("spec/*/command.log"))
         + sorted(root.glob("faults/*/run/spec/*/*/command.log"))
-        + sorted(root.glob("spec/*/*/run.log")) + sorted(root.glob("faults/*/run/spec/*/*/run.log")))
+        + [r for r in sorted(root.glob("spec/*/*/run.log"))
+           + sorted(root.glob("faults/*/run/spec/*/*/run.log"))
+           if not (r.parent / "command.log").exists()])   # a deck's folder has no command.log
 if not logs:
     print(f"no bench logs under {root}")
     sys.exit(1)
