@@ -53,35 +53,37 @@ preset's leak with pre_en = 0.
 
 ## Measured
 
-The sign-off run of `.ci/run` on a clean clone of commit da96918 (the model bench at each
+The sign-off run of `.ci/run` on a clean clone of commit b7b5449 (the model bench at each
 corner; the runs are deterministic, and `python3 benches/model.py --corner CORNER` gives the
 same figures).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| settle_us | 0.362 | 0.466 | 0.862 | <= 2.0 (stretch 1.0) |
-| bw_min_mhz | 4.926 | 5.129 | 4.938 | >= 3.5 |
-| bw_max_mhz | 5.063 | 5.326 | 5.202 | <= 6.5 |
-| pm_min_deg | 58.29 | 55.95 | 55.88 | >= 50 |
-| trim_error_pct | 1.657 | 7.52 | 4.679 | <= 5 |
-| trim_error_rhi_cl_pct (R x1.2, C x0.8, N = 16) | +1.425 | +6.281 | +3.074 | (DR-1) |
-| trim_error_rlo_ch_pct (R x0.8, C x1.2, N = 16) | +2.561 | +11.68 | +4.838 | (DR-1) |
+| settle_us | 0.362 | 0.474 | 0.49 | <= 2.0 (stretch 1.0) |
+| bw_min_mhz | 5.005 | 4.724 | 5.003 | >= 3.5 |
+| bw_max_mhz | 5.188 | 5.294 | 5.212 | <= 6.5 |
+| pm_min_deg | 58.19 | 56.03 | 55.97 | >= 50 |
+| trim_error_pct | 4.205 | 6.773 | 4.916 | <= 5 |
+| trim_error_rhi_cl_pct (R x1.2, C x0.8, N = 16) | +3.114 | -3.783 | -0.143 | (DR-1) |
+| trim_error_rlo_ch_pct (R x0.8, C x1.2, N = 16) | +5.216 | -0.2931 | +0.5736 | (DR-1) |
 | failures | 0 | 0 | 0 | <= 0 |
-| reset_ps | 14.43 | 19.02 | 10.82 | |
+| reset_ps | 14.43 | 19.02 | 10.82 |  |
 | slips_3pi_red_off | 1 | 1 | 1 | (DR-5: 1 or more) |
-| bench_cpu_min | 6.041 | 6.087 | 5.269 | 4 (budget) |
+| bench_cpu_min | 5.457 | 5.428 | 4.845 | 4 (budget) |
 
 The CPU is that of a run beside the rest of the sign-off (by hand, one bench alone: 4.2 at tt).
 An earlier sign-off run (commit 2d768d8) gave wrong figures at tt, and the run of fe86aaf at ss
 (trim error 85.9 % and 64.7 %): the skewed runs' header reached the other threads' decks through
 the process's environment (note on the header race); mended since.
 
-At N = 16 the skewed runs give K +1.43 % and +2.56 % off its target at tt against the corner's
-own N = 16 (+1.42 %): the trim's R, C law (design review, DR-1) holds to about 1.2 %. trim_accuracy misses at
-ss: every N sits 3.0 to 7.5 % high there, the chord of the trim being flatter than the local
-slope on the lower part of the S-shaped curve where the ss lock points lie (the note on the
-trim's chord, in the notes folder, has the attempts). The 3 pi step peaks at 2.78 pi (tt),
-2.81 pi (ss), 2.73 pi (ff) with no cycle slip, no return to PRESET and lock regained.
+At the doubled wire load (this run), K over its target at N = 10 to 16 is 1.001 to 1.042 at
+tt, 1.068 down to 0.937 at ss and 1.001 to 1.049 at ff; at N = 16 the skewed runs give +3.11 %
+and +5.22 % at tt, -3.78 % and -0.29 % at ss, -0.14 % and +0.57 % at ff. trim_accuracy misses at
+ss (6.77 %; 7.52 % at 1x in the run of da96918): N = 10 to 14 sit 5.5 to 6.8 % high, the chord
+of the trim being flatter than the local slope on the lower part of the S-shaped curve, while
+N = 16, whose lock point moved up the curve at 2x, sits 6.3 % low (the note on the trim's chord
+has the attempts). At ff it keeps 0.08 point of its 5 %. The 3 pi step peaks at 2.77 pi (tt),
+2.83 pi (ss), 2.73 pi (ff) with no cycle slip, no return to PRESET and lock regained.
 
 ## The locked step for model_match (benches/lib/modelrun.py)
 
