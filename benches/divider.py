@@ -181,7 +181,7 @@ def run_one(f_ghz, c, base):
         except kspice.BenchError as e:
             # the stall of the note on the divider's time step, met at tt with the doubled wire
             # load: once more at 3/5 of the step (a finer step only resolves the edges better)
-            if attempt or "Timestep too small" not in str(e):
+            if attempt or not e.stalled:
                 raise
             print(f"# {f_ghz:g} GHz: 'Timestep too small' at a {tmax * 1e12:.1f} ps step; "
                   f"again at {0.6 * tmax * 1e12:.1f} ps", flush=True)

@@ -210,7 +210,7 @@ def pump_table(c, wd, codes, vcs, tag="pump"):
         # the bias cell's vbn node can stall the 0.15 ns cap ("Timestep too small": the loop
         # bench's step_pump at tt in the clean-clone run of b7b5449); the same deck at 0.1 ns
         # gave the same currents to six digits (note on the pump table's time step)
-        if "Timestep too small" not in str(e):
+        if not e.stalled:
             raise
         print(f"# {tag}: 'Timestep too small' at a 0.15 ns cap; again at 0.1 ns", flush=True)
         r = kspice.run(deck.replace("@TMAX@", "0.1n"), c, wd, name=tag,
