@@ -162,16 +162,6 @@ def seed_cells(seed):
 
 
 # ---------------------------------------------------------------- one run of the template
-def fill(template, values):
-    text = template
-    for k, v in values.items():
-        text = text.replace(f"<<{k}>>", v)
-    left = re.findall(r"<<\w+>>", text)
-    if left:
-        raise BenchError(f"template values not filled: {sorted(set(left))}")
-    return text
-
-
 def run_seed_once(c, wd, seed, band, v, cells, draws, name):
     """One transient of the template; returns (f, duty, check list)."""
     template = TEMPLATE_TEXT
@@ -180,7 +170,7 @@ def run_seed_once(c, wd, seed, band, v, cells, draws, name):
     tstop = td + (CYCLES + 1.5) / (F_LOW * F_T)
     tprobe = td + (PROBE + 1.5) / (F_LOW * F_T)
     bits = {f"b{i}": str((band >> i) & 1) for i in range(4)}
-    body = fill(template, dict(cells=cells, vctrl=f"{v:.6f}", tstep=f"{tstep:.4e}",
+    body = kspice.fill(template, **dict(cells=cells, vctrl=f"{v:.6f}", tstep=f"{tstep:.4e}",
                                tstop=f"{tstop:.4e}", td=f"{td:.4e}", tprobe=f"{tprobe:.4e}",
                                ftarget=f"{F_T:.6e}", tol=f"{TOL:g}",
                                vh=f"{0.5 * c['vdd']:.5f}", **bits))

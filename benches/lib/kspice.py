@@ -214,6 +214,22 @@ def run(body, c, wd, name="deck", cells=None, behav=(), parents=PARENTS,
     return figs
 
 
+def fill(template, **values):
+    """Deck template text (or a path to one) with each <<name>> replaced by its value (a
+    string, or a number written with 6 significant digits unless given as a string). Every
+    placeholder must be filled, and every value must be used."""
+    text = template.read_text() if isinstance(template, pathlib.Path) else template
+    for k, v in values.items():
+        key = f"<<{k}>>"
+        if key not in text:
+            raise BenchError(f"template has no placeholder {key}")
+        text = text.replace(key, v if isinstance(v, str) else f"{v:.6g}")
+    left = re.findall(r"<<\w+>>", text)
+    if left:
+        raise BenchError(f"template values not filled: {sorted(set(left))}")
+    return text
+
+
 def figure(name, value, fmt="{:.4g}"):
     """Print a figure for signoff: 'name = number'."""
     if value is None or not math.isfinite(value):
