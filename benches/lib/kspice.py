@@ -140,6 +140,42 @@ def netlist_text(cells=None, behav=()):
     return "\n".join(parts)
 
 
+def merge_parallel(text):
+    """Netlist text with the exact parallel instances of each subcircuit written as one: device
+    lines (N...) of one .subckt with the same nodes, model and parameters become the first of
+    them with m = their count. An OSDI device with m = k carries k times the currents, charges
+    and noise of one, so the circuit is the same (the d2s output stage's ten two-fin pull-ups,
+    drawn as ten instances so that the mismatch benches give each its own threshold draw, are
+    one evaluation instead of ten); a line with its own delvtrand or m is left alone."""
+    lines = re.sub(r"\n\+", " ", text).split("\n")
+    out, first = [], {}
+    for ln in lines:
+        s = ln.strip()
+        low = s.lower()
+        if low.startswith(".subckt") or low.startswith(".ends"):
+            first = {}
+            out.append(ln)
+            continue
+        if s and s[0] in "Nn" and "delvtrand" not in low and not re.search(r"\bm\s*=", low):
+            toks = s.split("$")[0].split()
+            key = tuple(t.lower() for t in toks[1:])
+            if key in first:
+                out[first[key]][1] += 1
+                continue
+            first[key] = len(out)
+            out.append([toks, 1, ln])
+            continue
+        out.append(ln)
+    res = []
+    for o in out:
+        if isinstance(o, list):
+            toks, k, ln = o
+            res.append(ln if k == 1 else " ".join(toks) + f" m={k} $ {k} parallel instances")
+        else:
+            res.append(o)
+    return "\n".join(res)
+
+
 def missing_cells(cells):
     """Leaf cells that have no transistor file yet (a bench then takes the stand-in)."""
     return [c for c in cells if not (ROOT / "spice" / f"{c}.sp").exists()]
@@ -180,8 +216,8 @@ def run(body, c, wd, name="deck", cells=None, behav=(), parents=PARENTS,
         f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n"
         "")
     deck = (f"* Kavlin-Core bench deck {name} ({c['name']})\n"
-            + header_text(c) + "\n" + netlist_text(cells, behav) + "\n"
-            + parents_text(parents, behav) + "\n" + body + "\n.end\n")
+            + header_text(c) + "\n" + merge_parallel(netlist_text(cells, behav)) + "\n"
+            + merge_parallel(parents_text(parents, behav)) + "\n" + body + "\n.end\n")
     (wd / f"{name}.sp").write_text(deck)
     # this run's own CPU from wait4 (benches run decks from two threads: the difference of
     # RUSAGE_CHILDREN before and after would count the other thread's runs that ended meanwhile)
