@@ -41,11 +41,14 @@ Ho o 0 Vh 1
 Vin in 0 dc 0 ac 1
 Rin in 0 1k
 .options sparse
-* the idle second pump's internal nodes start where it idles (up2b high, the up stack at vdd,
-* the down stack at vss): at tt in the clean-clone run of 3f1c735, with vctrl 0.24 mV away
+* the idle second pump's internal nodes start where it idles (up2b high, the up stack near vdd,
+* the down stack near vss): at tt in the clean-clone run of 3f1c735, with vctrl 0.24 mV away
 * from the bench's own run, the operating point's gmin stepping met a singular matrix at
-* xx.up2b without it; the operating point itself is the same (iup 41.0343 uA with and without)
-.nodeset v(xx.up2b)={vdd} v(xx.ps)={vdd} v(xx.pm)={vdd} v(xx.nm)=0 v(xx.ns)=0
+* xx.up2b without it; with the stack nodes started exactly at the rails, the merged parallel
+* instances of cp_main (kspice) met one at the sink Na, whose drain, source and bulk then sit at
+* one voltage: so each starts 1 mV inside its rail. The operating point is the same in all three
+* (iup 41.0343 uA)
+.nodeset v(xx.up2b)={vdd} v(xx.ps)={vdd-1m} v(xx.pm)={vdd-1m} v(xx.nm)=1m v(xx.ns)=1m
 .control
 set num_threads=1
 set filetype=ascii
