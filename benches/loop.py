@@ -27,6 +27,11 @@ Every run lasts as long as its measures need (the note on the loop bench's CPU).
 power-up code 160 (before trim). Gear at 5 ps; at ff with chgtol = 1e-16 (the note on the ff
 stall).
 
+Decks: templates beside this script, which fills in only the numbers it found and runs them
+through kspice: benches/loop_osc.sp (the oscillator alone: steps 1, 2 and 5) and
+benches/loop_core.sp (the whole core: the phase runs and the locked run); the model step's
+block measurements are modelrun's decks (benches/model_osc.sp, model_pump.sp, model_reset.sp).
+
 Figures (specification, "Rows and figures", and the design review's tests):
   locked            1 when, over the 64 reference cycles of the lock window, every divider rising
                     edge lies within +-20 ps of its mean offset from the reference's rising edge
@@ -140,6 +145,8 @@ METHOD = "gear"         # trap stalls at a TSPC edge of the divider ("Timestep t
 OPTIONS = os.environ.get("KAVLIN_LOOP_OPTIONS", "rshunt=1e10")
                         # 1e10 ohm to ground on every node (35 pA on vctrl): the kit's model
                         # stalls the step where a node is left with no DC path
+OSC_TEMPLATE = pathlib.Path(__file__).resolve().parent / "loop_osc.sp"    # the decks' templates
+CORE_TEMPLATE = pathlib.Path(__file__).resolve().parent / "loop_core.sp"
 
 
 def step_ps(c):
@@ -190,13 +197,6 @@ def ring_ic(prefix, vdd):
     return " ".join(f"v({prefix}{n})={v:.4f}" for n, v in zip(names, lv))
 
 
-def ring_kick(node, t_ps):
-    """A 6 fC current pulse into one ring node, so the ring leaves its balanced operating point
-    (as in the oscillator bench). The banks' bleeders need the run to start from the operating
-    point; only the whole core, whose divider has none, starts from a supply ramp."""
-    return f"Ik 0 {node} PULSE(0 200u {t_ps}p 5p 5p 30p 1)"
-
-
 # rough f(0.50 VDD) of band 0 and the ratio from band to band, by process (the oscillator
 # bench's estimates): they size each oscillator run's length only
 F0_EST = {"tt": 1.62e9, "ss": 0.98e9, "ff": 2.15e9}
@@ -238,17 +238,14 @@ def osc_freq(c, wd, band, vctrls, behav, tag, method=None, step=None, rises=(3, 
 
 
 def osc_deck(c, band, v, tl, method, step, rises):
+    """The oscillator deck (template benches/loop_osc.sp) at `band` and vctrl v, tl ns long."""
     vh = 0.5 * c["vdd"]
     h = step or step_ps(c)
-    body = [logic_sources(bits(band, 4, "band")), "Vdd vdd 0 {vdd}", f"Vct vctrl 0 {v:.6f}",
-            "Xring vctrl band3 band2 band1 band0 p0 n0 p1 n1 p2 n2 p3 n3 vdd 0 ring",
-            "Xd2s p3 n3 out vdd 0 d2s", "Cload out 0 21f", ring_kick("p0", 0),
-            f".option method={method or METHOD} {OPTIONS}", ".control", "set num_threads=1",
-            f"tran {h}p {tl:.3f}n 0 {h}p",
-            f"meas tran ta when v(out)={vh} rise={rises[0]}",
-            f"meas tran tb when v(out)={vh} rise={rises[1]}",
-            f"let f = {rises[1] - rises[0]}/(tb-ta)", 'echo "@@ f $&f"', "quit", ".endc"]
-    return "\n".join(body)
+    levels = {k: ("vdd" if b else "0") for k, b in bits(band, 4, "band").items()}
+    return kspice.fill(OSC_TEMPLATE, **levels, vctrl=f"{v:.6f}", method=method or METHOD,
+                       options=OPTIONS, tstep=f"{h}", tstop=f"{tl:.3f}", vh=f"{vh}",
+                       rise_a=f"{rises[0]}", rise_b=f"{rises[1]}",
+                       cycles=f"{rises[1] - rises[0]}")
 
 
 def search(c, wd, behav):
@@ -328,29 +325,29 @@ def ref_pwl(edges_s):
 
 def core_deck(c, band, vstart, ref_edges, t_en_ns, tstop_ns, behav, with_en, stop_ns=None,
               check=None, end_ns=None):
-    """The whole core at N = 16. ref_edges: the reference's rising edges (s), each crossing
-    VDD/2 at its time. check = (t_check_ns, t_meas_ns, max_ppm): the run stops at t_check_ns,
-    measures the divider's frequency over the 8 divider periods after t_meas_ns and goes on only
-    if it lies below max_ppm above fref (an open loop keeps the release offset and ends there).
-    end_ns: where the resumed run stops (3/4 of a period after the last reference edge);
-    tstop_ns stays the same in every core run, so the divider powers up alike."""
+    """The whole core at N = 16 (template benches/loop_core.sp). ref_edges: the reference's
+    rising edges (s), each crossing VDD/2 at its time. check = (t_check_ns, t_meas_ns, max_ppm):
+    the run stops at t_check_ns, measures the divider's frequency over the 8 divider periods
+    after t_meas_ns and goes on only if it lies below max_ppm above fref (an open loop keeps the
+    release offset and ends there). end_ns: where the resumed run stops (3/4 of a period after
+    the last reference edge); tstop_ns stays the same in every core run, so the divider powers
+    up alike."""
     lv = {}
     lv.update(bits(N, 5, "n"))
     lv.update(bits(band, 4, "band"))
     lv.update(bits(TRIM, 8, "trim"))
     lv.update(bits(8, 4, "pre_sel"))
     lv.update(red_en=1, pre_en=0, pre_step=0, bias_en=1)
+    levels = {k: ("vdd" if b else "0") for k, b in lv.items()}
     vdd = c["vdd"]
-    ref = f"Vref ref 0 PWL({ref_pwl(ref_edges)})" if with_en else "Vref ref 0 0"
-    en = (f"Ven en 0 PWL(0 0 {t_en_ns:.6f}n 0 {t_en_ns + 0.02:.6f}n {{vdd}})" if with_en
-          else "Ven en 0 0")
+    ref = f"PWL({ref_pwl(ref_edges)})" if with_en else "0"
+    en = f"PWL(0 0 {t_en_ns:.6f}n 0 {t_en_ns + 0.02:.6f}n {{vdd}})" if with_en else "0"
     ics = " ".join(f"v({n})={vstart:.6f}" for n in lpf_ic_nodes() + preset_ic_nodes())
-    # The bench holds vctrl at its start value through an ideal switch until 2 ns before en,
-    # so the start-up of the blocks (uic) cannot move it; then the loop owns it.
+    # vctrl is held through the switch until 2 ns before en (to the end in the phase runs)
     t_rel = t_en_ns - 2.0 if with_en else tstop_ns + 1.0
     vh = 0.5 * vdd
     ctl = ["*"]
-    if check:
+    if check:       # the pull-in check: a block of the locked run only
         tc, tm, max_ppm = check
         ctl = [f"meas tran pa when v(div)={vh} rise=1 td={tm}n",
                f"meas tran pb when v(div)={vh} rise=9 td={tm}n",
@@ -360,25 +357,14 @@ def core_deck(c, band, vstart, ref_edges, t_en_ns, tstop_ns, behav, with_en, sto
                "  delete all"] + ([f"  stop when time > {end_ns}n"] if end_ns else []) + [
                "  resume", "else",
                '  echo "@@ pull_stop 1"', "end"]
-    body = [logic_sources(lv), f"Vdd vdd 0 PWL(0 0 {RAMP_PS}p {{vdd}})", ref, en,
-            "Xcore ref clkout div vctrl n4 n3 n2 n1 n0 band3 band2 band1 band0 trim7 trim6 trim5"
-            " trim4 trim3 trim2 trim1 trim0 red_en en pre_en pre_sel3 pre_sel2 pre_sel1 pre_sel0"
-            " pre_step bias_en vdd 0 kavlin_core",
-            "Cload clkout 0 20f",
-            f"Vhold hold 0 {vstart:.6f}", "Shold vctrl hold hctl 0 swhold",
-            f"Vhctl hctl 0 PWL(0 1 {t_rel:.6f}n 1 {t_rel + 0.01:.6f}n 0)",
-            ".model swhold sw(vt=0.5 vh=0 ron=10 roff=1e15)",
-            f".ic {ics} {ring_ic('xcore.r', vdd)}",
-            f".option method={METHOD} {OPTIONS} {FF_OPTIONS if c['process'] == 'ff' else ''}",
-            ".control", "set num_threads=1",
-            (f"stop when time > {stop_ns}n" if stop_ns else "*"),
-            (f"stop when time > {check[0]}n" if check else "*"),
-            f"tran {step_ps(c)}p {tstop_ns}n 0 {step_ps(c)}p uic"] + ctl + [
-            "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-            "wrdata wave.txt v(ref) v(div) v(clkout) v(vctrl) v(xcore.up2) v(xcore.dn2) i(vdd)"
-            " v(xcore.up) v(xcore.upb) v(xcore.dn) v(xcore.dnb)",
-            'echo "@@ done 1"', "rusage all", "quit", ".endc"]
-    return "\n".join(body)
+    return kspice.fill(
+        CORE_TEMPLATE, **levels, ramp_ps=f"{RAMP_PS}", ref=ref, en=en, vhold=f"{vstart:.6f}",
+        t_rel=f"{t_rel:.6f}", t_rel_end=f"{t_rel + 0.01:.6f}", ic_filter=ics,
+        ic_ring=ring_ic("xcore.r", vdd), method=METHOD,
+        options=f"{OPTIONS} {FF_OPTIONS if c['process'] == 'ff' else ''}",
+        stop_end=(f"stop when time > {stop_ns}n" if stop_ns else "*"),
+        stop_check=(f"stop when time > {check[0]}n" if check else "*"),
+        tstep=f"{step_ps(c)}", tstop=f"{tstop_ns}", check="\n".join(ctl))
 
 
 def read_wave(path):
