@@ -5,19 +5,20 @@ model_checks; architecture sections 3, 4, 5, 7, 8; design review DR-1, DR-2, DR-
 RV-6, RV-8).
 
 1. Block measurements at this corner through $SIGNOFF_HEADER / $SIGNOFF_NETLIST (kspice; the
-   functions are in benches/lib/modelrun.py): the preset's taps 1, 8, 14, its trim step and
-   settling (with the bias cell, whose ib0 is read too); the pumps' up and down currents for
-   codes 64, 112, 160, 208, 255 at 0.22, 0.34, 0.46 V, and cp_aux's, fed by the bias cell; the
-   detector's reset pulse with the pumps' switches as load; the oscillator (ring + bank + d2s
-   + 21 fF, gear at 5 ps as the transistor loop, RV-8) for every band at the three tap
-   voltages, then for each band the loop can lock in (for each N = 10..16, the band the
-   sequencer's search chooses from the frequencies at tap 8, the nearest to N x 250 MHz, and
-   the runner-up where the two lie within 2 % alike; at N = 16 also at each skewed run's own
-   tap 8) at 0.20 to 0.50 V in 50 mV steps, a step within 10 mV of a tap left out (nine or ten
+   functions are in benches/lib/modelrun.py, their decks are the templates benches/model_osc.sp,
+   model_pump.sp and model_reset.sp and the preset bench's own deck): the preset's taps 1, 8,
+   14, its trim step and settling (with the bias cell, whose ib0 is read too); the pumps' up and
+   down currents for codes 64, 112, 160, 208, 255 at 0.22, 0.34, 0.46 V, and cp_aux's, fed by
+   the bias cell; the detector's reset pulse with the pumps' switches as load; the oscillator
+   (ring + bank + d2s + 21 fF, gear at 5 ps as the transistor loop, RV-8) for every band at the
+   three tap voltages, then for each band the loop can lock in (for each N = 10..16, the band
+   the sequencer's search chooses from the frequencies at tap 8, the nearest to N x 250 MHz, and
+   the runner-up where the two lie within 2 % alike; at N = 16 also at each skewed run's own tap
+   8) at 0.20 to 0.50 V in 50 mV steps, a step within 10 mV of a tap left out (nine or ten
    points with the taps); the preset again with R and C skewed (DR-1, below); the filter's R,
    C1, C2 from spice/lpf.sp with the corner's spreads. They go to the run's parameter folder
-   (params/), read by model/*.sv. A band the search chooses without a full table fails the
-   run's assertions (failures).
+   (params/), read by model/*.sv. A band the search chooses without a full table fails the run's
+   assertions (failures).
 2. Model runs (Icarus, model/*.sv with rtl/*.sv as synthesised, bench model/tb/kv_model_tb.sv):
    start-ups at N = 10..14; N = 15 locked after its start-up, then N written to 16; N = 16
    locked, then the 3 pi reference step (1.5 cycles over three periods, red_en = 1, manual = 0:

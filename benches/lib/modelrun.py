@@ -7,7 +7,8 @@ RV-6): nothing here is cached or shared between benches.
 Measurements, each through kspice (the corner's header and the cell netlist under signoff):
   osc_table     ring + bank + d2s (+ 21 fF), one gear transient at 5 ps a band with vctrl stepped
                 through its levels (the transistor loop's method and step, design review RV-8);
-                frequency of each level from the output's rising edges after the level settles
+                frequency of each level from the output's rising and falling crossings after
+                the level settles
   pump_table    cp_main with cp_amp on its dump node and cp_aux, ideal vctrl, the bias cell: up and
                 down current of each code at each vctrl, cp_aux's up and down current at code 160
   reset_pulse   red + pfd loaded by cp_main and cp_aux (their real switch gates, design review
@@ -15,6 +16,10 @@ Measurements, each through kspice (the corner's header and the cell netlist unde
   preset_meas   the preset bench's deck (preset + lpf + bias): taps 1, 8, 14, the trim step and
                 the settling after each event
   filter_values R, C1, C2 read from spice/lpf.sp, times the corner's rspread and cspread
+The decks of the first three are templates in benches/ (model_osc.sp, model_pump.sp,
+model_reset.sp) that this module fills in with the numbers each run needs; preset_meas runs the
+preset bench's own deck (benches/preset.py, settle_body) with a current probe on ib0's load and
+its measure written in.
 
 Model runs (Icarus Verilog, `iverilog -g2012`):
   measure_step_params(c, wd, band, vlock)   the few measurements the locked step needs
@@ -36,6 +41,7 @@ from redlib import edges
 
 ROOT = kspice.ROOT
 MODEL = ROOT / "model"
+TEMPLATES = ROOT / "benches"    # the decks' templates: model_osc.sp, model_pump.sp, model_reset.sp
 FREF = 250e6
 TREF = 1.0 / FREF
 STEP_PS = 5.0            # the transistor loop's step and method (design review, RV-8)
@@ -63,10 +69,6 @@ def _bits(value, width, prefix):
     return {f"{prefix}{i}": (value >> i) & 1 for i in range(width)}
 
 
-def _logic(levels):
-    return "\n".join(f"V{k} {k} {'vdd' if v else '0'} 0" for k, v in sorted(levels.items()))
-
-
 def _f_guess(c, band, v):
     """A low guess of f(band, v) from the oscillator bench's estimates, for the level lengths."""
     f = F0_EST[c["process"]] * R_EST[c["process"]] ** band
@@ -75,8 +77,9 @@ def _f_guess(c, band, v):
 
 # ---------------------------------------------------------------- oscillator
 def osc_deck(c, band, levels, guess):
-    """One transient: vctrl held at each level in turn (10 ps ramps between them); each level
-    lasts SETTLE_CYC + MEAS_CYC + SLACK_CYC cycles at the guessed (low) frequency guess(v)."""
+    """One transient (template benches/model_osc.sp): vctrl held at each level in turn (10 ps
+    ramps between them); each level lasts SETTLE_CYC + MEAS_CYC + SLACK_CYC cycles at the
+    guessed (low) frequency guess(v)."""
     vh = 0.5 * c["vdd"]
     pts, t, wins = [], 0.0, []
     for i, v in enumerate(levels):
@@ -89,16 +92,11 @@ def osc_deck(c, band, levels, guess):
         wins.append((t + (START_S if i == 0 else 10e-12), t + tl, v, f))
         t += tl
         pts.append(f"{t:.6e} {v:.6f}")
-    body = [_logic(_bits(band, 4, "band")), "Vdd vdd 0 {vdd}",
-            f"Vct vctrl 0 PWL({' '.join(pts)})",
-            "Xring vctrl band3 band2 band1 band0 p0 n0 p1 n1 p2 n2 p3 n3 vdd 0 ring",
-            "Xd2s p3 n3 out vdd 0 d2s", f"Cload out 0 {CLOAD}",
-            "Ik 0 p0 PULSE(0 200u 0 5p 5p 30p 1)",
-            f".option method={METHOD} {OPTIONS}", ".control", "set num_threads=1",
-            f"tran {STEP_PS}p {t:.6e} 0 {STEP_PS}p",
-            "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-            f"wrdata osc_b{band}.txt v(out)", 'echo "@@ done 1"', "quit", ".endc"]
-    return "\n".join(body), wins, vh
+    bandv = {k: ("vdd" if b else "0") for k, b in _bits(band, 4, "band").items()}
+    body = kspice.fill(TEMPLATES / "model_osc.sp", **bandv, vctrl_pwl=" ".join(pts),
+                       cload=CLOAD, method=METHOD, options=OPTIONS, tstep=f"{STEP_PS}",
+                       tstop=f"{t:.6e}", band=f"{band}")
+    return body, wins, vh
 
 
 def osc_table(c, wd, band_levels, tag="osc", guess=None):
@@ -132,32 +130,17 @@ def osc_table(c, wd, band_levels, tag="osc", guess=None):
 
 
 # ---------------------------------------------------------------- pump
-PUMP_NETS = r"""
-Vben ben 0 pwl(0 0 5n {vdd})
-Xb ben ib0 ib1 ib2 vdd 0 bias
-Vib ib0 ibm 0
-NLd2 ib2 ib2 0 0 nmos_rvt l=42n nfin=4
-Vm   vs vc 0
-Vma  vsa vca 0
-Xm up upb dn dnb t7 t6 t5 t4 t3 t2 t1 t0 ibm vc dump vbpc vbnc vdd 0 cp_main
-Xa vc dump ib1 vdd 0 cp_amp
-Xx up2 dn2 vbpc vbnc vca vdd 0 cp_aux
-Cw_dump dump 0 {0.15f*cspread}
-Cw_vbpc vbpc 0 {0.15f*cspread}
-Cw_vbnc vbnc 0 {0.15f*cspread}
-Cw_ib0 ib0 0 {0.15f*cspread}
-Cw_ib1 ib1 0 {0.15f*cspread}
-"""
 T0_PUMP = 20e-9
 TSEG_PUMP = 30e-9
 
 
 def _pwl(values, t0, tseg):
+    """The points of a PWL that steps to each value in turn, every tseg from t0, in 10 ps."""
     pts = ["0 0"]
     for k, v in enumerate(values):
         t = t0 + k * tseg
         pts.append(f"{t:.6e} {pts[-1].split()[-1]} {t + 10e-12:.6e} {v:.6g}")
-    return "pwl(" + " ".join(pts) + ")"
+    return " ".join(pts)
 
 
 def pump_table(c, wd, codes, vcs, tag="pump"):
@@ -165,7 +148,8 @@ def pump_table(c, wd, codes, vcs, tag="pump"):
     bias cell (ib0 to cp_main, ib1 to cp_amp), so that the currents carry the corner's ib as the
     preset's step does (the trim relies on both following ib). Returns
     ({(code, vc): (iup, idn)}, {vc: (iaux_up, iaux_dn)}, ib0, cpu_s). Each held state lasts
-    30 ns, means over its last 10 ns; a first, unmeasured state lets the servo start."""
+    30 ns, means over its last 10 ns; a first, unmeasured state lets the servo start (template
+    benches/model_pump.sp)."""
     vdd = c["vdd"]
     # by code, then vctrl: the replica servo of cp_main re-settles least between segments
     seg = [(code, v, st) for code in codes for v in vcs for st in ("up", "dn")]
@@ -173,38 +157,33 @@ def pump_table(c, wd, codes, vcs, tag="pump"):
     # a first, unmeasured segment in the first state: the servo and amplifier start up in it
     seg = [seg[0]] + seg
     states = {"up": (1, 0, 0, 0), "dn": (0, 1, 0, 0), "a_up": (0, 0, 1, 0), "a_dn": (0, 0, 0, 1)}
-    L = [PUMP_NETS, f"Vvdd vdd 0 pwl(0 0 10n {vdd})"]
-    L.append(f"Vc vs 0 {_pwl([v for _, v, _ in seg], T0_PUMP, TSEG_PUMP)}")
-    L.append(f"Vca vsa 0 {_pwl([v for _, v, _ in seg], T0_PUMP, TSEG_PUMP)}")
+    src = dict(vc=[v for _, v, _ in seg], vca=[v for _, v, _ in seg])
     for b in range(8):
-        L.append(f"Vt{b} t{b} 0 {_pwl([vdd * ((code >> b) & 1) for code, _, _ in seg], T0_PUMP, TSEG_PUMP)}")
+        src[f"t{b}"] = [vdd * ((code >> b) & 1) for code, _, _ in seg]
     for k, name in enumerate(["up", "dn", "up2", "dn2"]):
-        L.append(f"V{name} {name} 0 {_pwl([vdd * states[st][k] for _, _, st in seg], T0_PUMP, TSEG_PUMP)}")
-    L.append(f"Vupb upb 0 {_pwl([vdd * (1 - states[st][0]) for _, _, st in seg], T0_PUMP, TSEG_PUMP)}")
-    L.append(f"Vdnb dnb 0 {_pwl([vdd * (1 - states[st][1]) for _, _, st in seg], T0_PUMP, TSEG_PUMP)}")
-    L += [".options method=gear reltol=1e-4 abstol=1e-13", ".control"]
+        src[name] = [vdd * states[st][k] for _, _, st in seg]
+    src["upb"] = [vdd * (1 - states[st][0]) for _, _, st in seg]
+    src["dnb"] = [vdd * (1 - states[st][1]) for _, _, st in seg]
     tend = T0_PUMP + len(seg) * TSEG_PUMP
-    # the steps at each change (the PWL breakpoints, 0.05 ns); 0.15 ns at most where the states
-    # are held and nothing switches (the currents move by 2e-5 against 0.05 ns throughout)
-    L.append(f"tran 0.05n {tend:.6e} 0 @TMAX@ uic")
-    exp = []
+    meas, exp = [], []
     for k, (code, v, st) in enumerate(seg):
         if k == 0:
             continue
         t1 = T0_PUMP + (k + 1) * TSEG_PUMP
         t0 = t1 - 10e-9
-        src = "Vma" if st.startswith("a_") else "Vm"
+        sname = "Vma" if st.startswith("a_") else "Vm"
         n = f"i{k}"
-        L.append(f"meas tran {n} avg i({src}) from={t0:.6e} to={t1:.6e}")
-        L.append(f'echo "@@ {n} $&{n}"')
+        meas.append(f"meas tran {n} avg i({sname}) from={t0:.6e} to={t1:.6e}")
+        meas.append(f'echo "@@ {n} $&{n}"')
         exp.append(n)
-    L.append(f"meas tran ib0 avg i(Vib) from={tend - 10e-9:.6e} to={tend:.6e}")
-    L.append('echo "@@ ib0 $&ib0"')
     exp.append("ib0")
-    L.append(".endc")
-    deck = "\n".join(L)
+    # the steps at each change (the PWL breakpoints, 0.05 ns); 0.15 ns at most where the states
+    # are held and nothing switches (the currents move by 2e-5 against 0.05 ns throughout)
+    values = dict({k: _pwl(x, T0_PUMP, TSEG_PUMP) for k, x in src.items()}, vsupply=f"{vdd}",
+                  tend=f"{tend:.6e}", ib0_from=f"{tend - 10e-9:.6e}", meas="\n".join(meas))
+    deck = TEMPLATES / "model_pump.sp"
     try:
-        r = kspice.run(deck.replace("@TMAX@", "0.15n"), c, wd, name=tag,
+        r = kspice.run(kspice.fill(deck, **values, tmax="0.15n"), c, wd, name=tag,
                        cells=["cp_main", "cp_amp", "cp_aux", "bias"], parents=[], expect=exp)
     except BenchError as e:
         # the bias cell's vbn node can stall the 0.15 ns cap ("Timestep too small": the loop
@@ -213,7 +192,7 @@ def pump_table(c, wd, codes, vcs, tag="pump"):
         if not e.stalled:
             raise
         print(f"# {tag}: 'Timestep too small' at a 0.15 ns cap; again at 0.1 ns", flush=True)
-        r = kspice.run(deck.replace("@TMAX@", "0.1n"), c, wd, name=tag,
+        r = kspice.run(kspice.fill(deck, **values, tmax="0.1n"), c, wd, name=tag,
                        cells=["cp_main", "cp_amp", "cp_aux", "bias"], parents=[], expect=exp)
     main, aux = {}, {}
     for k, (code, v, st) in enumerate(seg):
@@ -237,57 +216,15 @@ def pump_table(c, wd, codes, vcs, tag="pump"):
 # ---------------------------------------------------------------- detector
 def reset_pulse(c, wd, tag="pfd"):
     """Overlap of UP and DN at VDD/2 with ref and div edges together (lock), red + pfd driving
-    cp_main and cp_aux (the bias cell, vctrl an ideal source at 0.35 V). Mean over the cycles
-    after 2 (RESET_CYC - 3 cycles); returns (reset_s, cpu_s)."""
+    cp_main and cp_aux (the bias cell, vctrl an ideal source at 0.35 V; template
+    benches/model_reset.sp). Mean over the cycles after 2 (RESET_CYC - 3 cycles); returns
+    (reset_s, cpu_s)."""
     from redlib import clock_pwl, pulses, overlap
     t0 = 4e-9
     ref = [t0 + i * TREF for i in range(RESET_CYC)]
-    body = f"""
-Vddd vdd 0 {{vdd}}
-Ven en 0 PWL(0 0 {t0 - TREF / 2:.6e} 0 {t0 - TREF / 2 + 20e-12:.6e} {{vdd}})
-Vre red_en vdd 0
-Vref ref 0 PWL({clock_pwl(ref)})
-Vdiv div 0 PWL({clock_pwl(ref)})
-Xred ref div up dn en red_en refm divm up2 dn2 vdd 0 red
-Xpfd refm divm en up upb dn dnb vdd 0 pfd
-Vben ben 0 PWL(0 0 0.5n {{vdd}})
-Xb ben ib0 ib1 ib2 vdd 0 bias
-NLd2 ib2 ib2 0 0 nmos_rvt l=42n nfin=4
-Vc vc 0 0.35
-Xm up upb dn dnb t7 t6 t5 t4 t3 t2 t1 t0 ib0 vc dump vbpc vbnc vdd 0 cp_main
-Xa vc dump ib1 vdd 0 cp_amp
-Xx up2 dn2 vbpc vbnc vc vdd 0 cp_aux
-Vt7 t7 vdd 0
-Vt6 t6 0 0
-Vt5 t5 vdd 0
-Vt4 t4 0 0
-Vt3 t3 0 0
-Vt2 t2 0 0
-Vt1 t1 0 0
-Vt0 t0 0 0
-Cw_up up 0 {{0.15f*cspread}}
-Cw_upb upb 0 {{0.15f*cspread}}
-Cw_dn dn 0 {{0.15f*cspread}}
-Cw_dnb dnb 0 {{0.15f*cspread}}
-Cw_refm refm 0 {{0.15f*cspread}}
-Cw_divm divm 0 {{0.15f*cspread}}
-Cw_up2 up2 0 {{0.15f*cspread}}
-Cw_dn2 dn2 0 {{0.15f*cspread}}
-Cw_dump dump 0 {{0.15f*cspread}}
-Cw_vbpc vbpc 0 {{0.15f*cspread}}
-Cw_vbnc vbnc 0 {{0.15f*cspread}}
-.option method={METHOD} chgtol=1e-18 {OPTIONS}
-.control
-set num_threads=1
-tran {STEP_PS}p {ref[-1]:.6e} 0 {STEP_PS}p
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata pfd.txt v(up) v(dn)
-echo "@@ done 1"
-quit
-.endc
-"""
+    body = kspice.fill(TEMPLATES / "model_reset.sp", en_t0=f"{t0 - TREF / 2:.6e}",
+                       en_t1=f"{t0 - TREF / 2 + 20e-12:.6e}", clock=clock_pwl(ref),
+                       method=METHOD, options=OPTIONS, tstep=f"{STEP_PS}", tstop=f"{ref[-1]:.6e}")
     r = kspice.run(body, c, wd, name=tag, cells=["red", "pfd", "cp_main", "cp_amp", "cp_aux", "bias"],
                    parents=[], expect=["done"])
     d = np.loadtxt(wd / "pfd.txt", skiprows=1)
