@@ -8,11 +8,11 @@
 *                     reference edge, vctrl released 2 ns before it; the pull-in check, then
 *                     the lock window and the reference step, stopped after the last edge.
 * The script fills in:
-*   band0 .. pre_step, red_en, trim0 .. trim7   each static input: vdd for a 1, 0 for a 0
-*                     (a 1 follows the supply's ramp): N = 16, the searched band, trim 160
-*                     (the power-up code), pre_sel 8, red_en = 1, pre_en = pre_step = 0,
-*                     bias_en = 1
-*   ramp_ps           the supply ramp (ps): the divider's flip-flops have no operating point
+*   band0 .. trim7    each static input below: vdd for a 1, 0 for a 0 (a 1 follows the
+*                     supply's ramp): N = 16, the searched band, trim 160 (the power-up code),
+*                     pre_sel 8, red_en = 1, pre_en = pre_step = 0, bias_en = 1
+*   ramp_ps           the supply's ramp from 0 V (ps): the run starts from 0 V (uic), since
+*                     the divider's flip-flops have no operating point
 *   ref               the reference: 0 (phase runs), or a PWL whose rising edges cross VDD/2 at
 *                     the placed times (20 ps edges, half a period high)
 *   en                en: 0 (phase runs), or a PWL rising in 20 ps at the chosen time
@@ -25,7 +25,8 @@
 *                     down by about 30 mV
 *   ic_ring           .ic of the ring's nodes in one state of its oscillation (from all nodes at
 *                     0 V the ring can stay stuck, seen at ff)
-*   method, options   .option: gear, the loop bench's rshunt, and chgtol = 1e-16 at ff
+*   method, options   .option: gear, the loop bench's rshunt (or KAVLIN_LOOP_OPTIONS while
+*                     designing), and chgtol = 1e-16 at ff
 *   stop_end          the phase runs' `stop when` at their length, else a comment line
 *   stop_check        the locked run's `stop when` at the pull-in check, else a comment line
 *   tstep, tstop      the largest step and print step (ps), the common stop time (ns)

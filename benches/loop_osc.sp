@@ -1,13 +1,13 @@
 * Loop bench deck, oscillator alone: the template that benches/loop.py fills in (osc_deck).
-* One run of the oscillator (ring + d2s + 21 fF) at one band and one fixed vctrl; it measures
-* the output's frequency over the rising edges <<rise_a>> to <<rise_b>> at VDD/2. The loop bench
-* runs it for the band search, the secant on vctrl and the gain (Kvco), and for RV-8's pair
-* (the loop's method and step against trap at 1 ps).
+* One run of the oscillator (the ring with its banks, d2s, 21 fF) at one band and one fixed
+* vctrl; it measures the output's frequency over the rising edges <<rise_a>> to <<rise_b>> at
+* VDD/2. The loop bench runs it for the band search, the secant on vctrl and the gain (Kvco),
+* and for RV-8's pair (the loop's method and step against trap at 1 ps).
 * The script fills in: band0 .. band3 (vdd for a 1, 0 for a 0: the band bits follow the
 * supply), vctrl (V), method and options (.option: gear, or trap for RV-8's second run; the
-* loop bench's rshunt), tstep (ps: the largest step, also the print step), tstop (ns: as long
-* as the two measured edges need at the estimated frequency), vh (V, VDD/2), rise_a and
-* rise_b (the edges measured) and cycles (rise_b - rise_a).
+* loop bench's rshunt, or KAVLIN_LOOP_OPTIONS), tstep (ps: the largest step, also the print
+* step), tstop (ns: as long as the two measured edges need at the estimated frequency), vh (V,
+* VDD/2), rise_a and rise_b (the edges measured) and cycles (rise_b - rise_a).
 * kspice puts the corner header (models, .temp, vdd, rspread, cspread, wire_x), the cells and
 * the ring parent in front.
 

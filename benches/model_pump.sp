@@ -13,7 +13,7 @@
 * kspice puts the corner header (models, .temp, vdd, rspread, cspread, wire_x) and the cells in
 * front.
 
-* the bias cell, enabled after 5 ns, ib2 into a diode load; ib0's current read by Vib
+* the bias cell, enabled by a 5 ns ramp, ib2 into a diode load; ib0's current read by Vib
 Vben ben 0 pwl(0 0 5n {vdd})
 Xb ben ib0 ib1 ib2 vdd 0 bias
 Vib ib0 ibm 0
