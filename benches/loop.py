@@ -300,7 +300,9 @@ def lpf_ic_nodes():
             for n in t[1:3]:
                 if n not in ("vss", "0"):
                     nodes.add(n)
-    return [("vctrl" if n == "vctrl" else f"xcore.xlpf.{n}") for n in nodes if n not in ports[1:]]
+    # sorted: a set's order changes from run to run (string hashing), and with it the deck's text
+    return [("vctrl" if n == "vctrl" else f"xcore.xlpf.{n}") for n in sorted(nodes)
+            if n not in ports[1:]]
 
 
 def preset_ic_nodes():
