@@ -22,6 +22,13 @@ supply, the bands chosen by the nearest-f(Vmid) rule for 4.0 and 2.5 GHz at
 -40 C must still reach their targets inside 0.20 to 0.50 V at 125 C, and the
 bands chosen at 125 C must reach them at -40 C.
 
+Decks: the templates benches/vco_table.sp (the band table, and the tables of the temperature
+hold), benches/vco_4g.sp (the 4.0 GHz check) and benches/vco_levels.sp (Vctrl stepped through
+a list of levels: the window in 50 mV steps and the pair; the duty bench's search runs it too).
+The script fills in the numbers it found (band bits, times, steps, levels) and the blocks that
+vary in length (each band's run of the table, the levels' PWL points and measures) and runs
+them through kspice.
+
 Run while designing:  python3 benches/vco.py --corner tt
 Under the sign-off command it prints `name = number` figures and exits non-zero
 when any simulation or measure fails.
@@ -69,36 +76,18 @@ def f_est(process, band, key, temp_factor=1.0):
     return F0_EST[process] * R_EST[process] ** band * G_EST[key] * temp_factor
 
 
-def deck_body(c, runs, temp=None, check=None):
-    """runs: list of (tag, band, temp_factor) for the stepped table; check:
-    (band, vctrl, f_expected) for the 4.0 GHz point.  Returns the deck body."""
-    vdd = c['vdd']
-    vmid = 0.5 * vdd
-    vh = 0.5 * vdd
+HERE = pathlib.Path(__file__).resolve().parent
+TABLE_SP = HERE / 'vco_table.sp'     # the band-table deck (table_body)
+CHECK_SP = HERE / 'vco_4g.sp'        # the 4.0 GHz check deck (check_body)
+LEVELS_SP = HERE / 'vco_levels.sp'   # the stepped-Vctrl deck (levels_body)
+
+
+def table_body(c, runs, temp=None):
+    """runs: list of (tag, band, temp_factor, full) for the stepped table.  Returns the deck
+    body: benches/vco_table.sp with every band's run written into its `runs` block."""
+    vmid = 0.5 * c['vdd']
+    vh = 0.5 * c['vdd']
     L = []
-    L.append(f"""* ring + 8 banks + d2s, 20 fF tree + 1 fF prescaler input on out
-Xring vc b3 b2 b1 b0 p0 n0 p1 n1 p2 n2 p3 n3 vddr vss ring
-Xd2s p3 n3 out vddd vss d2s
-Ctree out vss {{20f*cspread}}
-Cpre  out vss {{1f*cspread}}
-Vddr vddr 0 {{vdd}}
-Vddd vddd 0 {{vdd}}
-Vss vss 0 0
-.param k3=0 k2=0 k1=0 k0=0 ta=1n tb=2n tc=3n va=0.35 vb=0.2 vc=0.5
-Vb3 b3 0 {{k3*vdd}}
-Vb2 b2 0 {{k2*vdd}}
-Vb1 b1 0 {{k1*vdd}}
-Vb0 b0 0 {{k0*vdd}}
-Vc vc 0 pwl(0 {{va}} {{ta}} {{va}} {{ta+10p}} {{vb}} {{tb}} {{vb}} {{tb+10p}} {{vc}} {{tc}} {{vc}})
-* start-up kick into p0 (6 fC, about 0.1 V), so the ring leaves its balanced operating
-* point.  Every run starts from the operating point: the banks' bleeders then hold each
-* off bottom plate at its steady level (near vss, centred on the ring node's mean),
-* which a start from initial conditions would not reach within the run (R C = 30 ns).
-Ik vss p0 pulse(0 200u 0 5p 5p 30p 1)
-.options method=trap
-.control
-set num_threads=1
-""")
     # `reset` restores the deck's .temp, so the temperature is set after each one
     settemp = f"option temp={temp}\n" if temp is not None else ""
     for tag, band, tf, full in runs:
@@ -128,39 +117,31 @@ set num_threads=1
                      f"meas tran tb_{n} when v(out)={vh:.4f} cross={1 + 2 * nm} td={td:.4e}\n"
                      f"let f_{n} = {nm}/(tb_{n}-ta_{n})\n"
                      f"echo \"@@ f_{n} $&f_{n}\"\n")
-    if check is not None:
-        band, vct, fexp = check
-        bits = [(band >> i) & 1 for i in (3, 2, 1, 0)]
-        t1 = (CHECK_START + 26) / fexp
-        tstep = 1.0 / (STEPS * fexp)
-        td = CHECK_START / fexp
-        L.append(f"alterparam k3={bits[0]}\nalterparam k2={bits[1]}\n"
-                 f"alterparam k1={bits[2]}\nalterparam k0={bits[3]}\n"
-                 f"alterparam ta={2 * t1:.4e}\nalterparam tb={3 * t1:.4e}\nalterparam tc={4 * t1:.4e}\n"
-                 f"alterparam va={vct:.5f}\nalterparam vb={vct:.5f}\nalterparam vc={vct:.5f}\n"
-                 "reset\n"
-                 f"tran {tstep:.4e} {t1:.4e} 0 {tstep:.4e}\n"
-                 f"meas tran ck_r1 when v(out)={vh:.4f} rise=1 td={td:.4e}\n"
-                 f"meas tran ck_r2 when v(out)={vh:.4f} rise=21 td={td:.4e}\n"
-                 f"meas tran ck_f1 when v(out)={vh:.4f} fall=1 td=$&ck_r1\n"
-                 f"meas tran ck_f2 when v(out)={vh:.4f} fall=21 td=$&ck_r1\n"
-                 "let ck_f = 20/(ck_r2-ck_r1)\n"
-                 # high time averaged over the 20 cycles: mean of (fall - rise)
-                 "let ck_duty = 100*((ck_f2-ck_r2)+(ck_f1-ck_r1))/2*ck_f\n"
-                 "meas tran ck_ir avg i(vddr) from=ck_r1 to=ck_r2\n"
-                 "meas tran ck_id avg i(vddd) from=ck_r1 to=ck_r2\n"
-                 f"let ck_pr = -ck_ir*{vdd}\nlet ck_pd = -ck_id*{vdd}\n"
-                 "echo \"@@ ck_f $&ck_f\"\necho \"@@ ck_duty $&ck_duty\"\n"
-                 "echo \"@@ ck_pr $&ck_pr\"\necho \"@@ ck_pd $&ck_pd\"\n")
-    L.append(".endc\n")
-    return "".join(L)
+    return kspice.fill(TABLE_SP, runs="".join(L).rstrip("\n"))
+
+
+def check_body(c, band, vct, fexp):
+    """The 4.0 GHz point: `band` at Vctrl `vct` expected at `fexp`, 20 measured cycles after
+    CHECK_START (frequency, duty, ring and buffer power).  Returns the deck body
+    (benches/vco_4g.sp filled in)."""
+    vdd = c['vdd']
+    bits = [(band >> i) & 1 for i in (3, 2, 1, 0)]
+    t1 = (CHECK_START + 26) / fexp
+    tstep = 1.0 / (STEPS * fexp)
+    td = CHECK_START / fexp
+    return kspice.fill(CHECK_SP, k3=f"{bits[0]}", k2=f"{bits[1]}", k1=f"{bits[2]}",
+                       k0=f"{bits[3]}", ta=f"{2 * t1:.4e}", tb=f"{3 * t1:.4e}",
+                       tc=f"{4 * t1:.4e}", vctrl=f"{vct:.5f}", tstep=f"{tstep:.4e}",
+                       tstop=f"{t1:.4e}", vh=f"{0.5 * vdd:.4f}", td=f"{td:.4e}",
+                       vdd=f"{vdd}")
 
 
 def levels_body(c, band, levels, fguess, meas=PAIR_MEAS):
     """One transient of `band` with Vctrl stepped through `levels` (10 ps ramps), trap at
     STEPS steps a cycle of the fastest level; each level lasts start (first level only), settle,
     `meas` measured cycles and half a cycle's slack at its guessed frequency fguess(v) (a low
-    guess)."""
+    guess).  Returns the deck body: benches/vco_levels.sp with Vctrl's points and the levels'
+    measures written in."""
     vh = 0.5 * c['vdd']
     bits = [(band >> i) & 1 for i in (3, 2, 1, 0)]
     fmax = max(fguess(v) for v in levels)
@@ -173,29 +154,15 @@ def levels_body(c, band, levels, fguess, meas=PAIR_MEAS):
         ms.append(f"meas tran la{i} when v(out)={vh:.4f} cross=1 td={td:.4e}\n"
                   f"meas tran lb{i} when v(out)={vh:.4f} cross={1 + 2 * meas} td={td:.4e}\n"
                   f"let lf{i} = {meas}/(lb{i}-la{i})\n"
-                    f"echo \"@@ lf{i} $&lf{i}\"\n")
+                  f"echo \"@@ lf{i} $&lf{i}\"\n")
         t += tl
         pts.append(f"{t:.6e} {v:.6f}")
     tstep = 1.0 / (STEPS * fmax)
-    return (f"""* ring + 8 banks + d2s, as the table runs; Vctrl stepped through {len(levels)} levels
-Xring vc b3 b2 b1 b0 p0 n0 p1 n1 p2 n2 p3 n3 vddr vss ring
-Xd2s p3 n3 out vddd vss d2s
-Ctree out vss {{20f*cspread}}
-Cpre  out vss {{1f*cspread}}
-Vddr vddr 0 {{vdd}}
-Vddd vddd 0 {{vdd}}
-Vss vss 0 0
-Vb3 b3 0 {bits[0] * c['vdd']}
-Vb2 b2 0 {bits[1] * c['vdd']}
-Vb1 b1 0 {bits[2] * c['vdd']}
-Vb0 b0 0 {bits[3] * c['vdd']}
-Vc vc 0 pwl({' '.join(pts)})
-Ik vss p0 pulse(0 200u 0 5p 5p 30p 1)
-.options method=trap
-.control
-set num_threads=1
-tran {tstep:.4e} {t:.4e} 0 {tstep:.4e}
-""" + "".join(ms) + ".endc\n")
+    return kspice.fill(LEVELS_SP, nlevels=f"{len(levels)}",
+                       vb3=f"{bits[0] * c['vdd']}", vb2=f"{bits[1] * c['vdd']}",
+                       vb1=f"{bits[2] * c['vdd']}", vb0=f"{bits[3] * c['vdd']}",
+                       pwl=" ".join(pts), tstep=f"{tstep:.4e}", tstop=f"{t:.4e}",
+                       measures="".join(ms).rstrip("\n"))
 
 
 def run_table(c, wd, name, bands, temp=None, temp_factor=1.0, full=True):
@@ -204,7 +171,7 @@ def run_table(c, wd, name, bands, temp=None, temp_factor=1.0, full=True):
     runs = [(f"b{b}", b, temp_factor, full) for b in bands]
     keys = ('lo', 'mid', 'hi') if full else ('mid',)
     expect = [f"f_b{b}_{k}" for b in bands for k in keys]
-    figs = kspice.run(deck_body(c, runs, temp=temp), c, wd, name=name, expect=expect)
+    figs = kspice.run(table_body(c, runs, temp=temp), c, wd, name=name, expect=expect)
     nan = float('nan')
     tab = {b: (figs.get(f"f_b{b}_lo", nan) if full else nan, figs[f"f_b{b}_mid"],
                figs.get(f"f_b{b}_hi", nan) if full else nan) for b in bands}
@@ -338,13 +305,13 @@ def main():
     if min(slopes) <= 0:
         raise BenchError(f"band {b4}: the tuning curve is not monotonic: {fg}")
     v4, k4 = modelrun.osc_solve(SLOPE_GRID, fg, F_4G)
-    figs = kspice.run(deck_body(c, [], check=(b4, v4, F_4G)), c, wd, name='vco_4g',
+    figs = kspice.run(check_body(c, b4, v4, F_4G), c, wd, name='vco_4g',
                       expect=['ck_f', 'ck_duty', 'ck_pr', 'ck_pd'])
     CPU.append(figs['_cpu_s'])
     if abs(figs['ck_f'] / F_4G - 1.0) > 0.005:
         # the curve missed by more than 0.5 %: one step along its local slope
         v4 += (F_4G - figs['ck_f']) / k4
-        figs = kspice.run(deck_body(c, [], check=(b4, v4, F_4G)), c, wd, name='vco_4g_2',
+        figs = kspice.run(check_body(c, b4, v4, F_4G), c, wd, name='vco_4g_2',
                           expect=['ck_f', 'ck_duty', 'ck_pr', 'ck_pd'])
         CPU.append(figs['_cpu_s'])
     pr = kspice.run(levels_body(c, b4, [v4 - PAIR_DV, v4 + PAIR_DV], lambda v: 0.9 * val(v)),
