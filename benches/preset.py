@@ -12,6 +12,10 @@ toggling, mean current over the last 50 ns of 500 ns.
 Figures: tap_lo_v (pre_sel 1), tap_mid_v (8), tap_hi_v (14), taps_in_window (1 when all three
 lie in 0.20 to 0.50 V), step_mv (pre_step at pre_sel 1), settle_cycles (worst of E1 to E3),
 settle_step_cycles (E4), leak_na (pre_en = 0, worst of the three).
+
+Decks: the templates benches/preset_settle.sp and benches/preset_leak.sp, which the script
+fills in (the controls' PWL points at the events, the time step and stop time) and runs
+through kspice; the model bench runs the settle deck too (benches/lib/modelrun.py).
 """
 import pathlib
 import sys
@@ -36,57 +40,38 @@ TMAX = TREF / 20           # the largest step: the reference's edges set the ste
 TE = 20e-12                # ref and control edges
 
 
-def step_src(name, node, t_on, t_off=None, vdd="{vdd}"):
+HERE = pathlib.Path(__file__).resolve().parent
+SETTLE_SP = HERE / "preset_settle.sp"   # the settle deck (settle_body)
+LEAK_SP = HERE / "preset_leak.sp"       # the leak deck (leak_body)
+
+
+def step_src(t_on, t_off=None, vdd="{vdd}"):
+    """PWL points of a control that rises at t_on (and falls at t_off), with TE edges."""
     # a source that rises at 0 has no second point at 0 (a PWL time must increase)
     pts = ("0 0" + (f" {t_on:.6e} 0" if t_on > 0 else "")) + f" {t_on + TE:.6e} {vdd}"
     if t_off is not None:
         pts += f" {t_off:.6e} {vdd} {t_off + TE:.6e} 0"
-    return f"{name} {node} 0 pwl({pts})"
+    return pts
 
 
 def settle_body(win=WIN):
+    """The settle deck's body for windows of `win` seconds: benches/preset_settle.sp filled in."""
     tev, tend = events(win)
-    L = ["Vvdd vdd 0 pwl(0 0 5n {vdd})",
-         "Vref ref 0 pulse(0 {vdd} 2n 20p 20p 1.98n 4n)",
-         "Vben ben 0 pwl(0 0 5n {vdd})",
-         "Xb ben ib0 ib1 ib2 vdd 0 bias",
-         "NLd0 ib0 ib0 0 0 nmos_rvt l=42n nfin=4",
-         "NLd1 ib1 ib1 0 0 nmos_rvt l=42n nfin=4",
-         step_src("Ven", "pre_en", tev[0]),
-         # pre_sel: 8 (1000) from E1, 14 (1110) from E2, 1 (0001) from E3
-         step_src("Vs3", "s3", 0, tev[2]),
-         step_src("Vs2", "s2", tev[1], tev[2]),
-         step_src("Vs1", "s1", tev[1], tev[2]),
-         step_src("Vs0", "s0", tev[2]),
-         step_src("Vst", "pre_step", tev[3]),
-         "Xp vctrl pre_en s3 s2 s1 s0 pre_step ref ib2 vdd 0 preset",
-         "Xf vctrl vdd 0 lpf",
-         "Cw_vctrl vctrl 0 {0.15f*cspread}",
-         ".options method=trap reltol=1e-4 abstol=1e-13",
-         ".control",
-         f"tran {TSTEP:.4e} {tend:.6e} 0 {TMAX:.4e} uic",
-         "linearize v(vctrl)",
-         "wrdata vctrl.txt v(vctrl)",
-         f"meas tran vend find v(vctrl) at={tend - 20e-9:.6e}",
-         'echo "@@ vend $&vend"',
-         ".endc"]
-    return "\n".join(L)
+    return kspice.fill(SETTLE_SP,
+                       pre_en=step_src(tev[0]),
+                       # pre_sel: 8 (1000) from E1, 14 (1110) from E2, 1 (0001) from E3
+                       s3=step_src(0, tev[2]),
+                       s2=step_src(tev[1], tev[2]),
+                       s1=step_src(tev[1], tev[2]),
+                       s0=step_src(tev[2]),
+                       pre_step=step_src(tev[3]),
+                       tstep=f"{TSTEP:.4e}", tstop=f"{tend:.6e}", tmax=f"{TMAX:.4e}",
+                       tmeas=f"{tend - 20e-9:.6e}")
 
 
 def leak_body():
-    L = ["Vvdd vdd 0 pwl(0 0 5n {vdd})",
-         "Vref ref 0 pulse(0 {vdd} 2n 20p 20p 1.98n 4n)",
-         "Iib1 vdd ibx1 5u", "Iib2 vdd ibx2 5u", "Iib3 vdd ibx3 5u"]
-    for k, v in enumerate([0.20, 0.35, 0.50], 1):
-        L += [f"Vc{k} vs{k} 0 {v}", f"Vm{k} vs{k} vc{k} 0",
-              f"Xp{k} vc{k} 0 0 0 0 0 0 ref ibx{k} vdd 0 preset",
-              f".ic v(xp{k}.m)={v} v(xp{k}.c)={v} v(xp{k}.fb)={v}"]
-    L += [".options method=trap reltol=1e-4 abstol=1e-14", ".control",
-          f"tran {TSTEP:.4e} 500n 0 {TMAX:.4e} uic"]
-    for k in (1, 2, 3):
-        L += [f"meas tran il{k} avg i(Vm{k}) from=450n to=500n", f'echo "@@ il{k} $&il{k}"']
-    L.append(".endc")
-    return "\n".join(L)
+    """The leak deck's body: benches/preset_leak.sp filled in."""
+    return kspice.fill(LEAK_SP, tstep=f"{TSTEP:.4e}", tmax=f"{TMAX:.4e}")
 
 
 def cycle_means(path):
