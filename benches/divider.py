@@ -33,6 +33,9 @@ Figures:
                  at 4.0 GHz, N = 16, over VDD
   div_high_ns    div high time at 4.0 GHz, N = 16
 
+Deck: the template benches/divider_count.sp, which the script fills in for each frequency (the
+clock's timing, the time step and stop time, the requests' PWL points) and runs through kspice.
+
 CPU per corner, two runs at once: about 160 s at tt, 180 s at ss, 200 s at ff.
 `--freq F` runs one frequency only (while designing).
 """
@@ -72,6 +75,7 @@ def schedule(tin):
 
 
 def pwl_bit(bit, times, h, vdd_expr="{vdd}"):
+    """The PWL points of request bit `bit` (rq<bit>) stepping through SEQ at `times`."""
     v0 = (SEQ[0] >> bit) & 1
     pts = [f"0 {vdd_expr if v0 else 0}"]
     prev = v0
@@ -81,63 +85,29 @@ def pwl_bit(bit, times, h, vdd_expr="{vdd}"):
             pts.append(f"{t:.10e} {vdd_expr if prev else 0}")
             pts.append(f"{t + 2 * h:.10e} {vdd_expr if v else 0}")
             prev = v
-    return f"Vrq{bit} rq{bit} 0 pwl({' '.join(pts)})"
+    return " ".join(pts)
+
+
+DECK_SP = pathlib.Path(__file__).resolve().parent / "divider_count.sp"
 
 
 def deck(f_ghz, c, tmax=None):
+    """The deck body for one input frequency: benches/divider_count.sp filled in."""
     tin = 1e-9 / f_ghz
     times, tstop = schedule(tin)
     vh = c["vdd"] / 2
     h = min(tin / STEPS, tmax or TMAX[c["name"]])
     # source breakpoints on the step grid (no slivers of a step)
     tr = 2 * h if 2 * h > 10e-12 else h * max(1, round(10e-12 / h))
-    lines = [f"* divider bench, {f_ghz} GHz input",
-             "* supplies ramp up from 0 (uic): the flip-flop loops have no single operating point",
-             f"Vdd vdd 0 pwl(0 0 {10 * h:.10e} {{vdd}})   $ prescaler and divider supply (measured)",
-             f"Vdrv vdrv 0 pwl(0 0 {10 * h:.10e} {{vdd}}) $ driver, load and register supply",
-             f"Vck ck 0 pulse(0 {{vdd}} {20 * h:.10e} {tr:.10e} {tr:.10e} {tin / 2 - tr:.10e} {tin:.10e})",
-             "* two minimum inverters give clkout realistic edges",
-             "Nd1p ckb ck vdrv vdrv pmos_rvt l=21n nfin=2",
-             "Nd1n ckb ck 0 0 nmos_rvt l=21n nfin=2",
-             "Nd2p clkd ckb vdrv vdrv pmos_rvt l=21n nfin=2",
-             "Nd2n clkd ckb 0 0 nmos_rvt l=21n nfin=2",
-             "Cw_ckb ckb 0 {0.15f*cspread}",
-             "Cw_clkd clkd 0 {0.15f*cspread}",
-             "Vamm clkd clkout 0                       $ ammeter: the prescaler's input charge",
-             "Xpsc clkout div modout pout vdd 0 prescaler",
-             "Xdiv pout n4 n3 n2 n1 n0 div vdd 0 divider",
-             "Cw_clkout clkout 0 {0.15f*cspread}",
-             "Cw_div div 0 {0.15f*cspread}",
-             "Cw_modout modout 0 {0.15f*wire_x*cspread}  $ the prescaler's nets: its wire load",
-             "Cw_pout pout 0 {0.15f*wire_x*cspread}",
-             "* the detector's input: one minimum inverter on div",
-             "Nlp divl div vdrv vdrv pmos_rvt l=21n nfin=2",
-             "Nln divl div 0 0 nmos_rvt l=21n nfin=2",
-             "Cw_divl divl 0 {0.15f*cspread}",
-             "* N register: requests rq<4:0> taken on div's rising edge, 5 input cycles later"]
+    regs = {}
     for b in range(5):
-        lines.append(pwl_bit(b, times, h))
-        ic = (SEQ[0] >> b) & 1
-        lines.append(f"Aq{b} rqd{b} divd null null nd{b} null nreg{ic}")
-        lines.append(f"Cw_n{b} n{b} 0 {{0.15f*cspread}}")
-    lines.append("Arq [rq0 rq1 rq2 rq3 rq4 div] [rqd0 rqd1 rqd2 rqd3 rqd4 divd] adcn")
-    lines.append("Anq [nd0 nd1 nd2 nd3 nd4] [n0 n1 n2 n3 n4] dacn")
-    lines.append(f".model adcn adc_bridge(in_low={vh:.4f} in_high={vh:.4f} "
-                 "rise_delay=1e-12 fall_delay=1e-12)")
-    lines.append(".model dacn dac_bridge(out_low=0 out_high={vdd} t_rise=20e-12 t_fall=20e-12)")
-    for ic in (0, 1):
-        lines.append(f".model nreg{ic} d_dff(clk_delay={REG_DELAY * tin:.4e} set_delay=1e-12 "
-                     f"reset_delay=1e-12 ic={ic} rise_delay=1e-12 fall_delay=1e-12)")
-    lines += [".option method=trap",
-              ".save v(div) v(clkout) i(vdd) i(vamm)",
-              f".tran {h:.10e} {tstop:.10e} 0 {h:.10e} uic",
-              ".control",
-              "run",
-              "wrdata wave.txt v(div) v(clkout) i(vdd) i(vamm)",
-              f"meas tran t_div2 when v(div)={vh:.4f} rise=2",
-              "echo \"@@ t_div2 $&t_div2\"",
-              ".endc"]
-    return "\n".join(lines) + "\n", tin, times, tstop
+        regs[f"rq{b}"] = pwl_bit(b, times, h)
+        regs[f"ic{b}"] = f"{(SEQ[0] >> b) & 1}"
+    body = kspice.fill(DECK_SP, f_ghz=f"{f_ghz}", tramp=f"{10 * h:.10e}",
+                       tdelay=f"{20 * h:.10e}", tedge=f"{tr:.10e}", thigh=f"{tin / 2 - tr:.10e}",
+                       tin=f"{tin:.10e}", vh=f"{vh:.4f}", reg_delay=f"{REG_DELAY * tin:.4e}",
+                       tstep=f"{h:.10e}", tstop=f"{tstop:.10e}", **regs)
+    return body, tin, times, tstop
 
 
 def crossings(t, v, level):
