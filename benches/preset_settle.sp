@@ -1,5 +1,6 @@
 * Preset bench, settle deck: the template that benches/preset.py (settle_body) fills in; the
-* model bench runs it too (with a 0 V source into the ib0 load and a measure of ib0 added).
+* model bench runs it too, with a 0 V source into the ib0 load and a measure of ib0 added (it
+* finds the NLd0 line and the linearize line below by their text: keep both as they are).
 * Runs the preset with the loop filter and the bias cell (ib2 feeds the preset) from power-up
 * (supplies ramped from 0, the filter discharged, uic), the reference an ideal 250 MHz square
 * wave with 20 ps edges, through four events one window apart:
