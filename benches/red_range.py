@@ -6,7 +6,9 @@ transistor file is missing; the log names them), vctrl held at 0.35 V by an idea
 current is the pumps' output.  ref is ideal at 250 MHz; div is ideal with its lag on the
 reference swept slowly (STEP per cycle, 250 ps by default: 6.25 % of a cycle, 16 points
 per 2 pi) from 0 past +3 pi (to 1.5 periods) and back to 0, then to -3 pi and back; the trim is
-the power-up code 160 (Icp = 40 uA).
+the power-up code 160 (Icp = 40 uA).  The deck is the template benches/red_range.sp: this
+script fills in only the clocks' PWL points, en's rising edge, red_en's level and the stop time,
+and runs it through kspice.
 
 For each reference cycle the pump current is averaged over one period and compared with
 Icp x s, where s is the mean over the same window of the ideal range-extended detector's state
@@ -37,13 +39,10 @@ import numpy as np  # noqa: E402
 T = redlib.TREF
 STEP = float(os.environ.get("KAVLIN_RED_STEP_PS", "250")) * 1e-12
 PEAK = 1.5 * T
-VCTRL = 0.35
-TRIM = 160
 CELLS = ["red", "pfd", "cp_main", "cp_amp", "cp_aux", "bias"]
-# Largest time step: between the clocks' edges nothing switches (the pumps hold a steady
-# current into the ideal vctrl source), so the step there is bounded only by this; at the edges
-# the step control and the sources' breakpoints set it (a few fs to a few ps).
-TMAX = 100e-12
+# the deck (vctrl at 0.35 V, the trim code, the largest time step of 100 ps and the reasons for
+# them are in it)
+TEMPLATE = pathlib.Path(__file__).resolve().parent / "red_range.sp"
 
 
 def lags(full):
@@ -59,33 +58,16 @@ def lags(full):
 
 
 def deck(c, lag, red_en):
+    """The deck body: the template benches/red_range.sp with this run's numbers and clocks."""
     t0 = 2e-9
     ref = [t0 + i * T for i in range(len(lag) + 1)]
     div = [t0 + i * T + x for i, x in enumerate(lag)]
-    trims = redlib.trim_sources(TRIM)
     tstop = ref[-1]
-    body = f"""
-Vddd vdd 0 {{vdd}}
-Ven en 0 PWL(0 0 {t0 - T / 2 + 0.1e-9:.6e} 0 {t0 - T / 2 + 0.12e-9:.6e} {{vdd}})
-Vre red_en 0 {{{'vdd' if red_en else '0'}}}
-Vbe bias_en 0 {{vdd}}
-Vref ref 0 PWL({redlib.clock_pwl(ref)})
-Vdiv div 0 PWL({redlib.clock_pwl(div)})
-Vct vctrl 0 {VCTRL}
-Vib2 ib2 0 0.35
-{trims}
-{redlib.instances()}
-{redlib.TRAN_OPTIONS}
-.control
-tran 20p {tstop:.6e} 0 {TMAX:.3e}
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata wave.txt v(ref) v(div) v(up) v(up2) v(dn2) i(vct)
-echo "@@ done 1"
-quit
-.endc
-"""
+    body = kspice.fill(TEMPLATE, t_en=f"{t0 - T / 2 + 0.1e-9:.6e}",
+                       t_en_high=f"{t0 - T / 2 + 0.12e-9:.6e}",
+                       red_en_level="vdd" if red_en else "0",
+                       ref_pwl=redlib.clock_pwl(ref), div_pwl=redlib.clock_pwl(div),
+                       tstop=f"{tstop:.6e}")
     return body, ref, div
 
 
