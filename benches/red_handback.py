@@ -5,7 +5,9 @@ RV-10), at one corner.
 Transistor red, pfd, cp_main, cp_amp, cp_aux and bias (each cell's stand-in only while its
 transistor file is missing; the log names them), vctrl held at 0.35 V by an ideal source whose
 current is the pumps' output, trim at the power-up code 160, ideal reference at 250 MHz and an
-ideal divided clock placed edge by edge (the deck of the range-extension bench).
+ideal divided clock placed edge by edge (the deck of the range-extension bench).  The deck is
+the template benches/red_handback.sp: this script fills in only the clocks' and en's PWL points
+and the stop time, and runs it through kspice.
 
 One trial for each hand-back lead d = 0, 5, ..., 120 ps: en low in one reference slot that has
 no clock edge (k = 0, the detector reset; the run starts there, with en low), then the divided
@@ -46,14 +48,11 @@ LEADS = [5e-12 * i for i in range(25)]       # 0 to 120 ps in 5 ps steps
 PATTERN = [0.5, 1.05]                       # lags (T) before the hand-back cycles
 HB_CYCLES = 2                               # cycles at T - d: the hand-back and the race
 EN_LOW = (0.1, 0.35)                        # en low over this part of the en-low slot (T)
-# Largest time step: between the clocks' edges nothing switches (the pumps hold a steady
-# current into the ideal vctrl source; the en-low slot has no edge), so the step there is
-# bounded only by this; at the edges the step control and the sources' breakpoints set it.
-TMAX = 100e-12
-VCTRL = 0.35
-TRIM = 160
 CELLS = ["red", "pfd", "cp_main", "cp_amp", "cp_aux", "bias"]
 TRIAL = 1 + len(PATTERN) + HB_CYCLES        # reference cycles a trial (the first with en low)
+# the deck (vctrl at 0.35 V, the trim code, the largest time step of 100 ps and the reasons for
+# them are in it)
+TEMPLATE = pathlib.Path(__file__).resolve().parent / "red_handback.sp"
 
 
 def plan(sign):
@@ -86,34 +85,15 @@ def plan(sign):
 
 
 def deck(c, ref, div, en, div_high=T / 2):
-    trims = redlib.trim_sources(TRIM)
+    """The deck body: the template benches/red_handback.sp with this run's clocks and en."""
     # the en-low cycle has no reference or divided edge (its slot stays low)
     ref_on = [r for r, x in zip(ref, div) if x is not None]
     div_on = sorted(x for x in div if x is not None)
     tstop = ref[-1] + T
-    body = f"""
-Vddd vdd 0 {{vdd}}
-Ven en 0 PWL({redlib.level_pwl(en, 0)})
-Vre red_en 0 {{vdd}}
-Vbe bias_en 0 {{vdd}}
-Vref ref 0 PWL({redlib.clock_pwl(ref_on)})
-Vdiv div 0 PWL({redlib.clock_pwl(div_on, high=div_high)})
-Vct vctrl 0 {VCTRL}
-Vib2 ib2 0 0.35
-{trims}
-{redlib.instances()}
-{redlib.TRAN_OPTIONS}
-.control
-tran 20p {tstop:.6e} 0 {TMAX:.3e}
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata wave.txt v(ref) v(div) v(up) v(up2) v(dn2) i(vct)
-echo "@@ done 1"
-quit
-.endc
-"""
-    return body
+    return kspice.fill(TEMPLATE, en_pwl=redlib.level_pwl(en, 0),
+                       ref_pwl=redlib.clock_pwl(ref_on),
+                       div_pwl=redlib.clock_pwl(div_on, high=div_high),
+                       tstop=f"{tstop:.6e}")
 
 
 def analyse(c, w, ref, div, trials):
