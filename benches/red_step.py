@@ -4,7 +4,9 @@ and off, at every corner.
 
 Transistor red, pfd, cp_main, cp_amp, cp_aux, lpf and bias (each cell's stand-in only while its
 transistor file is missing; the log names them) closed through a behavioural oscillator and
-divider in this deck (B-sources, never in spice/):
+divider in this deck (B-sources, never in spice/; the deck is the template benches/red_step.sp,
+in which this script fills in only the numbers it found, the clocks' PWL points and the filter's
+nodes to start at v0, and runs it through kspice):
   oscillator phase x (output cycles, beyond f0 t) integrates Kvco (vctrl - v0), saturating
       0.1 V from v0 (0.1 V tanh((vctrl - v0) / 0.1 V)):
       C = 1 pF, I = 0.1 pF x Kvco (vctrl - v0), so v(nx) = x / 10 (in output cycles, the
@@ -55,7 +57,6 @@ import numpy as np  # noqa: E402
 
 T = redlib.TREF
 N = 16
-F0 = 4.0e9
 KVCO = None             # measured at the bench's corner in main() (RV-6)
 V0 = None
 # Lengths in reference cycles.  Before the step the loop is placed at lock and the phase error
@@ -73,58 +74,28 @@ TMAX_PS_ON = float(os.environ.get("KAVLIN_STEP_TMAX_PS_ON", "5"))   # red_en = 1
 T_RED_EN = 0.5e-9        # red_en rises here in the red-on run, with en still low
 STEP_CYC = 1.5           # 3 pi
 STEP_LEN = 3             # over three reference periods
-TRIM = 160
 CELLS = ["red", "pfd", "cp_main", "cp_amp", "cp_aux", "lpf", "bias"]
 T0 = 1e-9                # first rising reference edge
+# the deck (the oscillator and divider, the trim code, the breakpoint clock and the reasons for
+# them are in it; f0 = 4.0 GHz is written there)
+TEMPLATE = pathlib.Path(__file__).resolve().parent / "red_step.sp"
 
 
 def deck(red_en, lpf_nodes, cycles):
-    trims = redlib.trim_sources(TRIM)
-    ts = T0 + STEP_AT * T - T / 2
-    fdev = STEP_CYC / (STEP_LEN * T)
+    """The deck body: the template benches/red_step.sp with this run's numbers, clocks and the
+    filter's nodes to start at v0."""
     tstop = T0 + cycles * T
     ics = " ".join(f"v({n})={V0}" for n in ["vctrl"] + lpf_nodes)
-    # red_en is low at the operating point and rises at T_RED_EN, while en is still low (k held
-    # at 0): the operating point is the red-off run's (with red_en high from the start it failed
-    # at ff, design review RV-5; note on it), and setting red_en before CLOSE is a sequence the
-    # logic has (the register written while the loop is open)
+    # red_en is low at the operating point and rises at T_RED_EN, while en is still low (the
+    # template says why)
     red_en_src = (f"PWL(0 0 {T_RED_EN:.4e} 0 {T_RED_EN + 20e-12:.4e} {{vdd}})" if red_en else "0")
-    return f"""
-Vddd vdd 0 {{vdd}}
-Ven en 0 PWL(0 0 {T0 + T / 2 + 0.1e-9:.6e} 0 {T0 + T / 2 + 0.12e-9:.6e} {{vdd}})
-Vre red_en 0 {red_en_src}
-Vbe bias_en 0 {{vdd}}
-Vib2 ib2 0 0.35
-{trims}
-* time-step breakpoints every quarter reference period (the B-source clocks below have none;
-* without them the step runs into an edge and stalls)
-Vbrk brk 0 PULSE(0 1 {T0 - 0.02e-9:.6e} 20p 20p {T / 8 - 20e-12:.6e} {T / 4:.6e})
-Rbrk brk 0 1k
-* reference: ideal clock whose edges follow its own phase integrator p (reference cycles),
-* a frequency offset of STEP_CYC / (STEP_LEN T) for STEP_LEN periods, integrated in ref_edges()
-Vref ref 0 PWL({redlib.clock_pwl(ref_edges())})
-Vp np 0 PWL({phase_pwl()})
-* oscillator: phase x/10 (output cycles beyond f0 t) integrates Kvco (vctrl - v0); ideal /16
-* (off during the operating point, time = 0: nx has no DC path but the 10 GOhm shunt, and at ff
-* the operating point failed on it; on within the first ps). The gain saturates 0.1 V from v0
-* (tanh: within 0.3 % of the slope for 10 mV), about +-20 % of f0 as a ring's range does, so a
-* loop that runs away (a broken pump) ends at a bounded frequency instead of stalling the step
-Bx 0 nx I = 1e-13*{KVCO:.6e}*0.1*tanh((v(vctrl)-{V0})/0.1)*min(time*1e12, 1)
-Cx nx 0 1e-12
-Bdiv div 0 V = {{vdd}}*0.5*(1+tanh(50*sin(2*pi*({F0:.6e}*(time-{T0}) + 10*v(nx))/{N})))
-{redlib.instances(lpf=True, clock_wire=True)}
-.ic {ics} v(nx)=0
-{redlib.TRAN_OPTIONS}
-.control
-tran 5p {tstop:.6e} 0 {TMAX_PS_ON if red_en else TMAX_PS:g}p
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata wave.txt v(ref) v(div) v(np) v(nx) v(vctrl) v(up2) v(dn2)
-echo "@@ done 1"
-quit
-.endc
-"""
+    return kspice.fill(TEMPLATE, t_en=f"{T0 + T / 2 + 0.1e-9:.6e}",
+                       t_en_high=f"{T0 + T / 2 + 0.12e-9:.6e}", red_en_source=red_en_src,
+                       brk_delay=f"{T0 - 0.02e-9:.6e}", brk_width=f"{T / 8 - 20e-12:.6e}",
+                       brk_period=f"{T / 4:.6e}", ref_pwl=redlib.clock_pwl(ref_edges()),
+                       p_pwl=phase_pwl(), kvco=f"{KVCO:.6e}", v0=f"{V0}", t0=f"{T0}", n=f"{N}",
+                       ic_nodes=ics, tstop=f"{tstop:.6e}",
+                       tmax_ps=f"{TMAX_PS_ON if red_en else TMAX_PS:g}")
 
 
 def ref_phase(t):
