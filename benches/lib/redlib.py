@@ -1,6 +1,9 @@
 """Helpers shared by the detector benches (detector, red_range, red_step, red_handback): cell
 choice, the detector-and-pump instance block, ideal clock sources with edges at given times, and
-waveform edges."""
+waveform edges.  red_range, red_step and red_handback keep their decks as templates
+(benches/red_range.sp, red_step.sp, red_handback.sp) with the instance block, the trim sources
+and the transient options written out in them: a change to instances(), trim_sources() or
+TRAN_OPTIONS here is to be made in those templates too."""
 import pathlib
 import numpy as np
 import kspice
