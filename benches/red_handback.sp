@@ -3,15 +3,16 @@
 * extension on, on an ideal 250 MHz reference and an ideal divided clock placed edge by edge for
 * the hand-back trials (one en-low slot, then the 0.5 T and 1.05 T lags and two cycles at T - d,
 * for each lead d), vctrl held at 0.35 V by an ideal source whose current is the pumps' output,
-* and writes the waveforms the script reads (wave.txt). The script fills in:
-*   <<en_pwl>>    en's PWL points (20 ps edges): low from the start to part way into the first
-*                 trial's first slot, then low over part of each later trial's first slot (a
-*                 slot with no clock edge), high for the rest of each trial
-*   <<ref_pwl>>   the reference's PWL points: a 20 ps edge at every reference edge but the
-*                 en-low slots', each pulse half a period wide
-*   <<div_pwl>>   the divided clock's PWL points: a 20 ps edge at each divided edge, each pulse
-*                 T/2 wide (T/4 in the mirror run, whose edges come 0.45 T apart)
-*   <<tstop>>     one reference period after the last reference slot (s)
+* and writes the waveforms the script reads (wave.txt). The script fills in these placeholders
+* (each written below as its name in double angle brackets):
+*   en_pwl     en's PWL points (20 ps edges): low from the start to part way into the first
+*              trial's first slot, then low over part of each later trial's first slot (a slot
+*              with no clock edge), high for the rest of each trial
+*   ref_pwl    the reference's PWL points: a 20 ps edge at every reference edge but the en-low
+*              slots', each pulse half a period wide
+*   div_pwl    the divided clock's PWL points: a 20 ps edge at each divided edge, each pulse
+*              T/2 wide (T/4 in the mirror run, whose edges come 0.45 T apart)
+*   tstop      one reference period after the last reference slot (s)
 * kspice puts the corner header (models, .temp, vdd, rspread, cspread, wire load) and the cells
 * in front.
 

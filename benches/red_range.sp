@@ -2,14 +2,15 @@
 * It runs the transistor detector and pumps (red, pfd, cp_main, cp_amp, cp_aux, bias) on an ideal
 * 250 MHz reference and an ideal divided clock whose lag on the reference the script sweeps slowly,
 * vctrl held at 0.35 V by an ideal source whose current is the pumps' output, and writes the
-* waveforms the script reads (wave.txt). The script fills in:
-*   <<t_en>>, <<t_en_high>>  start and end of en's rising edge, half a reference period before
-*                            the first reference edge (s)
-*   <<red_en_level>>         red_en's level: vdd (range extension on) or 0 (off)
-*   <<ref_pwl>>              the reference's PWL points: a 20 ps edge at every reference period
-*   <<div_pwl>>              the divided clock's PWL points: each reference edge plus that
-*                            cycle's lag (four cycles at 0 first, where the path delay is read)
-*   <<tstop>>                the last reference edge (s)
+* waveforms the script reads (wave.txt). The script fills in these placeholders (each written
+* below as its name in double angle brackets):
+*   t_en, t_en_high  start and end of en's rising edge (20 ps): 0.1 ns after the time half a
+*                    period before the first reference edge, which is the run's start (s)
+*   red_en_level     red_en's level: vdd (range extension on) or 0 (off)
+*   ref_pwl          the reference's PWL points: a 20 ps edge every reference period
+*   div_pwl          the divided clock's PWL points: each reference edge plus that cycle's lag
+*                    (four cycles at 0 first, where the path delay is read)
+*   tstop            the last reference edge (s)
 * kspice puts the corner header (models, .temp, vdd, rspread, cspread, wire load) and the cells
 * in front.
 

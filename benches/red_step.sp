@@ -1,29 +1,30 @@
-* Phase-step bench deck (bench red_step, design review DR-5): the template that benches/red_step.py
-* fills in. It runs the transistor detector, pumps and loop filter (red, pfd, cp_main, cp_amp,
-* cp_aux, lpf, bias) closed through a behavioural oscillator and divide-by-16 (B-sources, in this
-* deck only), starting at lock, and steps the ideal reference's phase by 3 pi over three reference
-* periods; it writes the waveforms the script reads (wave.txt). The script fills in:
-*   <<t_en>>, <<t_en_high>>    start and end of en's rising edge, half a reference period after
-*                              the first rising reference edge (s)
-*   <<red_en_source>>          red_en's source: a PWL rising at 0.5 ns (20 ps edge), while en
-*                              is still low (range extension on), or 0 (off)
-*   <<brk_delay>>, <<brk_width>>, <<brk_period>>
-*                              the breakpoint pulse: 20 ps before the first reference edge, high
-*                              for T/8, every T/4 (s)
-*   <<ref_pwl>>                the reference's PWL points (20 ps edges, each pulse half a period
-*                              wide) up to the red-on run's length, the edges of its phase p
-*   <<p_pwl>>                  p (reference cycles) as PWL points: 0, rising to 1.5 over the
-*                              three step periods, then held
-*   <<kvco>>, <<v0>>           the transistor oscillator's gain (Hz/V) and 4.0 GHz point (V) at
-*                              this corner, from the script's oscillator search (RV-6)
-*   <<t0>>                     the first rising reference edge (s), where the divided clock's
-*                              phase starts (a rising edge there with x = 0)
-*   <<n>>                      the division ratio
-*   <<ic_nodes>>               v(node)=v0 for vctrl and every capacitor node inside lpf (the loop
-*                              starts locked)
-*   <<tstop>>                  the run's end: 90 reference periods (red on) or 38 (off) after
-*                              t0, by default
-*   <<tmax_ps>>                the largest time step (ps): 5 red on, 10 red off, by default
+* Phase-step bench deck (bench red_step, design review DR-5): the template that
+* benches/red_step.py fills in. It runs the transistor detector, pumps and loop filter (red, pfd,
+* cp_main, cp_amp, cp_aux, lpf, bias) closed through a behavioural oscillator and divide-by-16
+* (B-sources, in this deck only), starting at lock, and steps the ideal reference's phase by
+* 3 pi over three reference periods; it writes the waveforms the script reads (wave.txt). The
+* script fills in these placeholders (each written below as its name in double angle brackets):
+*   t_en, t_en_high      start and end of en's rising edge (20 ps), 0.1 ns after the first
+*                        falling reference edge starts (the pumps enabled there) (s)
+*   red_en_source        red_en's source: a PWL rising at 0.5 ns (20 ps edge), while en is still
+*                        low (range extension on), or 0 (off)
+*   brk_delay, brk_width, brk_period
+*                        the breakpoint pulse: 20 ps before the first reference edge, high for
+*                        T/8, every T/4 (s)
+*   ref_pwl              the reference's PWL points (20 ps edges, each pulse half a period wide)
+*                        up to the red-on run's length, at the edges of its phase p
+*   p_pwl                p (reference cycles) as PWL points: 0, rising to 1.5 over the three
+*                        step periods, then held
+*   kvco, v0             the transistor oscillator's gain (Hz/V) and 4.0 GHz point (V) at this
+*                        corner, from the script's oscillator search (RV-6)
+*   t0                   the first rising reference edge (s), where the divided clock's phase
+*                        starts (a rising edge there with x = 0)
+*   n                    the division ratio
+*   ic_nodes             v(node)=v0 for vctrl and every capacitor node inside lpf (the loop
+*                        starts locked)
+*   tstop                the run's end: 90 reference periods (red on) or 38 (off) after t0, by
+*                        default
+*   tmax_ps              the largest time step (ps): 5 red on, 10 red off, by default
 * kspice puts the corner header (models, .temp, vdd, rspread, cspread, wire load) and the cells
 * in front.
 
@@ -31,8 +32,8 @@ Vddd vdd 0 {vdd}
 Ven en 0 PWL(0 0 <<t_en>> 0 <<t_en_high>> {vdd})
 * red_en is low at the operating point and, in the red-on run, rises while en is still low (k held
 * at 0): the operating point is the red-off run's (with red_en high from the start it failed at
-* ff, design review RV-5; note on red_step's operating point at ff), and setting red_en before CLOSE is a sequence the logic has (the
-* register written while the loop is open)
+* ff, design review RV-5; note on red_step's operating point at ff), and setting red_en before
+* CLOSE is a sequence the logic has (the register written while the loop is open)
 Vre red_en 0 <<red_en_source>>
 Vbe bias_en 0 {vdd}
 Vib2 ib2 0 0.35
@@ -100,9 +101,9 @@ Cw_vbnc vbnc 0 {0.15f*cspread}
 * -40 C)
 .option method=trap chgtol=1e-18 rshunt=1e10
 .control
-* Largest time step 5 ps (red on) or 10 ps (red off) by default: the closed B-source divider stalled the
-* step at 20 and 40 ps, and the red-on run at ff at 10 ps (notes on the step bench's convergence
-* and on red_step at ff; ngspice has one largest step for a whole run)
+* Largest time step 5 ps (red on) or 10 ps (red off) by default: the closed B-source divider
+* stalled the step at 20 and 40 ps, and the red-on run at ff at 10 ps (notes on the step bench's
+* convergence and on red_step at ff; ngspice has one largest step for a whole run)
 tran 5p <<tstop>> 0 <<tmax_ps>>p
 set wr_singlescale
 set wr_vecnames
