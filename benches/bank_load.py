@@ -7,6 +7,9 @@ taken in the sixth cycle.  From the loads and the ring's own node capacitance (a
 that each band change would give.  The bank's capacitors are graded from these
 loads.
 
+Deck template benches/bank_load.sp: this script fills in only the control lines of each band
+(its bits, its period, the transient and the measure) and runs it through kspice.
+
     python3 benches/bank_load.py --corner tt
 """
 import pathlib
@@ -20,26 +23,13 @@ C_RING = 12.4e-15            # ring node's own load at tt, from the band table f
 F_TOP = 5.6e9                # band 15 at 0.50 VDD, tt
 RATIO = 3.44 ** (1 / 15)     # planned step between bands
 SPEED = {'tt': 1.0, 'ss': 0.68, 'ff': 1.3}   # band frequency against tt
+TEMPLATE = pathlib.Path(__file__).resolve().parent / 'bank_load.sp'   # the deck this script fills in
 
 
 def main():
     cname, c = kspice.corner_from_args()
     wd = kspice.workdir('bank_load' if kspice.os.environ.get('SIGNOFF_DIR') else f'bank_load/{cname}')
-    L = ["""Xb node b3 b2 b1 b0 vdd vss bank
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-.param k3=0 k2=0 k1=0 k0=0 per=1n
-Vb3 b3 0 {k3*vdd}
-Vb2 b2 0 {k2*vdd}
-Vb1 b1 0 {k1*vdd}
-Vb0 b0 0 {k0*vdd}
-* a sine centred on VDD/2: from the operating point the bottom plates start at their
-* steady level (the bleeders' R C is far longer than the run)
-Vn node 0 sin({0.5*vdd} {0.5*vdd} {1/per})
-.options method=trap
-.control
-set num_threads=1
-"""]
+    L = []
     for b in range(16):
         T = 1.0 / (SPEED[c['process']] * F_TOP * RATIO ** -(15 - b))
         bits = [(b >> i) & 1 for i in (3, 2, 1, 0)]
@@ -48,8 +38,8 @@ set num_threads=1
                  f"tran {T / 200:.4e} {7 * T:.4e} 0 {T / 200:.4e}\n"
                  f"meas tran q{b} integ i(vn) from={5.75 * T:.4e} to={6.25 * T:.4e}\n"
                  f"let c{b} = -q{b}/{c['vdd']}\necho \"@@ c{b} $&c{b}\"\n")
-    L.append(".endc\n")
-    figs = kspice.run("".join(L), c, wd, name='bank_load', cells=['bank'], parents=[],
+    body = kspice.fill(TEMPLATE, bands="".join(L).rstrip("\n"))
+    figs = kspice.run(body, c, wd, name='bank_load', cells=['bank'], parents=[],
                       expect=[f'c{b}' for b in range(16)])
     load = [figs[f'c{b}'] for b in range(16)]
     c0 = C_RING * c['cspread']
