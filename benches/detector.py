@@ -2,6 +2,10 @@
 """Bench `detector`: block checks of the transistor detector (pfd) and range-extension
 detector (red) together, with ideal reference and divided clocks (20 ps edges) at one corner.
 
+The two decks are templates beside this script, benches/detector_main.sp and
+benches/detector_seeds.sp: the script fills in the clocks' and levels' PWL points, the stop
+time, the seeds' cell copies and instances and the waves to write, and runs them.
+
 Deck "main", one transient in segments (reference period 4 ns):
   A  en = 0, ref and div toggling with div 1 ns late: up, dn, up2, dn2 must stay low (DR-4);
   B  en = 1 (raised on a falling reference edge), div on ref: the reset pulse (overlap of UP
@@ -55,6 +59,9 @@ START = STEP             # the k sweeps start one step from 0 (a jump of the lag
 SIGMA_VT = 0.010         # V: threshold offset sigma per transistor instance (specification)
 SEEDS = list(range(1, 31))
 SKEW_MAX = 2e-12         # up/upb and dn/dnb crossing skew allowed
+HERE = pathlib.Path(__file__).resolve().parent
+MAIN_TEMPLATE = HERE / "detector_main.sp"     # the deck templates this script fills in
+SEEDS_TEMPLATE = HERE / "detector_seeds.sp"
 
 
 def ramp():
@@ -107,9 +114,7 @@ def seed_match(c, wd):
     # en rises on the falling reference edge after the first (the operating point with en = 1
     # and the clocks low leaves the flip-flops' dynamic nodes undetermined)
     en = redlib.level_pwl([(ref[0] + T / 2 + 0.1e-9, 1)], 0)
-    L = ["Vddd vdd 0 {vdd}", f"Ven en 0 PWL({en})", "Vre red_en 0 {vdd}",
-         f"Vref ref 0 PWL({redlib.clock_pwl(ref)})", f"Vdiv div 0 PWL({redlib.clock_pwl(ref)})",
-         "Cw_ref ref 0 {0.15f*cspread}", "Cw_div div 0 {0.15f*cspread}", cells]
+    L = []
     vec = []
     for sd in SEEDS:
         L.append(f"Xr{sd} ref div u{sd} d{sd} en red_en rm{sd} dm{sd} a{sd} b{sd} vdd 0 red_s{sd}")
@@ -120,15 +125,14 @@ def seed_match(c, wd):
             L.append(f"C{n}{sd} {n}{sd} 0 {{0.15f*cspread}}")
         vec += [f"v(rm{sd})", f"v(dm{sd})"]
     tstop = ref[-1] + 0.25 * T
-    L += [redlib.TRAN_OPTIONS, ".control", f"tran 5p {tstop:.6e} 0 20p", "set wr_singlescale",
-          "set wr_vecnames", "option numdgt=12", f"wrdata seeds.txt v(ref) v(div) {' '.join(vec)}",
-          'echo "@@ done 1"', "quit", ".endc"]
+    body = kspice.fill(SEEDS_TEMPLATE, en_pwl=en, clock_pwl=redlib.clock_pwl(ref), cells=cells,
+                       seeds="\n".join(L), tstop=f"{tstop:.6e}", vectors=" ".join(vec))
     # the seeded copies come in the body; the deck holds no other cell. Its operating point
     # (30 copies, -40 C at ff) may pass through a singular-matrix warning in gmin stepping
     # before the transient operating point converges: tolerated, the edges must all exist.
     import resource
     r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    pump.run_deck("\n".join(L), c, wd, "detector_seeds", "", expect=["done"],
+    pump.run_deck(body, c, wd, "detector_seeds", "", expect=["done"],
                   tolerate=r"^Warning: singular matrix")
     r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     f = {"_cpu_s": (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)}
@@ -173,32 +177,10 @@ def main():
     print(f"# detector ({name}): stand-ins {behav if behav else 'none'}; transistor red and pfd")
     vec = ["v(ref)", "v(div)", "v(refm)", "v(divm)", "v(up)", "v(upb)", "v(dn)", "v(dnb)",
            "v(up2)", "v(dn2)", "i(vddd)"]
-    trims = redlib.trim_sources(160)
-    body = f"""
-Vddd vdd 0 {{vdd}}
-Ven en 0 PWL({redlib.level_pwl(en_changes, 0)})
-Vre red_en 0 PWL({redlib.level_pwl(re_changes, 1)})
-Vref ref 0 PWL({redlib.clock_pwl(ref)})
-Vdiv div 0 PWL({redlib.clock_pwl(div)})
-* real load (RV-11): cp_main with cp_amp on dump, cp_aux, on their own supply (power_uw is the
-* detectors' alone), ib from ideal sources, vctrl on an ideal source, code 160
-Vddp vddp 0 {{vdd}}
-Vvc vctrl 0 0.35
-Iib0 vddp ibm 5u
-Iib1 vddp iba 5u
-{trims}
-{redlib.instances(bias=False, pump_vdd="vddp", ib=("ibm", "iba"))}
-{redlib.TRAN_OPTIONS}
-.control
-tran 5p {tstop:.6e} 0 20p
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata wave.txt {' '.join(vec)}
-echo "@@ done 1"
-quit
-.endc
-"""
+    body = "\n" + kspice.fill(MAIN_TEMPLATE, en_pwl=redlib.level_pwl(en_changes, 0),
+                              red_en_pwl=redlib.level_pwl(re_changes, 1),
+                              ref_pwl=redlib.clock_pwl(ref), div_pwl=redlib.clock_pwl(div),
+                              tstop=f"{tstop:.6e}", vectors=" ".join(vec))
     f = kspice.run(body, c, wd, name=f"detector_{name}", cells=["red", "pfd", "cp_main", "cp_amp", "cp_aux"], behav=behav,
                    expect=["done"])
     w = redlib.read_wave(wd / "wave.txt", [v.replace("v(", "").replace("i(", "i_").rstrip(")")
