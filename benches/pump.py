@@ -2,7 +2,13 @@
 """Bench `pump`: the detector-and-pump loop under mismatch, at one corner (specification rows
 static_phase_error and reference_spur; design review DR-8, DR-10, RV-4, RV-6, RV-7, RV-13).
 
-Circuit (one ngspice deck per run, blocks from the cell netlist): the transistor red, pfd,
+Decks: one ngspice deck per run, each kind a template beside this script (benches/pump_osc.sp,
+pump_dc.sp, pump_open.sp, pump_loop.sp) that this script fills in with the numbers it found
+(v0, Kvco, the start, the attempt's step, hold and gmin) and its generated blocks (the settling
+test's control lines, the sweeps' and the draws' echo lines), run through kspice's header with
+the seed's cell netlist.
+
+Circuit (blocks from the cell netlist): the transistor red, pfd,
 cp_main (trim at the power-up code 160), cp_amp, cp_aux, lpf, bias (bias_en = 1; ib0, ib1,
 ib2 to cp_main, cp_amp, preset) and the DISABLED preset (pre_en = 0, pre_sel = 8, pre_step = 0,
 its switched capacitor clocked by ref: its leak is on vctrl), red_en = 1, closed through
@@ -38,7 +44,7 @@ Per seed, three ngspice runs (at most two ngspice processes at once, one thread 
         3 (en rises before cycle 1; with nothing moving, each cycle after it repeats the one
         before) gives the predicted locked offset e_pred = -Q / Iup(v0). It only places the start.
   loop: the closed loop started at its predicted lock (vctrl held at v0 through a 10 kOhm
-        switch for the operating point (30 and 3 kOhm in the retries), its source raised by
+        switch for the operating point (30 kOhm in one retry), its source raised by
         the dc run's static leak times that resistance, and released at 0.1 ns, so the filter's capacitors start at v0;
         the divider's edges e_pred after the reference's; the preset's step network at vctrl by
         .ic as in the loop bench; en raised on a falling reference edge), then 32 settling
@@ -125,7 +131,7 @@ T = redlib.TREF
 FREF = 1 / T
 N = 16
 F0 = N * FREF
-TRIM = 160
+TRIM = 160                   # the code the deck templates' trim sources set (printed)
 T0 = 1e-9                    # first rising reference edge starts here
 SIGMA_VT = 0.010             # V: threshold offset sigma per transistor instance (specification)
 SEEDS = list(range(1, 31))
@@ -139,6 +145,12 @@ LOOP_CELLS = MIX_CELLS + ["lpf"]
 CHECK_DEVS = ["xpfd.nup1", "xpfd.ndn1", "xcp.npu1", "xcp.nn1", "xamp.nmn1", "xred.ngp1"]
 CPU = {}                     # CPU seconds of each ngspice run, by its folder
 VSWEEP = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50]
+HERE = pathlib.Path(__file__).resolve().parent
+# the deck templates this script fills in, one a deck kind (read once: every run uses the same)
+OSC_TEMPLATE = (HERE / "pump_osc.sp").read_text()
+DC_TEMPLATE = (HERE / "pump_dc.sp").read_text()
+OPEN_TEMPLATE = (HERE / "pump_open.sp").read_text()
+LOOP_TEMPLATE = (HERE / "pump_loop.sp").read_text()
 
 
 # ---------------------------------------------------------------- runner with own netlist
@@ -231,25 +243,9 @@ def inst_key(dev):
 
 # ---------------------------------------------------------------- oscillator search (RV-6)
 def osc_body(band, v):
-    lv = "\n".join(f"Vband{i} band{i} {'vdd' if (band >> i) & 1 else '0'} 0" for i in range(4))
-    return f"""{lv}
-Vdd vdd 0 {{vdd}}
-Vct vctrl 0 {v:.6f}
-Xring vctrl band3 band2 band1 band0 p0 n0 p1 n1 p2 n2 p3 n3 vdd 0 ring
-Xd2s p3 n3 out vdd 0 d2s
-Cload out 0 21f
-Ik 0 p0 PULSE(0 200u 0p 5p 5p 30p 1)
-.option method=gear rshunt=1e10
-.control
-tran 5p 4n 0 5p
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata osc.txt v(out)
-echo "@@ done 1"
-quit
-.endc
-"""
+    """The osc deck (benches/pump_osc.sp) for `band` at vctrl v."""
+    bits = {f"band{i}": ("vdd" if (band >> i) & 1 else "0") for i in range(4)}
+    return kspice.fill(OSC_TEMPLATE, vctrl=f"{v:.6f}", **bits)
 
 
 def osc_freq(c, wd, band, v, tag, netlist):
@@ -306,66 +302,14 @@ def search(c, wd, netlist):
 
 
 # ---------------------------------------------------------------- decks
-def loop_common(c, v0, kvco, x_expr, op_hold=True):
-    vdd = c["vdd"]
-    trims = "\n".join(f"Vtr{i} trim{i} 0 {{{'vdd' if (TRIM >> i) & 1 else '0'}}}"
-                      for i in range(8))
-    # the loop run holds the divider at 0 for the operating point (it is low there anyway: the
-    # divided phase is a quarter cycle from an edge), where its steep function of nx stops the
-    # operating point at ff; in the open run (x constant) the same factor stops it instead
-    hold_note = ("; held at 0 for the operating point, where\n* its steep function of nx "
-                 "stops the gmin and source stepping at ff") if op_hold else ""
-    hold_expr = "*u(time-1e-13)" if op_hold else ""
-    return f"""
-Vddd vdd 0 {{vdd}}
-Ven en 0 PWL(0 0 {T0 + T / 2 + 0.1e-9:.6e} 0 {T0 + T / 2 + 0.12e-9:.6e} {{vdd}})
-Vre red_en 0 {{vdd}}
-Vbe bias_en 0 {{vdd}}
-Vpe pre_en 0 0
-Vps3 pre_sel3 0 {{vdd}}
-Vps2 pre_sel2 0 0
-Vps1 pre_sel1 0 0
-Vps0 pre_sel0 0 0
-Vpst pre_step 0 0
-{trims}
-* time-step breakpoints 50 ps before each rising and falling reference edge: the divider's
-* edges lie near the reference's and have no breakpoints of their own (without these the step
-* runs into a divider edge from 200 ps and stalls). Its 1 ps edges restart the step from about
-* 0.1 ps there, so the step reaches the edges growing from below (a triangle with single corners
-* 50 ps before the edges, 16 % fewer time points at tt, stalled at ff at a reference edge:
-* note on the pump bench's cost)
-Vbrk brk 0 PULSE(0 1 {T0 - 50e-12:.6e} 1p 1p {T / 2 - 1e-12:.6e} {T:.6e})
-Rbrk brk 0 1k
-Vref ref 0 PULSE(0 {{vdd}} {T0:.6e} 20p 20p {T / 2 - 20e-12:.6e} {T:.6e})
-* ideal divide-by-16 of the oscillator's phase{hold_note}
-Bdiv div 0 V = {{vdd}}*0.5*(1+tanh(50*sin(2*pi*({F0:.6e}*(time-{T0}) + {x_expr})/{N}))){hold_expr}
-Xbias bias_en ib0 ib1 ib2 vdd 0 bias
-Xred ref div up dn en red_en refm divm up2 dn2 vdd 0 red
-Xpfd refm divm en up upb dn dnb vdd 0 pfd
-Xcp up upb dn dnb trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 ib0 vctrl dump vbpc vbnc vdd 0 cp_main
-Xamp vctrl dump ib1 vdd 0 cp_amp
-Xaux up2 dn2 vbpc vbnc vctrl vdd 0 cp_aux
-Xpre vctrl pre_en pre_sel3 pre_sel2 pre_sel1 pre_sel0 pre_step ref ib2 vdd 0 preset
-* wire load on the nets between blocks
-Cw_ref ref 0 {{0.15f*cspread}}
-Cw_div div 0 {{0.15f*cspread}}
-Cw_refm refm 0 {{0.15f*cspread}}
-Cw_divm divm 0 {{0.15f*cspread}}
-Cw_up up 0 {{0.15f*cspread}}
-Cw_upb upb 0 {{0.15f*cspread}}
-Cw_dn dn 0 {{0.15f*cspread}}
-Cw_dnb dnb 0 {{0.15f*cspread}}
-Cw_up2 up2 0 {{0.15f*cspread}}
-Cw_dn2 dn2 0 {{0.15f*cspread}}
-Cw_vctrl vctrl 0 {{0.15f*cspread}}
-Cw_ib0 ib0 0 {{0.15f*cspread}}
-Cw_ib1 ib1 0 {{0.15f*cspread}}
-Cw_ib2 ib2 0 {{0.15f*cspread}}
-Cw_dump dump 0 {{0.15f*cspread}}
-Cw_vbpc vbpc 0 {{0.15f*cspread}}
-Cw_vbnc vbnc 0 {{0.15f*cspread}}
-{redlib.TRAN_OPTIONS} {{GMIN}} {os.environ.get("KAVLIN_PUMP_OPTIONS", "")}
-"""
+def loop_common(gmin):
+    """The values the open and loop decks share (the sources, the reference, the divider's
+    F0, T0 and N, the options line)."""
+    return dict(en_from=f"{T0 + T / 2 + 0.1e-9:.6e}", en_to=f"{T0 + T / 2 + 0.12e-9:.6e}",
+                brk_delay=f"{T0 - 50e-12:.6e}", brk_high=f"{T / 2 - 1e-12:.6e}", tref=f"{T:.6e}",
+                ref_delay=f"{T0:.6e}", ref_high=f"{T / 2 - 20e-12:.6e}",
+                f0=f"{F0:.6e}", t0=f"{T0}", n=f"{N}",
+                gmin=gmin, options=os.environ.get("KAVLIN_PUMP_OPTIONS", ""))
 
 
 def x_of(e):
@@ -404,23 +348,15 @@ def preset_ics(netlist, v0):
                                                            (0.0, 0.5e-3, 1.0e-3)))
 
 
-def open_body(c, v0, kvco, e, netlist, tmax):
-    """vctrl held at v0 by an ideal source, divider phase fixed: net charge per cycle."""
+def open_body(c, v0, kvco, e, netlist, tmax, gmin):
+    """The open deck (benches/pump_open.sp): vctrl held at v0 by an ideal source, divider phase
+    fixed: net charge per cycle."""
     tstop = T0 + OPEN_CYCLES * T
     a, b = T0 + 2 * T - 0.5 * T, T0 + 3 * T + 0.5 * T   # cycles 2 and 3 (falling edge to edge)
     ics = preset_ics(netlist, v0)
-    return loop_common(c, v0, kvco, f"{x_of(e):.6e}", op_hold=False) + f"""
-Vhold vh 0 {v0:.6f}
-Vmeas vh vctrl 0
-.ic {ics}
-.control
-tran 5p {tstop:.6e} 0 {tmax:.4e}
-meas tran qa integ i(Vmeas) from={a:.6e} to={b:.6e}
-let q = qa / 2
-echo "@@ q $&q"
-quit
-.endc
-"""
+    return "\n" + kspice.fill(OPEN_TEMPLATE, phase=f"{x_of(e):.6e}", v0=f"{v0:.6f}", ics=ics,
+                              tstop=f"{tstop:.6e}", tmax=f"{tmax:.4e}", q_from=f"{a:.6e}",
+                              q_to=f"{b:.6e}", **loop_common(gmin))
 
 
 def t_stop(s):
@@ -465,110 +401,31 @@ def settle_control(c, s_max):
 SETTLE_TOLERATE = r"^Error: measure\s+dk\s|^\s*meas tran dk when .* failed!"
 
 
-def loop_body(c, v0, kvco, e_start, s_max, netlist, tmax, i_leak=0.0, hold_r=1e4):
+def loop_body(c, v0, kvco, e_start, s_max, netlist, tmax, gmin, i_leak=0.0, hold_r=1e4):
+    """The loop deck (benches/pump_loop.sp), started at e_start, s_max settling cycles at most."""
     tstop = t_stop(s_max)
     first = t_stop(S_FIRST) if S_FIRST < s_max else None
     ics = preset_ics(netlist, v0)
     lpf_nodes(netlist)          # the filter must have its capacitor nodes (checked, not set)
     checks = "\n".join(f'echo "@@ dvt{k} $&@n.{d}[delvtrand]"' for k, d in enumerate(CHECK_DEVS))
-    return loop_common(c, v0, kvco, "10*v(nx)") + f"""
-* oscillator: phase x/10 (output cycles beyond F0 t) integrates Kvco (vctrl - v0)
-Bx 0 nx I = 1e-13*{kvco:.6e}*(v(vctrl)-{v0:.6f})
-Cx nx 0 1e-12
-Xlpf vctrl vdd 0 lpf
-* vctrl held at v0 through a switch of {hold_r:.0f} ohm for the operating point (so the filter's
-* capacitors start at v0) and released 0.1 ns later, before the first reference edge. The hold
-* source is raised by the static leak the dc run measured times that resistance, so vctrl
-* starts at v0.
-* (An .ic on vctrl, or a stiffer hold, together with the .ic of the preset's step network, stops
-* the operating point at ff.)
-Vhold hold 0 {v0 + i_leak * hold_r:.7f}
-Shold vctrl hold hctl 0 swhold
-Vhctl hctl 0 PWL(0 1 0.1n 1 0.11n 0)
-.model swhold sw(vt=0.5 vh=0 ron={hold_r:.0f} roff=1e15)
-* the oscillator's phase held at its start by the same switch (1 ohm with Cx: 1 ps), so an
-* operating point found by the transient op (after gmin and source stepping fail, seed 9 at
-* tt) keeps it: left free, that op integrated Kvco (vctrl - v0) over its ramp and gave
-* v(nx) = -208 V, a random divider phase, with the node's convergence test relative to 208 V
-Vnxh nxh 0 {x_of(e_start) / 10:.6e}
-Snx nx nxh hctl 0 swnx
-.model swnx sw(vt=0.5 vh=0 ron=1 roff=1e15)
-.ic {ics} v(nx)={x_of(e_start) / 10:.6e}
-.control
-let settled = 0
-let s_stop = {s_max}
-{f"stop when time > {first:.6e}" if first else ""}
-tran 5p {tstop:.6e} 0 {tmax:.4e}
-{settle_control(c, s_max)}
-echo "@@ s_stop $&s_stop"
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata wave.txt v(ref) v(div) v(vctrl) v(up) v(dn) v(up2) v(dn2)
-{checks}
-rusage all
-echo "@@ done 1"
-quit
-.endc
-"""
+    return "\n" + kspice.fill(
+        LOOP_TEMPLATE, kvco=f"{kvco:.6e}", v0=f"{v0:.6f}", v_hold=f"{v0 + i_leak * hold_r:.7f}",
+        hold_r=f"{hold_r:.0f}", nx0=f"{x_of(e_start) / 10:.6e}", ics=ics, s_max=f"{s_max}",
+        first_stop=f"stop when time > {first:.6e}" if first else "", tstop=f"{tstop:.6e}",
+        tmax=f"{tmax:.4e}", settle_control=settle_control(c, s_max), draw_checks=checks,
+        **loop_common(gmin))
 
 
 def dc_body(c, v0):
+    """The dc deck (benches/pump_dc.sp): the sweeps of vc and the static leaks at v0."""
     vdd = c["vdd"]
-    trims = "\n".join(f"Vtr{i} trim{i} 0 {vdd if (TRIM >> i) & 1 else 0}" for i in range(8))
     v_lo, v_hi = VSWEEP[0], VSWEEP[-1]
     dv = VSWEEP[1] - VSWEEP[0]
-    sweep = f"dc Vc {v_lo} {v_hi + 1e-6} {dv}"
     pr = lambda v: "\n".join(f'let {v}{k} = {v}[{k}]\necho "@@ {v}{k} $&{v}{k}"'
                               for k in range(len(VSWEEP)))
-    return f"""
-Vddd vdd 0 {{vdd}}
-{trims}
-Iib0 vdd ibm 5u
-Iib1 vdd iba 5u
-Iib2 vdd ibp 5u
-Vc vs 0 {v0:.6f}
-Vm vs vc 0
-* first sweep: up held
-Vup up 0 {vdd}
-Vupb upb 0 0
-Vdn dn 0 0
-Vdnb dnb 0 {vdd}
-Xcp up upb dn dnb trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 ibm vc dump vbpc vbnc vdd 0 cp_main
-Xamp vc dump iba vdd 0 cp_amp
-* idle cp_aux and the disabled preset, each on its own ideal source at v0
-Vca vsa 0 {v0:.6f}
-Vma vsa vca 0
-Xaux 0 0 vbpc vbnc vca vdd 0 cp_aux
-Vcp vsp 0 {v0:.6f}
-Vmp vsp vcp 0
-Xpre vcp 0 {vdd} 0 0 0 0 0 ibp vdd 0 preset
-Cw_dump dump 0 {{0.15f*cspread}}
-.option rshunt=1e10
-.control
-op
-let ia = i(Vma)
-let ip = i(Vmp)
-echo "@@ leak_aux $&ia"
-echo "@@ leak_pre $&ip"
-{sweep}
-let iu = -i(Vm)
-{pr("iu")}
-alter Vup dc = 0
-alter Vupb dc = {vdd}
-alter Vdn dc = {vdd}
-alter Vdnb dc = 0
-{sweep}
-let id = i(Vm)
-{pr("id")}
-alter Vdn dc = 0
-alter Vdnb dc = {vdd}
-{sweep}
-let os = v(dump) - v(vc)
-{pr("os")}
-quit
-.endc
-"""
+    return "\n" + kspice.fill(DC_TEMPLATE, vdd=f"{vdd}", v0=f"{v0:.6f}", v_lo=f"{v_lo}",
+                              v_hi=f"{v_hi + 1e-6}", v_step=f"{dv}", print_iu=pr("iu"),
+                              print_id=pr("id"), print_os=pr("os"))
 
 
 def dc_expect():
@@ -683,7 +540,7 @@ def run_retry(body_of, c, wd, name, net, expect, ic_nodes=(), tolerate=None):
     k, i = 0, 0
     while i < len(plan):
         tm, hr, gm, st, fine = plan[i]
-        body = body_of(tm, hr).replace("{GMIN}", f"gmin={gm:.0e}")
+        body = body_of(tm, hr, f"gmin={gm:.0e}")
         if st == "power-up":
             body = power_up(body, ic_nodes)
         try:
@@ -728,7 +585,7 @@ def one_seed(seed, c, base, netlist0, v0, kvco):
     r["amp_os_lock"] = float(np.interp(v0, vs, os_))
     r["leak"] = f["leak_aux"] + f["leak_pre"]
     # predicted lock: net charge per cycle at e = 0 with vctrl held at v0
-    g = run_retry(lambda tm, hr: open_body(c, v0, kvco, 0.0, net, tm), c, wd / "open", "open", net,
+    g = run_retry(lambda tm, hr, gm: open_body(c, v0, kvco, 0.0, net, tm, gm), c, wd / "open", "open", net,
                   ["q"])
     # i(Vmeas) flows from the hold source into vctrl: q > 0 is charge delivered by the hold,
     # i.e. the pumps take charge from vctrl; a later divider edge (e > 0) adds Iup e of up charge
@@ -736,7 +593,8 @@ def one_seed(seed, c, base, netlist0, v0, kvco):
     e_start = g["q"] / iu0
     for att, s_max in enumerate(SETTLE):
         tag = f"loop{att}"
-        h = run_retry(lambda tm, hr: loop_body(c, v0, kvco, e_start, s_max, net, tm, r["leak"], hr),
+        h = run_retry(lambda tm, hr, gm: loop_body(c, v0, kvco, e_start, s_max, net, tm, gm,
+                                                    r["leak"], hr),
                       c, wd / tag,
                       "loop", net, ["done", "s_stop"] + [f"dvt{k}" for k in range(len(CHECK_DEVS))],
                       ic_nodes=[f"v({n})={v0:.6f}" for n in ["vctrl", "dump"] + lpf_nodes(net)],

@@ -1,0 +1,76 @@
+* Pump bench deck "dc" (match, amplifier offset and static leak): the template that benches/pump.py fills in.
+* cp_main at code 160 with cp_amp on its dump node, ib from ideal 5 uA sources, its output vc
+* on an ideal source swept 0.20 to 0.50 V in 50 mV steps: the up current with up held, the down
+* current with dn held, dump - vc with both idle (the amplifier's offset). First, at the
+* operating point, the idle cp_aux and the disabled preset, each on its own ideal source at v0:
+* their static leaks. The script reads every figure; a missing one fails the bench.
+* The script replaces each name in double angle brackets:
+*   vdd                    VDD of the corner as a number (the sources the sweeps alter, the
+*                          trim sources, and the preset's third input)
+*   v0                     the oscillator's 4.0 GHz point at this corner (V)
+*   v_lo, v_hi, v_step     the sweep of vc: its first value, its last plus 1 uV, its step
+*   print_iu, print_id,    for each sweep point k, the echo of iu<k>, id<k>, os<k>
+*   print_os
+* kspice puts the corner header (models, .temp, vdd, rspread, cspread, wire_x) and the seed's
+* cell netlist (every transistor with its own delvtrand, or none in the nominal run) in front.
+* The sweeps' gmin stepping may pass through a singular-matrix warning (the script tolerates
+* it; the measures must still all exist).
+Vddd vdd 0 {vdd}
+* trim at the power-up code 160 (1010 0000) on trim7..trim0
+Vtr0 trim0 0 0
+Vtr1 trim1 0 0
+Vtr2 trim2 0 0
+Vtr3 trim3 0 0
+Vtr4 trim4 0 0
+Vtr5 trim5 0 <<vdd>>
+Vtr6 trim6 0 0
+Vtr7 trim7 0 <<vdd>>
+Iib0 vdd ibm 5u
+Iib1 vdd iba 5u
+Iib2 vdd ibp 5u
+Vc vs 0 <<v0>>
+Vm vs vc 0
+* first sweep: up held
+Vup up 0 <<vdd>>
+Vupb upb 0 0
+Vdn dn 0 0
+Vdnb dnb 0 <<vdd>>
+Xcp up upb dn dnb trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 ibm vc dump vbpc vbnc vdd 0 cp_main
+Xamp vc dump iba vdd 0 cp_amp
+* idle cp_aux and the disabled preset, each on its own ideal source at v0
+Vca vsa 0 <<v0>>
+Vma vsa vca 0
+Xaux 0 0 vbpc vbnc vca vdd 0 cp_aux
+Vcp vsp 0 <<v0>>
+Vmp vsp vcp 0
+* the disabled preset (pre_en = 0). Its third input, pre_sel3, is written as VDD's value: a
+* node of that name, left without a source (rshunt holds it at 0 V), so pre_sel is 0 here and
+* not the loop deck's 8 (kept as it was: the deck moved unchanged)
+Xpre vcp 0 <<vdd>> 0 0 0 0 0 ibp vdd 0 preset
+Cw_dump dump 0 {0.15f*cspread}
+.option rshunt=1e10
+.control
+op
+let ia = i(Vma)
+let ip = i(Vmp)
+echo "@@ leak_aux $&ia"
+echo "@@ leak_pre $&ip"
+dc Vc <<v_lo>> <<v_hi>> <<v_step>>
+let iu = -i(Vm)
+<<print_iu>>
+* second sweep: dn held
+alter Vup dc = 0
+alter Vupb dc = <<vdd>>
+alter Vdn dc = <<vdd>>
+alter Vdnb dc = 0
+dc Vc <<v_lo>> <<v_hi>> <<v_step>>
+let id = i(Vm)
+<<print_id>>
+* third sweep: both idle
+alter Vdn dc = 0
+alter Vdnb dc = <<vdd>>
+dc Vc <<v_lo>> <<v_hi>> <<v_step>>
+let os = v(dump) - v(vc)
+<<print_os>>
+quit
+.endc

@@ -1,0 +1,98 @@
+* Pump bench deck "open" (predicted lock): the template that benches/pump.py fills in.
+* The detector-and-pump loop of the bench (transistor red, pfd, cp_main at code 160, cp_amp,
+* cp_aux, bias, the disabled preset clocked by ref) with vctrl held at v0 by an ideal source and
+* the divider's phase fixed, 4 reference cycles; en rises on the falling reference edge before
+* cycle 1. The net charge per cycle into vctrl over cycles 2 and 3 (q, from the hold source)
+* gives the predicted locked offset e_pred = -q / Iup(v0); it only places the loop run's start.
+* The script replaces each name in double angle brackets:
+*   en_from, en_to           en's 20 ps rise, half a period and 0.1 ns after the first
+*                            reference edge
+*   brk_delay, brk_high      the breakpoint pulse: 50 ps before the first reference edge, high
+*                            for half a period less 1 ps
+*   ref_delay, ref_high      the reference: its first edge starts at T0 (1 ns), high for half a
+*   tref                     period less its 20 ps edge; the period tref (4 ns)
+*   f0, t0, n                the divider: F0 (4.0 GHz), T0, N (16)
+*   phase                    the fixed oscillator phase x (output cycles) that puts the
+*                            divider's crossing e after the reference's (e = 0)
+*   gmin, options            this attempt's gmin ("gmin=..."), $KAVLIN_PUMP_OPTIONS or nothing
+*   v0                       the oscillator's 4.0 GHz point at this corner (V)
+*   ics                      the disabled preset's step network (c, m, fb) at 0, 0.5 and 1 mV
+*                            below v0 (three equal values stop the operating point at ff)
+*   tstop, tmax              4 periods after T0; this attempt's largest step
+*   q_from, q_to             cycles 2 and 3, from falling reference edge to falling edge
+* kspice puts the corner header (models, .temp, vdd, rspread, cspread, wire_x) and the seed's
+* cell netlist (every transistor with its own delvtrand, or none in the nominal run) in front.
+* A power-up attempt of the script ramps the {vdd} sources and adds uic to the tran line.
+Vddd vdd 0 {vdd}
+* en rises on the falling reference edge before cycle 1
+Ven en 0 PWL(0 0 <<en_from>> 0 <<en_to>> {vdd})
+Vre red_en 0 {vdd}
+Vbe bias_en 0 {vdd}
+* the preset disabled: pre_en = 0, pre_sel = 8, pre_step = 0
+Vpe pre_en 0 0
+Vps3 pre_sel3 0 {vdd}
+Vps2 pre_sel2 0 0
+Vps1 pre_sel1 0 0
+Vps0 pre_sel0 0 0
+Vpst pre_step 0 0
+* trim at the power-up code 160 (1010 0000) on trim7..trim0
+Vtr0 trim0 0 {0}
+Vtr1 trim1 0 {0}
+Vtr2 trim2 0 {0}
+Vtr3 trim3 0 {0}
+Vtr4 trim4 0 {0}
+Vtr5 trim5 0 {vdd}
+Vtr6 trim6 0 {0}
+Vtr7 trim7 0 {vdd}
+* time-step breakpoints 50 ps before each rising and falling reference edge: the divider's
+* edges lie near the reference's and have no breakpoints of their own (without these the step
+* runs into a divider edge from 200 ps and stalls). Its 1 ps edges restart the step from about
+* 0.1 ps there, so the step reaches the edges growing from below (a triangle with single corners
+* 50 ps before the edges, 16 % fewer time points at tt, stalled at ff at a reference edge:
+* note on the pump bench's cost)
+Vbrk brk 0 PULSE(0 1 <<brk_delay>> 1p 1p <<brk_high>> <<tref>>)
+Rbrk brk 0 1k
+* ideal 250 MHz reference, 20 ps edges (it crosses VDD/2 10 ps after it starts)
+Vref ref 0 PULSE(0 {vdd} <<ref_delay>> 20p 20p <<ref_high>> <<tref>>)
+* ideal divide-by-16 of the oscillator's phase
+Bdiv div 0 V = {vdd}*0.5*(1+tanh(50*sin(2*pi*(<<f0>>*(time-<<t0>>) + <<phase>>)/<<n>>)))
+Xbias bias_en ib0 ib1 ib2 vdd 0 bias
+Xred ref div up dn en red_en refm divm up2 dn2 vdd 0 red
+Xpfd refm divm en up upb dn dnb vdd 0 pfd
+Xcp up upb dn dnb trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 ib0 vctrl dump vbpc vbnc vdd 0 cp_main
+Xamp vctrl dump ib1 vdd 0 cp_amp
+Xaux up2 dn2 vbpc vbnc vctrl vdd 0 cp_aux
+Xpre vctrl pre_en pre_sel3 pre_sel2 pre_sel1 pre_sel0 pre_step ref ib2 vdd 0 preset
+* wire load on the nets between blocks
+Cw_ref ref 0 {0.15f*cspread}
+Cw_div div 0 {0.15f*cspread}
+Cw_refm refm 0 {0.15f*cspread}
+Cw_divm divm 0 {0.15f*cspread}
+Cw_up up 0 {0.15f*cspread}
+Cw_upb upb 0 {0.15f*cspread}
+Cw_dn dn 0 {0.15f*cspread}
+Cw_dnb dnb 0 {0.15f*cspread}
+Cw_up2 up2 0 {0.15f*cspread}
+Cw_dn2 dn2 0 {0.15f*cspread}
+Cw_vctrl vctrl 0 {0.15f*cspread}
+Cw_ib0 ib0 0 {0.15f*cspread}
+Cw_ib1 ib1 0 {0.15f*cspread}
+Cw_ib2 ib2 0 {0.15f*cspread}
+Cw_dump dump 0 {0.15f*cspread}
+Cw_vbpc vbpc 0 {0.15f*cspread}
+Cw_vbnc vbnc 0 {0.15f*cspread}
+* chgtol below a 0.15 fF node's charge (the default stalls the step on the flip-flops' internal
+* nodes); a 10 GOhm shunt on every node gives the dynamic nodes' operating point a DC path;
+* gmin of this attempt, and any options from $KAVLIN_PUMP_OPTIONS (a designing aid)
+.option method=trap chgtol=1e-18 rshunt=1e10 <<gmin>> <<options>>
+* vctrl held at v0; i(Vmeas) flows from the hold source into vctrl
+Vhold vh 0 <<v0>>
+Vmeas vh vctrl 0
+.ic <<ics>>
+.control
+tran 5p <<tstop>> 0 <<tmax>>
+meas tran qa integ i(Vmeas) from=<<q_from>> to=<<q_to>>
+let q = qa / 2
+echo "@@ q $&q"
+quit
+.endc
