@@ -32,6 +32,10 @@ first moved reference edge, to the first cycle after which every divider edge st
 differs: its en is high from its first cycle (one cycle of coincident edges before the move),
 and its oscillator starts at its own phase, not the transistor divider's.
 
+Deck: the template benches/acquire.sp, one deck for both transistor runs (the phase run and the
+acquisition); this script fills in the numbers it found (band, the tap's vctrl, the reference's
+and the hand-off's times, the stop) and runs it through kspice.
+
 Usage: benches/acquire.py [--corner tt] [--us 2.5] [--model-only]
 """
 import math
@@ -49,9 +53,11 @@ import numpy as np  # noqa: E402
 N, TREF, FTARGET = loop.N, loop.TREF, loop.FTARGET
 PRE_SEL = 8               # tap 8: 0.28 + 8 x 0.0275 = 0.50 VDD, the band-search tap
 T_HAND_NS = 30.0          # hand-off (en rises, pre_en falls): the nearest falling reference edge
+TEMPLATE = pathlib.Path(__file__).resolve().parent / "acquire.sp"   # the deck this script fills in
 
 
 def deck(c, band, vtap, t_ref_ns, t_hand_ns, tstop_ns, stop_ns=None):
+    """The core's deck (benches/acquire.sp) from the hand-off at t_hand_ns, stopped at stop_ns."""
     lv = {}
     lv.update(loop.bits(N, 5, "n"))
     lv.update(loop.bits(band, 4, "band"))
@@ -60,24 +66,13 @@ def deck(c, band, vtap, t_ref_ns, t_hand_ns, tstop_ns, stop_ns=None):
     lv.update(red_en=1, pre_step=0, bias_en=1)
     half = 0.5 * TREF * 1e9
     ics = " ".join(f"v({n})={vtap:.6f}" for n in loop.lpf_ic_nodes() + loop.preset_ic_nodes())
-    body = [loop.logic_sources(lv), f"Vdd vdd 0 PWL(0 0 {loop.RAMP_PS}p {{vdd}})",
-            f"Vref ref 0 PULSE(0 {{vdd}} {t_ref_ns - 0.01:.6f}n 20p 20p {half - 0.02:.6f}n "
-            f"{TREF * 1e9:.6f}n)",
-            f"Ven en 0 PWL(0 0 {t_hand_ns:.6f}n 0 {t_hand_ns + 0.02:.6f}n {{vdd}})",
-            f"Vpre pre_en 0 PWL(0 {{vdd}} {t_hand_ns:.6f}n {{vdd}} {t_hand_ns + 0.02:.6f}n 0)",
-            "Xcore ref clkout div vctrl n4 n3 n2 n1 n0 band3 band2 band1 band0 trim7 trim6 trim5"
-            " trim4 trim3 trim2 trim1 trim0 red_en en pre_en pre_sel3 pre_sel2 pre_sel1 pre_sel0"
-            " pre_step bias_en vdd 0 kavlin_core",
-            "Cload clkout 0 20f",
-            f".ic {ics} {loop.ring_ic('xcore.r', c['vdd'])}",
-            f".option method={loop.METHOD} {loop.OPTIONS}",
-            ".control", "set num_threads=1",
-            (f"stop when time > {stop_ns}n" if stop_ns else "*"),
-            f"tran {loop.step_ps(c)}p {tstop_ns}n 0 {loop.step_ps(c)}p uic",
-            "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-            "wrdata wave.txt v(ref) v(div) v(clkout) v(vctrl) v(xcore.up2) v(xcore.dn2)",
-            'echo "@@ done 1"', "quit", ".endc"]
-    return "\n".join(body)
+    return kspice.fill(
+        TEMPLATE, levels=loop.logic_sources(lv), ramp=f"{loop.RAMP_PS}",
+        ref_delay=f"{t_ref_ns - 0.01:.6f}", ref_high=f"{half - 0.02:.6f}",
+        tref=f"{TREF * 1e9:.6f}", hand=f"{t_hand_ns:.6f}", hand_end=f"{t_hand_ns + 0.02:.6f}",
+        ics=ics, ring_ics=loop.ring_ic("xcore.r", c["vdd"]), method=f"{loop.METHOD}",
+        options=f"{loop.OPTIONS}", stop=(f"stop when time > {stop_ns}n" if stop_ns else "*"),
+        step=f"{loop.step_ps(c)}", tstop=f"{tstop_ns}")
 
 
 def lock_figures(re_, de):
