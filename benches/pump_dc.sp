@@ -5,8 +5,8 @@
 * operating point, the idle cp_aux and the disabled preset, each on its own ideal source at v0:
 * their static leaks. The script reads every figure; a missing one fails the bench.
 * The script replaces each name in double angle brackets:
-*   vdd                    VDD of the corner as a number (the sources the sweeps alter, the
-*                          trim sources, and the preset's third input)
+*   vdd                    VDD of the corner as a number (the sources the sweeps alter and
+*                          the trim sources)
 *   v0                     the oscillator's 4.0 GHz point at this corner (V)
 *   v_lo, v_hi, v_step     the sweep of vc: its first value, its last plus 1 uV, its step
 *   print_iu, print_id,    for each sweep point k, the echo of iu<k>, id<k>, os<k>
@@ -43,10 +43,8 @@ Vma vsa vca 0
 Xaux 0 0 vbpc vbnc vca vdd 0 cp_aux
 Vcp vsp 0 <<v0>>
 Vmp vsp vcp 0
-* the disabled preset (pre_en = 0). Its third input, pre_sel3, is written as VDD's value: a
-* node of that name, left without a source (rshunt holds it at 0 V), so pre_sel is 0 here and
-* not the loop deck's 8 (kept as it was: the deck moved unchanged)
-Xpre vcp 0 <<vdd>> 0 0 0 0 0 ibp vdd 0 preset
+* the disabled preset: pre_en = 0, pre_sel = 8 (pre_sel3 on vdd), pre_step = 0, ref at 0
+Xpre vcp 0 vdd 0 0 0 0 0 ibp vdd 0 preset
 Cw_dump dump 0 {0.15f*cspread}
 .option rshunt=1e10
 .control
