@@ -192,8 +192,10 @@ sign-off's CPU (over 180 minutes), ff at a tight charge tolerance (design review
 nominal static error (RV-4), the detector's delay match, the hand-back re-entry, the trim at ss,
 the preset at ss and the second pump's idle leak (for the last two a redesign is kept as a patch
 beside its note, not merged: the preset's moves the trim at ss, the second pump's has not run in
-the loop at ff). The command benches other than jitter and duty still write their decks from
-Python rather than from a template beside the script (on the pending list). The
+the loop at ff). Every command bench keeps its ngspice decks as templates beside its script
+(`benches/*.sp`), which fills in only the numbers it found; the bench runner runs the exact
+parallel instances of a cell (the d2s stage's, cp_main's five-instance mirrors) as one device
+with m = count, the same circuit at fewer model evaluations. The
 design failures met on the way, each with its cause and fix, are in `docs/notes/`; the review
 table (DR-1 to DR-10, RV-1 to RV-14) is `docs/review.md`, and the second review's cases are in
 `docs/second-review.md`.
@@ -238,9 +240,10 @@ spice/         one block a file (.subckt CELL), ring.sp and kavlin_core.sp the p
                wire_2x.sp and wire_1x.sp the wire-load factor of the ring, banks and prescaler,
                behav/ the behavioural stand-ins the loop was first closed on
 benches/       benches of the sign-off: plain ngspice decks (en_hold.sp, pump_unit.sp) and
-               command benches (python scripts that search or loop over runs; jitter and duty
-               fill deck templates beside them, jitter_*.sp and duty.sp), lib/kspice.py
-               the commands' shared runner, lib/modelrun.py the model's runner
+               command benches (python scripts that search or loop over runs, each filling
+               the deck templates beside it, e.g. vco.py with vco_table.sp), lib/kspice.py
+               the commands' shared runner and template filler, lib/modelrun.py the model's
+               runner (its decks model_*.sp)
 rtl/           the logic (kavlin_ctrl and its modules); rtl/tb/ its self-checking bench
 model/         real-number SystemVerilog block models; model/tb/ the model's loop benches
 signoff/       kavlin.toml (benches, the project's own rows, planted faults), the locked
