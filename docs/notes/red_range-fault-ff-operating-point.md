@@ -16,3 +16,13 @@ first instance of the deck) points at no cause (note on the ff stall).
 **Fix.** Not made: the fault stays on the pending list as a listed miss. A likely way is the
 power-up start that the pump bench uses when the operating point fails (supplies ramped, the
 detectors' nodes set by .ic), as a retry in the range-extension bench.
+
+**Since the merged parallel instances (commit 64d5b0d on).** The bench runner now writes each
+set of exact parallel instances of a cell as one device with m = count (cp_main's five-instance
+mirrors among them): the same circuit, a different sequence of Newton steps. With it the
+fault's red_en = 0 run at ff finds its operating point: `signoff sim signoff/kavlin.toml
+red_range --corner ff` on a copy of 9a43de4 with the fault's patch applied gave failures 3,
+slips 20, range_err_max_pct 1155, red_off_cp2 1 (the bench's own run; the fault is caught at ff
+as at tt and ss). The cause of the earlier failure is still not known, so this is a change of
+path, not a repair: if the fault's ff run fails again after a change of the cells, this note is
+where to start.
