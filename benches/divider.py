@@ -50,8 +50,10 @@ import numpy as np  # noqa: E402
 SEQ = [10, 11, 12, 13, 14, 15, 16, 10]
 HOLD = {True: 2, False: 1}   # periods requested of each N: at 4.0 GHz, at the table's ends
 # largest step: ngspice stalls ("timestep too small") on the flip-flops' floating stack nodes
-# at larger steps, from about 8 ps at tt and ss and 4 ps at ff (-40 C, little leakage)
-TMAX = {"tt": 5e-12, "ss": 5e-12, "ff": 3e-12}
+# at larger steps, from about 8 ps at tt and ss and 4 ps at ff (-40 C, little leakage); at the
+# doubled wire load 5 ps stalled once at tt (note on the divider's time step), and the sign-off
+# voids a run whose log reports a stall even when a retry succeeds: 3 ps at every corner
+TMAX = {"tt": 3e-12, "ss": 3e-12, "ff": 3e-12}
 START = 2           # div periods left out at the start
 REG_DELAY = 5       # input cycles from div's rising edge to the new N
 STEPS = 50          # time steps per input cycle
@@ -141,21 +143,10 @@ def run_one(f_ghz, c, base):
     wd.mkdir(parents=True, exist_ok=True)
     wave = wd / "wave.txt"
     tmax = TMAX[c["name"]]
-    for attempt in range(2):
-        body, tin, times, tstop = deck(f_ghz, c, tmax)
-        wave.unlink(missing_ok=True)     # never read an earlier run's waveform
-        try:
-            figs = kspice.run(body, c, wd, name="divider", parents=(), expect=("t_div2",),
-                              cells=["prescaler", "divider"])
-            break
-        except kspice.BenchError as e:
-            # the stall of the note on the divider's time step, met at tt with the doubled wire
-            # load: once more at 3/5 of the step (a finer step only resolves the edges better)
-            if attempt or not e.stalled:
-                raise
-            print(f"# {f_ghz:g} GHz: 'Timestep too small' at a {tmax * 1e12:.1f} ps step; "
-                  f"again at {0.6 * tmax * 1e12:.1f} ps", flush=True)
-            tmax *= 0.6
+    body, tin, times, tstop = deck(f_ghz, c, tmax)
+    wave.unlink(missing_ok=True)     # never read an earlier run's waveform
+    figs = kspice.run(body, c, wd, name="divider", parents=(), expect=("t_div2",),
+                      cells=["prescaler", "divider"])
     if not wave.exists():
         raise kspice.BenchError(f"{f_ghz} GHz: no waveform written")
     d = np.loadtxt(wave)

@@ -8,8 +8,8 @@
 * The script fills in: vsupply (VDD, V), the PWL points of every source that changes with the
 * state (a variable number of points, one step a state, 10 ps edges: vc and vca, cp_main's and
 * cp_aux's vctrl; the code bits t0 .. t7; up, dn, up2, dn2 and the complements upb, dnb),
-* tend (s: the end of the last state), tmax (the largest step: 0.15 ns, or 0.1 ns when that
-* stalls) and meas (one mean and its echo a measured state: a variable number of lines).
+* tend (s: the end of the last state), tmax (the largest step: 0.1 ns; 0.15 ns stalled at the
+* bias cell's vbn at tt) and meas (one mean and its echo a measured state: a variable number of lines).
 * kspice puts the corner header (models, .temp, vdd, rspread, cspread, wire_x) and the cells in
 * front.
 

@@ -41,9 +41,7 @@ LEAVES = ["red", "pfd", "cp_main", "cp_amp", "cp_aux", "lpf", "preset",
 
 
 class BenchError(RuntimeError):
-    """A bench that cannot give its figures. `stalled` is set when the ngspice log says its time
-    step collapsed ("Timestep too small", in any case), anywhere in the log."""
-    stalled = False
+    """A bench that cannot give its figures."""
 
 
 def corner_from_args(argv=None):
@@ -240,9 +238,7 @@ def run(body, c, wd, name="deck", cells=None, behav=(), parents=PARENTS,
             figs[k] = float("nan")
     errs = [m.group(0) for m in _ERR.finditer(log)]
     if p.returncode != 0 or errs:
-        e = BenchError(f"{name}: ngspice exit {p.returncode}, {errs[:3]}; see {wd / (name + '.log')}")
-        e.stalled = re.search(r"timestep too small", log, re.I) is not None
-        raise e
+        raise BenchError(f"{name}: ngspice exit {p.returncode}, {errs[:3]}; see {wd / (name + '.log')}")
     missing = [k for k in expect if k not in figs or not math.isfinite(figs[k])]
     if missing:
         raise BenchError(f"{name}: measures missing or not finite: {missing}; see {wd / (name + '.log')}")

@@ -177,23 +177,16 @@ def pump_table(c, wd, codes, vcs, tag="pump"):
         meas.append(f'echo "@@ {n} $&{n}"')
         exp.append(n)
     exp.append("ib0")
-    # the steps at each change (the PWL breakpoints, 0.05 ns); 0.15 ns at most where the states
-    # are held and nothing switches (the currents move by 2e-5 against 0.05 ns throughout)
+    # the steps at each change (the PWL breakpoints, 0.05 ns); 0.1 ns at most where the states
+    # are held and nothing switches (the currents move by 2e-5 against 0.05 ns throughout). A
+    # 0.15 ns cap stalled at the bias cell's vbn at tt (note on the pump table's time step); the
+    # sign-off voids a run whose log reports a stall even when a retry succeeds, so the table
+    # takes the finer cap from the start
     values = dict({k: _pwl(x, T0_PUMP, TSEG_PUMP) for k, x in src.items()}, vsupply=f"{vdd}",
                   tend=f"{tend:.6e}", ib0_from=f"{tend - 10e-9:.6e}", meas="\n".join(meas))
-    deck = TEMPLATES / "model_pump.sp"
-    try:
-        r = kspice.run(kspice.fill(deck, **values, tmax="0.15n"), c, wd, name=tag,
-                       cells=["cp_main", "cp_amp", "cp_aux", "bias"], parents=[], expect=exp)
-    except BenchError as e:
-        # the bias cell's vbn node can stall the 0.15 ns cap ("Timestep too small": the loop
-        # bench's step_pump at tt in the clean-clone run of b7b5449); the same deck at 0.1 ns
-        # gave the same currents to six digits (note on the pump table's time step)
-        if not e.stalled:
-            raise
-        print(f"# {tag}: 'Timestep too small' at a 0.15 ns cap; again at 0.1 ns", flush=True)
-        r = kspice.run(kspice.fill(deck, **values, tmax="0.1n"), c, wd, name=tag,
-                       cells=["cp_main", "cp_amp", "cp_aux", "bias"], parents=[], expect=exp)
+    r = kspice.run(kspice.fill(TEMPLATES / "model_pump.sp", **values, tmax="0.1n"), c, wd,
+                   name=tag, cells=["cp_main", "cp_amp", "cp_aux", "bias"], parents=[],
+                   expect=exp)
     main, aux = {}, {}
     for k, (code, v, st) in enumerate(seg):
         if k == 0:

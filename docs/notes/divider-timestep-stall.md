@@ -35,3 +35,12 @@ The same deck (that run's header and cells, the bench's 1x prescaler output nets
 also gives the prescaler's two output nets (modout, pout) the prescaler's wire load, as the core
 does; with them, `python3 benches/divider.py --corner tt` (after e69296e) ran at 5 ps without a
 stall: div_failures 0, fmax_ok_ghz 8, fmin_ok_ghz 1.2, power_uw 10.7, 1.14 CPU min.
+
+**The retry at a finer step (doubled wire load) is gone.** The sign-off voids a run whose log
+reports a stall, even when the bench's retry at 3/5 of the step succeeds (note on the pump
+table's time step), so a retry can never save a sign-off run. The divider bench now runs at a
+3 ps cap at every corner (it was 5 ps at tt and ss, 3 at ff), with no retry:
+`python3 benches/divider.py --corner tt` and `--corner ss` at the commit after 3f3a7e7 give the
+same figures as the 5 ps runs of the same cells (div_failures 0, fmax_ok_ghz 8 / 6, fmin_ok_ghz
+1.2 / 0.9, power_uw 10.7 / 10.3, div_high_ns 1.242 / 1.237; cin_ff 0.967 against 0.965 at tt),
+at 1.9 against 1.4 CPU minutes a corner.
