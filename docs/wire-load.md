@@ -275,8 +275,8 @@ Figures that explain the moves (no row of their own):
 - **The prescaler's top frequency.** The divider bench counts every N at 8 / 6 / 13 GHz at
   tt / ss / ff at both loads (its top test points, above the band table's top at each corner).
   At 2x its run at tt first stopped with "Timestep too small" on a flip-flop's stack node (note
-  on the divider's time step): a numerical stall, not a miscount; the bench now runs a stalled
-  run once more at 3/5 of its step.
+  on the divider's time step): a numerical stall, not a miscount; the bench now runs at a 3 ps
+  step at every corner (it was 5 ps at tt and ss), with the same figures.
 - **The loop at ff.** At 2x the loop bench placed the reference four output cycles off the
   divider's edge, because the divider powered up in another state at the release point than in
   the phase run (note on the loop's divider phase): a bench fault, mended by a second phase run
