@@ -63,3 +63,22 @@ pull-in check: locked = 0 at 5.84 CPU minutes. ff was not run: at chgtol = 1e-16
 core costs about 11 CPU s per ns (the sign-off run's phase runs), so the locked run with the
 step would take about 170 CPU minutes. The 25-minute target is not met: a 5 ps cap leaves
 the locked run at about 43 minutes at tt.
+
+**Fourth attempt: fewer model evaluations per Newton iteration.** The bench runner
+(`benches/lib/kspice.py`, `merge_parallel`) now writes the exact parallel instances of a cell as
+one device with m = count: the d2s stage's 54 transistor lines become 14 evaluations and cp_main's
+five-instance mirrors one each, 716 evaluations of the whole core down to 660. The circuit is the
+same (an OSDI device with m = k carries k times the currents, charges and noise; a 70 ns scratch
+run of the locked deck gave the same divider edges to seven digits). ngspice's counts of the
+locked run, clean-clone runs of b7b5449 (before) and 2fffb8b (after), every core busy in both:
+
+| corner | Newton iterations | timepoints | matrix load time, s | ms per iteration |
+|---|---|---|---|---|
+| tt, before / after | 790124 / 790122 | 188130 / 188130 | 2912 / 2515 | 3.69 / 3.18 |
+| ff, before / after | 1081069 / 1116675 | 307123 / 319923 | 3633 / 3182 | 3.36 / 2.85 |
+
+The loop bench took 46.0 / 43.3 / 64.5 CPU minutes at tt / ss / ff against 51.2 / 47.5 / 71.6,
+with the same figures at tt and ss (locked 1, offset 1.636 / -4.915 ps, step_error_pct 11.35 /
+11.45). The budget's 15 minutes a corner stays out of reach: the specification's 64-cycle window
+and 0.5 us response alone are about 760 ns of the whole core, about 27 CPU minutes at tt at the
+measured 3.4 CPU s per simulated ns, before the start and the pull-in.
