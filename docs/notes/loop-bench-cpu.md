@@ -78,7 +78,7 @@ locked run, clean-clone runs of b7b5449 (before) and 2fffb8b (after), every core
 | ff, before / after | 1081069 / 1116675 | 307123 / 319923 | 3633 / 3182 | 3.36 / 2.85 |
 
 The loop bench took 46.0 / 43.3 / 64.5 CPU minutes at tt / ss / ff against 51.2 / 47.5 / 71.6,
-with the same figures at tt and ss (locked 1, offset 1.636 / -4.915 ps, step_error_pct 11.35 /
-11.45). The budget's 15 minutes a corner stays out of reach: the specification's 64-cycle window
+with the same lock figures at tt and ss (locked 1, offset 1.636 / -4.915 ps) and step_error_pct
+11.35 / 11.45 (the run of b7b5449 had none at tt: the pump table's stall). The budget's 15 minutes a corner stays out of reach: the specification's 64-cycle window
 and 0.5 us response alone are about 760 ns of the whole core, about 27 CPU minutes at tt at the
 measured 3.4 CPU s per simulated ns, before the start and the pull-in.
