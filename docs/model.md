@@ -53,23 +53,23 @@ preset's leak with pre_en = 0.
 
 ## Measured
 
-The sign-off run of `.ci/run` on a clean clone of commit b7b5449 (the model bench at each
+The sign-off run of `.ci/run` on a clean clone of commit 2fffb8b (the model bench at each
 corner; the runs are deterministic, and `python3 benches/model.py --corner CORNER` gives the
 same figures).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | settle_us | 0.362 | 0.474 | 0.49 | <= 2.0 (stretch 1.0) |
-| bw_min_mhz | 5.005 | 4.724 | 5.003 | >= 3.5 |
+| bw_min_mhz | 5.005 | 4.723 | 5.003 | >= 3.5 |
 | bw_max_mhz | 5.188 | 5.294 | 5.212 | <= 6.5 |
 | pm_min_deg | 58.19 | 56.03 | 55.97 | >= 50 |
-| trim_error_pct | 4.205 | 6.773 | 4.916 | <= 5 |
-| trim_error_rhi_cl_pct (R x1.2, C x0.8, N = 16) | +3.114 | -3.783 | -0.143 | (DR-1) |
-| trim_error_rlo_ch_pct (R x0.8, C x1.2, N = 16) | +5.216 | -0.2931 | +0.5736 | (DR-1) |
+| trim_error_pct | 4.206 | 6.773 | 4.916 | <= 5 |
+| trim_error_rhi_cl_pct (R x1.2, C x0.8, N = 16) | +3.114 | -3.784 | -0.143 | (DR-1) |
+| trim_error_rlo_ch_pct (R x0.8, C x1.2, N = 16) | +5.216 | -0.2944 | +0.5736 | (DR-1) |
 | failures | 0 | 0 | 0 | <= 0 |
-| reset_ps | 14.43 | 19.02 | 10.82 |  |
+| reset_ps | 14.43 | 19.02 | 10.83 |  |
 | slips_3pi_red_off | 1 | 1 | 1 | (DR-5: 1 or more) |
-| bench_cpu_min | 5.457 | 5.428 | 4.845 | 4 (budget) |
+| bench_cpu_min | 5.543 | 5.459 | 4.816 | 4 (budget) |
 
 The CPU is that of a run beside the rest of the sign-off (by hand, one bench alone: 4.2 at tt).
 An earlier sign-off run (commit 2d768d8) gave wrong figures at tt, and the run of fe86aaf at ss
