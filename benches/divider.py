@@ -36,7 +36,8 @@ Figures:
 Deck: the template benches/divider_count.sp, which the script fills in for each frequency (the
 clock's timing, the time step and stop time, the requests' PWL points) and runs through kspice.
 
-CPU per corner, two runs at once: about 160 s at tt, 180 s at ss, 200 s at ff.
+CPU per corner, two runs at once, at the 3 ps step: 1.84 / 1.98 / 1.44 CPU min at tt / ss / ff
+in the clean-clone run of 2fffb8b.
 `--freq F` runs one frequency only (while designing).
 """
 import concurrent.futures
@@ -93,12 +94,12 @@ def pwl_bit(bit, times, h, vdd_expr="{vdd}"):
 DECK_SP = pathlib.Path(__file__).resolve().parent / "divider_count.sp"
 
 
-def deck(f_ghz, c, tmax=None):
+def deck(f_ghz, c):
     """The deck body for one input frequency: benches/divider_count.sp filled in."""
     tin = 1e-9 / f_ghz
     times, tstop = schedule(tin)
     vh = c["vdd"] / 2
-    h = min(tin / STEPS, tmax or TMAX[c["name"]])
+    h = min(tin / STEPS, TMAX[c["name"]])
     # source breakpoints on the step grid (no slivers of a step)
     tr = 2 * h if 2 * h > 10e-12 else h * max(1, round(10e-12 / h))
     regs = {}
@@ -142,8 +143,7 @@ def run_one(f_ghz, c, base):
     wd = base / f"f{f_ghz:g}".replace(".", "p")
     wd.mkdir(parents=True, exist_ok=True)
     wave = wd / "wave.txt"
-    tmax = TMAX[c["name"]]
-    body, tin, times, tstop = deck(f_ghz, c, tmax)
+    body, tin, times, tstop = deck(f_ghz, c)
     wave.unlink(missing_ok=True)     # never read an earlier run's waveform
     figs = kspice.run(body, c, wd, name="divider", parents=(), expect=("t_div2",),
                       cells=["prescaler", "divider"])
