@@ -40,7 +40,10 @@ preset:
 pump:
 	$(PY) benches/pump.py --corner $(CORNER)
 
+# design review RV-22: the runner's .spiceinit under two threads in one folder (a few seconds),
+# then the sign-off
 test: setup
+	$(PY) tests/spiceinit_race.py --corner tt
 	signoff run signoff/kavlin.toml
 
 clean:

@@ -463,13 +463,16 @@ def main():
     decks = {}
     for tag, q, nk in (("isf_q1", Q_KICK, NKICK), ("isf_q2", 2 * Q_KICK, NKICK2)):
         decks[tag] = isf_deck(c, band, v4, T, q, tag, nk) + (q,)
+    # one run folder a worker (design review RV-22): each ISF run in its own subfolder
+    for tag in decks:
+        (wd / tag).mkdir(exist_ok=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
-        futs = {tag: ex.submit(kspice.run, body, c, wd, tag, expect=["done"], **RING)
+        futs = {tag: ex.submit(kspice.run, body, c, wd / tag, tag, expect=["done"], **RING)
                 for tag, (body, tk, q) in decks.items()}
         res = {tag: f.result() for tag, f in futs.items()}
     for tag in res:
         CPU[tag] = res[tag]["_cpu_s"]
-    fits = {tag: isf_fit(c, wd, tag, decks[tag][1], T, decks[tag][2]) for tag in decks}
+    fits = {tag: isf_fit(c, wd / tag, tag, decks[tag][1], T, decks[tag][2]) for tag in decks}
     f1, f2 = fits["isf_q1"], fits["isf_q2"]
     f_isf = 1.0 / f1["T0"]
     hmax = np.max(np.abs(f1["h"]))

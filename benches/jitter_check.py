@@ -39,13 +39,15 @@ def run(c, wd, band, v4, T0, S_node, W, W_stat):
                             SEED=SEED, STEPS=J.ISF_STEPS, NCYC=NCYC, TSTEP=f"{T0 / J.ISF_STEPS:.5e}",
                             TSTOP=f"{tstop:.6e}", TAG=tag, **J.band_kv(c, band), **sig)
     import concurrent.futures
+    for t in decks:           # one run folder a worker (design review RV-22)
+        (wd / t).mkdir(exist_ok=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
-        futs = {t: ex.submit(kspice.run, b, c, wd, t, expect=["done"], **J.RING) for t, b in decks.items()}
+        futs = {t: ex.submit(kspice.run, b, c, wd / t, t, expect=["done"], **J.RING) for t, b in decks.items()}
         res = {t: f.result() for t, f in futs.items()}
     out = {}
     for tag in decks:
         J.CPU[tag] = res[tag]["_cpu_s"]
-        d = np.loadtxt(wd / f"{tag}.txt", skiprows=1)
+        d = np.loadtxt(wd / tag / f"{tag}.txt", skiprows=1)
         t = d[:, 0]
         per_k = {k: [] for k in (1, 2, 4, 8)}
         for j in range(8):

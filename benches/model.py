@@ -115,8 +115,12 @@ def _xy3(osc, b):
 def measure(c, wd):
     cpu = {}
     pool = cf.ThreadPoolExecutor(max_workers=2)     # two ngspice processes at most
-    pre_f = pool.submit(mr.preset_meas, c, wd)
-    pump_f = pool.submit(mr.pump_table, c, wd, CODES, VCS)
+    # one run folder a worker (design review RV-22): every run that goes on beside another
+    # has a subfolder of its own
+    for sub in ("preset", "pump", "pfd"):
+        (wd / sub).mkdir(exist_ok=True)
+    pre_f = pool.submit(mr.preset_meas, c, wd / "preset")
+    pump_f = pool.submit(mr.pump_table, c, wd / "pump", CODES, VCS)
     pre, cpu["preset"] = pre_f.result()
     taps = [round(pre["tap1"], 5), round(pre["tap8"], 5), round(pre["tap14"], 5)]
     print(f"# preset: taps 1, 8, 14 at {taps[0]:.4f}, {taps[1]:.4f}, {taps[2]:.4f} V, step "
@@ -186,7 +190,7 @@ def measure(c, wd):
                  + y2 * (v - x0) * (v - x1) / ((x2 - x0) * (x2 - x1)))
             return 0.9 * max(q, 0.5 * y0)
         futs[b] = pool.submit(mr.osc_table, c, wd2 / f"b{b}", {b: grid}, f"full{b}", guess)
-    rst_f = pool.submit(mr.reset_pulse, c, wd)
+    rst_f = pool.submit(mr.reset_pulse, c, wd / "pfd")
     cpu["osc_full"] = 0.0
     for b, fu in futs.items():
         t, cp = fu.result()

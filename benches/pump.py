@@ -160,8 +160,7 @@ def run_deck(body, c, wd, name, netlist, parents=(), expect=(), tolerate=None):
     recovers from a singular matrix on its own; the sweep's measures must still all exist)."""
     wd = pathlib.Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
-    (wd / ".spiceinit").write_text(
-        f"osdi {kspice.PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n")
+    kspice.write_spiceinit(wd)
     deck = (f"* Kavlin-Core bench deck {name} ({c['name']})\n" + kspice.header_text(c) + "\n"
             + netlist + "\n" + kspice.parents_text(list(parents)) + "\n" + body + "\n.end\n")
     (wd / f"{name}.sp").write_text(deck)

@@ -203,6 +203,29 @@ _ERR = re.compile(r"(^Error|error:|aborted|Timestep too small|singular matrix|"
 _FIG = re.compile(r"^@@\s+(\S+)\s+(\S+)", re.M)
 
 
+SPICEINIT = f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n"
+
+
+def write_spiceinit(wd):
+    """WD/.spiceinit (the kit's BSIM-CMG and one thread), written once and never rewritten:
+    ngspice reads it from its working folder when it starts, and a file truncated by another
+    thread's rewrite at that moment is read empty, so that run loads no BSIM-CMG and fails
+    (design review RV-22). A missing or different file is written to a temporary name of this
+    process and thread and renamed over it (a rename is atomic), so a reader sees the whole
+    file or none. Runs that go on at the same time still take a folder each (one run folder a
+    worker); this makes the runner safe when a bench forgets it."""
+    import threading
+    f = pathlib.Path(wd) / ".spiceinit"
+    try:
+        if f.read_text() == SPICEINIT:
+            return
+    except FileNotFoundError:
+        pass
+    tmp = f.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    tmp.write_text(SPICEINIT)
+    os.replace(tmp, f)
+
+
 def run(body, c, wd, name="deck", cells=None, behav=(), parents=PARENTS,
         expect=()):
     """Write WD/NAME.sp and run it; return {figure: float}.
@@ -210,9 +233,7 @@ def run(body, c, wd, name="deck", cells=None, behav=(), parents=PARENTS,
     No wall-clock limit: a run is bounded by its own counts (the transient's stop time and
     step, a search's number of tries) and, outside them, by the sign-off's per-bench limit."""
     wd = pathlib.Path(wd)
-    (wd / ".spiceinit").write_text(
-        f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n"
-        "")
+    write_spiceinit(wd)
     deck = (f"* Kavlin-Core bench deck {name} ({c['name']})\n"
             + header_text(c) + "\n" + merge_parallel(netlist_text(cells, behav)) + "\n"
             + merge_parallel(parents_text(parents, behav)) + "\n" + body + "\n.end\n")
