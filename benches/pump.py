@@ -47,17 +47,20 @@ Per seed, three ngspice runs (at most two ngspice processes at once, one thread 
         switch for the operating point (30 kOhm in one retry), its source raised by
         the dc run's static leak times that resistance, and released at 0.1 ns, so the filter's capacitors start at v0;
         the divider's edges e_pred after the reference's; the preset's step network at vctrl by
-        .ic as in the loop bench; en raised on a falling reference edge), then 32 settling
+        .ic as in the loop bench; en raised on a falling reference edge), then 96 settling
         cycles at most and the 64-cycle window.
-Settling test (limits by count of cycles): with e_k the divider edge minus the reference edge
-of cycle k (both at VDD/2), the mean of the last 8 settling cycles and the mean of the 8 before
-them differ by less than 0.05 ps, and the window's first and last 16-cycle means differ by less
-than 0.1 ps. The window is placed after S = 16, 24 or 32 settling cycles of the one run, the
-first S that passes the test; the run applies the test itself (ngspice measures of the same
-edges, control language) when it reaches the end of the window for S, and ends there when it
-passes, so a run that settles in 16 cycles is 82.5 reference periods long, not 98.5; when none
-does the loop run is repeated from the last window's final 16-cycle mean, 96 settling cycles at
-most (S = 16 to 96); a seed that still fails the test fails the bench.
+Settling test (limits by count of cycles; one test, the run's own): with e_k the divider edge
+minus the reference edge of cycle k (both at VDD/2, ngspice measures of the run), the mean of
+the last 8 settling cycles and the mean of the 8 before them differ by less than 0.05 ps, and
+the window's first and last 16-cycle means differ by less than 0.1 ps. The run applies the test
+in its control language when it reaches the end of the window for S = 16, 24, ..., 96 settling
+cycles and ends at the first S that passes (a run that settles in 16 cycles is 82.5 reference
+periods long, not 162.5); it prints that S, its verdict and its two drifts, and the script
+places the window there and takes the verdict as printed. The drifts the script computes from
+the written waves are printed beside them in the log only (the two once disagreed at the limit:
+0.1002 ps against the run's pass). A seed that does not pass at S = 96, or whose divider edges
+lie more than a quarter period from the reference's in the window (not locked), is counted in
+the figure unsettled_seeds; its window's mean error still enters spe_worst_ps.
 Numerical retries: a run whose operating point or time step fails is repeated with the next of
 ATTEMPTS (start, largest step, hold resistance, gmin), each named in the log; a stalled time step
 ("Timestep too small" at a divider edge that lies away from the reference's breakpoints) is
@@ -81,8 +84,8 @@ settling + 2.5) cycles, is about 43 CPU minutes a corner (note on the pump bench
 
 Figures (each from the 64-cycle window of the loop run):
   spe_worst_ps    worst |mean e_k| over the 30 seeds (row static_phase_error). Catches: a dead or
-                  one-sided pump (the loop never locks, the error grows and the settling test
-                  fails: the bench exits non-zero); a large leak on vctrl or an up/down mismatch
+                  one-sided pump (the loop never locks: a window error of up to a half period,
+                  and the seed counted in unsettled_seeds); a large leak on vctrl or an up/down mismatch
                   (the error grows as leak Tref / Icp and mismatch x reset width).
   spe_seed_worst  the seed of spe_worst_ps.
   spe_nominal_ps  mean e_k of the run with no mismatch (RV-4). Catches a systematic offset:
@@ -106,12 +109,18 @@ Figures (each from the 64-cycle window of the loop run):
                   Catches a series device or a switch left leaking; the preset's switched-
                   capacitor path is not in it (the loop run has it).
   kvco_ghz_per_v, v0_v, band, f0_ghz: the oscillator search at this corner (RV-6).
-  failures        the bench's own checks that failed (listed in the log); non-zero exit.
+  unsettled_seeds the runs (nominal and seeds) that failed the settling test at S = 96 or did not
+                  lock (own row pump_settled, at most 0). Catches a drifting or unlocked loop.
+  failures        the bench's own checks that failed, listed in the log (own row pump_checks, at
+                  most 0): delvtrand not reaching the instances, fewer than 63 UP pulses in a
+                  window, the second pump active in a window, every seed the same error.
 The share of each term at the worst seed (DR-8's test) is printed in the log: current mismatch
 -(Iup - Idn)/Iup x the UP/DN overlap (reset pulse) measured in that run, leak -I Tref / Iup,
 and the rest (injection, the dump node's excursion, delay mismatch) as the remainder.
 
-The bench exits non-zero when any run fails, a measure is missing, or a check fails.
+The bench exits non-zero when a simulation fails all its retries or a measure is missing or
+not finite; an unsettled seed or a failed check is a figure (above), so that every seed's figures
+are printed.
 """
 import concurrent.futures as cf
 import math
@@ -136,10 +145,13 @@ T0 = 1e-9                    # first rising reference edge starts here
 SIGMA_VT = 0.010             # V: threshold offset sigma per transistor instance (specification)
 SEEDS = list(range(1, 31))
 WINDOW = 64                  # locked reference cycles (specification)
-SETTLE = [32, 96]            # most settling cycles of the loop run's attempts
+SETTLE = [96]                # most settling cycles of the loop run (one run: it ends at the
+                             # first placement S = 16, 24, ... that passes the settling test)
 S_FIRST, S_STEP = 16, 8      # window placements tried in a run: 16, 24, ... settling cycles
 OPEN_CYCLES = 4              # open run: en at cycle 1, the charge of cycles 2 and 3
-JOBS = int(os.environ.get("KAVLIN_PUMP_JOBS", "2"))   # ngspice processes at once (at most 2)
+JOBS = int(os.environ.get("KAVLIN_PUMP_JOBS", "2"))   # ngspice processes at once: two, each in its
+                             # own run folder, in the cores the loop benches leave idle in the
+                             # sign-off (3 while designing, alone on the machine)
 MIX_CELLS = ["red", "pfd", "cp_main", "cp_amp", "cp_aux", "bias", "preset"]
 LOOP_CELLS = MIX_CELLS + ["lpf"]
 CHECK_DEVS = ["xpfd.nup1", "xpfd.ndn1", "xcp.npu1", "xcp.nn1", "xamp.nmn1", "xred.ngp1"]
@@ -372,7 +384,7 @@ def settle_control(c, s_max):
     prints the S it stopped at (@@ s_stop); analyse repeats the test on the written waves."""
     vh = c["vdd"] / 2
     out = []
-    ss = list(range(S_FIRST, s_max, S_STEP))
+    ss = list(range(S_FIRST, s_max, S_STEP)) + [s_max]
     for i, s in enumerate(ss):
         out.append("if settled < 0.5")
         out.append("let ok = 1")
@@ -381,15 +393,25 @@ def settle_control(c, s_max):
             out.append(f"let s{name} = 0")
             for k in ks:
                 tr = T0 + 10e-12 + (k + 1) * T      # e[k] belongs to this reference crossing
+                # trig on the reference's own crossing: ngspice keeps a measure's value and
+                # the numbers of a control line to 7 digits, 0.1 ps at 0.1 us, so a divider
+                # edge taken as an absolute time minus a typed tr is that coarse (it once
+                # passed a seed whose waves gave 0.06 ps against 0.05); the difference of two
+                # crossings is measured to the simulator's own precision
                 out += ["let dk = -1",
-                        f"meas tran dk when v(div)={vh:.4f} rise=1 td={tr - T / 2:.6e}",
-                        "if dk < 0", "let ok = 0", "end",
-                        f"let s{name} = s{name} + dk - {tr:.6e}"]
+                        f"meas tran dk trig v(ref) val={vh:.4f} rise=1 td={tr - T / 2:.6e} "
+                        f"targ v(div) val={vh:.4f} rise=1 td={tr - T / 2:.6e}",
+                        "if dk < -0.5", "let ok = 0", "end",
+                        f"let s{name} = s{name} + dk"]
         out += ["let d1 = abs(sb - sa) / 8", "let d2 = abs(sd - sc) / 16",
+                "if ok > 0.5", "let drift_settle = d1", "let drift_win = d2", "end",
                 "if ok > 0.5", "if d1 < 0.05e-12", "if d2 < 0.1e-12",
-                "let settled = 1", f"let s_stop = {s}", "end", "end", "end",
-                "if settled < 0.5", "delete all"]
-        if i + 1 < len(ss):
+                "let settled = 1", f"let s_stop = {s}", "end", "end", "end"]
+        if s == s_max:                 # the last placement: the run has reached its end
+            out += ["end"]
+            break
+        out += ["if settled < 0.5", "delete all"]
+        if ss[i + 1] < s_max:
             out.append(f"stop when time > {t_stop(ss[i + 1]):.6e}")
         out += ["resume", "end", "end"]
     return "\n".join(out)
@@ -397,7 +419,7 @@ def settle_control(c, s_max):
 
 # a meas of the in-run settling test that finds no divider edge (a seed far from lock) prints
 # an error line; the test then counts that S as not settled, and analyse decides
-SETTLE_TOLERATE = r"^Error: measure\s+dk\s|^\s*meas tran dk when .* failed!"
+SETTLE_TOLERATE = r"^Error: measure\s+dk\s|^\s*meas tran dk trig .* failed!"
 
 
 def loop_body(c, v0, kvco, e_start, s_max, netlist, tmax, gmin, i_leak=0.0, hold_r=1e4):
@@ -433,10 +455,11 @@ def dc_expect():
 
 
 # ---------------------------------------------------------------- analysis of a loop run
-def analyse(c, wave_path, s_max):
-    """Per-cycle error, settling test, window mean, fref amplitude, reset overlap. The window
-    is placed after S = 16, 24, ... s_max settling cycles, the first S that passes the settling
-    test (or s_max when none does)."""
+def analyse(c, wave_path, s_cycles, test):
+    """Per-cycle error, window mean, fref amplitude, reset overlap, with the window after the
+    s_cycles settling cycles at which the run stopped. `test` is the run's own settling test
+    (settled, drift_settle, drift_win as ngspice printed them): it is the bench's one test;
+    the drifts computed here from the written waves are only printed beside it."""
     V = c["vdd"]
     w = redlib.read_wave(wave_path, ["ref", "div", "vctrl", "up", "dn", "up2", "dn2"])
     t = w["t"]
@@ -445,21 +468,19 @@ def analyse(c, wave_path, s_max):
     # reference edges of the closed cycles: the first after en (cycle 1) onward, each with its
     # divider edge inside the run
     rr = rr[(rr > T0 + 0.5 * T) & (rr < t[-1] - 0.25 * T)]
-    if len(rr) < s_max + WINDOW or len(dd) < 2:
+    if len(rr) < s_cycles + WINDOW or len(dd) < 2:
         raise kspice.BenchError(f"{wave_path}: {len(rr)} reference cycles closed, "
-                                f"{s_max + WINDOW} needed")
+                                f"{s_cycles + WINDOW} needed")
     e = np.array([dd[np.argmin(np.abs(dd - r))] - r for r in rr])
-    if np.max(np.abs(e)) > 0.25 * T:
-        raise kspice.BenchError(f"{wave_path}: divider edge {np.max(np.abs(e)) * 1e12:.0f} ps "
-                                "from the reference's: not locked")
-    for s_cycles in list(range(S_FIRST, s_max, S_STEP)) + [s_max]:
-        es = e[:s_cycles]
-        win = e[s_cycles:s_cycles + WINDOW]
-        drift_settle = abs(np.mean(es[-8:]) - np.mean(es[-16:-8]))
-        drift_win = abs(np.mean(win[-16:]) - np.mean(win[:16]))
-        settled = drift_settle < 0.05e-12 and drift_win < 0.1e-12
-        if settled:
-            break
+    # a divider edge more than a quarter period from the reference's: the loop is not locked
+    # (a dead or one-sided pump); a figure of the seed (not settled), not a failed run
+    locked = bool(np.max(np.abs(e[s_cycles:s_cycles + WINDOW])) <= 0.25 * T)
+    es = e[:s_cycles]
+    win = e[s_cycles:s_cycles + WINDOW]
+    wave_drift_settle = abs(np.mean(es[-8:]) - np.mean(es[-16:-8]))
+    wave_drift_win = abs(np.mean(win[-16:]) - np.mean(win[:16]))
+    settled = bool(test["settled"] > 0.5) and locked
+    drift_settle, drift_win = test["drift_settle"], test["drift_win"]
     # the window: from the falling reference edge before its first cycle, 64 periods
     ta = rr[s_cycles] - 0.5 * T
     tb = ta + WINDOW * T
@@ -476,7 +497,8 @@ def analyse(c, wave_path, s_max):
     cp2 = len(redlib.pulses(t, w["up2"], V / 2, ta, tb, 5e-12)) + \
         len(redlib.pulses(t, w["dn2"], V / 2, ta, tb, 5e-12))
     return dict(e=e, spe=float(np.mean(win)), drift_settle=drift_settle, drift_win=drift_win,
-                settled=settled, amp=amp, vmean=vmean, reset=float(np.mean(ov)) if ov else 0.0,
+                wave_drift_settle=wave_drift_settle, wave_drift_win=wave_drift_win,
+                settled=settled, locked=locked, amp=amp, vmean=vmean, reset=float(np.mean(ov)) if ov else 0.0,
                 n_up=len(pu), cp2=cp2, e_end=float(np.mean(win[-16:])), s_cycles=s_cycles)
 
 
@@ -595,11 +617,13 @@ def one_seed(seed, c, base, netlist0, v0, kvco):
         h = run_retry(lambda tm, hr, gm: loop_body(c, v0, kvco, e_start, s_max, net, tm, gm,
                                                     r["leak"], hr),
                       c, wd / tag,
-                      "loop", net, ["done", "s_stop"] + [f"dvt{k}" for k in range(len(CHECK_DEVS))],
+                      "loop", net, ["done", "s_stop", "settled", "drift_settle", "drift_win"]
+                      + [f"dvt{k}" for k in range(len(CHECK_DEVS))],
                       ic_nodes=[f"v({n})={v0:.6f}" for n in ["vctrl", "dump"] + lpf_nodes(net)],
                       tolerate=SETTLE_TOLERATE)
         r["start"] = h["_attempt"][3]
-        a = analyse(c, wd / tag / "wave.txt", int(round(h["s_stop"])))
+        a = analyse(c, wd / tag / "wave.txt", int(round(h["s_stop"])),
+                    {k: h[k] for k in ("settled", "drift_settle", "drift_win")})
         r["run"] = {k: h.get(k) for k in ("_points", "_iters", "_rejected", "_load_s")}
         r["run"]["cycles"] = t_stop(int(round(h["s_stop"]))) / T
         if seed:
@@ -661,7 +685,9 @@ def main():
             r["spur"] = spur
             print(f"# seed {s:2d}: error {r['spe'] * 1e12:+7.3f} ps (start {r['e_start'] * 1e12:+.2f}, "
                   f"{r['s_cycles']} settling cycles, start {r['start']}, drift {r['drift_settle'] * 1e12:.3f} / "
-                  f"{r['drift_win'] * 1e12:.3f} ps{'' if r['settled'] else ', NOT SETTLED'}), "
+                  f"{r['drift_win'] * 1e12:.3f} ps (from the waves {r['wave_drift_settle'] * 1e12:.3f} / "
+                  f"{r['wave_drift_win'] * 1e12:.3f}){'' if r['settled'] else ', NOT SETTLED'}"
+                  f"{'' if r['locked'] else ', NOT LOCKED'}), "
                   f"spur {spur:6.1f} dBc, A {r['amp'] * 1e6:.2f} uV, vctrl {r['vmean']:.5f} V, "
                   f"overlap {r['reset'] * 1e12:.1f} ps, match {r['match']:.2f} % "
                   f"(lock {r['match_lock']:.2f} %), amp offset {r['amp_os'] * 1e3:.2f} mV "
@@ -687,9 +713,12 @@ def main():
     nom = res[0]
     worst = max(seeds, key=lambda r: abs(r["spe"]))
     spes = np.array([r["spe"] for r in seeds])
+    unsettled = [r["seed"] for r in [nom] + seeds if not r["settled"]]
     for r in [nom] + seeds:
         if not r["settled"]:
-            fails.append(f"seed {r['seed']} did not settle in {SETTLE[-1]} cycles")
+            print(f"# seed {r['seed']} did not settle in {SETTLE[-1]} cycles"
+                  f"{'' if r['locked'] else ' (not locked)'}: counted in unsettled_seeds, its "
+                  "window's mean error is in the figures", flush=True)
         if not r["draws_ok"]:
             fails.append(f"seed {r['seed']}: ngspice's delvtrand differs from the draws")
         if r["n_up"] < WINDOW - 1:
@@ -716,8 +745,11 @@ def main():
     kspice.figure("match_lock_worst_pct", max(r["match_lock"] for r in seeds))
     kspice.figure("amp_offset_worst_mv", max(r["amp_os"] for r in seeds) * 1e3)
     kspice.figure("leak_worst_na", max(abs(r["leak"]) for r in seeds) * 1e9)
+    kspice.figure("unsettled_seeds", len(unsettled), "{:d}")
     kspice.figure("failures", len(fails), "{:d}")
-    return 1 if fails else 0
+    # an unsettled seed or a failed check is a figure of the circuit (rows pump_settled and
+    # pump_checks); the bench exits non-zero only when a simulation or a measure fails
+    return 0
 
 
 if __name__ == "__main__":

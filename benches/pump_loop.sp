@@ -4,8 +4,10 @@
 * oscillator (Bx, Cx: its phase integrates Kvco (vctrl - v0)) and an ideal divider (Bdiv),
 * started at its predicted lock and run for the settling cycles and the 64-cycle window. The
 * control block applies the settling test at the end of each window placement S = 16, 24, ...
-* and ends the run at the first S that passes; the script repeats the test and takes every
-* figure from wave.txt, and checks the delvtrand ngspice applied to six instances.
+* up to s_max and ends the run at the first S that passes; it prints the S, its verdict and
+* its two drifts (-1 where an edge was missing), which are the bench's settling test; the
+* script takes the other figures from wave.txt at that S, and checks the delvtrand ngspice
+* applied to six instances.
 * The script replaces each name in double angle brackets:
 *   en_from, en_to           en's 20 ps rise, half a period and 0.1 ns after the first
 *                            reference edge
@@ -27,7 +29,7 @@
 *                            nothing when s_max is 16
 *   tstop, tmax              the end of the window after s_max settling cycles; this
 *                            attempt's largest step
-*   settle_control           the settling test at each S below s_max (measures of the divider
+*   settle_control           the settling test at each S up to s_max (measures of the divider
 *                            edges, stop, resume)
 *   draw_checks              the echo of delvtrand of each checked instance
 * kspice puts the corner header (models, .temp, vdd, rspread, cspread, wire_x) and the seed's
@@ -122,10 +124,15 @@ Snx nx nxh hctl 0 swnx
 .control
 let settled = 0
 let s_stop = <<s_max>>
+let drift_settle = -1
+let drift_win = -1
 <<first_stop>>
 tran 5p <<tstop>> 0 <<tmax>>
 <<settle_control>>
 echo "@@ s_stop $&s_stop"
+echo "@@ settled $&settled"
+echo "@@ drift_settle $&drift_settle"
+echo "@@ drift_win $&drift_win"
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
