@@ -24,3 +24,8 @@ threads in one folder, the second of each pair started 0 to 12 ms after the firs
 sequence). With the runner as it was, 27 and then 13 of the 600 runs failed, each of the 13
 logging "Unknown model type bsimcmg_va"; with the repair, 0 of 600. `make test` runs it before the
 sign-off. A grep of `benches/` for `.spiceinit` finds only `kspice.write_spiceinit`.
+
+**The benches after the change.** `python3 benches/jitter.py --corner tt` (the impulse-
+sensitivity runs in their subfolders): rj_ps 1.568, as before, 4.17 CPU minutes; `python3
+benches/model.py --corner tt` (preset, pump and reset-pulse runs in their subfolders): failures
+0, 4.13 CPU minutes (both on commit 1f5404f, run one beside the other).
