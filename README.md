@@ -177,8 +177,9 @@ the range-extension detector; the 3π step at every corner; the jitter budget (b
 tt) and the duty bench (`duty`, 30 seeds at every corner); the wire-load study, after which the
 design carries the doubled wire load (`docs/wire-load.md`; `signoff run signoff/kavlin.toml -D
 wire=1x` runs the design at 1x); two benches as plain ngspice decks (en_hold, pump_unit); the
-30-seed detector-and-pump bench, which runs by hand (`make pump`) because it costs about 53 CPU
-minutes a corner (the specification's 64-cycle windows alone set a floor near 43); `make
+30-seed detector-and-pump bench (`pump`, every corner, in the sign-off since this build: design
+review RV-20; about 64 CPU minutes at tt, the specification's 64-cycle windows alone set a
+floor near 43); `make
 acquire`, the transistor loop from the sequencer's hand-off with the model's lock time for the
 same start. What is not met yet, and what is not built yet (the flow, the integration package),
 stands with its reason in `signoff/pending`, which `.ci/run` prints; among the unmet: the
@@ -191,7 +192,7 @@ the loop at ff). Every command bench keeps its ngspice decks as templates beside
 parallel instances of a cell (the d2s stage's, cp_main's five-instance mirrors) as one device
 with m = count, the same circuit at fewer model evaluations. The
 design failures met on the way, each with its cause and fix, are in `docs/notes/`; the review
-table (DR-1 to DR-10, RV-1 to RV-14) is `docs/review.md`, and the second review's cases are in
+table (DR-1 to DR-10, RV-1 to RV-23) is `docs/review.md`, and the second review's cases are in
 `docs/second-review.md`.
 
 ## Set up and run
@@ -217,8 +218,8 @@ While designing, each bench also runs on its own at one corner, e.g.
 `python3 benches/vco.py --corner ss`, or through the sign-off command with
 `signoff sim signoff/kavlin.toml vco --corner ss`; the deck benches (en_hold, pump_unit) run only
 through it, which supplies their models, corner and cells: `signoff sim signoff/kavlin.toml
-pump_unit --corner ss`. Outside the sign-off: `make pump CORNER=ss`
-(the 30-seed detector-and-pump bench), `make acquire` (the transistor loop from the sequencer's
+pump_unit --corner ss`; `make pump CORNER=ss` runs the 30-seed detector-and-pump bench alone.
+Outside the sign-off: `make acquire` (the transistor loop from the sequencer's
 hand-off, design review RV-2), `make handback CORNER=tt`.
 
 The design carries the doubled wire load on the ring, its banks and the prescaler (every deck's

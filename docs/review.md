@@ -43,3 +43,21 @@ they stand.
 | RV-12 the lock row cannot fail for an open loop | vctrl released 1000 ppm of frequency above the core's 4.0 GHz point, printed as release_offset_ppm; the run stops after the pull-in unless the divider is within 600 ppm | planted fault pfd_en_low (pfd en tied low in the core), row lock_typical | by hand at tt: the patched copy reads locked = 0 and stops at 161 ns; CI: caught (faults check) |
 | RV-13 the disabled preset leaks | its output stage is clamped off while disabled (note on the preset's leak) | preset bench leak_na; the pump bench takes the disabled preset's leak | 4.2 nA at tt (`python3 benches/preset.py --corner tt`), 3.5 to 3.9 nA at ss (was 15.8), 9.1 at ff, against the 1 nA goal: the rest is the switched capacitor's gate current; pending |
 | RV-14 a second pump held on counts 0 | the loop, red_step and red_range count intervals above VDD/2, a level held through the window included | planted fault red_up2_held_high on row range_extension_checks (red_step's loop runs away under it and its step stalls, a crash and no catch) | CI: failures 3 (20 and 21 slips) on the patched copy at tt and ss, 0 on the clean one; at ff the patched copy's red_en = 0 run fails its operating point since cp_main's servo fix, a crash and no catch (note on the fault's ff operating point): a listed miss, pending |
+
+## Review of the third build (RV-15 to RV-23)
+
+Runs named here: "CI" is the sign-off run of `.ci/run` on a clean clone named in the README;
+"pump by hand" is `python3 benches/pump.py --corner tt` on commit 5240f96 (three ngspice
+processes). The findings that later builds take up say which.
+
+| finding | what the design does now | test or run that covers it | result, or the build that will |
+|---|---|---|---|
+| RV-15 the loop closes from C1's voltage | unchanged: the preset parks 64 cycles | the model bench's \|vctrl - v1\| at CLOSE, `make acquire` from the sequence's end | the build on the hand-back and the sequencer's limits |
+| RV-16 loss of lock reads the live manual bit | unchanged | a logic-bench case writing manual while LOCKED | the build on the hand-back and the sequencer's limits |
+| RV-17 a write of N while locked keeps band and trim | unchanged | model scenarios 16→10, 10→16, 15→16, 16→15 | the build on the hand-back and the sequencer's limits |
+| RV-18 the hand-back race is still in red | unchanged (handback_slips 1 at every corner) | red_handback with 1 ps steps round the failing lead | the build on the hand-back and the sequencer's limits |
+| RV-19 the disabled preset switches its capacitor | unchanged | the pump bench's nominal spur, leak and time points a cycle before and after | the build on the loop under mismatch |
+| RV-20 two binding rows signed off nowhere | the pump bench is a bench of the sign-off at every corner (second in its list, two ngspice processes, each seed in its own folders); its settling test is the run's own, measured reference-to-divider in double precision (note on the settling test's precision), with room for 96 cycles in one run; an unsettled seed or a failed check is a figure (own rows pump_settled, pump_checks), so every seed's figures are printed | rows static_phase_error and reference_spur at tt, ss and ff in `signoff run`; pump_settled, pump_checks | pump by hand at tt: 4.665 ps (seed 11), -94.2 dBc, 3 runs unsettled (seeds 11, 25, 28), failures 0, 63.9 CPU min; CI: see the README's table |
+| RV-21 better cells kept aside as patches | unchanged (preset buffer and cp_aux's T switch stay patches) | preset_settling, preset_tap_low, second_pump_leak, trim_accuracy with the merged cells | the builds on the loop under mismatch (cp_aux) and on the trim (preset) |
+| RV-22 two runs share a folder's `.spiceinit` | the runner writes `.spiceinit` once by an atomic rename and never rewrites it; the jitter bench's two impulse-sensitivity runs and its transient-noise check's two runs, and the model bench's preset, pump and reset-pulse runs, each in a folder of its own | `tests/spiceinit_race.py` (in `make test`): 300 pairs of runs in one folder from two threads | the runner as it was: 27 and then 13 of 600 runs failed; repaired: 0 of 600 (note on the race); jitter at tt rj_ps 1.568 and model at tt failures 0 after the change (commit 1f5404f) |
+| RV-23 at ff the loop loses its down current under mismatch | unchanged | the pump bench at ff, now in the sign-off | CI: see the README's table; the repair is the build on the loop under mismatch |
