@@ -24,8 +24,8 @@ There is no sequencer in this bench, so it sets what the sequencer will set:
   6. the same step in the real-number model (benches/lib/modelrun.py), its parameters measured
      in this run at this corner.
 Every run lasts as long as its measures need (the note on the loop bench's CPU). Trim is the
-power-up code 160 (before trim). Gear at 5 ps; at ff with chgtol = 1e-16 (the note on the ff
-stall).
+power-up code 160 (before trim). Gear at 5 ps; at ff at 2.5 ps, default tolerances (the note on
+the ff stall).
 
 Decks: templates beside this script, which fills in only the numbers it found and runs them
 through kspice: benches/loop_osc.sp (the oscillator alone: steps 1, 2 and 5) and
@@ -115,8 +115,11 @@ CHECK_NS = 74.0         # the pull-in check, this long after en: the run stops, 
 CHECK_FRAC = 0.75       # 750 ppm for the 1000 ppm release: ss's 495 ppm passes, an open loop's
                         # 1000 ppm does not (the frequency's resolution over 32 ns is ~10 ppm)
 STEP_S = 100e-12        # item 5 (model_match): the reference advanced by 100 ps
-STEP_CORNERS = ("tt", "ss")  # not ff yet: the ff core still needs chgtol = 1e-16 (RV-5), about 170 CPU min with the step
-                        # KAVLIN_LOOP_STEP=0 ends the run after the lock window while designing
+STEP_CORNERS = ("tt", "ss")  # not ff yet: at its 2.5 ps cap the whole ff run with the step
+                        # (927 ns) has reached 796 ns without a stall, at 4.7 CPU s per ns,
+                        # but has not run to its end (the note on the ff stall, fourth attempt)
+                        # KAVLIN_LOOP_STEP=0 flips a corner's step (off at tt and ss, on at ff)
+                        # while designing
 RESP_CYCLES = 125       # e[k] over the next 0.5 us
 I_W0 = math.ceil(PULL_NS * 1e-9 / TREF)        # reference edge that opens the window
 I_STEP = I_W0 + LOCK_CYCLES + 1                 # first advanced reference edge
@@ -134,12 +137,13 @@ FMEAS_NS = 8.0          # last FMEAS_NS (the locked run measures the release off
 RAMP_PS = 200.0         # supply ramp: the divider's flip-flops have no operating point (uic)
 STEP_PS = 5.0           # 50 steps per 4 GHz cycle; ngspice takes every step at this cap, and the
                         # whole core stalls at 6, 7 and 10 ps at tt (the note on its CPU)
-FF_OPTIONS = "chgtol=1e-16"   # at ff (-40 C) the whole core stalls ("Timestep too small") at a
-                              # prescaler or divider edge with default tolerances, at 5, 4, 3.5
-                              # and 3 ps steps (at 0.43, 1.3, 15 and 1.5 ns), and with
-                              # reltol = 1e-4 (0.72 ns); a charge tolerance of 1e-16 runs through,
-                              # at 3 to 4 times the CPU per ns (the loop note on the ff stall,
-                              # second attempt; design review RV-5 stays open)
+# at ff the largest step is modelrun.FF_STEP_PS (2.5 ps), shared with the model's measurements
+# (RV-8): the whole core stalls ("Timestep too small") at 5 ps with default tolerances, a Newton
+# iterate overshooting outside the rails at a sharp edge into the kit model's gate-tunneling
+# current; at 2.5 ps the core's first 30 ns and both phase runs went through, at 4.8 CPU s per
+# ns against 7.2 with chgtol = 1e-16 at 5 ps (the loop note on the ff stall, fourth attempt)
+FF_OPTIONS = ""         # default tolerances at ff too (chgtol = 1e-16 at 5 ps ran, at 1.5 times
+                        # the CPU of this cap; 2e-16 and 3e-16 stall at 2.5 and 7.5 ns)
 METHOD = "gear"         # trap stalls at a TSPC edge of the divider ("Timestep too small");
                         # the search and the loop runs use the same method
 OPTIONS = os.environ.get("KAVLIN_LOOP_OPTIONS", "rshunt=1e10")
@@ -150,7 +154,9 @@ CORE_TEMPLATE = pathlib.Path(__file__).resolve().parent / "loop_core.sp"
 
 
 def step_ps(c):
-    return STEP_PS
+    """The largest step at corner c (ps): STEP_PS, or modelrun's FF_STEP_PS at ff."""
+    import modelrun
+    return modelrun.step_ps(c)
 
 
 # Behavioural stand-ins in use (a stand-in for every cell whose transistor file is missing,

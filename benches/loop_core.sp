@@ -26,10 +26,11 @@
 *   ic_ring           .ic of the ring's nodes in one state of its oscillation (from all nodes at
 *                     0 V the ring can stay stuck, seen at ff)
 *   method, options   .option: gear, the loop bench's rshunt (or KAVLIN_LOOP_OPTIONS while
-*                     designing), and chgtol = 1e-16 at ff
+*                     designing), and the bench's ff options (none at present)
 *   stop_end          the phase runs' `stop when` at their length, else a comment line
 *   stop_check        the locked run's `stop when` at the pull-in check, else a comment line
-*   tstep, tstop      the largest step and print step (ps), the common stop time (ns)
+*   tstep, tstop      the largest step and print step (ps: 5, 2.5 at ff), the common stop
+*                     time (ns)
 *   check             the locked run's pull-in check (the lines after the transient), else a
 *                     comment line
 * kspice puts the corner header (models, .temp, vdd, rspread, cspread, wire_x), the cells and

@@ -5,7 +5,7 @@ parameter folder that a bench writes in its own run folder at its own corner (de
 RV-6): nothing here is cached or shared between benches.
 
 Measurements, each through kspice (the corner's header and the cell netlist under signoff):
-  osc_table     ring + bank + d2s (+ 21 fF), one gear transient at 5 ps a band with vctrl stepped
+  osc_table     ring + bank + d2s (+ 21 fF), one gear transient at the loop's step (5 ps; 2.5 at ff) a band with vctrl stepped
                 through its levels (the transistor loop's method and step, design review RV-8);
                 frequency of each level from the output's rising and falling crossings after
                 the level settles
@@ -45,6 +45,17 @@ TEMPLATES = ROOT / "benches"    # the decks' templates: model_osc.sp, model_pump
 FREF = 250e6
 TREF = 1.0 / FREF
 STEP_PS = 5.0            # the transistor loop's step and method (design review, RV-8)
+FF_STEP_PS = 2.5         # the loop's step at ff (benches/loop.py takes it from here: its whole
+                         # core stalls at ff at 5 ps with default tolerances; note on the ff
+                         # stall, fourth attempt); at 2.5 ps gear gives band 4 at ff a Kvco
+                         # 2 % above the 5 ps figure (8.90 against 8.72 GHz/V), so the model is
+                         # measured at the loop's own step at every corner
+
+
+def step_ps(c):
+    """The transistor loop's largest step at corner c, in ps (the model's blocks are measured
+    at it: RV-8)."""
+    return FF_STEP_PS if c["process"] == "ff" else STEP_PS
 METHOD = "gear"
 OPTIONS = "rshunt=1e10"  # as the loop bench: a DC path on every node for the kit's model
 CLOAD = "21f"            # 20 fF clock-tree load + 1 fF of the prescaler's input (specification)
@@ -94,7 +105,7 @@ def osc_deck(c, band, levels, guess):
         pts.append(f"{t:.6e} {v:.6f}")
     bandv = {k: ("vdd" if b else "0") for k, b in _bits(band, 4, "band").items()}
     body = kspice.fill(TEMPLATES / "model_osc.sp", **bandv, vctrl_pwl=" ".join(pts),
-                       cload=CLOAD, method=METHOD, options=OPTIONS, tstep=f"{STEP_PS}",
+                       cload=CLOAD, method=METHOD, options=OPTIONS, tstep=f"{step_ps(c)}",
                        tstop=f"{t:.6e}", band=f"{band}")
     return body, wins, vh
 
@@ -217,7 +228,7 @@ def reset_pulse(c, wd, tag="pfd"):
     ref = [t0 + i * TREF for i in range(RESET_CYC)]
     body = kspice.fill(TEMPLATES / "model_reset.sp", en_t0=f"{t0 - TREF / 2:.6e}",
                        en_t1=f"{t0 - TREF / 2 + 20e-12:.6e}", clock=clock_pwl(ref),
-                       method=METHOD, options=OPTIONS, tstep=f"{STEP_PS}", tstop=f"{ref[-1]:.6e}")
+                       method=METHOD, options=OPTIONS, tstep=f"{step_ps(c)}", tstop=f"{ref[-1]:.6e}")
     r = kspice.run(body, c, wd, name=tag, cells=["red", "pfd", "cp_main", "cp_amp", "cp_aux", "bias"],
                    parents=[], expect=["done"])
     d = np.loadtxt(wd / "pfd.txt", skiprows=1)

@@ -166,3 +166,68 @@ review RV-4; note on the nominal error), and with it most of the 10 ps static ph
 budget would be gone at ss before any mismatch. They go in together with the detector's
 identical input buffers (also kept as a patch there, red-input-buffers.patch), which remove that dependence, with the
 loop run at every corner.
+
+**Fourth attempt (RV-5): a simulator set-up, 2.5 ps at default tolerances.** Scratch runs, gear,
+one change each, at most two ngspice runs at a time, cells unchanged (the first build's). Decks:
+the chain of the third attempt (2 fins, 0.12 fF, pulse, 100 ns at ff), and the loop bench's own
+ff decks of this build (band 5 at 5 ps: the locked run's deck stopped at 30 or 100 ns, the two
+phase runs' decks at their 16 ns), each with only its `.option` line and its cap changed. CPU is
+ngspice's analysis time, per simulated ns.
+
+| set-up | chain, 100 ns | core, locked deck, 30 ns |
+|---|---|---|
+| 5 ps, chgtol = 1e-16 (the bench until now) | ran, 9.9 s | ran, 7.22 s/ns (15127 points accepted, 7182 rejected) |
+| 5 ps, default | stall 1.50 ns | (stalls, first note) |
+| 5 ps, newtrunc | stall 1.50 ns | |
+| 5 ps, newtrunc, ltereltol = 1e-3, lteabstol = 1e-6 | stall 1.50 ns | |
+| 5 ps, newtrunc, ltereltol = 1e-4, lteabstol = 1e-7 | stall 1.50 ns | |
+| 5 ps, xmu = 0.3 | stall 1.50 ns | |
+| 5 ps, nodedamping | stall 1.50 ns | |
+| 5 ps, chgtol = 2e-16 | ran, 8.0 s | stall 2.50 ns |
+| 5 ps, chgtol = 3e-16 | ran, 6.5 s | stall 7.51 ns |
+| 5 ps, chgtol = 4e-16 | ran, 5.9 s | |
+| 5 ps, chgtol = 5e-16 | ran, 5.6 s | (stalls, first note) |
+| 5 ps, chgtol = 1e-15 | stall 0.13 ns | |
+| 5 ps, maxord = 1, chgtol = 2e-16 | ran, 16.4 s | stopped at 3.9 ns, 30 s/ns |
+| 10 ps, chgtol = 1e-16 | | stopped at 12.3 ns, 9.5 s/ns |
+| 4 ps, default | stall 1.61 ns | |
+| 3 ps, default | ran, 8.7 s | stall 6.52 ns |
+| 2.5 ps, default | ran, 10.4 s | ran, 4.81 s/ns (12054 points, 1 rejected) |
+| 2 ps, default | | ran, 5.64 s/ns |
+
+`nodedamping` acts only in operating-point iterations, not in a transient (ngspice's Newton
+loop); `xmu` only under trap. A charge tolerance between 1e-16 and 1e-15 stalls the core, and not
+in order of the tolerance (2e-16 earlier than 3e-16): the stall stays a matter of where a sharp
+edge meets a step. With chgtol = 1e-16 a third of the core's time points are rejected by the
+truncation error and each costs a Newton solve; a fixed 2.5 ps cap at default tolerances takes
+every step at the cap, rejects none and takes fewer points (400 a ns against 504 accepted and
+239 rejected). A larger cap with chgtol = 1e-16 costs more, not less (more rejected points).
+Further runs at 2.5 ps, default tolerances: the phase run's deck 16 ns, ran, 5.40 s/ns (chgtol =
+1e-16 at 5 ps: 7.9); the phase run at the release point's deck 16 ns, ran, 4.94 s/ns (7.1); the
+locked run's deck to 100 ns (en at 20 ns, the pumps working from there), ran, 5.52 s/ns
+(chgtol = 1e-16 at 5 ps on the same deck: 9.61 s/ns).
+
+The margin is small: 3 ps still stalls the locked deck at 6.5 ns, so 2.5 ps is not a cure of
+the cause (the kit model's gate current outside the rails, met by a Newton overshoot), only a
+step at which the core's sharpest edges no longer overshoot that far. The gain is the rejected
+points, not a looser tolerance: 2.5 ps is also more accurate than 5 ps under gear (the ring's
+numerical frequency; design review RV-8), so the band search at ff lands in band 4 (vctrl
+0.3815 V, 3.99998 GHz, Kvco 8.90 GHz/V) where it found band 5 at 5 ps (0.3543 V, 9.15 GHz/V).
+
+The change: at ff a 2.5 ps cap (modelrun.FF_STEP_PS, through the loop bench's step_ps, so the
+search, the phase runs, the locked run and RV-8's gear run all use it) and no extra option
+(FF_OPTIONS empty). The model's block measurements take the same step at every corner
+(modelrun.step_ps: the oscillator tables and the reset-pulse run at ff at 2.5 ps, as RV-8 asks);
+the acquisition bench takes the loop's step_ps and so runs ff at 2.5 ps too. What a model
+measured at 5 ps would have missed: the oscillator alone at ff, band 4, vctrl 15 mV either side
+of 0.3815 V (the bench's Kvco decks), gives 3.86518 and 4.13214 GHz at 2.5 ps (Kvco 8.90 GHz/V)
+and 3.84326 and 4.10479 GHz at 5 ps (8.72 GHz/V): 2 % less gain.
+
+The whole run with the step at ff (`python3 benches/loop.py --corner ff` with ff in
+STEP_CORNERS, 927 ns): its search, both phase runs and the pull-in check passed (band 4,
+3.99998 GHz, pull_ppm -109), and the locked run went past the window and the 100 ps step
+(about 430 ns) to 796 ns with no stall, at about 4.7 CPU s per simulated ns (62.5 CPU minutes
+at 793.6 ns), when it was stopped with the session that ran it; its figures (step_error_pct)
+were never computed. So ff stays out of STEP_CORNERS: the sign-off runs ff at 2.5 ps to the end
+of its window (about 430 ns, the part that run passed), and model_match at ff waits for one
+whole run (about 80 CPU minutes projected, against about 140 with chgtol = 1e-16).
