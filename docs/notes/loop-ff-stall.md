@@ -223,11 +223,19 @@ measured at 5 ps would have missed: the oscillator alone at ff, band 4, vctrl 15
 of 0.3815 V (the bench's Kvco decks), gives 3.86518 and 4.13214 GHz at 2.5 ps (Kvco 8.90 GHz/V)
 and 3.84326 and 4.10479 GHz at 5 ps (8.72 GHz/V): 2 % less gain.
 
-The whole run with the step at ff (`python3 benches/loop.py --corner ff` with ff in
+The whole run with the step at ff, first try (`python3 benches/loop.py --corner ff` with ff in
 STEP_CORNERS, 927 ns): its search, both phase runs and the pull-in check passed (band 4,
 3.99998 GHz, pull_ppm -109), and the locked run went past the window and the 100 ps step
-(about 430 ns) to 796 ns with no stall, at about 4.7 CPU s per simulated ns (62.5 CPU minutes
-at 793.6 ns), when it was stopped with the session that ran it; its figures (step_error_pct)
-were never computed. So ff stays out of STEP_CORNERS: the sign-off runs ff at 2.5 ps to the end
-of its window (about 430 ns, the part that run passed), and model_match at ff waits for one
-whole run (about 80 CPU minutes projected, against about 140 with chgtol = 1e-16).
+(about 430 ns) to 796 ns with no stall, at about 4.7 CPU s per simulated ns, when it was stopped
+with the session that ran it.
+
+Second try, to its end (`KAVLIN_LOOP_STEP=0 python3 benches/loop.py --corner ff`, which turns the
+step on at ff, commit 5474406, at nice 15 beside a sign-off run): locked = 1, release 1042 ppm,
+pull_ppm -109.4, pull_in_us 0.074, offset 3.70 ps, spread ±4.21 ps, drift 3.49 ps, -18.8 ppm,
+power 1.124 mW, cp2_pulses_locked 0, f_gear_ghz 4.00006 against f_trap_1ps_ghz 4.00916
+(gear_vs_trap_pct -0.227, against about -0.9 at 5 ps), step_peak_ps 100.6, model_peak_ps 99.92,
+step_error_pct 5.33 (limit 20; the model's blocks measured at 2.5 ps too), 71.4 CPU minutes for
+the whole bench (the sign-off's loop/ff took 67.1 with chgtol = 1e-16 and no step). The step
+was run by hand only: the sign-off run of this build was already under way with ff out of
+STEP_CORNERS, so ff joins it in the next build's sign-off run, and model_match at ff stays on
+the pending list until a sign-off run prints it.
