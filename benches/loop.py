@@ -115,9 +115,9 @@ CHECK_NS = 74.0         # the pull-in check, this long after en: the run stops, 
 CHECK_FRAC = 0.75       # 750 ppm for the 1000 ppm release: ss's 495 ppm passes, an open loop's
                         # 1000 ppm does not (the frequency's resolution over 32 ns is ~10 ppm)
 STEP_S = 100e-12        # item 5 (model_match): the reference advanced by 100 ps
-STEP_CORNERS = ("tt", "ss")  # not ff yet: at its 2.5 ps cap the whole ff run with the step
-                        # (927 ns) has reached 796 ns without a stall, at 4.7 CPU s per ns,
-                        # but has not run to its end (the note on the ff stall, fourth attempt)
+STEP_CORNERS = ("tt", "ss")  # not ff yet in the sign-off: at its 2.5 ps cap the whole ff
+                        # run with the step ran by hand (step_error_pct 5.33, 71.4 CPU min; the
+                        # note on the ff stall, fourth attempt), not yet in a sign-off run
                         # KAVLIN_LOOP_STEP=0 flips a corner's step (off at tt and ss, on at ff)
                         # while designing
 RESP_CYCLES = 125       # e[k] over the next 0.5 us
