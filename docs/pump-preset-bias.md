@@ -106,7 +106,7 @@ as before that fix.
 | bias_start.start_en_us | 0.0013 | 0.0007 | 0.0024 | us | from en rising |
 | bias_start.power_uw | 17.7 | 17.8 | 18.8 | uW | |
 
-## Detector-and-pump bench (`pump`; rows static_phase_error, reference_spur; RV-4, RV-7)
+## Detector-and-pump bench (`pump`; rows static_phase_error, reference_spur, pump_settled, pump_checks; RV-4, RV-7, RV-20)
 
 Transistor red, pfd, cp_main (code 160), cp_amp, cp_aux, lpf, bias and the disabled preset,
 closed through a behavioural phase integrator of the corner's measured oscillator gain and an
@@ -118,37 +118,33 @@ in the bench's header.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| oscillator search: band, v0 (V), Kvco (GHz/V) | 11, 0.3344, 8.385 | 15, 0.3181, 7.231 | 4, 0.3785, 8.869 | |
-| spe_worst_ps (seed) | 4.62 (29 seeds; seed 9 stalled) | 4.672 (9) | -1.26 over 13 settled seeds; 5 did not settle | <= 10 |
-| spe_nominal_ps | -0.37 | +0.050 | -0.357 | below 1 (RV-4) |
-| spe_spread_ps (sigma over the seeds) | | 1.926 | | |
-| ref_spur_dbc (worst) | -82.3 | -88.81 | -84.6 (13 settled seeds) | <= -35 |
-| spur_nominal_dbc | | -92.99 | -90.2 | |
-| match_worst_pct, 0.20 to 0.45 V | 23.8 | 44.88 | 199.8 (seed 9), 34.5 without it | 5 (DR-8, at 2.2 sigma) |
-| match_lock_worst_pct, at v0 | 14.4 | 21.6 | | |
-| amp_offset_worst_mv | 36.9 | 46.8 | 35.8 | 12 (DR-8, at 2.2 sigma) |
-| leak_worst_na (static, cp_aux + preset) | 0.42 | 9.85 | | |
-| CPU, minutes | about 70 | 52.9 | about 86 for 19 runs (not finished) | 10 asked |
+| oscillator search: band, v0 (V), Kvco (GHz/V) | 11, 0.3617, 8.053 | 15, 0.3933, 5.554 | 5, 0.3544, 9.161 | |
+| spe_worst_ps (seed) | 4.665 (11) | 4.218 (24) | 35.27 (28) | <= 10 |
+| spe_nominal_ps | -0.308 | -0.292 | -0.473 | below 1 (RV-4) |
+| spe_spread_ps (sigma over the seeds) | 1.516 | 1.718 | 7.875 | |
+| ref_spur_dbc (worst) | -94.2 | -82.17 | -72.72 | <= -35 |
+| spur_nominal_dbc | -99.55 | -85.3 | -82.01 | |
+| match_worst_pct, 0.20 to 0.45 V | 14.09 | 18.06 | 19.12 | 5 (DR-8, at 2.2 sigma) |
+| match_lock_worst_pct, at v0 | 12.88 | 14.34 | 18.48 | |
+| amp_offset_worst_mv | 37.71 | 44.53 | 35.79 | 12 (DR-8, at 2.2 sigma) |
+| leak_worst_na (static, cp_aux + preset) | 0.533 | 9.307 | 0.408 | |
+| unsettled_seeds (of 31 runs) | 3 | 0 | 7 | 0 (own row pump_settled) |
+| failures (the bench's own checks) | 0 | 0 | 0 | 0 (own row pump_checks) |
+| CPU, minutes | 70.0 | 56.2 | 90.0 | 10 asked |
 
-tt: the earlier 29-seed run (note on the pump bench's cost: `signoff sim signoff/kavlin.toml pump
---corner tt`, commit 7dba6cd, 70.6 CPU min; its spur as the bench gives it after the fref
-amplitude fix of the note on the spur amplitude; the commit of that last tt run is not recorded
-in the notes, and the match, offset and leak are the first cut's, commit 30ffdec): seed 9
-stopped with "Timestep too small". Its cause, found since, is the circuit's: for seed 9 cp_main's
-down current is 1.04 uA against 39.2 uA up (amplifier offset -27 mV), and the loop does not lock
-(note on the pump bench's third attempt). The bench now runs such a seed to its end and fails
-it; tt has not been rerun with it. ss: `python3 benches/pump.py --corner ss`, commit 0559447:
-exit 0, failures 0, every seed settled; DR-8's terms at seed 9 (-4.67 ps): current mismatch
--3.57 ps (+19.5 % of Iup over an 18.3 ps overlap), static leak +1.09 ps (-9.85 nA), the rest
--2.19 ps. ff: `python3 benches/pump.py --corner ff`, commit a838cc4, ended unfinished with the
-nominal run and seeds 1 to 18 done: seed 9's down current is 16 nA (it drifts, -118 ps), seeds
-11 and 12 swing by about 2 to 4 ps with a period of about 150 cycles, seeds 15 and 16 (power-up
-starts) did not settle in 96 cycles.
+All from the sign-off run of `.ci/run` on a clean clone of 5474406 (the bench is in the sign-off
+since this build: design review RV-20). The settling test is the run's own (note on the settling
+test's precision), with room for 96 settling cycles. At tt, seeds 11, 25 and 28 end the 96 cycles
+with a window drift of 0.12 to 0.58 ps (a slow tail); at ff, seeds 28, 29 and 25 drift through
+the window (-35.3, -24.2 and +10.2 ps) and four more do not settle: cp_main's down current under
+mismatch at ff (design review RV-23), the repair of the build on the loop under mismatch. The
+oscillator search of this bench still runs at 5 ps under gear at every corner, so at ff it picks
+band 5 where the loop bench, at 2.5 ps since this build, picks band 4.
 
-The simulated match and offset replace the gm/I estimates of the first build (RV-7): 24 % and
-37 mV worst of 30 at tt against 5 % and 12 mV. Both are far outside DR-8's budget; the static
-phase error stays within the row's 10 ps because the current mismatch acts only over the
-13 ps overlap (at tt, seed 1: -11 % of Iup over 13.0 ps is +1.4 ps).
+The simulated match and offset replace the gm/I estimates of the first build (RV-7): 14.1 % and
+37.7 mV worst of 30 at tt against 5 % and 12 mV. Both are far outside DR-8's budget; at tt and
+ss the static phase error stays within the row's 10 ps because the current mismatch acts only
+over the 13 to 18 ps overlap (at tt, seed 1: -8.3 % of Iup over 13.0 ps is +1.1 ps).
 
 ## Not met, and why
 

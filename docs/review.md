@@ -15,9 +15,9 @@ signoff/kavlin.toml`), whose figures stand in the README's table and in
 | DR-5 hand-back races the reset | red masks the first divided edge that finds UP low (and the reference edge that finds DN low); mask and k step come from one flip-flop per side; no su/sd | red_step bench: 3π reference step on the transistor detector-and-pump loop, goals slips_red_on <= 0 and slips_red_off >= 1; red_range bench from 0 past ±3π and back at every corner; the model's 3π step at every corner | slips 0 with range extension on, 1 with it off (tt, `python3 benches/red_step.py`); red_range: no slip, error <= 3.8 % of Icp at every corner (`python3 benches/red_range.py`); model: no slip, no return to PRESET and lock regained with red_en = 1, one slip with red_en = 0, at tt, ss and ff (CI, model bench) |
 | DR-6 preset window moves with temperature | ladder in fractions of VDD (a string between vdd and vss), decision taps at 0.3075 and 0.665 VDD | preset bench: goals tap_lo_v >= 0.20 V and tap_hi_v <= 0.50 V at every corner | tap 1 at 0.212 / 0.195 / 0.226 V, tap 14 at 0.465 / 0.431 / 0.489 V at tt / ss / ff: the ss low tap misses by 5 mV (buffer offset at its range's end), pending |
 | DR-7 preset settling biases counts | buffered preset (amplifier of cp_amp's kind, 300 uA output stage); the 64-cycle wait is the logic's | preset bench: goal settle_cycles <= 64 at every corner | 34 / 68 / 25 cycles at tt / ss / ff (`python3 benches/preset.py`; 78 at ss in `signoff sim ... preset` with the resized filter): ss misses, pending |
-| DR-8 static phase error under mismatch | reset pulse 14.4 / 19.0 / 10.8 ps; pump devices in five parallel instances with an up/down replica servo whose pull-up can exceed its sink 16:1 (note on seed 9's down current); complementary amplifier input | detector bench goal reset_max_ps <= 25; pump_unit goals match_max_pct <= 5, match_est_pct <= 5, amp_offset_est_mv <= 12; static_phase_error and the simulated match and offset over 30 seeds from the pump bench (`make pump`, by hand: beyond the sign-off's CPU) | reset met at every corner; match 1.49 / 2.93 / 0.73 % at tt / ss / ff (`python3 benches/pump_unit.py`, commit 87997aa, and the same from the deck bench, `signoff sim signoff/kavlin.toml pump_unit --corner C`, commit aa9bd24; 13.9 % at ss before the servo fix); static phase error, worst of 30 seeds, 4.67 ps at ss, spur -88.8 dBc (`python3 benches/pump.py --corner ss`, commit 0559447, before the servo fix); with the old servo seed 9's down current died at tt and ff (1.04 uA, 16 nA) and its loop did not lock; with the fix it locks at -0.98 ps (tt) and -0.38 ps (ff); the 30 seeds at tt and ff with the fixed cell not run; simulated worst match 14.1 / 18.1 / 19.1 % and amplifier offset 37.7 / 44.5 / 35.8 mV (dc runs of the pump bench's decks, note on seed 9's down current) against 5 % and 12 mV: pending |
+| DR-8 static phase error under mismatch | reset pulse 14.3 / 18.9 / 10.8 ps; pump devices in five parallel instances with an up/down replica servo whose pull-up can exceed its sink 16:1 (note on seed 9's down current); complementary amplifier input | detector bench goal reset_max_ps <= 25; pump_unit goals match_max_pct <= 5, match_est_pct <= 5, amp_offset_est_mv <= 12; static_phase_error and the simulated match and offset over 30 seeds from the pump bench, in the sign-off at every corner (RV-20) | CI of 5474406: reset met at every corner; match 1.49 / 2.93 / 0.73 % at tt / ss / ff (pump_unit); static phase error, worst of 30 seeds, 4.665 / 4.218 / 35.27 ps (ff fails: RV-23), spur -94.2 / -82.2 / -72.7 dBc; simulated worst match 14.09 / 18.06 / 19.12 % and amplifier offset 37.71 / 44.53 / 35.79 mV against 5 % and 12 mV: pending |
 | DR-9 lock detector samples a changing count | (logic) count sampled on the falling reference edge, then retimed | the logic's RTL bench with div at 1000 phases (fixed seed) around the rising reference edge; planted fault fault_lockdet_rising (count sampled on the rising edge) | all 1000 lock within five windows, slowest 1026 cycles (`python3 benches/logic.py`, commit 591f472); the planted fault leaves 62 phases unlocked (by hand) |
-| DR-10 CPU budget | the loop bench starts the transistor loop at its lock point (oscillator search, vctrl held, reference placed on the divider's edge) and runs closed to its 64-cycle window and the 100 ps step; the pump bench uses a phase integrator and an ideal divider | `.ci/run` prints the CPU minutes of each bench at each corner, the planted faults' reruns included (figure bench_cpu_min); the README records them | CI of 2fffb8b: 273 CPU min with the faults (loop 47.3 / 44.9 / 67.1 at tt / ss / ff, beside the rest of the run; faults 18.2), against 180. Four recorded attempts (notes on the loop bench's CPU and on the pump bench's third attempt): the loop's locked run at gear 5 ps stalls at any larger cap (RV-5); merging the exact parallel instances cut its evaluation time per Newton iteration by about 14 %; the specification's 64-cycle window and 0.5 us response alone need about 27 CPU min at tt; the pump bench's 64-cycle windows set a floor near 43 CPU min a corner, so it runs by hand: pending |
+| DR-10 CPU budget | the loop bench starts the transistor loop at its lock point and runs closed to its 64-cycle window and the 100 ps step; ff at a 2.5 ps cap at default tolerances (RV-5); the pump bench uses a phase integrator and an ideal divider, three ngspice processes at nice 10 that fill the cores the loop benches leave idle | `.ci/run` prints the CPU minutes of each bench at each corner, the planted faults' reruns included (figure bench_cpu_min); the README records them | CI of 5474406: 442.5 CPU min with the faults, 73 minutes of wall time on 8 cores; the pump bench, in the sign-off since this build (RV-20), 70.0 / 56.2 / 90.0 and the loop 44.6 / 41.3 / 36.2 at tt / ss / ff; the 64-cycle windows set floors near 27 (loop, tt) and 43 (pump, a corner); against 180: pending (notes on the loop bench's and the pump bench's CPU) |
 
 ## Review of the first build (RV-1 to RV-14)
 
@@ -33,7 +33,7 @@ they stand.
 | RV-2 the transistor loop never acquires | `make acquire`: one transistor run at tt from the sequencer's hand-off (band search, vctrl from the preset tap, reference half a period off, red_en = 1), and the model loop from the same start (band, tap, half-period phase; its blocks measured at tt in the same run) | the make target, outside the sign-off | transistor run (commit f75251d, 2.5 us): locked, lock time 0.39 us after the hand-off, no range-extension entry, 122 CPU min; the model for the same start: locked, 0.458 us (`benches/acquire.py --corner tt --model-only`, commit a300bc5, 1.5 CPU min); the whole target printing both has not been run again: pending |
 | RV-3 the lock window holds the start transient | the loop closes after its pull-in (from the RV-12 release) before its 64-cycle window | loop bench figures offset_spread_ps, offset_drift_ps, freq_error_ppm, pull_in_us, pull_peak_ps (the pull-in's largest excursion from the window's mean) | clean-clone run of b7b5449 (2x): spread ±4.76 / ±8.98 ps, drift 4.07 / 13.09 ps, -21.9 / -57.7 ppm at tt / ss, within the lock row; at ss the window is less settled than at 1x (drift 7.23 ps in the CI of da96918). pull_in_us read 0.002 us at ss and ff in the CI of da96918 because the pull-in's excursion never left ±20 ps (15.9 ps at ss); pull_peak_ps now prints it: 24.58 / 19.83 ps at tt / ss |
 | RV-4 +4.5 ps nominal static phase error | not mended. Found: red's input stages convert the difference between the divider's and the reference's edge slopes into about 5 ps of offset (note on the nominal error); identical fast input buffers in red remove that (skew 0.0 to 0.2 ps between a 31 ps and a 10 ps edge) but leave +2.5 ps at tt from the pump side, the pfd's upb pulse 1.7 to 3.5 ps narrower than dn's; the buffered red is kept as a patch in the notes' alternatives folder, not merged (it stalls red_step at ff, adds CPU, and reaches +2.5 ps, not 1) | loop bench offset_ps at every corner; the pump bench's nominal run | loop offset +2.54 / -1.02 / +3.90 ps at tt / ss / ff (CI of fe86aaf): above 1 ps, pending |
-| RV-5 ff at chgtol 1e-16 | not mended after three recorded attempts (note on the ff stall): the trigger is the kit model's gate tunneling current outside the rails, which a Newton overshoot at a sharp edge meets (a chain of static inverters stalls the same way; with the tunneling switched off in a scratch copy of the model card it runs); one-fin prescaler and divider run alone at ff at default tolerances, but the core then stalls in red and pfd (kept as a patch in the notes' alternatives folder, not merged: their slower edge moves the ss offset to -6.6 ps). red_step runs at ff with a 5 ps largest step in its red-on run | loop/ff CPU against loop/tt; red_step at ff | loop/ff 67.1 CPU min at chgtol 1e-16 against 47.3 at tt, locked at ff, no step at ff (CI of 2fffb8b); red_step at ff: slips 0 on, 1 off (`python3 benches/red_step.py --corner ff`, commit 432e1b4); model_match at ff and the CPU: pending |
+| RV-5 ff at chgtol 1e-16 | the loop at ff runs at a 2.5 ps cap at default tolerances (fourth attempt, note on the ff stall): the trigger, the kit model's gate tunneling current outside the rails met by a Newton overshoot at a sharp edge, is avoided, not removed (3 ps still stalls); the model's blocks are measured at the same step (RV-8); red_step runs at ff with a 5 ps largest step in its red-on run | loop/ff CPU against loop/tt; the step at ff; red_step at ff | CI of 5474406: loop/ff 36.2 CPU min to the end of its window, locked, against 44.6 at tt (67.1 with chgtol 1e-16 in the CI of 2fffb8b); the whole ff run with the step by hand (commit 5474406): step_error_pct 5.33 %, 71.4 CPU min (about 1.5 times loop/tt, against 1.3); the step at ff joins the sign-off in the next run: pending; red_step at ff: slips 0 on, 1 off (CI of 5474406) |
 | RV-6 a bench uses another corner's figures | red_step, pump and the model measure the oscillator's band, lock point and gain at their own corner in the same run | each bench prints the gain it measured | red_step at tt: band 11, 0.3344 V, 8.383 GHz/V; pump at ss: band 15, 0.3181 V, 7.231 GHz/V |
 | RV-7 own rows in the specification's table; two estimates | the mismatch rows read the 30-seed pump bench's simulated figures; the second review's cases in Markdown in docs/ | the sign-off's goals cannot bound a bench's figure (they see only spec.ROW): the own rows stay [[spec]] entries marked as the project's; a tool row of the pending list says so | simulated worst match 23.8 / 44.9 % and amplifier offset 36.9 / 46.8 mV at tt / ss (pump by hand): not met, pending |
 | RV-8 integration method | the model's oscillator table is measured under gear at 5 ps, the loop's own method and step; the jitter bench's impulse-sensitivity run is trap at 200 steps a cycle | loop bench figures f_gear_ghz, f_trap_1ps_ghz, gear_vs_trap_pct; the jitter bench's log (method and step of its ISF run) | clean-clone run of b7b5449 (2x wire load): gear 5 ps is 0.96 / 1.04 % below trap at 1 ps at tt / ss (0.93 / 1.01 / 0.85 % at tt / ss / ff at 1x, CI of da96918); the vco bench stays on trap; the jitter bench's ISF run is trap at 200 steps a cycle (T/200), its kicks linear (h at 0.5 fC over h at 0.25 fC: 1.005) |
@@ -57,7 +57,7 @@ processes). The findings that later builds take up say which.
 | RV-17 a write of N while locked keeps band and trim | unchanged | model scenarios 16→10, 10→16, 15→16, 16→15 | the build on the hand-back and the sequencer's limits |
 | RV-18 the hand-back race is still in red | unchanged (handback_slips 1 at every corner) | red_handback with 1 ps steps round the failing lead | the build on the hand-back and the sequencer's limits |
 | RV-19 the disabled preset switches its capacitor | unchanged | the pump bench's nominal spur, leak and time points a cycle before and after | the build on the loop under mismatch |
-| RV-20 two binding rows signed off nowhere | the pump bench is a bench of the sign-off at every corner (second in its list, two ngspice processes, each seed in its own folders); its settling test is the run's own, measured reference-to-divider in double precision (note on the settling test's precision), with room for 96 cycles in one run; an unsettled seed or a failed check is a figure (own rows pump_settled, pump_checks), so every seed's figures are printed | rows static_phase_error and reference_spur at tt, ss and ff in `signoff run`; pump_settled, pump_checks | pump by hand at tt: 4.665 ps (seed 11), -94.2 dBc, 3 runs unsettled (seeds 11, 25, 28), failures 0, 63.9 CPU min; CI: see the README's table |
+| RV-20 two binding rows signed off nowhere | the pump bench is a bench of the sign-off at every corner (second in its list, two ngspice processes, each seed in its own folders); its settling test is the run's own, measured reference-to-divider in double precision (note on the settling test's precision), with room for 96 cycles in one run; an unsettled seed or a failed check is a figure (own rows pump_settled, pump_checks), so every seed's figures are printed | rows static_phase_error and reference_spur at tt, ss and ff in `signoff run`; pump_settled, pump_checks | CI of 5474406: static_phase_error 4.665 / 4.218 / 35.27 ps and reference_spur -94.2 / -82.2 / -72.7 dBc at tt / ss / ff; pump_settled 3 / 0 / 7 runs unsettled, pump_checks 0 / 0 / 0; pump bench 70.0 / 56.2 / 90.0 CPU min, the whole run 73 minutes of wall time on 8 cores: met (the rows themselves stay open at ff, RV-23) |
 | RV-21 better cells kept aside as patches | unchanged (preset buffer and cp_aux's T switch stay patches) | preset_settling, preset_tap_low, second_pump_leak, trim_accuracy with the merged cells | the builds on the loop under mismatch (cp_aux) and on the trim (preset) |
 | RV-22 two runs share a folder's `.spiceinit` | the runner writes `.spiceinit` once by an atomic rename and never rewrites it; the jitter bench's two impulse-sensitivity runs and its transient-noise check's two runs, and the model bench's preset, pump and reset-pulse runs, each in a folder of its own | `tests/spiceinit_race.py` (in `make test`): 300 pairs of runs in one folder from two threads | the runner as it was: 27 and then 13 of 600 runs failed; repaired: 0 of 600 (note on the race); jitter at tt rj_ps 1.568 and model at tt failures 0 after the change (commit 1f5404f) |
-| RV-23 at ff the loop loses its down current under mismatch | unchanged | the pump bench at ff, now in the sign-off | CI: see the README's table; the repair is the build on the loop under mismatch |
+| RV-23 at ff the loop loses its down current under mismatch | unchanged | the pump bench at ff, now in the sign-off | CI of 5474406: at ff 35.27 ps worst (seed 28), seeds 29 and 25 at -24.2 and +10.2 ps, 7 of 31 runs unsettled: as the review found; the repair is the build on the loop under mismatch |

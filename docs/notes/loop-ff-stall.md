@@ -239,3 +239,10 @@ the whole bench (the sign-off's loop/ff took 67.1 with chgtol = 1e-16 and no ste
 was run by hand only: the sign-off run of this build was already under way with ff out of
 STEP_CORNERS, so ff joins it in the next build's sign-off run, and model_match at ff stays on
 the pending list until a sign-off run prints it.
+
+In the sign-off run of `.ci/run` on a clean clone of 5474406 the loop at ff ran at the 2.5 ps
+cap to the end of its window: locked, offset 3.70 ps, 36.2 CPU minutes (67.1 with chgtol = 1e-16
+in the run of 2fffb8b). Not yet at the loop's step: the oscillator searches of the pump and
+red_step benches (their own decks, gear at 5 ps), which at ff pick band 5 (Kvco 9.16 GHz/V)
+where the loop at 2.5 ps picks band 4; one search shared by every bench is the sign-off-cost
+build's item.
