@@ -135,9 +135,9 @@ FMEAS_NS = 8.0          # last FMEAS_NS (the locked run measures the release off
                         # over 10 to 22 ns; +921 ppm over 10 to 14 ns and +1002 over 14 to 18 ns
                         # with vctrl held 1000 ppm high)
 RAMP_PS = 200.0         # supply ramp: the divider's flip-flops have no operating point (uic)
-STEP_PS = 5.0           # 50 steps per 4 GHz cycle; ngspice takes every step at this cap, and the
-                        # whole core stalls at 6, 7 and 10 ps at tt (the note on its CPU)
-# at ff the largest step is modelrun.FF_STEP_PS (2.5 ps), shared with the model's measurements
+# the largest step is modelrun.STEP_PS (5 ps: 50 steps per 4 GHz cycle; ngspice takes every
+# step at this cap, and the whole core stalls at 6, 7 and 10 ps at tt, the note on its CPU);
+# at ff it is modelrun.FF_STEP_PS (2.5 ps), both shared with the model's measurements
 # (RV-8): the whole core stalls ("Timestep too small") at 5 ps with default tolerances, a Newton
 # iterate overshooting outside the rails at a sharp edge into the kit model's gate-tunneling
 # current; at 2.5 ps the core's first 30 ns and both phase runs went through, at 4.8 CPU s per
@@ -154,7 +154,7 @@ CORE_TEMPLATE = pathlib.Path(__file__).resolve().parent / "loop_core.sp"
 
 
 def step_ps(c):
-    """The largest step at corner c (ps): STEP_PS, or modelrun's FF_STEP_PS at ff."""
+    """The largest step at corner c (ps): modelrun's STEP_PS, or its FF_STEP_PS at ff."""
     import modelrun
     return modelrun.step_ps(c)
 

@@ -145,7 +145,7 @@ T0 = 1e-9                    # first rising reference edge starts here
 SIGMA_VT = 0.010             # V: threshold offset sigma per transistor instance (specification)
 SEEDS = list(range(1, 31))
 WINDOW = 64                  # locked reference cycles (specification)
-SETTLE = [96]                # most settling cycles of the loop run (one run: it ends at the
+S_MAX = 96                   # most settling cycles of the loop run (one run: it ends at the
                              # first placement S = 16, 24, ... that passes the settling test)
 S_FIRST, S_STEP = 16, 8      # window placements tried in a run: 16, 24, ... settling cycles
 OPEN_CYCLES = 4              # open run: en at cycle 1, the charge of cycles 2 and 3
@@ -380,12 +380,13 @@ def t_stop(s):
 
 
 def settle_control(c, s_max):
-    """ngspice control lines that apply the settling test in the run itself: the run stops at
-    t_stop(S) for S = 16, 24, ... below s_max; when the test passes for S (the same test and
-    edges as analyse: e_k = the first divider crossing of VDD/2 after r_k - T/2, minus r_k) it
-    ends there, else it resumes to the next S. A run that settles at 16 cycles so ends 16 cycles
-    sooner (82.5 periods, not 98.5: 16 % of the run). The run
-    prints the S it stopped at (@@ s_stop); analyse repeats the test on the written waves."""
+    """ngspice control lines that apply the settling test in the run itself, the bench's one
+    test: the run stops at t_stop(S) for S = 16, 24, ... below s_max and reaches its end at
+    t_stop(s_max); when the test passes for S (e_k = the first divider crossing of VDD/2 after
+    r_k - T/2, minus r_k, each measured from the reference's crossing) it ends there, else it
+    resumes to the next S. A run that settles at 16 cycles so ends at 82.5 periods, not 162.5.
+    The run leaves the S it stopped at, its verdict and its two drifts in s_stop, settled,
+    drift_settle and drift_win, which the deck prints."""
     vh = c["vdd"] / 2
     out = []
     ss = list(range(S_FIRST, s_max, S_STEP)) + [s_max]
@@ -422,7 +423,7 @@ def settle_control(c, s_max):
 
 
 # a meas of the in-run settling test that finds no divider edge (a seed far from lock) prints
-# an error line; the test then counts that S as not settled, and analyse decides
+# an error line; the test then counts that S as not settled
 SETTLE_TOLERATE = r"^Error: measure\s+dk\s|^\s*meas tran dk trig .* failed!"
 
 
@@ -503,7 +504,7 @@ def analyse(c, wave_path, s_cycles, test):
     return dict(e=e, spe=float(np.mean(win)), drift_settle=drift_settle, drift_win=drift_win,
                 wave_drift_settle=wave_drift_settle, wave_drift_win=wave_drift_win,
                 settled=settled, locked=locked, amp=amp, vmean=vmean, reset=float(np.mean(ov)) if ov else 0.0,
-                n_up=len(pu), cp2=cp2, e_end=float(np.mean(win[-16:])), s_cycles=s_cycles)
+                n_up=len(pu), cp2=cp2, s_cycles=s_cycles)
 
 
 # (largest step, hold resistance, gmin, start): gmin 1e-11 or 1e-10 S across each device
@@ -616,33 +617,27 @@ def one_seed(seed, c, base, netlist0, v0, kvco):
     # i.e. the pumps take charge from vctrl; a later divider edge (e > 0) adds Iup e of up charge
     r["q_open"] = g["q"]
     e_start = g["q"] / iu0
-    for att, s_max in enumerate(SETTLE):
-        tag = f"loop{att}"
-        h = run_retry(lambda tm, hr, gm: loop_body(c, v0, kvco, e_start, s_max, net, tm, gm,
-                                                    r["leak"], hr),
-                      c, wd / tag,
-                      "loop", net, ["done", "s_stop", "settled", "drift_settle", "drift_win"]
-                      + [f"dvt{k}" for k in range(len(CHECK_DEVS))],
-                      ic_nodes=[f"v({n})={v0:.6f}" for n in ["vctrl", "dump"] + lpf_nodes(net)],
-                      tolerate=SETTLE_TOLERATE)
-        r["start"] = h["_attempt"][3]
-        a = analyse(c, wd / tag / "wave.txt", int(round(h["s_stop"])),
-                    {k: h[k] for k in ("settled", "drift_settle", "drift_win")})
-        r["run"] = {k: h.get(k) for k in ("_points", "_iters", "_rejected", "_load_s")}
-        r["run"]["cycles"] = t_stop(int(round(h["s_stop"]))) / T
-        if seed:
-            got = [h[f"dvt{k}"] for k in range(len(CHECK_DEVS))]
-            want = [draws[inst_key(d)] for d in CHECK_DEVS]
-            r["draws_ok"] = (all(abs(x - y) <= 1e-4 * abs(y) + 1e-9 for x, y in zip(got, want))
-                             and len(set(got)) == len(got))
-        else:
-            r["draws_ok"] = True
-        r.update(a)
-        r["attempts"] = att + 1
-        r["e_start"] = e_start
-        if a["settled"]:
-            break
-        e_start = a["e_end"]
+    h = run_retry(lambda tm, hr, gm: loop_body(c, v0, kvco, e_start, S_MAX, net, tm, gm,
+                                                r["leak"], hr),
+                  c, wd / "loop",
+                  "loop", net, ["done", "s_stop", "settled", "drift_settle", "drift_win"]
+                  + [f"dvt{k}" for k in range(len(CHECK_DEVS))],
+                  ic_nodes=[f"v({n})={v0:.6f}" for n in ["vctrl", "dump"] + lpf_nodes(net)],
+                  tolerate=SETTLE_TOLERATE)
+    r["start"] = h["_attempt"][3]
+    a = analyse(c, wd / "loop" / "wave.txt", int(round(h["s_stop"])),
+                {k: h[k] for k in ("settled", "drift_settle", "drift_win")})
+    r["run"] = {k: h.get(k) for k in ("_points", "_iters", "_rejected", "_load_s")}
+    r["run"]["cycles"] = t_stop(int(round(h["s_stop"]))) / T
+    if seed:
+        got = [h[f"dvt{k}"] for k in range(len(CHECK_DEVS))]
+        want = [draws[inst_key(d)] for d in CHECK_DEVS]
+        r["draws_ok"] = (all(abs(x - y) <= 1e-4 * abs(y) + 1e-9 for x, y in zip(got, want))
+                         and len(set(got)) == len(got))
+    else:
+        r["draws_ok"] = True
+    r.update(a)
+    r["e_start"] = e_start
     pre = f"seed{seed:02d}/"
     r["cpu"] = {k[len(pre):]: v for k, v in CPU.items() if k.startswith(pre)}
     return r
@@ -703,7 +698,7 @@ def main():
           f"{sum(1 for k in CPU if k.startswith('search/'))} runs", flush=True)
     for s in sorted(res):
         ru = res[s]["run"]
-        lc = res[s]["cpu"].get(f"loop{res[s]['attempts'] - 1}", float("nan"))
+        lc = res[s]["cpu"].get("loop", float("nan"))
         acc = ru["_points"] - ru["_rejected"] if ru.get("_points") else 0
         per = (f"; last loop run {ru['cycles']:.1f} cycles, {acc:.0f} accepted time points "
                f"({acc / ru['cycles']:.0f} a cycle) and {ru['_rejected']:.0f} rejected, "
@@ -721,7 +716,7 @@ def main():
     unsettled = [r["seed"] for r in [nom] + seeds if not r["settled"]]
     for r in [nom] + seeds:
         if not r["settled"]:
-            print(f"# seed {r['seed']} did not settle in {SETTLE[-1]} cycles"
+            print(f"# seed {r['seed']} did not settle in {S_MAX} cycles"
                   f"{'' if r['locked'] else ' (not locked)'}: counted in unsettled_seeds, its "
                   "window's mean error is in the figures", flush=True)
         if not r["draws_ok"]:
