@@ -7,7 +7,7 @@ Deck "settle": preset + lpf + bias (ib2 feeds the preset), ref an ideal 250 MHz 
 vctrl is averaged over each reference cycle; a window's final value is the mean of its last 8
 cycles; settling = reference cycles after the event until the cycle mean stays within 1 mV of it.
 Deck "leak": three preset cells with pre_en = 0 on ideal vctrl sources at 0.20, 0.35, 0.50 V, ref
-toggling, mean current over the last 50 ns of 500 ns.
+toggling (the disabled cell gates it off), mean current over the last 50 ns of 500 ns.
 
 Figures: tap_lo_v (pre_sel 1), tap_mid_v (8), tap_hi_v (14), taps_in_window (1 when all three
 lie in 0.20 to 0.50 V), step_mv (pre_step at pre_sel 1), settle_cycles (worst of E1 to E3),

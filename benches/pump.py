@@ -11,7 +11,8 @@ the seed's cell netlist.
 Circuit (blocks from the cell netlist): the transistor red, pfd,
 cp_main (trim at the power-up code 160), cp_amp, cp_aux, lpf, bias (bias_en = 1; ib0, ib1,
 ib2 to cp_main, cp_amp, preset) and the DISABLED preset (pre_en = 0, pre_sel = 8, pre_step = 0,
-its switched capacitor clocked by ref: its leak is on vctrl), red_en = 1, closed through
+its switched capacitor's clock gated off by pre_en: its leak is on vctrl), red_en = 1, closed
+through
 behavioural parts of this deck (B-sources, never in spice/):
   oscillator: phase x (output cycles beyond F0 t) integrates Kvco (vctrl - v0); C = 1 pF,
       I = 0.1 pF x Kvco (vctrl - v0), so v(nx) = x / 10;
@@ -74,7 +75,8 @@ the circuit starts from power-up there, and each seed's log line names its start
 
 Cost (per seed: dc about 1.5 CPU s, open about 4, loop about 0.8 CPU s a reference cycle at tt):
 the loop run is almost all of it, about 200 time points a cycle, nearly all within 100 ps after
-each reference edge where the detectors, the pumps and the preset's switched capacitor switch
+each reference edge where the detectors and the pumps switch (and, until the preset's clock
+was gated by its enable, its switched capacitor)
 (steps of 0.1 to 2 ps set by ngspice's truncation-error control); between the edges the step is
 already the 200 ps cap. The 64-cycle window, the settling cycles and the 31 runs set the rest.
 Measured (nominal seed at tt, ngspice's rusage, printed for every seed): 210 accepted time
@@ -93,8 +95,8 @@ Figures (each from the 64-cycle window of the loop run):
   ref_spur_dbc    worst over the seeds of 20 log10(Kvco A / (2 fref)), A the amplitude of
                   vctrl's component at fref over the window (row reference_spur), vctrl taken
                   on a uniform 0.25 ps grid with its mean removed. Catches a
-                  pump pulse too wide or too unbalanced, a too small C2, a ripple from the
-                  preset's switched capacitor.
+                  pump pulse too wide or too unbalanced, a too small C2, a disabled preset
+                  whose switched capacitor still switches (RV-19).
   spur_nominal_dbc the same with no mismatch.
   spe_spread_ps   standard deviation of the error over the 30 seeds. A netlist whose seeds
                   change nothing (every seed equal) gives 0 and fails the bench's own check.
@@ -653,7 +655,7 @@ def print_shares(r):
           f"{r['reset'] * 1e12:.1f} ps overlap) + static leak {t_leak * 1e12:+.3f} ps "
           f"({r['leak'] * 1e9:+.2f} nA of cp_aux and preset at DC) + the rest {rest * 1e12:+.2f} ps "
           f"(injection, the dump node's offset {r['amp_os_lock'] * 1e3:+.2f} mV and excursion, "
-          "delay mismatch, the preset's switched-capacitor path)", flush=True)
+          "delay mismatch)", flush=True)
 
 
 def main():

@@ -1,6 +1,6 @@
 * Pump bench deck "loop" (rows static_phase_error and reference_spur): the template that benches/pump.py fills in.
 * The detector-and-pump loop of the bench (transistor red, pfd, cp_main at code 160, cp_amp,
-* cp_aux, bias, lpf, the disabled preset clocked by ref) closed through a behavioural
+* cp_aux, bias, lpf, the disabled preset, its clock gated off) closed through a behavioural
 * oscillator (Bx, Cx: its phase integrates Kvco (vctrl - v0)) and an ideal divider (Bdiv),
 * started at its predicted lock and run for the settling cycles and the 64-cycle window. The
 * control block applies the settling test at the end of each window placement S = 16, 24, ...

@@ -1,6 +1,6 @@
 * Pump bench deck "open" (predicted lock): the template that benches/pump.py fills in.
 * The detector-and-pump loop of the bench (transistor red, pfd, cp_main at code 160, cp_amp,
-* cp_aux, bias, the disabled preset clocked by ref) with vctrl held at v0 by an ideal source and
+* cp_aux, bias, the disabled preset, its clock gated off) with vctrl held at v0 by an ideal source and
 * the divider's phase fixed, 4 reference cycles; en rises on the falling reference edge before
 * cycle 1. The net charge per cycle into vctrl over cycles 2 and 3 (q, from the hold source)
 * gives the predicted locked offset e_pred = -q / Iup(v0); it only places the loop run's start.

@@ -15,16 +15,20 @@
 *   series devices Pse / Nse (sram flavour), and clamps ob to vss and on to vdd (Ncb, Pcn), so each
 *   series device sees vctrl at its source and a gate 0.2 to 0.5 V beyond off: its sub-threshold
 *   leak at 125 C (10 nA with ob held near vdd by the off Po) falls well below what stays (RV-13).
-*   What stays is gate current of the switched capacitor's gate A (note on the disabled leak).
+*   What stayed was gate current of the switched capacitor's gate A, on half the time (note on the
+*   disabled leak); with its clock gated off while disabled (RV-19) the preset bench reads 0.6 to
+*   0.8 nA (note on the quiet disabled preset).
 * Trim step: pre_step = 1 turns on a copy of ib/4 at fb, so vctrl = tap + (ib/4) (Rsc + Rstep):
-*   Rsc = Tref / Cs, Cs switched at fref from ref (transmission gates A on ref, B on not ref);
+*   Rsc = Tref / Cs, Cs switched at fref from ref (transmission gates A on ref, B on not ref,
+*   both clocks gated by pre_en: disabled, both gates stay open and nothing switches; design
+*   review RV-19);
 *   Rsc = 4 ns / 0.521 pF = 7.68 kOhm, Rstep = 56.3 kOhm: Rsc / (Rsc + Rstep) = 0.120 at tt,
 *   step = 1.25 uA x 64.0 kOhm = 80 mV at tt.  (A quarter of ib keeps Cs small enough for its
-*   switches to settle it in half a reference period; the step stays proportional to ib.)  Cm (1 pF) holds the switched node m; it is small so m
+*   switches to settle it in half a reference period; the step stays proportional to ib.)  Cm (0.25 pF) holds the switched node m; it is small so m
 *   follows vctrl within a cycle and the step network adds no slow pole to the buffer's loop; Cff
 *   carries the feedback above 5.6 MHz.  m's ripple shortens the effective Rsc by a share that
 *   scales with Cs/Cm, a ratio of two capacitors of one kind, so the step keeps its T/C law.
-* Device count: mux 30 + select inverters 8 + buffer 15 + enable 8 + step 2 + switched capacitor 6 = 69.
+* Device count: mux 30 + select inverters 8 + buffer 15 + enable 8 + step 2 + switched capacitor 4 + its gated clocks 12 = 79.
 .subckt preset vctrl pre_en pre_sel3 pre_sel2 pre_sel1 pre_sel0 pre_step ref ib vdd vss
 * --- ladder
 Rlb  vss t0  {44.8k*rspread}                    $ 0.28 Rtot: tap 0 at 0.28 vdd
@@ -119,12 +123,25 @@ Rstep m   fb  {56.32k*rspread}                  $ resistive part of the step: 0.
 Cff   vctrl fb {0.5p*cspread}                   $ feedback above 5.6 MHz around the step network (Rstep Cff = 28 ns: the step settles in 30 cycles)
 Cm    m   vss {0.25p*cspread}                   $ holds m between transfers; small, so m follows vctrl within a cycle (no slow pole in the feedback)
 Cs    c   vss {0.5208p*cspread}                 $ switched capacitor: Rsc = Tref / Cs = 7.68 kOhm at tt
-NPri  refb ref vdd vdd pmos_rvt l=21n nfin=1    $ inverter: not ref
-NNri  refb ref vss vss nmos_rvt l=21n nfin=1    $ inverter: not ref
-NNsa  vctrl ref  c  vss nmos_slvt l=21n nfin=16 $ transmission gate A (ref = 1): c to vctrl; 16 fins: Ron C = 0.25 ns, settled in a half period
-NPsa  vctrl refb c  vdd pmos_slvt l=21n nfin=16 $ transmission gate A
-NNsb  m   refb c  vss nmos_slvt l=21n nfin=16   $ transmission gate B (ref = 0): c to m
-NPsb  m   ref  c  vdd pmos_slvt l=21n nfin=16   $ transmission gate B
+* clocks of the two gates, ref gated by pre_en (design review RV-19): disabled, both gates stay
+* open and the reference reaches no node of the step network, so the disabled preset moves no
+* charge onto vctrl at the reference's edges; gates of 1 fin (the kit's smallest): a clock only has to settle within half a reference period
+NPga1 ap  ref    vdd vdd pmos_rvt l=21n nfin=1  $ NAND(ref, pre_en) = A's PMOS gate: low only while ref = 1 and enabled
+NPga2 ap  pre_en vdd vdd pmos_rvt l=21n nfin=1  $ NAND pull-up, pre_en input
+NNga1 ap  ref    ga  vss nmos_rvt l=21n nfin=1  $ NAND pull-down, ref input (at the output; with pre_en's device there instead, the preset bench's settling deck stopped with "Timestep too small" at every corner)
+NNga2 ga  pre_en vss vss nmos_rvt l=21n nfin=1  $ NAND pull-down, pre_en input (at vss)
+NPgi  an  ap vdd vdd pmos_rvt l=21n nfin=1      $ inverter: A's NMOS gate, high only while ref = 1 and enabled
+NNgi  an  ap vss vss nmos_rvt l=21n nfin=1      $ inverter: A's NMOS gate
+NPgb1 gb  enb    vdd vdd pmos_rvt l=21n nfin=1  $ NOR(ref, not pre_en) pull-up, enable input (at vdd)
+NPgb2 bn  ref    gb  vdd pmos_rvt l=21n nfin=1  $ NOR pull-up, ref input (at the output): bn = B's NMOS gate, high only while ref = 0 and enabled
+NNgb1 bn  ref    vss vss nmos_rvt l=21n nfin=1  $ NOR pull-down, ref input
+NNgb2 bn  enb    vss vss nmos_rvt l=21n nfin=1  $ NOR pull-down, enable input
+NPgj  bp2 bn vdd vdd pmos_rvt l=21n nfin=1      $ inverter: B's PMOS gate, low only while ref = 0 and enabled
+NNgj  bp2 bn vss vss nmos_rvt l=21n nfin=1      $ inverter: B's PMOS gate
+NNsa  vctrl an  c  vss nmos_slvt l=21n nfin=16  $ transmission gate A (ref = 1): c to vctrl; 16 fins: Ron C = 0.25 ns, settled in a half period
+NPsa  vctrl ap  c  vdd pmos_slvt l=21n nfin=16  $ transmission gate A
+NNsb  m   bn  c  vss nmos_slvt l=21n nfin=16    $ transmission gate B (ref = 0): c to m
+NPsb  m   bp2 c  vdd pmos_slvt l=21n nfin=16    $ transmission gate B
 * --- wire load on every local net
 Cw_t0 t0 vss {0.15f*cspread}
 Cw_t1 t1 vss {0.15f*cspread}
@@ -176,5 +193,10 @@ Cw_sk sk vss {0.15f*cspread}
 Cw_fb fb vss {0.15f*cspread}
 Cw_m m vss {0.15f*cspread}
 Cw_c c vss {0.15f*cspread}
-Cw_refb refb vss {0.15f*cspread}
+Cw_ap ap vss {0.15f*cspread}
+Cw_ga ga vss {0.15f*cspread}
+Cw_an an vss {0.15f*cspread}
+Cw_gb gb vss {0.15f*cspread}
+Cw_bn bn vss {0.15f*cspread}
+Cw_bp2 bp2 vss {0.15f*cspread}
 .ends preset

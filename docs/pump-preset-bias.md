@@ -160,10 +160,16 @@ over the 13 to 18 ps overlap (at tt, seed 1: -8.3 % of Iup over 13.0 ps is +1.1 
   against 5 % and 12 mV. The loop runs' figures in the table above are the earlier cell's.
   Earlier cell: simulated over 30 seeds (pump bench), up/down match 23.8 % and amplifier offset
   36.9 mV at tt (worst of 30; the first build's gm/I estimates were 13 to 25 % and 30 mV at
-  2.2 sigma) against 5 % and 12 mV. With 10 mV per instance and gm/I of 5 to 14 /V, 5 % needs
-  about 20 instances for each of the four matching roles (80 devices) and 12 mV about four
-  instances per input device; neither fits 50 and 16. The DAC's bit devices are single
-  instances too, so Icp itself moves by up to about 25 % between seeds.
+  2.2 sigma) against 5 % and 12 mV. The first estimate (10 mV per instance, gm/I of 5 to 14 /V)
+  was about 20 instances for each of the four matching roles and about four per input device of
+  the amplifier. The third recorded attempts on each showed both short: in cp_main more parallel
+  instances at the same 40 uA raise gm/I, and 0.20 V of headroom allows two stacked levels (best
+  9.55 / 12.55 / 11.70 %, note "cp_main: up/down match under mismatch"); in cp_amp the mirror loads
+  add as much offset as the pairs, one pair carries the loop alone at the range's ends, and the
+  worst of 30 seeds lies at 2.4 to 2.6 sigma, so its input devices alone need at least seven
+  instances (best 12.81 / 13.02 / 13.22 mV with 89 devices, oscillating at ff under full load,
+  note "cp_amp: offset under mismatch"). The DAC's bit devices are single instances too, so Icp
+  itself moves by up to about 25 % between seeds.
 - DAC gain per code (+-7 % at tt): note "cp_main: Icp per code moves with the code".
 - preset at ss: the buffer's offset at the ends of its range puts pre_sel 1 at 0.195 V, below the
   window, and a tap change settles in 68 cycles (first cut; not rerun with the stacked series

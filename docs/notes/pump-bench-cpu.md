@@ -44,3 +44,18 @@ stopped the same way and two did not settle in 96 cycles; that run was ended unf
 **Third attempt.** Cost per point measured with ngspice's rusage (4.2 ms a point at tt, 90 % of
 it the 256 BSIM-CMG instances), the floor of a corner (about 43 CPU minutes), and the run that
 ends at the first window that passes the settling test: note on the pump bench's third attempt.
+
+**Tried on 2026-12-24 (the settling cycles).** The runs spend more cycles settling than the
+16 the floor assumes: in the clean-clone run of b92bb8b at ss the 31 loop runs took 82.8 to
+162.8 reference periods, about 120 on average, so the settling test, not the window, sets about
+a third of the bench's CPU. The divider-minus-reference error of every seed there (means of 8
+cycles, from the runs' waves) has the same shape after its first 16 to 24 cycles: a slow tail
+of 0.3 to 0.5 ps that decays by about 0.7 every 8 cycles (about 22 cycles, near the filter's
+zero, R1 C1 = 127 ns), the loop's own slow pole. Its size does not follow the start's error
+(seed 3 started 0.16 ps from its final error and still dipped 0.37 ps). Starting the disabled
+preset's step network at vctrl exactly (c, m and fb at v0, instead of 0, 0.5 and 1 mV below)
+left the tail unchanged for the nominal seed at tt (`KAVLIN_PUMP_SEEDS=0 python3
+benches/pump.py --corner tt` in a scratch copy of commit 2711216: the same tail within 0.03 ps;
+the run passed the settling test at 32 cycles instead of 48, its window drift 0.098 ps against
+the test's 0.1, by chance at the limit), and 0.05 and 0.1 mV stalled the time step and took the
+10 ps retry. Not merged; what excites the tail is not found here.
