@@ -3,7 +3,7 @@
 * Two stages.  Stage 1 is a complementary input: an NMOS pair (Mn1/Mn2, PMOS mirror Pl1/Pl2) and a
 * PMOS pair (Mp1/Mp2, NMOS mirror Nl1/Nl2) whose outputs share the node g, so their currents add
 * and either pair alone keeps the loop closed at the ends of 0.20 to 0.50 V (ss, 0.665 V).
-* Stage 2: PMOS common source Po (gate g) against the NMOS sink No (100 uA, above the largest Icp,
+* Stage 2: PMOS common source Po (gate g) against the NMOS sink No (70 uA, above the largest Icp,
 * 64 uA, that dump must absorb while dn is on).  Miller compensation Cm with Rz.
 * Feedback: out drives the diode-side inputs Mn1 and Mp1; inp drives Mn2 and Mp2 on g's side,
 * so g falls as inp rises and Po (inverting) lifts out.
@@ -11,7 +11,7 @@
 *
 * Offset (10 mV sigma per instance): one pair alone, sigma = 10 mV x sqrt(2 + 2 (gm_load/gm_in)^2);
 * both pairs active, about 1/sqrt(2) of that.  See the datasheet for the figures.
-* Device count: 15.  Quiescent current about 5 + 5 + 100 + 5 = 115 uA (81 uW at tt).
+* Device count: 15.  Quiescent current about 5 + 5 + 5 + 5 + 70 = 90 uA (63 uW at tt, by that sum).
 .subckt cp_amp inp out ib vdd vss
 Nib  ib  ib  vss vss nmos_rvt l=42n nfin=4     $ 5 uA bias diode
 Ntn  tn  ib  vss vss nmos_rvt l=42n nfin=4     $ NMOS-pair tail 5 uA
@@ -26,7 +26,7 @@ NMp1  b1  out tp  vdd pmos_slvt l=21n nfin=2    $ PMOS pair, feedback input (slv
 NMp2  g   inp tp  vdd pmos_slvt l=21n nfin=2    $ PMOS pair, signal input (g falls as inp rises)
 Nl1  b1  b1  vss vss nmos_rvt l=42n nfin=2     $ NMOS mirror diode
 Nl2  g   b1  vss vss nmos_rvt l=42n nfin=2     $ NMOS mirror output into g
-NPo   out g   vdd vdd pmos_rvt l=42n nfin=80    $ output common source: 100 uA at the density of Pl2 (2.5 uA on 2 fins)
+NPo   out g   vdd vdd pmos_rvt l=42n nfin=80    $ output common source: 80 fins, sized for 100 uA at the density of Pl2 (2.5 uA on 2 fins); carries No's 70 uA
 No   out ib  vss vss nmos_rvt l=42n nfin=56    $ output sink 70 uA (14x Nib)
 Rz   g   gz  {2k*rspread}                      $ Miller zero nulling
 Cm   gz  out {200f*cspread}                    $ Miller compensation
