@@ -9,17 +9,27 @@ There is no sequencer in this bench, so it sets what the sequencer will set:
   3. a short run of the whole core with en = 0 (pumps off, vctrl and the filter's capacitors
      started by .ic and held, PHASE_NS long): it moves vctrl to the core's own 4.0 GHz point
      and gives the divider's phase;
-  4. the locked run, one ngspice run: the same start with vctrl held OFFSET_PPM of frequency
-     above that point until 2 ns before en (RV-12: an offset that only a working loop pulls in;
-     the run measures it), the reference placed so that its rising edges meet the divider's
-     (the phase run's edges in the ratio of the two frequencies), en raised on a falling
-     reference edge; CHECK_NS after en the run
-     stops and goes on (`resume`) only if the divider's frequency has left the release offset
-     (below CHECK_FRAC of it: an open loop, which keeps it, ends there and costs the first
-     half of the pull-in only); the pull-in ends PULL_NS after en; then the 64-cycle lock window
-     (RV-3: after the pull-in transient); then, at the window's end, the reference advanced by
-     100 ps and 125 reference cycles (0.5 us) of its response (item 5 of issue 6, row
-     model_match), at every corner; the run stops 3/4 of a period after the last one;
+  4. two ngspice runs at once, each in its own folder (the note on the loop bench's split):
+     a. the locked run: the same start with vctrl held OFFSET_PPM of frequency above the
+        core's 4.0 GHz point until 2 ns before en (RV-12: an offset that only a working loop
+        pulls in; the run measures it), the reference placed so that its rising edges meet the
+        divider's (the second phase run's edges, at the release point), en raised on a falling
+        reference edge; CHECK_NS after en the run stops and goes on (`resume`) only if the
+        divider's frequency has left the release offset (below CHECK_FRAC of it: an open loop,
+        which keeps it, ends there and costs the first half of the pull-in only, and the step
+        run is stopped); the pull-in ends PULL_NS after en; then the 64-cycle lock window
+        (RV-3: after the pull-in transient); the run stops 3/4 of a period after its end;
+     b. the step run (item 5 of issue 6, row model_match, at every corner): the first phase
+        run's deck until vctrl is released at that run's vctrl (the lock point as the
+        oscillator search found it, within a few hundred ppm of the core's), the reference's
+        rising edges on that run's divider edges, en on a falling reference edge; after
+        STEP_SETTLE reference cycles a STEP_BASE-cycle pre-step window (locked: every edge
+        within +-20 ps of its mean, else the bench fails; its drift is printed), then the
+        reference advanced by 100 ps and 125 reference cycles (0.5 us) of the response; the
+        run stops 3/4 of a period after the last one. The two runs hold together what one
+        run held until this build (the step after the 64-cycle window of the locked run):
+        the step run is shorter by the release's pull-in and 48 window cycles, so the
+        bench's wall time is the step run's, about 0.7 of the one run's;
   5. RV-8's two oscillator runs (after the check, so that an open loop does not pay for them);
   6. the same step in the real-number model (benches/lib/modelrun.py), its parameters measured
      in this run at this corner.
@@ -50,16 +60,17 @@ Figures (specification, "Rows and figures", and the design review's tests):
                     frequency error and the drift of the offset over the window (mean of its
                     last 8 cycles less its first 8); a window that still holds the pull-in's
                     tail shows a drift of many ps
-  pull_in_us        from en to the first reference cycle after which every edge before the
-                    step stays within +-20 ps of the window's mean offset (a pull-in from the
-                    release offset, not an acquisition: the make target `acquire` is that).
+  pull_in_us        from en to the first reference cycle after which every edge of the locked
+                    run to the window's end stays within +-20 ps of the window's mean offset (a
+                    pull-in from the release offset, not an acquisition: the make target
+                    `acquire` is that).
                     It reads one reference cycle (0.002 us after en at 4 ns) when the pull-in's
                     phase excursion never leaves +-20 ps, as at ss and ff in the clean-clone run
                     of da96918 (released 865 and 985 ppm off, against 1123 at tt, where it read
                     0.066 us): so it is printed beside
   pull_peak_ps      the largest |divider-minus-reference offset - the window's mean| of the
-                    edges from en to the step: the pull-in's phase excursion itself (an open loop
-                    never gets here: it ends at the pull-in check)
+                    locked run's edges from en to the window's end: the pull-in's phase excursion
+                    itself (an open loop never gets here: it ends at the pull-in check)
   cp2_pulses_locked intervals of up2 or dn2 above VDD/2 wider than 5 ps in the window, a level
                     already high at its start or still high at its end included (RV-14: a
                     second pump held on through the window counts 1; the count of rising edges
@@ -74,12 +85,16 @@ Figures (specification, "Rows and figures", and the design review's tests):
   f_gear_ghz, f_trap_1ps_ghz, gear_vs_trap_pct   (RV-8) the oscillator alone at the lock point
                     under the loop's method and step, and under trap at 1 ps (24 cycles after
                     12); the model is built with the loop's method and step
+  step_base_spread_ps, step_base_drift_ps   the step run's pre-step window: largest deviation
+                    of an edge from its mean offset (at most 20 ps, else no step figures), and
+                    the mean of its last 4 cycles less its first 4
   step_peak_ps, step_e_end_ps   the transistor loop's step response: largest |e[k]|, e at 0.5 us
   model_peak_ps     the model's largest |e[k]|
   step_error_pct    100 max|e_model - e_transistor| / max|e_transistor| over the 125 cycles
                     (row model_match); e[k] = divider edge - reference edge of the k-th
                     advanced reference cycle, less the mean offset before the step in each (the
-                    static phase error is not part of the step response)
+                    static phase error is not part of the step response): in the transistor
+                    loop the step run's pre-step window
 """
 import math
 import os
@@ -87,6 +102,7 @@ import pathlib
 import re
 import resource
 import sys
+import threading
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "lib"))
 import kspice  # noqa: E402
@@ -115,15 +131,20 @@ CHECK_NS = 74.0         # the pull-in check, this long after en: the run stops, 
 CHECK_FRAC = 0.75       # 750 ppm for the 1000 ppm release: ss's 495 ppm passes, an open loop's
                         # 1000 ppm does not (the frequency's resolution over 32 ns is ~10 ppm)
 STEP_S = 100e-12        # item 5 (model_match): the reference advanced by 100 ps
-STEP_CORNERS = ("tt", "ss")  # not ff yet in the sign-off: at its 2.5 ps cap the whole ff
-                        # run with the step ran by hand (step_error_pct 5.33, 71.4 CPU min; the
-                        # note on the ff stall, fourth attempt), not yet in a sign-off run
-                        # KAVLIN_LOOP_STEP=0 flips a corner's step (off at tt and ss, on at ff)
-                        # while designing
+STEP_CORNERS = ("tt", "ss", "ff")  # every corner: ff runs its core at a 2.5 ps cap (the note
+                        # on the ff stall, fourth attempt; step_error_pct 5.33 in 71.4 CPU min by
+                        # hand on commit 5474406 before it joined the sign-off)
+                        # KAVLIN_LOOP_STEP=0 turns a corner's step off while designing
 RESP_CYCLES = 125       # e[k] over the next 0.5 us
 I_W0 = math.ceil(PULL_NS * 1e-9 / TREF)        # reference edge that opens the window
-I_STEP = I_W0 + LOCK_CYCLES + 1                 # first advanced reference edge
-N_EDGES = I_STEP + RESP_CYCLES                  # the last one is e[124]'s
+I_STEP = I_W0 + LOCK_CYCLES + 1                 # first advanced reference edge (of the run that
+N_EDGES = I_STEP + RESP_CYCLES                  # held both until this build; it sets TSTOP_NS)
+STEP_SETTLE = 16        # the step run: reference cycles from en to its pre-step window (it
+STEP_BASE = 16          # starts at the lock point, not released off it), and that window's
+                        # length; the reference is advanced at the edge after it
+I_B0 = STEP_SETTLE                              # the step run's first pre-step window edge
+I_STEP_S = I_B0 + STEP_BASE + 1                 # its first advanced reference edge
+N_EDGES_S = I_STEP_S + RESP_CYCLES              # its last edge is e[124]'s
 TSTOP_NS = T_EN_NS + 4.0 + (N_EDGES + 1.5) * TREF * 1e9
                         # every core run has this end time (the same deck until vctrl is
                         # released); each stops itself earlier (`stop when`): the phase runs
@@ -313,9 +334,9 @@ def lpf_ic_nodes():
 
 def preset_ic_nodes():
     """The disabled preset's trim-step network (switched capacitor c, its hold node m and the
-    buffer's feedback node fb) sits at vctrl in steady state, where the reference has been
-    switching it all along. From a supply ramp it would start at 0 V and its first transfer
-    would pull vctrl down by about 30 mV at the first reference edge, so it starts at vctrl."""
+    buffer's feedback node fb) sits at vctrl in steady state, where the enabled preset's transfers
+    leave it (disabled, its clock is gated off and nothing drives it). From a supply ramp it
+    would start at 0 V, away from vctrl, so it starts at vctrl."""
     text = (kspice.ROOT / "spice" / "preset.sp").read_text()
     nodes = ["c", "m", "fb"]
     sub = kspice._subckts(text)["preset"]
@@ -444,7 +465,7 @@ def pair_offsets(re_, de):
     return np.array([de[np.argmin(np.abs(de - tr))] - tr for tr in re_])
 
 
-def main():
+def run_bench(step):
     name, c = kspice.corner_from_args()
     wd = kspice.workdir("loop")
     behav = behav_list()
@@ -476,6 +497,44 @@ def main():
     vstart = vphase + (FTARGET - fcore) / kvco     # the core's 4.0 GHz point
     vrel = vstart + dv
     frel = fcore + kvco * (vrel - vphase)          # the output's frequency at vrel, by the gain
+    with_step = (name in STEP_CORNERS) != (os.environ.get("KAVLIN_LOOP_STEP") == "0")
+    # 4a. the step run, in its own folder and beside the rest of the bench (one ngspice process
+    # each): the phase run's deck until vctrl is released (held at vphase, so its divider edges
+    # are the phase run's), the reference's rising edges placed on them, en raised on a falling
+    # reference edge; STEP_SETTLE cycles, the STEP_BASE-cycle pre-step window, then the
+    # reference advanced by 100 ps and RESP_CYCLES cycles of the response
+    step_box = {}
+    if with_step:
+        de_p = edges(t, vdiv, 0.5 * c["vdd"])
+        if len(de_p) < 2:
+            raise kspice.BenchError("phase run: fewer than two divider edges")
+        tdiv_s = N / fcore
+        k_s = math.ceil((T_EN_NS * 1e-9 + 0.5 * TREF - de_p[-1]) / tdiv_s)
+        ts_first = de_p[-1] + k_s * tdiv_s
+        ts_en = ts_first - 0.5 * TREF
+        s_edges = [ts_first + i * TREF - (STEP_S if i >= I_STEP_S else 0.0)
+                   for i in range(N_EDGES_S)]
+        s_end_ns = (s_edges[-1] + 0.75 * TREF) * 1e9
+        wd_s = wd / "step"
+        wd_s.mkdir(exist_ok=True)
+        s_deck = core_deck(c, band, vphase, s_edges, ts_en * 1e9, TSTOP_NS, behav, True,
+                           stop_ns=s_end_ns)
+
+        def step_run():
+            try:
+                step_box["r"] = kspice.run(s_deck, c, wd_s, name="step", behav=behav,
+                                           expect=["done"],
+                                           on_start=lambda p: step_box.update(proc=p))
+            except BaseException as e:     # noqa: BLE001  (re-raised in the main thread)
+                step_box["err"] = e
+
+        step_thread = threading.Thread(target=step_run)
+        step_thread.start()
+        step.update(thread=step_thread, box=step_box)   # main() stops it if this returns early
+    else:
+        step_thread = None
+        print(f"no reference step at {name} (KAVLIN_LOOP_STEP=0): only the locked run",
+              flush=True)
     # The locked run holds vctrl at vrel from the start, and the divider powers up from the
     # supply ramp in whatever state the oscillator's first cycles leave it: at another vctrl it
     # can resolve into another state (at ff with the doubled wire load the first divider edge
@@ -508,19 +567,13 @@ def main():
     k = math.ceil((T_EN_NS * 1e-9 + 0.5 * TREF - de_rel) / tdiv)
     t_first = de_rel + k * tdiv
     t_en = t_first - 0.5 * TREF
-    i_w0, i_step, n_edges = I_W0, I_STEP, N_EDGES
-    with_step = (name in STEP_CORNERS) != (os.environ.get("KAVLIN_LOOP_STEP") == "0")
-    ref_edges = [t_first + i * TREF - (STEP_S if i >= i_step else 0.0) for i in range(n_edges)]
+    i_w0, n_edges = I_W0, I_STEP
+    ref_edges = [t_first + i * TREF for i in range(n_edges)]
     # the pull-in check: 8 divider periods ending CHECK_NS after en
     t_check = t_en + CHECK_NS * 1e-9 + 0.5e-9
     tstop = TSTOP_NS * 1e-9
-    if not with_step:         # the run ends after the window
-        n_edges = i_step
-        ref_edges = ref_edges[:n_edges]
-        print(f"no reference step at {name} (KAVLIN_LOOP_STEP=0): the run ends after the lock "
-              f"window", flush=True)
     end_ns = (ref_edges[-1] + 0.75 * TREF) * 1e9
-    # 4. the locked run: pull-in (its check), the window, the reference step and its response
+    # 4b. the locked run: pull-in (its check) and the window
     check = (t_check * 1e9, t_check * 1e9 - 33.0, CHECK_FRAC * OFFSET_PPM)
     r = kspice.run(core_deck(c, band, vrel, ref_edges, t_en * 1e9, tstop * 1e9, behav, True,
                              check=check, end_ns=end_ns),
@@ -550,6 +603,9 @@ def main():
         print(f"not pulled in: the divider is {r['pull_ppm']:+.0f} ppm above fref at "
               f"{CHECK_NS:.0f} ns after en (limit {check[2]:+.0f}); the run ended there",
               flush=True)
+        if step_thread:
+            print("the step run is stopped: a loop that does not pull in has no step response",
+                  flush=True)
         kspice.figure("locked", 0, "{:d}")
         kspice.figure("cpu_min", cpu / 60)
         return
@@ -581,28 +637,23 @@ def main():
     sel = (t >= t0) & (t <= t1)
     pmw = float(np.trapezoid(-d[sel, 7], t[sel]) / (t1 - t0) * c["vdd"] * 1e3)
     wf = window_figures(t, d, vh, t0, t1)
-    # the pull-in: from en to the first reference cycle after which every edge before the
-    # step stays within +-20 ps of the window's mean offset
-    pre = offs[:i_step]
-    bad = np.nonzero(np.abs(pre - mean_off) > 20e-12)[0]
+    # the pull-in: from en to the first reference cycle after which every edge to the window's
+    # end stays within +-20 ps of the window's mean offset
+    bad = np.nonzero(np.abs(offs - mean_off) > 20e-12)[0]
     k0 = bad[-1] + 1 if len(bad) else 0
-    if k0 < len(pre):
+    if k0 < len(offs):
         pull_in = (re_[k0] - t_en) * 1e6
-    else:       # never within +-20 ps of the window's mean before the step: not locked
+    else:       # never within +-20 ps of the window's mean: not locked
         pull_in = None
-        print("pull-in: the last edge before the step is still more than 20 ps from the "
+        print("pull-in: the last edge of the window is still more than 20 ps from the "
               "window's mean offset (no pull_in_us)", flush=True)
-    pull_peak = float(np.max(np.abs(pre - mean_off))) * 1e12
-    # item 5: the 100 ps step. e[k] = divider edge - reference edge of the k-th advanced
-    # reference cycle, less the window's mean offset (the static error is not the response)
-    e_tr = offs[i_step:i_step + RESP_CYCLES] - mean_off
+    pull_peak = float(np.max(np.abs(offs - mean_off))) * 1e12
     np.savetxt(wd / "lock_offsets.csv", np.column_stack([re_ - t_en, offs]), delimiter=",",
                header="t_after_en_s,div_minus_ref_s", comments="")
     (wd / "lock_meta.txt").write_text(
         f"{t_en:.12e}\nloop bench, corner {name}, N = {N}, band {band}; "
         f"stand-ins: {', '.join(behav) or 'none'}; locked = {locked}\n"
-        f"{t0 - t_en:.12e} {t1 - t_en:.12e} "
-        f"{(re_[i_step] if with_step else float('nan')) - t_en:.12e}\n")
+        f"{t0 - t_en:.12e} {t1 - t_en:.12e} nan\n")
     print(f"window {(t0 - t_en) * 1e9:.0f} to {(t1 - t_en) * 1e9:.0f} ns after en: offset mean "
           f"{mean_off * 1e12:.2f} ps, spread +-{spread * 1e12:.2f} ps, drift "
           f"{drift * 1e12:+.2f} ps, fout {fout / 1e9:.6f} GHz ({ppm:+.1f} ppm)", flush=True)
@@ -624,6 +675,38 @@ def main():
     if not with_step:
         kspice.figure("cpu_min", cpu / 60)
         return
+    # item 5: the 100 ps step, from the step run. e[k] = divider edge - reference edge of the
+    # k-th advanced reference cycle, less the mean offset of its pre-step window (the static
+    # error is not the response); the step is judged only from a locked pre-step window
+    step_thread.join()
+    if "err" in step_box:
+        raise step_box["err"]
+    cpu += step_box["r"]["_cpu_s"]
+    ds = read_wave(wd_s / "wave.txt")
+    ts = ds[:, 0]
+    rs = edges(ts, ds[:, 1], vh)
+    if len(rs) != N_EDGES_S:
+        raise kspice.BenchError(f"step run: {len(rs)} reference edges, {N_EDGES_S} placed")
+    offs_s = pair_offsets(rs, edges(ts, ds[:, 2], vh))
+    base = offs_s[I_B0:I_B0 + STEP_BASE + 1]
+    base_mean = float(np.mean(base))
+    base_spread = float(np.max(np.abs(base - base_mean)))
+    base_drift = float(np.mean(base[-4:]) - np.mean(base[:4]))
+    s_peak = float(np.max(np.abs(offs_s[:I_STEP_S] - base_mean)))
+    np.savetxt(wd_s / "step_offsets.csv", np.column_stack([rs - ts_en, offs_s]), delimiter=",",
+               header="t_after_en_s,div_minus_ref_s", comments="")
+    print(f"step run: released at the phase run's vctrl {vphase:.5f} V (the core's 4.0 GHz point "
+          f"{vstart:.5f} V); pre-step window {(rs[I_B0] - ts_en) * 1e9:.0f} to "
+          f"{(rs[I_B0 + STEP_BASE] - ts_en) * 1e9:.0f} ns after en: offset mean "
+          f"{base_mean * 1e12:.2f} ps, spread +-{base_spread * 1e12:.2f} ps, drift "
+          f"{base_drift * 1e12:+.2f} ps (last 4 cycles less first 4); largest excursion "
+          f"before the step {s_peak * 1e12:.2f} ps", flush=True)
+    kspice.figure("step_base_spread_ps", base_spread * 1e12)
+    kspice.figure("step_base_drift_ps", base_drift * 1e12)
+    if base_spread > 20e-12:
+        raise kspice.BenchError(f"step run: not locked before the step (pre-step spread "
+                                f"+-{base_spread * 1e12:.2f} ps, limit 20): no step response")
+    e_tr = offs_s[I_STEP_S:I_STEP_S + RESP_CYCLES] - base_mean
     kspice.figure("step_peak_ps", float(np.max(np.abs(e_tr))) * 1e12)
     kspice.figure("step_e_end_ps", float(e_tr[-1]) * 1e12)
     # the same step in the model, its parameters measured in this run at this corner
@@ -639,6 +722,30 @@ def main():
     kspice.figure("model_peak_ps", float(np.max(np.abs(e_m))) * 1e12)
     kspice.figure("step_error_pct", err)
     kspice.figure("cpu_min", cpu / 60)
+
+
+def main():
+    """The bench; whatever way it ends (the open loop's early return, a failed run or measure),
+    a step run still going is stopped, so that neither its CPU nor the wait for its thread
+    outlives the outcome."""
+    step = {}
+    try:
+        run_bench(step)
+    finally:
+        stop_step(step.get("thread"), step.get("box", {}))
+
+
+def stop_step(thread, box):
+    """Stop the step run (its ngspice process, if it still runs) and wait for its thread."""
+    if thread is None:
+        return
+    p = box.get("proc")
+    while p is None and thread.is_alive():     # not started yet: wait for its process
+        thread.join(0.2)
+        p = box.get("proc")
+    if p is not None and p.poll() is None:
+        p.terminate()
+    thread.join()
 
 
 if __name__ == "__main__":

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Lock-transient plot of the loop bench: vctrl and the divider-minus-reference edge offset
-against time after en rises, from the release 1000 ppm off through the pull-in, the 64-cycle
-lock window (shaded) and the 100 ps reference step. Reads the run folder of `benches/loop.py`
-(wave.txt, lock_offsets.csv and lock_meta.txt, which that bench writes) and writes a small PNG
-whose title names the run.
+against time after en rises, from the release 1000 ppm off through the pull-in and the 64-cycle
+lock window (shaded); the 100 ps reference step is marked when the run folder's locked run holds
+it (the bench's runs before its split did; since then the step has a run of its own, drawn by
+plots/step.py). Reads the run folder of `benches/loop.py` (wave.txt, lock_offsets.csv and
+lock_meta.txt, which that bench writes) and writes a small PNG whose title names the run.
 
 Usage: plots/lock.py RUN_FOLDER OUT.png [RUN NAME]
 """
@@ -34,7 +35,8 @@ w0, w1, ts = (float(x) for x in meta[2].split())
 inwin = (o[:, 0] >= w0 - 1e-12) & (o[:, 0] <= w1 + 1e-12)
 m = np.mean(o[inwin, 1]) * 1e12
 a2.fill_between([w0 * 1e6, w1 * 1e6], m - 20, m + 20, color="0.85", label="lock window, +-20 ps")
-a2.axvline(ts * 1e6, color="0.5", lw=0.6, ls="--", label="100 ps reference step")
+if np.isfinite(ts):     # the step now runs in a run of its own (its time here is nan)
+    a2.axvline(ts * 1e6, color="0.5", lw=0.6, ls="--", label="100 ps reference step")
 a2.plot(o[:, 0] * 1e6, o[:, 1] * 1e12, ".", ms=2)
 a2.set_ylabel("div - ref edge (ps)")
 a2.set_xlabel("time after en rises (us)")

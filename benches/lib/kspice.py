@@ -227,8 +227,10 @@ def write_spiceinit(wd):
 
 
 def run(body, c, wd, name="deck", cells=None, behav=(), parents=PARENTS,
-        expect=()):
-    """Write WD/NAME.sp and run it; return {figure: float}.
+        expect=(), on_start=None):
+    """Write WD/NAME.sp and run it; return {figure: float}. on_start, if given, is called with
+    the ngspice process once it has started (a bench that runs two decks at once can stop the
+    other's when one run has already decided the outcome).
 
     No wall-clock limit: a run is bounded by its own counts (the transient's stop time and
     step, a search's number of tries) and, outside them, by the sign-off's per-bench limit."""
@@ -243,6 +245,8 @@ def run(body, c, wd, name="deck", cells=None, behav=(), parents=PARENTS,
     fo, fe = wd / f"{name}.stdout", wd / f"{name}.stderr"
     with open(fo, "w") as ho, open(fe, "w") as he:
         p = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=wd, stdout=ho, stderr=he)
+        if on_start:
+            on_start(p)
         _, status, ru = os.wait4(p.pid, 0)
         p.returncode = os.waitstatus_to_exitcode(status)
     stdout = fo.read_text(errors="replace")
@@ -265,6 +269,19 @@ def run(body, c, wd, name="deck", cells=None, behav=(), parents=PARENTS,
         raise BenchError(f"{name}: measures missing or not finite: {missing}; see {wd / (name + '.log')}")
     figs["_cpu_s"] = cpu
     return figs
+
+
+def commit_label(paths, skip=()):
+    """The commit a run started from, for its log or its plot: the short hash, and the files
+    under `paths` (relative to the project's root) that differ from it, if any, leaving out
+    those whose path starts with one of `skip`."""
+    def git(*args):
+        p = subprocess.run(["git", "-C", str(ROOT), *args], capture_output=True, text=True)
+        return p.stdout if p.returncode == 0 else ""
+    rev = git("rev-parse", "--short", "HEAD").strip() or "unknown commit"
+    dirty = sorted(ln[3:] for ln in git("status", "--porcelain", "--", *paths).splitlines()
+                   if ln[3:] and not ln[3:].startswith(tuple(skip)))
+    return rev + (f" (uncommitted in the tree: {', '.join(dirty)})" if dirty else "")
 
 
 def fill(template, **values):
