@@ -24,8 +24,9 @@ if ! command -v iverilog >/dev/null; then
 fi
 # Tools of this machine (not in a registry): ngspice 45 with OSDI, the sign-off command, the
 # logic's simulators and synthesis (Icarus Verilog, Verilator, Yosys), and the ASAP7 kit.
-for t in ngspice signoff iverilog verilator yosys; do
+for t in ngspice signoff iverilog verilator yosys openroad; do
   command -v "$t" >/dev/null || { echo "setup: $t is missing on this machine"; exit 1; }
 done
+[ -f "${FLOW_HOME:-/opt/orfs/flow}/Makefile" ] || { echo "setup: the OpenROAD flow is missing (${FLOW_HOME:-/opt/orfs/flow}/Makefile)"; exit 1; }
 [ -f "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" ] || { echo "setup: ASAP7 models missing under $PDK_ROOT"; exit 1; }
 echo "setup: ready"
