@@ -20,10 +20,12 @@ step-plot:
 	$(PY) plots/step.py build/dev/loop $(CORNER) plots/step_$(CORNER).png
 
 # design review RV-2: one transistor run at tt from the sequencer's hand-off (outside the
-# sign-off: about 35 CPU minutes per simulated microsecond); ACQ_US sets the run's length
+# sign-off: 122 CPU minutes for 2.5 us at f75251d, 140 for 1.5 us beside a sign-off run at
+# e4d5d20); ACQ_US sets the run's length, RED=off runs it with range extension off (red_en = 0)
 ACQ_US ?= 2.5
+RED ?= on
 acquire:
-	$(PY) benches/acquire.py --corner tt --us $(ACQ_US)
+	$(PY) benches/acquire.py --corner tt --us $(ACQ_US) $(if $(filter off,$(RED)),--red-off)
 
 # design review RV-10: the hand-back sweep of the range-extension detector
 handback:
@@ -48,3 +50,23 @@ test: setup
 
 clean:
 	rm -rf build
+
+# The integration package's start-up timing diagram (docs/startup.png, docs/startup.md): the
+# model around the real logic from power-on to LOCKED at N = 16, its blocks measured in the same
+# run at the corner (about 9 CPU minutes at tt, two ngspice processes at once)
+.PHONY: startup
+startup: setup
+	$(PY) docs/startup.py --corner $(CORNER)
+
+# lock time of the model with range extension on and off at one corner (start-up, the N step
+# 15 -> 16, the 3 pi reference step), its blocks measured in the same run; outside the sign-off
+.PHONY: lock-time
+lock-time: setup
+	$(PY) benches/lock_time.py --corner $(CORNER)
+
+# The logic through the installed OpenROAD flow on ASAP7 at 250 MHz (flow/, bench `flow`; rows
+# logic_setup, logic_hold, logic_drc): the run in build/flow/orfs, its figures printed.
+# KAVLIN_FLOW_CORES=N gives the flow N cores (default 1, as in the sign-off).
+.PHONY: flow
+flow: setup
+	$(PY) benches/flow.py

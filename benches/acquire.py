@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Make target `acquire` (design review, RV-2): one whole transistor run at tt from the
-sequencer's hand-off, acquiring; outside the sign-off (about 35 CPU minutes per simulated
-microsecond).
+sequencer's hand-off, acquiring; outside the sign-off (122 CPU minutes for 2.5 us at f75251d
+on a quiet machine; 140 for 1.5 us at e4d5d20 beside a sign-off run, each of the two runs,
+range extension on and off).
 
 The start is the one the sequencer hands to the loop (architecture, section 7):
   band     the band search's result: the loop bench's oscillator search at the 0.50 VDD tap (the
@@ -12,7 +13,8 @@ The start is the one the sequencer hands to the loop (architecture, section 7):
            on a falling reference edge, and vctrl is released from the tap;
   phase    the reference's rising edge half a period (2 ns) from the divider's at the hand-off,
            read from a first short run of the same deck with en = 0;
-  red_en = 1, trim at the power-up code 160, N = 16.
+  red_en = 1 (--red-off: red_en = 0, the plain-detector fallback), trim at the power-up code
+  160, N = 16.
 Figures: band, vtap_v (vctrl at the hand-off), locked (the loop bench's definition over the
 last 64 reference cycles of the run), lock_time_us (from en rising to the first reference cycle
 after which every divider edge stays within +-20 ps of the final mean offset; a run that does
@@ -24,19 +26,23 @@ measurements of the model's locked step (modelrun.measure_step_params: the oscil
 in the search's band at 7 levels 15 mV apart around the tap's vctrl, the pump at code 160, the
 reset pulse and the filter, at this corner, in this run) and the model loop (model/tb/kv_step_tb)
 with vctrl and the filter started at the tap's vctrl, N = 16, trim 160, red_en = 1, its
-reference edge moved half a period (2 ns) ahead after its first cycle, so that it comes half a
-period away from the divider's edge, as in the transistor run. The same definitions (the last 64
-reference cycles' spread within +-20 ps; lock time from the hand-off, half a period before that
-first moved reference edge, to the first cycle after which every divider edge stays within
-+-20 ps of the final mean) give model_locked and model_lock_time_us. Where the model's start
-differs: its en is high from its first cycle (one cycle of coincident edges before the move),
-and its oscillator starts at its own phase, not the transistor divider's.
+reference edge moved half a period (2 ns) later after its first cycle (step_ps = -2000), so
+that the divider's edge leads it by half a period, as in the transistor run, whose first
+reference edge comes half a period after the divider's. (With the reference moved 2 ns ahead
+instead, the divider lagging by half a period, the model locked in 0.154 us at tt at e4d5d20;
+from the leading side, 0.438 us at 73fb7ca: at half a period the side sets the lock time.) The
+same definitions (the last 64 reference cycles' spread within +-20 ps; lock time from the
+hand-off, half a period before that first moved reference edge, to the first cycle after which
+every divider edge stays within +-20 ps of the final mean) give model_locked and
+model_lock_time_us. Where the model's start differs: its en is high from its first cycle (one
+cycle of coincident edges before the move), and its oscillator starts at its own phase, not the
+transistor divider's.
 
 Deck: the template benches/acquire.sp, one deck for both transistor runs (the phase run and the
 acquisition); this script fills in the numbers it found (band, the tap's vctrl, the reference's
 and the hand-off's times, the stop) and runs it through kspice.
 
-Usage: benches/acquire.py [--corner tt] [--us 2.5] [--model-only]
+Usage: benches/acquire.py [--corner tt] [--us 2.5] [--model-only] [--red-off]
 """
 import math
 import pathlib
@@ -56,6 +62,9 @@ T_HAND_NS = 30.0          # hand-off (en rises, pre_en falls): the nearest falli
 TEMPLATE = pathlib.Path(__file__).resolve().parent / "acquire.sp"   # the deck this script fills in
 
 
+RED_EN = 0 if "--red-off" in sys.argv else 1   # range extension on, or off (the fallback mode)
+
+
 def deck(c, band, vtap, t_ref_ns, t_hand_ns, tstop_ns, stop_ns=None):
     """The core's deck (benches/acquire.sp) from the hand-off at t_hand_ns, stopped at stop_ns."""
     lv = {}
@@ -63,7 +72,7 @@ def deck(c, band, vtap, t_ref_ns, t_hand_ns, tstop_ns, stop_ns=None):
     lv.update(loop.bits(band, 4, "band"))
     lv.update(loop.bits(loop.TRIM, 8, "trim"))
     lv.update(loop.bits(PRE_SEL, 4, "pre_sel"))
-    lv.update(red_en=1, pre_step=0, bias_en=1)
+    lv.update(red_en=RED_EN, pre_step=0, bias_en=1)
     half = 0.5 * TREF * 1e9
     ics = " ".join(f"v({n})={vtap:.6f}" for n in loop.lpf_ic_nodes() + loop.preset_ic_nodes())
     return kspice.fill(
@@ -97,7 +106,7 @@ def model_acquire(c, wd, band, vtap, us):
     sim = mr.compile_model(run, mr.MODEL / "tb" / "kv_step_tb.sv")
     cycles = int(math.ceil(us * 1e-6 / TREF)) + 2
     mr.run_vvp(run, sim, [f"+pdir={pdir}/", f"+n={N}", f"+band={band}", "+trim=160",
-                          "+red_en=1", f"+v0={vtap:.6f}", "+step_ps=2000", "+step_cycle=1",
+                          f"+red_en={RED_EN}", f"+v0={vtap:.6f}", "+step_ps=-2000", "+step_cycle=1",
                           f"+cycles={cycles}", "+edges=edges.txt"])
     ref, div = mr.read_edges(run / "edges.txt")
     if len(ref) < loop.LOCK_CYCLES + 2 or len(div) < loop.LOCK_CYCLES:
@@ -123,7 +132,7 @@ def main():
     vtap = 0.28 * c["vdd"] + PRE_SEL * 0.0275 * c["vdd"]   # the tap's ladder value (start only)
     tstop = T_HAND_NS + us * 1e3
     print(f"acquire at {name}: band {band}, vctrl from tap {PRE_SEL} ({vtap:.4f} V), "
-          f"{us} us after the hand-off", flush=True)
+          f"{us} us after the hand-off, red_en = {RED_EN}", flush=True)
     cpu += model_acquire(c, wd, band, vtap, us)
     if "--model-only" in sys.argv:
         kspice.figure("cpu_min", cpu / 60)

@@ -7,7 +7,7 @@
 * "phase" (en never rises, the run stops at the hand-off) and "acquire" (the whole run). The
 * script reads the edges and vctrl from wave.txt; "done" must be printed.
 * The script replaces each name in double angle brackets:
-*   levels               the static logic levels (N = 16, band, trim 160, pre_sel 8, red_en = 1,
+*   levels               the static logic levels (N = 16, band, trim 160, pre_sel 8, red_en = 1, or 0 with --red-off,
 *                        pre_step = 0, bias_en = 1), one source each, a 1 tied to vdd
 *   ramp                 the supply ramp (ps)
 *   ref_delay, ref_high  the reference: its first 20 ps edge starts 10 ps before its first

@@ -10,6 +10,9 @@
 //                written to 0 first, the fallback mode); run +after_ns
 //   +scenario=3  start-up at +n with the reference at +fref_mhz (one no band can reach): run
 //                +after_ns past the end of the band search
+// +red_off=1 applies to every scenario: red_en = 0 (CTRL written to 0, manual = 0) from the
+// power-on, during BIAS, in scenarios 0, 1 and 3; in scenario 2 once locked, before the step (as
+// above). Without it the runs are as before (red_en = 1 from its reset value).
 // +tmax_us bounds every run. The log (+log) holds one line an event: "s T state", "b T band",
 // "t T trim", "p T pre_en pre_sel pre_step", "l T lock", "e T en", "k T up2 dn2",
 // "r T theta vctrl" at each reference rising edge, "w T n2" (N written), "x T cyc" (step start),
@@ -127,6 +130,7 @@ module kv_model_tb;
     rst_n = 1'b1;
     repeat (3) @(posedge ref_clk);
     if (nn != 16) bus_write(4'h0, 8'(nn));       // N during BIAS: taken at once
+    if (red_off && scenario != 2) bus_write(4'h6, 8'h00);   // CTRL during BIAS: red_en = 0
     case (scenario)
       0: wait_locked_hold();
       1: begin

@@ -19,8 +19,9 @@ logic: register map").
 | `act_catch` | second-pump activity (cp2_act = up2 or dn2) through a two-flop synchroniser, plus a toggle flip-flop on cp2_act's rising edge that catches a pulse shorter than a reference period |
 | `sync2` | two-flop synchroniser |
 
-Parameters (of `kavlin_ctrl`, passed down): `TRIM_P_DEFAULT` = 107000 (the reset value of the
-TRIM_P register, to be set from the model bench's measurements), `CHORD_TAPS` = 2, `W_BAND` = 256,
+Parameters (of `kavlin_ctrl`, passed down): `TRIM_P_DEFAULT` = 102920 (the reset value of the
+TRIM_P register, from the model bench's measurements at tt; its derivation is the comment beside
+the parameter in `rtl/kavlin_ctrl.sv`), `CHORD_TAPS` = 1, `W_BAND` = 256,
 `W_TRIM` = 4096. Inside `kavlin_seq`: 64-cycle wait before every count (DR-7), BIAS 500 cycles,
 LOCK_WAIT timeout 32 windows of 256 cycles, search taps 8 (0.50 VDD), 1 and 14 (the taps nearest
 0.31 and 0.68 VDD), GRACE = 8 cycles (below).
@@ -145,7 +146,8 @@ edge and +-10 ps on each edge: all 1000 lock within five windows (slowest 1026 c
 windows and the pipeline; `python3 benches/logic.py`, commit 591f472, figure `dr9_unlocked` = 0).
 The planted fault `tests/cases/fault_lockdet_rising.patch` (the sample on the rising edge) leaves
 62 of the 1000 phases without lock in five windows and fails the bench with 17 failures (run
-by hand on a patched copy, commit 591f472).
+by hand on a patched copy, commit 591f472); on a patched copy of 00dbb81 (the bench
+with the register map's check) the same patch gave 16 failures, run by hand.
 
 ## The logic bench
 
