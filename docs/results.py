@@ -14,6 +14,9 @@ import pathlib
 import sys
 import tomllib
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from runlog import figure  # noqa: E402  (the run's log reader, shared with docs/datasheet.py)
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 run = pathlib.Path(sys.argv[1])
 label = sys.argv[2]
@@ -22,22 +25,10 @@ for f in ("signoff/kavlin.limits.toml", "signoff/kavlin.toml"):
     rows += tomllib.loads((ROOT / f).read_text()).get("spec", [])
 values = {}
 for r in rows:
-    bench, _, fig = r["figure"].partition(".")
     for c in ("tt", "ss", "ff"):
-        log = run / "spec" / bench / c / "command.log"
-        if not log.exists():                        # a deck bench: ngspice's own log
-            log = run / "spec" / bench / c / "run.log"
-        if not log.exists() and c == "tt":          # a bench with no_corners: one log, at tt
-            log = run / "spec" / bench / "command.log"
-        if not log.exists():
-            continue
-        for line in log.read_text(errors="replace").splitlines():
-            k, sep, v = line.partition(" = ")
-            if sep and k.strip() == fig:
-                try:
-                    values.setdefault(r["name"], {})[c] = float(v)
-                except ValueError:
-                    pass
+        v, _ = figure(run, r["figure"], c)
+        if v is not None:
+            values.setdefault(r["name"], {})[c] = v
 status = {}
 verdict = "not finished"
 if (run / "report.json").exists():

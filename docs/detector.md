@@ -107,7 +107,7 @@ on / off) at tt, ss and ff; up2/dn2 intervals in the last 64 cycles 0, 0, 0; pea
 --corner C`, commit fe86aaf) gives handback_slips 1 at ss and at ff as at tt (one mirror trial,
 80 ps at ss and 40 ps at ff: the note on the hand-back's re-entry).
 
-Device counts: pfd 26 (budget 30), red 70 (budget 70).
+Device counts (transistor lines in spice/pfd.sp and spice/red.sp): pfd 26, red 74.
 
 ## With the pump's real switches and under mismatch (design review RV-9, RV-11)
 
@@ -141,7 +141,11 @@ The delay match under mismatch fails: 11 of the 30 seeds lie above 0.5 ps (seed 
 0.14, 1.31, 0.45, 0.33, 0.19, 0.44, 0.08, 0.44, 0.84, 0.42, 0.07, 0.10, 0.01, 0.38, 0.69).
 The gated paths are red's (a long, narrow delay inverter and a NOR on each side, one instance
 each); the pfd's clock inputs load them. Halving the spread needs about four times the gate
-area in those devices; that is red's owner's change and was not made here.
+area in those devices; that is red's owner's change and was not made here. The third recorded
+attempt (note "Detector: refm/divm delay match under mismatch") drew the gated edge as many
+one-fin instances with a capacitor keeping its delay: 0.319 / 0.423 / 0.238 ps at tt / ss / ff
+with 152 instances in red (74 now), kept as a patch and not merged until it has run in the
+other benches that hold red.
 
 The upb/dnb pass gate (1 fin, 42 nm, both halves) needs no re-balance with the real load: the
 complement crosses within 1 ps of the true output at tt (0.1 to 1.6 ps at tt and ss in an
