@@ -35,7 +35,7 @@ loop run, that the values ngspice reports for six instances in five cells are th
 and that they differ from one another (a deck that ignored the parameter, or gave every
 instance one value, fails). The nominal run (seed 0) has no offsets (RV-4).
 
-Per seed, three ngspice runs (at most JOBS = 3 ngspice processes at once, one thread each, at nice 10):
+Per seed, three ngspice runs (at most JOBS = 6 ngspice processes at once, one thread each, at nice 19):
   dc:   cp_main (code 160) with cp_amp on its dump node, ib from ideal 5 uA sources, vctrl an
         ideal source swept 0.20 to 0.50 V in 50 mV steps (DC sweeps): up current with up held,
         down current with dn held, dump - vctrl with both idle (the amplifier's offset); and
@@ -151,13 +151,17 @@ S_MAX = 96                   # most settling cycles of the loop run (one run: it
                              # first placement S = 16, 24, ... that passes the settling test)
 S_FIRST, S_STEP = 16, 8      # window placements tried in a run: 16, 24, ... settling cycles
 OPEN_CYCLES = 4              # open run: en at cycle 1, the charge of cycles 2 and 3
-JOBS = int(os.environ.get("KAVLIN_PUMP_JOBS", "3"))   # ngspice processes at once, each in its own
-                             # run folder: at ff about 100 CPU minutes, so about 35 minutes of
-                             # wall time on three free cores
-NICE = 10                    # the bench and its ngspice runs yield the cores to the sign-off's
-                             # other benches: its three processes fill the cores the loop benches
-                             # leave idle (the loop at ff, one process, is the run's longest
-                             # path) rather than slowing them down
+JOBS = int(os.environ.get("KAVLIN_PUMP_JOBS", "6"))   # ngspice processes at once, each in its own
+                             # run folder: six, so that the corners left at the end of the
+                             # sign-off fill the cores the other benches free (at three a corner,
+                             # the last 40 minutes of the clean-clone run of 24019ee ran on three
+                             # to six of the eight cores: design review RV-24)
+NICE = 19                    # the bench and its ngspice runs yield the cores to the sign-off's
+                             # other benches, the loop's runs first (its step run at ff is the
+                             # run's longest single path): at nice 19 a process weighs 15 against
+                             # nice 0's 1024 in the kernel's scheduler, so the three corners'
+                             # 18 processes take about 3 % of the cores from eight busy runs
+                             # (at nice 10, weight 110, three processes a corner took about 11 %)
 MIX_CELLS = ["red", "pfd", "cp_main", "cp_amp", "cp_aux", "bias", "preset"]
 LOOP_CELLS = MIX_CELLS + ["lpf"]
 CHECK_DEVS = ["xpfd.nup1", "xpfd.ndn1", "xcp.npu1", "xcp.nn1", "xamp.nmn1", "xred.ngp1"]
