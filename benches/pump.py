@@ -35,7 +35,7 @@ loop run, that the values ngspice reports for six instances in five cells are th
 and that they differ from one another (a deck that ignored the parameter, or gave every
 instance one value, fails). The nominal run (seed 0) has no offsets (RV-4).
 
-Per seed, three ngspice runs (at most JOBS = 6 ngspice processes at once, one thread each, at nice 19):
+Per seed, four ngspice runs (at most JOBS = 6 ngspice processes at once, one thread each, at nice 19):
   dc:   cp_main (code 160) with cp_amp on its dump node, ib from ideal 5 uA sources, vctrl an
         ideal source swept 0.20 to 0.50 V in 50 mV steps (DC sweeps): up current with up held,
         down current with dn held, dump - vctrl with both idle (the amplifier's offset); and
@@ -43,10 +43,14 @@ Per seed, three ngspice runs (at most JOBS = 6 ngspice processes at once, one th
   open: the loop's deck with vctrl held at v0 by an ideal source and the divider's phase fixed
         (x constant), 4 reference cycles: the net charge per cycle into vctrl over cycles 2 and
         3 (en rises before cycle 1; with nothing moving, each cycle after it repeats the one
-        before) gives the predicted locked offset e_pred = -Q / Iup(v0). It only places the start.
+        before), once at e = 0 and once at e1 = Q / Iup(v0) (open2); the secant through the two
+        charges gives the predicted locked offset e_pred (Q integrated by the script over the
+        written current). It only places the start.
   loop: the closed loop started at its predicted lock (vctrl held at v0 through a 10 kOhm
         switch for the operating point (30 kOhm in one retry), its source raised by
-        the dc run's static leak times that resistance, and released at 0.1 ns, so the filter's capacitors start at v0;
+        the current the open run's operating point drew at v0 times that resistance (the dc
+        run's static leak in a power-up start), and released at 0.1 ns, so the filter's
+        capacitors start at v0;
         the divider's edges e_pred after the reference's; the preset's step network at vctrl by
         .ic as in the loop bench; en raised on a falling reference edge), then 96 settling
         cycles at most and the 64-cycle window.
@@ -73,7 +77,7 @@ node at 0 V but the filter, vctrl, dump, the oscillator's phase and the preset's
 dynamic nodes is nearly singular for most netlists (note on the pump bench's operating point);
 the circuit starts from power-up there, and each seed's log line names its start.
 
-Cost (per seed: dc about 1.5 CPU s, open about 4, loop about 0.8 CPU s a reference cycle at tt):
+Cost (per seed: dc about 1.5 CPU s, each open run about 4, loop about 0.8 CPU s a reference cycle at tt):
 the loop run is almost all of it, about 200 time points a cycle, nearly all within 100 ps after
 each reference edge where the detectors and the pumps switch (and, until the preset's clock
 was gated by its enable, its switched capacitor)
@@ -363,10 +367,16 @@ def preset_nodes(netlist):
 
 
 def preset_ics(netlist, v0):
-    """.ic of the preset's step network: c, m, fb at 0, 0.5 and 1 mV below vctrl (three equal
-    values stop the operating point at ff); the first transfer then moves vctrl by about 50 uV."""
+    """.ic of the preset's step network: c at vctrl, m and fb both 0.5 mV below it (three equal
+    values stop the operating point at ff). m and fb are equal because they are joined by Rstep
+    (56 kOhm) and fb is coupled to vctrl by Cff (0.5 pF): started 0.5 mV apart (m at 0.5, fb at
+    1 mV below, as before), they equalised over about 10 cycles after the release and fb's
+    140 uV rise moved charge through Cff into the open run's measured charge (cycle 2 read
+    -3.3e-17 C against the -1.9e-17 C of cycles 4 to 15, a start 0.35 ps off the lock) and into
+    the loop run's first cycles (note on the settling start). With nothing switching in the
+    disabled preset, c (between the two open gates) only drifts by its leak."""
     return " ".join(f"v({n})={v0 - d:.7f}" for n, d in zip(preset_nodes(netlist),
-                                                           (0.0, 0.5e-3, 1.0e-3)))
+                                                           (0.0, 0.5e-3, 0.5e-3)))
 
 
 def open_body(c, v0, kvco, e, netlist, tmax, gmin):
@@ -378,6 +388,31 @@ def open_body(c, v0, kvco, e, netlist, tmax, gmin):
     return "\n" + kspice.fill(OPEN_TEMPLATE, phase=f"{x_of(e):.6e}", v0=f"{v0:.6f}", ics=ics,
                               tstop=f"{tstop:.6e}", tmax=f"{tmax:.4e}", q_from=f"{a:.6e}",
                               q_to=f"{b:.6e}", **loop_common(gmin))
+
+
+def open_charge(wd):
+    """Net charge per cycle into vctrl over cycles 2 and 3 of an open run (C; > 0: the hold
+    source delivers it), the trapezoid over ngspice's own time points of the written i(Vmeas)
+    (ngspice's integ measure of the same current once read 8 times the charge of a cycle:
+    note on the settling start). The window's ends are interpolated."""
+    w = redlib.read_wave(wd / "qwave.txt", ["i"])
+    a, b = T0 + 2 * T - 0.5 * T, T0 + 3 * T + 0.5 * T
+    t = w["t"]
+    if t[0] > a or t[-1] < b:
+        raise kspice.BenchError(f"{wd}: the written current does not cover cycles 2 and 3")
+    m = (t > a) & (t < b)
+    tt = np.concatenate(([a], t[m], [b]))
+    return float(np.trapezoid(np.interp(tt, t, w["i"]), tt)) / 2
+
+
+def open_idle_current(wd):
+    """The current the ideal source delivers into vctrl at v0 in the open run's operating point
+    (its first written point: en = 0, the reference static), the current the loop run's hold
+    must deliver so that vctrl and C1 start at v0."""
+    w = redlib.read_wave(wd / "qwave.txt", ["i"])
+    if w["t"][0] != 0.0 or not math.isfinite(w["i"][0]):
+        raise kspice.BenchError(f"{wd}: no operating-point current written")
+    return float(w["i"][0])
 
 
 def t_stop(s):
@@ -619,12 +654,37 @@ def one_seed(seed, c, base, netlist0, v0, kvco):
     # predicted lock: net charge per cycle at e = 0 with vctrl held at v0
     g = run_retry(lambda tm, hr, gm: open_body(c, v0, kvco, 0.0, net, tm, gm), c, wd / "open", "open", net,
                   ["q"])
+    g["q"] = open_charge(wd / "open")
+    # the hold's source: v0 plus the current the open run's operating point (the same circuit
+    # with en = 0 and vctrl ideal at v0) drew, times the hold resistance. The dc run's static
+    # leak (cp_aux and the preset alone) left out the idle cp_main and cp_amp: at ss vctrl and
+    # C1 started 7.8 uV above v0 (6.5 nA held against the 5.7 nA assumed) and the loop spent
+    # 40 to 64 cycles taking that charge back through its slow pole (note on the settling
+    # start). A power-up start of the open run has no such point: the dc leak stays then.
+    i_hold = open_idle_current(wd / "open") if g["_attempt"][3] == "op" else r["leak"]
+    r["i_hold"] = i_hold
     # i(Vmeas) flows from the hold source into vctrl: q > 0 is charge delivered by the hold,
     # i.e. the pumps take charge from vctrl; a later divider edge (e > 0) adds Iup e of up charge
     r["q_open"] = g["q"]
-    e_start = g["q"] / iu0
+    e1 = g["q"] / iu0
+    # second open run at that prediction: the net charge per cycle changes with e by more
+    # than Iup(v0) (by 54 uA times the change of e against Iup 39.7 uA at tt, nominal seed),
+    # so q / Iup alone placed the start 0.12 ps short of the locked error, which the loop then
+    # settled through its slow pole in 24 cycles instead of 16 (note on the settling start);
+    # the secant through the two runs' charges is the start. A slope outside 0.5 to 4 Iup
+    # (a charge the secant cannot trust) keeps e1 and says so in the log.
+    g2 = run_retry(lambda tm, hr, gm: open_body(c, v0, kvco, e1, net, tm, gm), c, wd / "open2",
+                   "open", net, ["q"])
+    g2["q"] = open_charge(wd / "open2")
+    r["q_open2"] = g2["q"]
+    slope = (g2["q"] - g["q"]) / e1 if e1 else 0.0
+    e_start = e1 - g2["q"] / slope if 0.5 * iu0 <= -slope <= 4 * iu0 else e1
+    if e_start == e1:
+        print(f"# seed{seed:02d}: open runs' slope {-slope * 1e6:.1f} uA against Iup "
+              f"{iu0 * 1e6:.1f} uA: start at q / Iup", flush=True)
+    r["e_open1"] = e1
     h = run_retry(lambda tm, hr, gm: loop_body(c, v0, kvco, e_start, S_MAX, net, tm, gm,
-                                                r["leak"], hr),
+                                                i_hold, hr),
                   c, wd / "loop",
                   "loop", net, ["done", "s_stop", "settled", "drift_settle", "drift_win"]
                   + [f"dvt{k}" for k in range(len(CHECK_DEVS))],
@@ -689,7 +749,7 @@ def main():
             res[s] = r
             spur = 20 * math.log10(kvco * r["amp"] / (2 * FREF))
             r["spur"] = spur
-            print(f"# seed {s:2d}: error {r['spe'] * 1e12:+7.3f} ps (start {r['e_start'] * 1e12:+.2f}, "
+            print(f"# seed {s:2d}: error {r['spe'] * 1e12:+7.3f} ps (start {r['e_start'] * 1e12:+.2f}, q/Iup {r['e_open1'] * 1e12:+.2f}, "
                   f"{r['s_cycles']} settling cycles, start {r['start']}, drift {r['drift_settle'] * 1e12:.3f} / "
                   f"{r['drift_win'] * 1e12:.3f} ps (from the waves {r['wave_drift_settle'] * 1e12:.3f} / "
                   f"{r['wave_drift_win'] * 1e12:.3f}){'' if r['settled'] else ', NOT SETTLED'}"
@@ -698,7 +758,7 @@ def main():
                   f"overlap {r['reset'] * 1e12:.1f} ps, match {r['match']:.2f} % "
                   f"(lock {r['match_lock']:.2f} %), amp offset {r['amp_os'] * 1e3:.2f} mV "
                   f"(lock {r['amp_os_lock'] * 1e3:+.2f}), leak {r['leak'] * 1e9:.2f} nA, "
-                  f"cp2 pulses {r['cp2']}", flush=True)
+                  f"cp2 pulses {r['cp2']}, hold {r['i_hold'] * 1e9:+.2f} nA", flush=True)
     srch = sum(v for k, v in CPU.items() if k.startswith("search/"))
     print(f"# CPU: oscillator search {srch:.0f} s in "
           f"{sum(1 for k in CPU if k.startswith('search/'))} runs", flush=True)

@@ -18,12 +18,13 @@
 *   f0, t0, n                the divider: F0 (4.0 GHz), T0, N (16)
 *   gmin, options            this attempt's gmin ("gmin=..."), $KAVLIN_PUMP_OPTIONS or nothing
 *   kvco, v0                 the oscillator's local gain (Hz/V) and 4.0 GHz point at this corner
-*   v_hold, hold_r           the hold source (v0 raised by the dc run's static leak times the
-*                            hold resistance) and that resistance (ohm) of this attempt
+*   v_hold, hold_r           the hold source (v0 raised by the open run's operating-point
+*                            current times the hold resistance) and that resistance (ohm)
 *   nx0                      the oscillator's start phase x/10 that puts the divider's edges
 *                            e_start after the reference's
-*   ics                      the disabled preset's step network (c, m, fb) at 0, 0.5 and 1 mV
-*                            below v0 (three equal values stop the operating point at ff)
+*   ics                      the disabled preset's step network: c at v0, m and fb (joined by
+*                            Rstep) both 0.5 mV below (three equal values stop the operating
+*                            point at ff; m and fb apart relax through Cff onto vctrl)
 *   s_max                    the most settling cycles of this run
 *   first_stop               the stop at the end of the first window placement (S = 16), or
 *                            nothing when s_max is 16
@@ -106,7 +107,8 @@ Xlpf vctrl vdd 0 lpf
 * vctrl held at v0 through the switch swhold (ron: the hold resistance, 10 kohm, or 30 kohm
 * in a retry) for the operating point (so the filter's capacitors start at v0) and
 * released 0.1 ns later, before the first reference edge. The hold source is raised by the
-* static leak the dc run measured times that resistance, so vctrl starts at v0.
+* current the open run's operating point drew at v0 times that resistance, so vctrl and C1
+* start at v0 (the dc run's static leak alone left them 7.8 uV high at ss: a slow-pole tail).
 * (An .ic on vctrl, or a stiffer hold, together with the .ic of the preset's step network, stops
 * the operating point at ff.)
 Vhold hold 0 <<v_hold>>

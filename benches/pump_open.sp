@@ -2,8 +2,10 @@
 * The detector-and-pump loop of the bench (transistor red, pfd, cp_main at code 160, cp_amp,
 * cp_aux, bias, the disabled preset, its clock gated off) with vctrl held at v0 by an ideal source and
 * the divider's phase fixed, 4 reference cycles; en rises on the falling reference edge before
-* cycle 1. The net charge per cycle into vctrl over cycles 2 and 3 (q, from the hold source)
-* gives the predicted locked offset e_pred = -q / Iup(v0); it only places the loop run's start.
+* cycle 1. The net charge per cycle into vctrl over cycles 2 and 3 (q, from the hold source,
+* integrated by the script over the written current qwave.txt) at two phases (e = 0 and
+* e = q / Iup(v0)) gives the predicted locked offset by the secant; it only places the loop
+* run's start.
 * The script replaces each name in double angle brackets:
 *   en_from, en_to           en's 20 ps rise, half a period and 0.1 ns after the first
 *                            reference edge
@@ -16,8 +18,9 @@
 *                            divider's crossing e after the reference's (e = 0)
 *   gmin, options            this attempt's gmin ("gmin=..."), $KAVLIN_PUMP_OPTIONS or nothing
 *   v0                       the oscillator's 4.0 GHz point at this corner (V)
-*   ics                      the disabled preset's step network (c, m, fb) at 0, 0.5 and 1 mV
-*                            below v0 (three equal values stop the operating point at ff)
+*   ics                      the disabled preset's step network: c at v0, m and fb (joined by
+*                            Rstep) both 0.5 mV below (three equal values stop the operating
+*                            point at ff; m and fb apart relax through Cff onto vctrl)
 *   tstop, tmax              4 periods after T0; this attempt's largest step
 *   q_from, q_to             cycles 2 and 3, from falling reference edge to falling edge
 * kspice puts the corner header (models, .temp, vdd, rspread, cspread, wire_x) and the seed's
@@ -94,5 +97,13 @@ tran 5p <<tstop>> 0 <<tmax>>
 meas tran qa integ i(Vmeas) from=<<q_from>> to=<<q_to>>
 let q = qa / 2
 echo "@@ q $&q"
+* the script takes q from these written points (trapezoid over the same cycles): ngspice's
+* integ measure read 5.4e-17 C for a cycle whose points give 6.8e-18 C (trap's alternating
+* current at the breakpoint before a falling reference edge; note on the settling start), so
+* the measure above is printed beside it only
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata qwave.txt i(Vmeas)
 quit
 .endc
