@@ -59,8 +59,8 @@ minus the reference edge of cycle k (both at VDD/2, ngspice measures of the run)
 the last 8 settling cycles and the mean of the 8 before them differ by less than 0.05 ps, and
 the window's first and last 16-cycle means differ by less than 0.1 ps. The run applies the test
 in its control language when it reaches the end of the window for S = 16, 24, ..., 96 settling
-cycles and ends at the first S that passes (a run that settles in 16 cycles is 82.5 reference
-periods long, not 162.5); it prints that S, its verdict and its two drifts, and the script
+cycles and ends at the first S that passes (a run that settles in 16 cycles is 81 reference
+periods long, not 161); it prints that S, its verdict and its two drifts, and the script
 places the window there and takes the verdict as printed. The drifts the script computes from
 the written waves are printed beside them in the log only (the two once disagreed at the limit:
 0.1002 ps against the run's pass). A seed that does not pass at S = 96, or whose divider edges
@@ -372,7 +372,7 @@ def preset_ics(netlist, v0):
     (56 kOhm) and fb is coupled to vctrl by Cff (0.5 pF): started 0.5 mV apart (m at 0.5, fb at
     1 mV below, as before), they equalised over about 10 cycles after the release and fb's
     140 uV rise moved charge through Cff into the open run's measured charge (cycle 2 read
-    -3.3e-17 C against the -1.9e-17 C of cycles 4 to 15, a start 0.35 ps off the lock) and into
+    -3.3e-17 C against the -1.9e-17 C of cycles 12 to 15, nominal seed at tt) and into
     the loop run's first cycles (note on the settling start). With nothing switching in the
     disabled preset, c (between the two open gates) only drifts by its leak."""
     return " ".join(f"v({n})={v0 - d:.7f}" for n, d in zip(preset_nodes(netlist),
@@ -416,8 +416,12 @@ def open_idle_current(wd):
 
 
 def t_stop(s):
-    """End of a loop run whose window follows s settling cycles (cycle 0, s, 64, one more)."""
-    return T0 + (1 + s + WINDOW + 1) * T + 0.5 * T
+    """End of a loop run whose window follows s settling cycles: cycle 0, s, the 64 cycles
+    whose last divider edge is at T0 + (s + 64) T + e, and the window's end half a period later
+    (the spur's window runs from the falling edge before its first cycle), plus a quarter
+    period so that the last points of that end lie inside the run. It was 1.75 periods
+    longer (2 % of a run that settles in 16 cycles), which no figure read."""
+    return T0 + (1 + s + WINDOW) * T - 0.25 * T
 
 
 def settle_control(c, s_max):
@@ -425,7 +429,7 @@ def settle_control(c, s_max):
     test: the run stops at t_stop(S) for S = 16, 24, ... below s_max and reaches its end at
     t_stop(s_max); when the test passes for S (e_k = the first divider crossing of VDD/2 after
     r_k - T/2, minus r_k, each measured from the reference's crossing) it ends there, else it
-    resumes to the next S. A run that settles at 16 cycles so ends at 82.5 periods, not 162.5.
+    resumes to the next S. A run that settles at 16 cycles so ends at 81 periods, not 161.
     The run leaves the S it stopped at, its verdict and its two drifts in s_stop, settled,
     drift_settle and drift_win, which the deck prints."""
     vh = c["vdd"] / 2
