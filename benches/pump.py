@@ -133,13 +133,13 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
-import zlib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "lib"))
 import kspice  # noqa: E402
 import redlib  # noqa: E402
+import mismatch  # noqa: E402
+from mismatch import SIGMA_VT  # noqa: E402
 import numpy as np  # noqa: E402
 
 T = redlib.TREF
@@ -148,7 +148,6 @@ N = 16
 F0 = N * FREF
 TRIM = 160                   # the code the deck templates' trim sources set (printed)
 T0 = 1e-9                    # first rising reference edge starts here
-SIGMA_VT = 0.010             # V: threshold offset sigma per transistor instance (specification)
 SEEDS = list(range(1, 31))
 WINDOW = 64                  # locked reference cycles (specification)
 S_MAX = 96                   # most settling cycles of the loop run (one run: it ends at the
@@ -179,85 +178,16 @@ OPEN_TEMPLATE = (HERE / "pump_open.sp").read_text()
 LOOP_TEMPLATE = (HERE / "pump_loop.sp").read_text()
 
 
-# ---------------------------------------------------------------- runner with own netlist
+# ---------------------------------------------------------------- runner and draws (benches/lib/mismatch.py)
 def run_deck(body, c, wd, name, netlist, parents=(), expect=(), tolerate=None):
-    """kspice.run with a given leaf netlist (this bench rewrites it with the seed's offsets).
-    `tolerate`: a pattern of log lines that are not errors (the DC sweeps' gmin stepping
-    recovers from a singular matrix on its own; the sweep's measures must still all exist)."""
-    wd = pathlib.Path(wd)
-    wd.mkdir(parents=True, exist_ok=True)
-    kspice.write_spiceinit(wd)
-    deck = (f"* Kavlin-Core bench deck {name} ({c['name']})\n" + kspice.header_text(c) + "\n"
-            + netlist + "\n" + kspice.parents_text(list(parents)) + "\n" + body + "\n.end\n")
-    (wd / f"{name}.sp").write_text(deck)
-    with open(wd / f"{name}.out", "w") as fo, open(wd / f"{name}.err", "w") as fe:
-        p = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=wd, stdout=fo, stderr=fe,
-                             text=True)
-        _, status, ru = os.wait4(p.pid, 0)
-    p.returncode = os.waitstatus_to_exitcode(status)
-    p.stdout = (wd / f"{name}.out").read_text()
-    p.stderr = (wd / f"{name}.err").read_text()
-    # CPU of this one run (its own rusage: the two worker threads' runs do not mix)
-    key = str(wd.relative_to(wd.parents[1]))
-    CPU[key] = CPU.get(key, 0.0) + ru.ru_utime + ru.ru_stime    # retries included
-    log = p.stdout + "\n" + p.stderr
-    (wd / f"{name}.log").write_text(log)
-    figs = {}
-    # ngspice's own counts (rusage all, in the loop deck): time points and Newton iterations
-    for k, pat in (("_points", r"Transient timepoints = (\d+)"),
-                   ("_iters", r"Transient iterations = (\d+)"),
-                   ("_rejected", r"Rejected timepoints = (\d+)"),
-                   ("_load_s", r"Transient load time = (\S+)")):
-        m = re.search(pat, p.stdout)
-        if m:
-            figs[k] = float(m.group(1))
-    for k, v in kspice._FIG.findall(p.stdout):
-        try:
-            figs[k] = float(v)
-        except ValueError:
-            figs[k] = float("nan")
-    scan = log if tolerate is None else "\n".join(
-        x for x in log.splitlines() if not re.search(tolerate, x))
-    errs = [m.group(0) for m in kspice._ERR.finditer(scan)]
-    if p.returncode != 0 or errs:
-        raise kspice.BenchError(f"{name}: ngspice exit {p.returncode}, {errs[:3]}; "
-                                f"see {wd / (name + '.log')}")
-    missing = [k for k in expect if k not in figs or not math.isfinite(figs[k])]
-    if missing:
-        raise kspice.BenchError(f"{name}: measures missing or not finite: {missing[:5]}; "
-                                f"see {wd / (name + '.log')}")
-    return figs
-
-
-# ---------------------------------------------------------------- mismatch
-_DEV = re.compile(r"^(N\S*)(\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+[^$\n]*?)(\s*\$.*)?$", re.I)
+    """mismatch.run_deck with this bench's CPU ledger."""
+    return mismatch.run_deck(body, c, wd, name, netlist, CPU, parents=parents, expect=expect,
+                             tolerate=tolerate)
 
 
 def with_offsets(netlist, seed):
     """The netlist with delvtrand on every transistor of MIX_CELLS, and {"cell.inst": value}."""
-    if seed == 0:
-        return netlist, {}
-    out, draws, cell = [], {}, None
-    for line in netlist.splitlines():
-        s = line.strip().lower()
-        if s.startswith(".subckt"):
-            cell = s.split()[1]
-        elif s.startswith(".ends"):
-            cell = None
-        elif cell in MIX_CELLS and line[:1] in "Nn":
-            m = _DEV.match(line)
-            if not m:
-                raise kspice.BenchError(f"cannot read the device line {line!r}")
-            inst = m.group(1).lower()
-            key = f"{cell}.{inst}"
-            rng = np.random.default_rng([seed, zlib.crc32(key.encode())])
-            v = float(rng.normal(0.0, SIGMA_VT))
-            draws[key] = v
-            line = f"{m.group(1)}{m.group(2)} delvtrand={v:.6e}{m.group(3) or ''}"
-        out.append(line)
-    if not draws:
-        raise kspice.BenchError("no transistor found for the mismatch draws")
-    return "\n".join(out), draws
+    return mismatch.with_offsets(netlist, seed, MIX_CELLS)
 
 
 def inst_key(dev):
