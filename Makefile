@@ -21,7 +21,7 @@ step-plot:
 
 # design review RV-2: one transistor run at tt from the sequencer's hand-off (outside the
 # sign-off: 122 CPU minutes for 2.5 us at f75251d, 140 for 1.5 us beside a sign-off run at
-# e4d5d20); ACQ_US sets the run's length, RED=off runs it with range extension off (red_en = 0)
+# e4d5d20, a commit of a submission that did not land); ACQ_US sets the run's length, RED=off runs it with range extension off (red_en = 0)
 ACQ_US ?= 2.5
 RED ?= on
 acquire:

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Make target `acquire` (design review, RV-2): one whole transistor run at tt from the
 sequencer's hand-off, acquiring; outside the sign-off (122 CPU minutes for 2.5 us at f75251d
-on a quiet machine; 140 for 1.5 us at e4d5d20 beside a sign-off run, each of the two runs,
+on a quiet machine; 140 for 1.5 us at e4d5d20 (a commit of a submission that did not land; not in this history) beside a sign-off run, each of the two runs,
 range extension on and off).
 
 The start is the one the sequencer hands to the loop (architecture, section 7):

@@ -15,7 +15,7 @@ transistors' side of the half period, its figure model_lock_time_us).
 Usage: docs/lock_time_table.py [MODEL_DIR] [ACQ_ON_LOG] [ACQ_OFF_LOG] [ACQ_COMMIT] [MODEL_LOG]
                                [MODEL_COMMIT]
        defaults build/dev/lock_time, build/dev/acquire_on.log, build/dev/acquire_off.log,
-       e4d5d20 (the commit the transistor runs started from), build/dev/acquire_model.log,
+       e4d5d20 (the commit the transistor runs started from, of a submission that did not land; not in this history), build/dev/acquire_model.log,
        73fb7ca (the commit whose working tree the model-only run started from)
 """
 import pathlib

@@ -76,7 +76,7 @@ the rows sit at tt.
 
 ## Figures
 
-From `signoff sim signoff/kavlin.toml flow --corner tt` at commit 77fc094 (one core, NUM_CORES
+From `signoff sim signoff/kavlin.toml flow --corner tt` at commit 77fc094 of a submission that did not land, not in this history (one core, NUM_CORES
 = 1; 30.6 minutes of wall time, bench_cpu_min 30.6):
 
 | figure | value | row |

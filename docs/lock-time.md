@@ -64,7 +64,7 @@ The settle row of the specification (the model bench's settle_us: the last time 
 | transistor | tt | hand-off | 1 | 1 | 0.434 | 0 | 0.007223 | -0.002883 | 0.154 |
 | transistor | tt | hand-off | 0 | 1 | 0.434 | 0 | 0.007218 | -0.003026 | 0.154 |
 
-- red_en = 1: `KAVLIN_DEV_DIR=$PWD/build/dev/acquire_on python3 benches/acquire.py --corner tt --us 1.5`, from the working tree of commit e4d5d20
+- red_en = 1: `KAVLIN_DEV_DIR=$PWD/build/dev/acquire_on python3 benches/acquire.py --corner tt --us 1.5`, from the working tree of commit e4d5d20 (a commit of a submission that did not land; not in this history)
 - red_en = 0: `KAVLIN_DEV_DIR=$PWD/build/dev/acquire_off python3 benches/acquire.py --corner tt --us 1.5 --red-off`, from the working tree of commit e4d5d20
 
 The model column above is from the runs' own model run, which then moved the reference 2 ns ahead, so its divider lagged by half a period where the transistors' led. From the transistors' side (`KAVLIN_DEV_DIR=$PWD/build/dev/acquire_model python3 benches/acquire.py --corner tt --us 1.5 --model-only`, step_ps = -2000, commit 73fb7ca) the model locks in 0.438 us (locked 1), against the transistors' lock time in the table.

@@ -141,4 +141,4 @@ and what restart and manual do (the logic bench's start-ups). A planted change o
 (TRIM 160 to 150), of N's accepted range (9 to 16), of the refused BAND write's error bit, two
 swapped read addresses (CH_BAND and CH_TRIM), a write to CH_TRIM that reached TRIM, and an ID of
 0x4C in this table each gave 1 to 6 failures, the unchanged RTL 0 (logic bench by hand on
-patched copies, commit e4d5d20 with this check).
+patched copies, commit e4d5d20 (a commit of a submission that did not land; not in this history) with this check).

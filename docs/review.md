@@ -17,7 +17,7 @@ signoff/kavlin.toml`), whose figures stand in the README's table and in
 | DR-7 preset settling biases counts | buffered preset (amplifier of cp_amp's kind, 300 uA output stage); the 64-cycle wait is the logic's | preset bench: goal settle_cycles <= 64 at every corner | 34 / 68 / 25 cycles at tt / ss / ff (`python3 benches/preset.py`; 78 at ss in `signoff sim ... preset` with the resized filter): ss misses, pending |
 | DR-8 static phase error under mismatch | reset pulse 14.3 / 18.9 / 10.8 ps; pump devices in five parallel instances with an up/down replica servo whose pull-up can exceed its sink 16:1 (note on seed 9's down current); complementary amplifier input | detector bench goal reset_max_ps <= 25; pump_unit goals match_max_pct <= 5, match_est_pct <= 5, amp_offset_est_mv <= 12; static_phase_error and the simulated match and offset over 30 seeds from the pump bench, in the sign-off at every corner (RV-20) | CI of 5474406: reset met at every corner; match 1.49 / 2.93 / 0.73 % at tt / ss / ff (pump_unit); static phase error, worst of 30 seeds, 4.665 / 4.218 / 35.27 ps (ff fails: RV-23), spur -94.2 / -82.2 / -72.7 dBc; simulated worst match 14.09 / 18.06 / 19.12 % and amplifier offset 37.71 / 44.53 / 35.79 mV against 5 % and 12 mV: pending |
 | DR-9 lock detector samples a changing count | (logic) count sampled on the falling reference edge, then retimed | the logic's RTL bench with div at 1000 phases (fixed seed) around the rising reference edge; planted fault fault_lockdet_rising (count sampled on the rising edge) | all 1000 lock within five windows, slowest 1026 cycles (`python3 benches/logic.py`, commit 591f472); the planted fault leaves 62 phases unlocked (by hand) |
-| DR-10 CPU budget | the loop bench starts the transistor loop at its lock point and runs closed to its 64-cycle window and the 100 ps step; ff at a 2.5 ps cap at default tolerances (RV-5); the pump bench uses a phase integrator and an ideal divider, three ngspice processes at nice 10 that fill the cores the loop benches leave idle | `.ci/run` prints the CPU minutes of each bench at each corner, the planted faults' reruns included (figure bench_cpu_min); the README records them | CI of 5474406: 442.5 CPU min with the faults, 73 minutes of wall time on 8 cores; the pump bench, in the sign-off since this build (RV-20), 70.0 / 56.2 / 90.0 and the loop 44.6 / 41.3 / 36.2 at tt / ss / ff; the 64-cycle windows set floors near 27 (loop, tt) and 43 (pump, a corner); against 180: pending (notes on the loop bench's and the pump bench's CPU). Since db192da the loop bench runs its step in a run of its own beside the locked run (note on the loop bench's split): by hand on the slow machine of 2026-12-24, 114.6 / 110.2 / 183.8 CPU min and 68 / 68 / 110 min of wall time at tt / ss / ff, against one run's 93.8 / 88.6 CPU min at tt / ss (clean-clone run of b92bb8b, same machine): about a fifth more CPU, about 0.7 of the wall time; on that machine the sign-off's CPU, about 1150 minutes with the pump bench, does not fit CI's 120 minutes on eight cores |
+| DR-10 CPU budget | the loop bench starts the transistor loop at its lock point and runs closed to its 64-cycle window and the 100 ps step; ff at a 2.5 ps cap at default tolerances (RV-5); the pump bench uses a phase integrator and an ideal divider, three ngspice processes at nice 10 that fill the cores the loop benches leave idle | `.ci/run` prints the CPU minutes of each bench at each corner, the planted faults' reruns included (figure bench_cpu_min); the README records them | CI of 5474406: 442.5 CPU min with the faults, 73 minutes of wall time on 8 cores; the pump bench, in the sign-off since this build (RV-20), 70.0 / 56.2 / 90.0 and the loop 44.6 / 41.3 / 36.2 at tt / ss / ff; the 64-cycle windows set floors near 27 (loop, tt) and 43 (pump, a corner); against 180: pending (notes on the loop bench's and the pump bench's CPU). Since db192da (a commit of a submission that did not land; not in this history) the loop bench runs its step in a run of its own beside the locked run (note on the loop bench's split): by hand on the slow machine of 2026-12-24, 114.6 / 110.2 / 183.8 CPU min and 68 / 68 / 110 min of wall time at tt / ss / ff, against one run's 93.8 / 88.6 CPU min at tt / ss (clean-clone run of b92bb8b (a commit of a submission that did not land; not in this history), same machine): about a fifth more CPU, about 0.7 of the wall time; on that machine the sign-off's CPU, about 1150 minutes with the pump bench, does not fit CI's 120 minutes on eight cores |
 
 ## Review of the first build (RV-1 to RV-14)
 
@@ -30,7 +30,7 @@ they stand.
 | finding | what the design does now | test or run that covers it | result, or what is left |
 |---|---|---|---|
 | RV-1 Kvco is S-shaped | one Kvco, the local slope at the lock point, in the loop, the model, the vco bench and the jitter bench; the model's oscillator is a monotone cubic through 9 to 10 measured points per lockable band; the trim's chord starts one tap below the predicted lock tap (CHORD_TAPS = 1, note on the trim's chord) | vco bench figures kvco_lock_ghz_per_v and kvco_ratio at every corner; row trim_accuracy (model bench) | CI of b7b5449 (2x wire load): Kvco at the lock point 8.23 / 5.80 / 8.89 GHz/V, slope ratio 2.79 / 1.81 / 4.25 at tt / ss / ff (at 1x 8.49 / 7.34 / 9.05: at 2x the ss lock point sits higher on the curve, where it flattens); trim error 4.21 / 6.77 / 4.92 % (1.66 / 7.52 / 4.68 at 1x): ss misses after four recorded attempts, pending |
-| RV-2 the transistor loop never acquires | `make acquire`: one transistor run at tt from the sequencer's hand-off (band search, vctrl from the preset tap, reference half a period off, red_en = 1; `RED=off` the same with red_en = 0), and the model loop from the same start (band, tap, half-period phase; its blocks measured at tt in the same run) | the make target, outside the sign-off; the lock-time table (docs/lock-time.md) | transistor runs (`benches/acquire.py --corner tt --us 1.5`, with and without `--red-off`, commit e4d5d20): locked, lock time 0.434 us after the hand-off with range extension on and off, no range-extension entry, 140 CPU min each beside a sign-off run (`plots/acquire_tt.png`); the same runs' model run, whose reference moved 2 ns ahead so that its divider lagged by half a period where the transistors' led, gave 0.154 us; from the transistors' side (step_ps = -2000, `benches/acquire.py --corner tt --us 1.5 --model-only`, commit 73fb7ca) the model locks in 0.438 us, within 1 % of the transistors' 0.434: at half a period the side of the start sets the lock time. Met |
+| RV-2 the transistor loop never acquires | `make acquire`: one transistor run at tt from the sequencer's hand-off (band search, vctrl from the preset tap, reference half a period off, red_en = 1; `RED=off` the same with red_en = 0), and the model loop from the same start (band, tap, half-period phase; its blocks measured at tt in the same run) | the make target, outside the sign-off; the lock-time table (docs/lock-time.md) | transistor runs (`benches/acquire.py --corner tt --us 1.5`, with and without `--red-off`, commit e4d5d20 (a commit of a submission that did not land; not in this history)): locked, lock time 0.434 us after the hand-off with range extension on and off, no range-extension entry, 140 CPU min each beside a sign-off run (`plots/acquire_tt.png`); the same runs' model run, whose reference moved 2 ns ahead so that its divider lagged by half a period where the transistors' led, gave 0.154 us; from the transistors' side (step_ps = -2000, `benches/acquire.py --corner tt --us 1.5 --model-only`, commit 73fb7ca) the model locks in 0.438 us, within 1 % of the transistors' 0.434: at half a period the side of the start sets the lock time. Met |
 
 | RV-3 the lock window holds the start transient | the loop closes after its pull-in (from the RV-12 release) before its 64-cycle window | loop bench figures offset_spread_ps, offset_drift_ps, freq_error_ppm, pull_in_us, pull_peak_ps (the pull-in's largest excursion from the window's mean) | clean-clone run of b7b5449 (2x): spread ±4.76 / ±8.98 ps, drift 4.07 / 13.09 ps, -21.9 / -57.7 ppm at tt / ss, within the lock row; at ss the window is less settled than at 1x (drift 7.23 ps in the CI of da96918). pull_in_us read 0.002 us at ss and ff in the CI of da96918 because the pull-in's excursion never left ±20 ps (15.9 ps at ss); pull_peak_ps now prints it: 24.58 / 19.83 ps at tt / ss. Since db192da the step follows a window of its own run, released at the lock point: its 16 cycles drift 0.11 / -0.41 / -0.08 ps at tt / ss / ff (figure step_base_drift_ps; by hand at db192da), where the locked run's 64-cycle window still drifts 4.07 / 13.09 / 3.49 ps |
 | RV-4 +4.5 ps nominal static phase error | not mended. Found: red's input stages convert the difference between the divider's and the reference's edge slopes into about 5 ps of offset (note on the nominal error); identical fast input buffers in red remove that (skew 0.0 to 0.2 ps between a 31 ps and a 10 ps edge) but leave +2.5 ps at tt from the pump side, the pfd's upb pulse 1.7 to 3.5 ps narrower than dn's; the buffered red is kept as a patch in the notes' alternatives folder, not merged (it stalls red_step at ff, adds CPU, and reaches +2.5 ps, not 1) | loop bench offset_ps at every corner; the pump bench's nominal run | loop offset +2.54 / -1.02 / +3.90 ps at tt / ss / ff (CI of fe86aaf): above 1 ps, pending |

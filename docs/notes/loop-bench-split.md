@@ -1,6 +1,6 @@
 # loop: one run held the window and the step, and set the sign-off's wall time
 
-**What failed.** The clean-clone sign-off of b92bb8b did not finish loop/ff within the bench's
+**What failed.** The clean-clone sign-off of b92bb8b (a commit of a submission that did not land; not in this history) did not finish loop/ff within the bench's
 150-minute time-out, and CI's limit for the whole run is 120 minutes. The loop bench ran one
 ngspice run of the whole core per corner: the release 1000 ppm off, the 144 ns pull-in, the
 64-cycle lock window, then the 100 ps reference step and its 125-cycle response, about 934 ns of
@@ -32,7 +32,7 @@ run (`kspice.run`'s `on_start` hands the bench the process); with the loop bench
 behavioural stand-ins and the check forced to fail, the step run was stopped and the bench
 printed locked = 0 (a scratch copy of the bench, not committed).
 
-**Result** (`python3 benches/loop.py --corner C`, commit db192da, the three corners at once by
+**Result** (`python3 benches/loop.py --corner C`, commit db192da (a commit of a submission that did not land; not in this history), the three corners at once by
 hand on the slow machine of 2026-12-24 from 03:40, six ngspice processes on eight cores beside
 three helpers' short runs at nice 19):
 

@@ -46,7 +46,7 @@ it the 256 BSIM-CMG instances), the floor of a corner (about 43 CPU minutes), an
 ends at the first window that passes the settling test: note on the pump bench's third attempt.
 
 **Tried on 2026-12-24 (the settling cycles).** The runs spend more cycles settling than the
-16 the floor assumes: in the clean-clone run of b92bb8b at ss the 31 loop runs took 82.8 to
+16 the floor assumes: in the clean-clone run of b92bb8b (a commit of a submission that did not land; not in this history) at ss the 31 loop runs took 82.8 to
 162.8 reference periods, about 120 on average, so the settling test, not the window, sets about
 a third of the bench's CPU. The divider-minus-reference error of every seed there (means of 8
 cycles, from the runs' waves) has the same shape after its first 16 to 24 cycles: a slow tail
@@ -55,7 +55,7 @@ zero, R1 C1 = 127 ns), the loop's own slow pole. Its size does not follow the st
 (seed 3 started 0.16 ps from its final error and still dipped 0.37 ps). Starting the disabled
 preset's step network at vctrl exactly (c, m and fb at v0, instead of 0, 0.5 and 1 mV below)
 left the tail unchanged for the nominal seed at tt (`KAVLIN_PUMP_SEEDS=0 python3
-benches/pump.py --corner tt` in a scratch copy of commit 2711216: the same tail within 0.03 ps;
+benches/pump.py --corner tt` in a scratch copy of commit 2711216 (a commit of a submission that did not land; not in this history): the same tail within 0.03 ps;
 the run passed the settling test at 32 cycles instead of 48, its window drift 0.098 ps against
 the test's 0.1, by chance at the limit), and 0.05 and 0.1 mV stalled the time step and took the
 10 ps retry. Not merged; what excites the tail is not found here.

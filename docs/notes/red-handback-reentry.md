@@ -73,7 +73,7 @@ chosen by the run's tag, the plus run keeps its T/2 pulses as intended; at tt
 ## Attempts
 
 Three attempts on the samplers of red, each kept as a patch against today's cell in the notes'
-alternatives folder (none merged). All runs are in copies of commit 3623e51 (the cell as
+alternatives folder (none merged). All runs are in copies of commit 3623e51 (of a submission that did not land, not in this history; the cell as
 committed, 74 instances) with one patch applied, nice 10, one ngspice process per bench
 (`KAVLIN_SERIAL=1`). Commands, in the copy: the hand-back bench as committed,
 `KAVLIN_SERIAL=1 python3 benches/red_handback.py --corner C` (leads 0 to 120 ps in 5 ps

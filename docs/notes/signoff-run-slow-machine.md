@@ -54,7 +54,7 @@ printed 553.1 CPU minutes without the three benches that timed out.
 **Found on 2026-12-24: nice does not order runs from different sessions.** The machine's kernel
 groups the processes of each session for scheduling (`/proc/sys/kernel/sched_autogroup_enabled`
 read 1) and shares the cores between the groups first, so a run started with `setsid` competes
-with a whole sign-off as an equal, whatever its nice value. In a clean-clone run of db192da started
+with a whole sign-off as an equal, whatever its nice value. In a clean-clone run of db192da (a commit of a submission that did not land; not in this history) started
 at 03:12 with three helpers' short dc runs beside it (each at nice 19, in sessions of their own),
 `top` at 03:39 showed the helpers' ngspice processes at 25 to 87 % of a core each and the loop
 bench's six ngspice processes at 32 to 34 %. With the grouping switched off (`echo 0 >
