@@ -103,7 +103,7 @@ NMp1  b1  fb  tp  vdd pmos_slvt l=21n nfin=2    $ PMOS pair, feedback input (slv
 NMp2  g   tap tp  vdd pmos_slvt l=21n nfin=2    $ PMOS pair, signal input
 NNl1  b1  b1  vss vss nmos_rvt l=42n nfin=2     $ NMOS mirror diode
 NNl2  g   b1  vss vss nmos_rvt l=42n nfin=2     $ NMOS mirror output into g
-NPo   ob  g   vdd vdd pmos_rvt l=42n nfin=240   $ output common source: 300 uA at Pl2's density (1.25 uA a fin)
+NPo   ob  g   vdd vdd pmos_rvt l=42n nfin=360   $ output common source: 300 uA at 0.83 uA a fin, so it stays saturated at the top tap at ss with 1.47 x the current (DR-1's R skew)
 NNo   on  ib  vss vss nmos_rvt l=42n nfin=240   $ output sink 300 uA (60x Nib)
 Rz    g   gz  {1k*rspread}                      $ Miller zero nulling
 Cc    gz  ob  {0.4p*cspread}                    $ Miller compensation: about 50 MHz unity gain (output pole 150 MHz)
@@ -112,7 +112,7 @@ NPei  enb pre_en vdd vdd pmos_rvt l=21n nfin=1  $ inverter for pre_en
 NNei  enb pre_en vss vss nmos_rvt l=21n nfin=1  $ inverter for pre_en
 NNeb  ib  enb vss vss nmos_rvt l=21n nfin=2     $ pre_en = 0: bias diode to vss, every mirror off
 NPeg  g   pre_en vdd vdd pmos_rvt l=21n nfin=2  $ pre_en = 0: Po's gate to vdd
-NPse  vctrl enb ob vdd pmos_sram l=21n nfin=48  $ series device, up side: sram (high Vt) for the off leak, 48 fins for 300 uA on
+NPse  vctrl enb ob vdd pmos_sram l=21n nfin=96  $ series device, up side: sram (high Vt) for the off leak; 96 fins: its drop at 1.47 x 300 uA (DR-1's R skew at ss) left the top tap 35 to 38 mV lower with 48
 NNse  vctrl pre_en on vss nmos_sram l=21n nfin=48 $ series device, down side: sram (high Vt) for the off leak
 NNcb  ob  enb vss vss nmos_rvt l=21n nfin=2     $ pre_en = 0: ob to vss, so vctrl is Pse's source and its gate (vdd) is 0.2 to 0.5 V beyond off
 NPcn  on  pre_en vdd vdd pmos_rvt l=21n nfin=2  $ pre_en = 0: on to vdd, so vctrl is Nse's source and its gate (vss) is 0.2 to 0.5 V beyond off

@@ -1,6 +1,6 @@
 # Bias: the reference current collapses under mismatch (design review RV-27, cause of RV-23)
 
-**What failed.** The cell of merged cell (beta multiplier, N1 4 fins and N2 32 fins, Rb
+**What failed.** The merged cell (beta multiplier, N1 4 fins and N2 32 fins, Rb
 13.8 kOhm, single-instance P1/P2 and outputs) gives, under the pump bench's draws (delvtrand per
 instance, Gaussian, sigma 10 mV, generator seeded with (seed, crc32("bias.instance"))), outputs
 from 0.04 to 11.7 uA at ff instead of 5 uA. `bias_mc` (below) on that cell, worst |I - nominal| /
@@ -119,20 +119,99 @@ preset at ss and ff, en_hold at ss and ff; the sign-off command and CI.
 bias_mc is not in `signoff/kavlin.toml` (RV-27 asks for an own row; the configuration was left
 as it is).
 
-**Why it is not merged: the trim loses its reach under the resistors' skew.** With the patch
+**Why it is not merged.** With the patch
 applied to the tree of this note's commit, `signoff sim signoff/kavlin.toml preset red_range
 model --corner tt,ss,ff` (2026-12-24, 22:19 to 22:37) gave red_range slips 0 and failures 0 at every
 corner, preset tap 1 0.2123 / 0.1932 / 0.2258 V and step 77.21 / 91.04 / 65.96 mV at tt / ss /
 ff, and the model's settle_us 0.786 / 0.466 / 0.87, trim_error_pct 3.096 / 7.431 / 3.711 % and
 failures 0 / 1 / 0 (these were not compared with the merged cell in the same run): the model at
-ss failed one of its checks (row model_checks): "skew rlo_ch: no trim result". In DR-1's skewed run with R x0.8 and C x1.2 the
-bias's ib0 rose 1.5076 times, where the merged cell, whose current is n UT ln 8 / Rb in weak
-inversion, follows 1/R (x1.25). The attempt's core works nearer moderate inversion (N2's 12 x 256
-fins at 5 uA, N1 at 0.42 uA a fin) and its mirror carries source resistors that scale with R: its
-current follows R to a higher power, about 1/R^2 here, as a beta multiplier in strong inversion
-does. The pump current then moves beyond what the trim's codes (0.4 to 1.6 times code 160) can
-bring back to K_target. A cell that keeps the core in weak inversion (ΔVgs from the ratio, not
-from the overdrive) with its matched devices as unit instances, and a mirror whose gm/I is cut
-without resistors of the filter's kind (longer devices, or a cascode), is the next attempt; the
-off current at ss (305 nA) is also to be brought down. The bench bias_mc runs in the sign-off on
-the merged cell (rows bias_spread, bias_checks, on the pending list).
+ss failed one of its checks (row model_checks): "skew rlo_ch: no trim result". In DR-1's skewed
+run with R x0.8 and C x1.2 the bias's ib0 rose 1.5076 times.
+
+*Correction (second attempt, below).* This note first read that figure as a current following
+R to about the second power. That reading was wrong: the model bench's skewed runs set the
+resistors' spread to 0.8 and 1.2 outright, not relative to the corner, so at ss (whose own
+spread is 1.2) "R x0.8" is R x0.667 and a current that follows 1/R rises 1.5 times. The merged
+cell itself gives x1.4692 there (the model at ss in the clean-clone run of 81aaeb0), and the
+second attempt x1.4751. The second attempt fails the same check at ss for a reason read from its
+log (below): the preset's top tap under the skew. The first attempt's log was not kept, so its
+failure is not confirmed to be the same.
+
+## Second attempt: ln 64 core in weak inversion, degenerated rvt groups (merged)
+
+`spice/bias.sp` since this note's commit. Same ports, enable and start-up path as before:
+- Core: N1 16 units of 4 fins (diode), N2 16 units of 256 fins (density ratio 64), Rb 21.5 kOhm.
+  N1 runs at 78 nA a fin and N2 at 1.2 nA a fin, both in weak inversion, so the current is
+  n UT ln 64 / Rb: x1.252 for R x0.8 at tt (scratch dc op of the core; 1/R gives 1.25), and the
+  model bench's skewed runs read x1.2510 at tt and x1.4798 at ss (1/R: 1.25 and 1.5). Each
+  device averages 16 draws.
+- PMOS mirror: rvt units, one 26 kOhm source resistor a group (P1 4 units of 8 fins, P2 16 of 2,
+  each output 8 of 4: 32 fins and 5 uA a group). rvt instead of the first attempt's slvt: the
+  off current at ss is 16.9 nA instead of 305.
+- Start-up: Nsu an rvt device of 4 fins. In a first sizing (N1 8 fins a unit, N2 512) with Nsu
+  sram of 1 fin, as in the first attempt, the start from en at ff took 24 to 26 reference
+  periods, beyond the bench's 25: its current, about 0.5 uA, took that long to charge the core's
+  gates; 4 sram fins gave 17 to 19 periods, 4 lvt fins 6.9 at ff but 0.2 % more current at ss
+  through Nsu while running, 4 rvt fins 10.2 / 5.6 / 7.8 at ff / ss / tt (one seed each).
+- That first sizing (8320 fins in N1 and N2) stopped the model bench's preset deck at ff in the
+  skewed run R 1.2, C 0.8 with "Timestep too small" at vbn (at 278 ns; with a 16 fF capacitor
+  added on vbn, at 20 ns). Halving N1 and N2 (4160 fins, the same density ratio and currents)
+  moved the stop to 314 ns; capacitors of 50 and 100 fF on vbn and vbp gave a pass and a stop in
+  two trials on that sizing; abstol 1e-12 passed one deck and stopped another; Gear's
+  integration instead of the trapezoidal rule passed both failing decks, as did 50 fF on vbn
+  and vbp on the final sizing. The stop moves with any small change and looks like the
+  trapezoidal rule ringing at vbn, so two things went in: 50 fF decoupling from vbp to vdd and
+  from vbn to vss (vbp is a node of about 30 kOhm behind the degenerated P2, and the outputs'
+  drains kick it at the edges of the blocks they feed), and in the model bench's preset deck a
+  stopped time step is repeated once with method=gear, as the pump bench repeats its loop runs
+  with other settings. With both, the model at ff repeated its two skewed preset decks with Gear
+  (the first runs' logs stay in their folders).
+- 82 transistor instances. The benches that run without draws merge each group's identical units
+  into one device (kspice's merge_parallel), so the loop runs do not pay for them.
+
+Scratch candidates before it (dc op of 31 copies, seeds 0 to 30, in one deck a corner, with the
+bench's draws but other instance names, so other draws than the cell's): K = 32 gave 15.2 % worst
+at ff; more output units alone did not help (the part common to the three outputs, from the
+core and P2, was 5.5 % sigma against 2.1 % output against output); K = 64 14 %; K = 64 with 8
+output units of 4 fins 11.3 %.
+
+**Figures** (`python3 benches/bias_mc.py --corner C`, 2026-12-25, on this note's cell;
+7.9 / 8.0 / 7.9 CPU minutes):
+
+| corner | nominal ib0 / ib2 uA | worst deviation % (seed) | vs 5 uA worst % | lowest / highest uA | start from ramp / from en (periods) | ioff nA | failures |
+|---|---|---|---|---|---|---|---|
+| tt | 5.015 / 4.993 | 8.98 (17) | 9.10 | 4.55 / 5.44 | 7.45 / 6.56 | 0.42 | 0 |
+| ss | 5.523 / 5.462 | 6.31 (17) | 16.04 | 5.12 / 5.80 | 5.93 / 5.36 | 16.9 | 0 |
+| ff | 4.930 / 4.912 | 11.67 (3) | 13.18 | 4.34 / 5.49 | 8.33 / 8.05 | 0.23 | 0 |
+
+(Without the two 50 fF capacitors the starts were 2.49 / 2.21 / 3.43 and 4.57 / 3.29 / 6.26
+periods and every other figure the same to the printed digits; power 17.5 / 18.3 / 18.1 uW.)
+
+Against the merged cell's 91.3 / 64.8 / 129.3 % and the first attempt's 10.5 / 7.0 / 13.8 %. The
+first sizing gave 9.05 / 6.34 / 11.74 %.
+
+**What it moved: the preset's top tap under DR-1's skew at ss.** With the first sizing and the
+preset as it was, `python3 benches/model.py --corner ss` ended with failures 1, "skew rlo_ch: no
+trim result": the no-band test at band 15 read the preset's tap 14 at 0.3903 V where the skewed
+loop locks N = 16 at 0.3933 V (0.3952 V with the old bias: the old design passed by 1.9 mV).
+This cell's ib2 at ss is 5.46 uA where the old cell's was 5.29 (read, not analysed: probably
+the old single 2-fin output devices, whose drain voltage moves their current, against this
+cell's degenerated groups). Repaired in the preset (note on the preset's top tap under the
+skew): tap 14 in that skewed deck is now 0.4484 V, and tap 1 at ss meets 0.20 V.
+
+**The model bench with both** (`python3 benches/model.py --corner C`, 2026-12-25): failures 0 at
+tt and ss, trim_error_pct 3.089 / 5.333 at tt / ss (CI of 81aaeb0: 4.205 / 6.772);
+in DR-1's skewed runs at ss K/K_target - 1 is -9.358 % for R 1.2 C 0.8 (was -3.785) and
+-1.478 % for R 0.8 C 1.2 (was -0.295): the first worse, a figure of the trim's own (row
+trim_accuracy, pending).
+
+**Pump bench** (`KAVLIN_PUMP_JOBS=3 python3 benches/pump.py --corner C`, on the first sizing
+with the repaired preset, without the decoupling; the draws are the same instances' as this
+cell's): at ss all 31 runs settled, spe_worst_ps 4.147 (seed 24), ref_spur_dbc -91.38,
+failures 0; at tt seeds 0 to 29 settled (largest errors -2.25 and +1.09 ps among the first 12),
+and at ff seeds 0 to 21 and 23 to 25 settled (-1.05 to +0.59 ps among the first 9; seeds 11, 25
+and 28 at -2.22, -1.08 and +0.89 ps), when they were stopped so that the sign-off could run.
+The clean-clone run of 81aaeb0 (old bias) had 2 / 0 / 7 runs unsettled at tt / ss / ff (at ff
+as far as it came: seeds 5, 11, 15, 19, 22, 25, 29; seed 19 at +20.4 ps and 29 at -26.6 ps).
+
+Since 81aaeb0 bias_mc runs in the sign-off (rows bias_spread and bias_checks).
