@@ -15,7 +15,7 @@ signoff/kavlin.toml`), whose figures stand in the README's table and in
 | DR-5 hand-back races the reset | red masks the first divided edge that finds UP low (and the reference edge that finds DN low); mask and k step come from one flip-flop per side; no su/sd | red_step bench: 3π reference step on the transistor detector-and-pump loop, goals slips_red_on <= 0 and slips_red_off >= 1; red_range bench from 0 past ±3π and back at every corner; the model's 3π step at every corner | slips 0 with range extension on, 1 with it off (tt, `python3 benches/red_step.py`); red_range: no slip, error <= 3.8 % of Icp at every corner (`python3 benches/red_range.py`); model: no slip, no return to PRESET and lock regained with red_en = 1, one slip with red_en = 0, at tt, ss and ff (CI, model bench) |
 | DR-6 preset window moves with temperature | ladder in fractions of VDD (a string between vdd and vss), decision taps at 0.3075 and 0.665 VDD | preset bench: goals tap_lo_v >= 0.20 V and tap_hi_v <= 0.50 V at every corner | tap 1 at 0.212 / 0.195 / 0.226 V, tap 14 at 0.465 / 0.431 / 0.489 V at tt / ss / ff: the ss low tap misses by 5 mV (buffer offset at its range's end), pending |
 | DR-7 preset settling biases counts | buffered preset (amplifier of cp_amp's kind, 300 uA output stage); the 64-cycle wait is the logic's | preset bench: goal settle_cycles <= 64 at every corner | 34 / 68 / 25 cycles at tt / ss / ff (`python3 benches/preset.py`; 78 at ss in `signoff sim ... preset` with the resized filter): ss misses, pending |
-| DR-8 static phase error under mismatch | reset pulse 14.3 / 18.9 / 10.8 ps; pump devices in five parallel instances with an up/down replica servo whose pull-up can exceed its sink 16:1 (note on seed 9's down current); complementary amplifier input | detector bench goal reset_max_ps <= 25; pump_unit goals match_max_pct <= 5, match_est_pct <= 5, amp_offset_est_mv <= 12; static_phase_error and the simulated match and offset over 30 seeds from the pump bench, in the sign-off at every corner (RV-20) | CI of 5474406: reset met at every corner; match 1.49 / 2.93 / 0.73 % at tt / ss / ff (pump_unit); static phase error, worst of 30 seeds, 4.665 / 4.218 / 35.27 ps (ff fails: RV-23), spur -94.2 / -82.2 / -72.7 dBc; simulated worst match 14.09 / 18.06 / 19.12 % and amplifier offset 37.71 / 44.53 / 35.79 mV against 5 % and 12 mV: pending |
+| DR-8 static phase error under mismatch | reset pulse 14.3 / 18.9 / 10.8 ps; pump devices in five parallel instances with an up/down replica servo whose pull-up can exceed its sink 16:1 (note on seed 9's down current); complementary amplifier input | detector bench goal reset_max_ps <= 25; pump_unit goals match_max_pct <= 5, match_est_pct <= 5, amp_offset_est_mv <= 12; static_phase_error and the simulated match and offset over 30 seeds from the pump bench, in the sign-off at every corner (RV-20) | CI of 5474406: reset met at every corner; match 1.49 / 2.93 / 0.73 % at tt / ss / ff (pump_unit); static phase error, worst of 30 seeds, 4.665 / 4.218 / 35.27 ps (ff fails: RV-23), spur -94.2 / -82.2 / -72.7 dBc; simulated worst match 14.09 / 18.06 / 19.12 % and amplifier offset 37.71 / 44.53 / 35.79 mV against 5 % and 12 mV: pending CI of 48bee48: static phase error 2.241 / 4.146 / 2.215 ps, met (RV-27). |
 | DR-9 lock detector samples a changing count | (logic) count sampled on the falling reference edge, then retimed | the logic's RTL bench with div at 1000 phases (fixed seed) around the rising reference edge; planted fault fault_lockdet_rising (count sampled on the rising edge) | all 1000 lock within five windows, slowest 1026 cycles (`python3 benches/logic.py`, commit 591f472); the planted fault leaves 62 phases unlocked (by hand) |
 | DR-10 CPU budget | the loop bench starts the transistor loop at its lock point and runs closed to its 64-cycle window and the 100 ps step; ff at a 2.5 ps cap at default tolerances (RV-5); the pump bench uses a phase integrator and an ideal divider, three ngspice processes at nice 10 that fill the cores the loop benches leave idle | `.ci/run` prints the CPU minutes of each bench at each corner, the planted faults' reruns included (figure bench_cpu_min); the README records them | CI of 5474406: 442.5 CPU min with the faults, 73 minutes of wall time on 8 cores; the pump bench, in the sign-off since this build (RV-20), 70.0 / 56.2 / 90.0 and the loop 44.6 / 41.3 / 36.2 at tt / ss / ff; the 64-cycle windows set floors near 27 (loop, tt) and 43 (pump, a corner); against 180: pending (notes on the loop bench's and the pump bench's CPU). Since db192da (a commit of a submission that did not land; not in this history) the loop bench runs its step in a run of its own beside the locked run (note on the loop bench's split): by hand on the slow machine of 2026-12-24, 114.6 / 110.2 / 183.8 CPU min and 68 / 68 / 110 min of wall time at tt / ss / ff, against one run's 93.8 / 88.6 CPU min at tt / ss (clean-clone run of b92bb8b (a commit of a submission that did not land; not in this history), same machine): about a fifth more CPU, about 0.7 of the wall time; on that machine the sign-off's CPU, about 1150 minutes with the pump bench, does not fit CI's 120 minutes on eight cores |
 
@@ -42,7 +42,7 @@ they stand.
 | RV-10 a hand-back can lose a reference edge | red gates each cross-term with the other flip-flop (four devices) | red_handback bench: k = +1 and -1, hand-back edge 0 to 120 ps ahead in 5 ps steps, at every corner (own row handback_slips); its mirror run's divided pulses no longer overlap the next edge (note on the re-entry) | one mirror trial of 50 fails at every corner, lead 55 / 80 / 40 ps at tt / ss / ff, following the detector's path delay: k re-enters through a race between red's sampler and the detector's own reset (not the cross-term); not mended in red: pending |
 | RV-11 detector judged against half its load | the detector bench loads pfd with cp_main, cp_amp and cp_aux; the pass gate keeps its size (a stronger one makes the complement lead by 2 to 9 ps) | detector bench reset_max_ps, up_skew_ps, dn_skew_ps; loop bench skew and overlap in the window | reset 14.3 ps, skews 0.97 / 0.39 ps at tt (commit 495749d); in the loop at ss the skews stay within 2.5 ps, overlap 17.8 ps |
 | RV-12 the lock row cannot fail for an open loop | vctrl released 1000 ppm of frequency above the core's 4.0 GHz point, printed as release_offset_ppm; the run stops after the pull-in unless the divider is within 600 ppm | planted fault pfd_en_low (pfd en tied low in the core), row lock_typical | by hand at tt: the patched copy reads locked = 0 and stops at 161 ns; CI: caught (faults check) |
-| RV-13 the disabled preset leaks | its output stage is clamped off while disabled (note on the preset's leak) | preset bench leak_na; the pump bench takes the disabled preset's leak | 4.2 nA at tt (`python3 benches/preset.py --corner tt`), 3.5 to 3.9 nA at ss (was 15.8), 9.1 at ff, against the 1 nA goal: the rest is the switched capacitor's gate current; pending |
+| RV-13 the disabled preset leaks | its output stage is clamped off while disabled (note on the preset's leak) | preset bench leak_na; the pump bench takes the disabled preset's leak | 4.2 nA at tt (`python3 benches/preset.py --corner tt`), 3.5 to 3.9 nA at ss (was 15.8), 9.1 at ff, against the 1 nA goal: the rest is the switched capacitor's gate current; pending Since RV-19's gated clocks and the wider series device: 0.6212 / 0.931 / 0.6538 nA in the CI of 48bee48, met. |
 | RV-14 a second pump held on counts 0 | the loop, red_step and red_range count intervals above VDD/2, a level held through the window included | planted fault red_up2_held_high on row range_extension_checks (red_step's loop runs away under it and its step stalls, a crash and no catch) | CI: failures 3 (20 and 21 slips) on the patched copy at tt and ss, 0 on the clean one; at ff the patched copy's red_en = 0 run fails its operating point since cp_main's servo fix, a crash and no catch (note on the fault's ff operating point): a listed miss, pending |
 
 ## Review of the third build (RV-15 to RV-23)
@@ -61,4 +61,18 @@ processes). The findings that later builds take up say which.
 | RV-20 two binding rows signed off nowhere | the pump bench is a bench of the sign-off at every corner (second in its list, two ngspice processes, each seed in its own folders); its settling test is the run's own, measured reference-to-divider in double precision (note on the settling test's precision), with room for 96 cycles in one run; an unsettled seed or a failed check is a figure (own rows pump_settled, pump_checks), so every seed's figures are printed | rows static_phase_error and reference_spur at tt, ss and ff in `signoff run`; pump_settled, pump_checks | CI of 5474406: static_phase_error 4.665 / 4.218 / 35.27 ps and reference_spur -94.2 / -82.2 / -72.7 dBc at tt / ss / ff; pump_settled 3 / 0 / 7 runs unsettled, pump_checks 0 / 0 / 0; pump bench 70.0 / 56.2 / 90.0 CPU min, the whole run 73 minutes of wall time on 8 cores: met (the rows themselves stay open at ff, RV-23) |
 | RV-21 better cells kept aside as patches | unchanged (preset buffer and cp_aux's T switch stay patches) | preset_settling, preset_tap_low, second_pump_leak, trim_accuracy with the merged cells | the builds on the loop under mismatch (cp_aux) and on the trim (preset) |
 | RV-22 two runs share a folder's `.spiceinit` | the runner writes `.spiceinit` once by an atomic rename and never rewrites it; the jitter bench's two impulse-sensitivity runs and its transient-noise check's two runs, and the model bench's preset, pump and reset-pulse runs, each in a folder of its own | `tests/spiceinit_race.py` (in `make test`): 300 pairs of runs in one folder from two threads | the runner as it was: 27 and then 13 of 600 runs failed; repaired: 0 of 600 (note on the race); jitter at tt rj_ps 1.568 and model at tt failures 0 after the change (commit 1f5404f) |
-| RV-23 at ff the loop loses its down current under mismatch | unchanged | the pump bench at ff, now in the sign-off | CI of 5474406: at ff 35.27 ps worst (seed 28), seeds 29 and 25 at -24.2 and +10.2 ps, 7 of 31 runs unsettled: as the review found; the repair is the build on the loop under mismatch |
+| RV-23 at ff the loop loses its down current under mismatch | unchanged | the pump bench at ff, now in the sign-off | CI of 5474406: at ff 35.27 ps worst (seed 28), seeds 29 and 25 at -24.2 and +10.2 ps, 7 of 31 runs unsettled: as the review found; the repair is the build on the loop under mismatch CI of 48bee48, with the bias of RV-27's second attempt: 2.215 ps worst at ff (2.241 / 4.146 at tt / ss), met; 3 runs at ff still unsettled (pending pump_settled). |
+
+## Review of the fourth build (RV-24 to RV-27)
+
+Runs named here: "CI of 81aaeb0" is `.ci/run` on a clean clone of 81aaeb0 (2026-12-24, 23:10 to
+01:00; SIGNOFF FAIL by the pump bench's time-out at ff, note on the pump bench's time-out in CI);
+"CI of 48bee48" is the same on 48bee48 (2026-12-25, from 01:55), whose outcome the README gives.
+
+| finding | what the design does now | test or run that covers it | result, or the build that will |
+|---|---|---|---|
+| RV-24 CI's time is set by single runs that grow with the rows | the loop bench's step in a run of its own beside the locked run (note on the loop bench's split); the pump bench's six processes a corner at nice 19 fill the cores the loop benches leave; `.ci/run` prints each bench's CPU and the run's wall time | `.ci/run`'s CPU list and wall-time line | CI of 81aaeb0: 110 minutes, 620.6 CPU minutes without pump/ff, which reached its 100-minute time-out; loop/ff 146.9 CPU minutes, its step run alone about 85, against RV-24's 40 for a single run: open (pending review_rv24, cpu_budget) |
+| RV-25 the jitter estimate's ring sits at the thermal limit | unchanged | a time-domain check of the bias-point weighting | not built: pending (review_rv25) |
+| RV-26 the step and the offset are taken in the zero's tail | the step run is released at the lock point and takes its 16-cycle baseline from a settled loop before the step | step_base_drift_ps (within 0.5 ps) and model_match from it | CI of 81aaeb0: step_base_drift_ps 0.156 / -0.250 / -0.046 ps, model_match 10.04 / 10.54 / 4.644 % at tt / ss / ff; the locked window's offset still drifts 4.22 / 13.05 / 3.60 ps: open for the offset (pending review_rv26) |
+| RV-27 the bias reference collapses under mismatch | ln 64 core of unit instances in weak inversion, rvt mirror groups degenerated by 26 kOhm, 50 fF decoupling (note on the bias under mismatch, second attempt); the preset's output stage widened for the top tap the new bias moved (note on the preset's top tap under the skew) | bias_mc in the sign-off at every corner (rows bias_spread, bias_checks); static_phase_error and pump_settled at every corner | by hand on 2026-12-25: outputs within 8.98 / 6.31 / 11.67 % of nominal over the 30 seeds at tt / ss / ff, failures 0, start within 8.3 periods; the pump bench at ss all 31 runs settled, 4.147 ps worst; at ff seeds 11, 25, 28 settled at -2.22, -1.08, +0.89 ps (the old cell by hand: -5.2, -74.9, -38.2 ps, unsettled; note on the bias under mismatch); CI of 48bee48: see the README |
+
