@@ -8,8 +8,9 @@
 * dVgs = n UT ln(64) = I Rb: about 107 / 142 / 84 mV at tt / ss / ff, and I follows 1/Rb
 * (x1.252 for Rb x0.8 at tt, dc op of this core with Rb at 21.4 kOhm).  An offset d between N1
 * and N2 moves the current by d / dVgs; each averages 16 draws (pair sigma 3.5 mV, about 4 % at
-* ff, the cold corner).  N1 at 4 fins a unit, not 8: with twice the fins in N1 and N2 (8320) the
-* model bench's preset deck at ff stopped with "Timestep too small" at vbn.
+* ff, the cold corner).  N1 at 4 fins a unit (N2 256): with twice the fins the currents are the
+* same within 0.6 %; the halving was tried against a time-step stop at vbn at ff and only moved
+* it (note on the bias under mismatch).
 * PMOS mirror: rvt units in weak inversion, each group of units with one source resistor
 * (26 kOhm; 0.13 V at tt, 0.17 V at ss): gm/I falls from 1/(n UT) to 1/(n UT + I Rp), so a
 * group's offset (its units' mean) moves its current several times less than in a bare mirror.
@@ -123,8 +124,8 @@ Cw_vbn vbn vss {0.15f*cspread}
 * Decoupling of the two bias lines: the degenerated P2 makes vbp a node of about 30 kOhm, and the
 * outputs' drains kick it through their gate-drain capacitance at every edge of the blocks they
 * feed; 50 fF holds vbp to vdd and vbn to vss against those kicks (1.5 ns with 30 kOhm).
-* Without them the model bench's preset deck at ff (R x1.2, C x0.8) stopped with "Timestep too
-* small" at vbn.
+* They do not remove the model bench's "Timestep too small" at vbn in its skewed preset decks at
+* ff: those decks still stop with the trapezoidal rule and pass when repeated with Gear's.
 Cdp   vbp  vdd  {50f*cspread}                  $ vbp's decoupling, to the mirror's source rail
 Cdn   vbn  vss  {50f*cspread}                  $ vbn's decoupling, to the core's source rail
 Cw_sb  sb  vss {0.15f*cspread}
