@@ -43,9 +43,11 @@ Per seed, four ngspice runs (at most JOBS = 6 ngspice processes at once, one thr
   open: the loop's deck with vctrl held at v0 by an ideal source and the divider's phase fixed
         (x constant), 4 reference cycles: the net charge per cycle into vctrl over cycles 2 and
         3 (en rises before cycle 1; with nothing moving, each cycle after it repeats the one
-        before), once at e = 0 and once at e1 = Q / Iup(v0) (open2); the secant through the two
-        charges gives the predicted locked offset e_pred (Q integrated by the script over the
-        written current). It only places the start.
+        before, and the run checks that its two cycles' charges agree within Iup x 0.5 ps,
+        or it is repeated with the next attempt; a power-up attempt measures cycles 14 and 15,
+        after the bias has started), once at e = 0 and once at e1 = Q / Iup(v0) (open2); the
+        secant through the two charges gives the predicted locked offset e_pred (Q integrated
+        by the script over the written current). It only places the start.
   loop: the closed loop started at its predicted lock (vctrl held at v0 through a 10 kOhm
         switch for the operating point (30 kOhm in one retry), its source raised by
         the current the open run's operating point drew at v0 times that resistance (the dc
@@ -66,8 +68,12 @@ the written waves are printed beside them in the log only (the two once disagree
 0.1002 ps against the run's pass). A seed that does not pass at S = 96, or whose divider edges
 lie more than a quarter period from the reference's in the window (not locked), is counted in
 the figure unsettled_seeds; its window's mean error still enters spe_worst_ps.
-Numerical retries: a run whose operating point or time step fails is repeated with the next of
-ATTEMPTS (start, largest step, hold resistance, gmin), each named in the log; a stalled time step
+Numerical retries: a run whose operating point or time step fails, or whose own check fails
+(the open run's two cycles), is repeated with the next of ATTEMPTS (start, largest step, hold
+resistance, gmin), each named in the log with its reason. A singular-matrix warning of the
+operating point that ngspice's gmin or source stepping then resolves is not a failure (the
+runner's op_recovered: the warnings before the stepping's "completed" note; one in the
+transient still is); every expected measure must exist. A stalled time step
 ("Timestep too small" at a divider edge that lies away from the reference's breakpoints) is
 first repeated from the same start with a 10 ps largest step (FINE_STEP); one that fails them
 all fails the bench. The fourth and fifth attempts are the power-up start: no operating point (`uic`), every
@@ -153,7 +159,12 @@ WINDOW = 64                  # locked reference cycles (specification)
 S_MAX = 96                   # most settling cycles of the loop run (one run: it ends at the
                              # first placement S = 16, 24, ... that passes the settling test)
 S_FIRST, S_STEP = 16, 8      # window placements tried in a run: 16, 24, ... settling cycles
-OPEN_CYCLES = 4              # open run: en at cycle 1, the charge of cycles 2 and 3
+OPEN_FIRST = 2               # open run: en at cycle 1, the charge of cycles 2 and 3
+OPEN_FIRST_PU = 14           # a power-up open run: the charge of cycles 14 and 15, after the
+                             # bias has started (bias_mc: 90 % within 8.3 periods at ff, 7.5 at
+                             # tt, 5.9 at ss from the supply ramp; clean-clone run of 48bee48)
+OPEN_REPEAT_PS = 0.5         # the two measured cycles of an open run differ by less than
+                             # Iup(v0) x 0.5 ps of charge, or the run is not periodic yet
 JOBS = int(os.environ.get("KAVLIN_PUMP_JOBS", "6"))   # ngspice processes at once, each in its own
                              # run folder: six, so that the corners left at the end of the
                              # sign-off fill the cores the other benches free (at three a corner,
@@ -179,10 +190,11 @@ LOOP_TEMPLATE = (HERE / "pump_loop.sp").read_text()
 
 
 # ---------------------------------------------------------------- runner and draws (benches/lib/mismatch.py)
-def run_deck(body, c, wd, name, netlist, parents=(), expect=(), tolerate=None):
+def run_deck(body, c, wd, name, netlist, parents=(), expect=(), tolerate=None,
+             op_singular=False):
     """mismatch.run_deck with this bench's CPU ledger."""
     return mismatch.run_deck(body, c, wd, name, netlist, CPU, parents=parents, expect=expect,
-                             tolerate=tolerate)
+                             tolerate=tolerate, op_singular=op_singular)
 
 
 def with_offsets(netlist, seed):
@@ -309,30 +321,59 @@ def preset_ics(netlist, v0):
                                                            (0.0, 0.5e-3, 0.5e-3)))
 
 
-def open_body(c, v0, kvco, e, netlist, tmax, gmin):
+def open_cycles(st):
+    """The first of the two measured cycles of an open run with start `st`, and its stop."""
+    first = OPEN_FIRST_PU if st == "power-up" else OPEN_FIRST
+    return first, T0 + (first + 2) * T
+
+
+def open_body(c, v0, kvco, e, netlist, tmax, gmin, st):
     """The open deck (benches/pump_open.sp): vctrl held at v0 by an ideal source, divider phase
-    fixed: net charge per cycle."""
-    tstop = T0 + OPEN_CYCLES * T
-    a, b = T0 + 2 * T - 0.5 * T, T0 + 3 * T + 0.5 * T   # cycles 2 and 3 (falling edge to edge)
+    fixed: net charge per cycle over two cycles (2 and 3 from an operating point, 14 and 15 from
+    power-up, when the bias has started)."""
+    first, tstop = open_cycles(st)
+    a, b = T0 + first * T - 0.5 * T, T0 + (first + 1) * T + 0.5 * T   # falling edge to edge
     ics = preset_ics(netlist, v0)
     return "\n" + kspice.fill(OPEN_TEMPLATE, phase=f"{x_of(e):.6e}", v0=f"{v0:.6f}", ics=ics,
                               tstop=f"{tstop:.6e}", tmax=f"{tmax:.4e}", q_from=f"{a:.6e}",
                               q_to=f"{b:.6e}", **loop_common(gmin))
 
 
-def open_charge(wd):
-    """Net charge per cycle into vctrl over cycles 2 and 3 of an open run (C; > 0: the hold
-    source delivers it), the trapezoid over ngspice's own time points of the written i(Vmeas)
-    (ngspice's integ measure of the same current once read 8 times the charge of a cycle:
-    note on the settling start). The window's ends are interpolated."""
+def open_charges(wd, st):
+    """Net charge into vctrl of each of the two measured cycles of an open run (C; > 0: the
+    hold source delivers it), the trapezoid over ngspice's own time points of the written
+    i(Vmeas) (ngspice's integ measure of the same current once read 8 times the charge of a
+    cycle: note on the settling start). The cycles' ends are interpolated."""
     w = redlib.read_wave(wd / "qwave.txt", ["i"])
-    a, b = T0 + 2 * T - 0.5 * T, T0 + 3 * T + 0.5 * T
+    first, _ = open_cycles(st)
     t = w["t"]
-    if t[0] > a or t[-1] < b:
-        raise kspice.BenchError(f"{wd}: the written current does not cover cycles 2 and 3")
-    m = (t > a) & (t < b)
-    tt = np.concatenate(([a], t[m], [b]))
-    return float(np.trapezoid(np.interp(tt, t, w["i"]), tt)) / 2
+    out = []
+    for k in (first, first + 1):
+        a, b = T0 + k * T - 0.5 * T, T0 + k * T + 0.5 * T
+        if t[0] > a or t[-1] < b:
+            raise kspice.BenchError(f"{wd}: the written current does not cover cycle {k}")
+        m = (t > a) & (t < b)
+        tt = np.concatenate(([a], t[m], [b]))
+        out.append(float(np.trapezoid(np.interp(tt, t, w["i"]), tt)))
+    return out
+
+
+def open_charge(wd, st):
+    """Net charge per cycle of an open run: the mean of its two measured cycles."""
+    return float(np.mean(open_charges(wd, st)))
+
+
+def open_periodic(wd, st, iu0):
+    """The open run's check: with nothing moving, each cycle after en repeats the one before,
+    so its two measured cycles carry the same charge (within 2.4e-18 C in every run from an
+    operating point of the clean-clone run of 48bee48, where the power-up runs of seeds 4, 25
+    and 26 at ff, measured at cycles 2 and 3 while the bias was still starting, differed by
+    3.0e-15 to 4.7e-15 C and placed the loop's start 88 to 201 ps off its lock: note on the
+    pump bench's open runs at power-up). A run that fails it is repeated with the next attempt."""
+    q2, q3 = open_charges(wd, st)
+    if abs(q2 - q3) > iu0 * OPEN_REPEAT_PS * 1e-12:
+        raise kspice.BenchError(f"open: cycles' charges {q2:.3e} and {q3:.3e} C differ by more "
+                                f"than Iup x {OPEN_REPEAT_PS} ps: not periodic")
 
 
 def open_idle_current(wd):
@@ -528,12 +569,13 @@ def power_up(body, ic_nodes=()):
     return "\n".join(out)
 
 
-def run_retry(body_of, c, wd, name, net, expect, ic_nodes=(), tolerate=None):
+def run_retry(body_of, c, wd, name, net, expect, ic_nodes=(), tolerate=None, check=None):
     """A run with ATTEMPTS[0]; when ngspice stops (the operating point at ff is marginal with
-    the detectors' dynamic nodes at -40 C, and a step can stall at a divider edge), the next
-    attempt, each named in the log (the failed attempt's log is kept as NAME.log.failK). A time
-    step that stalls is first repeated with the same start and FINE_STEP. A run that fails all
-    of them fails the seed."""
+    the detectors' dynamic nodes at -40 C, and a step can stall at a divider edge), or the
+    run's own `check(start)` fails, the next attempt, each named in the log with its reason
+    (the failed attempt's log is kept as NAME.log.failK). A time step that stalls is first
+    repeated with the same start and FINE_STEP. A run that fails all of them fails the seed.
+    body_of(largest step, hold resistance, "gmin=...", start) gives the deck."""
     plan = []
     for tm, hr, gm, st in ATTEMPTS:
         plan.append((tm, hr, gm, st, False))
@@ -541,11 +583,14 @@ def run_retry(body_of, c, wd, name, net, expect, ic_nodes=(), tolerate=None):
     k, i = 0, 0
     while i < len(plan):
         tm, hr, gm, st, fine = plan[i]
-        body = body_of(tm, hr, f"gmin={gm:.0e}")
+        body = body_of(tm, hr, f"gmin={gm:.0e}", st)
         if st == "power-up":
             body = power_up(body, ic_nodes)
         try:
-            f = run_deck(body, c, wd, name, net, expect=expect, tolerate=tolerate)
+            f = run_deck(body, c, wd, name, net, expect=expect, tolerate=tolerate,
+                         op_singular=True)
+            if check:
+                check(st)
             f["_attempt"] = (tm, hr, gm, st)
             return f
         except kspice.BenchError as e:
@@ -554,8 +599,12 @@ def run_retry(body_of, c, wd, name, net, expect, ic_nodes=(), tolerate=None):
             if lp.exists():
                 lp.rename(wd / f"{name}.log.fail{k}")
             k += 1
-            why = "operating point" if re.search(r"operating point|initial timepoint|op failed",
-                                                 log) else "time step"
+            if re.search(r"operating point|initial timepoint|op failed", log):
+                why = "operating point"
+            elif re.search(r"Timestep too small", log):
+                why = "time step"
+            else:
+                why = str(e).split(";")[0]
             # after a stalled step the same start with FINE_STEP; otherwise the next attempt
             i += 1 if (why == "time step" and not fine) else (2 if not fine else 1)
             if i >= len(plan):
@@ -586,9 +635,10 @@ def one_seed(seed, c, base, netlist0, v0, kvco):
     r["amp_os_lock"] = float(np.interp(v0, vs, os_))
     r["leak"] = f["leak_aux"] + f["leak_pre"]
     # predicted lock: net charge per cycle at e = 0 with vctrl held at v0
-    g = run_retry(lambda tm, hr, gm: open_body(c, v0, kvco, 0.0, net, tm, gm), c, wd / "open", "open", net,
-                  ["q"])
-    g["q"] = open_charge(wd / "open")
+    g = run_retry(lambda tm, hr, gm, st: open_body(c, v0, kvco, 0.0, net, tm, gm, st), c,
+                  wd / "open", "open", net, ["q"],
+                  check=lambda st: open_periodic(wd / "open", st, iu0))
+    g["q"] = open_charge(wd / "open", g["_attempt"][3])
     # the hold's source: v0 plus the current the open run's operating point (the same circuit
     # with en = 0 and vctrl ideal at v0) drew, times the hold resistance. The dc run's static
     # leak (cp_aux and the preset alone) left out the idle cp_main and cp_amp: at ss vctrl and
@@ -607,9 +657,10 @@ def one_seed(seed, c, base, netlist0, v0, kvco):
     # settled through its slow pole in 24 cycles instead of 16 (note on the settling start);
     # the secant through the two runs' charges is the start. A slope outside 0.5 to 4 Iup
     # (a charge the secant cannot trust) keeps e1 and says so in the log.
-    g2 = run_retry(lambda tm, hr, gm: open_body(c, v0, kvco, e1, net, tm, gm), c, wd / "open2",
-                   "open", net, ["q"])
-    g2["q"] = open_charge(wd / "open2")
+    g2 = run_retry(lambda tm, hr, gm, st: open_body(c, v0, kvco, e1, net, tm, gm, st), c,
+                   wd / "open2", "open", net, ["q"],
+                   check=lambda st: open_periodic(wd / "open2", st, iu0))
+    g2["q"] = open_charge(wd / "open2", g2["_attempt"][3])
     r["q_open2"] = g2["q"]
     slope = (g2["q"] - g["q"]) / e1 if e1 else 0.0
     e_start = e1 - g2["q"] / slope if 0.5 * iu0 <= -slope <= 4 * iu0 else e1
@@ -617,7 +668,7 @@ def one_seed(seed, c, base, netlist0, v0, kvco):
         print(f"# seed{seed:02d}: open runs' slope {-slope * 1e6:.1f} uA against Iup "
               f"{iu0 * 1e6:.1f} uA: start at q / Iup", flush=True)
     r["e_open1"] = e1
-    h = run_retry(lambda tm, hr, gm: loop_body(c, v0, kvco, e_start, S_MAX, net, tm, gm,
+    h = run_retry(lambda tm, hr, gm, st: loop_body(c, v0, kvco, e_start, S_MAX, net, tm, gm,
                                                 i_hold, hr),
                   c, wd / "loop",
                   "loop", net, ["done", "s_stop", "settled", "drift_settle", "drift_win"]

@@ -20,11 +20,30 @@ import kspice
 SIGMA_VT = 0.010             # V: threshold offset sigma per transistor instance (specification)
 
 
-def run_deck(body, c, wd, name, netlist, cpu, parents=(), expect=(), tolerate=None):
+def op_recovered(err):
+    """ngspice's stderr with the singular-matrix warnings of an operating point that its gmin or
+    source stepping then found removed: the warnings that precede the last "stepping completed"
+    note. ngspice prints them in that order when Newton's first try from the start (the .ic)
+    meets a singular matrix and the stepping then converges, and the transient starts from the
+    point found (the pump bench's open runs at ff, seeds 4, 25 and 26 of the clean-clone run of
+    48bee48, whose runs had all completed: note on the pump bench's open runs at power-up).
+    A singular matrix after that note, in the transient, stays an error."""
+    lines = err.splitlines()
+    done = [i for i, x in enumerate(lines) if re.search(r"stepping completed", x)]
+    if not done:
+        return err
+    return "\n".join(x for i, x in enumerate(lines)
+                     if not (i < done[-1] and re.match(r"^Warning: singular matrix", x)))
+
+
+def run_deck(body, c, wd, name, netlist, cpu, parents=(), expect=(), tolerate=None,
+             op_singular=False):
     """kspice.run with a given leaf netlist (the caller rewrites it with the seed's offsets);
     adds the run's own CPU seconds (its rusage, retries included) to cpu[folder key].
     `tolerate`: a pattern of log lines that are not errors (the DC sweeps' gmin stepping
-    recovers from a singular matrix on its own; the sweep's measures must still all exist)."""
+    recovers from a singular matrix on its own; the sweep's measures must still all exist).
+    `op_singular`: the singular-matrix warnings of an operating point that the stepping then
+    found are not errors (op_recovered); every expected measure must still exist."""
     wd = pathlib.Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
     kspice.write_spiceinit(wd)
@@ -57,8 +76,9 @@ def run_deck(body, c, wd, name, netlist, cpu, parents=(), expect=(), tolerate=No
             figs[k] = float(v)
         except ValueError:
             figs[k] = float("nan")
-    scan = log if tolerate is None else "\n".join(
-        x for x in log.splitlines() if not re.search(tolerate, x))
+    scan = p.stdout + "\n" + (op_recovered(p.stderr) if op_singular else p.stderr)
+    if tolerate is not None:
+        scan = "\n".join(x for x in scan.splitlines() if not re.search(tolerate, x))
     errs = [m.group(0) for m in kspice._ERR.finditer(scan)]
     if p.returncode != 0 or errs:
         raise kspice.BenchError(f"{name}: ngspice exit {p.returncode}, {errs[:3]}; "
