@@ -42,6 +42,12 @@ preset:
 pump:
 	$(PY) benches/pump.py --corner $(CORNER)
 
+# design review RV-22: the jitter bench's two impulse-sensitivity runs from two threads, twenty
+# times at CORNER (about 50 minutes of wall time at tt; by hand, not in `make test`)
+.PHONY: jitter-pairs
+jitter-pairs:
+	$(PY) tests/jitter_isf_pairs.py --runs 20 --corner $(CORNER)
+
 # design review RV-22: the runner's .spiceinit under two threads in one folder (a few seconds),
 # then the sign-off
 test: setup

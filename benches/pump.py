@@ -39,7 +39,9 @@ Per seed, four ngspice runs (at most JOBS = 6 ngspice processes at once, one thr
   dc:   cp_main (code 160) with cp_amp on its dump node, ib from ideal 5 uA sources, vctrl an
         ideal source swept 0.20 to 0.50 V in 50 mV steps (DC sweeps): up current with up held,
         down current with dn held, dump - vctrl with both idle (the amplifier's offset); and
-        the idle cp_aux and the disabled preset on ideal sources at v0 (their leaks).
+        the idle cp_aux and the disabled preset on ideal sources at v0 (their leaks); and a
+        copy of cp_main and cp_amp biased by the transistor bias cell, as in the loop, at v0:
+        its up and down currents (two operating points).
   open: the loop's deck with vctrl held at v0 by an ideal source and the divider's phase fixed
         (x constant), 4 reference cycles: the net charge per cycle into vctrl over cycles 2 and
         3 (en rises before cycle 1; with nothing moving, each cycle after it repeats the one
@@ -121,11 +123,26 @@ Figures (each from the 64-cycle window of the loop run):
                   Catches a series device or a switch left leaking; the preset's switched-
                   capacitor path is not in it (the loop run has it).
   kvco_ghz_per_v, v0_v, band, f0_ghz: the oscillator search at this corner (RV-6).
+  icp_bias_nominal_ua, icp_bias_ratio_worst_pct, icp_bias_min_ua, match_bias_lock_worst_pct:
+                  the dc run's currents at v0 with the transistor bias cell: the nominal run's
+                  mean of up and down; the worst deviation of a seed's up or down current from
+                  the same seed's with ideal 5 uA sources (the bias cell's own error, the
+                  corner's resistor and temperature included); the least of them; the worst
+                  up/down match. Catches a bias whose output collapses under a seed's draws
+                  (RV-23, RV-27), which the ideal sources of the sweeps cannot show.
   unsettled_seeds the runs (nominal and seeds) that failed the settling test at S = 96 or did not
-                  lock (own row pump_settled, at most 0). Catches a drifting or unlocked loop.
+                  lock (own row pump_settled, at most 0). Catches a drifting or unlocked loop,
+                  and a loop still in its tail after 96 cycles (its window's mean is not yet
+                  its static error).
+  drifting_seeds  those of them that are not in a tail: locked runs whose steps between
+                  successive 8-cycle means over the last 24 cycles are not smaller than over
+                  the 24 before, and runs that did not lock (the log names each unsettled
+                  run's kind). A tail is told from a drift here; both stay unsettled.
   failures        the bench's own checks that failed, listed in the log (own row pump_checks, at
                   most 0): delvtrand not reaching the instances, fewer than 63 UP pulses in a
-                  window, the second pump active in a window, every seed the same error.
+                  window, the second pump active in a window, every seed the same error, a
+                  seed's up or down current with the bias cell below half of its current from
+                  the ideal sources.
 The share of each term at the worst seed (DR-8's test) is printed in the log: current mismatch
 -(Iup - Idn)/Iup x the UP/DN overlap (reset pulse) measured in that run, leak -I Tref / Iup,
 and the rest (injection, the dump node's excursion, delay mismatch) as the remainder.
@@ -159,6 +176,12 @@ WINDOW = 64                  # locked reference cycles (specification)
 S_MAX = 96                   # most settling cycles of the loop run (one run: it ends at the
                              # first placement S = 16, 24, ... that passes the settling test)
 S_FIRST, S_STEP = 16, 8      # window placements tried in a run: 16, 24, ... settling cycles
+BIAS_ICP_MIN = 0.5           # a check: each seed's up and down currents at v0 with the transistor
+                             # bias cell at least half of the same seed's from the ideal 5 uA
+                             # sources (the down current that vanished at ff under mismatch,
+                             # design review RV-23, was the bias's collapse, RV-27). The ratio
+                             # leaves out the DAC's single-instance bits, which alone put Icp
+                             # between 25.5 and 48.1 uA over the seeds at ff
 OPEN_FIRST = 2               # open run: en at cycle 1, the charge of cycles 2 and 3
 OPEN_FIRST_PU = 14           # a power-up open run: the charge of cycles 14 and 15, after the
                              # bias has started (bias_mc: 90 % within 8.3 periods at ff, 7.5 at
@@ -471,8 +494,8 @@ def dc_body(c, v0):
 
 
 def dc_expect():
-    return ["leak_aux", "leak_pre"] + [f"{p}{k}" for p in ("iu", "id", "os")
-                                       for k in range(len(VSWEEP))]
+    return ["leak_aux", "leak_pre", "iu_bias", "id_bias"] + [
+        f"{p}{k}" for p in ("iu", "id", "os") for k in range(len(VSWEEP))]
 
 
 # ---------------------------------------------------------------- analysis of a loop run
@@ -502,6 +525,14 @@ def analyse(c, wave_path, s_cycles, test):
     wave_drift_win = abs(np.mean(win[-16:]) - np.mean(win[:16]))
     settled = bool(test["settled"] > 0.5) and locked
     drift_settle, drift_win = test["drift_settle"], test["drift_win"]
+    # a tail or a drift: the steps between successive 8-cycle means of the whole run, the last
+    # three against the three before them; a loop in its tail has shrinking steps (ratio < 1),
+    # one whose error grows or wanders does not. Printed for every run and counted for the
+    # unsettled ones (drifting_seeds); the settling test stays the row's one test
+    blocks = [np.mean(e[k:k + 8]) for k in range(0, (len(e) // 8) * 8, 8)]
+    steps = np.abs(np.diff(blocks))
+    trend = (float(np.mean(steps[-3:]) / np.mean(steps[-6:-3]))
+             if len(steps) >= 6 and np.mean(steps[-6:-3]) > 0 else float("inf"))
     # the window: from the falling reference edge before its first cycle, 64 periods
     ta = rr[s_cycles] - 0.5 * T
     tb = ta + WINDOW * T
@@ -518,6 +549,7 @@ def analyse(c, wave_path, s_cycles, test):
     cp2 = len(redlib.pulses(t, w["up2"], V / 2, ta, tb, 5e-12)) + \
         len(redlib.pulses(t, w["dn2"], V / 2, ta, tb, 5e-12))
     return dict(e=e, spe=float(np.mean(win)), drift_settle=drift_settle, drift_win=drift_win,
+                trend=trend, tail=bool(locked and trend < 1.0),
                 wave_drift_settle=wave_drift_settle, wave_drift_win=wave_drift_win,
                 settled=settled, locked=locked, amp=amp, vmean=vmean, reset=float(np.mean(ov)) if ov else 0.0,
                 n_up=len(pu), cp2=cp2, s_cycles=s_cycles)
@@ -634,6 +666,7 @@ def one_seed(seed, c, base, netlist0, v0, kvco):
     r["amp_os"] = float(np.max(np.abs(os_)))
     r["amp_os_lock"] = float(np.interp(v0, vs, os_))
     r["leak"] = f["leak_aux"] + f["leak_pre"]
+    r["iu_b"], r["id_b"] = f["iu_bias"], f["id_bias"]     # at v0, the transistor bias cell
     # predicted lock: net charge per cycle at e = 0 with vctrl held at v0
     g = run_retry(lambda tm, hr, gm, st: open_body(c, v0, kvco, 0.0, net, tm, gm, st), c,
                   wd / "open", "open", net, ["q"],
@@ -743,6 +776,7 @@ def main():
                   f"overlap {r['reset'] * 1e12:.1f} ps, match {r['match']:.2f} % "
                   f"(lock {r['match_lock']:.2f} %), amp offset {r['amp_os'] * 1e3:.2f} mV "
                   f"(lock {r['amp_os_lock'] * 1e3:+.2f}), leak {r['leak'] * 1e9:.2f} nA, "
+                  f"with the bias cell up {r['iu_b'] * 1e6:.2f} / down {r['id_b'] * 1e6:.2f} uA, "
                   f"cp2 pulses {r['cp2']}, hold {r['i_hold'] * 1e9:+.2f} nA", flush=True)
     srch = sum(v for k, v in CPU.items() if k.startswith("search/"))
     print(f"# CPU: oscillator search {srch:.0f} s in "
@@ -767,15 +801,23 @@ def main():
     unsettled = [r["seed"] for r in [nom] + seeds if not r["settled"]]
     for r in [nom] + seeds:
         if not r["settled"]:
-            print(f"# seed {r['seed']} did not settle in {S_MAX} cycles"
-                  f"{'' if r['locked'] else ' (not locked)'}: counted in unsettled_seeds, its "
-                  "window's mean error is in the figures", flush=True)
+            kind = (f"in a tail (its 8-cycle steps shrink to {r['trend']:.2f} of theirs 24 "
+                    "cycles before)" if r["tail"] else
+                    f"drifting (its 8-cycle steps at {r['trend']:.2f} of theirs 24 cycles "
+                    "before)" if r["locked"] else "not locked")
+            print(f"# seed {r['seed']} did not settle in {S_MAX} cycles, {kind}: counted in "
+                  "unsettled_seeds, its window's mean error is in the figures", flush=True)
         if not r["draws_ok"]:
             fails.append(f"seed {r['seed']}: ngspice's delvtrand differs from the draws")
         if r["n_up"] < WINDOW - 1:
             fails.append(f"seed {r['seed']}: {r['n_up']} UP pulses in the window")
         if r["cp2"]:
             fails.append(f"seed {r['seed']}: second pump active in the window")
+        for k, k0, w in (("iu_b", "iu0", "up"), ("id_b", "id0", "down")):
+            if r[k] < BIAS_ICP_MIN * r[k0]:
+                fails.append(f"seed {r['seed']}: {w} current with the bias cell "
+                             f"{r[k] * 1e6:.2f} uA, below {BIAS_ICP_MIN} of its "
+                             f"{r[k0] * 1e6:.2f} uA from ideal sources")
     if np.std(spes) <= 0:
         fails.append("every seed gives the same error: the offsets do not reach the circuit")
     print_shares(worst)
@@ -796,7 +838,15 @@ def main():
     kspice.figure("match_lock_worst_pct", max(r["match_lock"] for r in seeds))
     kspice.figure("amp_offset_worst_mv", max(r["amp_os"] for r in seeds) * 1e3)
     kspice.figure("leak_worst_na", max(abs(r["leak"]) for r in seeds) * 1e9)
+    kspice.figure("icp_bias_nominal_ua", 0.5 * (nom["iu_b"] + nom["id_b"]) * 1e6)
+    kspice.figure("icp_bias_ratio_worst_pct", 100 * max(
+        abs(r[k] / r[k0] - 1) for r in seeds for k, k0 in (("iu_b", "iu0"), ("id_b", "id0"))))
+    kspice.figure("icp_bias_min_ua", min(min(r["iu_b"], r["id_b"]) for r in seeds) * 1e6)
+    kspice.figure("match_bias_lock_worst_pct", max(200 * abs(r["iu_b"] - r["id_b"])
+                                                   / (r["iu_b"] + r["id_b"]) for r in seeds))
     kspice.figure("unsettled_seeds", len(unsettled), "{:d}")
+    kspice.figure("drifting_seeds", sum(1 for r in [nom] + seeds
+                                        if not r["settled"] and not r["tail"]), "{:d}")
     kspice.figure("failures", len(fails), "{:d}")
     # an unsettled seed or a failed check is a figure of the circuit (rows pump_settled and
     # pump_checks); the bench exits non-zero only when a simulation or a measure fails

@@ -3,7 +3,11 @@
 * on an ideal source swept 0.20 to 0.50 V in 50 mV steps: the up current with up held, the down
 * current with dn held, dump - vc with both idle (the amplifier's offset). First, at the
 * operating point, the idle cp_aux and the disabled preset, each on its own ideal source at v0:
-* their static leaks. The script reads every figure; a missing one fails the bench.
+* their static leaks. Then, with vc at v0, a second copy of cp_main and cp_amp biased by the
+* transistor bias cell (bias_en = 1, its third output into a second disabled preset), as in the
+* loop, on its own ideal source: the up current with up held and the down current with dn held
+* (two operating points; the copies carry the same seed's draws, the bias cell its own).
+* The script reads every figure; a missing one fails the bench.
 * The script replaces each name in double angle brackets:
 *   vdd                    VDD of the corner as a number (the sources the sweeps alter and
 *                          the trim sources)
@@ -46,6 +50,20 @@ Vmp vsp vcp 0
 * the disabled preset: pre_en = 0, pre_sel = 8 (pre_sel3 on vdd), pre_step = 0, ref at 0
 Xpre vcp 0 vdd 0 0 0 0 0 ibp vdd 0 preset
 Cw_dump dump 0 {0.15f*cspread}
+* the copy biased by the transistor bias cell, vc at v0 (up held first)
+Vbe bias_en 0 <<vdd>>
+Xbias bias_en ibmb ibab ibpb vdd 0 bias
+Vcb vsb 0 <<v0>>
+Vmb vsb vcb 0
+Vupx upx 0 <<vdd>>
+Vupbx upbx 0 0
+Vdnx dnx 0 0
+Vdnbx dnbx 0 <<vdd>>
+Xcpb upx upbx dnx dnbx trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 ibmb vcb dumpb vbpcb vbncb vdd 0 cp_main
+Xampb vcb dumpb ibab vdd 0 cp_amp
+Vcpb vspb 0 <<v0>>
+Xpreb vspb 0 vdd 0 0 0 0 0 ibpb vdd 0 preset
+Cw_dumpb dumpb 0 {0.15f*cspread}
 .option rshunt=1e10
 .control
 op
@@ -53,6 +71,15 @@ let ia = i(Vma)
 let ip = i(Vmp)
 echo "@@ leak_aux $&ia"
 echo "@@ leak_pre $&ip"
+let iub = -i(Vmb)
+echo "@@ iu_bias $&iub"
+alter Vupx dc = 0
+alter Vupbx dc = <<vdd>>
+alter Vdnx dc = <<vdd>>
+alter Vdnbx dc = 0
+op
+let idb = i(Vmb)
+echo "@@ id_bias $&idb"
 dc Vc <<v_lo>> <<v_hi>> <<v_step>>
 let iu = -i(Vm)
 <<print_iu>>

@@ -226,8 +226,41 @@ def write_spiceinit(wd):
     os.replace(tmp, f)
 
 
+_BUSY = set()
+_BUSY_LOCK = __import__("threading").Lock()
+
+
+class deck_files:
+    """The files of one run, WD/NAME.*, held for the run's length: a second run of this process
+    that would write the same files while the first is live fails at once (one run folder a
+    worker, design review RV-22: no bench writes one file from two threads). Two runs with
+    different names in one folder are allowed (tests/spiceinit_race.py does that on purpose)."""
+
+    def __init__(self, wd, name):
+        self.key = (str(pathlib.Path(wd).resolve()), name)
+
+    def __enter__(self):
+        with _BUSY_LOCK:
+            if self.key in _BUSY:
+                raise BenchError(f"two runs at once write {self.key[0]}/{self.key[1]}.*: "
+                                 "one run folder a worker (design review RV-22)")
+            _BUSY.add(self.key)
+        return self
+
+    def __exit__(self, *exc):
+        with _BUSY_LOCK:
+            _BUSY.discard(self.key)
+        return False
+
+
 def run(body, c, wd, name="deck", cells=None, behav=(), parents=PARENTS,
         expect=(), on_start=None):
+    """The run of _run below, with its files held against a second live run (deck_files)."""
+    with deck_files(wd, name):
+        return _run(body, c, wd, name, cells, behav, parents, expect, on_start)
+
+
+def _run(body, c, wd, name, cells, behav, parents, expect, on_start):
     """Write WD/NAME.sp and run it; return {figure: float}. on_start, if given, is called with
     the ngspice process once it has started (a bench that runs two decks at once can stop the
     other's when one run has already decided the outcome).

@@ -44,6 +44,11 @@ def run_deck(body, c, wd, name, netlist, cpu, parents=(), expect=(), tolerate=No
     recovers from a singular matrix on its own; the sweep's measures must still all exist).
     `op_singular`: the singular-matrix warnings of an operating point that the stepping then
     found are not errors (op_recovered); every expected measure must still exist."""
+    with kspice.deck_files(wd, name):
+        return _run_deck(body, c, wd, name, netlist, cpu, parents, expect, tolerate, op_singular)
+
+
+def _run_deck(body, c, wd, name, netlist, cpu, parents, expect, tolerate, op_singular):
     wd = pathlib.Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
     kspice.write_spiceinit(wd)
