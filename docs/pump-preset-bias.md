@@ -1,7 +1,7 @@
 # Pumps, amplifier, filter, preset and bias: datasheet
 
 The analog support of the Kavlin-Core loop (architecture, sections 2 to 4; design review DR-1,
-DR-4, DR-6, DR-7, DR-8): `cp_main` (51 transistors), `cp_amp` (15), `cp_aux` (8), `lpf` (none),
+DR-4, DR-6, DR-7, DR-8): `cp_main` (51 transistors), `cp_amp` (15), `cp_aux` (10), `lpf` (none),
 `preset` (79) and `bias` (82). Ports are those of the project's port list (title "Kavlin-Core
 blocks: ports and conventions"); no port was changed.
 
@@ -39,7 +39,12 @@ g), PMOS common-source output against a 100 uA sink, Miller 0.2 pF with 2 kOhm. 
 ## cp_aux
 
 One source (5 fins on vbpc) and one sink (5 fins on vbnc), each through two stacked rvt
-switches (24 and 16 fins). 1 GOhm bleeds hold the source's and sink's drains off the rails while
+switches (24 and 16 fins) with a one-fin clamp on the stack's middle node while idle (a T switch:
+up2 = 0 ties the up middle node to vss, dn2 = 0 ties the down middle node to vdd), so the device on
+vctrl has its gate reverse-biased while idle: idle leak 0.0348 / 0.2155 / 0.0471 nA at tt / ss /
+ff against 0.110 / 7.24 / 0.123 for the first cut's floating stacks (`signoff sim
+signoff/kavlin.toml pump_unit --corner C` on 2026-12-25; note on the second pump's idle leak).
+1 GOhm bleeds hold the source's and sink's drains and the up middle node off the rails while
 idle (a model convergence matter; none reaches vctrl).
 
 ## lpf
@@ -94,7 +99,7 @@ as before that fix.
 | pump_unit.match_max_pct | 1.49 | 2.93 | 0.73 | % | 0.20 to 0.45 V, codes 60/160/255 |
 | pump_unit.match_050_pct | 1.07 | 4.19 | 0.79 | % | at 0.50 V |
 | pump_unit.aux_ratio | 0.981 | 0.965 | 0.982 | | cp_aux / cp_main (worse of up and down) |
-| pump_unit.leak_na | 0.110 | 7.24 | 0.123 | nA | cp_aux idle |
+| pump_unit.leak_na | 0.0348 | 0.2155 | 0.0471 | nA | cp_aux idle; the T switch, `signoff sim` on 2026-12-25 (first cut 0.110 / 7.24 / 0.123) |
 | pump_unit.amp_offset_mv | 3.89 | 8.61 | 1.17 | mV | systematic, 0.20 to 0.50 V, idle |
 | pump_unit.amp_offset_pulse_mv | 44.3 | 60.8 | 45.4 | mV | while dump absorbs a full Icp (code 255) |
 | pump_unit.dac_lin_pct | 7.06 | 15.3 | 5.89 | % | Icp/code at 60 and 255 against 160 |
@@ -182,5 +187,6 @@ over the 13 to 18 ps overlap (at tt, seed 1: -8.3 % of Iup over 13.0 ps is +1.1 
 - preset at ss: the buffer's offset at the ends of its range puts pre_sel 1 at 0.195 V, below the
   window, and a tap change settles in 68 cycles (first cut; not rerun with the stacked series
   devices). The leak with pre_en = 0: see "Disabled preset: stacked series devices".
-- cp_aux idle leak at ss (7.2 nA): the stacked rvt switches at 125 C; an sram switch on vctrl
-  gave 3.6 nA but cut cp_aux's current to 0.90 of Icp.
+- cp_aux idle leak at ss: the first cut's stacked rvt switches leaked 7.2 nA at 125 C (an sram
+  switch on vctrl gave 3.6 nA but cut cp_aux's current to 0.90 of Icp); the T switch, merged,
+  leaks 0.22 nA (note on the second pump's idle leak).

@@ -1,11 +1,9 @@
 # cp_aux: idle leak into vctrl (row second_pump_leak)
 
-**Status: not merged.** The kept cell below (attempt 4) is the patch
-docs/notes/alternatives/cp_aux-t-switch.patch; spice/cp_aux.sp is still the first cut. Its time
-step at ff moves between 14 s and a stop with small changes (below), and the whole loop at ff
-(design review RV-5: it already needs chgtol = 1e-16), the planted faults on red_range at ff and
-the pump bench have not been run with it. It goes in after those runs. The figures below were
-measured on the patch's branch.
+**Status: merged (attempt 4, the T switch), in the commit after 86cc8aa.** Before that it was
+the patch docs/notes/alternatives/cp_aux-t-switch.patch beside this note, which leaves with the
+merge. What was run with the merged cell before the merge is listed in the section "Runs with the
+merged cell" at the end; the sign-off run that follows the merge gives every corner.
 
 **What failed.** The first cut's second pump leaked 7.24 nA into vctrl while idle at ss (125 C),
 against the architecture's "idle leak < 1 nA" (section 2, cp_aux): `python3 benches/pump_unit.py
@@ -93,13 +91,44 @@ Side trials (ss unless said, `python3 benches/pump_unit.py`, not kept):
   the sink's and the source's drains instead of the rails: 517 s at ff; either clamp alone:
   14 to 16 s at ff.
 
-## What stays open
+## The ff time step, before and after the merge
 
-- The ff time step. In the pump bench at ff the kept cell costs 114 s of CPU (attempt 3: 94 to
-  106 s) against 18 s for the first cut. The extra steps are in two held segments (code 160 at 0.45 V with up held, code 255
-  at 0.45 V with dn held): about 3100 to 3200 time points each where the first cut takes 234 (attempt 3 before the commit). Nothing moves there
-  by more than femtoamperes. Small changes move the cost between 14 s and a stop, and the step
-  bench's operating point at ff between converging and failing. The pump, loop, acquire and
-  en_hold benches were not run with this cell at any corner, nor red_range and red_step at ss,
-  nor red_range at ff with attempt 4.
-- The pump bench's dc run (30 seeds) was not rerun; its leak_worst_na is the first cut's.
+- Before the merge, in pump_unit at ff the kept cell cost 114 s of CPU (attempt 3: 94 to 106 s)
+  against 18 s for the first cut.
+  - The extra steps are in two held segments: code 160 at 0.45 V with up held, and code 255 at
+    0.45 V with dn held.
+  - Each segment takes about 3100 to 3200 time points, where the first cut takes 234 (attempt 3
+    before the commit).
+  - Nothing moves there by more than femtoamperes.
+  - Small changes moved the cost between 14 s and a stop, and moved the step bench's operating
+    point at ff between converging and failing.
+- After the merge, pump_unit at ff (`signoff sim`, 2026-12-25, beside the loop bench at ff)
+  took 181.8 s of analysis, within its 20-minute limit, with no stop.
+  - The pump bench at ff (31 runs) ran with no retried run.
+  - red_step, red_range, en_hold and red_handback at ff ran through.
+  - The whole loop at ff runs in the sign-off run after the merge (CI).
+  - The cell itself is not made less sensitive: the cost of the held segments is what attempt
+    4 had. Why the clamped middle nodes cost the step there is not found.
+
+## Runs with the merged cell
+
+Run from the working tree of 86cc8aa with this cell in spice/cp_aux.sp, one bench at one corner,
+on 2026-12-25:
+- `signoff sim signoff/kavlin.toml pump_unit --corner C`: leak_na 0.0348 / 0.2155 / 0.0471 at
+  tt / ss / ff; aux_ratio 0.98169 at ff; pump_match 1.489 / 2.931 / 0.728 % (as before).
+- `python3 benches/red_step.py --corner ff`: slips_red_on 0, slips_red_off 1, cp2_pulses_locked 0,
+  err_peak_pi 2.779, final_err_ps 24.4, k_transitions_on 2, failures 0; CPU 356.5 s.
+- `python3 benches/red_range.py --corner ff`: slips 0, failures 0; CPU 119.4 s.
+- The planted faults at ff, each patch applied to a copy of that tree, with
+  `python3 benches/red_range.py --corner ff`:
+  - up2 and dn2 swapped: slips 4, failures 1 (caught by range_extension_slips);
+  - up2 held high: slips 20, red_off_cp2 1, failures 3 (caught by range_extension_checks).
+- `signoff sim signoff/kavlin.toml en_hold --corner ff`: open_loop_hold 2.59e-05 mV, met.
+- `python3 benches/red_handback.py --corner ff`: handback_slips 1 (lead 40 ps on the minus
+  side), handback_k_missed 0, as with the first cut (the hand-back re-entry, design review RV-18,
+  which the build on the hand-back takes up).
+- `KAVLIN_PUMP_JOBS=4 python3 benches/pump.py --corner ff` (with the pump bench's start fix of
+  86cc8aa, note on the pump bench's open runs at power-up): unsettled_seeds 0, failures 0,
+  spe_worst_ps 2.214 (seed 11), ref_spur_dbc -97.2, leak_worst_na 0.4025, no retried run;
+  83.1 CPU minutes (101.3 in the clean-clone run of 48bee48 with the first cut and without the
+  start fix).
