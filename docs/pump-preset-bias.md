@@ -132,27 +132,34 @@ in the bench's header.
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | oscillator search: band, v0 (V), Kvco (GHz/V) | 11, 0.3617, 8.053 | 15, 0.3933, 5.554 | 5, 0.3544, 9.161 | |
-| spe_worst_ps (seed) | 4.665 (11) | 4.218 (24) | 35.27 (28) | <= 10 |
-| spe_nominal_ps | -0.308 | -0.292 | -0.473 | below 1 (RV-4) |
-| spe_spread_ps (sigma over the seeds) | 1.516 | 1.718 | 7.875 | |
-| ref_spur_dbc (worst) | -94.2 | -82.17 | -72.72 | <= -35 |
-| spur_nominal_dbc | -99.55 | -85.3 | -82.01 | |
+| spe_worst_ps (seed) | 2.246 (11) | 3.824 (24) | 2.214 (11) | <= 10 |
+| spe_nominal_ps | -0.3757 | +0.2955 | -0.5315 | below 1 (RV-4) |
+| spe_spread_ps (sigma over the seeds) | 1.024 | 1.654 | 0.8455 | |
+| ref_spur_dbc (worst) | -97.02 | -95.53 | -97.2 | <= -35 |
+| spur_nominal_dbc | -97.38 | -107.6 | -97.73 | |
 | match_worst_pct, 0.20 to 0.45 V | 14.09 | 18.06 | 19.12 | 5 (DR-8, at 2.2 sigma) |
 | match_lock_worst_pct, at v0 | 12.88 | 14.34 | 18.48 | |
 | amp_offset_worst_mv | 37.71 | 44.53 | 35.79 | 12 (DR-8, at 2.2 sigma) |
-| leak_worst_na (static, cp_aux + preset) | 0.533 | 9.307 | 0.408 | |
-| unsettled_seeds (of 31 runs) | 3 | 0 | 7 | 0 (own row pump_settled) |
+| leak_worst_na (static, cp_aux + preset) | 0.4659 | 0.7707 | 0.4025 | |
+| icp_bias_nominal_ua (with the transistor bias cell, at v0) | 40.16 | 38.14 | 41.28 | |
+| icp_bias_ratio_worst_pct (against the seed's ideal-source current) | 7.238 | 11.27 | 11.5 | check: at least half |
+| icp_bias_min_ua | 22.73 | 27.26 | 19.08 | |
+| unsettled_seeds (of 31 runs) | 0 | 0 | 0 | 0 (own row pump_settled) |
+| drifting_seeds | 0 | 0 | 0 | |
 | failures (the bench's own checks) | 0 | 0 | 0 | 0 (own row pump_checks) |
-| CPU, minutes | 70.0 | 56.2 | 90.0 | 10 asked |
+| CPU, minutes | 63.8 | 54.8 | 69.9 | 10 asked |
 
-All from the sign-off run of `.ci/run` on a clean clone of 5474406 (the bench is in the sign-off
-since this build: design review RV-20). The settling test is the run's own (note on the settling
-test's precision), with room for 96 settling cycles. At tt, seeds 11, 25 and 28 end the 96 cycles
-with a window drift of 0.12 to 0.58 ps (a slow tail); at ff, seeds 28, 29 and 25 drift through
-the window (-35.3, -24.2 and +10.2 ps) and four more do not settle: cp_main's down current under
-mismatch at ff (design review RV-23), the repair of the build on the loop under mismatch. The
-oscillator search of this bench still runs at 5 ps under gear at every corner, so at ff it picks
-band 5 where the loop bench, at 2.5 ps since this build, picks band 4.
+All from the sign-off run of `.ci/run` on a clean clone of 31221db (2026-12-25), with the bias of
+design review RV-27's second attempt and cp_aux's T switch. The settling test is the run's own
+(note on the settling test's precision), with room for 96 settling cycles: all 93 runs (31 at
+each corner) passed it at its first placement, 16 cycles. In the clean-clone run of 5474406, with the first-cut bias, the worst was 4.665 / 4.218 /
+35.27 ps with 3 / 0 / 7 runs unsettled (cp_main's down current under mismatch at ff, design
+review RV-23, which was the bias cell's collapse, RV-27). In that of 48bee48, three runs at ff
+started 88 to 201 ps off their lock point and stayed unsettled, a fault of the bench (note on
+the pump bench's open runs at power-up). The oscillator search of this bench still runs at 5 ps
+under gear at every corner, so at ff it picks band 5 where the loop bench, at 2.5 ps, picks
+band 4. The small numbers of unsettled runs at tt in the earlier runs were slow tails; the bench
+now names an unsettled run a tail or a drift (drifting_seeds), and counts both as unsettled.
 
 The simulated match and offset replace the gm/I estimates of the first build (RV-7): 14.1 % and
 37.7 mV worst of 30 at tt against 5 % and 12 mV. Both are far outside DR-8's budget; at tt and

@@ -47,7 +47,8 @@ they stand.
 
 ## Review of the third build (RV-15 to RV-23)
 
-Runs named here: "CI" is the sign-off run of `.ci/run` on a clean clone named in the README;
+Runs named here: "CI" is the sign-off run of `.ci/run` on a clean clone named in the README
+("CI of 31221db": 2026-12-25, from 05:58, SIGNOFF OPEN in 77 minutes);
 "pump by hand" is `python3 benches/pump.py --corner tt` on commit 5240f96 (three ngspice
 processes). The findings that later builds take up say which.
 
@@ -59,9 +60,9 @@ processes). The findings that later builds take up say which.
 | RV-18 the hand-back race is still in red | unchanged (handback_slips 1 at every corner) | red_handback with 1 ps steps round the failing lead | the build on the hand-back and the sequencer's limits |
 | RV-19 the disabled preset switches its capacitor | A's and B's clocks gated by pre_en (NAND / NOR): disabled, both gates open and nothing switches | the pump bench's nominal spur, leak and time points a cycle before and after, at every corner (note on the quiet disabled preset) | nominal spur -99.5 / -85.3 / -82.0 → -97.0 / -97.8 / -97.7 dBc, settling 48 / 64 / 16 → 32 / 48 / 16 cycles, points a cycle down 3 to 5 %; preset leak_na 4.37 / 3.15 / 6.66 → 0.62 / 0.82 / 0.65 nA at tt / ss / ff (scratch runs on 2026-12-24, not yet a CI run) |
 | RV-20 two binding rows signed off nowhere | the pump bench is a bench of the sign-off at every corner (second in its list, two ngspice processes, each seed in its own folders); its settling test is the run's own, measured reference-to-divider in double precision (note on the settling test's precision), with room for 96 cycles in one run; an unsettled seed or a failed check is a figure (own rows pump_settled, pump_checks), so every seed's figures are printed | rows static_phase_error and reference_spur at tt, ss and ff in `signoff run`; pump_settled, pump_checks | CI of 5474406: static_phase_error 4.665 / 4.218 / 35.27 ps and reference_spur -94.2 / -82.2 / -72.7 dBc at tt / ss / ff; pump_settled 3 / 0 / 7 runs unsettled, pump_checks 0 / 0 / 0; pump bench 70.0 / 56.2 / 90.0 CPU min, the whole run 73 minutes of wall time on 8 cores: met (the rows themselves stay open at ff, RV-23) |
-| RV-21 better cells kept aside as patches | unchanged (preset buffer and cp_aux's T switch stay patches) | preset_settling, preset_tap_low, second_pump_leak, trim_accuracy with the merged cells | the builds on the loop under mismatch (cp_aux) and on the trim (preset) |
-| RV-22 two runs share a folder's `.spiceinit` | the runner writes `.spiceinit` once by an atomic rename and never rewrites it; the jitter bench's two impulse-sensitivity runs and its transient-noise check's two runs, and the model bench's preset, pump and reset-pulse runs, each in a folder of its own | `tests/spiceinit_race.py` (in `make test`): 300 pairs of runs in one folder from two threads | the runner as it was: 27 and then 13 of 600 runs failed; repaired: 0 of 600 (note on the race); jitter at tt rj_ps 1.568 and model at tt failures 0 after the change (commit 1f5404f) |
-| RV-23 at ff the loop loses its down current under mismatch | unchanged | the pump bench at ff, now in the sign-off | CI of 5474406: at ff 35.27 ps worst (seed 28), seeds 29 and 25 at -24.2 and +10.2 ps, 7 of 31 runs unsettled: as the review found; the repair is the build on the loop under mismatch CI of 48bee48, with the bias of RV-27's second attempt: 2.215 ps worst at ff (2.241 / 4.146 at tt / ss), met; 3 runs at ff still unsettled (pending pump_settled). |
+| RV-21 better cells kept aside as patches | cp_aux's T switch merged: the idle stacks' middle nodes clamped to the far rail (note on the second pump's idle leak); the preset's three-stage buffer stays a patch | second_pump_leak at every corner from the merged cp_aux; the loop, the pump bench, red_step, red_range and its two planted faults at ff with it; preset_settling, preset_tap_low and trim_accuracy with the merged buffer | cp_aux: CI of 31221db: second_pump_leak 0.0348 / 0.2155 / 0.0471 nA at tt / ss / ff, met (first cut 0.110 / 7.24 / 0.123); the loop at ff locked, step 4.49 %; the pump bench 0 of 31 unsettled at every corner; the five planted faults caught (both red faults at ff too); pump_unit at ff 2.45 CPU minutes (0.41 with the first cut): the held segments' cost of the note stays, without a stop. The preset's buffer: the build on the trim |
+| RV-22 two runs share a folder's `.spiceinit` | the runner writes `.spiceinit` once by an atomic rename and never rewrites it; the jitter bench's two impulse-sensitivity runs and its transient-noise check's two runs, and the model bench's preset, pump and reset-pulse runs, each in a folder of its own; the runner fails a run at once when another live run of the bench writes the same files (`kspice.deck_files`, in every run of the sign-off) | `tests/spiceinit_race.py` (in `make test`): 300 pairs of runs in one folder from two threads; `make jitter-pairs` (`tests/jitter_isf_pairs.py`): the jitter bench's two-thread part twenty times at tt | the runner as it was: 27 and then 13 of 600 runs failed; repaired: 0 of 600 (note on the race); jitter at tt rj_ps 1.568 and model at tt failures 0 after the change (commit 1f5404f) |
+| RV-23 at ff the loop loses its down current under mismatch | unchanged | the pump bench at ff, now in the sign-off | CI of 5474406: at ff 35.27 ps worst (seed 28), seeds 29 and 25 at -24.2 and +10.2 ps, 7 of 31 runs unsettled: as the review found; the repair is the build on the loop under mismatch CI of 48bee48, with the bias of RV-27's second attempt: 2.215 ps worst at ff (2.241 / 4.146 at tt / ss), met; 3 runs at ff still unsettled (pending pump_settled); they had started 88 to 201 ps off their lock point because the bench took three completed open runs for failures and measured the power-up retries before the bias had started (note on the pump bench's open runs at power-up). CI of 31221db, the bench repaired and cp_aux's T switch merged: 2.246 / 3.824 / 2.214 ps worst at tt / ss / ff, all 31 runs settled at every corner; the dc run's up and down currents with the transistor bias cell within 7.2 / 11.3 / 11.5 % of the same seed's from ideal sources (check: at least half). Met |
 
 ## Review of the fourth build (RV-24 to RV-27)
 
@@ -71,8 +72,8 @@ Runs named here: "CI of 81aaeb0" is `.ci/run` on a clean clone of 81aaeb0 (2026-
 
 | finding | what the design does now | test or run that covers it | result, or the build that will |
 |---|---|---|---|
-| RV-24 CI's time is set by single runs that grow with the rows | the loop bench's step in a run of its own beside the locked run (note on the loop bench's split); the pump bench's six processes a corner at nice 19 fill the cores the loop benches leave; `.ci/run` prints each bench's CPU and the run's wall time | `.ci/run`'s CPU list and wall-time line | CI of 81aaeb0: 110 minutes, 620.6 CPU minutes without pump/ff, which reached its 100-minute time-out; loop/ff 146.9 CPU minutes, its step run alone about 85, against RV-24's 40 for a single run: open (pending review_rv24, cpu_budget) |
+| RV-24 CI's time is set by single runs that grow with the rows | the loop bench's step in a run of its own beside the locked run (note on the loop bench's split); the pump bench's six processes a corner at nice 19 fill the cores the loop benches leave; `.ci/run` prints each bench's CPU and the run's wall time | `.ci/run`'s CPU list and wall-time line | CI of 81aaeb0: 110 minutes, 620.6 CPU minutes without pump/ff, which reached its 100-minute time-out; loop/ff 146.9 CPU minutes, its step run alone about 85, against RV-24's 40 for a single run: open (pending review_rv24, cpu_budget). CI of 31221db (pump bench repaired, note on the pump bench's open runs at power-up): 77 minutes on 8 cores, within the developers' guide's 90; 573.3 CPU minutes; the loop's step run at ff 3547 s of analysis, still over 40 minutes: open |
 | RV-25 the jitter estimate's ring sits at the thermal limit | unchanged | a time-domain check of the bias-point weighting | not built: pending (review_rv25) |
-| RV-26 the step and the offset are taken in the zero's tail | the step run is released at the lock point and takes its 16-cycle baseline from a settled loop before the step | step_base_drift_ps (within 0.5 ps) and model_match from it | CI of 81aaeb0: step_base_drift_ps 0.156 / -0.250 / -0.046 ps, model_match 10.04 / 10.54 / 4.644 % at tt / ss / ff; the locked window's offset still drifts 4.22 / 13.05 / 3.60 ps: open for the offset (pending review_rv26) |
-| RV-27 the bias reference collapses under mismatch | ln 64 core of unit instances in weak inversion, rvt mirror groups degenerated by 26 kOhm, 50 fF decoupling (note on the bias under mismatch, second attempt); the preset's output stage widened for the top tap the new bias moved (note on the preset's top tap under the skew) | bias_mc in the sign-off at every corner (rows bias_spread, bias_checks); static_phase_error and pump_settled at every corner | by hand on 2026-12-25: outputs within 8.98 / 6.31 / 11.67 % of nominal over the 30 seeds at tt / ss / ff, failures 0, start within 8.3 periods; the pump bench at ss all 31 runs settled, 4.147 ps worst; at ff seeds 11, 25, 28 settled at -2.22, -1.08, +0.89 ps (the old cell by hand: -5.2, -74.9, -38.2 ps, unsettled; note on the bias under mismatch); CI of 48bee48: see the README |
+| RV-26 the step and the offset are taken in the zero's tail | the step run is released at the lock point and takes its 16-cycle baseline from a settled loop before the step | step_base_drift_ps (within 0.5 ps) and model_match from it | CI of 81aaeb0: step_base_drift_ps 0.156 / -0.250 / -0.046 ps, model_match 10.04 / 10.54 / 4.644 % at tt / ss / ff; the locked window's offset still drifts 4.22 / 13.05 / 3.60 ps: open for the offset (pending review_rv26). CI of 31221db: step_base_drift_ps 0.162 / -0.290 / 0.090 ps, model_match 9.786 / 10.50 / 4.49 %, offset drift 4.56 / 12.88 / 3.97 ps |
+| RV-27 the bias reference collapses under mismatch | ln 64 core of unit instances in weak inversion, rvt mirror groups degenerated by 26 kOhm, 50 fF decoupling (note on the bias under mismatch, second attempt); the preset's output stage widened for the top tap the new bias moved (note on the preset's top tap under the skew) | bias_mc in the sign-off at every corner (rows bias_spread, bias_checks); static_phase_error and pump_settled at every corner | by hand on 2026-12-25: outputs within 8.98 / 6.31 / 11.67 % of nominal over the 30 seeds at tt / ss / ff, failures 0, start within 8.3 periods; the pump bench at ss all 31 runs settled, 4.147 ps worst; at ff seeds 11, 25, 28 settled at -2.22, -1.08, +0.89 ps (the old cell by hand: -5.2, -74.9, -38.2 ps, unsettled; note on the bias under mismatch); CI of 48bee48 and of 31221db: bias_spread 8.98 / 6.314 / 11.67 %, bias_checks 0, start within 7.45 / 5.93 / 8.33 periods from the ramp; static_phase_error 2.246 / 3.824 / 2.214 ps and every pump run settled in that of 31221db. Met |
 
