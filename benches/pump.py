@@ -134,10 +134,11 @@ Figures (each from the 64-cycle window of the loop run):
                   lock (own row pump_settled, at most 0). Catches a drifting or unlocked loop,
                   and a loop still in its tail after 96 cycles (its window's mean is not yet
                   its static error).
-  drifting_seeds  those of them that are not in a tail: locked runs whose steps between
-                  successive 8-cycle means over the last 24 cycles are not smaller than over
-                  the 24 before, and runs that did not lock (the log names each unsettled
-                  run's kind). A tail is told from a drift here; both stay unsettled.
+  drifting_seeds  those of them that are not in a tail: locked runs whose last three steps
+                  between successive 8-cycle means of the run are on average not smaller than
+                  the three before them (24 cycles earlier), and runs that did not lock (the
+                  log names each unsettled run's kind). A tail is told from a drift here; both
+                  stay unsettled.
   failures        the bench's own checks that failed, listed in the log (own row pump_checks, at
                   most 0): delvtrand not reaching the instances, fewer than 63 UP pulses in a
                   window, the second pump active in a window, every seed the same error, a
@@ -180,8 +181,9 @@ BIAS_ICP_MIN = 0.5           # a check: each seed's up and down currents at v0 w
                              # bias cell at least half of the same seed's from the ideal 5 uA
                              # sources (the down current that vanished at ff under mismatch,
                              # design review RV-23, was the bias's collapse, RV-27). The ratio
-                             # leaves out the DAC's single-instance bits, which alone put Icp
-                             # between 25.5 and 48.1 uA over the seeds at ff
+                             # leaves out the DAC's single-instance bits, which alone put the
+                             # up and down currents between 20.7 and 122.3 uA over the 31 runs
+                             # at ff (this bench's dc deck by hand, 2026-12-25)
 OPEN_FIRST = 2               # open run: en at cycle 1, the charge of cycles 2 and 3
 OPEN_FIRST_PU = 14           # a power-up open run: the charge of cycles 14 and 15, after the
                              # bias has started (bias_mc: 90 % within 8.3 periods at ff, 7.5 at

@@ -23,11 +23,13 @@ SIGMA_VT = 0.010             # V: threshold offset sigma per transistor instance
 def op_recovered(err):
     """ngspice's stderr with the singular-matrix warnings of an operating point that its gmin or
     source stepping then found removed: the warnings that precede the last "stepping completed"
-    note. ngspice prints them in that order when Newton's first try from the start (the .ic)
-    meets a singular matrix and the stepping then converges, and the transient starts from the
-    point found (the pump bench's open runs at ff, seeds 4, 25 and 26 of the clean-clone run of
-    48bee48, whose runs had all completed: note on the pump bench's open runs at power-up).
-    A singular matrix after that note, in the transient, stays an error."""
+    note. ngspice prints them in that order when the operating point's Newton iterations meet a
+    singular matrix and the stepping then converges; the transient starts from the point found.
+    Seen in the pump bench's open runs at ff (seeds 4, 25 and 26 of the clean-clone run of
+    48bee48, whose runs had all completed; in seed 25's open deck a change of the .ic's value by
+    0.2 uV turned the warning on and off, with the same charge to four digits: note on the pump
+    bench's open runs at power-up). A singular matrix after that note, in the transient, stays
+    an error."""
     lines = err.splitlines()
     done = [i for i, x in enumerate(lines) if re.search(r"stepping completed", x)]
     if not done:
