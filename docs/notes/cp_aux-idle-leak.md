@@ -3,7 +3,7 @@
 **Status: merged (attempt 4, the T switch), in the commit after 86cc8aa.** Before that it was
 the patch docs/notes/alternatives/cp_aux-t-switch.patch beside this note, which leaves with the
 merge. What was run with the merged cell before the merge is listed in the section "Runs with the
-merged cell" at the end; the sign-off run that follows the merge gives every corner.
+merged cell" at the end; the clean-clone run of 31221db gives every corner (second_pump_leak 0.0348 / 0.2155 / 0.0471 nA, met).
 
 **What failed.** The first cut's second pump leaked 7.24 nA into vctrl while idle at ss (125 C),
 against the architecture's "idle leak < 1 nA" (section 2, cp_aux): `python3 benches/pump_unit.py
@@ -106,7 +106,10 @@ Side trials (ss unless said, `python3 benches/pump_unit.py`, not kept):
   took 181.8 s of analysis, within its 20-minute limit, with no stop.
   - The pump bench at ff (31 runs) ran with no retried run.
   - red_step, red_range, en_hold and red_handback at ff ran through.
-  - The whole loop at ff runs in the sign-off run after the merge (CI).
+  - In the clean-clone run of 31221db (`.ci/run`, SIGNOFF OPEN) the whole loop at ff locked
+    (offset 3.63 ps, step against the model 4.49 %, 101.6 CPU minutes), pump_unit at ff took
+    2.45 CPU minutes (0.41 with the first cut in the run of 48bee48), and the five planted
+    faults were caught.
   - The cell itself is not made less sensitive: the cost of the held segments is what attempt
     4 had. Why the clamped middle nodes cost the step there is not found.
 

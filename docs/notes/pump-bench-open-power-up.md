@@ -52,4 +52,9 @@ clean-clone run of 48bee48. Each started from its operating point and settled in
 | 25 | -1.08 | -1.09 | 92 | 398 |
 | 26 | +0.54 | +0.53 | 102 | 207 |
 
-The whole bench's figures come from the sign-off run that follows this note's commit.
+The whole bench, in the clean-clone run of 31221db (`.ci/run`, 2026-12-25, SIGNOFF OPEN),
+with cp_aux's T switch merged as well:
+- all 93 runs (31 a corner) started from their operating point and settled in 16 cycles;
+- static_phase_error 2.246 / 3.824 / 2.214 ps at tt / ss / ff;
+- reference_spur -97.0 / -95.5 / -97.2 dBc;
+- 63.8 / 54.8 / 69.9 CPU minutes (90.97 / 71.28 / 101.33 in the run of 48bee48).
