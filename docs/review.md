@@ -61,7 +61,7 @@ processes). The findings that later builds take up say which.
 | RV-19 the disabled preset switches its capacitor | A's and B's clocks gated by pre_en (NAND / NOR): disabled, both gates open and nothing switches | the pump bench's nominal spur, leak and time points a cycle before and after, at every corner (note on the quiet disabled preset) | nominal spur -99.5 / -85.3 / -82.0 → -97.0 / -97.8 / -97.7 dBc, settling 48 / 64 / 16 → 32 / 48 / 16 cycles, points a cycle down 3 to 5 %; preset leak_na 4.37 / 3.15 / 6.66 → 0.62 / 0.82 / 0.65 nA at tt / ss / ff (scratch runs on 2026-12-24). CI of 31221db: nominal spur -97.38 / -107.6 / -97.73 dBc, the preset's leak 0.62 / 0.93 / 0.65 nA (preset bench), the nominal loop run 202 / 179 / 213 accepted time points a cycle, all 31 runs settled in 16 cycles at every corner |
 | RV-20 two binding rows signed off nowhere | the pump bench is a bench of the sign-off at every corner (second in its list, two ngspice processes, each seed in its own folders); its settling test is the run's own, measured reference-to-divider in double precision (note on the settling test's precision), with room for 96 cycles in one run; an unsettled seed or a failed check is a figure (own rows pump_settled, pump_checks), so every seed's figures are printed | rows static_phase_error and reference_spur at tt, ss and ff in `signoff run`; pump_settled, pump_checks | CI of 5474406: static_phase_error 4.665 / 4.218 / 35.27 ps and reference_spur -94.2 / -82.2 / -72.7 dBc at tt / ss / ff; pump_settled 3 / 0 / 7 runs unsettled, pump_checks 0 / 0 / 0; pump bench 70.0 / 56.2 / 90.0 CPU min, the whole run 73 minutes of wall time on 8 cores: met (the rows themselves stay open at ff, RV-23) |
 | RV-21 better cells kept aside as patches | cp_aux's T switch merged: the idle stacks' middle nodes clamped to the far rail (note on the second pump's idle leak); the preset's three-stage buffer stays a patch | second_pump_leak at every corner from the merged cp_aux; the loop, the pump bench, red_step, red_range and its two planted faults at ff with it; preset_settling, preset_tap_low and trim_accuracy with the merged buffer | cp_aux: CI of 31221db: second_pump_leak 0.0348 / 0.2155 / 0.0471 nA at tt / ss / ff, met (first cut 0.110 / 7.24 / 0.123); the loop at ff locked, step 4.49 %; the pump bench 0 of 31 unsettled at every corner; the five planted faults caught (both red faults at ff too); pump_unit at ff 2.45 CPU minutes (0.41 with the first cut): the held segments' cost of the note stays, without a stop. The preset's buffer: the build on the trim |
-| RV-22 two runs share a folder's `.spiceinit` | the runner writes `.spiceinit` once by an atomic rename and never rewrites it; the jitter bench's two impulse-sensitivity runs and its transient-noise check's two runs, and the model bench's preset, pump and reset-pulse runs, each in a folder of its own; the runner fails a run at once when another live run of the bench writes the same files (`kspice.deck_files`, in every run of the sign-off) | `tests/spiceinit_race.py` (in `make test`): 300 pairs of runs in one folder from two threads; `make jitter-pairs` (`tests/jitter_isf_pairs.py`): the jitter bench's two-thread part twenty times at tt | the runner as it was: 27 and then 13 of 600 runs failed; repaired: 0 of 600 (note on the race); jitter at tt rj_ps 1.568 and model at tt failures 0 after the change (commit 1f5404f) |
+| RV-22 two runs share a folder's `.spiceinit` | the runner writes `.spiceinit` once by an atomic rename and never rewrites it; the jitter bench's two impulse-sensitivity runs and its transient-noise check's two runs, and the model bench's preset, pump and reset-pulse runs, each in a folder of its own; the runner fails a run at once when another live run of the bench writes the same files (`kspice.deck_files`, in every run of the sign-off) | `tests/spiceinit_race.py` (in `make test`): 300 pairs of runs in one folder from two threads; `make jitter-pairs` (`tests/jitter_isf_pairs.py`): the jitter bench's two-thread part twenty times at tt | the runner as it was: 27 and then 13 of 600 runs failed; repaired: 0 of 600 (note on the race); jitter at tt rj_ps 1.568 and model at tt failures 0 after the change (commit 1f5404f); `make jitter-pairs` at tt on 2026-12-25 (commit f4d14e4's benches): 20 of 20 repetitions with both runs complete and the same impulse sensitivity, 0 failed (59.0 CPU minutes, 47 minutes); the runner's check found no two live runs writing one file in the clean-clone run of 31221db |
 | RV-23 at ff the loop loses its down current under mismatch | unchanged | the pump bench at ff, now in the sign-off | CI of 5474406: at ff 35.27 ps worst (seed 28), seeds 29 and 25 at -24.2 and +10.2 ps, 7 of 31 runs unsettled: as the review found; the repair is the build on the loop under mismatch CI of 48bee48, with the bias of RV-27's second attempt: 2.215 ps worst at ff (2.241 / 4.146 at tt / ss), met; 3 runs at ff still unsettled (pending pump_settled); they had started 88 to 201 ps off their lock point because the bench took three completed open runs for failures and measured the power-up retries before the bias had started (note on the pump bench's open runs at power-up). CI of 31221db, the bench repaired and cp_aux's T switch merged: 2.246 / 3.824 / 2.214 ps worst at tt / ss / ff, all 31 runs settled at every corner; the dc run's up and down currents with the transistor bias cell within 7.2 / 11.3 / 11.5 % of the same seed's from ideal sources (check: at least half). Met |
 
 ## Review of the fourth build (RV-24 to RV-27)

@@ -29,3 +29,14 @@ sign-off. A grep of `benches/` for `.spiceinit` finds only `kspice.write_spicein
 sensitivity runs in their subfolders): rj_ps 1.568, as before, 4.17 CPU minutes; `python3
 benches/model.py --corner tt` (preset, pump and reset-pulse runs in their subfolders): failures
 0, 4.13 CPU minutes (both on commit 1f5404f, run one beside the other).
+
+**Later checks.**
+- The runner now holds each run's files (WD/NAME.*) while it is live. A second run of the same
+  bench process that would write them fails at once (`kspice.deck_files`, used by
+  `kspice.run` and `mismatch.run_deck`). So every sign-off run checks "one run folder a
+  worker", which a grep of the benches could only suggest. The clean-clone run of 31221db
+  (SIGNOFF OPEN) ran with it and no bench tripped it.
+- `make jitter-pairs` (`tests/jitter_isf_pairs.py`) runs the jitter bench's two
+  impulse-sensitivity runs from two threads, each in its own folder, twenty times at tt. On
+  2026-12-25: 20 of 20 repetitions completed with the same impulse sensitivity, 0 failed, in
+  59.0 CPU minutes and 47 minutes of wall time.
