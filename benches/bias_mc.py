@@ -50,6 +50,12 @@ TREF = 4e-9                  # reference period (250 MHz)
 RAMP = 10e-9                 # supply ramp of A
 TEN = 40e-9                  # en rising in B
 TSTOP = 400e-9               # 100 reference periods
+TMAX = TREF / 50             # largest time step: 50 points a reference period (the specification's
+                             # rule for a frequency; the windows and start times are in periods).
+                             # Without it ngspice takes the 50 ps print step as the largest step,
+                             # and every run is 8000 points set by that bound alone (6.90 CPU min
+                             # at tt; 80 ps: 4.55, the figures as before within one count of their
+                             # last digit; runs in the note on the sign-off's cost)
 START_MAX = 25               # reference periods: start-up bound (A from the ramp, B from en)
 DEV_MAX = 20.0               # % against the corner's nominal
 SETTLE_MAX = 0.5             # % between the two averaging windows
@@ -62,7 +68,7 @@ EXPECT = ["a0", "a1", "a2", "b0", "b1", "b2", "a0e", "b0e", "boff", "pa",
 
 def body():
     return kspice.fill(TEMPLATE, ramp=f"{RAMP:.4e}", ten=f"{TEN:.4e}", ten2=f"{TEN + 20e-12:.5e}",
-                       tstop=f"{TSTOP:.4e}", tw1=f"{TSTOP - 40e-9:.4e}", tw0=f"{TSTOP - 100e-9:.4e}",
+                       tstop=f"{TSTOP:.4e}", tmax=f"{TMAX:.4e}", tw1=f"{TSTOP - 40e-9:.4e}", tw0=f"{TSTOP - 100e-9:.4e}",
                        tw0e=f"{TSTOP - 60e-9:.4e}", toff=f"{TEN - 10e-9:.4e}")
 
 

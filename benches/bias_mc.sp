@@ -29,8 +29,9 @@ NLb0 lb0 lb0 0 0 nmos_rvt l=42n nfin=20
 NLb1 lb1 lb1 0 0 nmos_rvt l=42n nfin=4
 NLb2 lb2 lb2 0 0 nmos_rvt l=42n nfin=4
 .options method=trap reltol=1e-4
+* largest time step <<tmax>> s: 50 points a reference period
 .control
-tran 50p <<tstop>> uic
+tran 50p <<tstop>> 0 <<tmax>> uic
 meas tran a0 avg i(VmA0) from=<<tw1>> to=<<tstop>>
 meas tran a1 avg i(VmA1) from=<<tw1>> to=<<tstop>>
 meas tran a2 avg i(VmA2) from=<<tw1>> to=<<tstop>>
