@@ -253,25 +253,110 @@ class deck_files:
         return False
 
 
+class Fallback:
+    """One retry a bench asks for: when a run fails and its log matches the pattern `when`, the
+    same deck is run once more with edit(body) under NAME + suffix, and the log of the bench
+    says why ("# NAME: WHY; repeated with WHAT"). A bench gives a list of them to run(): each is
+    used at most once, in the list's order, for the failure of the attempt before it; a failure
+    that none matches, or the last attempt's, fails the run. The failed attempt's log stays as
+    NAME.log. before, if given, is called before the repeat (to remove a file the failed
+    attempt wrote and the bench reads)."""
+
+    def __init__(self, when, why, what, edit, suffix="_retry", before=None):
+        self.when, self.why, self.what, self.edit, self.suffix = when, why, what, edit, suffix
+        self.before = before
+
+
+def gear_after_stall(suffix="_retry", before=None):
+    """A stopped time step repeated once with Gear's integration instead of the trapezoidal
+    rule (the same circuit and events; trap can ring at a stiff node). The deck must hold one
+    `method=trap` to change."""
+    def edit(body):
+        if body.count("method=trap") != 1:
+            raise BenchError("the deck has no single method=trap option to change")
+        return body.replace("method=trap", "method=gear")
+    return Fallback(r"Timestep too small", "time step failed", "method=gear", edit, suffix,
+                    before)
+
+
+def op_recovered(err):
+    """ngspice's stderr with the singular-matrix warnings of an operating point that its gmin or
+    source stepping then found removed: the warnings that precede the last "stepping completed"
+    note. ngspice prints them in that order when the operating point's Newton iterations meet a
+    singular matrix and the stepping then converges; the transient starts from the point found.
+    Seen in the pump bench's open runs at ff (seeds 4, 25 and 26 of the clean-clone run of
+    48bee48, whose runs had all completed; in seed 25's open deck a change of the .ic's value by
+    0.2 uV turned the warning on and off, with the same charge to four digits: note on the pump
+    bench's open runs at power-up). A singular matrix after that note, in the transient, stays
+    an error. Returns (text, number of warnings removed)."""
+    lines = err.splitlines()
+    done = [i for i, x in enumerate(lines) if re.search(r"stepping completed", x)]
+    if not done:
+        return err, 0
+    keep = [x for i, x in enumerate(lines)
+            if not (i < done[-1] and re.match(r"^Warning: singular matrix", x))]
+    return "\n".join(keep), len(lines) - len(keep)
+
+
 def run(body, c, wd, name="deck", cells=None, behav=(), parents=PARENTS,
-        expect=(), on_start=None):
-    """The run of _run below, with its files held against a second live run (deck_files)."""
-    with deck_files(wd, name):
-        return _run(body, c, wd, name, cells, behav, parents, expect, on_start)
+        expect=(), on_start=None, netlist=None, op_singular=False, tolerate=None,
+        fallbacks=(), on_cpu=None):
+    """The run of _run below, with its files held against a second live run (deck_files), and
+    the retries the bench asks for (`fallbacks`, a list of Fallback): the runner's retries all
+    live here. on_cpu, if given, is called with the CPU seconds of every ngspice process the run
+    started, a failed attempt's included."""
+    todo = list(fallbacks)
+    while True:
+        try:
+            with deck_files(wd, name):
+                return _run(body, c, wd, name, cells, behav, parents, expect, on_start,
+                            netlist, op_singular, tolerate, on_cpu)
+        except BenchError as e:
+            log = getattr(e, "log", "")
+            fb = todo.pop(0) if todo and re.search(todo[0].when, log) else None
+            if fb is None:
+                raise
+            print(f"# {name}: {fb.why}; repeated with {fb.what}", flush=True)
+            body, name = fb.edit(body), name + fb.suffix
+            if fb.before:
+                fb.before()
 
 
-def _run(body, c, wd, name, cells, behav, parents, expect, on_start):
-    """Write WD/NAME.sp and run it; return {figure: float}. on_start, if given, is called with
-    the ngspice process once it has started (a bench that runs two decks at once can stop the
-    other's when one run has already decided the outcome).
+# ngspice's own counts (`rusage all` in a deck): time points and Newton iterations
+_COUNTS = (("_points", r"Transient timepoints = (\d+)"),
+           ("_iters", r"Transient iterations = (\d+)"),
+           ("_rejected", r"Rejected timepoints = (\d+)"),
+           ("_load_s", r"Transient load time = (\S+)"))
+
+
+def _run(body, c, wd, name, cells, behav, parents, expect, on_start, netlist, op_singular,
+         tolerate, on_cpu):
+    """Write WD/NAME.sp and run it; return {figure: float}, with _cpu_s (this run's CPU) and
+    ngspice's counts where the deck printed them (_points, _iters, _rejected, _load_s). on_start,
+    if given, is called with the ngspice process once it has started (a bench that runs two
+    decks at once can stop the other's when one run has already decided the outcome).
+
+    netlist: the leaf cells' text as given (a mismatch bench's netlist with its draws), used as
+    it is, the parents unmerged; else the header's (or spice/'s) leaf cells and the parents,
+    each with their exact parallel instances merged (merge_parallel).
+    op_singular: the singular-matrix warnings of an operating point that ngspice's stepping
+    then resolved are no error (op_recovered; the log says how many were); one in the
+    transient is. tolerate: a pattern of log lines that are not errors (a DC sweep's gmin
+    stepping recovers from a singular matrix on its own). Every name in `expect` must still
+    have a finite value.
 
     No wall-clock limit: a run is bounded by its own counts (the transient's stop time and
     step, a search's number of tries) and, outside them, by the sign-off's per-bench limit."""
     wd = pathlib.Path(wd)
+    wd.mkdir(parents=True, exist_ok=True)
     write_spiceinit(wd)
+    if netlist is None:
+        leaves = merge_parallel(netlist_text(cells, behav))
+        par = merge_parallel(parents_text(parents, behav))
+    else:
+        leaves, par = netlist, parents_text(list(parents))
     deck = (f"* Kavlin-Core bench deck {name} ({c['name']})\n"
-            + header_text(c) + "\n" + merge_parallel(netlist_text(cells, behav)) + "\n"
-            + merge_parallel(parents_text(parents, behav)) + "\n" + body + "\n.end\n")
+            + header_text(c) + "\n" + leaves + "\n" + par + "\n" + body + "\n.end\n")
     (wd / f"{name}.sp").write_text(deck)
     # this run's own CPU from wait4 (benches run decks from two threads: the difference of
     # RUSAGE_CHILDREN before and after would count the other thread's runs that ended meanwhile)
@@ -283,23 +368,43 @@ def _run(body, c, wd, name, cells, behav, parents, expect, on_start):
         _, status, ru = os.wait4(p.pid, 0)
         p.returncode = os.waitstatus_to_exitcode(status)
     stdout = fo.read_text(errors="replace")
-    log = stdout + "\n" + fe.read_text(errors="replace")
+    stderr = fe.read_text(errors="replace")
+    log = stdout + "\n" + stderr
     fo.unlink()
     fe.unlink()
     (wd / f"{name}.log").write_text(log)
     cpu = ru.ru_utime + ru.ru_stime
+    if on_cpu:
+        on_cpu(cpu)
     figs = {}
+    for k, pat in _COUNTS:
+        m = re.search(pat, stdout)
+        if m:
+            figs[k] = float(m.group(1))
     for k, v in _FIG.findall(stdout):
         try:
             figs[k] = float(v)
         except ValueError:
             figs[k] = float("nan")
-    errs = [m.group(0) for m in _ERR.finditer(log)]
+    scan = log
+    if op_singular:
+        err, n = op_recovered(stderr)
+        scan = stdout + "\n" + err
+        if n:
+            print(f"# {name}: {n} singular-matrix warning(s) of the operating point, resolved "
+                  "by ngspice's stepping before the transient: not an error", flush=True)
+    if tolerate is not None:
+        scan = "\n".join(x for x in scan.splitlines() if not re.search(tolerate, x))
+    errs = [m.group(0) for m in _ERR.finditer(scan)]
     if p.returncode != 0 or errs:
-        raise BenchError(f"{name}: ngspice exit {p.returncode}, {errs[:3]}; see {wd / (name + '.log')}")
+        e = BenchError(f"{name}: ngspice exit {p.returncode}, {errs[:3]}; see {wd / (name + '.log')}")
+        e.log = scan
+        raise e
     missing = [k for k in expect if k not in figs or not math.isfinite(figs[k])]
     if missing:
-        raise BenchError(f"{name}: measures missing or not finite: {missing}; see {wd / (name + '.log')}")
+        e = BenchError(f"{name}: measures missing or not finite: {missing[:5]}; see {wd / (name + '.log')}")
+        e.log = scan
+        raise e
     figs["_cpu_s"] = cpu
     return figs
 

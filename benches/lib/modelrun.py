@@ -269,23 +269,13 @@ def preset_meas(c, wd, tag="preset"):
     # before `linearize`, which leaves only vctrl in its plot
     body = body.replace("\nlinearize", f"\nmeas tran ib0 avg i(Vib0) from={tend - 120e-9:.6e} "
                         f"to={tend - 20e-9:.6e}\necho \"@@ ib0 $&ib0\"\nlinearize", 1)
-    try:
-        f = kspice.run(body, c, wd, name=tag, cells=["preset", "lpf", "bias"],
-                       parents=[], expect=["vend", "ib0"])
-    except BenchError as e:
-        # A stopped time step is repeated once with Gear's integration instead of the
-        # trapezoidal rule (the same circuit and events; trap can ring at a stiff node, and the
-        # pump bench also repeats a stopped run with other settings). Anything else, or a second
-        # stop, fails the bench.
-        if "Timestep too small" not in str(e):
-            raise
-        if body.count("method=trap") != 1:
-            raise BenchError("preset deck: no single method=trap option to change") from e
-        body = body.replace("method=trap", "method=gear")
-        print(f"# {tag}: time step failed; repeated with method=gear", flush=True)
-        (wd / "vctrl.txt").unlink(missing_ok=True)
-        f = kspice.run(body, c, wd, name=tag + "_retry", cells=["preset", "lpf", "bias"],
-                       parents=[], expect=["vend", "ib0"])
+    # A stopped time step is repeated once with Gear's integration instead of the trapezoidal
+    # rule (kspice.gear_after_stall: the same circuit and events; trap can ring at a stiff node).
+    # Anything else, or a second stop, fails the bench.
+    gear = kspice.gear_after_stall(
+        suffix="_retry", before=lambda: (wd / "vctrl.txt").unlink(missing_ok=True))
+    f = kspice.run(body, c, wd, name=tag, cells=["preset", "lpf", "bias"], parents=[],
+                   expect=["vend", "ib0"], fallbacks=[gear])
     means = pb.cycle_means(wd / "vctrl.txt")
     bounds = tev[1:] + [tend]
     res = [pb.settle(means, e, b) for e, b in zip(tev, bounds)]
