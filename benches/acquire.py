@@ -49,14 +49,14 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "lib"))
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import kspice  # noqa: E402
 import modelrun as mr  # noqa: E402
-import loop  # noqa: E402  (the loop bench's search, sources and start of the core)
+import core  # noqa: E402  (the core deck's settings, sources and start, as the loop bench's)
+import osc  # noqa: E402  (the whole-core benches' oscillator search)
 from redlib import edges, pulses  # noqa: E402
 import numpy as np  # noqa: E402
 
-N, TREF, FTARGET = loop.N, loop.TREF, loop.FTARGET
+N, TREF, FTARGET = core.N, core.TREF, core.FTARGET
 PRE_SEL = 8               # tap 8: 0.28 + 8 x 0.0275 = 0.50 VDD, the band-search tap
 T_HAND_NS = 30.0          # hand-off (en rises, pre_en falls): the nearest falling reference edge
 TEMPLATE = pathlib.Path(__file__).resolve().parent / "acquire.sp"   # the deck this script fills in
@@ -68,27 +68,27 @@ RED_EN = 0 if "--red-off" in sys.argv else 1   # range extension on, or off (the
 def deck(c, band, vtap, t_ref_ns, t_hand_ns, tstop_ns, stop_ns=None):
     """The core's deck (benches/acquire.sp) from the hand-off at t_hand_ns, stopped at stop_ns."""
     lv = {}
-    lv.update(loop.bits(N, 5, "n"))
-    lv.update(loop.bits(band, 4, "band"))
-    lv.update(loop.bits(loop.TRIM, 8, "trim"))
-    lv.update(loop.bits(PRE_SEL, 4, "pre_sel"))
+    lv.update(core.bits(N, 5, "n"))
+    lv.update(core.bits(band, 4, "band"))
+    lv.update(core.bits(core.TRIM, 8, "trim"))
+    lv.update(core.bits(PRE_SEL, 4, "pre_sel"))
     lv.update(red_en=RED_EN, pre_step=0, bias_en=1)
     half = 0.5 * TREF * 1e9
-    ics = " ".join(f"v({n})={vtap:.6f}" for n in loop.lpf_ic_nodes() + loop.preset_ic_nodes())
+    ics = " ".join(f"v({n})={vtap:.6f}" for n in core.lpf_ic_nodes() + core.preset_ic_nodes())
     return kspice.fill(
-        TEMPLATE, levels=loop.logic_sources(lv), ramp=f"{loop.RAMP_PS}",
+        TEMPLATE, levels=core.logic_sources(lv), ramp=f"{core.RAMP_PS}",
         ref_delay=f"{t_ref_ns - 0.01:.6f}", ref_high=f"{half - 0.02:.6f}",
         tref=f"{TREF * 1e9:.6f}", hand=f"{t_hand_ns:.6f}", hand_end=f"{t_hand_ns + 0.02:.6f}",
-        ics=ics, ring_ics=loop.ring_ic("xcore.r", c["vdd"]), method=f"{loop.METHOD}",
-        options=f"{loop.OPTIONS}", stop=(f"stop when time > {stop_ns}n" if stop_ns else "*"),
-        step=f"{loop.step_ps(c)}", tstop=f"{tstop_ns}")
+        ics=ics, ring_ics=core.ring_ic("xcore.r", c["vdd"]), method=f"{core.METHOD}",
+        options=f"{core.OPTIONS}", stop=(f"stop when time > {stop_ns}n" if stop_ns else "*"),
+        step=f"{core.step_ps(c)}", tstop=f"{tstop_ns}")
 
 
 def lock_figures(re_, de):
     """(mean offset, spread, index of the first reference edge from which every divider edge
     stays within +-20 ps of the mean) over the last LOCK_CYCLES reference edges of re_."""
-    offs = loop.pair_offsets(re_, de)
-    win = offs[-loop.LOCK_CYCLES:]
+    offs = core.pair_offsets(re_, de)
+    win = offs[-core.LOCK_CYCLES:]
     mean_off = float(np.mean(win))
     spread = float(np.max(np.abs(win - mean_off)))
     bad = np.nonzero(np.abs(offs - mean_off) > 20e-12)[0]
@@ -109,7 +109,7 @@ def model_acquire(c, wd, band, vtap, us):
                           f"+red_en={RED_EN}", f"+v0={vtap:.6f}", "+step_ps=-2000", "+step_cycle=1",
                           f"+cycles={cycles}", "+edges=edges.txt"])
     ref, div = mr.read_edges(run / "edges.txt")
-    if len(ref) < loop.LOCK_CYCLES + 2 or len(div) < loop.LOCK_CYCLES:
+    if len(ref) < core.LOCK_CYCLES + 2 or len(div) < core.LOCK_CYCLES:
         raise kspice.BenchError(f"model run: {len(ref)} reference and {len(div)} divider edges")
     t_hand = ref[1] - 0.5 * TREF
     re_ = ref[1:]
@@ -128,7 +128,7 @@ def main():
     us = float(sys.argv[sys.argv.index("--us") + 1]) if "--us" in sys.argv else 2.5
     wd = kspice.workdir("acquire")
     vh = 0.5 * c["vdd"]
-    band, _, _, _, cpu = loop.search(c, wd, [])
+    band, _, _, _, cpu = osc.core_search(c, wd, [])
     vtap = 0.28 * c["vdd"] + PRE_SEL * 0.0275 * c["vdd"]   # the tap's ladder value (start only)
     tstop = T_HAND_NS + us * 1e3
     print(f"acquire at {name}: band {band}, vctrl from tap {PRE_SEL} ({vtap:.4f} V), "
@@ -141,7 +141,7 @@ def main():
     r = kspice.run(deck(c, band, vtap, 1.0, tstop + 1.0, tstop, stop_ns=T_HAND_NS), c, wd,
                    name="phase", expect=["done"])
     cpu += r["_cpu_s"]
-    d = loop.read_wave(wd / "wave.txt")
+    d = core.read_wave(wd / "wave.txt")
     de = edges(d[:, 0], d[:, 2], vh)
     if len(de) < 3:
         raise kspice.BenchError("phase run: the divider is not running")
@@ -158,17 +158,17 @@ def main():
     r = kspice.run(deck(c, band, vtap, t_ref0 * 1e9, t_hand * 1e9, tstop), c, wd,
                    name="acquire", expect=["done"])
     cpu += r["_cpu_s"]
-    d = loop.read_wave(wd / "wave.txt")
+    d = core.read_wave(wd / "wave.txt")
     t = d[:, 0]
     re_ = edges(t, d[:, 1], vh)
     de = edges(t, d[:, 2], vh)
     ce = edges(t, d[:, 3], vh)
     re_ = re_[(re_ > t_hand) & (re_ < t[-1] - 0.5 * TREF)]
-    if len(re_) < loop.LOCK_CYCLES + 1:
+    if len(re_) < core.LOCK_CYCLES + 1:
         raise kspice.BenchError(f"{len(re_)} reference cycles after the hand-off: the lock window "
-                                f"needs {loop.LOCK_CYCLES + 1} (run longer, --us)")
+                                f"needs {core.LOCK_CYCLES + 1} (run longer, --us)")
     offs, mean_off, spread, k0 = lock_figures(re_, de)
-    t0, t1 = re_[-loop.LOCK_CYCLES - 1], re_[-1]
+    t0, t1 = re_[-core.LOCK_CYCLES - 1], re_[-1]
     cw = ce[(ce >= t0) & (ce <= t1)]
     ppm = ((len(cw) - 1) / (cw[-1] - cw[0]) / FTARGET - 1) * 1e6
     locked = int(spread <= 20e-12 and abs(ppm) <= 100)

@@ -46,10 +46,9 @@ import sys
 import zlib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "lib"))
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import kspice  # noqa: E402
 import redlib  # noqa: E402
-import pump  # noqa: E402  (its runner with a given netlist)
+import mismatch  # noqa: E402  (the runner with a given netlist)
 import numpy as np  # noqa: E402
 
 T = redlib.TREF
@@ -132,8 +131,8 @@ def seed_match(c, wd):
     # before the transient operating point converges: tolerated, the edges must all exist.
     import resource
     r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    pump.run_deck(body, c, wd, "detector_seeds", "", expect=["done"],
-                  tolerate=r"^Warning: singular matrix")
+    mismatch.run_deck(body, c, wd, "detector_seeds", "", {}, expect=["done"],
+                      tolerate=r"^Warning: singular matrix")
     r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     f = {"_cpu_s": (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)}
     names = ["ref", "div"] + [x[2:-1] for x in vec]

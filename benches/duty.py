@@ -22,8 +22,9 @@ every offset at 0.
 Band and Vctrl (RV-1: the tuning curve is S-shaped, never one slope): once per corner, without
 mismatch, the band by a search on f(0.50 VDD) (the band whose f(0.50 VDD) is nearest
 4.0 GHz, architecture section 4), then that band over the window in 50 mV steps in one run
-(the vco bench's decks, benches/vco.py levels_body) and its 4.0 GHz point v0 with the local
-slope k there from the monotone cubic through those points. Each seed then runs at v0; when its
+(the oscillator search's stepped deck, benches/lib/osc.py levels_body) and its 4.0 GHz
+point v0 with the local slope k there from the monotone cubic through those points (the search
+is benches/lib/osc.py's, with this bench's settings). Each seed then runs at v0; when its
 measured frequency f is more than TOL (1 %) from 4.0 GHz, it runs again at
 v + (4.0 GHz - f) / k (in the next band when that leaves the window), up to MAX_RUNS runs; a
 seed still outside 4.0 GHz +- 1 % fails the bench. The duty of a seed is that of its accepted
@@ -64,10 +65,8 @@ import zlib
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / 'lib'))
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import kspice  # noqa: E402
-import modelrun  # noqa: E402  (the monotone cubic: osc_solve)
-import vco  # noqa: E402  (the vco bench's stepped-Vctrl deck, for the nominal search)
+import osc  # noqa: E402  (the oscillator search and its stepped-Vctrl deck)
 from kspice import BenchError, figure  # noqa: E402
 
 F_T = 4.0e9                    # target output frequency
@@ -81,7 +80,7 @@ CYCLES = 20                    # measured cycles
 F_LOW = 0.95                   # the run is long enough for 21 rising edges down to 0.95 F_T
 MAX_RUNS = 4                   # runs of one seed at most (the first at v0, then corrections)
 JOBS = 2                       # ngspice processes at once (at most 2)
-VLO, VHI = vco.VLO, vco.VHI    # the Vctrl window
+VLO, VHI = osc.VLO, osc.VHI    # the Vctrl window
 MIX_CELLS = ("ring_stage", "bank", "d2s")
 # the instance paths that get draws: all (the rows); the designing aid `--mix NAME` draws only
 # there (the others at 0), to tell which instances move the duty (d2s_in: the input inverters,
@@ -235,62 +234,37 @@ CPU = []
 
 
 def f_mid(c, wd, band, known):
-    """f(0.50 VDD) of `band` (vco bench deck, no mismatch, 3 measured cycles). The run's length
-    and step follow a low guess: 0.7 of the vco bench's estimate, or 0.8 of the nearest band
-    already measured scaled by the band ratio."""
+    """f(0.50 VDD) of `band` (the stepped deck, no mismatch, 3 measured cycles). The run's length
+    and step follow a low guess: 0.7 of the estimate, or 0.8 of the nearest band already
+    measured scaled by the band ratio."""
     vmid = 0.5 * c['vdd']
     if known:
         near = min(known, key=lambda x: abs(x - band))
-        guess = 0.8 * known[near] * vco.R_EST[c['process']] ** (band - near)
+        guess = 0.8 * known[near] * osc.R_EST[c['process']] ** (band - near)
     else:
-        guess = 0.7 * vco.f_est(c['process'], band, 'mid')
-    figs = kspice.run(vco.levels_body(c, band, [vmid], lambda v: guess, 3), c, wd,
-                      name=f"mid_b{band}", expect=["lf0"])
-    CPU.append(figs['_cpu_s'])
-    return figs["lf0"]
+        guess = 0.7 * osc.f_est(c['process'], band, 'mid')
+    return osc.levels_meas(c, wd, band, [vmid], lambda v: guess, 3, f"mid_b{band}", CPU)[0]
 
 
 def search(c, wd):
-    """Band nearest 4.0 GHz by f(0.50 VDD), its 4.0 GHz point and local slope."""
-    # the search starts at the band the vco bench's estimate of the band table predicts, then
-    # jumps by the band ratio until 4.0 GHz is bracketed by neighbours (two or three runs
-    # where the estimate is right; 16 at most): the band table is monotonic (row band_monotonic)
-    fm = {}
-    ratio = vco.R_EST[c['process']]
-    b = int(round(math.log(F_T / vco.f_est(c['process'], 0, 'mid')) / math.log(ratio)))
-    b = min(max(b, 0), 15)
-    lo = hi = None                 # highest band below F_T, lowest band above it
-    for _ in range(16):
-        fm[b] = f_mid(c, wd, b, fm)
-        # the next band: the jump the band ratio predicts from this one's frequency, at least
-        # one band towards 4.0 GHz and never past a band already measured on the other side
-        jump = int(round(math.log(F_T / fm[b]) / math.log(ratio)))
-        if fm[b] <= F_T:
-            lo = b if lo is None else max(lo, b)
-            nxt = b + max(jump, 1)
-            nxt = min(nxt, hi - 1) if hi is not None else nxt
-        else:
-            hi = b if hi is None else min(hi, b)
-            nxt = b + min(jump, -1)
-            nxt = max(nxt, lo + 1) if lo is not None else nxt
-        nxt = min(max(nxt, 0), 15)
-        if (lo is not None and hi is not None and hi == lo + 1) or nxt in fm:
-            break
-        b = nxt
-    cands = [x for x in (lo, hi) if x is not None]
-    band = min(cands, key=lambda x: abs(math.log(fm[x] / F_T)))
-    grid = vco.SLOPE_GRID
-    g0 = 0.75 * fm[band]
-    figs = kspice.run(vco.levels_body(c, band, grid, lambda v: g0 * (1 + 1.5 * (v - grid[0])),
-                                      vco.SLOPE_MEAS),
-                      c, wd, name="grid", expect=[f"lf{i}" for i in range(len(grid))])
-    CPU.append(figs['_cpu_s'])
-    fg = [figs[f"lf{i}"] for i in range(len(grid))]
-    if any(b <= a for a, b in zip(fg, fg[1:])):
-        raise BenchError(f"band {band}: tuning curve not monotonic: {fg}")
-    if not fg[0] <= F_T <= fg[-1]:
-        raise BenchError(f"band {band}: 4.0 GHz outside {fg[0] / 1e9:.3f} to {fg[-1] / 1e9:.3f} GHz")
-    v0, k = modelrun.osc_solve(grid, fg, F_T)
+    """Band nearest 4.0 GHz by f(0.50 VDD), its 4.0 GHz point and local slope: the oscillator
+    search (benches/lib/osc.py) with this bench's settings: the stepped deck measured in the
+    deck (trap, 50 steps a cycle), the band by jumps of the band ratio from the band the
+    estimates predict, the band over the window in 50 mV steps in one run (2 cycles a level)
+    and the point and slope from their monotone cubic."""
+    ratio = osc.R_EST[c['process']]
+    start = int(round(math.log(F_T / osc.f_est(c['process'], 0, 'mid')) / math.log(ratio)))
+
+    def grid_guess(fm):
+        g0 = 0.75 * fm
+        return lambda v: g0 * (1 + 1.5 * (v - osc.SLOPE_GRID[0]))
+
+    r = osc.search(F_T, c['vdd'], fmid=lambda b, fm: f_mid(c, wd, b, fm),
+                   grid_run=lambda b, levels, fguess, tag: osc.levels_meas(
+                       c, wd, b, levels, fguess, osc.SLOPE_MEAS, tag, CPU),
+                   band="ratio", band_start=start, band_ratio_=ratio, point="cubic",
+                   grid=osc.SLOPE_GRID, grid_guess=grid_guess, pair="none")
+    band, v0, k, fm, fg, grid = r["band"], r["v"], r["kvco"], r["fmid"], r["fg"], osc.SLOPE_GRID
     print(f"# search: f(0.50 VDD) by band {', '.join(f'{b}: {x / 1e9:.4f}' for b, x in sorted(fm.items()))}"
           f" GHz; band {band} over {grid[0]:.2f} to {grid[-1]:.2f} V: "
           f"{' '.join(f'{x / 1e9:.4f}' for x in fg)} GHz; 4.0 GHz at {v0:.4f} V, "

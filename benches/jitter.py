@@ -3,7 +3,8 @@
 estimate built from the transistor cells' impulse sensitivity and .noise.
 
 Decks (templates beside this script; the script fills in the numbers it found):
-  jitter_osc.sp    ring + banks + d2s + 21 fF, vctrl stepped: the 4.0 GHz lock point
+  lib/osc_levels.sp  ring + banks + d2s + 21 fF, vctrl stepped: the 4.0 GHz lock point (the
+                   oscillator search, benches/lib/osc.py)
   jitter_isf.sp    the same ring at the lock point, trap at 200 steps a cycle, NKICK charge kicks
   jitter_noise.sp  the ring frozen at NPTS bias points of its free cycle, .noise of each node
                    (the d2s buffer, on the ring's nodes by its gates only, left out)
@@ -67,6 +68,9 @@ import kspice  # noqa: E402
 import modelrun  # noqa: E402
 from kspice import BenchError, figure  # noqa: E402
 from redlib import edges  # noqa: E402
+import osc  # noqa: E402  (the oscillator search)
+from jitterlib import RING, band_kv, bits, fill  # noqa: E402  (shared with its check)
+import trnoise_check  # noqa: E402  (the transient-noise check, --trnoise)
 
 HERE = pathlib.Path(__file__).resolve().parent
 N = 16
@@ -92,97 +96,33 @@ NPTS = 16                  # bias points of one cycle for .noise
 NODES = ["p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3"]   # in the order of their phase (j/8)
 LOOP_NPD = 10              # .noise points a decade of the loop deck
 KB = 1.380649e-23
-F0_EST = {"tt": 1.62e9, "ss": 0.98e9, "ff": 2.15e9}   # rough f(0.50 VDD) of band 0 (vco bench)
-R_EST = {"tt": 1.083, "ss": 1.09, "ff": 1.072}
 CPU = {}
 
 
-def fill(name, **kv):
-    text = (HERE / name).read_text()
-    for k, v in kv.items():
-        text = text.replace(f"@{k}@", str(v))
-    left = re.findall(r"@[A-Z0-9_]+@", text)
-    if left:
-        raise BenchError(f"{name}: placeholders not filled: {sorted(set(left))}")
-    return text
-
-
-def bits(c, band, width=4):
-    return [c["vdd"] * ((band >> i) & 1) for i in range(width)]
-
-
-def band_kv(c, band):
-    b = bits(c, band)
-    return dict(BAND=band, B0=b[0], B1=b[1], B2=b[2], B3=b[3])
-
-
-RING = dict(cells=["ring_stage", "bank", "d2s"], parents=["ring"])
-
-
 # ---------------------------------------------------------------- 1. lock point
-def osc_levels(c, wd, band, levels, fguess, tag):
-    """Frequency at each vctrl level (one trap transient, SEARCH_STEPS a cycle): the mean of the
-    rising and the falling crossings' frequency after one settling cycle."""
-    pts, t, wins = [], 0.0, []
-    for i, v in enumerate(levels):
-        f = fguess(v)
-        tl = (1 + 3 + 0.5) / f + (START if i == 0 else 0.0)
-        pts.append(f"{t + (0 if i == 0 else 10e-12):.6e} {v:.6f}")
-        wins.append((t + (START if i == 0 else 10e-12) + 1.0 / f, t + tl))
-        t += tl
-        pts.append(f"{t:.6e} {v:.6f}")
-    fmax = max(fguess(v) for v in levels) * 1.3
-    body = fill("jitter_osc.sp", LEVELS=" ".join(f"{v:.4f}" for v in levels), STEPS=SEARCH_STEPS,
-                VCT_PWL=" ".join(pts), TSTEP=f"{1 / (SEARCH_STEPS * fmax):.4e}", TSTOP=f"{t:.6e}",
-                TAG=tag, **band_kv(c, band))
-    r = kspice.run(body, c, wd, name=tag, expect=["done"], **RING)
-    CPU[tag] = r["_cpu_s"]
-    d = np.loadtxt(wd / f"{tag}.txt", skiprows=1)
-    vh = 0.5 * c["vdd"]
-    pol = [edges(d[:, 0], d[:, 1], vh, True), edges(d[:, 0], d[:, 1], vh, False)]
-    out = []
-    for a, b in wins:
-        got = []
-        for e in pol:
-            ee = e[(e > a) & (e <= b)]
-            if len(ee) >= 3:
-                got.append((len(ee) - 1) / (ee[-1] - ee[0]))
-        if not got:
-            raise BenchError(f"{tag}: band {band}: too few crossings in a level ({a:.3e} to {b:.3e} s)")
-        out.append(sum(got) / len(got))
-    return out
-
-
 def lock_point(c, wd):
+    """The oscillator search (benches/lib/osc.py) with this bench's settings: the stepped deck
+    read from its wave (osc.levels_wave: trap at SEARCH_STEPS a cycle, the mean of the rising and
+    falling crossings' frequency), band by bisection at 0.50 VDD from a low guess (0.7 of the
+    estimate), the band's curve over GRID, the point from its monotone cubic, then the pair
+    PAIR_DV either side with the point (one step along their slope when it misses by more than
+    0.2 %). Returns (band, vctrl, Kvco)."""
     vmid = 0.5 * c["vdd"]
-    est = lambda b: 0.7 * F0_EST[c["process"]] * R_EST[c["process"]] ** b   # low guess
-    fmid = {}
-    lo, hi = 0, 15
-    while lo < hi:                       # nearest-band search at 0.50 VDD (the band-search tap)
-        b = (lo + hi + 1) // 2
-        fmid[b] = osc_levels(c, wd, b, [vmid], lambda v: est(b), f"osc_b{b}")[0]
-        if fmid[b] > F0:
-            hi = b - 1
-        else:
-            lo = b
-    for b in (lo, lo + 1):
-        if b <= 15 and b not in fmid:
-            fmid[b] = osc_levels(c, wd, b, [vmid], lambda v: est(b), f"osc_b{b}")[0]
-    band = min((b for b in (lo, lo + 1) if b in fmid), key=lambda b: abs(math.log(fmid[b] / F0)))
-    fm = fmid[band]
-    guess = lambda v: 0.8 * fm * (0.76 + 0.47 * (v - VLO) / 0.30)
-    fg = osc_levels(c, wd, band, GRID, guess, "osc_grid")
-    if any(b <= a for a, b in zip(fg, fg[1:])):
-        raise BenchError(f"band {band}: tuning curve not monotonic: {fg}")
-    if not fg[0] <= F0 <= fg[-1]:
-        raise BenchError(f"band {band} spans {fg[0] / 1e9:.3f} to {fg[-1] / 1e9:.3f} GHz: no 4.0 GHz")
-    v4, _ = modelrun.osc_solve(GRID, fg, F0)
-    fp = osc_levels(c, wd, band, [v4 - PAIR_DV, v4, v4 + PAIR_DV], lambda v: 0.85 * F0, "osc_pair")
-    kvco = (fp[2] - fp[0]) / (2 * PAIR_DV)
-    if abs(fp[1] / F0 - 1) > 0.002:      # one step along the local slope
-        v4 += (F0 - fp[1]) / kvco
-    print(f"# lock point: band {band} (f(0.50 VDD) {fm / 1e9:.4f} GHz), curve "
-          f"{' '.join(f'{x / 1e9:.4f}' for x in fg)} GHz at 0.20..0.50 V; vctrl {v4:.4f} V "
+    est = lambda b: 0.7 * osc.F0_EST[c["process"]] * osc.R_EST[c["process"]] ** b   # low guess
+
+    def run(b, levels, fguess, tag):
+        return osc.levels_wave(c, wd, b, levels, fguess, tag, CPU, steps=SEARCH_STEPS,
+                               start=START)
+
+    r = osc.search(F0, c["vdd"],
+                   fmid=lambda b, fm: run(b, [vmid], lambda v: est(b), f"osc_b{b}")[0],
+                   grid_run=lambda b, levels, fguess, tag: run(b, levels, fguess, f"osc_{tag}"),
+                   band="bisect", point="cubic", grid=GRID,
+                   grid_guess=lambda fm: (lambda v: 0.8 * fm * (0.76 + 0.47 * (v - VLO) / 0.30)),
+                   pair="three", pair_guess=lambda v: 0.85 * F0)
+    band, v4, kvco, fp = r["band"], r["v"], r["kvco"], r["pair"]
+    print(f"# lock point: band {band} (f(0.50 VDD) {r['fmid'][band] / 1e9:.4f} GHz), curve "
+          f"{' '.join(f'{x / 1e9:.4f}' for x in r['fg'])} GHz at 0.20..0.50 V; vctrl {v4:.4f} V "
           f"(pair {' '.join(f'{x / 1e9:.5f}' for x in fp)} GHz), Kvco {kvco / 1e9:.3f} GHz/V",
           flush=True)
     return band, v4, kvco
@@ -207,6 +147,27 @@ def isf_deck(c, band, v4, T, q, tag, nkick=NKICK):
                 TSTEP=f"{T / ISF_STEPS:.5e}", TSTOP=f"{tstop:.6e}", TAG=tag,
                 **band_kv(c, band), **kv)
     return body, tk
+
+
+def isf_decks(c, band, v4, T):
+    """The two ISF decks, q and 2q: {tag: (body, kick times, q)}."""
+    return {tag: isf_deck(c, band, v4, T, q, tag, nk) + (q,)
+            for tag, q, nk in (("isf_q1", Q_KICK, NKICK), ("isf_q2", 2 * Q_KICK, NKICK2))}
+
+
+def isf_pair(c, wd, decks, T):
+    """The two ISF runs of isf_decks side by side from two threads (two ngspice processes), each
+    in its own folder WD/TAG (one run folder a worker, design review RV-22); their CPU into CPU;
+    returns {tag: isf_fit}. tests/jitter_isf_pairs.py repeats this part."""
+    for tag in decks:
+        (wd / tag).mkdir(parents=True, exist_ok=True)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
+        futs = {tag: ex.submit(kspice.run, body, c, wd / tag, tag, expect=["done"], **RING)
+                for tag, (body, tk, q) in decks.items()}
+        res = {tag: f.result() for tag, f in futs.items()}
+    for tag in res:
+        CPU[tag] = res[tag]["_cpu_s"]
+    return {tag: isf_fit(c, wd / tag, tag, decks[tag][1], T, decks[tag][2]) for tag in decks}
 
 
 def isf_fit(c, wd, tag, tk, T, q):
@@ -460,19 +421,8 @@ def main():
     T = 1.0 / F0
 
     # 2. two ISF runs (q and 2q) side by side: two ngspice processes
-    decks = {}
-    for tag, q, nk in (("isf_q1", Q_KICK, NKICK), ("isf_q2", 2 * Q_KICK, NKICK2)):
-        decks[tag] = isf_deck(c, band, v4, T, q, tag, nk) + (q,)
-    # one run folder a worker (design review RV-22): each ISF run in its own subfolder
-    for tag in decks:
-        (wd / tag).mkdir(exist_ok=True)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
-        futs = {tag: ex.submit(kspice.run, body, c, wd / tag, tag, expect=["done"], **RING)
-                for tag, (body, tk, q) in decks.items()}
-        res = {tag: f.result() for tag, f in futs.items()}
-    for tag in res:
-        CPU[tag] = res[tag]["_cpu_s"]
-    fits = {tag: isf_fit(c, wd / tag, tag, decks[tag][1], T, decks[tag][2]) for tag in decks}
+    decks = isf_decks(c, band, v4, T)
+    fits = isf_pair(c, wd, decks, T)
     f1, f2 = fits["isf_q1"], fits["isf_q2"]
     f_isf = 1.0 / f1["T0"]
     hmax = np.max(np.abs(f1["h"]))
@@ -613,8 +563,8 @@ def main():
     np.savez(wd / "jitter_state.npz", band=band, v4=v4, T0=f1["T0"], S_node=S_node, W=W,
              W_stat=W_stat, hjm=hjm, delay=f1["delay"], theta=f1["theta"], h=f1["h"])
     if "--trnoise" in sys.argv:
-        import jitter_check
-        jitter_check.run(c, wd, band, v4, f1["T0"], S_node, W, W_stat)
+        trnoise_check.run(c, wd, band, v4, f1["T0"], S_node, W, W_stat, START, NODES, ISF_STEPS,
+                          CPU)
 
 
 if __name__ == "__main__":

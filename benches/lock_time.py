@@ -55,7 +55,6 @@ Usage: benches/lock_time.py --corner tt|ss|ff     (KAVLIN_DEV_DIR selects the ru
        default build/dev/lock_time/CORNER; the figures also go to lock_time_figures.txt there)
 """
 import concurrent.futures as cf
-import importlib.util
 import math
 import pathlib
 import subprocess
@@ -69,9 +68,6 @@ import modelrun as mr  # noqa: E402
 from kspice import BenchError  # noqa: E402
 
 HERE = pathlib.Path(__file__).resolve().parent
-_spec = importlib.util.spec_from_file_location("model_bench", HERE / "model.py")
-mb = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(mb)      # the model bench: its measure() and read_log()
 
 FREF = 250e6
 TREF = 1.0 / FREF
@@ -140,7 +136,7 @@ def run_one(sim, wd, tag, pdir, args):
     for f in ("model.log", "edges.txt"):
         (run / f).unlink(missing_ok=True)
     mr.run_vvp(run, sim, [f"+pdir={pdir}/", "+log=model.log", "+edges=edges.txt"] + args)
-    ev, end = mb.read_log(run / "model.log")
+    ev, end = mr.read_log(run / "model.log")
     ref, div = mr.read_edges(run / "edges.txt")
     return ev, end, ref, div
 
@@ -264,7 +260,7 @@ def main():
     wd = kspice.workdir(f"lock_time/{cname}")
     out(f"lock-time bench at {cname}: python3 benches/lock_time.py --corner {cname}, commit "
         f"{kspice.commit_label(['benches', 'model', 'rtl', 'spice'])}")
-    p = mb.measure(c, wd)
+    p = mr.measure_blocks(c, wd)
     pdir = mr.write_params(wd / "params", p)
     sim = compile_with_probe(wd)
     jobs = {}

@@ -38,8 +38,9 @@ power-up code 160 (before trim). Gear at 5 ps; at ff at 2.5 ps, default toleranc
 the ff stall).
 
 Decks: templates beside this script, which fills in only the numbers it found and runs them
-through kspice: benches/loop_osc.sp (the oscillator alone: steps 1, 2 and 5) and
-benches/loop_core.sp (the whole core: the phase runs and the locked run); the model step's
+through kspice: the oscillator search's benches/lib/osc_fixed.sp (the oscillator alone: steps 1,
+2 and 5; the search is benches/lib/osc.py's) and benches/loop_core.sp (the whole core: the
+phase runs and the locked run); the model step's
 block measurements are modelrun's decks (benches/model_osc.sp, model_pump.sp, model_reset.sp).
 
 Figures (specification, "Rows and figures", and the design review's tests):
@@ -99,15 +100,16 @@ Figures (specification, "Rows and figures", and the design review's tests):
 import math
 import os
 import pathlib
-import re
-import resource
 import sys
 import threading
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "lib"))
 import kspice  # noqa: E402
 import redlib  # noqa: E402
-from redlib import edges, overlap, pulses  # noqa: E402  (shared with the detector benches)
+from redlib import edges, high_intervals, overlap, pulses  # noqa: E402  (shared with the detector benches)
+import osc  # noqa: E402  (the oscillator search)
+from core import (bits, lpf_ic_nodes, pair_offsets, preset_ic_nodes, read_wave,  # noqa: E402
+                  ring_ic)  # (the core deck's helpers, shared with acquire)
 import numpy as np  # noqa: E402
 
 N = 16
@@ -170,7 +172,6 @@ METHOD = "gear"         # trap stalls at a TSPC edge of the divider ("Timestep t
 OPTIONS = os.environ.get("KAVLIN_LOOP_OPTIONS", "rshunt=1e10")
                         # 1e10 ohm to ground on every node (35 pA on vctrl): the kit's model
                         # stalls the step where a node is left with no DC path
-OSC_TEMPLATE = pathlib.Path(__file__).resolve().parent / "loop_osc.sp"    # the decks' templates
 CORE_TEMPLATE = pathlib.Path(__file__).resolve().parent / "loop_core.sp"
 
 
@@ -207,143 +208,19 @@ def behav_list():
     return sorted(n for n in names if n)
 
 
-def bits(value, width, prefix):
-    return {f"{prefix}{i}": (value >> i) & 1 for i in range(width)}
-
-
-def logic_sources(levels):
-    """Static logic levels: a 1 is tied to the supply node (it follows the supply's ramp)."""
-    return "\n".join(f"V{k} {k} {'vdd' if v else '0'} 0" for k, v in sorted(levels.items()))
-
-
-def ring_ic(prefix, vdd):
-    """.ic of the ring's nodes in one state of its oscillation, for the whole core, which starts
-    from a supply ramp (uic): from all nodes at 0 V the ring can stay stuck (seen at ff)."""
-    lv = [0, vdd, vdd, 0, 0, vdd, vdd, 0]
-    names = ["p0", "n0", "p1", "n1", "p2", "n2", "p3", "n3"]
-    return " ".join(f"v({prefix}{n})={v:.4f}" for n, v in zip(names, lv))
-
-
-# rough f(0.50 VDD) of band 0 and the ratio from band to band, by process (the oscillator
-# bench's estimates): they size each oscillator run's length only
-F0_EST = {"tt": 1.62e9, "ss": 0.98e9, "ff": 2.15e9}
-R_EST = {"tt": 1.083, "ss": 1.09, "ff": 1.072}
-
-
-def osc_len_ns(c, band, rises, f_est=None, margin=0.7):
-    """Length of an oscillator run: its last measured rise at `margin` of the estimated
-    frequency (a run too short for its measures is run once more, 2.5 times as long)."""
-    f = f_est or F0_EST[c["process"]] * R_EST[c["process"]] ** band
-    return 0.3 + (rises[1] + 1.5) / (margin * f) * 1e9
-
-
 def osc_freq(c, wd, band, vctrls, behav, tag, method=None, step=None, rises=(3, 7), f_est=None,
              margin=0.7):
-    """Oscillator alone (ring + d2s + 21 fF): output frequency at each vctrl, in Hz.
-    One ngspice run for each vctrl (XSPICE stand-ins do not restart cleanly in one session);
-    each as long as its measures need at the estimated frequency (osc_len_ns)."""
-    out, cpu = [], 0.0
-    for i, v in enumerate(vctrls):
-        tl = osc_len_ns(c, band, rises, f_est, margin)
-        for attempt in range(2):
-            t0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-            try:
-                r = kspice.run(osc_deck(c, band, v, tl, method, step, rises), c, wd,
-                               name=f"osc_{tag}_{i}", cells=CELLS, behav=behav,
-                               parents=["ring"], expect=["f"])
-            except kspice.BenchError:
-                if attempt or "out of interval" not in (wd / f"osc_{tag}_{i}.log").read_text():
-                    raise
-                tl *= 2.5         # too short for its last rise: once more, longer
-                continue
-            finally:
-                t1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-                cpu += (t1.ru_utime - t0.ru_utime) + (t1.ru_stime - t0.ru_stime)
-            out.append(r["f"])
-            break
-    return out, cpu
-
-
-def osc_deck(c, band, v, tl, method, step, rises):
-    """The oscillator deck (template benches/loop_osc.sp) at `band` and vctrl v, tl ns long."""
-    vh = 0.5 * c["vdd"]
-    h = step or step_ps(c)
-    levels = {k: ("vdd" if b else "0") for k, b in bits(band, 4, "band").items()}
-    return kspice.fill(OSC_TEMPLATE, **levels, vctrl=f"{v:.6f}", method=method or METHOD,
-                       options=OPTIONS, tstep=f"{h}", tstop=f"{tl:.3f}", vh=f"{vh}",
-                       rise_a=f"{rises[0]}", rise_b=f"{rises[1]}",
-                       cycles=f"{rises[1] - rises[0]}")
+    """The oscillator alone (ring + d2s + 21 fF; the search's deck, benches/lib/osc.py): output
+    frequency at each vctrl in Hz, and the runs' CPU seconds."""
+    probe = osc.Fixed(c, wd, read="meas", method=method or METHOD, step_ps=step,
+                      options=OPTIONS, rises=rises, margin=margin, behav=behav)
+    return probe.freqs(band, vctrls, tag, f_guess=f_est), probe.cpu
 
 
 def search(c, wd, behav):
-    cpu = 0.0
-    vmid = 0.5 * c["vdd"]
-    lo, hi = 0, 15
-    fmid = {}
-    while lo < hi:            # nearest-band binary search at 0.50 VDD (the band-search tap)
-        b = (lo + hi + 1) // 2
-        (f,), t = osc_freq(c, wd, b, [vmid], behav, f"b{b}")
-        cpu += t
-        fmid[b] = f
-        if f > FTARGET:
-            hi = b - 1
-        else:
-            lo = b
-    b = lo
-    for cand in (b, b + 1):
-        if 0 <= cand <= 15 and cand not in fmid:
-            (f,), t = osc_freq(c, wd, cand, [vmid], behav, f"b{cand}")
-            cpu += t
-            fmid[cand] = f
-    band = min((k for k in (b, b + 1) if k in fmid), key=lambda k: abs(math.log(fmid[k] / FTARGET)))
-    v0, v1 = vmid - 0.03, vmid + 0.03
-    (f0, f1), t = osc_freq(c, wd, band, [v0, v1], behav, "sec0", f_est=fmid[band])
-    cpu += t
-    for it in range(3):       # secant on vctrl
-        v2 = v1 + (FTARGET - f1) * (v1 - v0) / (f1 - f0)
-        v2 = min(max(v2, 0.05), c["vdd"] - 0.05)
-        (f2,), t = osc_freq(c, wd, band, [v2], behav, f"sec{it + 1}", f_est=FTARGET)
-        cpu += t
-        v0, f0, v1, f1 = v1, f1, v2, f2
-        if abs(f2 / FTARGET - 1) < 2e-4:
-            break
-    # the gain at the lock point, from a pair 15 mV either side (the secant's last pair can be
-    # too close together for the frequency's resolution)
-    (fa, fb), t = osc_freq(c, wd, band, [v1 - 0.015, v1 + 0.015], behav, "kvco", f_est=f1)
-    cpu += t
-    kvco = (fb - fa) / 0.030
-    return band, v1, f1, kvco, cpu
-
-
-def lpf_ic_nodes():
-    """Capacitor nodes of the filter, for .ic (the integrating capacitor starts at vctrl)."""
-    text = (kspice.ROOT / "spice" / "lpf.sp").read_text()
-    sub = kspice._subckts(text)["lpf"]
-    ports = sub.splitlines()[0].split()[2:]
-    nodes = set()
-    for line in sub.splitlines():
-        t = line.split()
-        if t and t[0][0].upper() == "C":
-            for n in t[1:3]:
-                if n not in ("vss", "0"):
-                    nodes.add(n)
-    # sorted: a set's order changes from run to run (string hashing), and with it the deck's text
-    return [("vctrl" if n == "vctrl" else f"xcore.xlpf.{n}") for n in sorted(nodes)
-            if n not in ports[1:]]
-
-
-def preset_ic_nodes():
-    """The disabled preset's trim-step network (switched capacitor c, its hold node m and the
-    buffer's feedback node fb) sits at vctrl in steady state, where the enabled preset's transfers
-    leave it (disabled, its clock is gated off and nothing drives it). From a supply ramp it
-    would start at 0 V, away from vctrl, so it starts at vctrl."""
-    text = (kspice.ROOT / "spice" / "preset.sp").read_text()
-    nodes = ["c", "m", "fb"]
-    sub = kspice._subckts(text)["preset"]
-    for n in nodes:
-        if not re.search(rf"\s{n}\s", sub):
-            raise kspice.BenchError(f"preset has no node {n} for the loop bench's start")
-    return [f"xcore.xpre.{n}" for n in nodes]
+    """The whole-core benches' oscillator search (osc.core_search) with this bench's method and
+    options: (band, vctrl, f, kvco, cpu_s)."""
+    return osc.core_search(c, wd, behav, method=METHOD, options=OPTIONS)
 
 
 def ref_pwl(edges_s):
@@ -396,13 +273,6 @@ def core_deck(c, band, vstart, ref_edges, t_en_ns, tstop_ns, behav, with_en, sto
         tstep=f"{step_ps(c)}", tstop=f"{tstop_ns}", check="\n".join(ctl))
 
 
-def read_wave(path):
-    d = np.loadtxt(path, skiprows=1)
-    if d.ndim != 2 or d.shape[0] < 100:
-        raise kspice.BenchError(f"{path}: no waveform")
-    return d
-
-
 def pulses_wider(t, v, level, width):
     r = edges(t, v, level, True)
     f = edges(t, v, level, False)
@@ -445,24 +315,6 @@ def window_figures(t, d, vh, t0, t1):
     ov = overlap(pu, pd)
     out["updn_overlap_ps"] = float(np.mean(ov)) * 1e12 if ov else 0.0
     return out
-
-
-def high_intervals(t, v, level):
-    """Every interval of v above level inside t's span, a level held high at either end of the
-    span included (clipped to it): a second pump held on through the window is one interval."""
-    r = list(edges(t, v, level, True))
-    f = list(edges(t, v, level, False))
-    if v[0] > level:
-        r.insert(0, t[0])
-    out = []
-    for a in r:
-        later = [x for x in f if x > a]
-        out.append((a, later[0] if later else t[-1]))
-    return out
-
-
-def pair_offsets(re_, de):
-    return np.array([de[np.argmin(np.abs(de - tr))] - tr for tr in re_])
 
 
 def run_bench(step):

@@ -70,148 +70,15 @@ import modelrun as mr  # noqa: E402
 from kspice import BenchError, figure  # noqa: E402
 
 FREF = 250e6
-NS = list(range(10, 17))
-CODES = [64, 112, 160, 208, 255]
-VCS = [0.22, 0.34, 0.46]
-GRID = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50]   # the window in 50 mV steps
-TAP_GAP = 0.010                # a grid level this near a tap is left out (the tap serves):
-                               # two levels 1 mV apart would give the curve a noisy local slope
+NS, SKEWS = mr.NS, mr.SKEWS   # the model's block measurements (modelrun.measure_blocks)
 FC = 5e6
 HOLD = 8                       # windows held after LOCKED
-SKEWS = {"rhi_cl": (1.2, 0.8), "rlo_ch": (0.8, 1.2)}
-AMBIG = 0.02                   # two bands whose tap-8 frequencies lie this near N fref alike
-                               # (in |f/(N fref) - 1|): both measured over the window (a count
-                               # is 256 edges, so the search's rounding is 0.4 % a count)
 FAILS = []
 
 
 def fail(what):
     FAILS.append(what)
     print(f"# FAIL: {what}", flush=True)
-
-
-# ------------------------------------------------------------------ measurements
-def lock_bands(osc, searches):
-    """Bands the sequencer's search can choose: for each (tap 8 voltage, [N]), the band whose
-    frequency at tap 8 (the monotone cubic through its tap points) lies nearest N fref, and the
-    next nearest when it lies within AMBIG of it. Sorted."""
-    out = set()
-    for v8, ns in searches:
-        f8 = {b: mr.pchip_eval(*_xy3(osc, b), v8)[0] for b in range(16)}
-        for n in ns:
-            ft = n * FREF
-            d = sorted((abs(f8[b] / ft - 1), b) for b in range(16))
-            out.add(d[0][1])
-            if d[1][0] - d[0][0] < AMBIG:
-                out.add(d[1][1])
-    return sorted(out)
-
-
-def _xy3(osc, b):
-    x, y = osc[b]
-    return x, y, mr.pchip_slopes(x, y)
-
-
-def measure(c, wd):
-    cpu = {}
-    pool = cf.ThreadPoolExecutor(max_workers=2)     # two ngspice processes at most
-    # one run folder a worker (design review RV-22): every run that goes on beside another
-    # has a subfolder of its own
-    for sub in ("preset", "pump", "pfd"):
-        (wd / sub).mkdir(exist_ok=True)
-    pre_f = pool.submit(mr.preset_meas, c, wd / "preset")
-    pump_f = pool.submit(mr.pump_table, c, wd / "pump", CODES, VCS)
-    pre, cpu["preset"] = pre_f.result()
-    taps = [round(pre["tap1"], 5), round(pre["tap8"], 5), round(pre["tap14"], 5)]
-    print(f"# preset: taps 1, 8, 14 at {taps[0]:.4f}, {taps[1]:.4f}, {taps[2]:.4f} V, step "
-          f"{pre['step'] * 1e3:.2f} mV, settling tau {pre['tau'] * 1e9:.1f} ns, ib0 "
-          f"{pre['ib0'] * 1e6:.3f} uA", flush=True)
-    # every band at the three taps: two chains (even and odd bands) in two ngspice processes,
-    # each band's level lengths from the band two below it (slower), the first from estimates
-    wd1 = wd / "osc_taps"
-    wd1.mkdir(exist_ok=True)
-
-    def chain(bands):
-        got, cp = {}, 0.0
-        prev = None
-        for b in bands:
-            (wd1 / f"b{b}").mkdir(exist_ok=True)
-            g = None
-            if prev is not None:
-                # the band two below, times the corner's band-ratio estimate squared less 8 %:
-                # a low guess, as each level's length needs (the least two-band ratio measured
-                # at 0.50 VDD is 1.168 at tt, 1.171 at ss, 1.114 at ff; this gives 1.079, 1.093,
-                # 1.057)
-                fp = dict(zip(*prev))
-                r2 = 0.92 * mr.R_EST[c["process"]] ** 2
-                g = (lambda band, v, fp=fp, r2=r2:
-                     r2 * (min(fp.values()) if v not in fp else fp[v]))
-            t, x = mr.osc_table(c, wd1 / f"b{b}", {b: taps}, f"taps{b}", g)
-            got[b] = t[b]
-            prev = t[b]
-            cp += x
-        return got, cp
-    ch = [pool.submit(chain, list(range(0, 16, 2))), pool.submit(chain, list(range(1, 16, 2)))]
-    skew_f = {}
-    for key, (rs, cs) in SKEWS.items():
-        (wd / f"skew_{key}").mkdir(exist_ok=True)
-        skew_f[key] = pool.submit(mr.preset_meas, mr.with_spread(c, rs, cs), wd / f"skew_{key}",
-                                  f"preset_{key}")
-    osc = {}
-    cpu["osc_taps"] = 0.0
-    for fu in ch:
-        t, cp = fu.result()
-        osc.update(t)
-        cpu["osc_taps"] += cp
-    main, aux, ib0_pump, cpu["pump"] = pump_f.result()
-    # the skewed spreads' preset (design review DR-1): its tap 8 is where the band search of
-    # the skewed runs counts, so it takes part in choosing the bands measured over the window
-    skew_pre = {}
-    for key, fu in skew_f.items():
-        skew_pre[key], cpu[f"preset_{key}"] = fu.result()
-    # the bands the loop can lock in: for each N, the band the sequencer's search chooses from
-    # the counts at tap 8 (the nearest to N fref), and the runner-up where the two lie within
-    # AMBIG of each other (the counts' rounding, and the skewed runs' own tap 8 at N = 16)
-    full = lock_bands(osc, [(taps[1], NS)] + [(round(skew_pre[k]["tap8"], 5), [16])
-                                              for k in SKEWS])
-    print(f"# bands measured over the window: {full}", flush=True)
-    grid = [v for v in GRID if all(abs(v - t) > TAP_GAP for t in taps)]
-    wd2 = wd / "osc_full"
-    wd2.mkdir(exist_ok=True)
-    futs = {}
-    for b in full:
-        (wd2 / f"b{b}").mkdir(exist_ok=True)
-        # level lengths from the quadratic through the band's three taps, 10 % low
-        (x0, x1, x2), (y0, y1, y2) = osc[b]
-
-        def guess(band, v, x0=x0, x1=x1, x2=x2, y0=y0, y1=y1, y2=y2):
-            q = (y0 * (v - x1) * (v - x2) / ((x0 - x1) * (x0 - x2))
-                 + y1 * (v - x0) * (v - x2) / ((x1 - x0) * (x1 - x2))
-                 + y2 * (v - x0) * (v - x1) / ((x2 - x0) * (x2 - x1)))
-            return 0.9 * max(q, 0.5 * y0)
-        futs[b] = pool.submit(mr.osc_table, c, wd2 / f"b{b}", {b: grid}, f"full{b}", guess)
-    rst_f = pool.submit(mr.reset_pulse, c, wd / "pfd")
-    cpu["osc_full"] = 0.0
-    for b, fu in futs.items():
-        t, cp = fu.result()
-        lv = list(osc[b][0]) + t[b][0]
-        fs = list(osc[b][1]) + t[b][1]
-        pts = sorted(zip(lv, fs))
-        osc[b] = ([p[0] for p in pts], [p[1] for p in pts])
-        cpu["osc_full"] += cp
-    rst, cpu["reset"] = rst_f.result()
-    pool.shutdown()
-    for b in range(16):
-        fs = osc[b][1]
-        if any(y <= x for x, y in zip(fs, fs[1:])):
-            print(f"# note: band {b} table not monotonic in vctrl: {[round(f / 1e9, 4) for f in fs]}")
-    p = dict(osc=osc, pump=main, aux=aux, reset=rst, filter=mr.filter_values(c), preset=pre,
-             ib0_pump=ib0_pump, full=full, taps=taps, skew_pre=skew_pre)
-    print(f"# reset pulse {rst * 1e12:.2f} ps; pump code 160 at 0.34 V: up "
-          f"{main[(160, 0.34)][0] * 1e6:.3f} uA, down {main[(160, 0.34)][1] * 1e6:.3f} uA; "
-          f"ib0 {ib0_pump * 1e6:.3f} uA", flush=True)
-    print("# CPU s: " + ", ".join(f"{k} {v:.0f}" for k, v in cpu.items()), flush=True)
-    return p
 
 
 # ------------------------------------------------------------------ loop equations
@@ -272,27 +139,11 @@ def k_target(R, C1, C2):
 
 
 # ------------------------------------------------------------------ model runs
-def read_log(path):
-    ev = {k: [] for k in "sbtplekrwxvd"}
-    end = None
-    for line in pathlib.Path(path).read_text().split("\n"):
-        s = line.split()
-        if not s:
-            continue
-        if s[0] == "end":
-            end = s[1:]
-        elif s[0] in ev:
-            ev[s[0]].append([float(x) for x in s[1:]])
-    if end is None:
-        raise BenchError(f"{path}: the model run did not finish")
-    return ev, end
-
-
 def run_model(sim, wd, tag, pdir, args):
     run = wd / tag
     run.mkdir(exist_ok=True)
     mr.run_vvp(run, sim, [f"+pdir={pdir}/", "+log=model.log"] + args)
-    ev, end = read_log(run / "model.log")
+    ev, end = mr.read_log(run / "model.log")
     if len(end) > 4 and end[4] == "timeout":
         fail(f"{tag}: run timed out in state {end[1]}")
     return ev, end
@@ -399,7 +250,7 @@ def main():
     cname, c = kspice.corner_from_args()
     wd = kspice.workdir("model" if os.environ.get("SIGNOFF_DIR") else f"model/{cname}")
     print(f"model bench at {cname}", flush=True)
-    p = measure(c, wd)
+    p = mr.measure_blocks(c, wd)
     R, C1, C2 = p["filter"]
     pdir = mr.write_params(wd / "params", p)
     sim = mr.compile_model(wd, mr.MODEL / "tb" / "kv_model_tb.sv", rtl=True)

@@ -2,8 +2,9 @@
 """Bench `pump`: the detector-and-pump loop under mismatch, at one corner (specification rows
 static_phase_error and reference_spur; design review DR-8, DR-10, RV-4, RV-6, RV-7, RV-13).
 
-Decks: one ngspice deck per run, each kind a template beside this script (benches/pump_osc.sp,
-pump_dc.sp, pump_open.sp, pump_loop.sp) that this script fills in with the numbers it found
+Decks: one ngspice deck per run, each kind a template beside this script (pump_dc.sp,
+pump_open.sp, pump_loop.sp; the oscillator search's, benches/lib/osc_fixed.sp, is
+benches/lib/osc.py's) that this script fills in with the numbers it found
 (v0, Kvco, the start, the attempt's step, hold and gmin) and its generated blocks (the settling
 test's control lines, the sweeps' and the draws' echo lines), run through kspice's header with
 the seed's cell netlist.
@@ -163,6 +164,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "lib"))
 import kspice  # noqa: E402
 import redlib  # noqa: E402
 import mismatch  # noqa: E402
+import osc  # noqa: E402  (the oscillator search)
 from mismatch import SIGMA_VT  # noqa: E402
 import numpy as np  # noqa: E402
 
@@ -208,7 +210,6 @@ CPU = {}                     # CPU seconds of each ngspice run, by its folder
 VSWEEP = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50]
 HERE = pathlib.Path(__file__).resolve().parent
 # the deck templates this script fills in, one a deck kind (read once: every run uses the same)
-OSC_TEMPLATE = (HERE / "pump_osc.sp").read_text()
 DC_TEMPLATE = (HERE / "pump_dc.sp").read_text()
 OPEN_TEMPLATE = (HERE / "pump_open.sp").read_text()
 LOOP_TEMPLATE = (HERE / "pump_loop.sp").read_text()
@@ -234,63 +235,22 @@ def inst_key(dev):
 
 
 # ---------------------------------------------------------------- oscillator search (RV-6)
-def osc_body(band, v):
-    """The osc deck (benches/pump_osc.sp) for `band` at vctrl v."""
-    bits = {f"band{i}": ("vdd" if (band >> i) & 1 else "0") for i in range(4)}
-    return kspice.fill(OSC_TEMPLATE, vctrl=f"{v:.6f}", **bits)
-
-
-def osc_freq(c, wd, band, v, tag, netlist):
-    """Output frequency of the ring in `band` at vctrl v: rising edges after 1 ns of 4 ns."""
-    d = wd / tag
-    run_deck(osc_body(band, v), c, d, "osc", netlist, parents=["ring"], expect=["done"])
-    w = redlib.read_wave(d / "osc.txt", ["out"])
-    e = redlib.edges(w["t"], w["out"], 0.5 * c["vdd"])
-    e = e[e > 1e-9]
-    if len(e) < 4:
-        return 0.0            # below about 1 GHz, or not running: lower than any target
-    return (len(e) - 1) / (e[-1] - e[0])
-
-
 def search(c, wd, netlist):
-    vmid = 0.5 * c["vdd"]
-    fmid = {}
-    lo, hi = 0, 15
-    while lo < hi:
-        b = (lo + hi + 1) // 2
-        fmid[b] = osc_freq(c, wd, b, vmid, f"b{b}", netlist)
-        if fmid[b] > F0:
-            hi = b - 1
-        else:
-            lo = b
-    for cand in (lo, lo + 1):
-        if cand <= 15 and cand not in fmid:
-            fmid[cand] = osc_freq(c, wd, cand, vmid, f"b{cand}", netlist)
-    cands = [k for k in (lo, lo + 1) if k in fmid and fmid[k] > 0]
-    if not cands:
-        raise kspice.BenchError("oscillator search: no band runs")
-    band = min(cands, key=lambda k: abs(math.log(fmid[k] / F0)))
-    va, vb = vmid - 0.03, vmid + 0.03
-    fa = osc_freq(c, wd, band, va, "s0", netlist)
-    fb = osc_freq(c, wd, band, vb, "s1", netlist)
-    for it in range(4):
-        if fb == fa:
-            raise kspice.BenchError("oscillator search: no gain")
-        vn = min(max(vb + (F0 - fb) * (vb - va) / (fb - fa), 0.10), c["vdd"] - 0.10)
-        fn = osc_freq(c, wd, band, vn, f"s{it + 2}", netlist)
-        va, fa, vb, fb = vb, fb, vn, fn
-        if abs(fn / F0 - 1) < 2e-4:
-            break
-    if abs(fb / F0 - 1) >= 2e-4:
-        raise kspice.BenchError(f"oscillator search: {fb / 1e9:.5f} GHz at {vb:.4f} V after "
-                                "the secant's last step")
-    with cf.ThreadPoolExecutor(JOBS) as ex:
-        lo_, hi_ = ex.map(lambda a: osc_freq(c, wd, band, vb + a, f"k{a:+.3f}", netlist),
-                          (-0.015, 0.015))
-    kvco = (hi_ - lo_) / 0.030
-    print(f"# search: f(0.50 VDD) by band {', '.join(f'{k}: {v / 1e9:.3f}' for k, v in sorted(fmid.items()))} GHz",
+    """The oscillator search (benches/lib/osc.py) with this bench's settings: the fixed deck, gear
+    at 5 ps for 4 ns, the frequency of the output's rising edges after 1 ns, the leaf netlist
+    given (mismatch's runner, this bench's CPU ledger); band by bisection, a secant of at most 4
+    steps clamped 100 mV inside the rails that must end within 2e-4 of F0, the gain from
+    +-15 mV (each pair on two threads). Returns (band, vctrl, f, kvco)."""
+    probe = osc.Fixed(c, wd, read="wave", method="gear", step_ps=5, options="rshunt=1e10",
+                      netlist=netlist, ledger=CPU, tstop_ns=4, skip_s=1e-9, jobs=2)
+    r = osc.search(F0, c["vdd"],
+                   fmid=lambda b, fm: probe.freqs(b, [0.5 * c["vdd"]], f"b{b}")[0],
+                   at=lambda b, vs, tag, g: probe.freqs(b, vs, tag),
+                   band="bisect", point="secant", secant_iters=4, secant_clamp=0.10,
+                   secant_strict=True)
+    print(f"# search: f(0.50 VDD) by band {', '.join(f'{k}: {v / 1e9:.3f}' for k, v in sorted(r['fmid'].items()))} GHz",
           flush=True)
-    return band, vb, fb, kvco
+    return r["band"], r["v"], r["f"], r["kvco"]
 
 
 # ---------------------------------------------------------------- decks

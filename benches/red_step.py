@@ -51,8 +51,7 @@ import threading
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "lib"))
 import kspice  # noqa: E402
 import redlib  # noqa: E402
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import loop  # noqa: E402  (the loop bench's oscillator search, run here at this corner)
+import osc  # noqa: E402  (the whole-core benches' oscillator search, run here at this corner)
 import numpy as np  # noqa: E402
 
 T = redlib.TREF
@@ -146,7 +145,7 @@ def main():
     base = kspice.workdir("red_step") / name
     behav = redlib.choose_cells(CELLS)
     (base / "osc").mkdir(parents=True, exist_ok=True)
-    band, V0, f1, KVCO, cpu_osc = loop.search(c, base / "osc", [])   # RV-1, RV-6
+    band, V0, f1, KVCO, cpu_osc = osc.core_search(c, base / "osc", [])   # RV-1, RV-6
     V0 = round(V0, 6)
     print(f"# oscillator at {name}: band {band}, {f1 / 1e9:.5f} GHz at {V0:.4f} V, "
           f"Kvco {KVCO / 1e9:.3f} GHz/V (local slope, +-15 mV)", flush=True)
@@ -198,8 +197,8 @@ def main():
         pu = redlib.pulses(t, w["up2"], V / 2, min_width=5e-12)
         pd = redlib.pulses(t, w["dn2"], V / 2, min_width=5e-12)
         # RV-14: intervals above VDD/2 in the window, a level held high at either end included
-        iu = loop.high_intervals(t[m], w["up2"][m], V / 2)
-        idn = loop.high_intervals(t[m], w["dn2"][m], V / 2)
+        iu = redlib.high_intervals(t[m], w["up2"][m], V / 2)
+        idn = redlib.high_intervals(t[m], w["dn2"][m], V / 2)
         out[tag]["cp2_locked"] = sum(1 for a, b in iu + idn if b - a > 5e-12)
         out[tag]["up2_high_ps"] = 1e12 * sum(b - a for a, b in iu)
         out[tag]["dn2_high_ps"] = 1e12 * sum(b - a for a, b in idn)

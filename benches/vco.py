@@ -23,8 +23,9 @@ supply, the bands chosen by the nearest-f(Vmid) rule for 4.0 and 2.5 GHz at
 bands chosen at 125 C must reach them at -40 C.
 
 Decks: the templates benches/vco_table.sp (the band table, and the tables of the temperature
-hold), benches/vco_4g.sp (the 4.0 GHz check) and benches/vco_levels.sp (Vctrl stepped through
-a list of levels: the window in 50 mV steps and the pair; the duty bench's search runs it too).
+hold), benches/vco_4g.sp (the 4.0 GHz check) and the oscillator search's benches/lib/osc_levels.sp
+(Vctrl stepped through a list of levels: the window in 50 mV steps and the pair; the duty and
+jitter benches' searches run it too).
 The script fills in the numbers it found (band bits, times, steps, levels) and the blocks that
 vary in length (each band's run of the table, the levels' PWL points and measures) and runs
 them through kspice.
@@ -41,7 +42,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / 'lib'))
 import kspice  # noqa: E402
-import modelrun  # noqa: E402  (the monotone cubic of the model's oscillator table)
+import osc  # noqa: E402  (the oscillator search: estimates, stepped deck, monotone cubic)
 from kspice import BenchError, figure  # noqa: E402
 
 VLO, VHI = 0.20, 0.50          # Vctrl window (specification, "Conditions")
@@ -64,22 +65,15 @@ CHECK_START = 3                       # cycles before the 4.0 GHz check run's 20
 PAIR_DV = 0.015                       # the local slope: a pair 15 mV either side (as the loop bench)
 SLOPE_GRID = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50]   # the window in 50 mV steps
 
-# Expected f(0.50 VDD) of band 0 by process and the band ratio: used only to
-# size the time step and the segment lengths (a segment holds its cycles with
-# 30 % to spare; a measure that finds too few cycles fails the run).
-F0_EST = {'tt': 1.62e9, 'ss': 0.98e9, 'ff': 2.15e9}
-R_EST = {'tt': 1.083, 'ss': 1.09, 'ff': 1.072}
-G_EST = {VLO: 0.76, 'mid': 1.0, VHI: 1.23}   # in-band shape about f(Vmid)
-
-
-def f_est(process, band, key, temp_factor=1.0):
-    return F0_EST[process] * R_EST[process] ** band * G_EST[key] * temp_factor
+# Expected f(0.50 VDD) of a band (the oscillator search's estimates, osc.f_est): used only to
+# size the time step and the segment lengths (a segment holds its cycles with 30 % to spare; a
+# measure that finds too few cycles fails the run).
+f_est = osc.f_est
 
 
 HERE = pathlib.Path(__file__).resolve().parent
 TABLE_SP = HERE / 'vco_table.sp'     # the band-table deck (table_body)
 CHECK_SP = HERE / 'vco_4g.sp'        # the 4.0 GHz check deck (check_body)
-LEVELS_SP = HERE / 'vco_levels.sp'   # the stepped-Vctrl deck (levels_body)
 
 
 def table_body(c, runs, temp=None):
@@ -137,32 +131,12 @@ def check_body(c, band, vct, fexp):
 
 
 def levels_body(c, band, levels, fguess, meas=PAIR_MEAS):
-    """One transient of `band` with Vctrl stepped through `levels` (10 ps ramps), trap at
-    STEPS steps a cycle of the fastest level; each level lasts start (first level only), settle,
-    `meas` measured cycles and half a cycle's slack at its guessed frequency fguess(v) (a low
-    guess).  Returns the deck body: benches/vco_levels.sp with Vctrl's points and the levels'
-    measures written in."""
-    vh = 0.5 * c['vdd']
-    bits = [(band >> i) & 1 for i in (3, 2, 1, 0)]
-    fmax = max(fguess(v) for v in levels)
-    pts, t, ms = [], 0.0, []
-    for i, v in enumerate(levels):
-        fg = fguess(v)
-        tl = MARGIN * ((N_START if i == 0 else N_SETTLE) + meas + SLACK) / fg
-        pts.append(f"{t + (0 if i == 0 else 10e-12):.6e} {v:.6f}")
-        td = t + 10e-12 + (N_START if i == 0 else N_SETTLE) / fg
-        ms.append(f"meas tran la{i} when v(out)={vh:.4f} cross=1 td={td:.4e}\n"
-                  f"meas tran lb{i} when v(out)={vh:.4f} cross={1 + 2 * meas} td={td:.4e}\n"
-                  f"let lf{i} = {meas}/(lb{i}-la{i})\n"
-                  f"echo \"@@ lf{i} $&lf{i}\"\n")
-        t += tl
-        pts.append(f"{t:.6e} {v:.6f}")
-    tstep = 1.0 / (STEPS * fmax)
-    return kspice.fill(LEVELS_SP, nlevels=f"{len(levels)}",
-                       vb3=f"{bits[0] * c['vdd']}", vb2=f"{bits[1] * c['vdd']}",
-                       vb1=f"{bits[2] * c['vdd']}", vb0=f"{bits[3] * c['vdd']}",
-                       pwl=" ".join(pts), tstep=f"{tstep:.4e}", tstop=f"{t:.4e}",
-                       measures="".join(ms).rstrip("\n"))
+    """The oscillator search's stepped-Vctrl deck (osc.levels_body, benches/lib/osc_levels.sp)
+    with this bench's run lengths: trap at STEPS steps a cycle of the fastest level, each level
+    N_START (first) or N_SETTLE cycles, `meas` measured cycles and SLACK, times MARGIN, at its
+    guessed frequency fguess(v)."""
+    return osc.levels_body(c, band, levels, fguess, meas, steps=STEPS, margin=MARGIN,
+                           start=N_START, settle=N_SETTLE, slack=SLACK)
 
 
 def run_table(c, wd, name, bands, temp=None, temp_factor=1.0, full=True):
@@ -304,7 +278,7 @@ def main():
     slopes = [(b - a) / (SLOPE_GRID[1] - SLOPE_GRID[0]) for a, b in zip(fg, fg[1:])]
     if min(slopes) <= 0:
         raise BenchError(f"band {b4}: the tuning curve is not monotonic: {fg}")
-    v4, k4 = modelrun.osc_solve(SLOPE_GRID, fg, F_4G)
+    v4, k4 = osc.cubic_point(SLOPE_GRID, fg, F_4G, b4)
     figs = kspice.run(check_body(c, b4, v4, F_4G), c, wd, name='vco_4g',
                       expect=['ck_f', 'ck_duty', 'ck_pr', 'ck_pd'])
     CPU.append(figs['_cpu_s'])

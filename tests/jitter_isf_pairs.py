@@ -6,7 +6,8 @@ runs them, repeated RUNS times (20 unless told) at one corner (tt unless told).
     python3 tests/jitter_isf_pairs.py [--runs 20] [--corner tt]     (make jitter-pairs)
 
 The oscillator's lock point is searched once, as the bench does it (benches/jitter.py,
-lock_point); then each repetition runs both decks through the benches' runner from two threads.
+lock_point); then each repetition runs the bench's own two-thread part (jitter.isf_pair: both
+decks through the benches' runner from two threads, each in its own folder, and their fits).
 A repetition fails when a run fails (ngspice's error, a missing measure, or the runner's check
 that no two live runs write one file, kspice.deck_files) or when its fitted impulse sensitivity
 differs from the first repetition's (the runs are deterministic, so a run that read a broken
@@ -17,7 +18,6 @@ Two repetitions and the search took 7.4 minutes of wall time and 9.9 CPU minutes
 machine (beside other runs, 2026-12-25), so twenty take about 50 minutes: a command run by hand,
 not a part of `make test`.
 """
-import concurrent.futures as cf
 import pathlib
 import shutil
 import sys
@@ -40,23 +40,13 @@ def main():
     (wd / "search").mkdir()
     band, v4, _ = jitter.lock_point(c, wd / "search")
     T = 1.0 / jitter.F0
-    decks = {tag: jitter.isf_deck(c, band, v4, T, q, tag, nk) + (q,)
-             for tag, q, nk in (("isf_q1", jitter.Q_KICK, jitter.NKICK),
-                                ("isf_q2", 2 * jitter.Q_KICK, jitter.NKICK2))}
+    decks = jitter.isf_decks(c, band, v4, T)
     first, failed = None, []
     for k in range(runs):
         rd = wd / f"run{k:02d}"
-        for tag in decks:
-            (rd / tag).mkdir(parents=True)
         try:
-            with cf.ThreadPoolExecutor(max_workers=2) as ex:
-                futs = {tag: ex.submit(kspice.run, body, c, rd / tag, tag, expect=["done"],
-                                       **jitter.RING)
-                        for tag, (body, tk, q) in decks.items()}
-                for f in futs.values():
-                    f.result()
-            h = {tag: jitter.isf_fit(c, rd / tag, tag, decks[tag][1], T, decks[tag][2])["h"]
-                 for tag in decks}
+            fits = jitter.isf_pair(c, rd, decks, T)     # the bench's own two-thread part
+            h = {tag: fits[tag]["h"] for tag in decks}
         except kspice.BenchError as e:
             failed.append(k)
             print(f"run {k:2d}: FAILED: {e}", flush=True)

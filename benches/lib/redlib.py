@@ -151,3 +151,17 @@ def ideal_state(t, ref_edges, div_edges, lim=2):
         vals.append(s)
     idx = np.searchsorted(np.array(times), t, side="right") - 1
     return np.array(vals)[idx]
+
+
+def high_intervals(t, v, level):
+    """Every interval of v above level inside t's span, a level held high at either end of the
+    span included (clipped to it): a second pump held on through the window is one interval."""
+    r = list(edges(t, v, level, True))
+    f = list(edges(t, v, level, False))
+    if v[0] > level:
+        r.insert(0, t[0])
+    out = []
+    for a in r:
+        later = [x for x in f if x > a]
+        out.append((a, later[0] if later else t[-1]))
+    return out

@@ -1,5 +1,7 @@
 """The jitter bench's transient-noise check (item 3 of the issue "oscillator margins"), run by
-hand as `python3 benches/jitter.py --corner tt --trnoise`; not part of the sign-off.
+hand as `python3 benches/jitter.py --corner tt --trnoise`; not part of the sign-off. The jitter
+bench passes its state (lock point, period, .noise results), its constants (start, nodes, ISF
+steps) and its CPU ledger; the decks' helpers are benches/lib/jitterlib.py.
 
 The free ring at the lock point with a white current-noise source on each ring node (trrandom,
 Gaussian, sample time TS, fixed seed), sized from the bench's .noise results: S_j = the node's
@@ -17,6 +19,7 @@ import math
 import numpy as np
 
 import kspice
+import jitterlib as J
 from kspice import BenchError
 from redlib import edges
 
@@ -26,17 +29,19 @@ NCYC = 160
 FREE = 6
 
 
-def run(c, wd, band, v4, T0, S_node, W, W_stat):
-    import jitter as J
+def run(c, wd, band, v4, T0, S_node, W, W_stat, start, nodes, isf_steps, cpu):
+    """The check at the lock point (band, v4, period T0); start: the ring's start-up before its
+    free cycles; nodes: the ring's eight nodes in the order of S_node; isf_steps: trap steps a
+    cycle; each run's CPU seconds into cpu[tag]."""
     TS = T0 / 100
-    T_START = J.START + FREE * T0
+    T_START = start + FREE * T0
     tstop = T_START + NCYC * T0
     decks = {}
     for tag, amp in (("trnoise", AMP), ("trnoise_zero", 0.0)):
         sig = {f"SIG_{n.upper()}": f"{math.sqrt(amp * S_node[j] / (2 * TS)):.6e}"
-               for j, n in enumerate(J.NODES)}
+               for j, n in enumerate(nodes)}
         decks[tag] = J.fill("jitter_trnoise.sp", VCTRL=f"{v4:.6f}", TS=f"{TS:.4e}", AMP=amp,
-                            SEED=SEED, STEPS=J.ISF_STEPS, NCYC=NCYC, TSTEP=f"{T0 / J.ISF_STEPS:.5e}",
+                            SEED=SEED, STEPS=isf_steps, NCYC=NCYC, TSTEP=f"{T0 / isf_steps:.5e}",
                             TSTOP=f"{tstop:.6e}", TAG=tag, **J.band_kv(c, band), **sig)
     import concurrent.futures
     for t in decks:           # one run folder a worker (design review RV-22)
@@ -46,7 +51,7 @@ def run(c, wd, band, v4, T0, S_node, W, W_stat):
         res = {t: f.result() for t, f in futs.items()}
     out = {}
     for tag in decks:
-        J.CPU[tag] = res[tag]["_cpu_s"]
+        cpu[tag] = res[tag]["_cpu_s"]
         d = np.loadtxt(wd / tag / f"{tag}.txt", skiprows=1)
         t = d[:, 0]
         per_k = {k: [] for k in (1, 2, 4, 8)}
@@ -58,7 +63,7 @@ def run(c, wd, band, v4, T0, S_node, W, W_stat):
                 e = edges(t, v, th, rising)
                 e = e[e > T_START]
                 if len(e) < NCYC - 5:
-                    raise BenchError(f"{tag}: node {J.NODES[j]}: {len(e)} crossings")
+                    raise BenchError(f"{tag}: node {nodes[j]}: {len(e)} crossings")
                 for k in per_k:
                     p = e[k:] - e[:-k]
                     per_k[k].append(np.var(p))

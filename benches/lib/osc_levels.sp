@@ -1,17 +1,19 @@
-* VCO bench, stepped-Vctrl deck: the template that benches/vco.py (levels_body) fills in; the
-* duty bench's nominal search runs it too.
+* Oscillator search deck, vctrl stepped: the template that benches/lib/osc.py fills in
+* (levels_meas, levels_wave); the vco, duty and jitter benches run it.
 * Runs one transient of one band with Vctrl stepped through a list of levels (10 ps ramps);
-* each level lasts start-up (first level only) or settling, the measured cycles and half a
-* cycle's slack at a low guess of its frequency; the frequency of each level is measured on the
-* d2s output from VDD/2 crossings (one polarity) after its start-up or settling.
+* each level lasts a start-up (first level only) or a settling, the measured cycles and some
+* slack at a low guess of its frequency. The vco and duty benches measure each level in the
+* deck from VDD/2 crossings of one polarity (levels_meas); the jitter bench writes the output's
+* wave and takes the mean of its rising and falling crossings' frequency (levels_wave).
 * The script fills in:
 *   nlevels              the number of levels (in the comment below)
 *   vb3, vb2, vb1, vb0   the band's bits as voltages (0 or vdd)
 *   pwl                  Vctrl's points: each level's start and end
-*   tstep, tstop         largest time step (1/50 of a cycle of the fastest level) and the end
-*   measures             for each level i: the first and the last crossing of its measured
-*                        cycles, its frequency lf<i>, echoed as "@@ lf<i>" (kspice fails the
-*                        bench when one is missing)
+*   tstep, tstop         largest time step and the end of the run
+*   measures             the .control lines after the transient: for each level i the first and
+*                        the last crossing of its measured cycles and its frequency lf<i>,
+*                        echoed as "@@ lf<i>" (kspice fails the bench when one is missing); or
+*                        the output's wave and "@@ done 1"
 * kspice puts the corner header (models, .temp, vdd, rspread, cspread, wire_x), the leaf cells
 * and the parents (ring, kavlin_core) in front.
 * ring + 8 banks + d2s, as the table runs; Vctrl stepped through <<nlevels>> levels

@@ -290,9 +290,14 @@ spice/         one block a file (.subckt CELL), ring.sp and kavlin_core.sp the p
                behav/ the behavioural stand-ins the loop was first closed on
 benches/       benches of the sign-off: plain ngspice decks (en_hold.sp, pump_unit.sp) and
                command benches (python scripts that search or loop over runs, each filling
-               the deck templates beside it, e.g. vco.py with vco_table.sp), lib/kspice.py
-               the commands' shared runner and template filler, lib/modelrun.py the model's
-               runner (its decks model_*.sp)
+               the deck templates beside it, e.g. vco.py with vco_table.sp; no bench imports
+               another), lib/ what they share: kspice.py the runner (its retries, a given
+               netlist, a recovered operating point) and template filler, osc.py the
+               oscillator search (its decks osc_fixed.sp, osc_levels.sp), core.py the whole
+               core's deck helpers, mismatch.py the draws, redlib.py the detector benches'
+               edges and sources, jitterlib.py and trnoise_check.py the jitter bench's deck
+               helpers and its check, modelrun.py the model's block measurements and runner
+               (its decks model_*.sp)
 rtl/           the logic (kavlin_ctrl and its modules); rtl/tb/ its self-checking bench
 model/         real-number SystemVerilog block models; model/tb/ the model's loop benches;
                README.md, how an SoC bench takes the model in

@@ -6,9 +6,10 @@ N = 16, 4.0 GHz, at the typical corner. The figure `jitter.rj_ps` is an **estima
 budget built from transistor-level measurements, not a simulation of the noisy loop. The bench
 says so in its log beside the figure.
 
-Bench: `benches/jitter.py` with its deck templates `benches/jitter_osc.sp`, `jitter_isf.sp`,
-`jitter_noise.sp`, `jitter_loop.sp` (and `jitter_trnoise.sp`, `jitter_check.py` for the check
-below). The script fills in the numbers it found and runs each deck through kspice (the corner's
+Bench: `benches/jitter.py` with its deck templates `benches/jitter_isf.sp`, `jitter_noise.sp`,
+`jitter_loop.sp` (and `jitter_trnoise.sp` with `benches/lib/trnoise_check.py` for the check
+below); its lock point is the oscillator search of `benches/lib/osc.py` on the stepped deck
+`benches/lib/osc_levels.sp`. The script fills in the numbers it found and runs each deck through kspice (the corner's
 header with the wire-load file, the leaf cells). About 5 CPU minutes at tt.
 
 ## Method
