@@ -369,11 +369,13 @@ def _run(body, c, wd, name, cells, behav, parents, expect, on_start, netlist, op
         p.returncode = os.waitstatus_to_exitcode(status)
     stdout = fo.read_text(errors="replace")
     stderr = fe.read_text(errors="replace")
-    log = stdout + "\n" + stderr
+    cpu = ru.ru_utime + ru.ru_stime
+    # the run's own CPU closes its log: CI's list (.ci/cpu.py) names the longest single run
+    # from these lines (design review RV-24: none over 40 minutes)
+    log = stdout + "\n" + stderr + f"\nkspice: run CPU s = {cpu:.1f}\n"
     fo.unlink()
     fe.unlink()
     (wd / f"{name}.log").write_text(log)
-    cpu = ru.ru_utime + ru.ru_stime
     if on_cpu:
         on_cpu(cpu)
     figs = {}
