@@ -49,13 +49,15 @@ TEMPLATE = (HERE / "bias_mc.sp").read_text()
 TREF = 4e-9                  # reference period (250 MHz)
 RAMP = 10e-9                 # supply ramp of A
 TEN = 40e-9                  # en rising in B
-TSTOP = 400e-9               # 100 reference periods
+TSTOP = 300e-9               # 75 reference periods: the averaging windows (tw0 200 to 240 ns, tw1 260
+                             # to 300 ns) start 60 ns (15 periods) after the latest start the checks
+                             # accept (B: en at TEN, then START_MAX periods, 140 ns); the currents
+                             # are those of windows at 300 to 400 ns to their printed digits
 TMAX = TREF / 50             # largest time step: 50 points a reference period (the specification's
                              # rule for a frequency; the windows and start times are in periods).
-                             # Without it ngspice takes the 50 ps print step as the largest step,
-                             # and every run is 8000 points set by that bound alone (6.90 CPU min
-                             # at tt; 80 ps: 4.55, the figures as before within one count of their
-                             # last digit; runs in the note on the sign-off's cost)
+                             # Without it ngspice took the 50 ps print step as its largest step, and
+                             # every run was 8000 points set by that bound alone (note on the
+                             # sign-off's cost: the runs before and after, every figure compared)
 START_MAX = 25               # reference periods: start-up bound (A from the ramp, B from en)
 DEV_MAX = 20.0               # % against the corner's nominal
 SETTLE_MAX = 0.5             # % between the two averaging windows
