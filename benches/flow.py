@@ -2,7 +2,8 @@
 """Bench `flow`: the Kavlin-Core logic (rtl/, top kavlin_ctrl) through the installed OpenROAD
 flow on ASAP7 cells at 250 MHz (rows logic_setup, logic_hold, logic_drc, all at tt).
 
-What is run: flow/run.sh, i.e. `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk finish`
+What is run: flow/run.sh, i.e. `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk`
+with the final report (logs/.../6_report.log) as its target
 in the run folder $SIGNOFF_DIR/orfs (build/flow/orfs outside the sign-off), emptied first,
 never in $FLOW_HOME: Yosys synthesis at the slow corner, floorplan, placement, clock tree, global and
 detailed route, fill, and the final report with OpenRCX extraction, all repaired and timed at
@@ -44,8 +45,9 @@ nothing would give an infinite slack: the corner report's slack must be a finite
 its endpoint count is printed (endpoints) and must be above zero.
 
 Left out: LVS (the flow's `make lvs` fails as installed on this machine), the kit's DRC deck
-beyond the router's own checks (no DRC sign-off deck for asap7 here), and the GDS, which the
-flow writes into the run folder and which is not committed.
+beyond the router's own checks (no DRC sign-off deck for asap7 here), the GDS (the make target
+is the final report: the flow's KLayout merge, whose output no figure reads, is not run) and the
+final report's static IR-drop analysis (flow/config.mk leaves the supply nets' voltages empty).
 
 Exits non-zero when the flow fails or any figure cannot be read.
 """

@@ -49,3 +49,9 @@ export OR_SEED           = 1
 # The corner report of the final, extracted layout (worst setup and hold slack at each corner
 # apart, power at 250 MHz): written into the run's reports by the flow's own final step.
 export POST_FINAL_REPORT_TCL = $(KAVLIN_ROOT)/flow/corner_report.tcl
+
+# The final report's static IR-drop analysis of VDD and VSS (the platform sets both nets'
+# voltages) is left out: no figure of the bench reads it, and the logic's supply grid is the
+# platform's own.
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =

@@ -1,6 +1,8 @@
 #!/usr/bin/env bash
 # Kavlin-Core logic through the installed OpenROAD flow: synthesis to detailed route and the
-# final report (`make finish`), in a run folder outside the sources, never in $FLOW_HOME.
+# final report (the make target logs/asap7/kavlin_ctrl/base/6_report.log), in a run folder outside
+# the sources, never in $FLOW_HOME. The target is the final report, not `finish`: `finish` adds
+# only the merged GDS (KLayout) and the elapsed-time table, which no figure of the bench reads.
 #   flow/run.sh [RUN_DIR]      RUN_DIR defaults to build/flow (build/ is ignored by git)
 # NUM_CORES: 1 unless KAVLIN_FLOW_CORES is set (the sign-off gives each bench one core).
 set -euo pipefail
@@ -18,4 +20,4 @@ export TMPDIR=/tmp TERM="${TERM:-xterm}"
 [ "$TERM" = dumb ] && export TERM=xterm
 exec make -f "$FLOW_HOME/Makefile" FLOW_HOME="$FLOW_HOME" \
   DESIGN_CONFIG="$ROOT/flow/config.mk" WORK_HOME="$(pwd)" \
-  NUM_CORES="${KAVLIN_FLOW_CORES:-1}" finish
+  NUM_CORES="${KAVLIN_FLOW_CORES:-1}" "$(pwd)/logs/asap7/kavlin_ctrl/base/6_report.log"

@@ -9,7 +9,7 @@ default `/opt/orfs/flow`), on ASAP7 cells at 250 MHz. The project holds only its
 | `flow/config.mk` | the flow's settings (below), read as `DESIGN_CONFIG` |
 | `flow/kavlin_ctrl.sdc` | the constraints, in ps and fF (below) |
 | `flow/corner_report.tcl` | a hook of the flow's final step: slack at each corner apart, the worst paths, power at 250 MHz |
-| `flow/run.sh` | `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk finish` in a run folder outside the sources (default `build/flow`), never in `$FLOW_HOME`; NUM_CORES 1 unless `KAVLIN_FLOW_CORES` is set |
+| `flow/run.sh` | `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk` with the final report (`logs/asap7/kavlin_ctrl/base/6_report.log`) as its target, in a run folder outside the sources (default `build/flow`), never in `$FLOW_HOME`; NUM_CORES 1 unless `KAVLIN_FLOW_CORES` is set |
 | `benches/flow.py` | the command bench `flow` of the sign-off (rows logic_setup, logic_hold, logic_drc): runs the flow in `$SIGNOFF_DIR/orfs` (or `build/flow/orfs`) and prints its figures |
 
 `make flow` runs the bench by hand; `signoff sim signoff/kavlin.toml flow --corner tt` runs it as
@@ -106,7 +106,10 @@ less the extraction's change. The detailed router reached 0 violations at its si
 - **DRC beyond the router**: `drc_violations` is the detailed router's own count on the final
   route; this machine has no DRC sign-off deck for ASAP7 beyond the flow's, and the flow's KLayout
   DRC (`make drc`) is not run by the bench.
-- **GDS**: the flow writes `6_final.gds` into the run folder; it is not committed.
+- **GDS**: the bench's make target is the final report, so the flow's KLayout merge into
+  `6_final.gds` is not run (no figure reads it). Nothing of the layout is committed.
+- **IR drop**: the final report's static IR-drop analysis is left out (`PWR_NETS_VOLTAGES` and
+  `GND_NETS_VOLTAGES` empty in `flow/config.mk`): no figure reads it.
 - **Typical corner**: the flow's corners are the platform's slow (SS) and fast (FF) libraries;
   the power figure is at the fast one (0.77 V, the higher supply), an upper bound on the typical.
 - The logic has no reset synchroniser of its own: the SDC assumes the chip releases rst_n from
