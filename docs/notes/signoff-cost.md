@@ -1,0 +1,171 @@
+# The sign-off's cost at its source (issue 22)
+
+## The other benches: every bench but loop and pump (items 1 to 3)
+
+### What was run
+
+Each bench at one corner through the sign-off command, one bench (or two one-process runs) at
+a time beside the other helpers' runs, so that CPU is up to about 1.3 times that of the bench
+alone (design review, RV-24: 1.26): `signoff sim signoff/kavlin.toml BENCH --corner C --out DIR`, on
+2026-12-25, from clones of the commits named below. `ngspice` on the path was a measuring
+wrapper outside the project that adds `rusage all` to each deck's control block (or `.options
+acct` to a deck without one), records each run's counts and its CPU (rusage of the process),
+and passes everything else through unchanged. The counts are ngspice's own: accepted and
+rejected time points, Newton iterations of the transient, and the operating point's iterations
+("OP it.": total less transient); a deck that runs several transients (vco's band table: one a
+band) reports its last one. Devices are the BSIM-CMG instances after the hierarchy is expanded
+(an `m = k` line counts k). CPU is the bench's `bench_cpu_min` in that run (for the two plain
+decks, ngspice's analysis time); "CI" is the clean-clone run of 31221db at tt / ss / ff.
+
+### Measured at tt (ff where it differs), commit 21c91f0
+
+| bench | ngspice runs a corner | what each run simulates | step bound, points a cycle of its fastest clock | accepted / rejected points | Newton it. a point (OP it.) | devices | retries | CPU min (CI tt / ss / ff) |
+|---|---|---|---|---|---|---|---|---|
+| bias_mc | 31 (nominal, seeds 1 to 30), 2 at once | 400 ns from 0 V, two copies of the cell (supply ramp; en at 40 ns); no clock | none given: the 50 ps print step is the bound, 80 a reference period; every run 8000 points | 8031 / 1 a run | 2.04 (0, uic) | 170 | 0 | 6.90 (6.15 / 6.24 / 6.28) |
+| detector | 2 | main: 458 ns (114.5 reference periods) in segments A to E; seeds: 10 ns, 30 copies of red and pfd | 20 ps, 200 a reference period | main 46524 / 8145; seeds 872 / 110 | 2.81 (738); 2.60 (3584: first iteration, dynamic and true gmin and source stepping fail, the transient operating point converges) | 176; 3000 | 0 | 4.99, of which the seeds' operating point 1.7 (4.30 / 2.57 / 3.18) |
+| divider | 3, 2 at once | 4.0 GHz input: 59.3 ns (237 input cycles, N 10 to 16 and back to 10, each twice); 8.0 GHz: 18.3 ns; 1.2 GHz: 121.7 ns | 3 ps (2.5 at 8 GHz): 83, 50 and 278 an input cycle; the bound is the stall on the flip-flops' floating stack nodes above it (the bench's note) | 22825 / 1; 9130 / 1; 42420 / 1 | 3.17; 3.50; 2.40 (0, uic) | 112 | 0 | 2.09 (1.82 / 2.08 / 1.54) |
+| duty | 44, 2 at once: the nominal search (3), then 41 for 31 seeds | a seed's run: 6.16 ns from the operating point with a kick, 2 settling and 20 measured cycles at 4.0 GHz; 10 seeds were more than 1 % off at the first vctrl, their first run stopped by its 5-cycle probe (462 points) and ran again | 5 ps, 50 a 4.0 GHz cycle | 1253 / 0 a whole run, 462 / 0 a probe | 3.87 (about 160 a run) | 354 | 10 probes (0.54 CPU min) | 5.11 (5.99 / 5.60 / 5.88) |
+| en_hold (deck) | 1 | 300 ns, 75 reference periods | 80 ps, 50 a reference period | 6857 / 147 | 3.32 (0, uic) | 500 | 0 | 1.0 to 1.3 (analysis 61 to 81 s beside other runs; 0.85 / 0.85 / 0.87) |
+| flow | 1 OpenROAD flow, one core | synthesis 13 s, floorplan 21, placement 43, clock tree 19, global route 90 (pin access 81), detailed route 776 (pin access again 83; iterations 1 and 2 226 and 228 s; 895, 74, 29, 1, 1, 0 violations), fill 8, GDS merge 3, final report 18 (CPU s) | - | - | - | 4350 cells | 0 | 16.9 (18.83, tt only) |
+| jitter (tt only) | 11 (2 at once) | the oscillator search: 4 band probes (2.0 to 2.6 ns), the 50 mV grid (10.8 ns), the pair (4.5 ns); the impulse sensitivity: 48 kicks in 38.5 ns (154 cycles) and the linearity run at twice the charge, 14.3 ns; .noise at 16 bias points; .noise of the loop; the reset overlap (24 ns) | 50 a cycle in the search (2.0 to 3.6 ps); 1.25 ps, 200 a 4.0 GHz cycle, for the kicks | kicks 31284 / 0; twice the charge 11636 / 0; grid 5500 / 0; reset 5678 / 414 | 3.0 to 3.5 (140 to 250 a transient; 17024 for the 16 bias points' operating points) | 354 (ring, banks, d2s) | 0 | 4.99 (5.59): kicks 2.3, twice the charge 1.0, .noise 0.5, search 1.0 |
+| logic | Icarus, 1 | the RTL bench: start-ups, DR-9's phase sweep, the register map | - | - | - | - | 0 | 0.57 (0.70) |
+| model | 28 ngspice runs, 2 at once, then the model runs (Icarus) | the preset's settle deck three times (nominal, R +20 % C -20 %, R -20 % C +20 %: 1620 ns each); the pump table (1130 ns of held states); the reset pulse (24 ns); the oscillator at the three taps for every band (16 runs, 2.7 to 3.1 ns) and over the window for the 7 bands the search can choose (up to 10.2 ns) | preset 200 ps; pump 0.1 ns; oscillator 5 ps with gear (the loop's step, RV-8), 50 a 4.0 GHz cycle | preset 18665 / 655 (each about the same); pump 11790 / 8; taps 15994 / 0; window 11871 / 0; reset 5678 / 414 | 3.3 to 3.8 (preset and pump 0, uic; oscillator 3027 and 1278 over their runs) | 163; 159; 354; 259 | 0 | 5.27 (5.95 / 5.99 / 7.50): oscillator 2.7, preset 1.4, the rest (Icarus) 0.8 |
+| preset | 2 | settle: 1620 ns, four events 400 ns apart; leak: 500 ns, three cells | 200 ps (20 a reference period; the reference's edges set the steps around them) | settle 18665 / 655; leak 4978 / 41 | 3.32; 4.58 (0, uic) | 163; 237 | 0 | 0.81 (0.98 / 1.07 / 0.85) |
+| pump_unit (deck) | 1 | 2460 ns: 60 held states of 40 ns and one more | 0.15 ns | tt 17266 / 27; ff 27911 / 3782 | tt 2.36; ff 14.67 (0, uic) | 76 | 0 | tt 0.33, ff 2.71 (analysis 19.9 and 162.7 s; 0.23 / 0.22 / 2.45) |
+| red_handback | 2 at once (k = +1, k = -1) | 502 ns each: 25 trials of 5 reference periods | 100 ps, 40 a reference period | 28339 / 7698; 30179 / 8332 | 3.11 (968) | 258 | 0 | 3.15 (2.83 / 2.49 / 3.10) |
+| red_range | 2 at once (red_en 1, 0) | on: 410 ns, 102 reference periods, the lag 0 to +3 pi, back, to -3 pi, back; off: 114 ns, 28 periods | 100 ps, 40 a reference period | on 27353 / 7682; off 7231 / 1987 | 3.14 (968) | 258 | 0 | 1.95 (1.79 / 1.57 / 1.88) |
+| red_step | 9 search runs, then 2 at once (red_en 1, 0) | search: 3.2 to 4.3 ns each; on: 361 ns (90 reference periods: the step at 6, the last 64 the DR-5 window); off: 153 ns (38 periods) | 5 ps on, 10 ps off (800 and 400 a reference period; the closed B-source divider stalls the step above them, the bench's note); search 5 ps (50 a 4.0 GHz cycle) | on 89012 / 6756; off 23345 / 2645; search about 700 / 0 each | 2.39; 2.56 (734); search 3.9 (140 to 250) | 258 on and off; 354 search | 0 | 4.80 (4.33 / 4.08 / 4.97): on 3.1, off 1.0, search 0.7 |
+| vco | 13 decks | band table: one transient a band, 16 in one deck (the last 9.5 ns: start, settle, 2 cycles at three levels); temperature-hold tables; the 4.0 GHz check (7.25 ns); the 50 mV slope run (8.5 ns); the pair (4 ns) | 50 a cycle of each run's band at 0.50 VDD (3.7 to 10 ps) | 974 / 0 a band; 10918 / 0 over the 12 other decks' last transients | 3.65 to 3.93 (7 to 140) | 354 | 0 | 2.65 (3.10 / 2.76 / 2.77) |
+
+Where the cost sits: in points set by a step bound alone (bias_mc: every point, and no figure
+needs it; the detector's main deck: about half, and its skews need them: Tried, below; the
+divider and red_step: bounds that a stall sets), in rejected points at the detector's and range extension's edges (17 to
+28 % of all points in detector, red_range, red_handback, each costing its iterations), in
+operating points that fail before they converge (the detector's seeds at tt: 60 % of that deck),
+in Newton iterations that do not converge at a growing step (pump_unit at ff: 14.7 a point), and
+in the detailed router (flow: 77 % of its CPU; the router's pin access repeats global route's).
+
+### Cuts
+
+Kept: bias_mc (about 10.9 CPU minutes less over its three corners) and the flow (0.1). Tried and
+not kept, because figures moved or a corner failed: the detector's operating point, the
+detector's main step, pump_unit's method (below).
+
+Each compared with the bench at 21c91f0 at every corner it changes, every printed figure; runs
+`signoff sim signoff/kavlin.toml BENCH --corner C` as above.
+
+**bias_mc: a largest step of 80 ps and a run of 300 ns** (commits 32e70d2, 6c972df). The deck's
+`tran 50p 400n uic` gave no largest step, so ngspice bounded the step by the 50 ps print step:
+every run was 8000 points set by that bound alone, in a circuit with no clock that is static
+after its start. The step is now TREF/50 (50 points a reference period, the windows' and start
+times' unit), and the run ends at 300 ns: the two averaging windows (200 to 240 and 260 to 300 ns)
+start 60 ns (15 periods) after the latest start the checks accept (en at 40 ns plus 25
+periods). Before: the benches of 21c91f0; after: those of 6c972df.
+
+| corner | CPU min before / after | accepted points a run | figures that moved (before -> after) |
+|---|---|---|---|
+| tt | 6.90 / 3.42 | 8031 / 3783 | start_en_periods 6.558 -> 6.557; ioff_na 0.4206 -> 0.4205 |
+| ss | 7.13 / 3.20 | 8031 / 3784 | start_en_periods 5.361 -> 5.360; settle_pct 0 -> 0.0001853 |
+| ff | 7.18 / 3.62 | 8029 / 3782 | ioff_na 0.2284 -> 0.2282; settle_pct 0 -> 0.000218 |
+
+Every current (ib0..2 nominal, deviations, worst, its seed, min, max, power) and failures are
+as before at every corner. The moves are within two counts of the last digit, from the step
+(start times and the off current are read between time points) and from the earlier windows
+(settle_pct: a run's ib0 differs by 2 ppm between the windows, against the 0.5 % limit).
+Newton iterations a point 2.03 to 2.04 before, 2.06 after; no rejected points beyond one a run.
+Saved: about
+10.9 CPU minutes over the three corners (3.5 / 3.9 / 3.6).
+
+**flow: the final report as the make target, without the IR-drop analysis** (commit c4df0ed).
+`finish` added the KLayout GDS merge (2.95 CPU s) and the final report ran a static IR-drop
+analysis of VDD and VSS; no figure reads either. Before (21c91f0) and after, at tt: every figure
+the same (setup_slack_ns 0.3048, hold_slack_ns 0.0213, slow and fast slacks, drc_violations 0,
+endpoints 1208, cells 4350, area_um2 535.86, logic_power_mw 0.3033, logic_power_slow_mw 0.195),
+and every timing, count, area and power metric of 6_report.json; only the IR-drop metrics and
+the GUI's warnings about their image are gone. bench_cpu_min 16.885 -> 15.871: 6.6 s from the
+two steps (final report 18.4 -> 14.8 s, no merge), the rest the detailed router's own spread
+between runs beside other loads (776 -> 737 s). The router (77 % of the flow) and its repeat of
+global route's pin access (81 s, then 83 s inside the router) are the flow's own; any setting
+that changes them changes the layout and its figures.
+
+### Tried and not kept
+
+- **pump_unit at ff, ten times tt's cost: explained, not removed.** Run of 21c91f0 at ff: 27911
+  accepted and 3782 rejected points, 14.7 Newton iterations a point (tt: 17266, 27, 2.4), 162.7
+  analysis s (tt 19.9). 11436 of the points lie in three 40 ns states: dn held at code 160 and
+  0.45 V (6153), and dn held and the idle state after it at code 255, 0.45 V (1586, 3697); the
+  others take about 290 each. In them nothing moves (every node within 1.5 uV over the state):
+  the step doubles from 2.8 to 11.1 ps, the next point at 22 ps fails and the step is cut by 8,
+  770 points every 5 ns. A deck of that one state (code 160, up held 20 to 60 ns, dn held 60 to
+  100 ns, from the bench's own deck at ff) gives it in 3084 points and 111268 iterations; with
+  cp_aux left out, 739 points and 1939 iterations; with cp_main and cp_amp as they are and
+  gear's abstol at 1e-12 instead of 1e-13, 739 points; with trap at the deck's tolerances, 741;
+  itl4 = 40 and rshunt = 1e15 change nothing. So it is Gear's Newton on the idle second pump's
+  clamped stack with the deck's 1e-13 A current tolerance, at -40 C. The whole deck with trap
+  (the project's method; the deck has used gear since its first form): ff 162.7 -> 72.9 analysis
+  s (19852 accepted, 987 rejected, 7.0 iterations a point), tt 19.9 -> 21.0, ss 17.9 -> 15.3;
+  but the rows move beyond their printed digits: second_pump_leak 0.04707 -> 0.04729 nA at ff,
+  0.03479 -> 0.03483 at tt, 0.2155 -> 0.2154 at ss; pump_match at ss 2.931 -> 2.932 %. A looser
+  abstol would loosen the leak figure's own tolerance (0.1 pA of 47 pA). Not kept: 1.5 CPU
+  minutes against two rows moved; the cell is not changed.
+- **detector, main deck at 80 ps (50 points a reference period) instead of 20 ps:** 46524 ->
+  30943 accepted points, CPU 1.86 -> 1.48 min at tt, but reset_min_ps 14.27 -> 14.26,
+  up_skew_ps 0.9659 -> 0.9691, dn_skew_ps 0.3817 -> 0.3814, red_en0_max_mv 18.17 -> 18.07 and
+  power_uw 0.9557 -> 0.9561 move: the skews are sub-picosecond figures that the step between
+  edges still sets. Not kept.
+- **detector, the seeds' operating point by source stepping and the transient operating point
+  only** (`optran 0 0 1 100n 10u 0`, skipping the first iteration and gmin stepping, which fail
+  at tt): tt 4.99 -> 3.30 CPU min (seeds deck 2.81 -> 1.40), ss 2.85 -> 2.56, with match_ps
+  1.312 -> 1.313 (tt) and 1.873 -> 1.876 (ss): source stepping lands some flip-flop of the 30
+  copies in another of its states. At ff the run failed: source stepping and then the transient
+  operating point failed ("Timestep too small ... initial timepoint: trouble with node xr1.ub"),
+  where the default order converges by dynamic gmin stepping (480 iterations). At ss and ff the
+  default order converges at once; only tt pays (3584 iterations). Not kept; the deck is as
+  before.
+- **bias_mc at larger steps** (tt, 400 ns): 200 ps 1.89 CPU min, 400 ps 1.00, 1 ns 0.49; the
+  currents stay, but start_en_periods moves 6.558 -> 6.554 / 6.551 / 6.543 and single seeds'
+  starts by up to 0.02 / 0.08 periods, ioff_na 0.4206 -> 0.4201 / 0.4196 / 0.4175. The kept
+  step is 80 ps (Cuts).
+
+### Planted faults (item 3)
+
+The sign-off reruns a fault's row bench at every corner of the row. For each planted fault,
+the benches that could catch it and their CPU at tt (table above):
+
+| fault | row (named by) | bench now | shorter bench that catches it? |
+|---|---|---|---|
+| red_up2_dn2_swapped | range_extension_slips (second review, case 3) | red_range, 1.95 CPU min | none: every bench with red and the pumps is longer (red_handback 3.15, red_step, detector 4.99); en_hold's detector is disabled (k never enters); pump_unit has no red |
+| red_up2_held_high | range_extension_checks (RV-14: "aimed at a short bench"; its row second_pump_idle is the loop bench's) | red_range, 1.95 | none: en_hold (1.0 to 1.3 CPU min) does not catch it. Run with the patch applied to a clone of 21c91f0, `signoff sim ... en_hold --corner tt`: open_loop_hold 0.3305 mV, met (4.6547e-05 mV without the fault, same command); its up2_mean_v reads 0.7 V, a figure no row judges |
+| fault_lockdet_rising | logic_bench (DR-9) | logic, 0.57 | none: the logic's only RTL bench; no corners, one rerun |
+| fault_skip_trim | logic_bench (DR-1) | logic, 0.57 | none, as above |
+
+No fault was moved. The two red faults cost six red_range runs (about 10 CPU minutes in the CI
+run); the cheapest cut of them is red_range's own cost (Open, below).
+
+### Open
+
+- The detector's seeds deck at tt: 1.7 CPU minutes of operating point that fails through the
+  first iteration, both gmin steppings and source stepping before the transient operating point
+  converges (ss and ff converge at once by dynamic gmin stepping). A start that converges at
+  every corner (the supplies ramped from 0 V with uic, as bias_mc and pump_unit start) is not
+  tried: it changes the state the copies start from, and match_ps must then be compared at
+  every corner.
+- pump_unit at ff (2.7 CPU minutes against 0.33 at tt): the cause is found (Tried, above); a
+  removal that moves no figure is not.
+- Rejected points at the detector's and the range extension's edges: 17 to 28 % of all points
+  in detector, red_range and red_handback (and, through red_range, in the two red faults' six
+  reruns). In red_range's red_en = 0 deck at tt, rerun by hand with its time points written
+  out, no step is an eighth of the one before (ngspice's cut after a failed Newton iteration):
+  they are truncation-error rejections at the edges (chgtol 1e-18; median step 1.6 ps). A
+  setting that changes them changes the truncation control, and every figure must then be
+  compared; not tried.
+- The divider's 1.2 GHz run takes 278 points an input cycle (42420 points, 1.08 of its 2.09
+  CPU minutes) at the 3 ps bound that the stall on the flip-flops' stack nodes sets; the stall
+  itself is the cost.
+- duty: 10 of 31 seeds need a second run at tt (0.54 CPU min of probes); a first vctrl that
+  allows for a seed's shift would need the shift before the run.
+- The flow: 77 % is the detailed router (two iterations of 226 and 228 s to go from 895 to 74
+  violations) and its own pin access, which repeats global route's; neither can change without
+  changing the layout.
+- Measured only at tt (and bias_mc, detector and pump_unit at every corner): the other benches'
+  ss and ff costs are CI's.
