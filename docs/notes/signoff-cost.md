@@ -74,7 +74,10 @@ as before at every corner. The moves are within two counts of the last digit, fr
 (settle_pct: a run's ib0 differs by 2 ppm between the windows, against the 0.5 % limit).
 Newton iterations a point 2.03 to 2.04 before, 2.06 after; no rejected points beyond one a run.
 Saved: about
-10.9 CPU minutes over the three corners (3.5 / 3.9 / 3.6).
+10.9 CPU minutes over the three corners (3.5 / 3.9 / 3.6). Analysis seconds of the 31 runs
+418.9 / 431.8 / 443.8 -> 221.3 / 209.0 / 222.5, Newton iterations 508458 / 505863 / 507973 ->
+242200 / 241359 / 241842. At 51dec9e (this branch after the bench library's merge) bias_mc at
+tt gives the same figures (3.40 CPU min).
 
 **flow: the final report as the make target, without the IR-drop analysis** (commit c4df0ed).
 `finish` added the KLayout GDS merge (2.95 CPU s) and the final report ran a static IR-drop
