@@ -42,7 +42,7 @@ OUT_MD = ROOT / "docs" / "startup.md"
 
 # what the run reads: the logic, the models and their bench, the block measurements, the cells
 READS = ["rtl", "model", "benches/model.py", "benches/lib", "benches/model_osc.sp",
-         "benches/model_pump.sp", "benches/model_reset.sp", "benches/preset.py",
+         "benches/model_pump.sp", "benches/model_reset.sp",
          "benches/preset_settle.sp", "spice", "docs/startup.py"]
 
 

@@ -21,7 +21,7 @@ Measurements, each through kspice (the corner's header and the cell netlist unde
                 preset and its DR-1 skews, the reset pulse and the filter (two ngspice processes)
 The decks of the first three are templates in benches/ (model_osc.sp, model_pump.sp,
 model_reset.sp) that this module fills in with the numbers each run needs; preset_meas runs the
-preset bench's own deck (benches/preset.py, settle_body) with a current probe on ib0's load and
+preset bench's own deck (benches/lib/presetlib.py, settle_body) with a current probe on ib0's load and
 its measure written in.
 
 Model runs (Icarus Verilog, `iverilog -g2012`):
@@ -260,10 +260,7 @@ def preset_meas(c, wd, tag="preset"):
     into its diode load: {'tap1','tap8','tap14','step','tau','ib0'} and cpu_s. tau is the time
     constant of a first-order settling that takes the worse of the two tap changes (8 -> 14,
     14 -> 1) to 1 mV in the reference cycles the deck measured."""
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("preset_bench", ROOT / "benches" / "preset.py")
-    pb = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(pb)
+    import presetlib as pb
     (wd / "vctrl.txt").unlink(missing_ok=True)
     tev, tend = pb.events(PRESET_WIN)
     body = pb.settle_body(PRESET_WIN)
