@@ -57,6 +57,13 @@ test: setup
 clean:
 	rm -rf build
 
+# design review RV-5: the kit's BSIM-CMG source with Newton-iteration limiting
+# (spice/models/bsimcmg-limit.patch) compiled by OpenVAF to build/osdi/bsimcmg-limit.osdi; the
+# runner does the same before its first deck (benches/lib/kspice.py, limited_osdi)
+.PHONY: osdi
+osdi:
+	$(PY) -c 'import sys; sys.path.insert(0, "benches/lib"); import kspice; print(kspice.limited_osdi())'
+
 # The integration package's start-up timing diagram (docs/startup.png, docs/startup.md): the
 # model around the real logic from power-on to LOCKED at N = 16, its blocks measured in the same
 # run at the corner (about 9 CPU minutes at tt, two ngspice processes at once)

@@ -203,11 +203,95 @@ _ERR = re.compile(r"(^Error|error:|aborted|Timestep too small|singular matrix|"
 _FIG = re.compile(r"^@@\s+(\S+)\s+(\S+)", re.M)
 
 
-SPICEINIT = f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n"
+# BSIM-CMG: the kit's compiled model, or the copy of the kit's source compiled here with
+# Newton-iteration limiting (spice/models/bsimcmg-limit.patch; design review RV-5): the same
+# equations and parameters, each Newton iterate of a device's terminal voltages bounded as
+# ngspice bounds its built-in models'. Which binary a run loads: model_osdi().
+KIT_OSDI = pathlib.Path(PDK_ROOT) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+KIT_VA = pathlib.Path(PDK_ROOT) / "asap7" / "bsimcmg"
+LIMIT_PATCH = ROOT / "spice" / "models" / "bsimcmg-limit.patch"
+OSDI_DIR = ROOT / "build" / "osdi"
+
+
+def _limited_inputs():
+    """The digest of what the limited model is built from: the kit's Verilog-A files, the
+    patch and OpenVAF's version. A missing tool or file fails here."""
+    import hashlib
+    import shutil
+    if shutil.which("openvaf") is None:
+        raise BenchError("openvaf is not on PATH: the limited BSIM-CMG cannot be compiled")
+    if not (KIT_VA / "bsimcmg.va").is_file():
+        raise BenchError(f"the kit's BSIM-CMG source is missing ({KIT_VA / 'bsimcmg.va'})")
+    if not LIMIT_PATCH.is_file():
+        raise BenchError(f"the limiting patch is missing ({LIMIT_PATCH})")
+    h = hashlib.sha256()
+    for f in sorted(KIT_VA.iterdir()):
+        if f.is_file():
+            h.update(f.name.encode() + b"\0" + f.read_bytes())
+    h.update(LIMIT_PATCH.read_bytes())
+    v = subprocess.run(["openvaf", "--version"], capture_output=True, text=True)
+    h.update((v.stdout + v.stderr).encode())
+    return h.hexdigest()
+
+
+def limited_osdi():
+    """build/osdi/bsimcmg-limit.osdi, compiled once for its inputs (_limited_inputs): the kit's
+    source copied to a folder of this process, patched with spice/models/bsimcmg-limit.patch,
+    compiled by OpenVAF to a temporary name and renamed (a rename is atomic), under a lock on
+    build/osdi, so that benches that start at once compile it once and none reads it half
+    written. Nothing of the kit is written into the project's sources. Fails when openvaf, the
+    kit's source or the patch is missing, or when the patch or the compile fails."""
+    import fcntl
+    import shutil
+    digest = _limited_inputs()
+    OSDI_DIR.mkdir(parents=True, exist_ok=True)
+    out = OSDI_DIR / "bsimcmg-limit.osdi"
+    stamp = OSDI_DIR / "bsimcmg-limit.inputs"
+    with open(OSDI_DIR / ".lock", "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        if out.is_file() and stamp.is_file() and stamp.read_text().strip() == digest:
+            return out
+        src = OSDI_DIR / f"src.{os.getpid()}"
+        shutil.rmtree(src, ignore_errors=True)
+        shutil.copytree(KIT_VA, src)
+        try:
+            p = subprocess.run(["patch", "-p1", "--forward", "--batch", "-i", str(LIMIT_PATCH)],
+                               cwd=src, capture_output=True, text=True)
+            if p.returncode != 0 or list(src.glob("*.rej")):
+                raise BenchError(f"the limiting patch does not apply to {KIT_VA}: "
+                                 f"{(p.stdout + p.stderr).strip()[-400:]}")
+            tmp = OSDI_DIR / f"bsimcmg-limit.osdi.{os.getpid()}"
+            p = subprocess.run(["openvaf", "bsimcmg.va", "-o", str(tmp)], cwd=src,
+                               capture_output=True, text=True)
+            if p.returncode != 0 or not tmp.is_file():
+                raise BenchError("openvaf failed on the patched BSIM-CMG: "
+                                 f"{(p.stdout + p.stderr).strip()[-400:]}")
+            os.replace(tmp, out)
+            stamp.write_text(digest + "\n")
+        finally:
+            shutil.rmtree(src, ignore_errors=True)
+    return out
+
+
+def model_osdi():
+    """The BSIM-CMG binary the runner's decks load: KAVLIN_OSDI=kit names the kit's, =limited
+    (the default) the limited copy (limited_osdi)."""
+    which = os.environ.get("KAVLIN_OSDI", "limited")
+    if which == "kit":
+        if not KIT_OSDI.is_file():
+            raise BenchError(f"the kit's BSIM-CMG is missing ({KIT_OSDI})")
+        return KIT_OSDI
+    if which == "limited":
+        return limited_osdi()
+    raise BenchError(f"KAVLIN_OSDI={which!r}: kit or limited")
+
+
+def spiceinit_text():
+    return f"osdi {model_osdi()}\nset num_threads=1\n"
 
 
 def write_spiceinit(wd):
-    """WD/.spiceinit (the kit's BSIM-CMG and one thread), written once and never rewritten:
+    """WD/.spiceinit (the BSIM-CMG of model_osdi() and one thread), written once and never rewritten:
     ngspice reads it from its working folder when it starts, and a file truncated by another
     thread's rewrite at that moment is read empty, so that run loads no BSIM-CMG and fails
     (design review RV-22). A missing or different file is written to a temporary name of this
@@ -216,13 +300,14 @@ def write_spiceinit(wd):
     worker); this makes the runner safe when a bench forgets it."""
     import threading
     f = pathlib.Path(wd) / ".spiceinit"
+    text = spiceinit_text()
     try:
-        if f.read_text() == SPICEINIT:
+        if f.read_text() == text:
             return
     except FileNotFoundError:
         pass
     tmp = f.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
-    tmp.write_text(SPICEINIT)
+    tmp.write_text(text)
     os.replace(tmp, f)
 
 
