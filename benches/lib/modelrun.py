@@ -49,11 +49,13 @@ TEMPLATES = ROOT / "benches"    # the decks' templates: model_osc.sp, model_pump
 FREF = 250e6
 TREF = 1.0 / FREF
 STEP_PS = 5.0            # the transistor loop's step and method (design review, RV-8)
-FF_STEP_PS = 2.5         # the loop's step at ff (benches/loop.py takes it from here: its whole
-                         # core stalls at ff at 5 ps with default tolerances; note on the ff
-                         # stall, fourth attempt); at 2.5 ps gear gives band 4 at ff a Kvco
-                         # 2 % above the 5 ps figure (8.90 against 8.72 GHz/V), so the model is
-                         # measured at the loop's own step at every corner
+FF_STEP_PS = 5.0         # the loop's step at ff (benches/loop.py takes it from here): with the
+                         # kit's binary the whole core stalls at ff at 5 ps with default
+                         # tolerances and ran at 2.5 ps; with BSIM-CMG's Newton-iteration limiting
+                         # (kspice.limited_osdi) it runs at 5 ps (note on the ff stall, sixth
+                         # attempt). The model is measured at the loop's own step at every corner
+                         # (gear's Kvco moves with the step: band 4 at ff 8.90 GHz/V at 2.5 ps,
+                         # 8.72 at 5 ps)
 
 
 def step_ps(c):
