@@ -273,10 +273,23 @@ def limited_osdi():
     return out
 
 
-def model_osdi():
-    """The BSIM-CMG binary the runner's decks load: KAVLIN_OSDI=kit names the kit's, =limited
-    (the default) the limited copy (limited_osdi)."""
-    which = os.environ.get("KAVLIN_OSDI", "limited")
+# The benches whose runs at ff take modelrun.FF_STEP_PS, the 5 ps cap at which the whole core
+# stalls with the kit's binary (the loop, red_step's oscillator search, acquire, and the model's
+# block measurements of model, lock_time and docs/startup.py), named by their script: at ff
+# they load the limited copy. Every other run loads the kit's binary: the limited copy gives the
+# same solutions (note on the ff stall, sixth attempt) at about 1.2 to 1.3 times the CPU of each
+# Newton iteration, which only the core at ff wins back.
+LIMITED_AT_FF = {"loop", "red_step", "acquire", "model", "lock_time", "startup"}
+
+
+def model_osdi(c):
+    """The BSIM-CMG binary of a run at corner c: the limited copy (limited_osdi) at ff for the
+    benches of LIMITED_AT_FF, else the kit's. KAVLIN_OSDI=kit or =limited names one for every
+    run of the process (the before and after runs of a comparison)."""
+    which = os.environ.get("KAVLIN_OSDI")
+    if which is None:
+        bench = pathlib.Path(sys.argv[0]).stem
+        which = "limited" if c["process"] == "ff" and bench in LIMITED_AT_FF else "kit"
     if which == "kit":
         if not KIT_OSDI.is_file():
             raise BenchError(f"the kit's BSIM-CMG is missing ({KIT_OSDI})")
@@ -286,12 +299,12 @@ def model_osdi():
     raise BenchError(f"KAVLIN_OSDI={which!r}: kit or limited")
 
 
-def spiceinit_text():
-    return f"osdi {model_osdi()}\nset num_threads=1\n"
+def spiceinit_text(c):
+    return f"osdi {model_osdi(c)}\nset num_threads=1\n"
 
 
-def write_spiceinit(wd):
-    """WD/.spiceinit (the BSIM-CMG of model_osdi() and one thread), written once and never rewritten:
+def write_spiceinit(wd, c):
+    """WD/.spiceinit (the BSIM-CMG of model_osdi(c) and one thread), written once and never rewritten:
     ngspice reads it from its working folder when it starts, and a file truncated by another
     thread's rewrite at that moment is read empty, so that run loads no BSIM-CMG and fails
     (design review RV-22). A missing or different file is written to a temporary name of this
@@ -300,7 +313,7 @@ def write_spiceinit(wd):
     worker); this makes the runner safe when a bench forgets it."""
     import threading
     f = pathlib.Path(wd) / ".spiceinit"
-    text = spiceinit_text()
+    text = spiceinit_text(c)
     try:
         if f.read_text() == text:
             return
@@ -434,7 +447,7 @@ def _run(body, c, wd, name, cells, behav, parents, expect, on_start, netlist, op
     step, a search's number of tries) and, outside them, by the sign-off's per-bench limit."""
     wd = pathlib.Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(wd)
+    write_spiceinit(wd, c)
     if netlist is None:
         leaves = merge_parallel(netlist_text(cells, behav))
         par = merge_parallel(parents_text(parents, behav))
