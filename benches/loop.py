@@ -34,8 +34,8 @@ There is no sequencer in this bench, so it sets what the sequencer will set:
   6. the same step in the real-number model (benches/lib/modelrun.py), its parameters measured
      in this run at this corner.
 Every run lasts as long as its measures need (the note on the loop bench's CPU). Trim is the
-power-up code 160 (before trim). Gear at 5 ps; at ff at 2.5 ps, default tolerances (the note on
-the ff stall).
+power-up code 160 (before trim). Gear at 5 ps at every corner, default tolerances; at ff with the
+BSIM-CMG copy that limits each Newton iterate (kspice.LIMITED_AT_FF; the note on the ff stall).
 
 Decks: templates beside this script, which fills in only the numbers it found and runs them
 through kspice: the oscillator search's benches/lib/osc_fixed.sp (the oscillator alone: steps 1,
@@ -133,9 +133,10 @@ CHECK_NS = 74.0         # the pull-in check, this long after en: the run stops, 
 CHECK_FRAC = 0.75       # 750 ppm for the 1000 ppm release: ss's 495 ppm passes, an open loop's
                         # 1000 ppm does not (the frequency's resolution over 32 ns is ~10 ppm)
 STEP_S = 100e-12        # item 5 (model_match): the reference advanced by 100 ps
-STEP_CORNERS = ("tt", "ss", "ff")  # every corner: ff runs its core at a 2.5 ps cap (the note
-                        # on the ff stall, fourth attempt; step_error_pct 5.33 in 71.4 CPU min by
-                        # hand on commit 5474406 before it joined the sign-off)
+STEP_CORNERS = ("tt", "ss", "ff")  # every corner: ff runs its core at a 5 ps cap with the
+                        # limited BSIM-CMG (the note on the ff stall, sixth attempt; at 2.5 ps with
+                        # the kit's binary, fourth attempt: step_error_pct 5.33, commit 5474406;
+                        # at 5 ps, sixth attempt: 12.42, the tree of ff84d40)
                         # KAVLIN_LOOP_STEP=0 turns a corner's step off while designing
 RESP_CYCLES = 125       # e[k] over the next 0.5 us
 I_W0 = math.ceil(PULL_NS * 1e-9 / TREF)        # reference edge that opens the window
@@ -160,13 +161,14 @@ FMEAS_NS = 8.0          # last FMEAS_NS (the locked run measures the release off
 RAMP_PS = 200.0         # supply ramp: the divider's flip-flops have no operating point (uic)
 # the largest step is modelrun.STEP_PS (5 ps: 50 steps per 4 GHz cycle; ngspice takes every
 # step at this cap, and the whole core stalls at 6, 7 and 10 ps at tt, the note on its CPU);
-# at ff it is modelrun.FF_STEP_PS (2.5 ps), both shared with the model's measurements
-# (RV-8): the whole core stalls ("Timestep too small") at 5 ps with default tolerances, a Newton
-# iterate overshooting outside the rails at a sharp edge into the kit model's gate-tunneling
-# current; at 2.5 ps the core's first 30 ns and both phase runs went through, at 4.8 CPU s per
-# ns against 7.2 with chgtol = 1e-16 at 5 ps (the loop note on the ff stall, fourth attempt)
-FF_OPTIONS = ""         # default tolerances at ff too (chgtol = 1e-16 at 5 ps ran, at 1.5 times
-                        # the CPU of this cap; 2e-16 and 3e-16 stall at 2.5 and 7.5 ns)
+# at ff it is modelrun.FF_STEP_PS (5 ps), both shared with the model's measurements (RV-8).
+# With the kit's binary the whole core stalls at ff ("Timestep too small") at 5 ps, a Newton
+# iterate overshooting outside the rails at a sharp edge into the model's gate-tunneling
+# current; at ff this bench loads the copy that bounds each iterate as ngspice does for its
+# built-in models (kspice.LIMITED_AT_FF), with which it runs at 5 ps (the note on the ff stall,
+# sixth attempt)
+FF_OPTIONS = ""         # default tolerances at ff too (with the kit's binary chgtol = 1e-16 at
+                        # 5 ps ran, at 1.5 times the CPU of a 2.5 ps cap; fourth attempt)
 METHOD = "gear"         # trap stalls at a TSPC edge of the divider ("Timestep too small");
                         # the search and the loop runs use the same method
 OPTIONS = os.environ.get("KAVLIN_LOOP_OPTIONS", "rshunt=1e10")

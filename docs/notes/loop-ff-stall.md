@@ -1,4 +1,4 @@
-# loop: the whole core at ff stalls at the divider's edges, not in the bias cell
+# loop: the whole core at ff stalls at the divider's edges, not in the bias cell (sixth attempt: BSIM-CMG with Newton-iteration limiting runs it at 5 ps)
 
 **What failed.** Loop bench at ff (-40 C), whole transistor core, default tolerances, gear at
 5 ps: "Timestep too small" at 0.4275 ns, "trouble with node xcore.xbias.vbn" (or vbp, sb, ib1,
@@ -246,3 +246,132 @@ in the run of 2fffb8b). Not yet at the loop's step: the oscillator searches of t
 red_step benches (their own decks, gear at 5 ps), which at ff pick band 5 (Kvco 9.16 GHz/V)
 where the loop at 2.5 ps picks band 4; one search shared by every bench is the sign-off-cost
 build's item.
+
+**Sixth attempt (RV-5): BSIM-CMG with Newton-iteration limiting; the core runs at ff at 5 ps.**
+The model's equations and parameters are the kit's. The copy compiled here only bounds each
+Newton iterate of a device's terminal voltages, as ngspice does for its built-in models
+(DEVfetlim, DEVpnjlim in bsim4ld.c and the other MOSFET loads); an OSDI model gets that only
+where it asks for it with Verilog-A's `$limit`, and the kit's source does not ask. The patch
+(`spice/models/bsimcmg-limit.patch`, applied to a copy of `$PDK_ROOT/asap7/bsimcmg/` and
+compiled by OpenVAF into `build/osdi/` by `kspice.limited_osdi`, `make osdi`) limits, in the
+device's own polarity, vgs and vgd with fetlim against the model's work-function difference
+deltaPhi (the fixed part of its threshold), and the source and drain junctions with pnjlim
+(the model's emission voltage NJ·Vt and its junction saturation current); vds follows as
+vgs − vgd. DEVlimvds is not used: OpenVAF accepts `$limit` only under a condition that is
+constant (a parameter), so the choice of frame by the sign of vds that ngspice makes cannot be
+made, and limvds on a reversed vds does not leave a negative vds where it is. At a converged
+point every limited value equals its probe.
+
+Runs (scratch folders, `ngspice -b`, at most three of this attempt's processes at a time
+beside the other helpers' runs; the kit's binary, the kit's source compiled here unpatched
+("plain"), and the patched copy ("limited") on the same decks):
+
+- Equivalence of the kit's source compiled here with the kit's binary: DC sweeps of one
+  nmos_rvt and one pmos_rvt (2 fins, l = 21 nm; the gate from −1.5 to 2.0 V with the drain at
+  VDD, the drain from −1.0 to 1.5 V with the gate on) at tt and ff: Id and the gate current
+  agree to 1.4e-14 relative (double rounding). The eight-inverter chain of the third attempt at
+  ff at 2.5 ps, 100 ns: the same crossing times of the last stage (rises 2, 20, 100, 200 and 390,
+  to meas's 7 digits) and supply current, 125432 and 125450 Newton iterations. The oscillator
+  alone (the loop bench's search deck, `osc.Fixed`): 4.00059 GHz at tt (band 11, 0.3617 V) and
+  4.00027 GHz at ff (band 4, 0.3815 V, 2.5 ps) with all three binaries.
+- Equivalence of the limited copy with the plain one: the DC sweeps at default tolerances differ
+  by at most 2.3e-4 of Id where it is above 1 nA (the nmos drain sweep, 3.7e-8 A; reltol is
+  1e-3) and by at most 0.23 pA of Id and 0.12 pA of the gate current below 1 nA (abstol is
+  1 pA); with reltol
+  = 1e-7, abstol = 1e-18, vntol = 1e-12 in both, by at most 1.9e-9 relative, except one point
+  of the pmos drain sweep at ff (drain at −0.98 V, 84 pA) where the sweep's value of both
+  binaries lies 1.6 % from their own operating point there, and the two operating points agree
+  to 15 digits. The chain at ff at 2.5 ps: the same crossing times and current, 124330 Newton
+  iterations (against 125450). The oscillator alone: the same frequencies to 6 digits at tt and
+  ff (above).
+- The chain at ff at 5 ps, 100 ns: the kit's binary stalls at 1.5025 ns (387 points accepted,
+  14 rejected); the limited copy runs the 100 ns, 24815 points accepted, none rejected, 3.17
+  Newton iterations a point, 6.8 s.
+- The cost of limiting itself: the chain at 2.5 ps run alone, twice each: device load time per
+  Newton iteration 66 to 68 us with the kit's binary, 60 with the plain one, 77 to 81 with the
+  limited copy (1.18 to 1.3 times); without the junctions' pnjlim 74 us. OpenVAF's limited model
+  computes the correction of its residual for every limited voltage on every iteration.
+- The loop bench's own locked deck at ff (`python3 benches/loop.py --corner ff` in a scratch
+  folder at 274c297's circuits, stopped when the deck was written: band 4, vctrl 0.38192 V, en at
+  22.48 ns), a copy with its cap and its end (100 ns) changed, the three runs side by side:
+
+  | binary, cap | result (first 100 ns) | accepted / rejected | Newton iterations a point | analysis s | s a simulated ns |
+  |---|---|---|---|---|---|
+  | kit, 5 ps | stall at 0.2775 ns (xcore.xbias.vbn) | 72 / 15 | | | |
+  | kit, 2.5 ps | ran; pull_ppm −80.3 | 40258 / 2 | 3.66 | 725.2 | 7.25 |
+  | limited, 5 ps | ran; pull_ppm +1546 | 20259 / 2 | 4.33 | 562.0 | 5.62 |
+
+  The limited copy at 5 ps costs 0.775 of the kit at 2.5 ps: half the points, 1.18 times the
+  iterations a point, about 1.3 times the CPU an iteration. (The pull-in figure differs because
+  this deck's vctrl was searched at 2.5 ps: at 5 ps gear's ring runs slower, the band search
+  picks band 5 at 0.3543 V, RV-8, so this deck is released farther from lock.)
+  The two phase runs of the whole bench (16 ns each): kit at 2.5 ps 87.2 and 84.0 s (6418 points,
+  3.67 iterations a point); limited at 5 ps 75.4 and 71.1 s (3218 points, 4.30 a point): 0.86.
+- The same locked deck's first 100 ns with the limited copy at 2.5 ps against the kit's binary at
+  2.5 ps: pull_ppm −80.3061 in both, 40258 points accepted and 2 rejected in both, 147281 Newton
+  iterations against 147311; over the written waveform (40257 points) the divider's 26 rising
+  edges agree within 0.73 fs, vctrl within 3.8 nV, every written node within 26 uV (the
+  simulator's tolerance: reltol 1e-3 of the node's swing).
+- The model's block measurements and the model bench at ff (`signoff sim signoff/kavlin.toml
+  model --corner ff`): on 274c297 with the kit's binary at 2.5 ps: settle_us 0.87, bw 4.928 to
+  5.162 MHz, pm 55.86 deg, trim_error_pct 3.75 (3.143 and 3.314 with R and C skewed), reset_ps
+  10.79, 6.48 CPU minutes; on af75492 with the limited copy at 5 ps: settle_us 0.49, bw 4.942 to
+  5.151 MHz, pm 55.89 deg, trim_error_pct 3.507 (−0.243 and −0.077 skewed), reset_ps 10.79, 5.60
+  CPU minutes. Every row met in both. The moves are the oscillator's tables measured at the
+  loop's new cap (gear's gain at 5 ps, RV-8), the figures the loop at ff is now compared with.
+- The whole loop bench at ff with the limited copy and modelrun.FF_STEP_PS = 5
+  (`KAVLIN_DEV_DIR=<scratch> python3 benches/loop.py --corner ff`, the tree of ff84d40, beside the
+  other helpers' runs on a fully loaded machine): search band 5 at 0.3543 V (9.15 GHz/V, as the
+  kit's binary found at 5 ps in the fourth attempt), both phase runs, the locked run to its end
+  and the step run to its end, no stall, no retry. Locked run: 427 ns, 86640 points accepted, 2
+  rejected, 4.34 Newton iterations a point, 1695 s of analysis (3.97 s a simulated ns), run CPU
+  1559.5 s. Step run: 655 ns, 132906 accepted, 2 rejected, 4.34 a point, 2570 s of analysis
+  (3.92 s a ns), run CPU 2415.4 s (40.3 minutes). The bench: bench_cpu_min 71.06, 2733 s of wall
+  time. Figures: locked = 1, release 1014 ppm, pull_ppm −128.7, pull_in_us 0.002, offset_ps
+  1.706, spread 0.238, drift 0.239, freq_error_ppm −0.33, power_mw 1.059, cp2_pulses_locked 0,
+  f_gear_ghz 3.99996 against f_trap_1ps_ghz 4.03390 (gear_vs_trap_pct −0.841), step_peak_ps
+  100.2, model_peak_ps 99.92 (the model's blocks measured at ff at 5 ps with the limited copy),
+  step_error_pct 12.42 (limit 20).
+- Figures that move at ff against the clean-clone run of 31221db (the kit's binary at 2.5 ps; the
+  same circuits): offset_ps 3.627 to 1.706, power_mw 1.116 to 1.059, model_match
+  (step_error_pct) 4.49 to 12.42 %, band 4 to 5, gear_vs_trap_pct about −0.23 to −0.84. The cause
+  is the cap, not the limiting (the equivalence runs above, and the locked deck's first 100 ns
+  with the limited copy at 2.5 ps against the kit's at 2.5 ps, below): at 5 ps gear runs the ring
+  0.84 % slow (RV-8), the search lands in band 5, and step_error_pct comes to what tt and ss give
+  at their 5 ps (9.79 and 10.5 % in that run).
+- CPU: the step run 2415 s of CPU against 3547 s of analysis with the kit's binary at 2.5 ps in
+  the clean-clone run of 31221db (0.68; the two machines' loads differ), loop/ff 71.1 CPU minutes
+  against 101.6 there. The step run is still about RV-24's 40 minutes for a single run (2415 s of
+  run CPU, 2570 s of analysis, on a loaded machine): the cap halves the points, but the limited
+  copy takes 1.18 times the iterations a point and 1.2 to 1.3 times the CPU an iteration, so the
+  core at ff costs about 0.7 to 0.8 of the 2.5 ps run, not half.
+- red_step at ff (`signoff sim signoff/kavlin.toml red_step --corner ff`, KAVLIN_SERIAL=1): on
+  274c297 with the kit's binary (its search at 2.5 ps): slips 0 on, 1 off, band 4 at 0.3815 V,
+  8.899 GHz/V, err_peak_pi 2.779, final_err_ps 24.4, 5.76 CPU minutes; on af75492 with the
+  limited copy (its search at 5 ps): slips 0 on, 1 off, band 5 at 0.3543 V, 9.15 GHz/V,
+  err_peak_pi 2.77, final_err_ps 19.98, 5.64 CPU minutes. Both rows met; the figures move with
+  the search's band (the cap), as the loop's.
+- Which runs load the limited copy. One binary for every bench was measured first (the cheap
+  benches with `signoff sim signoff/kavlin.toml X --corner C`, KAVLIN_OSDI=kit and =limited,
+  commits be6098a to af75492, one process at a time): the figures stay within the simulator's
+  tolerance (preset: leak_na 0.6212 to 0.6201 at tt, the rest the same at tt and ff; vco: the
+  same to four digits at tt and ff except step_max_pct 7.523 to 7.531 at ff; detector:
+  match_ps 1.312 to 1.311 and dn_skew_ps 0.382 to 0.390 at tt, match_ps 0.9998 to 0.9994 and
+  dn_skew_ps 1.044 to 1.036 at ff, the rest within 0.01 ps; red_range: range_err_max_pct 2.514
+  to 2.523 at tt, 2.318 to 2.314 at ff), but every bench costs more: bench_cpu_min preset 0.88 to
+  1.13 (tt) and 0.86 to 0.98 (ff), detector 4.86 to 5.81 and 3.20 to 3.65, red_range 1.68 to
+  2.14 and 2.07 to 2.62 (1.14 to 1.28 times). So only the runs that need it load it: at ff, the
+  benches whose runs take modelrun.FF_STEP_PS (loop, red_step's oscillator search, acquire, and
+  the model's block measurements in model, lock_time and docs/startup.py; kspice.LIMITED_AT_FF,
+  by the script's name). Every other run, and every run at tt and ss, keeps the kit's binary, so
+  no figure there moves; the sign-off's own deck benches (en_hold, pump_unit) load the kit's
+  binary through the sign-off, unchanged.
+
+What stays open: RV-5's test compares loop/ff with loop/tt in one run; here loop/ff took 71.1
+CPU minutes alone on a loaded machine and loop/tt was not run beside it (61.6 CPU minutes in the
+clean-clone run of 31221db, at 2.5 ps for ff then). The step run at ff sits at about 40 CPU
+minutes, RV-24's bound for a single run, with no margin; the cut of the loop bench's runs
+(another branch) shortens it. model_match at ff moves from 4.49 to 12.42 % with the cap (limit
+20). The limited copy costs 1.2 to 1.3 times the CPU of a Newton iteration; limiting fewer
+voltages (without the junctions' pnjlim: 74 against 77 to 81 us an iteration on the chain) saves
+little. A clean-clone sign-off run with this change has not been made.
