@@ -23,10 +23,13 @@ if ! command -v iverilog >/dev/null; then
   $SUDO apt-get install -y -qq iverilog || { echo "setup: could not install iverilog"; exit 1; }
 fi
 # Tools of this machine (not in a registry): ngspice 45 with OSDI, the sign-off command, the
-# logic's simulators and synthesis (Icarus Verilog, Verilator, Yosys), and the ASAP7 kit.
-for t in ngspice signoff iverilog verilator yosys openroad; do
+# logic's simulators and synthesis (Icarus Verilog, Verilator, Yosys), OpenVAF (it compiles the
+# kit's BSIM-CMG source with Newton limiting for the runs at ff that need it: the note on the ff
+# stall, sixth attempt), and the ASAP7 kit with that source.
+for t in ngspice signoff iverilog verilator yosys openroad openvaf; do
   command -v "$t" >/dev/null || { echo "setup: $t is missing on this machine"; exit 1; }
 done
 [ -f "${FLOW_HOME:-/opt/orfs/flow}/Makefile" ] || { echo "setup: the OpenROAD flow is missing (${FLOW_HOME:-/opt/orfs/flow}/Makefile)"; exit 1; }
 [ -f "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" ] || { echo "setup: ASAP7 models missing under $PDK_ROOT"; exit 1; }
+[ -f "$PDK_ROOT/asap7/bsimcmg/bsimcmg.va" ] || { echo "setup: the ASAP7 BSIM-CMG source is missing under $PDK_ROOT/asap7/bsimcmg"; exit 1; }
 echo "setup: ready"
