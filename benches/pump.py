@@ -128,8 +128,9 @@ Figures (each from the 64-cycle window of the loop run):
                   mean of up and down; the worst deviation of a seed's up or down current from
                   the same seed's with ideal 5 uA sources (the bias cell's own error, the
                   corner's resistor and temperature included); the least of them; the worst
-                  up/down match. Catches a bias whose output collapses under a seed's draws
-                  (RV-23, RV-27), which the ideal sources of the sweeps cannot show.
+                  up/down match. Catches a bias whose output collapses or grows under a
+                  seed's draws (RV-23, RV-27), which the ideal sources of the sweeps cannot
+                  show: the check in failures bounds each ratio on both sides.
   unsettled_seeds the runs (nominal and seeds) that failed the settling test at S = 96 or did not
                   lock (own row pump_settled, at most 0). Catches a drifting or unlocked loop,
                   and a loop still in its tail after 96 cycles (its window's mean is not yet
@@ -142,8 +143,8 @@ Figures (each from the 64-cycle window of the loop run):
   failures        the bench's own checks that failed, listed in the log (own row pump_checks, at
                   most 0): delvtrand not reaching the instances, fewer than 63 UP pulses in a
                   window, the second pump active in a window, every seed the same error, a
-                  seed's up or down current with the bias cell below half of its current from
-                  the ideal sources.
+                  seed's up or down current with the bias cell outside 0.65 to 1.35 of its
+                  current from the ideal sources (a bias output that halves or doubles fails).
 The share of each term at the worst seed (DR-8's test) is printed in the log: current mismatch
 -(Iup - Idn)/Iup x the UP/DN overlap (reset pulse) measured in that run, leak -I Tref / Iup,
 and the rest (injection, the dump node's excursion, delay mismatch) as the remainder.
@@ -177,13 +178,23 @@ WINDOW = 64                  # locked reference cycles (specification)
 S_MAX = 96                   # most settling cycles of the loop run (one run: it ends at the
                              # first placement S = 16, 24, ... that passes the settling test)
 S_FIRST, S_STEP = 16, 8      # window placements tried in a run: 16, 24, ... settling cycles
-BIAS_ICP_MIN = 0.5           # a check: each seed's up and down currents at v0 with the transistor
-                             # bias cell at least half of the same seed's from the ideal 5 uA
-                             # sources (the down current that vanished at ff under mismatch,
-                             # design review RV-23, was the bias's collapse, RV-27). The ratio
-                             # leaves out the DAC's single-instance bits, which alone put the
-                             # up and down currents between 20.7 and 122.3 uA over the 31 runs
-                             # at ff (this bench's dc deck by hand, 2026-12-25)
+BIAS_ICP_LO, BIAS_ICP_HI = 0.65, 1.35   # a check: each seed's up and down currents at v0
+                             # with the transistor bias cell within 0.65 to 1.35 of the same
+                             # seed's from the ideal 5 uA sources. The ratio is the bias cell's
+                             # output against 5 uA (the seed's DAC and mirrors are in both
+                             # currents): the bias bench holds each output within +-20 % of its
+                             # corner's nominal over the 30 seeds (row bias_spread), and that
+                             # nominal lies within 11 % of 5 uA (5.52 uA at ss, 4.93 at ff; note
+                             # on the bias under mismatch), so a bias inside its own row gives
+                             # 0.8 x 0.89 = 0.71 to 1.2 x 1.11 = 1.33; this bench's worst was
+                             # 7.2 / 11.3 / 11.5 % at tt / ss / ff (icp_bias_ratio_worst_pct, run
+                             # of 31221db). Outside the band the bias has left its own row's
+                             # envelope: a collapsed output (the down current that vanished at ff
+                             # under mismatch, design review RV-23, was the bias's collapse,
+                             # RV-27) and a doubled one both fail. The ratio leaves out the DAC's
+                             # single-instance bits, which alone put the up and down currents
+                             # between 20.7 and 122.3 uA over the 31 runs at ff (this bench's dc
+                             # deck by hand, 2026-12-25)
 OPEN_FIRST = 2               # open run: en at cycle 1, the charge of cycles 2 and 3
 OPEN_FIRST_PU = 14           # a power-up open run: the charge of cycles 14 and 15, after the
                              # bias has started (bias_mc: 90 % within 8.3 periods at ff, 7.5 at
@@ -816,10 +827,10 @@ def main():
         if r["cp2"]:
             fails.append(f"seed {r['seed']}: second pump active in the window")
         for k, k0, w in (("iu_b", "iu0", "up"), ("id_b", "id0", "down")):
-            if r[k] < BIAS_ICP_MIN * r[k0]:
+            if not BIAS_ICP_LO * r[k0] <= r[k] <= BIAS_ICP_HI * r[k0]:
                 fails.append(f"seed {r['seed']}: {w} current with the bias cell "
-                             f"{r[k] * 1e6:.2f} uA, below {BIAS_ICP_MIN} of its "
-                             f"{r[k0] * 1e6:.2f} uA from ideal sources")
+                             f"{r[k] * 1e6:.2f} uA, outside {BIAS_ICP_LO} to {BIAS_ICP_HI} of "
+                             f"its {r[k0] * 1e6:.2f} uA from ideal sources")
     if np.std(spes) <= 0:
         fails.append("every seed gives the same error: the offsets do not reach the circuit")
     print_shares(worst)
