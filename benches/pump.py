@@ -43,7 +43,7 @@ Per seed, four ngspice runs (at most JOBS = 6 ngspice processes at once, one thr
         copy of cp_main and cp_amp biased by the transistor bias cell, as in the loop, at v0:
         its up and down currents (two operating points).
   open: the loop's deck with vctrl held at v0 by an ideal source and the divider's phase fixed
-        (x constant), 4 reference cycles: the net charge per cycle into vctrl over cycles 2 and
+        (x constant), to the end of cycle 3: the net charge per cycle into vctrl over cycles 2 and
         3 (en rises before cycle 1; with nothing moving, each cycle after it repeats the one
         before, and the run checks that its two cycles' charges agree within Iup x 0.5 ps,
         or it is repeated with the next attempt; a power-up attempt measures cycles 14 and 15,
@@ -358,9 +358,13 @@ def preset_ics(netlist, v0):
 
 
 def open_cycles(st):
-    """The first of the two measured cycles of an open run with start `st`, and its stop."""
+    """The first of the two measured cycles of an open run with start `st`, and its stop: the
+    end of the second cycle (its falling reference edge, T0 + (first + 1.5) T) plus that
+    edge's 20 ps, the last point the charge needs. The run went on half a period more, to the
+    next rising edge (about 4 % of its time points, which no figure read); the points up to the
+    measured end are the same either way."""
     first = OPEN_FIRST_PU if st == "power-up" else OPEN_FIRST
-    return first, T0 + (first + 2) * T
+    return first, T0 + (first + 1.5) * T + 20e-12
 
 
 def open_body(c, v0, kvco, e, netlist, tmax, gmin, st):
@@ -375,51 +379,40 @@ def open_body(c, v0, kvco, e, netlist, tmax, gmin, st):
                               q_to=f"{b:.6e}", **loop_common(gmin))
 
 
-def open_charges(wd, st):
-    """Net charge into vctrl of each of the two measured cycles of an open run (C; > 0: the
-    hold source delivers it), the trapezoid over ngspice's own time points of the written
-    i(Vmeas) (ngspice's integ measure of the same current once read 8 times the charge of a
-    cycle: note on the settling start). The cycles' ends are interpolated."""
+def open_read(wd, st, iu0):
+    """The open run's written current (qwave.txt), read once: the net charge into vctrl of each
+    of its two measured cycles (C; > 0: the hold source delivers it), their mean q, and the
+    operating-point current i_op (its first written point, en = 0 and the reference static; only
+    a run started from an operating point has one). The charges are the trapezoid over ngspice's
+    own time points of i(Vmeas) (ngspice's integ measure of the same current once read 8 times
+    the charge of a cycle: note on the settling start); the cycles' ends are interpolated.
+    The run's check: with nothing moving, each cycle after en repeats the one before, so the two
+    cycles carry the same charge (within 2.4e-18 C in every run from an operating point of the
+    clean-clone run of 48bee48, where the power-up runs of seeds 4, 25 and 26 at ff, measured at
+    cycles 2 and 3 while the bias was still starting, differed by 3.0e-15 to 4.7e-15 C and placed
+    the loop's start 88 to 201 ps off its lock: note on the pump bench's open runs at power-up).
+    A run that fails it raises, and run_retry repeats it with the next attempt."""
     w = redlib.read_wave(wd / "qwave.txt", ["i"])
     first, _ = open_cycles(st)
     t = w["t"]
-    out = []
+    qs = []
     for k in (first, first + 1):
         a, b = T0 + k * T - 0.5 * T, T0 + k * T + 0.5 * T
         if t[0] > a or t[-1] < b:
             raise kspice.BenchError(f"{wd}: the written current does not cover cycle {k}")
         m = (t > a) & (t < b)
         tt = np.concatenate(([a], t[m], [b]))
-        out.append(float(np.trapezoid(np.interp(tt, t, w["i"]), tt)))
-    return out
-
-
-def open_charge(wd, st):
-    """Net charge per cycle of an open run: the mean of its two measured cycles."""
-    return float(np.mean(open_charges(wd, st)))
-
-
-def open_periodic(wd, st, iu0):
-    """The open run's check: with nothing moving, each cycle after en repeats the one before,
-    so its two measured cycles carry the same charge (within 2.4e-18 C in every run from an
-    operating point of the clean-clone run of 48bee48, where the power-up runs of seeds 4, 25
-    and 26 at ff, measured at cycles 2 and 3 while the bias was still starting, differed by
-    3.0e-15 to 4.7e-15 C and placed the loop's start 88 to 201 ps off its lock: note on the
-    pump bench's open runs at power-up). A run that fails it is repeated with the next attempt."""
-    q2, q3 = open_charges(wd, st)
+        qs.append(float(np.trapezoid(np.interp(tt, t, w["i"]), tt)))
+    q2, q3 = qs
     if abs(q2 - q3) > iu0 * OPEN_REPEAT_PS * 1e-12:
         raise kspice.BenchError(f"open: cycles' charges {q2:.3e} and {q3:.3e} C differ by more "
                                 f"than Iup x {OPEN_REPEAT_PS} ps: not periodic")
-
-
-def open_idle_current(wd):
-    """The current the ideal source delivers into vctrl at v0 in the open run's operating point
-    (its first written point: en = 0, the reference static), the current the loop run's hold
-    must deliver so that vctrl and C1 start at v0."""
-    w = redlib.read_wave(wd / "qwave.txt", ["i"])
-    if w["t"][0] != 0.0 or not math.isfinite(w["i"][0]):
-        raise kspice.BenchError(f"{wd}: no operating-point current written")
-    return float(w["i"][0])
+    i_op = None
+    if st == "op":
+        if w["t"][0] != 0.0 or not math.isfinite(w["i"][0]):
+            raise kspice.BenchError(f"{wd}: no operating-point current written")
+        i_op = float(w["i"][0])
+    return dict(q=float(np.mean(qs)), i_op=i_op)
 
 
 def t_stop(s):
@@ -618,7 +611,8 @@ def run_retry(body_of, c, wd, name, net, expect, ic_nodes=(), tolerate=None, che
     """A run with ATTEMPTS[0]; when ngspice stops (the operating point at ff is marginal with
     the detectors' dynamic nodes at -40 C, and a step can stall at a divider edge), or the
     run's own `check(start)` fails, the next attempt, each named in the log with its reason
-    (the failed attempt's log is kept as NAME.log.failK). A time step that stalls is first
+    (the failed attempt's log is kept as NAME.log.failK); what the check returns is kept in the
+    run's figures as "_check" (the open run's charges, read once). A time step that stalls is first
     repeated with the same start and FINE_STEP. A run that fails all of them fails the seed.
     body_of(largest step, hold resistance, "gmin=...", start) gives the deck."""
     plan = []
@@ -635,7 +629,7 @@ def run_retry(body_of, c, wd, name, net, expect, ic_nodes=(), tolerate=None, che
             f = run_deck(body, c, wd, name, net, expect=expect, tolerate=tolerate,
                          op_singular=True)
             if check:
-                check(st)
+                f["_check"] = check(st)
             f["_attempt"] = (tm, hr, gm, st)
             return f
         except kspice.BenchError as e:
@@ -683,15 +677,15 @@ def one_seed(seed, c, base, netlist0, v0, kvco):
     # predicted lock: net charge per cycle at e = 0 with vctrl held at v0
     g = run_retry(lambda tm, hr, gm, st: open_body(c, v0, kvco, 0.0, net, tm, gm, st), c,
                   wd / "open", "open", net, ["q"],
-                  check=lambda st: open_periodic(wd / "open", st, iu0))
-    g["q"] = open_charge(wd / "open", g["_attempt"][3])
+                  check=lambda st: open_read(wd / "open", st, iu0))
+    g["q"] = g["_check"]["q"]
     # the hold's source: v0 plus the current the open run's operating point (the same circuit
     # with en = 0 and vctrl ideal at v0) drew, times the hold resistance. The dc run's static
     # leak (cp_aux and the preset alone) left out the idle cp_main and cp_amp: at ss vctrl and
     # C1 started 7.8 uV above v0 (6.5 nA held against the 5.7 nA assumed) and the loop spent
     # 40 to 64 cycles taking that charge back through its slow pole (note on the settling
     # start). A power-up start of the open run has no such point: the dc leak stays then.
-    i_hold = open_idle_current(wd / "open") if g["_attempt"][3] == "op" else r["leak"]
+    i_hold = g["_check"]["i_op"] if g["_attempt"][3] == "op" else r["leak"]
     r["i_hold"] = i_hold
     # i(Vmeas) flows from the hold source into vctrl: q > 0 is charge delivered by the hold,
     # i.e. the pumps take charge from vctrl; a later divider edge (e > 0) adds Iup e of up charge
@@ -705,8 +699,8 @@ def one_seed(seed, c, base, netlist0, v0, kvco):
     # (a charge the secant cannot trust) keeps e1 and says so in the log.
     g2 = run_retry(lambda tm, hr, gm, st: open_body(c, v0, kvco, e1, net, tm, gm, st), c,
                    wd / "open2", "open", net, ["q"],
-                   check=lambda st: open_periodic(wd / "open2", st, iu0))
-    g2["q"] = open_charge(wd / "open2", g2["_attempt"][3])
+                   check=lambda st: open_read(wd / "open2", st, iu0))
+    g2["q"] = g2["_check"]["q"]
     r["q_open2"] = g2["q"]
     slope = (g2["q"] - g["q"]) / e1 if e1 else 0.0
     e_start = e1 - g2["q"] / slope if 0.5 * iu0 <= -slope <= 4 * iu0 else e1
@@ -725,6 +719,7 @@ def one_seed(seed, c, base, netlist0, v0, kvco):
     a = analyse(c, wd / "loop" / "wave.txt", int(round(h["s_stop"])),
                 {k: h[k] for k in ("settled", "drift_settle", "drift_win")})
     r["run"] = {k: h.get(k) for k in ("_points", "_iters", "_rejected", "_load_s")}
+    r["open_runs"] = [{k: x.get(k) for k in ("_points", "_iters", "_rejected")} for x in (g, g2)]
     r["run"]["cycles"] = t_stop(int(round(h["s_stop"]))) / T
     if seed:
         got = [h[f"dvt{k}"] for k in range(len(CHECK_DEVS))]
@@ -802,6 +797,12 @@ def main():
                f"({acc / ru['cycles']:.0f} a cycle) and {ru['_rejected']:.0f} rejected, "
                f"{ru['_iters']:.0f} Newton iterations, {1e3 * lc / acc:.2f} ms an accepted "
                f"point (load {ru['_load_s']:.1f} s)" if acc else "")
+        op = [o for o in res[s]["open_runs"] if o.get("_points")]
+        if op:
+            per += ("; open runs " + " and ".join(
+                f"{o['_points'] - o['_rejected']:.0f}" for o in op) + " accepted time points, "
+                + " and ".join(f"{o['_rejected']:.0f}" for o in op) + " rejected, "
+                + " and ".join(f"{o['_iters']:.0f}" for o in op) + " Newton iterations")
         print(f"# CPU seed {s:2d}: " + ", ".join(f"{k} {v:.1f} s"
                                              for k, v in sorted(res[s]["cpu"].items())) + per,
               flush=True)

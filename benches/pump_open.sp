@@ -1,13 +1,12 @@
 * Pump bench deck "open" (predicted lock): the template that benches/pump.py fills in.
 * The detector-and-pump loop of the bench (transistor red, pfd, cp_main at code 160, cp_amp,
-* cp_aux, bias, the disabled preset, its clock gated off) with vctrl held at v0 by an ideal source and
-* the divider's phase fixed, 4 reference cycles (16 in a power-up attempt, whose bias starts in
-* up to 8.3 periods); en rises on the falling reference edge before cycle 1. The net charge per
-* cycle into vctrl over cycles 2 and 3 (14 and 15 at power-up; q, from the hold source,
-* integrated by the script over the written current qwave.txt, which checks that the two
-* cycles agree) at two phases (e = 0 and
-* e = q / Iup(v0)) gives the predicted locked offset by the secant; it only places the loop
-* run's start.
+* cp_aux, bias, the disabled preset, its clock gated off) with vctrl held at v0 by an ideal
+* source and the divider's phase fixed, to the end of cycle 3 (of cycle 15 in a power-up
+* attempt, whose bias starts in up to 8.3 periods); en rises on the falling reference edge
+* before cycle 1. The net charge per cycle into vctrl over cycles 2 and 3 (14 and 15 at
+* power-up; q, from the hold source, integrated by the script over the written current
+* qwave.txt, which checks that the two cycles agree) at two phases (e = 0 and e = q / Iup(v0))
+* gives the predicted locked offset by the secant; it only places the loop run's start.
 * The script replaces each name in double angle brackets:
 *   en_from, en_to           en's 20 ps rise, half a period and 0.1 ns after the first
 *                            reference edge
@@ -23,7 +22,8 @@
 *   ics                      the disabled preset's step network: c at v0, m and fb (joined by
 *                            Rstep) both 0.5 mV below (three equal values stop the operating
 *                            point at ff; m and fb apart relax through Cff onto vctrl)
-*   tstop, tmax              4 periods after T0 (16 at power-up); this attempt's largest step
+*   tstop, tmax              the end of the second measured cycle (its falling reference edge)
+*                            and that edge's 20 ps; this attempt's largest step
 *   q_from, q_to             cycles 2 and 3 (14 and 15), from falling reference edge to falling edge
 * kspice puts the corner header (models, .temp, vdd, rspread, cspread, wire_x) and the seed's
 * cell netlist (every transistor with its own delvtrand, or none in the nominal run) in front.
@@ -107,5 +107,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata qwave.txt i(Vmeas)
+* ngspice's counts (time points, Newton iterations, analysis time) for the bench's cost log
+rusage all
 quit
 .endc
