@@ -35,7 +35,7 @@ loop run, that the values ngspice reports for six instances in five cells are th
 and that they differ from one another (a deck that ignored the parameter, or gave every
 instance one value, fails). The nominal run (seed 0) has no offsets (RV-4).
 
-Per seed, four ngspice runs (at most JOBS = 6 ngspice processes at once, one thread each, at nice 19):
+Per seed, four ngspice runs (at most JOBS = 3 ngspice processes at once, one thread each, at nice 19):
   dc:   cp_main (code 160) with cp_amp on its dump node, ib from ideal 5 uA sources, vctrl an
         ideal source swept 0.20 to 0.50 V in 50 mV steps (DC sweeps): up current with up held,
         down current with dn held, dump - vctrl with both idle (the amplifier's offset); and
@@ -201,17 +201,29 @@ OPEN_FIRST_PU = 14           # a power-up open run: the charge of cycles 14 and 
                              # tt, 5.9 at ss from the supply ramp; clean-clone run of 48bee48)
 OPEN_REPEAT_PS = 0.5         # the two measured cycles of an open run differ by less than
                              # Iup(v0) x 0.5 ps of charge, or the run is not periodic yet
-JOBS = int(os.environ.get("KAVLIN_PUMP_JOBS", "6"))   # ngspice processes at once, each in its own
-                             # run folder: six, so that the corners left at the end of the
-                             # sign-off fill the cores the other benches free (at three a corner,
-                             # the last 40 minutes of the clean-clone run of 24019ee ran on three
-                             # to six of the eight cores: design review RV-24)
+JOBS = int(os.environ.get("KAVLIN_PUMP_JOBS", "3"))   # ngspice processes at once per corner,
+                             # each in its own run folder. The sign-off runs the three corners
+                             # together beside the loop bench, whose six runs (two a corner, 50 to
+                             # 60 minutes in the CI run of 21c91f0) hold six of the eight cores
+                             # while they all run and fewer as its shorter runs end: the cores
+                             # they leave idle are two at first and up to seven while only the
+                             # longest step run is left. Three a corner, nine in all, can take
+                             # every core they leave, even when one corner has ended; six a
+                             # corner (eighteen) only queued more processes that wait at nice 19
+                             # (more memory and cache contention, no more cores). The pump's
+                             # corners can end before the loop's only when the sign-off's whole
+                             # CPU fits in eight cores over the loop's longest run: in the CI run
+                             # of 21c91f0, 59 minutes (472 core-minutes) against the loop's 245
+                             # CPU minutes, the pump's 182 and the rest's 170 (597 in all), it
+                             # did not (design review RV-24, RV-33; note on the sign-off's cost)
 NICE = 19                    # the bench and its ngspice runs yield the cores to the sign-off's
                              # other benches, the loop's runs first (its step run at ff is the
-                             # run's longest single path): at nice 19 a process weighs 15 against
-                             # nice 0's 1024 in the kernel's scheduler, so the three corners'
-                             # 18 processes take about 3 % of the cores from eight busy runs
-                             # (at nice 10, weight 110, three processes a corner took about 11 %)
+                             # sign-off's longest single run): at nice 19 a process weighs 15
+                             # against nice 0's 1024 in the kernel's scheduler, so the three
+                             # corners' nine processes take about 2 % of the cores from eight
+                             # busy runs and run at full speed on any core left idle (nice
+                             # acts between the processes of one session, which the sign-off's
+                             # benches are: the kernel groups each session's processes)
 MIX_CELLS = ["red", "pfd", "cp_main", "cp_amp", "cp_aux", "bias", "preset"]
 LOOP_CELLS = MIX_CELLS + ["lpf"]
 CHECK_DEVS = ["xpfd.nup1", "xpfd.ndn1", "xcp.npu1", "xcp.nn1", "xamp.nmn1", "xred.ngp1"]
