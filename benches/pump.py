@@ -89,8 +89,8 @@ Cost (per seed: dc about 1.5 CPU s, each open run about 4, loop about 0.8 CPU s 
 the loop run is almost all of it, about 200 time points a cycle, nearly all within 100 ps after
 each reference edge where the detectors and the pumps switch (and, until the preset's clock
 was gated by its enable, its switched capacitor)
-(steps of 0.1 to 2 ps set by ngspice's truncation-error control); between the edges the step is
-already the 200 ps cap. The 64-cycle window, the settling cycles and the 31 runs set the rest.
+(steps of 0.1 to 2 ps set by ngspice's truncation-error control); between the edges the step
+grows to the 1 ns cap (TMAX). The 64-cycle window, the settling cycles and the 31 runs set the rest.
 Measured (nominal seed at tt, ngspice's rusage, printed for every seed): 210 accepted time
 points a cycle, 3.7 Newton iterations a point, 4.2 ms a point, 90 % of it the evaluation of the
 256 BSIM-CMG instances (3.9 us each); the floor the definition sets, 31 runs x (64 + at least 16
@@ -195,6 +195,14 @@ BIAS_ICP_LO, BIAS_ICP_HI = 0.65, 1.35   # a check: each seed's up and down curre
                              # single-instance bits, which alone put the up and down currents
                              # between 20.7 and 122.3 uA over the 31 runs at ff (this bench's dc
                              # deck by hand, 2026-12-25)
+BRK_LEAD = 50e-12            # the time-step breakpoint pulse of the open and loop decks rises
+                             # over the 50 ps before each rising reference edge and falls over the
+                             # 50 ps before each falling one, so that its corners are a breakpoint
+                             # 50 ps before the edge (the step restarts there at a tenth of 50 ps,
+                             # 5 ps, and grows into the divider's edge from below) and the
+                             # reference's own. Its earlier 1 ps edges made two breakpoints 1 ps
+                             # apart that restarted the step at 0.1 ps, about 27 of 203 time
+                             # points a cycle (note on the pump bench's time points)
 OPEN_FIRST = 2               # open run: en at cycle 1, the charge of cycles 2 and 3
 OPEN_FIRST_PU = 14           # a power-up open run: the charge of cycles 14 and 15, after the
                              # bias has started (bias_mc: 90 % within 8.3 periods at ff, 7.5 at
@@ -321,7 +329,8 @@ def loop_common(gmin):
     """The values the open and loop decks share (the sources, the reference, the divider's
     F0, T0 and N, the options line)."""
     return dict(en_from=f"{T0 + T / 2 + 0.1e-9:.6e}", en_to=f"{T0 + T / 2 + 0.12e-9:.6e}",
-                brk_delay=f"{T0 - 50e-12:.6e}", brk_high=f"{T / 2 - 1e-12:.6e}", tref=f"{T:.6e}",
+                brk_delay=f"{T0 - BRK_LEAD:.6e}", brk_edge=f"{BRK_LEAD:.6e}",
+                brk_high=f"{T / 2 - BRK_LEAD:.6e}", tref=f"{T:.6e}",
                 ref_delay=f"{T0:.6e}", ref_high=f"{T / 2 - 20e-12:.6e}",
                 f0=f"{F0:.6e}", t0=f"{T0}", n=f"{N}",
                 gmin=gmin, options=os.environ.get("KAVLIN_PUMP_OPTIONS", ""))
@@ -555,7 +564,7 @@ def analyse(c, wave_path, s_cycles, test):
     ta = rr[s_cycles] - 0.5 * T
     tb = ta + WINDOW * T
     # vctrl on a uniform 0.25 ps grid (linear between ngspice's time points, as it computed
-    # them), its mean removed: the trapezoid rule on the raw points (200 ps apart between the
+    # them), its mean removed: the trapezoid rule on the raw points (then 200 ps apart between the
     # edges) let the 0.33 V mean leak into the fref component by hundreds of uV
     g = np.linspace(ta, tb, int(round((tb - ta) / 0.25e-12)) + 1)
     vv = np.interp(g, t, w["vctrl"])
@@ -583,15 +592,20 @@ def analyse(c, wave_path, s_cycles, test):
 # The operating point's attempts come first: one that fails costs a few CPU seconds, while the
 # power-up start swings the error by several ps (the bias and the amplifier come up while the
 # reference runs) and needs more settling cycles.
-ATTEMPTS = [(200e-12, 1e4, 1e-12, "op"), (200e-12, 1e4, 1e-11, "op"),
-            (200e-12, 3e4, 1e-10, "op"), (200e-12, 1e4, 1e-12, "power-up"),
+# The largest step TMAX only bounds the quiet stretches between the edges' switching, where the
+# truncation-error control already allows more: 1 ns instead of 200 ps takes about 9 of 203 time
+# points a cycle away and left the nominal tt run's errors and its fref amplitude the same to
+# 0.0001 ps and 0.0001 uV over 20 cycles (note on the pump bench's time points).
+TMAX = 1e-9
+ATTEMPTS = [(TMAX, 1e4, 1e-12, "op"), (TMAX, 1e4, 1e-11, "op"),
+            (TMAX, 3e4, 1e-10, "op"), (TMAX, 1e4, 1e-12, "power-up"),
             (50e-12, 1e4, 1e-11, "power-up")]
 # A run whose time step stalls ("Timestep too small") is repeated from the same start with the
 # largest step FINE_STEP before the next attempt. The stall comes where a step crosses an edge
 # of the ideal divider: its B-source has no time-step control of its own (ngspice's truncation
 # error does not see a node a B-source drives), and its breakpoints (BRK) sit 50 ps before the
 # reference's edges, so a divider edge far from the reference's (a seed out of lock, the
-# power-up start's swing) is crossed by steps of 15 to 200 ps, and the step then collapses
+# power-up start's swing) is crossed by steps of 15 ps to TMAX, and the step then collapses
 # (note on the pump bench's third attempt). 10 ps steps cross none of its 31 ps edges in one
 # go; they cost about 2.5 times the points, only in the runs that stalled.
 FINE_STEP = 10e-12

@@ -10,8 +10,9 @@
 * The script replaces each name in double angle brackets:
 *   en_from, en_to           en's 20 ps rise, half a period and 0.1 ns after the first
 *                            reference edge
-*   brk_delay, brk_high      the breakpoint pulse: 50 ps before the first reference edge, high
-*                            for half a period less 1 ps
+*   brk_delay, brk_edge,     the breakpoint pulse: it starts 50 ps before the first reference
+*   brk_high                 edge, rises and falls in 50 ps (ending where the reference's
+*                            edges start), high for half a period less 50 ps
 *   ref_delay, ref_high      the reference: its first edge starts at T0 (1 ns), high for half a
 *   tref                     period less its 20 ps edge; the period tref (4 ns)
 *   f0, t0, n                the divider: F0 (4.0 GHz), T0, N (16)
@@ -51,11 +52,12 @@ Vtr6 trim6 0 {0}
 Vtr7 trim7 0 {vdd}
 * time-step breakpoints 50 ps before each rising and falling reference edge: the divider's
 * edges lie near the reference's and have no breakpoints of their own (without these the step
-* runs into a divider edge from 200 ps and stalls). Its 1 ps edges restart the step from about
-* 0.1 ps there, so the step reaches the edges growing from below (a triangle with single corners
-* 50 ps before the edges, 16 % fewer time points at tt, stalled at ff at a reference edge:
-* note on the pump bench's cost)
-Vbrk brk 0 PULSE(0 1 <<brk_delay>> 1p 1p <<brk_high>> <<tref>>)
+* runs into a divider edge from the largest step and stalls). Each edge of this pulse runs from
+* 50 ps before a reference edge to that edge's start, so its one extra corner restarts the step
+* at 5 ps (a tenth of the 50 ps to the next corner) and the step grows into the divider's edge
+* from below; the pulse's earlier 1 ps edges made two corners 1 ps apart that restarted it at
+* 0.1 ps, about 27 of 203 time points a cycle (note on the pump bench's time points)
+Vbrk brk 0 PULSE(0 1 <<brk_delay>> <<brk_edge>> <<brk_edge>> <<brk_high>> <<tref>>)
 Rbrk brk 0 1k
 * ideal 250 MHz reference, 20 ps edges (it crosses VDD/2 10 ps after it starts)
 Vref ref 0 PULSE(0 {vdd} <<ref_delay>> 20p 20p <<ref_high>> <<tref>>)
