@@ -86,16 +86,18 @@ node at 0 V but the filter, vctrl, dump, the oscillator's phase and the preset's
 dynamic nodes is nearly singular for most netlists (note on the pump bench's operating point);
 the circuit starts from power-up there, and each seed's log line names its start.
 
-Cost (per seed: dc about 1.5 CPU s, each open run about 4, loop about 0.8 CPU s a reference cycle at tt):
-the loop run is almost all of it, about 200 time points a cycle, nearly all within 100 ps after
-each reference edge where the detectors and the pumps switch (and, until the preset's clock
-was gated by its enable, its switched capacitor)
-(steps of 0.1 to 2 ps set by ngspice's truncation-error control); between the edges the step
-grows to the 1 ns cap (TMAX). The 64-cycle window, the settling cycles and the 31 runs set the rest.
-Measured (nominal seed at tt, ngspice's rusage, printed for every seed): 210 accepted time
-points a cycle, 3.7 Newton iterations a point, 4.2 ms a point, 90 % of it the evaluation of the
-256 BSIM-CMG instances (3.9 us each); the floor the definition sets, 31 runs x (64 + at least 16
-settling + 2.5) cycles, is about 43 CPU minutes a corner (note on the pump bench's third attempt).
+Cost (the whole bench at tt, `KAVLIN_PUMP_JOBS=3 signoff sim signoff/kavlin.toml pump --corner
+tt` at a53f567, beside other runs: note on the sign-off's cost): 59 CPU minutes, of which the
+31 loop runs 49, the 62 open runs 5.7, the dc runs 3.4 and the oscillator search 0.8. A loop
+run is 81 periods (cycle 0, 16 settling cycles, the 64-cycle window), 174 accepted time points
+a cycle. About 145 of them fall in the 20 ps reference edges and the 80 ps after them, where
+red, the pfd and the pumps switch, in steps of 0.3 to 2 ps set by ngspice's truncation-error
+control. The rest fall in the breakpoint pulse's 50 ps leads (BRK_LEAD) and the quiet
+stretches, whose step grows to the 1 ns cap (TMAX). Each accepted point takes 4.0 Newton
+iterations (28 % as many points rejected besides), and each iteration evaluates the 337
+BSIM-CMG instances (bias 82, preset 79, red 74, cp_main 51, pfd 26, cp_amp 15, cp_aux 10),
+about 90 % of the analysis time. The 64-cycle window, the 16 settling cycles and the 31 runs are the
+definition; the note on the pump bench's time points gives what the points were before.
 
 Figures (each from the 64-cycle window of the loop run):
   spe_worst_ps    worst |mean e_k| over the 30 seeds (row static_phase_error). Catches: a dead or

@@ -142,7 +142,7 @@ in the bench's header.
 | amp_offset_worst_mv | 37.71 | 44.53 | 35.79 | 12 (DR-8, at 2.2 sigma) |
 | leak_worst_na (static, cp_aux + preset) | 0.4659 | 0.7707 | 0.4025 | |
 | icp_bias_nominal_ua (with the transistor bias cell, at v0) | 40.16 | 38.14 | 41.28 | |
-| icp_bias_ratio_worst_pct (against the seed's ideal-source current) | 7.238 | 11.27 | 11.5 | check: at least half |
+| icp_bias_ratio_worst_pct (against the seed's ideal-source current) | 7.238 | 11.27 | 11.5 | check: at least 0.5 in that run; now each ratio within 0.65 to 1.35 |
 | icp_bias_min_ua | 22.73 | 27.26 | 19.08 | |
 | unsettled_seeds (of 31 runs) | 0 | 0 | 0 | 0 (own row pump_settled) |
 | drifting_seeds | 0 | 0 | 0 | |
