@@ -96,8 +96,8 @@ control. The rest fall in the breakpoint pulse's 50 ps leads (BRK_LEAD) and the 
 stretches, whose step grows to the 1 ns cap (TMAX). Each accepted point takes 4.0 Newton
 iterations (28 % as many points rejected besides), and each iteration evaluates the 337
 BSIM-CMG instances (bias 82, preset 79, red 74, cp_main 51, pfd 26, cp_amp 15, cp_aux 10),
-about 90 % of the analysis time. The 64-cycle window, the 16 settling cycles and the 31 runs are the
-definition; the note on the pump bench's time points gives what the points were before.
+about 90 % of the analysis time. The 64-cycle window, the 16 settling cycles and the 31 runs
+are the definition; the note on the pump bench's time points gives what the points were before.
 
 Figures (each from the 64-cycle window of the loop run):
   spe_worst_ps    worst |mean e_k| over the 30 seeds (row static_phase_error). Catches: a dead or
