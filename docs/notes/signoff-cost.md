@@ -84,37 +84,39 @@ Not cut:
 - The loop runs' 24 to 27 % rejected time points belong to the truncation-error control at
   the edges; no setting found here lowers them without loosening it.
 
-**Before and after, whole runs.** Before: HEAD 21c91f0 (tt above). After: a53f567 at tt, and
-the merge of main into it (2eb1ff5; the same decks, the oscillator search moved to the bench
-library) at ss and ff. The command is the same, `KAVLIN_PUMP_JOBS=3 signoff sim
+**Before and after, whole runs.** Before: HEAD 21c91f0 (tt above). After: a53f567 at tt; at ss
+the merge of main into it (2eb1ff5: the same decks, the oscillator search moved to the bench
+library, which found the same band, v0 and Kvco); at ff a8fc56c (the same code as 2eb1ff5,
+its docstring and notes changed). The command is the same, `KAVLIN_PUMP_JOBS=3 signoff sim
 signoff/kavlin.toml pump --corner C`, with the machine as loaded as above. ss and ff before
 are the clean-clone run of 31221db (docs: the detector-and-pump bench's table), whose figures
 HEAD's subset runs reproduce.
 
-| counts, a loop run (31 runs) | tt before | tt after |
-|---|---|---|
-| accepted time points (a cycle) | 16 321 (201.5) | 14 068 (173.7) |
-| rejected time points | 3 956 | 3 962 |
-| Newton iterations | 60 895 | 56 310 (-7.5 %) |
-| CPU s | 106.7 | 95.6 |
-| open runs: accepted points | 833 and 829 | 653 and 651 |
-| open runs: CPU s | 6.3 and 6.1 | 5.5 and 5.6 |
-| bench_cpu_min | 65.73 | 59.34 |
+| counts, a loop run | tt before (31 runs) | tt after (31) | ss before (runs 0 to 5) | ss after (0 to 5; all 31) |
+|---|---|---|---|---|
+| accepted time points (a cycle) | 16 321 (201.5) | 14 068 (173.7) | 14 526 (179.3) | 12 382 (152.9); 12 359 (152.6) |
+| rejected time points | 3 956 | 3 962 | 3 022 | 3 072; 2 958 |
+| Newton iterations | 60 895 | 56 310 (-7.5 %) | 52 350 | 48 327 (-7.7 %); 47 538 |
+| CPU s | 106.7 | 95.6 | 95.9 | 89.2; 81.5 |
+| open runs: accepted points | 833 and 829 | 653 and 651 | 746 and 752 | 582 and 584 (all 31) |
+| open runs: CPU s | 6.3 and 6.1 | 5.5 and 5.6 | 5.6 and 6.6 | 4.6 and 4.5 (all 31) |
+| bench_cpu_min | 65.73 | 59.34 | 12.67 (6 runs) | 50.94 (31 runs; 53.6 in the CI run of 21c91f0) |
 
-| figure | tt before | tt after |
-|---|---|---|
-| spe_worst_ps (seed) | 2.246 (11) | 2.256 (11) |
-| spe_nominal_ps | -0.3757 | -0.389 |
-| spe_spread_ps | 1.024 | 1.028 |
-| ref_spur_dbc | -97.02 | -97.02 |
-| spur_nominal_dbc | -97.38 | -97.43 |
-| match_worst_pct, match_lock_worst_pct, amp_offset_worst_mv, leak_worst_na | 14.09, 12.88, 37.71, 0.4659 | the same |
-| icp_bias_nominal_ua, icp_bias_ratio_worst_pct, icp_bias_min_ua, match_bias_lock_worst_pct | 40.16, 7.238, 22.73, 13.25 | the same |
-| unsettled_seeds, drifting_seeds, failures | 0, 0, 0 | 0, 0, 0 |
-| band, v0_v, f0_ghz, kvco_ghz_per_v | 11, 0.3617, 4.00030, 8.053 | the same |
+| figure | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|
+| spe_worst_ps (seed) | 2.246 (11) | 2.256 (11) | 3.824 (24) | 3.837 (24) |
+| spe_nominal_ps | -0.3757 | -0.389 | +0.2955 | +0.2862 |
+| spe_spread_ps | 1.024 | 1.028 | 1.654 | 1.658 |
+| ref_spur_dbc | -97.02 | -97.02 | -95.53 | -95.53 |
+| spur_nominal_dbc | -97.38 | -97.43 | -107.6 | -107.7 |
+| match_worst_pct, match_lock_worst_pct, amp_offset_worst_mv, leak_worst_na | 14.09, 12.88, 37.71, 0.4659 | the same | 18.06, 14.34, 44.53, 0.7707 | the same |
+| icp_bias_nominal_ua, icp_bias_ratio_worst_pct, icp_bias_min_ua | 40.16, 7.238, 22.73 | the same | 38.14, 11.27, 27.26 | the same |
+| match_bias_lock_worst_pct | 13.25 | 13.25 | (not in that table) | 14.12 |
+| unsettled_seeds, drifting_seeds, failures | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| band, v0_v, f0_ghz, kvco_ghz_per_v | 11, 0.3617, 4.00030, 8.053 | the same | 15, 0.3933, 4.00001, 5.554 | the same |
 
 At tt the 31 runs' errors moved by at most 0.016 ps (mean +0.0004 ps) and their spurs by at most
-0.10 dB; every run settled at 16 cycles. These moves are the integration's, not the circuit's:
+0.10 dB; at ss runs 0 to 5 moved by at most 0.013 ps and 0.1 dB. Every run settled at 16 cycles. These moves are the integration's, not the circuit's:
 a new placement of the time points around the edges. The bench's errors are good to about
 0.03 ps: the nominal tt deck at trtol 1 lies 0.023 to 0.031 ps from it (note on the pump
 bench's time points). The dc figures do not move, because the dc deck did not change.
