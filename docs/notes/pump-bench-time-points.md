@@ -81,3 +81,11 @@ It loosens the integration that the figures already rest on at about 0.03 ps (ab
 was not tried. A reference without breakpoints of its own (a B-source edge) would change the
 row's stimulus. Without the breakpoint pulse, the tt nominal deck stalled at 73 ns ("Timestep
 too small", node nx) after 164 points a cycle at 6.95 Newton iterations a point.
+
+**Whole runs.** The bench at tt, ss and ff after the fix: every run settled at 16 cycles, the
+errors moved by at most 0.016 ps and the spurs by at most 0.3 dB, and the loop runs took 4.9 to
+7.7 % fewer Newton iterations (the table in the note on the sign-off's cost). The 0.3 dB is
+seed 19 at ff. The open runs' charge a cycle, integrated from the ideal source's written
+current, moves by about 3e-18 C with the time points (trap's ringing between them). That moved
+this low-current seed's start 0.07 ps further from its lock, and its window carries more of the
+tail. Open: a charge read that does not depend on the points.

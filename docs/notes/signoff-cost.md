@@ -92,31 +92,54 @@ signoff/kavlin.toml pump --corner C`, with the machine as loaded as above. ss an
 are the clean-clone run of 31221db (docs: the detector-and-pump bench's table), whose figures
 HEAD's subset runs reproduce.
 
-| counts, a loop run | tt before (31 runs) | tt after (31) | ss before (runs 0 to 5) | ss after (0 to 5; all 31) |
-|---|---|---|---|---|
-| accepted time points (a cycle) | 16 321 (201.5) | 14 068 (173.7) | 14 526 (179.3) | 12 382 (152.9); 12 359 (152.6) |
-| rejected time points | 3 956 | 3 962 | 3 022 | 3 072; 2 958 |
-| Newton iterations | 60 895 | 56 310 (-7.5 %) | 52 350 | 48 327 (-7.7 %); 47 538 |
-| CPU s | 106.7 | 95.6 | 95.9 | 89.2; 81.5 |
-| open runs: accepted points | 833 and 829 | 653 and 651 | 746 and 752 | 582 and 584 (all 31) |
-| open runs: CPU s | 6.3 and 6.1 | 5.5 and 5.6 | 5.6 and 6.6 | 4.6 and 4.5 (all 31) |
-| bench_cpu_min | 65.73 | 59.34 | 12.67 (6 runs) | 50.94 (31 runs; 53.6 in the CI run of 21c91f0) |
+| counts, a loop run | tt before (31 runs) | tt after (31) | ss before (runs 0 to 5) | ss after (0 to 5; all 31) | ff before (runs 0 to 5) | ff after (0 to 5; all 31) |
+|---|---|---|---|---|---|---|
+| accepted time points (a cycle) | 16 321 (201.5) | 14 068 (173.7) | 14 526 (179.3) | 12 382 (152.9); 12 359 (152.6) | 17 447 (215.4) | 15 301 (188.9); 15 132 (186.8) |
+| rejected time points | 3 956 | 3 962 | 3 022 | 3 072; 2 958 | 4 658 | 4 955; 4 818 |
+| Newton iterations | 60 895 | 56 310 (-7.5 %) | 52 350 | 48 327 (-7.7 %); 47 538 | 67 327 | 64 060 (-4.9 %); 63 131 |
+| CPU s | 106.7 | 95.6 | 95.9 | 89.2; 81.5 | 120.2 | 109.8; 104.1 |
+| open runs: accepted points | 833 and 829 | 653 and 651 | 746 and 752 | 582 and 584 (all 31) | 882 and 875 | 698 and 693 (all 31) |
+| open runs: CPU s | 6.3 and 6.1 | 5.5 and 5.6 | 5.6 and 6.6 | 4.6 and 4.5 (all 31) | 7.2 and 6.6 | 5.8 and 6.0 (all 31) |
+| bench_cpu_min | 65.73 | 59.34 | 12.67 (6 runs) | 50.94 (31 runs; 53.6 in the CI run of 21c91f0) | 15.19 (6 runs) | 65.57 (31 runs; 66.5 in the CI run of 21c91f0) |
 
-| figure | tt before | tt after | ss before | ss after |
-|---|---|---|---|---|
-| spe_worst_ps (seed) | 2.246 (11) | 2.256 (11) | 3.824 (24) | 3.837 (24) |
-| spe_nominal_ps | -0.3757 | -0.389 | +0.2955 | +0.2862 |
-| spe_spread_ps | 1.024 | 1.028 | 1.654 | 1.658 |
-| ref_spur_dbc | -97.02 | -97.02 | -95.53 | -95.53 |
-| spur_nominal_dbc | -97.38 | -97.43 | -107.6 | -107.7 |
-| match_worst_pct, match_lock_worst_pct, amp_offset_worst_mv, leak_worst_na | 14.09, 12.88, 37.71, 0.4659 | the same | 18.06, 14.34, 44.53, 0.7707 | the same |
-| icp_bias_nominal_ua, icp_bias_ratio_worst_pct, icp_bias_min_ua | 40.16, 7.238, 22.73 | the same | 38.14, 11.27, 27.26 | the same |
-| match_bias_lock_worst_pct | 13.25 | 13.25 | (not in that table) | 14.12 |
-| unsettled_seeds, drifting_seeds, failures | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| band, v0_v, f0_ghz, kvco_ghz_per_v | 11, 0.3617, 4.00030, 8.053 | the same | 15, 0.3933, 4.00001, 5.554 | the same |
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| spe_worst_ps (seed) | 2.246 (11) | 2.256 (11) | 3.824 (24) | 3.837 (24) | 2.214 (11) | 2.216 (11) |
+| spe_nominal_ps | -0.3757 | -0.389 | +0.2955 | +0.2862 | -0.5315 | -0.5277 |
+| spe_spread_ps | 1.024 | 1.028 | 1.654 | 1.658 | 0.8455 | 0.8447 |
+| ref_spur_dbc | -97.02 | -97.02 | -95.53 | -95.53 | -97.2 | -96.92 |
+| spur_nominal_dbc | -97.38 | -97.43 | -107.6 | -107.7 | -97.73 | -97.76 |
+| match_worst_pct, match_lock_worst_pct, amp_offset_worst_mv, leak_worst_na | 14.09, 12.88, 37.71, 0.4659 | the same | 18.06, 14.34, 44.53, 0.7707 | the same | 19.12, 18.48, 35.79, 0.4025 | the same |
+| icp_bias_nominal_ua, icp_bias_ratio_worst_pct, icp_bias_min_ua | 40.16, 7.238, 22.73 | the same | 38.14, 11.27, 27.26 | the same | 41.28, 11.5, 19.08 | the same |
+| match_bias_lock_worst_pct | 13.25 | 13.25 | (not in that table) | 14.12 | (not in that table) | 19.27 |
+| unsettled_seeds, drifting_seeds, failures | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| band, v0_v, f0_ghz, kvco_ghz_per_v | 11, 0.3617, 4.00030, 8.053 | the same | 15, 0.3933, 4.00001, 5.554 | the same | 5, 0.3544, 4.00012, 9.161 | the same |
 
 At tt the 31 runs' errors moved by at most 0.016 ps (mean +0.0004 ps) and their spurs by at most
-0.10 dB; at ss runs 0 to 5 moved by at most 0.013 ps and 0.1 dB. Every run settled at 16 cycles. These moves are the integration's, not the circuit's:
-a new placement of the time points around the edges. The bench's errors are good to about
-0.03 ps: the nominal tt deck at trtol 1 lies 0.023 to 0.031 ps from it (note on the pump
-bench's time points). The dc figures do not move, because the dc deck did not change.
+0.10 dB; at ss runs 0 to 5 moved by at most 0.013 ps and 0.1 dB, at ff by at most 0.015 ps and
+0.2 dB. Every run settled at 16 cycles, and no run needed a retry at any corner, before or
+after. These moves are the integration's, not the circuit's: a new placement of the time points
+around the edges. The bench's errors are good to about 0.03 ps: the nominal tt deck at trtol 1
+lies 0.023 to 0.031 ps from it (note on the pump bench's time points). The dc figures do not
+move, because the dc deck did not change.
+
+**ref_spur_dbc at ff, -97.2 to -96.92 dBc: its cause.** The worst seed at ff after the cut is
+seed 19: -96.9 dBc, A 0.78 uV. At HEAD the same seed gave -97.2 dBc and A 0.75 uV (the nominal
+run and seed 19 at ff, rerun from a copy of 21c91f0 with the sign-off's header and netlist of
+the ff run). Its error hardly moved (-0.062 to -0.050 ps), but its start did: the open runs
+placed it at -0.15 ps instead of -0.08. Its settling drift rose from 0.007 to 0.043 ps (the
+test's limit is 0.05), and the window carries more of the start's tail.
+
+The cause is the open run's charge. Integrated from the written i(Vmeas), seed 19's charge a
+cycle is:
+- -2.09e-18 C with the old pulse and cap;
+- +1.15e-18 C with the new pulse and the 200 ps cap;
+- -4.84e-18 C with the new pulse and the 1 ns cap.
+
+That spread of about 3e-18 C comes from the time points alone. It is about 0.15 ps at this
+seed's 20 uA, and the ideal source's current rings under trap between the points. It places
+only the start, but for a seed of low current it is as large as the start's own error.
+
+Open: a charge read that does not depend on the points would remove it, for example a
+capacitor's voltage on vctrl in place of the ideal source's current. It was not tried here.
+
