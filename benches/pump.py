@@ -36,7 +36,7 @@ loop run, that the values ngspice reports for six instances in five cells are th
 and that they differ from one another (a deck that ignored the parameter, or gave every
 instance one value, fails). The nominal run (seed 0) has no offsets (RV-4).
 
-Per seed, four ngspice runs (at most JOBS = 6 ngspice processes at once, one thread each, at nice 19):
+Per seed, four ngspice runs (at most JOBS = 3 ngspice processes at once, one thread each, at nice 19):
   dc:   cp_main (code 160) with cp_amp on its dump node, ib from ideal 5 uA sources, vctrl an
         ideal source swept 0.20 to 0.50 V in 50 mV steps (DC sweeps): up current with up held,
         down current with dn held, dump - vctrl with both idle (the amplifier's offset); and
@@ -44,7 +44,7 @@ Per seed, four ngspice runs (at most JOBS = 6 ngspice processes at once, one thr
         copy of cp_main and cp_amp biased by the transistor bias cell, as in the loop, at v0:
         its up and down currents (two operating points).
   open: the loop's deck with vctrl held at v0 by an ideal source and the divider's phase fixed
-        (x constant), 4 reference cycles: the net charge per cycle into vctrl over cycles 2 and
+        (x constant), to the end of cycle 3: the net charge per cycle into vctrl over cycles 2 and
         3 (en rises before cycle 1; with nothing moving, each cycle after it repeats the one
         before, and the run checks that its two cycles' charges agree within Iup x 0.5 ps,
         or it is repeated with the next attempt; a power-up attempt measures cycles 14 and 15,
@@ -86,16 +86,18 @@ node at 0 V but the filter, vctrl, dump, the oscillator's phase and the preset's
 dynamic nodes is nearly singular for most netlists (note on the pump bench's operating point);
 the circuit starts from power-up there, and each seed's log line names its start.
 
-Cost (per seed: dc about 1.5 CPU s, each open run about 4, loop about 0.8 CPU s a reference cycle at tt):
-the loop run is almost all of it, about 200 time points a cycle, nearly all within 100 ps after
-each reference edge where the detectors and the pumps switch (and, until the preset's clock
-was gated by its enable, its switched capacitor)
-(steps of 0.1 to 2 ps set by ngspice's truncation-error control); between the edges the step is
-already the 200 ps cap. The 64-cycle window, the settling cycles and the 31 runs set the rest.
-Measured (nominal seed at tt, ngspice's rusage, printed for every seed): 210 accepted time
-points a cycle, 3.7 Newton iterations a point, 4.2 ms a point, 90 % of it the evaluation of the
-256 BSIM-CMG instances (3.9 us each); the floor the definition sets, 31 runs x (64 + at least 16
-settling + 2.5) cycles, is about 43 CPU minutes a corner (note on the pump bench's third attempt).
+Cost (the whole bench at tt, `KAVLIN_PUMP_JOBS=3 signoff sim signoff/kavlin.toml pump --corner
+tt` at a53f567, beside other runs: note on the sign-off's cost): 59 CPU minutes, of which the
+31 loop runs 49, the 62 open runs 5.7, the dc runs 3.4 and the oscillator search 0.8. A loop
+run is 81 periods (cycle 0, 16 settling cycles, the 64-cycle window), 174 accepted time points
+a cycle. About 145 of them fall in the 20 ps reference edges and the 80 ps after them, where
+red, the pfd and the pumps switch, in steps of 0.3 to 2 ps set by ngspice's truncation-error
+control. The rest fall in the breakpoint pulse's 50 ps leads (BRK_LEAD) and the quiet
+stretches, whose step grows to the 1 ns cap (TMAX). Each accepted point takes 4.0 Newton
+iterations (28 % as many points rejected besides), and each iteration evaluates the 337
+BSIM-CMG instances (bias 82, preset 79, red 74, cp_main 51, pfd 26, cp_amp 15, cp_aux 10),
+about 90 % of the analysis time. The 64-cycle window, the 16 settling cycles and the 31 runs
+are the definition; the note on the pump bench's time points gives what the points were before.
 
 Figures (each from the 64-cycle window of the loop run):
   spe_worst_ps    worst |mean e_k| over the 30 seeds (row static_phase_error). Catches: a dead or
@@ -129,8 +131,9 @@ Figures (each from the 64-cycle window of the loop run):
                   mean of up and down; the worst deviation of a seed's up or down current from
                   the same seed's with ideal 5 uA sources (the bias cell's own error, the
                   corner's resistor and temperature included); the least of them; the worst
-                  up/down match. Catches a bias whose output collapses under a seed's draws
-                  (RV-23, RV-27), which the ideal sources of the sweeps cannot show.
+                  up/down match. Catches a bias whose output collapses or grows under a
+                  seed's draws (RV-23, RV-27), which the ideal sources of the sweeps cannot
+                  show: the check in failures bounds each ratio on both sides.
   unsettled_seeds the runs (nominal and seeds) that failed the settling test at S = 96 or did not
                   lock (own row pump_settled, at most 0). Catches a drifting or unlocked loop,
                   and a loop still in its tail after 96 cycles (its window's mean is not yet
@@ -143,8 +146,8 @@ Figures (each from the 64-cycle window of the loop run):
   failures        the bench's own checks that failed, listed in the log (own row pump_checks, at
                   most 0): delvtrand not reaching the instances, fewer than 63 UP pulses in a
                   window, the second pump active in a window, every seed the same error, a
-                  seed's up or down current with the bias cell below half of its current from
-                  the ideal sources.
+                  seed's up or down current with the bias cell outside 0.65 to 1.35 of its
+                  current from the ideal sources (a bias output that halves or doubles fails).
 The share of each term at the worst seed (DR-8's test) is printed in the log: current mismatch
 -(Iup - Idn)/Iup x the UP/DN overlap (reset pulse) measured in that run, leak -I Tref / Iup,
 and the rest (injection, the dump node's excursion, delay mismatch) as the remainder.
@@ -179,30 +182,60 @@ WINDOW = 64                  # locked reference cycles (specification)
 S_MAX = 96                   # most settling cycles of the loop run (one run: it ends at the
                              # first placement S = 16, 24, ... that passes the settling test)
 S_FIRST, S_STEP = 16, 8      # window placements tried in a run: 16, 24, ... settling cycles
-BIAS_ICP_MIN = 0.5           # a check: each seed's up and down currents at v0 with the transistor
-                             # bias cell at least half of the same seed's from the ideal 5 uA
-                             # sources (the down current that vanished at ff under mismatch,
-                             # design review RV-23, was the bias's collapse, RV-27). The ratio
-                             # leaves out the DAC's single-instance bits, which alone put the
-                             # up and down currents between 20.7 and 122.3 uA over the 31 runs
-                             # at ff (this bench's dc deck by hand, 2026-12-25)
+BIAS_ICP_LO, BIAS_ICP_HI = 0.65, 1.35   # a check: each seed's up and down currents at v0
+                             # with the transistor bias cell within 0.65 to 1.35 of the same
+                             # seed's from the ideal 5 uA sources. The ratio is the bias cell's
+                             # output against 5 uA (the seed's DAC and mirrors are in both
+                             # currents): the bias bench holds each output within +-20 % of its
+                             # corner's nominal over the 30 seeds (row bias_spread), and that
+                             # nominal lies within 11 % of 5 uA (5.52 uA at ss, 4.93 at ff; note
+                             # on the bias under mismatch), so a bias inside its own row gives
+                             # 0.8 x 0.89 = 0.71 to 1.2 x 1.11 = 1.33; this bench's worst was
+                             # 7.2 / 11.3 / 11.5 % at tt / ss / ff (icp_bias_ratio_worst_pct, run
+                             # of 31221db). Outside the band the bias has left its own row's
+                             # envelope: a collapsed output (the down current that vanished at ff
+                             # under mismatch, design review RV-23, was the bias's collapse,
+                             # RV-27) and a doubled one both fail. The ratio leaves out the DAC's
+                             # single-instance bits, which alone put the up and down currents
+                             # between 20.7 and 122.3 uA over the 31 runs at ff (this bench's dc
+                             # deck by hand, 2026-12-25)
+BRK_LEAD = 50e-12            # the time-step breakpoint pulse of the open and loop decks rises
+                             # over the 50 ps before each rising reference edge and falls over the
+                             # 50 ps before each falling one, so that its corners are a breakpoint
+                             # 50 ps before the edge (the step restarts there at a tenth of 50 ps,
+                             # 5 ps, and grows into the divider's edge from below) and the
+                             # reference's own. Its earlier 1 ps edges made two breakpoints 1 ps
+                             # apart that restarted the step at 0.1 ps, about 27 of 203 time
+                             # points a cycle (note on the pump bench's time points)
 OPEN_FIRST = 2               # open run: en at cycle 1, the charge of cycles 2 and 3
 OPEN_FIRST_PU = 14           # a power-up open run: the charge of cycles 14 and 15, after the
                              # bias has started (bias_mc: 90 % within 8.3 periods at ff, 7.5 at
                              # tt, 5.9 at ss from the supply ramp; clean-clone run of 48bee48)
 OPEN_REPEAT_PS = 0.5         # the two measured cycles of an open run differ by less than
                              # Iup(v0) x 0.5 ps of charge, or the run is not periodic yet
-JOBS = int(os.environ.get("KAVLIN_PUMP_JOBS", "6"))   # ngspice processes at once, each in its own
-                             # run folder: six, so that the corners left at the end of the
-                             # sign-off fill the cores the other benches free (at three a corner,
-                             # the last 40 minutes of the clean-clone run of 24019ee ran on three
-                             # to six of the eight cores: design review RV-24)
+JOBS = int(os.environ.get("KAVLIN_PUMP_JOBS", "3"))   # ngspice processes at once per corner,
+                             # each in its own run folder. The sign-off runs the three corners
+                             # together beside the loop bench, whose six runs (two a corner, 50 to
+                             # 60 minutes in the CI run of 21c91f0) hold six of the eight cores
+                             # while they all run and fewer as its shorter runs end: the cores
+                             # they leave idle are two at first and up to seven while only the
+                             # longest step run is left. Three a corner, nine in all, can take
+                             # every core they leave, even when one corner has ended; six a
+                             # corner (eighteen) only queued more processes that wait at nice 19
+                             # (more memory and cache contention, no more cores). The pump's
+                             # corners can end before the loop's only when the sign-off's whole
+                             # CPU fits in eight cores over the loop's longest run: in the CI run
+                             # of 21c91f0, 59 minutes (472 core-minutes) against the loop's 245
+                             # CPU minutes, the pump's 182 and the rest's 170 (597 in all), it
+                             # did not (design review RV-24, RV-33; note on the sign-off's cost)
 NICE = 19                    # the bench and its ngspice runs yield the cores to the sign-off's
                              # other benches, the loop's runs first (its step run at ff is the
-                             # run's longest single path): at nice 19 a process weighs 15 against
-                             # nice 0's 1024 in the kernel's scheduler, so the three corners'
-                             # 18 processes take about 3 % of the cores from eight busy runs
-                             # (at nice 10, weight 110, three processes a corner took about 11 %)
+                             # sign-off's longest single run): at nice 19 a process weighs 15
+                             # against nice 0's 1024 in the kernel's scheduler, so the three
+                             # corners' nine processes take about 2 % of the cores from eight
+                             # busy runs and run at full speed on any core left idle (nice
+                             # acts between the processes of one session, which the sign-off's
+                             # benches are: the kernel groups each session's processes)
 MIX_CELLS = ["red", "pfd", "cp_main", "cp_amp", "cp_aux", "bias", "preset"]
 LOOP_CELLS = MIX_CELLS + ["lpf"]
 CHECK_DEVS = ["xpfd.nup1", "xpfd.ndn1", "xcp.npu1", "xcp.nn1", "xamp.nmn1", "xred.ngp1"]
@@ -258,7 +291,8 @@ def loop_common(gmin):
     """The values the open and loop decks share (the sources, the reference, the divider's
     F0, T0 and N, the options line)."""
     return dict(en_from=f"{T0 + T / 2 + 0.1e-9:.6e}", en_to=f"{T0 + T / 2 + 0.12e-9:.6e}",
-                brk_delay=f"{T0 - 50e-12:.6e}", brk_high=f"{T / 2 - 1e-12:.6e}", tref=f"{T:.6e}",
+                brk_delay=f"{T0 - BRK_LEAD:.6e}", brk_edge=f"{BRK_LEAD:.6e}",
+                brk_high=f"{T / 2 - BRK_LEAD:.6e}", tref=f"{T:.6e}",
                 ref_delay=f"{T0:.6e}", ref_high=f"{T / 2 - 20e-12:.6e}",
                 f0=f"{F0:.6e}", t0=f"{T0}", n=f"{N}",
                 gmin=gmin, options=os.environ.get("KAVLIN_PUMP_OPTIONS", ""))
@@ -307,9 +341,13 @@ def preset_ics(netlist, v0):
 
 
 def open_cycles(st):
-    """The first of the two measured cycles of an open run with start `st`, and its stop."""
+    """The first of the two measured cycles of an open run with start `st`, and its stop: the
+    end of the second cycle (its falling reference edge, T0 + (first + 1.5) T) plus that
+    edge's 20 ps, the last point the charge needs. The run went on half a period more, to the
+    next rising edge (about 4 % of its time points, which no figure read); the points up to the
+    measured end are the same either way."""
     first = OPEN_FIRST_PU if st == "power-up" else OPEN_FIRST
-    return first, T0 + (first + 2) * T
+    return first, T0 + (first + 1.5) * T + 20e-12
 
 
 def open_body(c, v0, kvco, e, netlist, tmax, gmin, st):
@@ -324,51 +362,40 @@ def open_body(c, v0, kvco, e, netlist, tmax, gmin, st):
                               q_to=f"{b:.6e}", **loop_common(gmin))
 
 
-def open_charges(wd, st):
-    """Net charge into vctrl of each of the two measured cycles of an open run (C; > 0: the
-    hold source delivers it), the trapezoid over ngspice's own time points of the written
-    i(Vmeas) (ngspice's integ measure of the same current once read 8 times the charge of a
-    cycle: note on the settling start). The cycles' ends are interpolated."""
+def open_read(wd, st, iu0):
+    """The open run's written current (qwave.txt), read once: the net charge into vctrl of each
+    of its two measured cycles (C; > 0: the hold source delivers it), their mean q, and the
+    operating-point current i_op (its first written point, en = 0 and the reference static; only
+    a run started from an operating point has one). The charges are the trapezoid over ngspice's
+    own time points of i(Vmeas) (ngspice's integ measure of the same current once read 8 times
+    the charge of a cycle: note on the settling start); the cycles' ends are interpolated.
+    The run's check: with nothing moving, each cycle after en repeats the one before, so the two
+    cycles carry the same charge (within 2.4e-18 C in every run from an operating point of the
+    clean-clone run of 48bee48, where the power-up runs of seeds 4, 25 and 26 at ff, measured at
+    cycles 2 and 3 while the bias was still starting, differed by 3.0e-15 to 4.7e-15 C and placed
+    the loop's start 88 to 201 ps off its lock: note on the pump bench's open runs at power-up).
+    A run that fails it raises, and run_retry repeats it with the next attempt."""
     w = redlib.read_wave(wd / "qwave.txt", ["i"])
     first, _ = open_cycles(st)
     t = w["t"]
-    out = []
+    qs = []
     for k in (first, first + 1):
         a, b = T0 + k * T - 0.5 * T, T0 + k * T + 0.5 * T
         if t[0] > a or t[-1] < b:
             raise kspice.BenchError(f"{wd}: the written current does not cover cycle {k}")
         m = (t > a) & (t < b)
         tt = np.concatenate(([a], t[m], [b]))
-        out.append(float(np.trapezoid(np.interp(tt, t, w["i"]), tt)))
-    return out
-
-
-def open_charge(wd, st):
-    """Net charge per cycle of an open run: the mean of its two measured cycles."""
-    return float(np.mean(open_charges(wd, st)))
-
-
-def open_periodic(wd, st, iu0):
-    """The open run's check: with nothing moving, each cycle after en repeats the one before,
-    so its two measured cycles carry the same charge (within 2.4e-18 C in every run from an
-    operating point of the clean-clone run of 48bee48, where the power-up runs of seeds 4, 25
-    and 26 at ff, measured at cycles 2 and 3 while the bias was still starting, differed by
-    3.0e-15 to 4.7e-15 C and placed the loop's start 88 to 201 ps off its lock: note on the
-    pump bench's open runs at power-up). A run that fails it is repeated with the next attempt."""
-    q2, q3 = open_charges(wd, st)
+        qs.append(float(np.trapezoid(np.interp(tt, t, w["i"]), tt)))
+    q2, q3 = qs
     if abs(q2 - q3) > iu0 * OPEN_REPEAT_PS * 1e-12:
         raise kspice.BenchError(f"open: cycles' charges {q2:.3e} and {q3:.3e} C differ by more "
                                 f"than Iup x {OPEN_REPEAT_PS} ps: not periodic")
-
-
-def open_idle_current(wd):
-    """The current the ideal source delivers into vctrl at v0 in the open run's operating point
-    (its first written point: en = 0, the reference static), the current the loop run's hold
-    must deliver so that vctrl and C1 start at v0."""
-    w = redlib.read_wave(wd / "qwave.txt", ["i"])
-    if w["t"][0] != 0.0 or not math.isfinite(w["i"][0]):
-        raise kspice.BenchError(f"{wd}: no operating-point current written")
-    return float(w["i"][0])
+    i_op = None
+    if st == "op":
+        if w["t"][0] != 0.0 or not math.isfinite(w["i"][0]):
+            raise kspice.BenchError(f"{wd}: no operating-point current written")
+        i_op = float(w["i"][0])
+    return dict(q=float(np.mean(qs)), i_op=i_op)
 
 
 def t_stop(s):
@@ -499,7 +526,7 @@ def analyse(c, wave_path, s_cycles, test):
     ta = rr[s_cycles] - 0.5 * T
     tb = ta + WINDOW * T
     # vctrl on a uniform 0.25 ps grid (linear between ngspice's time points, as it computed
-    # them), its mean removed: the trapezoid rule on the raw points (200 ps apart between the
+    # them), its mean removed: the trapezoid rule on the raw points (then 200 ps apart between the
     # edges) let the 0.33 V mean leak into the fref component by hundreds of uV
     g = np.linspace(ta, tb, int(round((tb - ta) / 0.25e-12)) + 1)
     vv = np.interp(g, t, w["vctrl"])
@@ -527,15 +554,20 @@ def analyse(c, wave_path, s_cycles, test):
 # The operating point's attempts come first: one that fails costs a few CPU seconds, while the
 # power-up start swings the error by several ps (the bias and the amplifier come up while the
 # reference runs) and needs more settling cycles.
-ATTEMPTS = [(200e-12, 1e4, 1e-12, "op"), (200e-12, 1e4, 1e-11, "op"),
-            (200e-12, 3e4, 1e-10, "op"), (200e-12, 1e4, 1e-12, "power-up"),
+# The largest step TMAX only bounds the quiet stretches between the edges' switching, where the
+# truncation-error control already allows more: 1 ns instead of 200 ps takes about 9 of 203 time
+# points a cycle away and left the nominal tt run's errors and its fref amplitude the same to
+# 0.0001 ps and 0.0001 uV over 20 cycles (note on the pump bench's time points).
+TMAX = 1e-9
+ATTEMPTS = [(TMAX, 1e4, 1e-12, "op"), (TMAX, 1e4, 1e-11, "op"),
+            (TMAX, 3e4, 1e-10, "op"), (TMAX, 1e4, 1e-12, "power-up"),
             (50e-12, 1e4, 1e-11, "power-up")]
 # A run whose time step stalls ("Timestep too small") is repeated from the same start with the
 # largest step FINE_STEP before the next attempt. The stall comes where a step crosses an edge
 # of the ideal divider: its B-source has no time-step control of its own (ngspice's truncation
 # error does not see a node a B-source drives), and its breakpoints (BRK) sit 50 ps before the
 # reference's edges, so a divider edge far from the reference's (a seed out of lock, the
-# power-up start's swing) is crossed by steps of 15 to 200 ps, and the step then collapses
+# power-up start's swing) is crossed by steps of 15 ps to TMAX, and the step then collapses
 # (note on the pump bench's third attempt). 10 ps steps cross none of its 31 ps edges in one
 # go; they cost about 2.5 times the points, only in the runs that stalled.
 FINE_STEP = 10e-12
@@ -567,7 +599,8 @@ def run_retry(body_of, c, wd, name, net, expect, ic_nodes=(), tolerate=None, che
     """A run with ATTEMPTS[0]; when ngspice stops (the operating point at ff is marginal with
     the detectors' dynamic nodes at -40 C, and a step can stall at a divider edge), or the
     run's own `check(start)` fails, the next attempt, each named in the log with its reason
-    (the failed attempt's log is kept as NAME.log.failK). A time step that stalls is first
+    (the failed attempt's log is kept as NAME.log.failK); what the check returns is kept in the
+    run's figures as "_check" (the open run's charges, read once). A time step that stalls is first
     repeated with the same start and FINE_STEP. A run that fails all of them fails the seed.
     body_of(largest step, hold resistance, "gmin=...", start) gives the deck."""
     plan = []
@@ -584,7 +617,7 @@ def run_retry(body_of, c, wd, name, net, expect, ic_nodes=(), tolerate=None, che
             f = run_deck(body, c, wd, name, net, expect=expect, tolerate=tolerate,
                          op_singular=True)
             if check:
-                check(st)
+                f["_check"] = check(st)
             f["_attempt"] = (tm, hr, gm, st)
             return f
         except kspice.BenchError as e:
@@ -632,15 +665,15 @@ def one_seed(seed, c, base, netlist0, v0, kvco):
     # predicted lock: net charge per cycle at e = 0 with vctrl held at v0
     g = run_retry(lambda tm, hr, gm, st: open_body(c, v0, kvco, 0.0, net, tm, gm, st), c,
                   wd / "open", "open", net, ["q"],
-                  check=lambda st: open_periodic(wd / "open", st, iu0))
-    g["q"] = open_charge(wd / "open", g["_attempt"][3])
+                  check=lambda st: open_read(wd / "open", st, iu0))
+    g["q"] = g["_check"]["q"]
     # the hold's source: v0 plus the current the open run's operating point (the same circuit
     # with en = 0 and vctrl ideal at v0) drew, times the hold resistance. The dc run's static
     # leak (cp_aux and the preset alone) left out the idle cp_main and cp_amp: at ss vctrl and
     # C1 started 7.8 uV above v0 (6.5 nA held against the 5.7 nA assumed) and the loop spent
     # 40 to 64 cycles taking that charge back through its slow pole (note on the settling
     # start). A power-up start of the open run has no such point: the dc leak stays then.
-    i_hold = open_idle_current(wd / "open") if g["_attempt"][3] == "op" else r["leak"]
+    i_hold = g["_check"]["i_op"] if g["_attempt"][3] == "op" else r["leak"]
     r["i_hold"] = i_hold
     # i(Vmeas) flows from the hold source into vctrl: q > 0 is charge delivered by the hold,
     # i.e. the pumps take charge from vctrl; a later divider edge (e > 0) adds Iup e of up charge
@@ -654,8 +687,8 @@ def one_seed(seed, c, base, netlist0, v0, kvco):
     # (a charge the secant cannot trust) keeps e1 and says so in the log.
     g2 = run_retry(lambda tm, hr, gm, st: open_body(c, v0, kvco, e1, net, tm, gm, st), c,
                    wd / "open2", "open", net, ["q"],
-                   check=lambda st: open_periodic(wd / "open2", st, iu0))
-    g2["q"] = open_charge(wd / "open2", g2["_attempt"][3])
+                   check=lambda st: open_read(wd / "open2", st, iu0))
+    g2["q"] = g2["_check"]["q"]
     r["q_open2"] = g2["q"]
     slope = (g2["q"] - g["q"]) / e1 if e1 else 0.0
     e_start = e1 - g2["q"] / slope if 0.5 * iu0 <= -slope <= 4 * iu0 else e1
@@ -674,6 +707,7 @@ def one_seed(seed, c, base, netlist0, v0, kvco):
     a = analyse(c, wd / "loop" / "wave.txt", int(round(h["s_stop"])),
                 {k: h[k] for k in ("settled", "drift_settle", "drift_win")})
     r["run"] = {k: h.get(k) for k in ("_points", "_iters", "_rejected", "_load_s")}
+    r["open_runs"] = [{k: x.get(k) for k in ("_points", "_iters", "_rejected")} for x in (g, g2)]
     r["run"]["cycles"] = t_stop(int(round(h["s_stop"]))) / T
     if seed:
         got = [h[f"dvt{k}"] for k in range(len(CHECK_DEVS))]
@@ -751,6 +785,12 @@ def main():
                f"({acc / ru['cycles']:.0f} a cycle) and {ru['_rejected']:.0f} rejected, "
                f"{ru['_iters']:.0f} Newton iterations, {1e3 * lc / acc:.2f} ms an accepted "
                f"point (load {ru['_load_s']:.1f} s)" if acc else "")
+        op = [o for o in res[s]["open_runs"] if o.get("_points")]
+        if op:
+            per += ("; open runs " + " and ".join(
+                f"{o['_points'] - o['_rejected']:.0f}" for o in op) + " accepted time points, "
+                + " and ".join(f"{o['_rejected']:.0f}" for o in op) + " rejected, "
+                + " and ".join(f"{o['_iters']:.0f}" for o in op) + " Newton iterations")
         print(f"# CPU seed {s:2d}: " + ", ".join(f"{k} {v:.1f} s"
                                              for k, v in sorted(res[s]["cpu"].items())) + per,
               flush=True)
@@ -776,10 +816,10 @@ def main():
         if r["cp2"]:
             fails.append(f"seed {r['seed']}: second pump active in the window")
         for k, k0, w in (("iu_b", "iu0", "up"), ("id_b", "id0", "down")):
-            if r[k] < BIAS_ICP_MIN * r[k0]:
+            if not BIAS_ICP_LO * r[k0] <= r[k] <= BIAS_ICP_HI * r[k0]:
                 fails.append(f"seed {r['seed']}: {w} current with the bias cell "
-                             f"{r[k] * 1e6:.2f} uA, below {BIAS_ICP_MIN} of its "
-                             f"{r[k0] * 1e6:.2f} uA from ideal sources")
+                             f"{r[k] * 1e6:.2f} uA, outside {BIAS_ICP_LO} to {BIAS_ICP_HI} of "
+                             f"its {r[k0] * 1e6:.2f} uA from ideal sources")
     if np.std(spes) <= 0:
         fails.append("every seed gives the same error: the offsets do not reach the circuit")
     print_shares(worst)
