@@ -18,7 +18,8 @@ There is no sequencer in this bench, so it sets what the sequencer will set:
         divider's frequency has left the release offset (below CHECK_FRAC of it: an open loop,
         which keeps it, ends there and costs the first half of the pull-in only, and the step
         run is stopped); the pull-in ends PULL_NS after en; then the 64-cycle lock window
-        (RV-3: after the pull-in transient); the run stops 3/4 of a period after its end;
+        (RV-3: after the pull-in transient); the run stops END_AFTER (1 ns) after its last
+        reference edge;
      b. the step run (item 5 of issue 6, row model_match, at every corner): the first phase
         run's deck until vctrl is released at that run's vctrl (the lock point as the
         oscillator search found it, within a few hundred ppm of the core's), the reference's
@@ -26,10 +27,9 @@ There is no sequencer in this bench, so it sets what the sequencer will set:
         STEP_SETTLE reference cycles a STEP_BASE-cycle pre-step window (locked: every edge
         within +-20 ps of its mean, else the bench fails; its drift is printed), then the
         reference advanced by 100 ps and 125 reference cycles (0.5 us) of the response; the
-        run stops 3/4 of a period after the last one. The two runs hold together what one
-        run held until this build (the step after the 64-cycle window of the locked run):
-        the step run is shorter by the release's pull-in and 48 window cycles, so the
-        bench's wall time is the step run's, about 0.7 of the one run's;
+        run stops END_AFTER after the last one. The two runs hold together what one run held
+        until the build that split them (the step after the 64-cycle window of the locked
+        run); the step run is the longer of the two and sets the bench's wall time;
   5. RV-8's two oscillator runs (after the check, so that an open loop does not pay for them);
   6. the same step in the real-number model (benches/lib/modelrun.py), its parameters measured
      in this run at this corner.
@@ -52,9 +52,9 @@ Figures (specification, "Rows and figures", and the design review's tests):
                     over the 8 ns before vctrl is released, and in vctrl (from this corner's
                     Kvco)
   pull_ppm          the divider's frequency error over the 8 periods before the pull-in check
-                    (an open loop reads about release_offset_ppm; the working loop at tt, in the
-                    sign-off run of e1e671b, about -60 ppm there, on its way through its
-                    frequency overshoot)
+                    (an open loop reads about release_offset_ppm; the working loop, on its way
+                    to its frequency overshoot, +200 ppm at tt and +309 ppm at ss 50 ns after
+                    en: the decks of 21c91f0)
   offset_ps, offset_spread_ps, freq_error_ppm, offset_drift_ps   the window's mean
                     divider-minus-reference offset, its largest deviation, the output's
                     frequency error and the drift of the offset over the window (mean of its
@@ -122,14 +122,18 @@ PULL_NS = 144.0         # RV-3: pull-in from en to the lock window (in the sign-
                         # e1e671b the error from a 1000 ppm release stayed within +-20 ps of the
                         # window's offset from 106 ns after en at tt and 122 ns at ss; the
                         # window's drift was 1.6 ps at tt and 3.8 ps at ss with a 160 ns pull-in)
-CHECK_NS = 74.0         # the pull-in check, this long after en: the run stops, measures the
+CHECK_NS = 50.0         # the pull-in check, this long after en: the run stops, measures the
                         # divider's frequency over the 8 periods before and goes on only if it
                         # has moved below CHECK_FRAC of the release offset (an open loop keeps
-                        # it and ends there, after the pull-in's first half only). In the same
-                        # sign-off run the working loop's 8-period frequency at 74 ns read
-                        # -59 ppm at tt and +495 ppm at ss, on its way through the overshoot
-CHECK_FRAC = 0.75       # 750 ppm for the 1000 ppm release: ss's 495 ppm passes, an open loop's
-                        # 1000 ppm does not (the frequency's resolution over 32 ns is ~10 ppm)
+                        # it and ends there, and the bench stops the step run beside it). The
+                        # working loop's 8-period frequency 50 ns after en reads +200 ppm at tt
+                        # (the bench at 21c91f0) and +309 ppm at ss, the slowest pull-in (the
+                        # locked deck of 21c91f0, its first 100 ns); at 74 ns, the check until
+                        # then, -115 and -12 ppm (the loop note on the sign-off's cost)
+CHECK_FRAC = 0.75       # 750 ppm for the 1000 ppm release: the working loop's +309 ppm passes
+                        # with 441 ppm to spare, an open loop's release offset (963 ppm at ss, 1130
+                        # at tt) does not (the frequency's resolution over 32 ns
+                        # is ~10 ppm)
 STEP_S = 100e-12        # item 5 (model_match): the reference advanced by 100 ps
 STEP_CORNERS = ("tt", "ss", "ff")  # every corner: ff runs its core at a 2.5 ps cap (the note
                         # on the ff stall, fourth attempt; step_error_pct 5.33 in 71.4 CPU min by
@@ -140,15 +144,28 @@ I_W0 = math.ceil(PULL_NS * 1e-9 / TREF)        # reference edge that opens the w
 I_STEP = I_W0 + LOCK_CYCLES + 1                 # first advanced reference edge (of the run that
 N_EDGES = I_STEP + RESP_CYCLES                  # held both until this build; it sets TSTOP_NS)
 STEP_SETTLE = 16        # the step run: reference cycles from en to its pre-step window (it
-STEP_BASE = 16          # starts at the lock point, not released off it), and that window's
-                        # length; the reference is advanced at the edge after it
+                        # starts at the lock point, not released off it). Its offset rises to the
+                        # static phase error over about 20 cycles, then falls in the filter zero's
+                        # slow tail (design review RV-26); at ss, the slowest corner, a window
+                        # from cycle 14 drifts +0.44 ps, from 15 +0.28, from 16 +0.14 (8-cycle
+                        # window), against the 0.5 ps of RV-26 (the loop note on the sign-off's
+                        # cost, loop section)
+STEP_BASE = 8           # the pre-step window's length in cycles (its drift is the mean of its
+                        # last 4 edges less its first 4: 8 cycles is the shortest with no edge in
+                        # both); the reference is advanced at the edge after it
 I_B0 = STEP_SETTLE                              # the step run's first pre-step window edge
 I_STEP_S = I_B0 + STEP_BASE + 1                 # its first advanced reference edge
 N_EDGES_S = I_STEP_S + RESP_CYCLES              # its last edge is e[124]'s
 TSTOP_NS = T_EN_NS + 4.0 + (N_EDGES + 1.5) * TREF * 1e9
                         # every core run has this end time (the same deck until vctrl is
                         # released); each stops itself earlier (`stop when`): the phase runs
-                        # after PHASE_NS, the locked run 3/4 of a period after its last edge
+                        # after PHASE_NS, the locked and the step run END_AFTER after their last
+                        # reference edge
+END_AFTER = 0.25 * TREF # the last reference edge's divider edge lies within a few ps of it in a
+                        # locked loop (the window's edges within +-20 ps of their mean, e[124] a
+                        # few ps); a run that stops 1 ns after it pairs every divider edge up to
+                        # 1 ns late, and a later one leaves that reference edge paired with the
+                        # divider edge 3 ns early: a spread that fails the lock test, not a pass
 PHASE_NS = 16.0         # the phase run ends here and measures the output's frequency over its
 FMEAS_NS = 8.0          # last FMEAS_NS (the locked run measures the release offset over the
                         # FMEAS_NS before vctrl is released): the core's frequency still moves in
@@ -514,7 +531,7 @@ def run_bench(step):
         ts_en = ts_first - 0.5 * TREF
         s_edges = [ts_first + i * TREF - (STEP_S if i >= I_STEP_S else 0.0)
                    for i in range(N_EDGES_S)]
-        s_end_ns = (s_edges[-1] + 0.75 * TREF) * 1e9
+        s_end_ns = (s_edges[-1] + END_AFTER) * 1e9
         wd_s = wd / "step"
         wd_s.mkdir(exist_ok=True)
         s_deck = core_deck(c, band, vphase, s_edges, ts_en * 1e9, TSTOP_NS, behav, True,
@@ -572,7 +589,7 @@ def run_bench(step):
     # the pull-in check: 8 divider periods ending CHECK_NS after en
     t_check = t_en + CHECK_NS * 1e-9 + 0.5e-9
     tstop = TSTOP_NS * 1e-9
-    end_ns = (ref_edges[-1] + 0.75 * TREF) * 1e9
+    end_ns = (ref_edges[-1] + END_AFTER) * 1e9
     # 4b. the locked run: pull-in (its check) and the window
     check = (t_check * 1e9, t_check * 1e9 - 33.0, CHECK_FRAC * OFFSET_PPM)
     r = kspice.run(core_deck(c, band, vrel, ref_edges, t_en * 1e9, tstop * 1e9, behav, True,

@@ -1,12 +1,16 @@
 * Loop bench deck, the whole core: the template that benches/loop.py fills in (core_deck).
 * kavlin_core at N = 16 from a supply ramp (uic), no sequencer: its static inputs are ideal
 * levels, vctrl is held at a start value through an ideal switch until 2 ns before en. The loop
-* bench runs it three times with the same stop time, so that the divider powers up alike:
+* bench runs it four times with the same stop time, so that the divider powers up alike:
 *   phase, phase_rel  the loop open (reference and en at 0, vctrl held to the end), stopped at
 *                     the phase run's length: the divider's phase and the core's frequency;
-*   locked            the reference's edges placed on the divider's, en raised on a falling
-*                     reference edge, vctrl released 2 ns before it; the pull-in check, then
-*                     the lock window and the reference step, stopped after the last edge.
+*   locked            held 1000 ppm above the lock point, the reference's edges placed on the
+*                     divider's (phase_rel's), en raised on a falling reference edge, vctrl
+*                     released 2 ns before it; the pull-in check, then the lock window, stopped
+*                     1 ns after its last reference edge;
+*   step              held at the first phase run's vctrl, the reference's edges on that run's
+*                     divider edges, released 2 ns before en; the settling cycles, the pre-step
+*                     window, the 100 ps step and its 125 cycles, stopped 1 ns after the last.
 * The script fills in:
 *   band0 .. trim7    each static input below: vdd for a 1, 0 for a 0 (a 1 follows the
 *                     supply's ramp): N = 16, the searched band, trim 160 (the power-up code),
@@ -85,7 +89,7 @@ tran <<tstep>>p <<tstop>>n 0 <<tstep>>p uic
 * The locked run's pull-in check, where its first stop ends the transient: the divider's
 * frequency over the 8 periods after the check's measuring start, at VDD/2, in ppm above
 * N fref (pull_ppm; a missing edge fails the run). Below the check's limit the run drops its
-* stops, stops again 3/4 of a period after its last reference edge and goes on (`resume`);
+* stops, stops again 1 ns after its last reference edge and goes on (`resume`);
 * else it ends there and prints pull_stop (an open loop keeps the release offset)
 <<check>>
 * the waveform for the script, which reads the columns by position: time, ref, div, clkout,
