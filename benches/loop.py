@@ -129,7 +129,7 @@ CHECK_NS = 50.0         # the pull-in check, this long after en: the run stops, 
                         # working loop's 8-period frequency 50 ns after en reads +200 ppm at tt
                         # (the bench at 21c91f0) and +309 ppm at ss, the slowest pull-in (the
                         # locked deck of 21c91f0, its first 100 ns); at 74 ns, the check until
-                        # then, -115 and -12 ppm (the loop note on the sign-off's cost)
+                        # then, -115 and -12 ppm (the note on the sign-off's cost)
 CHECK_FRAC = 0.75       # 750 ppm for the 1000 ppm release: the working loop's +309 ppm passes
                         # with 441 ppm to spare, an open loop's release offset (963 ppm at ss, 1130
                         # at tt) does not (the frequency's resolution over 32 ns
@@ -148,8 +148,8 @@ STEP_SETTLE = 16        # the step run: reference cycles from en to its pre-step
                         # static phase error over about 20 cycles, then falls in the filter zero's
                         # slow tail (design review RV-26); at ss, the slowest corner, a window
                         # from cycle 14 drifts +0.44 ps, from 15 +0.28, from 16 +0.14 (8-cycle
-                        # window), against the 0.5 ps of RV-26 (the loop note on the sign-off's
-                        # cost, loop section)
+                        # window), against the 0.5 ps of RV-26 (the note on the sign-off's
+                        # cost, section on the loop bench)
 STEP_BASE = 8           # the pre-step window's length in cycles (its drift is the mean of its
                         # last 4 edges less its first 4: 8 cycles is the shortest with no edge in
                         # both); the reference is advanced at the edge after it

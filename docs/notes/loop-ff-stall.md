@@ -246,3 +246,44 @@ in the run of 2fffb8b). Not yet at the loop's step: the oscillator searches of t
 red_step benches (their own decks, gear at 5 ps), which at ff pick band 5 (Kvco 9.16 GHz/V)
 where the loop at 2.5 ps picks band 4; one search shared by every bench is the sign-off-cost
 build's item.
+
+**Fifth attempt (RV-5, issue 22 item 2): not fixed; the stall lies in the four logic cells.**
+Scratch runs of the loop bench's own locked deck at ff of 21c91f0 (band 4, vctrl held at
+0.381919 V, en at 22.48 ns, the first reference edge at 24.48 ns), gear, default tolerances,
+`ngspice -b` on a copy with only its cap, its stop time (30 or 100 ns) and the one change named
+below; stand-ins put in by the runner's own netlist functions (`kspice.netlist_text` with the
+cells named); at most two runs at a time beside the other helpers' runs.
+
+| change (cells of 21c91f0) | cap | result | points accepted / rejected |
+|---|---|---|---|
+| none | 5 ps | "Timestep too small" at 0.2775 ns, during the power-up (ngspice names xcore.xbias.vbn); div rising 0.32, 0.47, 0.62 V over the last three points | 72 / 15 |
+| itl4 = 4, 5, 6 or 7 | 5 ps | the same stall at 0.2775 ns with the same counts (72 / 15, 1414 iterations at the last time point): the tries do not end at the iteration limit | 72 / 15 |
+| supply ramp 1 ns instead of 200 ps | 5 ps | stall at 1.2825 ns, just after the ramp; clkout rising 0.66 to 0.72 V in the last step | 273 / 15 |
+| none | 4 ps | stall at 3.01 ns (xcore.xbias.sb) | 769 / 15 |
+| prescaler and divider as stand-ins | 5 ps | stall at 24.376 ns ("cause unrecorded"), at the stand-in divider's first edge after en, into red and the pfd | 6727 / 1094 |
+| prescaler, divider, red and pfd as stand-ins (466 instances) | 5 ps | ran 100 ns, 435 s of analysis (the rejected points are the stand-ins' breakpoints) | 27967 / 4312 |
+
+- With the four logic cells as stand-ins, the ring with its banks, d2s, both pumps, the
+  amplifier, the bias, the preset and the filter run the locked deck's first 100 ns at ff at
+  5 ps with default tolerances: what stalls at 5 ps is in the prescaler and the divider (at the
+  power-up, and at 4 ps after it) and in red and the pfd (at the divider's first edge after
+  en), as the third and fourth attempts found for the cells of their builds.
+- The iteration limit is not the lever: ngspice's transient loop (its public source, the
+  transient analysis's handling of a failed Newton iteration) cuts the step by 8 and starts the
+  next try from the last iterate, and the OSDI device load takes its terminal voltages from that
+  vector with no prediction from accepted points; once an iterate has gone far outside the
+  rails at a sharp edge, every shorter try starts there (the step reaches 6e-24 s).
+- A slower supply ramp moves the first stall from the power-up to the first edges after it;
+  4 ps moves it to 3 ns. Neither is a fix.
+
+Not done in this attempt, and what would remove the cause: the four cells with internal edges
+that a 5 ps step resolves at ff: the one-fin pair of the third attempt (f270288), which ran the
+pair alone 200 ns at ff at 5 ps, no longer applies to the prescaler of 21c91f0, and red and the
+pfd need the same with their delay match, reset width and hand-back kept, each cell checked on
+its own benches (divider; detector; red_step, red_range, red_handback, en_hold; the pump bench;
+the loop at every corner): a build of its own, beyond this attempt's 75 minutes. The loop keeps
+ff at the 2.5 ps cap; RV-5 stays open. What the 5 ps cap would give: the whole core at 5 ps
+costs about 3.2 CPU s a simulated ns beside the other benches (tt, ss in the clean-clone run
+of 21c91f0), so the step run at ff (621 ns after the cut of issue 22) would take about 2000 s,
+within RV-24's 2400 s; at 2.5 ps it takes about twice that (the note on the sign-off's cost,
+section on the loop bench).
