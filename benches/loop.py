@@ -252,9 +252,9 @@ def core_deck(c, band, vstart, ref_edges, t_en_ns, tstop_ns, behav, with_en, sto
     rising edges (s), each crossing VDD/2 at its time. check = (t_check_ns, t_meas_ns, max_ppm):
     the run stops at t_check_ns, measures the divider's frequency over the 8 divider periods
     after t_meas_ns and goes on only if it lies below max_ppm above fref (an open loop keeps the
-    release offset and ends there). end_ns: where the resumed run stops (3/4 of a period after
-    the last reference edge); tstop_ns stays the same in every core run, so the divider powers
-    up alike."""
+    release offset and ends there). end_ns: where the resumed run stops (END_AFTER after the
+    last reference edge); tstop_ns stays the same in every core run, so the divider powers up
+    alike."""
     lv = {}
     lv.update(bits(N, 5, "n"))
     lv.update(bits(band, 4, "band"))
