@@ -4,7 +4,7 @@
 (`KAVLIN_DEV_DIR=<folder> python3 benches/loop.py --corner tt`, bench_cpu_min 62.76); ss and ff
 from stretches of the same bench's decks at 21c91f0 (the step deck up to the edge before the
 step, the locked deck's first 100 ns, the phase runs whole: `ngspice -b` on a copy of each deck
-with only its `tran` stop time changed). The oscillator decks (`loop_osc.sp`) and the model's
+with only its `tran` stop time changed). The oscillator decks (`loop_osc.sp` at 21c91f0, `lib/osc_fixed.sp` since, the same text) and the model's
 block decks (`model_osc.sp`, `model_pump.sp`, `model_reset.sp`) print no `rusage`: their counts
 come from copies of the tt run's decks with `rusage all` added, run once more. Newton iterations
 per point are ngspice's transient iterations over its accepted and rejected points; instances are
