@@ -83,3 +83,54 @@ What it shows:
   when the locked run ends, runs 24 ns less. The step run still starts with the phase run at
   the release point, so that the bench's wall time stays the step run's; started after the
   check it would cost the fault nothing and every bench 88 ns more of wall time.
+
+**The figures after the cuts.** `KAVLIN_DEV_DIR=<folder> python3 benches/loop.py --corner C`,
+one bench a corner, two at a time beside the other helpers' runs: ff and the first ss run at
+fe1660d, ss again and tt at 5b1cf82 (fe1660d merged with the bench library's move, whose decks are
+the same text; the first ss run ended in its RV-8 runs, whose deck the merge had moved while it
+ran). Before: the clean-clone run of 31221db (the datasheet's loop rows), whose circuits and
+benches 21c91f0 keeps; at tt the bench at 21c91f0 above gave the same figures, and the tt
+column before is that run's. pull_ppm at ss and step_base_spread_ps at ss and ff before are read
+from the stretches of 21c91f0's decks above; a blank: not measured before.
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| locked | 1 | 1 | 1 | 1 | 1 | 1 |
+| offset_ps | 1.525 | 1.527 | -4.327 | -4.328 | 3.627 | 3.628 |
+| power_mw | 0.7358 | 0.7358 | 0.5681 | 0.5681 | 1.116 | 1.116 |
+| cp2_pulses_locked | 0 | 0 | 0 | 0 | 0 | 0 |
+| offset_drift_ps | 4.56 | 4.552 | 12.88 | 12.88 | 3.97 | 3.964 |
+| pull_ppm (at the check) | -115.3 | 200.0 | -12 | 308.5 | | 209.1 |
+| step_base_drift_ps | 0.162 | 0.057 | -0.290 | 0.144 | 0.090 | 0.237 |
+| step_base_spread_ps | 0.104 | 0.048 | 0.37 | 0.250 | 0.33 | 0.329 |
+| step_e_end_ps | -0.009 | 0.040 | | -2.043 | | -0.574 |
+| step_error_pct (model_match, limit 20) | 9.786 | 9.892 | 10.50 | 10.29 | 4.49 | 4.52 |
+| bench_cpu_min | 62.76 (70.8 in CI) | 54.31 | 66.9 in CI | 54.76 | 107.3 in CI | 103.4 |
+| step run: simulated ns, points | 654.9, 132914 | 620.9, 126012 | 653.7 | 619.7, 125762 | 655.4 | 621.4, 250384 |
+
+Figures that moved, and why:
+- pull_ppm: the frequency is read 50 ns after en instead of 74 (the check moved).
+- step_base_drift_ps, step_base_spread_ps, step_e_end_ps, step_error_pct: the pre-step window
+  is cycles 16 to 24 instead of 16 to 32, and the step comes 8 cycles earlier; the drifts are
+  those read beforehand from the decks of 21c91f0 (+0.06, +0.14, +0.24 ps). At ss the step now
+  rides more of the zero's tail (e at 0.5 us -2.04 ps); step_error_pct moved from 9.79 to 9.89
+  at tt, from 10.50 to 10.29 at ss and from 4.49 to 4.52 at ff, against the 20 % limit.
+- offset_ps by 0.001 to 0.002 ps, offset_drift_ps by up to 0.008 ps: the locked run's deck is
+  the same up to its window's end but for the check's stop, which now falls 24 ns earlier; the
+  run's time points after it differ in the last digits.
+- bench_cpu_min: the CPU of this machine under load against that of a clean clone; the counts
+  are what compare: the step run at ff 250384 points for 621.4 ns against about 264000 for
+  655.4 ns (at 100.7 points a 4 GHz cycle), 5 % fewer. At the clean-clone run's 5.41 s a
+  simulated ns it would take about 3360 s (3547 before): still 960 s over RV-24's 2400 s beside
+  the other benches. What would do it is the ff core at the 5 ps cap (RV-5, the note on the ff
+  stall, fifth attempt): about 2000 s.
+
+**The planted fault pfd_en_low after the cuts** (the patch applied to a scratch copy of 5b1cf82,
+`python3 benches/loop.py --corner tt`): the locked run ended at the check, pull_ppm = +1228
+(limit +750), locked = 0, "the step run is stopped"; bench_cpu_min 9.73, of which the step run,
+stopped at 89 ns of its deck, 4.1 minutes (the locked run stopped at 73 ns: 200 s; the search
+and the two phase runs 136 s). The same at 21c91f0 on this machine, at the same time:
+pull_ppm = +1237 at 74 ns, locked = 0, bench_cpu_min 11.88, of which the step run, stopped at
+111 ns of its deck, 5.2 minutes (the locked run stopped at 97 ns: 270 s). 18 % less; the step
+run still costs about as much as the locked run up to its check, since both start after the
+first phase run (see above).
