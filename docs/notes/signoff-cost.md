@@ -129,8 +129,8 @@ Figures that moved, and why:
 `python3 benches/loop.py --corner tt`): the locked run ended at the check, pull_ppm = +1228
 (limit +750), locked = 0, "the step run is stopped"; bench_cpu_min 9.73, of which the step run,
 stopped at 89 ns of its deck, 4.1 minutes (the locked run stopped at 73 ns: 200 s; the search
-and the two phase runs 136 s). The same at 21c91f0 on this machine, at the same time:
+and the two phase runs 137 s). The same at 21c91f0 on this machine, at the same time:
 pull_ppm = +1237 at 74 ns, locked = 0, bench_cpu_min 11.88, of which the step run, stopped at
 111 ns of its deck, 5.2 minutes (the locked run stopped at 97 ns: 270 s). 18 % less; the step
-run still costs about as much as the locked run up to its check, since both start after the
-first phase run (see above).
+run, started after the first phase run so that the bench's wall time stays its own, still runs
+until the locked run's check.
