@@ -63,7 +63,7 @@ waves of its six search runs differ by 4.4 uV at most on the same time points; t
 frequencies by 5e-8 of themselves (4.0011576287 against 4.0011574131 GHz at the lock point),
 its Kvco by 4e-9 (8.317237011 against 8.317237040 GHz/V); vctrl to six decimals, so the ISF decks
 and every printed figure, are the same. The CPU differences follow the machine's load (load
-average 9 to 10 on 8 cores beside the other helpers' runs); the decks that ran are the same.
+average 9 to 10 on 8 cores beside other runs on the machine); the decks that ran are the same.
 
 Not run: acquire (122 CPU minutes, outside the sign-off), lock_time, and the loop and pump
 benches beyond their search (other branches' runs). acquire's decks and the loop bench's
