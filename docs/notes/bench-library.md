@@ -75,12 +75,14 @@ same, the run is.
 
 ## Open
 
-- `modelrun.preset_meas` loads `benches/preset.py` (its settle deck, events, cycle means) by
-  path: the library depends on a bench. Moving the settle deck's helpers into the library
-  moves the preset bench's run lengths with them.
+- Done after this note's runs: `modelrun.preset_meas` loaded `benches/preset.py` (its settle
+  deck, events, cycle means) by path, so the library depended on a bench; the preset bench's
+  decks and their reading are now `benches/lib/presetlib.py`, which both take (commit d070770:
+  the preset bench and the model bench at tt gave the figures of the run of 31221db).
 - `benches/loop.py` keeps its own N, FREF, TRIM, RAMP_PS, METHOD, OPTIONS and LOCK_CYCLES, the
-  same values as `benches/lib/core.py`'s (acquire and the whole-core search take core's); the
-  loop bench's constants were left for its own branch: once merged it can take them from core.
+  same values as `benches/lib/core.py`'s (acquire and the whole-core search take core's): two
+  copies of one set of constants, still open after the loop bench's cut was merged (it should
+  take them from core).
 - The pump bench's ladder of attempts (`pump.run_retry`, ATTEMPTS: start, step, hold, gmin)
   is its own retry mechanism; it could be a list of `kspice.Fallback`.
 - `modelrun`'s oscillator table (the model's, every band at the taps) keeps its own estimates;
