@@ -17,7 +17,7 @@ signoff/kavlin.toml`), whose figures stand in the README's table and in
 | DR-7 preset settling biases counts | buffered preset (amplifier of cp_amp's kind, 300 uA output stage); the 64-cycle wait is the logic's | preset bench: goal settle_cycles <= 64 at every corner | 34 / 68 / 25 cycles at tt / ss / ff (`python3 benches/preset.py`; 78 at ss in `signoff sim ... preset` with the resized filter): ss misses, pending |
 | DR-8 static phase error under mismatch | reset pulse 14.3 / 18.9 / 10.8 ps; pump devices in five parallel instances with an up/down replica servo whose pull-up can exceed its sink 16:1 (note on seed 9's down current); complementary amplifier input | detector bench goal reset_max_ps <= 25; pump_unit goals match_max_pct <= 5, match_est_pct <= 5, amp_offset_est_mv <= 12; static_phase_error and the simulated match and offset over 30 seeds from the pump bench, in the sign-off at every corner (RV-20) | CI of 5474406: reset met at every corner; match 1.49 / 2.93 / 0.73 % at tt / ss / ff (pump_unit); static phase error, worst of 30 seeds, 4.665 / 4.218 / 35.27 ps (ff fails: RV-23), spur -94.2 / -82.2 / -72.7 dBc; simulated worst match 14.09 / 18.06 / 19.12 % and amplifier offset 37.71 / 44.53 / 35.79 mV against 5 % and 12 mV: pending CI of 48bee48: static phase error 2.241 / 4.146 / 2.215 ps, met (RV-27). |
 | DR-9 lock detector samples a changing count | (logic) count sampled on the falling reference edge, then retimed | the logic's RTL bench with div at 1000 phases (fixed seed) around the rising reference edge; planted fault fault_lockdet_rising (count sampled on the rising edge) | all 1000 lock within five windows, slowest 1026 cycles (`python3 benches/logic.py`, commit 591f472); the planted fault leaves 62 phases unlocked (by hand) |
-| DR-10 CPU budget | the loop bench starts the transistor loop at its lock point and runs closed to its 64-cycle window and the 100 ps step; ff at a 2.5 ps cap at default tolerances (RV-5); the pump bench uses a phase integrator and an ideal divider, three ngspice processes at nice 10 that fill the cores the loop benches leave idle | `.ci/run` prints the CPU minutes of each bench at each corner, the planted faults' reruns included (figure bench_cpu_min); the README records them | CI of 5474406: 442.5 CPU min with the faults, 73 minutes of wall time on 8 cores; the pump bench, in the sign-off since this build (RV-20), 70.0 / 56.2 / 90.0 and the loop 44.6 / 41.3 / 36.2 at tt / ss / ff; the 64-cycle windows set floors near 27 (loop, tt) and 43 (pump, a corner); against 180: pending (notes on the loop bench's and the pump bench's CPU). Since db192da (a commit of a submission that did not land; not in this history) the loop bench runs its step in a run of its own beside the locked run (note on the loop bench's split): by hand on the slow machine of 2026-12-24, 114.6 / 110.2 / 183.8 CPU min and 68 / 68 / 110 min of wall time at tt / ss / ff, against one run's 93.8 / 88.6 CPU min at tt / ss (clean-clone run of b92bb8b (a commit of a submission that did not land; not in this history), same machine): about a fifth more CPU, about 0.7 of the wall time; on that machine the sign-off's CPU, about 1150 minutes with the pump bench, does not fit CI's 120 minutes on eight cores |
+| DR-10 CPU budget | the loop bench starts the transistor loop at its lock point and runs closed to its 64-cycle window and the 100 ps step; ff at a 2.5 ps cap at default tolerances (RV-5); the pump bench uses a phase integrator and an ideal divider, three ngspice processes at nice 10 that fill the cores the loop benches leave idle | `.ci/run` prints the CPU minutes of each bench at each corner, the planted faults' reruns included (figure bench_cpu_min); the README records them | CI of 5474406: 442.5 CPU min with the faults, 73 minutes of wall time on 8 cores; the pump bench, in the sign-off since this build (RV-20), 70.0 / 56.2 / 90.0 and the loop 44.6 / 41.3 / 36.2 at tt / ss / ff; the 64-cycle windows set floors near 27 (loop, tt) and 43 (pump, a corner); against 180: pending (notes on the loop bench's and the pump bench's CPU). Since db192da (a commit of a submission that did not land; not in this history) the loop bench runs its step in a run of its own beside the locked run (note on the loop bench's split): by hand on the slow machine of 2026-12-24, 114.6 / 110.2 / 183.8 CPU min and 68 / 68 / 110 min of wall time at tt / ss / ff, against one run's 93.8 / 88.6 CPU min at tt / ss (clean-clone run of b92bb8b (a commit of a submission that did not land; not in this history), same machine): about a fifth more CPU, about 0.7 of the wall time; on that machine the sign-off's CPU, about 1150 minutes with the pump bench, does not fit CI's 120 minutes on eight cores CI of 5b7d207 (clean clone, 2026-12-25): 460.6 CPU min with the faults, 63 minutes on 8 cores; loop 50.8 / 47.6 / 65.1, pump 54.9 / 47.2 / 61.3 at tt / ss / ff; each bench's CPU and wall minutes in the README (note on the sign-off's cost): against 180, pending (cpu_budget) |
 
 ## Review of the first build (RV-1 to RV-14)
 
@@ -34,7 +34,7 @@ they stand.
 
 | RV-3 the lock window holds the start transient | the loop closes after its pull-in (from the RV-12 release) before its 64-cycle window | loop bench figures offset_spread_ps, offset_drift_ps, freq_error_ppm, pull_in_us, pull_peak_ps (the pull-in's largest excursion from the window's mean) | clean-clone run of b7b5449 (2x): spread ±4.76 / ±8.98 ps, drift 4.07 / 13.09 ps, -21.9 / -57.7 ppm at tt / ss, within the lock row; at ss the window is less settled than at 1x (drift 7.23 ps in the CI of da96918). pull_in_us read 0.002 us at ss and ff in the CI of da96918 because the pull-in's excursion never left ±20 ps (15.9 ps at ss); pull_peak_ps now prints it: 24.58 / 19.83 ps at tt / ss. Since db192da the step follows a window of its own run, released at the lock point: its 16 cycles drift 0.11 / -0.41 / -0.08 ps at tt / ss / ff (figure step_base_drift_ps; by hand at db192da), where the locked run's 64-cycle window still drifts 4.07 / 13.09 / 3.49 ps |
 | RV-4 +4.5 ps nominal static phase error | not mended. Found: red's input stages convert the difference between the divider's and the reference's edge slopes into about 5 ps of offset (note on the nominal error); identical fast input buffers in red remove that (skew 0.0 to 0.2 ps between a 31 ps and a 10 ps edge) but leave +2.5 ps at tt from the pump side, the pfd's upb pulse 1.7 to 3.5 ps narrower than dn's; the buffered red is kept as a patch in the notes' alternatives folder, not merged (it stalls red_step at ff, adds CPU, and reaches +2.5 ps, not 1) | loop bench offset_ps at every corner; the pump bench's nominal run | loop offset +2.54 / -1.02 / +3.90 ps at tt / ss / ff (CI of fe86aaf): above 1 ps, pending |
-| RV-5 ff at chgtol 1e-16 | the loop at ff runs at a 2.5 ps cap at default tolerances (fourth attempt, note on the ff stall): the trigger, the kit model's gate tunneling current outside the rails met by a Newton overshoot at a sharp edge, is avoided, not removed (3 ps still stalls); the model's blocks are measured at the same step (RV-8); red_step runs at ff with a 5 ps largest step in its red-on run | loop/ff CPU against loop/tt; the step at ff; red_step at ff | CI of 5474406: loop/ff 36.2 CPU min to the end of its window, locked, against 44.6 at tt (67.1 with chgtol 1e-16 in the CI of 2fffb8b); the whole ff run with the step by hand (commit 5474406): step_error_pct 5.33 %, 71.4 CPU min (about 1.6 times loop/tt's 44.6, against 1.3); the step runs at every corner in the sign-off since b92bb8b, whose clean-clone run did not finish loop/ff within its time-out on a machine that ran every bench 2.1 to 2.6 times slower (note on the sign-off run on a slow machine): pending; since db192da the step has a run of its own (note on the loop bench's split): by hand at db192da on the slow machine, loop/ff 183.8 CPU min against 114.6 at tt (1.6 times), its step run 103 CPU min, step_error_pct 4.613 %; red_step at ff: slips 0 on, 1 off (CI of 5474406) |
+| RV-5 ff at chgtol 1e-16 | the loop at ff runs at a 2.5 ps cap at default tolerances (fourth attempt, note on the ff stall): the trigger, the kit model's gate tunneling current outside the rails met by a Newton overshoot at a sharp edge, is avoided, not removed (3 ps still stalls); the model's blocks are measured at the same step (RV-8); red_step runs at ff with a 5 ps largest step in its red-on run | loop/ff CPU against loop/tt; the step at ff; red_step at ff | CI of 5474406: loop/ff 36.2 CPU min to the end of its window, locked, against 44.6 at tt (67.1 with chgtol 1e-16 in the CI of 2fffb8b); the whole ff run with the step by hand (commit 5474406): step_error_pct 5.33 %, 71.4 CPU min (about 1.6 times loop/tt's 44.6, against 1.3); the step runs at every corner in the sign-off since b92bb8b, whose clean-clone run did not finish loop/ff within its time-out on a machine that ran every bench 2.1 to 2.6 times slower (note on the sign-off run on a slow machine): pending; since db192da the step has a run of its own (note on the loop bench's split): by hand at db192da on the slow machine, loop/ff 183.8 CPU min against 114.6 at tt (1.6 times), its step run 103 CPU min, step_error_pct 4.613 %; red_step at ff: slips 0 on, 1 off (CI of 5474406) Sixth attempt (note on the ff stall): the kit's BSIM-CMG source compiled here with Newton-iteration limiting (fetlim on vgs and vgd, pnjlim on the junctions; equations and parameters the kit's, converged solutions the same on DC sweeps, the inverter chain, the oscillator and the locked deck's first 100 ns), loaded at ff by the runs that take the 5 ps cap: the whole core runs at ff at 5 ps at default tolerances. CI of 5b7d207: loop/ff 65.1 CPU min against loop/tt's 50.8 (1.28 times, within 1.3), locked, step_error_pct 12.41 %; red_step at ff: slips 0 on, 1 off: met |
 | RV-6 a bench uses another corner's figures | red_step, pump and the model measure the oscillator's band, lock point and gain at their own corner in the same run | each bench prints the gain it measured | red_step at tt: band 11, 0.3344 V, 8.383 GHz/V; pump at ss: band 15, 0.3181 V, 7.231 GHz/V |
 | RV-7 own rows in the specification's table; two estimates | the mismatch rows read the 30-seed pump bench's simulated figures; the second review's cases in Markdown in docs/ | the sign-off's goals cannot bound a bench's figure (they see only spec.ROW): the own rows stay [[spec]] entries marked as the project's; a tool row of the pending list says so | simulated worst match 23.8 / 44.9 % and amplifier offset 36.9 / 46.8 mV at tt / ss (pump by hand): not met, pending |
 | RV-8 integration method | the model's oscillator table is measured under gear at 5 ps, the loop's own method and step; the jitter bench's impulse-sensitivity run is trap at 200 steps a cycle | loop bench figures f_gear_ghz, f_trap_1ps_ghz, gear_vs_trap_pct; the jitter bench's log (method and step of its ISF run) | clean-clone run of b7b5449 (2x wire load): gear 5 ps is 0.96 / 1.04 % below trap at 1 ps at tt / ss (0.93 / 1.01 / 0.85 % at tt / ss / ff at 1x, CI of da96918); the vco bench stays on trap; the jitter bench's ISF run is trap at 200 steps a cycle (T/200), its kicks linear (h at 0.5 fC over h at 0.25 fC: 1.005) |
@@ -72,8 +72,23 @@ Runs named here: "CI of 81aaeb0" is `.ci/run` on a clean clone of 81aaeb0 (2026-
 
 | finding | what the design does now | test or run that covers it | result, or the build that will |
 |---|---|---|---|
-| RV-24 CI's time is set by single runs that grow with the rows | the loop bench's step in a run of its own beside the locked run (note on the loop bench's split); the pump bench's six processes a corner at nice 19 fill the cores the loop benches leave; `.ci/run` prints each bench's CPU and the run's wall time | `.ci/run`'s CPU list and wall-time line | CI of 81aaeb0: 110 minutes, 620.6 CPU minutes without pump/ff, which reached its 100-minute time-out; loop/ff 146.9 CPU minutes, its step run alone about 85, against RV-24's 40 for a single run: open (pending review_rv24, cpu_budget). CI of 31221db (pump bench repaired, note on the pump bench's open runs at power-up): 77 minutes on 8 cores, within the developers' guide's 90; 573.3 CPU minutes; the loop's step run at ff 3547 s of analysis, still over 40 minutes: open |
+| RV-24 CI's time is set by single runs that grow with the rows | the loop bench's step in a run of its own beside the locked run (note on the loop bench's split); the pump bench's six processes a corner at nice 19 fill the cores the loop benches leave; `.ci/run` prints each bench's CPU and the run's wall time | `.ci/run`'s CPU list and wall-time line | CI of 81aaeb0: 110 minutes, 620.6 CPU minutes without pump/ff, which reached its 100-minute time-out; loop/ff 146.9 CPU minutes, its step run alone about 85, against RV-24's 40 for a single run: open (pending review_rv24, cpu_budget). CI of 31221db (pump bench repaired, note on the pump bench's open runs at power-up): 77 minutes on 8 cores, within the developers' guide's 90; 573.3 CPU minutes; the loop's step run at ff 3547 s of analysis, still over 40 minutes: open CI of 5b7d207: the longest single ngspice run is the loop's step run at ff, 36.1 CPU min (2165.6 s), within 40; CI 63 minutes on 8 cores, within 90; `.ci/run` also prints each bench's wall minutes and the longest single run: met (CI's 55 minutes of RV-33 is not, below) |
 | RV-25 the jitter estimate's ring sits at the thermal limit | unchanged | a time-domain check of the bias-point weighting | not built: pending (review_rv25) |
 | RV-26 the step and the offset are taken in the zero's tail | the step run is released at the lock point and takes its 16-cycle baseline from a settled loop before the step | step_base_drift_ps (within 0.5 ps) and model_match from it | CI of 81aaeb0: step_base_drift_ps 0.156 / -0.250 / -0.046 ps, model_match 10.04 / 10.54 / 4.644 % at tt / ss / ff; the locked window's offset still drifts 4.22 / 13.05 / 3.60 ps: open for the offset (pending review_rv26). CI of 31221db: step_base_drift_ps 0.162 / -0.290 / 0.090 ps, model_match 9.786 / 10.50 / 4.49 %, offset drift 4.56 / 12.88 / 3.97 ps |
 | RV-27 the bias reference collapses under mismatch | ln 64 core of unit instances in weak inversion, rvt mirror groups degenerated by 26 kOhm, 50 fF decoupling (note on the bias under mismatch, second attempt); the preset's output stage widened for the top tap the new bias moved (note on the preset's top tap under the skew) | bias_mc in the sign-off at every corner (rows bias_spread, bias_checks); static_phase_error and pump_settled at every corner | by hand on 2026-12-25: outputs within 8.98 / 6.31 / 11.67 % of nominal over the 30 seeds at tt / ss / ff, failures 0, start within 8.3 periods; the pump bench at ss all 31 runs settled, 4.147 ps worst; at ff seeds 11, 25, 28 settled at -2.22, -1.08, +0.89 ps (the old cell by hand: -5.2, -74.9, -38.2 ps, unsettled; note on the bias under mismatch); CI of 48bee48 and of 31221db: bias_spread 8.98 / 6.314 / 11.67 %, bias_checks 0, start within 7.45 / 5.93 / 8.33 periods from the ramp; static_phase_error 2.246 / 3.824 / 2.214 ps and every pump run settled in that of 31221db. Met |
 
+## Review of the fifth build (RV-28 to RV-33)
+
+Runs named here: "CI of 5b7d207" is `.ci/run` on a clean clone of 5b7d207 with `../shared` beside
+it, CI=true and an empty HOME (2026-12-25, from 17:12; SIGNOFF OPEN, 63 minutes, 460.6 CPU
+minutes, the five planted faults caught), whose figures stand in the README; "CI of 21c91f0" is
+the design review's clean-clone run (80 minutes, 596.9 CPU minutes).
+
+| finding | what the design does now | test or run that covers it | result, or the build that will |
+|---|---|---|---|
+| RV-28 the trim measures one current and sets another | unchanged | a 30-seed bench of the trim under mismatch (K/K_target per seed, the DAC's monotonicity) | not built: the build on the trim under mismatch (pending review_rv28_30) |
+| RV-29 DR-1's skewed trim fails at ss | unchanged | the skewed trim figures as own rows at every corner | not built: the same build; CI of 5b7d207: trim_error_rhi_cl_pct and trim_error_rlo_ch_pct printed by the model bench, not judged |
+| RV-30 the bias current's extremes lie between the corners | unchanged | the model or the trim bench at the two cross conditions | not built: the same build |
+| RV-31 the package's records come from code not in this history | unchanged | every cited commit resolves, its figures those of the run it names | not built: the release-candidate build (pending review_rv31_32) |
+| RV-32 the flow's divided clock is slower than the real one | unchanged | the flow's slack at the divided clock of the band table's top at ff over N = 10 | not built: the release-candidate build |
+| RV-33 CI's time on the machine that lands the work | the sign-off's cost cut at its source (note on the sign-off's cost): the whole core at ff at the 5 ps cap with the limited BSIM-CMG (RV-5), the loop's step run with an 8-cycle pre-step window, the pump bench's breakpoints and largest step, bias_mc at 50 points a reference period, the flow without its GDS merge; one oscillator search and one runner in `benches/lib/` (note on the bench library) | `.ci/run` prints each bench's CPU and wall minutes, the total CPU, the longest single ngspice run and the whole run's wall time; the README records them | CI of 21c91f0: 80 minutes, 596.9 CPU min, the loop's step at ff 3547 s. CI of 5b7d207: 63 minutes, 460.6 CPU min, longest run 36.1 CPU min, every row met before still met: against 55 minutes and 400 CPU min, open (pending review_rv33, cpu_budget) |

@@ -1,6 +1,36 @@
 # The sign-off's cost
 
-<!-- lead: the whole run before and after -->
+**What failed.** The sign-off took 596.9 CPU minutes and 80 minutes of wall time on 8 cores in
+the design review's clean-clone run of 21c91f0, its longest single ngspice run (the loop's step
+at ff) 3547 s: on a machine twice as slow, past CI's 120 minutes (design review RV-33), and over
+RV-24's 40 minutes for one run.
+
+**Where it went, and where it goes now.** CPU minutes a bench (tt / ss / ff), before: the
+clean-clone run of 21c91f0 for the loop, pump, flow and faults (the design review's figures) and
+that of 31221db for the rest (the README of that build); after: the clean-clone run of 5b7d207
+(`.ci/run`, 2026-12-25 from 17:12, SIGNOFF OPEN, every row met before still met, five planted
+faults caught).
+
+| bench | before | after | what changed (sections below) |
+|---|---|---|---|
+| loop | 70.8 / 66.9 / 107.3 | 50.8 / 47.6 / 65.1 | ff at the 5 ps cap with the limited BSIM-CMG (note on the ff stall, sixth attempt); pre-step window 8 cycles; runs end 1 ns after their last edge; pull-in check at 50 ns |
+| pump | 62.2 / 53.6 / 66.5 | 54.9 / 47.2 / 61.3 | breakpoints over the 50 ps before each edge, largest step 1 ns; open runs end at their last measured edge; three processes a corner |
+| bias_mc | 6.15 / 6.24 / 6.28 | 3.04 / 2.96 / 2.98 | 50 points a reference period (its 50 ps print step had been the bound), run to 300 ns |
+| flow | 18.6 | 14.6 | stops at the final report (no GDS merge, no IR analysis); the rest is the router's spread |
+| faults' reruns | 22.7 | 20.4 | pfd_en_low on loop/tt 11.1 -> 9.0 (the earlier pull-in check) |
+| every other bench (13) | 102.7 (the run of 31221db) | 89.8 | no change to their runs (the section on them below); the difference is the machine's load |
+| the sign-off | 596.9 CPU min, 80 min wall | 460.6 CPU min, 63 min wall | longest single run 3547 s -> 2165.6 s (the loop's step at ff) |
+
+**What is left.** The loop's two core runs a corner (the locked run's release, pull-in and
+64-cycle window; the step run's settling, 8-cycle window and 125-cycle response) take every
+step at the cap, about 4 Newton iterations a point over the 672 BSIM-CMG instances of the core;
+the pump bench's 31 runs a corner each take the definition's 81 periods at about 200 points a
+cycle, 48 % of its 337 instances the static bias and the disabled preset. Both are at their
+definitions' floors, and with them the sign-off cannot fall to the 400 CPU minutes of RV-33
+on this machine's load, nor CI to 55 minutes (460 CPU minutes on 8 cores need at least 58):
+pending rows cpu_budget and review_rv33. What would cut further is fewer model evaluations a
+point (a device bypass for static instances, which ngspice's OSDI interface does not offer),
+not shorter windows.
 
 ## The loop bench (loop)
 
