@@ -18,7 +18,7 @@ faults caught).
 | bias_mc | 6.15 / 6.24 / 6.28 | 3.04 / 2.96 / 2.98 | 50 points a reference period (its 50 ps print step had been the bound), run to 300 ns |
 | flow | 18.6 | 14.6 | stops at the final report (no GDS merge, no IR analysis); the rest is the router's spread |
 | faults' reruns | 22.7 | 20.4 | pfd_en_low on loop/tt 11.1 -> 9.0 (the earlier pull-in check) |
-| every other bench (13) | 102.7 (the run of 31221db) | 89.8 | no change to their runs (the section on them below); the difference is the machine's load |
+| every other bench (13) | 102.7 (the run of 31221db) | 89.8 | their runs unchanged but the model's and red_step's at ff (the 5 ps cap with the limited model: model/ff 7.50 -> 5.33, red_step/ff 4.97 -> 5.27); the rest of the difference is the machine's load |
 | the sign-off | 596.9 CPU min, 80 min wall | 460.6 CPU min, 63 min wall | longest single run 3547 s -> 2165.6 s (the loop's step at ff) |
 
 **What is left.** The loop's two core runs a corner (the locked run's release, pull-in and
