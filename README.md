@@ -180,7 +180,8 @@ The table and the CPU list above come from the clean-clone run of 5b7d207 (`.ci/
 `../shared` beside it, CI=true and an empty HOME, 2026-12-25, from 17:12; its spec part took
 3506 s, the planted faults 317 s, the whole run 63 minutes and 460.6 CPU minutes on 8 cores). It
 ended SIGNOFF OPEN: every row that failed is on the pending list, and the five planted faults were
-caught. The commits after it change only the documents and the pending list's words. Only
+caught. The commits after it change only the documents, the pending list's words and comments of
+the sign-off configuration. Only
 SIGNOFF PASS is signed off.
 
 This build cut the sign-off's cost at its source (the note on the sign-off's cost has each
