@@ -1,58 +1,78 @@
 #!/usr/bin/env python3
-"""duty bench (rows duty_low and duty_high): the output duty cycle of the transistor oscillator
-at 4.0 GHz under mismatch, at one corner.
+"""duty bench (rows duty_low and duty_high, and the project's rows duty_low_100 and
+duty_high_100): the output duty cycle of the transistor oscillator at 4.0 GHz under mismatch,
+at one corner.
 
 Circuit (deck template benches/duty.sp; this script fills in only the numbers it found and the
 seed's cell copies, and runs it through kspice): the ring (four ring_stage cells, one bank on
-each of its eight nodes) with the d2s buffer on p3/n3, 20 fF clock-tree load plus 1 fF of
-prescaler input on the output, band<3:0> and Vctrl from ideal sources; trap with a largest step
-of 1/50 of the 4.0 GHz period, from the operating point with a 6 fC kick into p0.
+each of its eight nodes) with the d2s buffer on p3/n3; on the output the 20 fF clock-tree load
+and the core's own load, the prescaler and divider wired as kavlin_core wires them, counting
+N = 16, with its wire loads; band<3:0> and Vctrl from ideal sources; trap with a largest step
+of 1/50 of the 4.0 GHz period, from the operating point at the ring's balanced point (a
+.nodeset) with a 6 fC kick into p0. The prescaler and divider are powered up by a 50 ps ramp
+and join the output through a switch that closes at 10 ps (their dynamic flip-flops have no
+operating point of their own). Every run of this bench, at every corner, loads the limited
+BSIM-CMG (kspice's LIMITED_ALWAYS): with the kit's binary, runs stalled at ff and in some draws
+at tt (note on the duty bench's start with the core's load). A run whose time step still fails
+is repeated once at half the largest step, then once at a quarter (finer_step). A singular
+matrix in the operating point that ngspice's gmin stepping then resolves is no error (kspice's
+op_singular; at slow-cold 3 of 101 draws met one, at a node of a d2s input device); one in the
+transient is.
 
-Mismatch: seeds 1 to 30. Every transistor INSTANCE draws its own threshold offset, the
+Mismatch: seeds 1 to 100. Every transistor INSTANCE draws its own threshold offset, the
 BSIM-CMG instance parameter delvtrand, Gaussian with SIGMA_VT = 10 mV (specification,
 "Conditions"). The ring's four ring_stage and eight bank instances are each given their own
 copy of the subcircuit (ring_stage_xs0 .. ring_stage_xs3, bank_xbp0 .. bank_xbn3, the ring
-itself as ring_mm pointing at them; d2s as d2s_mm), so 4 x 11 + 8 x 32 + 12 = 312 draws a seed.
-The draw of a device comes from numpy's generator seeded with (seed, crc32 of its instance path,
-e.g. "xring.xs2.nna"): fixed for a seed, and a device keeps its draw when others are added.
-Every run reads back the delvtrand that ngspice applied to eight devices in five copies and
-fails unless they equal the draws and differ from one another. The nominal run (seed 0) has
-every offset at 0.
+itself as ring_mm pointing at them; d2s as d2s_mm), so 4 x 11 + 8 x 32 + the d2s's instances
+draws a seed (draws_per_seed). The prescaler and divider carry no draws (the output's load,
+not the duty's path). The draw of a device comes from numpy's generator seeded with (seed,
+crc32 of its instance path, e.g. "xring.xs2.nna"): fixed for a seed, and a device keeps its
+draw when others are added. Every run reads back the delvtrand that ngspice applied to eight
+devices in five copies and fails unless they equal the draws and differ from one another. The
+nominal run (seed 0) has every offset at 0. The specification's rows take seeds 1 to 30; the
+project's rows all 100, so that their extremes are not those of a 30-draw sample (the greatest
+of 30 lies about 2 sigma above the mean, of 100 about 2.5).
 
-Band and Vctrl (RV-1: the tuning curve is S-shaped, never one slope): once per corner, without
-mismatch, the band by a search on f(0.50 VDD) (the band whose f(0.50 VDD) is nearest
-4.0 GHz, architecture section 4), then that band over the window in 50 mV steps in one run
-(the oscillator search's stepped deck, benches/lib/osc.py levels_body) and its 4.0 GHz
-point v0 with the local slope k there from the monotone cubic through those points (the search
-is benches/lib/osc.py's, with this bench's settings). Each seed then runs at v0; when its
-measured frequency f is more than TOL (1 %) from 4.0 GHz, it runs again at
-v + (4.0 GHz - f) / k (in the next band when that leaves the window), up to MAX_RUNS runs; a
-seed still outside 4.0 GHz +- 1 % fails the bench. The duty of a seed is that of its accepted
-run. A run stops after its first PROBE (5) measured cycles when their frequency is already more
-than 1 % off (the deck's probe, `stop when` and `resume`): a missed run then costs about a
-quarter of a whole one (f is then the probe's 5-cycle figure, good to about 0.05 %).
+Bands and Vctrl (RV-1: the tuning curve is S-shaped, never one slope): once per corner, without
+mismatch, f(0.50 VDD) of bands until 4.0 GHz lies between two neighbours, the two bands the
+logic's band search compares (it keeps the nearer; a die whose bands sit a little higher or
+lower takes the other), then each of them over the window in 50 mV steps in one run (the
+oscillator search's stepped deck, benches/lib/osc.py levels_body) and its 4.0 GHz point v0
+with the local slope k there from the monotone cubic through those points. Each seed runs at
+each band's v0; when its measured frequency f is more than TOL (1 %) from 4.0 GHz, it runs
+again at v + (4.0 GHz - f) / k (the nearer band moves to the next band when that leaves the
+window), up to MAX_RUNS runs; a seed still outside 4.0 GHz +- 1 % fails the bench. The duty of
+a seed is that of its accepted run. A run stops after its first PROBE (5) measured cycles when
+their frequency is already more than 1 % off (the deck's probe, `stop when` and `resume`): a
+missed run then costs about a third of a whole one.
 
 Duty: high time over period at VDD/2 at the output, averaged over 20 cycles after settling:
 100 * sum(f_k - r_k) / (r_21 - r_1), k = 1..20, with r_k the rising and f_k the falling
-crossings after the settling delay of SETTLE cycles (measured at tt, nominal: the duty of
-cycle 2 after the kick is within 0.01 point of cycle 50's); frequency 20 / (r_21 - r_1). At 1 ps
-steps instead of 5 ps the duty moves by 0.03 point at most (ss, nominal and seed 25).
+crossings after the settling delay of SETTLE cycles (nominal at tt with today's d2s and load:
+cycles 2 to 21 average 50.33 %, cycles 30 to 49 50.35 %); frequency 20 / (r_21 - r_1). At 1 ps
+steps instead of 5 ps the duty moved by 0.03 point at most (ss, nominal and seed 25, with the
+d2s before its latch grew).
 
-Cost (measured, ngspice's rusage): about 7 CPU s a whole run (1250 time points of 312
-BSIM-CMG instances, most of them the banks' static switches), 1.5 s a probe that misses;
-31 seeds with 6 to 11 second runs and the search (10 to 20 s) take 3.9 to 4.2 CPU min a corner
-(architecture, section 8: 5), more on a machine busy with other simulations.
+Cost (ngspice's rusage at tt, alone): about 12 CPU s a whole run (1256 time points; the
+prescaler and divider, always switching, cost as much as the ring, d2s and static banks
+together), about 4 s a probe that misses; per corner 101 seeds at each of the two bands.
 
-Figures: duty_min_pct, duty_max_pct (rows duty_low, duty_high: least and greatest over the 30
-seeds), duty_seed_min, duty_seed_max (their seeds), duty_nominal_pct (seed 0), duty_mean_pct,
-duty_sigma_pct, f_seed_NN_ghz and duty_seed_NN_pct for each seed, f_err_max_pct (worst
-|f / 4.0 GHz - 1| of the accepted runs), band_4g, vctrl_4g_v, kvco_ghz_per_v, runs (ngspice
-runs of the seeds) and cpu_min; kspice prints bench_cpu_min. The bench exits non-zero when a
-run fails, a measure is missing, a draw was not applied, or a seed stays outside 4.0 GHz +- 1 %.
+Figures: duty_min_pct, duty_max_pct (rows duty_low, duty_high: least and greatest over seeds 1
+to 30 at both bands), duty_seed_min, duty_seed_max, duty_band_min, duty_band_max (where they
+are), duty_min_100_pct, duty_max_100_pct (rows duty_low_100, duty_high_100: over seeds 1 to 100
+at both bands) with their seeds, and for each band BB duty_nominal_bBB_pct, duty_mean_bBB_pct,
+duty_sigma_bBB_pct and vctrl_4g_bBB_v; duty_nominal_pct (the nearer band, seed 0),
+f_err_max_pct (worst |f / 4.0 GHz - 1| of the accepted runs), band_4g, bands_run, vctrl_4g_v,
+kvco_ghz_per_v, runs (ngspice runs of the seeds), draws_per_seed and cpu_min; kspice prints
+bench_cpu_min. Each seed's band, Vctrl, frequency and duty are in the log's comment lines. The
+bench exits non-zero when a run fails, a measure is missing, a draw was not applied, or a seed
+stays outside 4.0 GHz +- 1 %.
 
 Run while designing:  python3 benches/duty.py --corner tt   [--wire 1x] [--seeds 1,2,3]
+  (--corner also takes slow_cold and fast_hot, the crossings of the corners' ranges run by hand)
   designing aids (never under the sign-off): --mix ring|stages|banks|d2s|d2s_in|d2s_out puts
-  the draws on those instances only (the others at 0); --steps N runs N time steps a cycle.
+  the draws on those instances only (the others at 0); --steps N runs N time steps a cycle;
+  --band B runs one of the two bands; --seeds 0 runs the nominal alone.
 """
 import concurrent.futures as cf
 import math
@@ -72,16 +92,18 @@ from kspice import BenchError, figure  # noqa: E402
 F_T = 4.0e9                    # target output frequency
 TOL = 0.01                     # 4.0 GHz +- 1 % (specification, rows duty_low and duty_high)
 SIGMA_VT = 0.010               # V: threshold offset sigma per transistor instance (specification)
-SEEDS = list(range(1, 31))
+SEEDS_ROW = list(range(1, 31))  # rows duty_low, duty_high: least and greatest over these 30
+SEEDS = list(range(1, 101))    # the project's rows duty_low_100, duty_high_100: over these 100
 STEPS = 50                     # time steps per cycle (trap)
 SETTLE = 2                     # cycles after the kick before the first measured rising edge
 PROBE = 5                      # cycles of the probe: the run stops there when 1 % off
 CYCLES = 20                    # measured cycles
 F_LOW = 0.95                   # the run is long enough for 21 rising edges down to 0.95 F_T
 MAX_RUNS = 4                   # runs of one seed at most (the first at v0, then corrections)
-JOBS = 2                       # ngspice processes at once (at most 2)
+JOBS = 3                       # ngspice processes at once
 VLO, VHI = osc.VLO, osc.VHI    # the Vctrl window
 MIX_CELLS = ("ring_stage", "bank", "d2s")
+LOAD_CELLS = ("prescaler", "divider")   # the output's load as the core wires it (no draws)
 # the instance paths that get draws: all (the rows); the designing aid `--mix NAME` draws only
 # there (the others at 0), to tell which instances move the duty (d2s_in: the input inverters,
 # d2s_out: the output inverter; a prefix also takes a device's parallel instances NAME_k)
@@ -161,6 +183,24 @@ def seed_cells(seed):
 
 
 # ---------------------------------------------------------------- one run of the template
+_TRAN = re.compile(r"^tran (\S+) (\S+) 0 (\S+)$", re.M)
+
+
+def finer_step(div, suffix):
+    """A run whose time step failed ("Timestep too small"; at ff, 2 of 202 runs of the d2s before
+    its coupling changed, at 1.47 ns, with the limited BSIM-CMG) repeated once with the largest
+    step divided by `div`: the same rule at a finer step (the duty moves by 0.03 point at most
+    between 5 and 1 ps, the module's text), where Gear would move the frequency."""
+    def edit(body):
+        m = _TRAN.findall(body)
+        if len(m) != 1:
+            raise BenchError("the deck has no single tran line to refine")
+        step = float(m[0][0]) / div
+        return _TRAN.sub(f"tran {step:.4e} {m[0][1]} 0 {step:.4e}", body)
+    return kspice.Fallback(r"Timestep too small", "time step failed",
+                           f"the largest step divided by {div}", edit, suffix)
+
+
 def run_seed_once(c, wd, seed, band, v, cells, draws, name):
     """One transient of the template; returns (f, duty, check list)."""
     template = TEMPLATE_TEXT
@@ -178,7 +218,9 @@ def run_seed_once(c, wd, seed, band, v, cells, draws, name):
         if path not in draws:
             raise BenchError(f"the template reads back {path}, which this netlist does not have")
     edges = [f"r{k}" for k in range(1, CYCLES + 2)] + [f"f{k}" for k in range(1, CYCLES + 1)]
-    figs = kspice.run(body, c, wd, name=name, cells=list(MIX_CELLS), parents=["ring"],
+    figs = kspice.run(body, c, wd, name=name, cells=list(MIX_CELLS) + list(LOAD_CELLS),
+                      parents=["ring"], fallbacks=[finer_step(2, "_half"), finer_step(4, "_quarter")],
+                      op_singular=True,
                       expect=["fprobe", "full"] + [n for n, _ in checks])
     full = figs["full"] > 0.5
     if full != (abs(figs["fprobe"] / F_T - 1.0) <= TOL):
@@ -205,9 +247,10 @@ def run_seed_once(c, wd, seed, band, v, cells, draws, name):
     return freq, duty, figs['_cpu_s'], True
 
 
-def one_seed(c, base, seed, band0, v0, k):
-    """Band and Vctrl for 4.0 GHz +- 1 % at this seed, and the duty there."""
-    wd = base / f"seed{seed:02d}"
+def one_seed(c, base, seed, band0, v0, k, move_band=True):
+    """Vctrl (and, unless move_band is False, the band) for 4.0 GHz +- 1 % at this seed, and
+    the duty there."""
+    wd = base / f"b{band0:02d}" / f"seed{seed:03d}"
     wd.mkdir(parents=True, exist_ok=True)
     cells, draws = seed_cells(seed)
     band, v, hist, cpu = band0, v0, [], 0.0
@@ -220,9 +263,9 @@ def one_seed(c, base, seed, band0, v0, k):
                         cpu=cpu, ndraws=len(draws))
         # a measured correction by the local slope; another band when it leaves the window
         vn = v + (F_T - freq) / k
-        if vn > VHI and band < 15:
+        if move_band and vn > VHI and band < 15:
             band, vn = band + 1, v
-        elif vn < VLO and band > 0:
+        elif move_band and vn < VLO and band > 0:
             band, vn = band - 1, v
         v = min(max(vn, VLO), VHI)
     raise BenchError(f"seed {seed}: not within 4.0 GHz +- 1 % after {MAX_RUNS} runs: "
@@ -246,30 +289,45 @@ def f_mid(c, wd, band, known):
     return osc.levels_meas(c, wd, band, [vmid], lambda v: guess, 3, f"mid_b{band}", CPU)[0]
 
 
+def grid_guess(fm):
+    g0 = 0.75 * fm
+    return lambda v: g0 * (1 + 1.5 * (v - osc.SLOPE_GRID[0]))
+
+
 def search(c, wd):
-    """Band nearest 4.0 GHz by f(0.50 VDD), its 4.0 GHz point and local slope: the oscillator
-    search (benches/lib/osc.py) with this bench's settings: the stepped deck measured in the
-    deck (trap, 50 steps a cycle), the band by jumps of the band ratio from the band the
-    estimates predict, the band over the window in 50 mV steps in one run (2 cycles a level)
-    and the point and slope from their monotone cubic."""
+    """The bands the band search can choose, each with its 4.0 GHz point and local slope: the
+    oscillator search (benches/lib/osc.py) with this bench's settings: the stepped deck
+    measured in the deck (trap, 50 steps a cycle), the band by jumps of the band ratio from the
+    band the estimates predict until 4.0 GHz is bracketed by neighbouring bands at 0.50 VDD;
+    each of those two bands over the window in 50 mV steps in one run (2 cycles a level) and
+    its point and slope from their monotone cubic. The band search of the logic compares the
+    same two bands and keeps the nearer: a die whose bands sit a little higher or lower than
+    the nominal's takes the other, so the duty is judged at both. Returns
+    [(band, v0, k)], the nearer band first."""
     ratio = osc.R_EST[c['process']]
     start = int(round(math.log(F_T / osc.f_est(c['process'], 0, 'mid')) / math.log(ratio)))
-
-    def grid_guess(fm):
-        g0 = 0.75 * fm
-        return lambda v: g0 * (1 + 1.5 * (v - osc.SLOPE_GRID[0]))
-
     r = osc.search(F_T, c['vdd'], fmid=lambda b, fm: f_mid(c, wd, b, fm),
                    grid_run=lambda b, levels, fguess, tag: osc.levels_meas(
                        c, wd, b, levels, fguess, osc.SLOPE_MEAS, tag, CPU),
                    band="ratio", band_start=start, band_ratio_=ratio, point="cubic",
                    grid=osc.SLOPE_GRID, grid_guess=grid_guess, pair="none")
-    band, v0, k, fm, fg, grid = r["band"], r["v"], r["kvco"], r["fmid"], r["fg"], osc.SLOPE_GRID
+    band, fm, grid = r["band"], r["fmid"], osc.SLOPE_GRID
+    out = [(band, r["v"], r["kvco"], r["fg"])]
+    lo = max((b for b in fm if fm[b] <= F_T), default=None)
+    hi = min((b for b in fm if fm[b] > F_T), default=None)
+    other = [b for b in (lo, hi) if b is not None and b != band]
+    if lo is not None and hi is not None and hi != lo + 1:
+        raise BenchError(f"the band search did not bracket 4.0 GHz by neighbours: {fm}")
+    for b in other:
+        fg = osc.levels_meas(c, wd, b, grid, grid_guess(fm[b]), osc.SLOPE_MEAS, "grid_other", CPU)
+        v, k = osc.cubic_point(grid, fg, F_T, b)
+        out.append((b, v, k, fg))
     print(f"# search: f(0.50 VDD) by band {', '.join(f'{b}: {x / 1e9:.4f}' for b, x in sorted(fm.items()))}"
-          f" GHz; band {band} over {grid[0]:.2f} to {grid[-1]:.2f} V: "
-          f"{' '.join(f'{x / 1e9:.4f}' for x in fg)} GHz; 4.0 GHz at {v0:.4f} V, "
-          f"local slope {k / 1e9:.3f} GHz/V", flush=True)
-    return band, v0, k
+          " GHz; " + "; ".join(
+              f"band {b} over {grid[0]:.2f} to {grid[-1]:.2f} V: "
+              f"{' '.join(f'{x / 1e9:.4f}' for x in fg)} GHz, 4.0 GHz at {v:.4f} V, "
+              f"local slope {k / 1e9:.3f} GHz/V" for b, v, k, fg in out), flush=True)
+    return [(b, v, k) for b, v, k, _ in out]
 
 
 def main():
@@ -285,56 +343,84 @@ def main():
     if '--steps' in sys.argv:          # designing aid only: time steps a cycle
         STEPS = int(sys.argv[sys.argv.index('--steps') + 1])
         wd = wd / f"steps{STEPS}"
-    if '--seeds' in sys.argv:          # designing aid only: a few seeds
-        seeds = [int(x) for x in sys.argv[sys.argv.index('--seeds') + 1].split(',')]
+    if '--seeds' in sys.argv:          # designing aid only: some seeds (0: the nominal alone)
+        seeds = [int(x) for x in sys.argv[sys.argv.index('--seeds') + 1].split(',') if x != '0']
     print(f"# duty bench at {cname}: threshold offset sigma {SIGMA_VT * 1e3:.0f} mV per transistor "
-          f"instance (delvtrand), seeds {seeds[0]}..{seeds[-1]} and the nominal run (seed 0); "
+          f"instance (delvtrand), seeds {seeds[0] if seeds else '-'}..{seeds[-1] if seeds else '-'} "
+          f"and the nominal run (seed 0) at each band the band search can choose; "
           f"trap, {STEPS} steps a cycle; duty over {CYCLES} cycles after {SETTLE}"
           + ("" if mix == 'all' else f"; draws only on {', '.join(MIX)} (designing aid)"), flush=True)
     (wd / 'search').mkdir(parents=True, exist_ok=True)
-    band, v0, k = search(c, wd / 'search')
+    points = search(c, wd / 'search')
+    if '--band' in sys.argv:           # designing aid only: one of the bands
+        b1 = int(sys.argv[sys.argv.index('--band') + 1])
+        points = [p for p in points if p[0] == b1]
+        if not points:
+            raise BenchError(f"band {b1} is not one the band search can choose here")
     res, errs = {}, []
     with cf.ThreadPoolExecutor(JOBS) as ex:
-        futs = {ex.submit(one_seed, c, wd, s, band, v0, k): s for s in [0] + seeds}
+        # the nearer band keeps the bench's old rule (another band when Vctrl leaves the
+        # window); the other band is held, since a seed that leaves it is the nearer band's
+        futs = {ex.submit(one_seed, c, wd, s, b, v, k, i == 0): (b, s)
+                for i, (b, v, k) in enumerate(points) for s in [0] + seeds}
         for fu in cf.as_completed(futs):
-            s = futs[fu]
+            b, s = futs[fu]
             try:
                 r = fu.result()
             except BenchError as e:
-                errs.append(f"seed {s}: {e}")
-                print(f"# seed {s}: FAILED: {e}", flush=True)
+                errs.append(f"band {b} seed {s}: {e}")
+                print(f"# band {b} seed {s}: FAILED: {e}", flush=True)
                 continue
-            res[s] = r
-            print(f"# seed {s:2d}: band {r['band']} vctrl {r['v']:.4f} V, {r['f'] / 1e9:.4f} GHz, "
-                  f"duty {r['duty']:.3f} %, {r['runs']} run(s), {r['cpu']:.1f} CPU s"
-                  + ("" if r['runs'] == 1 else "; runs: " + "; ".join(
-                      f"band {b} {vv:.4f} V {ff / 1e9:.4f} GHz" for b, vv, ff, _ in r['hist'])),
+            res[b, s] = r
+            print(f"# band {b} seed {s:3d}: band {r['band']} vctrl {r['v']:.4f} V, "
+                  f"{r['f'] / 1e9:.4f} GHz, duty {r['duty']:.3f} %, {r['runs']} run(s), "
+                  f"{r['cpu']:.1f} CPU s" + ("" if r['runs'] == 1 else "; runs: " + "; ".join(
+                      f"band {bb} {vv:.4f} V {ff / 1e9:.4f} GHz" for bb, vv, ff, _ in r['hist'])),
                   flush=True)
     if errs:
         raise BenchError("; ".join(errs))
-    ds = np.array([res[s]['duty'] for s in seeds])
-    if len(seeds) > 1 and np.ptp(ds) == 0.0:
-        raise BenchError("every seed gives the same duty: the offsets do not reach the circuit")
-    smin = seeds[int(np.argmin(ds))]
-    smax = seeds[int(np.argmax(ds))]
-    figure('duty_min_pct', float(ds.min()))
-    figure('duty_max_pct', float(ds.max()))
-    figure('duty_seed_min', smin, "{:d}")
-    figure('duty_seed_max', smax, "{:d}")
-    figure('duty_nominal_pct', res[0]['duty'])
-    figure('duty_mean_pct', float(ds.mean()))
-    figure('duty_sigma_pct', float(ds.std(ddof=1)) if len(ds) > 1 else 0.0)
-    figure('f_nominal_ghz', res[0]['f'] / 1e9)
-    figure('f_err_max_pct', max(100 * abs(res[s]['f'] / F_T - 1) for s in [0] + seeds))
-    figure('band_4g', band, "{:d}")
-    figure('vctrl_4g_v', v0)
-    figure('kvco_ghz_per_v', k / 1e9)
-    figure('runs', sum(res[s]['runs'] for s in [0] + seeds), "{:d}")
-    figure('draws_per_seed', res[seeds[0]]['ndraws'], "{:d}")
-    for s in seeds:
-        figure(f'f_seed_{s:02d}_ghz', res[s]['f'] / 1e9, "{:.5g}")
-        figure(f'duty_seed_{s:02d}_pct', res[s]['duty'], "{:.5g}")
-    figure('cpu_min', (sum(CPU) + sum(res[s]['cpu'] for s in res)) / 60.0)
+    bands = [p[0] for p in points]
+
+    def extreme(group, pick):
+        keys = [(b, s) for b in bands for s in group]
+        key = pick(keys, key=lambda x: res[x]['duty'])
+        return res[key]['duty'], key
+
+    for b in bands:
+        ds = np.array([res[b, s]['duty'] for s in seeds])
+        if len(seeds) > 1 and np.ptp(ds) == 0.0:
+            raise BenchError("every seed gives the same duty: the offsets do not reach the circuit")
+        figure(f'duty_nominal_b{b:02d}_pct', res[b, 0]['duty'])
+        if len(seeds) > 1:
+            figure(f'duty_mean_b{b:02d}_pct', float(ds.mean()))
+            figure(f'duty_sigma_b{b:02d}_pct', float(ds.std(ddof=1)))
+        figure(f'vctrl_4g_b{b:02d}_v', points[bands.index(b)][1])
+    row = [s for s in SEEDS_ROW if s in seeds]
+    if row:
+        (lo, klo), (hi, khi) = extreme(row, min), extreme(row, max)
+        figure('duty_min_pct', lo)
+        figure('duty_max_pct', hi)
+        figure('duty_seed_min', klo[1], "{:d}")
+        figure('duty_seed_max', khi[1], "{:d}")
+        figure('duty_band_min', klo[0], "{:d}")
+        figure('duty_band_max', khi[0], "{:d}")
+    if seeds:
+        (lo, klo), (hi, khi) = extreme(seeds, min), extreme(seeds, max)
+        figure('duty_min_100_pct', lo)
+        figure('duty_max_100_pct', hi)
+        figure('duty_seed_min_100', klo[1], "{:d}")
+        figure('duty_seed_max_100', khi[1], "{:d}")
+    b0 = bands[0]
+    figure('duty_nominal_pct', res[b0, 0]['duty'])
+    figure('f_nominal_ghz', res[b0, 0]['f'] / 1e9)
+    figure('f_err_max_pct', max(100 * abs(r['f'] / F_T - 1) for r in res.values()))
+    figure('band_4g', b0, "{:d}")
+    figure('bands_run', len(bands), "{:d}")
+    figure('vctrl_4g_v', points[0][1])
+    figure('kvco_ghz_per_v', points[0][2] / 1e9)
+    figure('runs', sum(r['runs'] for r in res.values()), "{:d}")
+    figure('draws_per_seed', res[b0, seeds[0] if seeds else 0]['ndraws'], "{:d}")
+    figure('cpu_min', (sum(CPU) + sum(r['cpu'] for r in res.values())) / 60.0)
 
 
 if __name__ == '__main__':

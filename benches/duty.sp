@@ -7,14 +7,40 @@
 * kspice puts the corner header (models, .temp, vdd, rspread, cspread, wire_x) in front.
 <<cells>>
 
-* ring + 8 banks + d2s on p3/n3; 20 fF clock-tree load plus 1 fF of prescaler input on out
-* (specification, "Conditions": the divider is fed from the output)
+* ring + 8 banks + d2s on p3/n3; on out the 20 fF clock-tree load and the core's own load: the
+* prescaler and the divider wired as kavlin_core wires them (prescaler in = clkout, modin = div,
+* its out the divider's clock), counting N = 16, with kavlin_core's wire loads on the nets
+* between them (specification, "Conditions": the divider is fed from the output). The prescaler
+* and divider carry no draws: they are the output's load, not part of the duty's path.
 Xring vc b3 b2 b1 b0 p0 n0 p1 n1 p2 n2 p3 n3 vddr vss ring_mm
 Xd2s p3 n3 out vddd vss d2s_mm
 Ctree out vss {20f*cspread}
-Cpre  out vss {1f*cspread}
+Cw_out out vss {0.15f*cspread}
+Xpsc pin div modout pout vddp vss prescaler
+Xdiv pout dn4 dn3 dn2 dn1 dn0 div vddp vss divider
+Cw_div div vss {0.15f*cspread}
+Cw_modout modout vss {0.15f*wire_x*cspread}
+Cw_pout pout vss {0.15f*wire_x*cspread}
+* Start-up of the load. Its TSPC flip-flops hold their state on dynamic nodes, so they have no
+* operating point of their own, and at ff the operating point of the whole deck failed with them
+* on out (note on the duty bench's start with the core's load). So at the operating point they
+* are unpowered and apart from out: their supply and N's high bit ramp from 0 over the first
+* 50 ps, and the prescaler's input joins out through a switch that closes at 10 ps (1 ohm in
+* series with about 2 fF of gates: a femtosecond, nothing at the 5 ps step; the 1 Gohm keeps
+* the open input at 0 V). They run from the first cycles, ahead of the settling delay.
+Sld out pin ldon 0 swload
+.model swload sw vt=0.3 vh=0 ron=1 roff=1e12
+Vldon ldon 0 pwl(0 0 10p 0.6)
+Rpin pin vss 1e9
+* N = 16 on n<4:0> (binary)
+Vdn4 dn4 0 pwl(0 0 50p {vdd})
+Vdn3 dn3 0 0
+Vdn2 dn2 0 0
+Vdn1 dn1 0 0
+Vdn0 dn0 0 0
 Vddr vddr 0 {vdd}
 Vddd vddd 0 {vdd}
+Vddp vddp 0 pwl(0 0 50p {vdd})
 Vss vss 0 0
 * band<3:0> (1 = vdd) and Vctrl from ideal sources
 Vb3 b3 0 {<<b3>>*vdd}
@@ -22,9 +48,14 @@ Vb2 b2 0 {<<b2>>*vdd}
 Vb1 b1 0 {<<b1>>*vdd}
 Vb0 b0 0 {<<b0>>*vdd}
 Vc vc 0 <<vctrl>>
-* start-up kick into p0 (6 fC), so the ring leaves its operating point at once. The run starts
-* from the operating point: the banks' 1 Mohm bleeders then hold every off bottom plate at its
-* steady level (their R C, about 30 ns, is far longer than the run).
+* Start-up: the operating point at the ring's balanced point (every node near VDD/2, the
+* .nodeset's guess), then a kick into p0 (6 fC), so the ring leaves that point at once. The ring's
+* common mode is a loop of four inversions and has a stable latched state (p and n of each stage
+* equal, the stages alternating high and low) in which it does not oscillate; an operating point
+* found without the guess landed there in some draws (note on the duty bench's start with the
+* core's load). From the operating point, the banks' 1 Mohm bleeders hold every off bottom plate
+* at its steady level (their R C, about 30 ns, is far longer than the run).
+.nodeset v(p0)=<<vh>> v(n0)=<<vh>> v(p1)=<<vh>> v(n1)=<<vh>> v(p2)=<<vh>> v(n2)=<<vh>> v(p3)=<<vh>> v(n3)=<<vh>>
 Ik vss p0 pulse(0 200u 0 5p 5p 30p 1)
 .options method=trap
 .control

@@ -34,6 +34,10 @@ CORNERS = {
     "tt": dict(process="tt", vdd=0.700, temp=25, rspread=1.0, cspread=1.0),
     "ss": dict(process="ss", vdd=0.665, temp=125, rspread=1.2, cspread=1.2),
     "ff": dict(process="ff", vdd=0.735, temp=-40, rspread=0.8, cspread=0.8),
+    # the crossings of the corners' ranges that the statement of work asks each block's shortest
+    # bench to be run at once, by hand (never under the sign-off, whose corners are the three above)
+    "slow_cold": dict(process="ss", vdd=0.665, temp=-40, rspread=1.2, cspread=1.2),
+    "fast_hot": dict(process="ff", vdd=0.735, temp=125, rspread=0.8, cspread=0.8),
 }
 PARENTS = ["ring", "kavlin_core"]
 LEAVES = ["red", "pfd", "cp_main", "cp_amp", "cp_aux", "lpf", "preset",
@@ -276,20 +280,24 @@ def limited_osdi():
 # The benches whose runs at ff take modelrun.FF_STEP_PS, the 5 ps cap at which the whole core
 # stalls with the kit's binary (the loop, red_step's oscillator search, acquire, and the model's
 # block measurements of model, lock_time and docs/startup.py), named by their script: at ff
-# they load the limited copy. Every other run loads the kit's binary: the limited copy gives the
+# they load the limited copy. The duty bench loads it at every corner (LIMITED_ALWAYS): its
+# oscillator with the prescaler and divider on the output stalled with the kit's binary at ff
+# in every run and at tt in some seeds (note on the duty bench's start with the core's load). Every other run loads the kit's binary: the limited copy gives the
 # same solutions (note on the ff stall, sixth attempt) at about 1.2 to 1.3 times the CPU of each
 # Newton iteration, which only the core at ff wins back.
 LIMITED_AT_FF = {"loop", "red_step", "acquire", "model", "lock_time", "startup"}
+LIMITED_ALWAYS = {"duty"}
 
 
 def model_osdi(c):
     """The BSIM-CMG binary of a run at corner c: the limited copy (limited_osdi) at ff for the
-    benches of LIMITED_AT_FF, else the kit's. KAVLIN_OSDI=kit or =limited names one for every
+    benches of LIMITED_AT_FF and at every corner for those of LIMITED_ALWAYS, else the kit's. KAVLIN_OSDI=kit or =limited names one for every
     run of the process (the before and after runs of a comparison)."""
     which = os.environ.get("KAVLIN_OSDI")
     if which is None:
         bench = pathlib.Path(sys.argv[0]).stem
-        which = "limited" if c["process"] == "ff" and bench in LIMITED_AT_FF else "kit"
+        which = ("limited" if bench in LIMITED_ALWAYS
+                 or (c["process"] == "ff" and bench in LIMITED_AT_FF) else "kit")
     if which == "kit":
         if not KIT_OSDI.is_file():
             raise BenchError(f"the kit's BSIM-CMG is missing ({KIT_OSDI})")
