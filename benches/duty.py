@@ -48,14 +48,17 @@ missed run then costs about a third of a whole one.
 
 Duty: high time over period at VDD/2 at the output, averaged over 20 cycles after settling:
 100 * sum(f_k - r_k) / (r_21 - r_1), k = 1..20, with r_k the rising and f_k the falling
-crossings after the settling delay of SETTLE cycles (nominal at tt with today's d2s and load:
-cycles 2 to 21 average 50.33 %, cycles 30 to 49 50.35 %); frequency 20 / (r_21 - r_1). At 1 ps
-steps instead of 5 ps the duty moved by 0.03 point at most (ss, nominal and seed 25, with the
-d2s before its latch grew).
+crossings after the settling delay of SETTLE cycles (nominal at tt with the core's load and a
+d2s of the note on the duty above 53 % under mismatch, second attempt: cycles 2 to 21 average
+50.33 %, cycles 30 to 49 50.35 %); frequency 20 / (r_21 - r_1). At 1 ps steps instead of 5 ps
+the duty moved by 0.03 point at most (ss, nominal and seed 25, with the 1 fF stand-in).
 
-Cost (ngspice's rusage at tt, alone): about 12 CPU s a whole run (1256 time points; the
-prescaler and divider, always switching, cost as much as the ring, d2s and static banks
-together), about 4 s a probe that misses; per corner 101 seeds at each of the two bands.
+Cost: about 12 CPU s a whole run at tt on an idle machine (1256 time points; the prescaler and
+divider, always switching, cost as much as the ring, d2s and static banks together; 6.4 s with
+the 1 fF stand-in), 12 to 15 s on a busy one; a probe that misses about 5 s. Per corner 101
+seeds at each of the two bands (one at ss), with about 1.4 runs a seed: 53.7, 25.6 and 54.9 CPU
+min at tt, ss and ff in the clean-clone run of 6cd8412 (with the d2s of the note on the duty
+above 53 % under mismatch, third attempt).
 
 Figures: duty_min_pct, duty_max_pct (rows duty_low, duty_high: least and greatest over seeds 1
 to 30 at both bands), duty_seed_min, duty_seed_max, duty_band_min, duty_band_max (where they

@@ -10,7 +10,8 @@ register logic (`rtl/`, synthesisable SystemVerilog) with its self-checking benc
 OpenROAD flow at 250 MHz on ASAP7 cells (`docs/flow.md`); real-number SystemVerilog models of every
 block (`model/`) whose parameters each run measures at its corner, closed around the real logic; a
 30-seed detector-and-pump bench; the random-jitter budget (an estimate from the ring's impulse
-sensitivity and .noise, `docs/jitter.md`), the 30-seed duty bench (`docs/duty.md`), and the
+sensitivity and .noise, `docs/jitter.md`), the duty bench (100 mismatch draws at both bands the
+band search can choose, the prescaler and divider on the output: `docs/duty.md`), and the
 wire-load study (`docs/wire-load.md`): since it, the ring, its banks and the prescaler carry twice
 the wire load of every other net (0.30 fF a net), the layout's stand-in on a kit where nothing
 analog is drawn, and every figure below is at that load. The integration package is the
@@ -232,7 +233,8 @@ bench around the real logic (`docs/model.md`); the loop's release 1000 ppm off, 
 after the pull-in and the 100 ps step against the model (at every corner, in a run of its own
 beside the locked run); the hand-back sweep of
 the range-extension detector; the 3π step at every corner; the jitter budget (bench `jitter`,
-tt) and the duty bench (`duty`, 30 seeds at every corner); the wire-load study, after which the
+tt) and the duty bench (`duty`, 100 draws at both bands the band search can choose, every corner;
+the specification's rows over the first 30); the wire-load study, after which the
 design carries the doubled wire load (`docs/wire-load.md`; `signoff run signoff/kavlin.toml -D
 wire=1x` runs the design at 1x); two benches as plain ngspice decks (en_hold, pump_unit); the
 30-seed detector-and-pump bench (`pump`, every corner, in the sign-off since this build: design

@@ -21,7 +21,7 @@ architecture's own budget for d2s is 50 +- 1.5 % at 2.2 sigma (section 2).
   whose time step still fails is repeated at half, then a quarter, of the largest step.
 - Mismatch: every transistor instance draws its own delvtrand, Gaussian, sigma 10 mV
   (specification, "Conditions"); each of the four ring_stage and eight bank instances gets
-  its own copy of the subcircuit, so a seed carries 4 x 11 + 8 x 32 + 70 = 370 draws. The
+  its own copy of the subcircuit, so a seed carries 4 x 11 + 8 x 32 + 54 = 354 draws. The
   prescaler and divider carry none (the output's load, not the duty's path). Seeds 1 to 100,
   fixed; the nominal run (seed 0) has no offsets. The specification's rows take seeds 1 to 30,
   the project's all 100: the greatest of 30 draws lies about 2 sigma above their mean, that of
@@ -35,54 +35,41 @@ architecture's own budget for d2s is 50 +- 1.5 % at 2.2 sigma (section 2).
   more than 1 % off runs again at Vctrl corrected by its measured error over the local slope
   (a 5-cycle probe ends the missed run early).
 - Duty: the 21 rising and 20 falling crossings of VDD/2 after 2 settling cycles;
-  duty = sum(fall_k - rise_k) / (rise_21 - rise_1). Nominal at tt with today's d2s and load,
-  cycles 2 to 21 average 50.33 % and cycles 30 to 49 50.35 % (a 15 ns run by hand).
+  duty = sum(fall_k - rise_k) / (rise_21 - rise_1). Nominal at tt with the core's load and the
+  d2s of the second attempt (note on the duty above 53 % under mismatch), cycles 2 to 21 average
+  50.33 % and cycles 30 to 49 50.35 % (a 15 ns run by hand); not run with the d2s as it is.
 
-## Measured (the design: d2s with the coupling inverter)
+## Measured (the design: d2s with its 1-fin latch)
+
+The d2s as it is (input inverters P 4 / N 2, a 1-fin latch, output P 20 / N 17, 54 devices: the
+oscillator's page) exceeds 53 % under mismatch on this bench; both rows over the 100 draws and
+the specification's duty_high at tt stand on the pending list. Runs by hand of this bench,
+2026-12-26 (`python3 benches/duty.py --corner C`), duty in %:
 
 <!-- measured:begin -->
-Runs by hand of the bench at this change's d2s, 2026-12-26 (`python3 benches/duty.py --corner C`
-with `--corner slow_cold` and `--corner fast_hot` for the two crossings of the corners' ranges:
-SS, 0.665 V, -40 C, R and C +20 %; FF, 0.735 V, 125 C, R and C -20 %), on a machine running
-five such benches at once (the CPU is that of a busy machine). Duty in %:
-
-| corner | band, Vctrl at 4.0 GHz | nominal | seeds 1 to 30 | seeds 1 to 100 | mean / sigma (100) | worst frequency error (%) | runs | bench CPU (min) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 11, 0.3600 V | 50.35 | 49.59 to 51.84 | 48.90 to 51.85 | 50.34 / 0.57 | 0.940 | 140 | 53.090 |
-|  | 12, 0.3244 V | 50.40 | 49.62 to 51.86 | 48.94 to 51.93 | 50.37 / 0.58 | 0.972 | 143 |  |
-| ss | 15, 0.3908 V | 49.83 | 48.94 to 51.52 | 48.27 to 51.52 | 49.82 / 0.62 | 0.985 | 130 | 24.825 |
-| ff | 4, 0.3825 V | 50.31 | 49.66 to 51.76 | 48.86 to 51.89 | 50.30 / 0.56 | 0.955 | 140 | 54.530 |
-|  | 5, 0.3528 V | 50.44 | 49.68 to 51.72 | 48.92 to 51.88 | 50.31 / 0.56 | 0.905 | 140 |  |
-| slow-cold | 15, 0.3441 V | 50.29 | 49.33 to 51.84 | 48.68 to 51.85 | 50.23 / 0.64 | 0.960 | 150 | 26.849 |
-| fast-hot | 6, 0.3776 V | 50.56 | 49.88 to 52.06 | 49.08 to 52.06 | 50.55 / 0.55 | 0.998 | 126 | 51.382 |
-|  | 7, 0.3367 V | 50.58 | 49.92 to 52.05 | 49.14 to 52.05 | 50.57 / 0.55 | 0.995 | 129 |  |
-
-Every draw lies within 47 to 53 % at every corner and both bands: least 48.27 % (ss, seed 94),
-greatest 52.06 % (fast-hot, seed 17); at the sign-off's corners the least margin is 1.07 point
-(tt, band 12, 51.93 %) on the high side and 1.27 on the low (ss). The two bands' nominals differ
-by 0.13 point at most. At slow-cold three draws (32, 39, 86) met a singular matrix in the operating point
-that gmin stepping resolved; the bench failed them then and was changed to accept such a point
-(kspice's op_singular), and those three were run again with it (49.93, 50.94 and 50.34 %; their
-runs are in the row, their 1 CPU minute not). The sign-off's figures at tt, ss and ff are those
-of the README's run.
-
-What the change moved (the note on the duty above 53 % under mismatch): the nominal over the five
-corners and both bands, 49.83 to 50.58 % (49.96 to 51.60 % before); one sigma over the draws
-0.55 to 0.64 point (0.83 to 0.93 before); the greatest over 100 draws 51.52 to 52.06 % (53.09 to
-53.56 % at tt and ff before).
+| corner | band, Vctrl at 4.0 GHz | nominal | seeds 1 to 30 | seeds 1 to 100 | mean / sigma (100) |
+|---|---|---|---|---|---|
+| tt | 11, 0.3584 V | 51.09 | 49.37 to 52.49 | 48.64 to 53.09 | 51.03 / 0.91 |
+| tt | 12, 0.3228 V | 51.49 | 49.68 to **53.08** | 48.94 to **53.56** | 51.40 / 0.93 |
+| ff | 4, 0.3814 V | 51.33 | 49.88 to 52.57 | 49.13 to 53.09 (99 draws) | 51.25 / 0.83 |
+| ff | 5, 0.3516 V | 51.60 | 50.10 to 52.92 | 49.39 to **53.43** (99 draws) | 51.52 / 0.84 |
 <!-- measured:end -->
 
-## The d2s before (1-fin latch), on this bench
+At ff one draw of each band (seeds 55 and 70) stopped its time step in those runs, before the bench
+repeated such a run at a finer step. The sign-off's figures at tt, ss and ff are those of the
+README's run. The nominal at slow-cold (SS, 0.665 V, -40 C, R and C +20 %) was 51.26 %.
 
-The same bench on the d2s as it was before the change (input inverters P 4 / N 2, a 1-fin
-latch, output P 20 / N 17), by hand, 2026-12-26: at tt, band 12, the specification's row over
-seeds 1 to 30 reached 53.08 %, and over 100 draws 53.56 % (tt) and 53.43 % (ff, band 5); the
-note on the duty above 53 % under mismatch has its table, the cause and the attempts. The
-sign-off's earlier figures for it (greatest 52.49 / 51.48 / 52.60 % at tt / ss / ff in the
-clean-clone run of 5b7d207) were on 30 seeds, one band and a 1 fF stand-in for the prescaler.
+## Tried: a d2s with a one-way coupling inverter (not merged)
+
+Inputs P 8 / N 4, a coupling inverter P 3 / N 5 from a onto b, output P 20 / N 18
+(docs/notes/alternatives/d2s-coupling-3-5.patch): over seeds 1 to 100 at both bands, 48.90 to
+51.93 % (tt), 48.27 to 51.52 (ss), 48.86 to 51.89 (ff), 48.68 to 51.85 (slow-cold) and 49.08 to
+52.06 (fast-hot), by hand and, at tt, ss and ff, in the clean-clone run of 6cd8412. It moved
+trim_accuracy at ss from 5.333 to 7.643 % in that run, and is left out (note on the duty above 53 %
+under mismatch, third attempt).
 
 ## Not run
 
-- The 1 ps step against 5 ps with today's d2s (it moved the duty 0.03 point at most with the d2s
-  before, at ss).
-- The wire-load study's 1x run with today's d2s (its page holds the d2s before).
+- The 1 ps step against 5 ps on this bench (with the 1 fF stand-in it moved the duty 0.03 point
+  at most, at ss).
+- The wire-load study's 1x run on this bench.

@@ -3,7 +3,7 @@
 The oscillator of the architecture (title "Kavlin-Core architecture", sections 2 and 4):
 a four-stage pseudo-differential ring of `ring_stage` cells, one `bank` on each of its
 eight nodes (band<3:0>, 16 bands), and the `d2s` buffer on p3/n3 driving the 20 fF
-clock-tree load and the prescaler. Ports as in the project's port list.
+clock-tree load plus 1 fF of prescaler input. Ports as in the project's port list.
 
 ## Cells
 
@@ -11,7 +11,7 @@ clock-tree load and the prescaler. Ports as in the project's port list.
 |---|---|---|
 | ring_stage | 11 | 48-fin inverters, 12-fin latch, l = 42 nm (flicker); tail: 10-fin slvt + 12-fin lvt gated by vctrl, 10-fin rvt floor gated by vdd, for a band span of about 0.45 of f(0.50 VDD) |
 | bank | 32 (+15 bleeder R) | PMOS series/parallel network decoding band<3:0> (x_i at vdd when band < i), 15 capacitors 1.82 to 6.68 fF graded from measured band loads; 1 Mohm bleeder on every bottom plate |
-| d2s | 70 | input inverters P 8 / N 4 fins, a coupling inverter P 3 / N 5 from the inp side onto the inn side (b is driven by both sides alike), output P 20 / N 18 fins with an identical dummy on the other side; every device drawn as parallel 1- or 2-fin instances so that its threshold offset averages over them (the duty page; note on the duty above 53 % under mismatch) |
+| d2s | 54 | input inverters P 4 / N 2 fins and output P 20 / N 17 fins (with an identical dummy on the other side), each drawn as parallel 1- or 2-fin instances so that its threshold offset averages over them; 1-fin latch (the duty page: resized for the duty at ss at 2x wire load) |
 | ring (parent) | 4 ring_stage + 8 bank = 300 devices | |
 
 Why the bleeders: a carry (band 7 to 8, 11 to 12) leaves a whole subtree of the network

@@ -32,7 +32,8 @@ there through the kick for 6 ns: it is a state of the circuit, not of the solver
 - The prescaler and divider are unpowered at the operating point: their supply and N's high
   bit ramp from 0 V over the first 50 ps, and the prescaler's input joins the output through a
   switch that closes at 10 ps (1 ohm in series with about 2 fF of gates). They run from the
-  first cycles, ahead of the settling delay: nominal at tt with today's d2s, cycles 2 to 21
+  first cycles, ahead of the settling delay: nominal at tt with the d2s of the second attempt on
+  the duty above 53 % under mismatch, cycles 2 to 21
   average 50.33 % and cycles 30 to 49 50.35 %.
 - The duty bench loads the limited BSIM-CMG at every corner (kspice's LIMITED_ALWAYS). At tt, the
   two draws that stalled with the kit's binary ran with it; seed 23 gave 51.076 % with either

@@ -43,26 +43,6 @@ Over the draws the ring's offsets moved the output by 0.81 point (one sigma; `--
 d2s's own by 0.31 (`--mix d2s`, the 28 of the 30 draws that ran before the bench loaded the
 limited BSIM-CMG; note on the duty bench's start with the core's load).
 
-**Fix (spice/d2s.sp).** b is driven by both sides in about equal measure: by n3 through its input
-inverter and by p3 through a and a coupling inverter from a onto b, one way only (no latch).
-Input inverters P 8 / N 4 fins, coupling P 3 / N 5, output and dummy P 20 / N 18, every device
-drawn as parallel one-fin (inputs, coupling) or two-fin (output, dummy) instances. Nominal at
-4.0 GHz and both bands (the duty bench, `--seeds 0`, its runs of 2026-12-26):
-
-the bench by hand at tt, ss, ff, slow-cold and fast-hot, seeds 1 to 100 at both bands
-(2026-12-26; the table and its runs are on the duty page):
-
-| corner | nominal | seeds 1 to 100 | sigma |
-|---|---|---|---|
-| tt | 50.35 / 50.40 | 48.90 to 51.93 | 0.57 / 0.58 |
-| ss | 49.83 | 48.27 to 51.52 | 0.62 |
-| ff | 50.31 / 50.44 | 48.86 to 51.89 | 0.56 / 0.56 |
-| slow-cold | 50.29 | 48.68 to 51.85 | 0.64 |
-| fast-hot | 50.56 / 50.58 | 49.08 to 52.06 | 0.55 / 0.55 |
-
-Every draw at every corner and band lies within 47 to 53 %; the least margin is 0.94 point
-(fast-hot, 52.06 %).
-
 **Attempts** (copies of d2s through SIGNOFF_NETLIST, the duty bench of this change; nominal in %
 at tt, ss, ff, slow-cold, fast-hot, both bands where two; sigma over seeds 1 to 30 at tt, band 11):
 
@@ -90,17 +70,47 @@ at tt, ss, ff, slow-cold, fast-hot, both bands where two; sigma over seeds 1 to 
    latch that strong flips so fast at the slow bands' coarse steps that every bench running the
    oscillator would need the limited copy (1.2 to 1.3 times the CPU of each Newton iteration).
    (With latch 6 / 6: 49.51 to 50.46; 4 / 6: 50.08 to 50.93.)
-3. Inputs P 8 / N 4 and a coupling inverter one way (a onto b), no latch. A fit of the output's
-   duty over the ring-only draws to the two single-ended duties gives the weight of each side:
-   coupling 4 / 8 weighs p3 0.67 and n3 0.36 (residual 0.04 point), sigma 0.67 from the ring
-   alone; 6 / 8 gave sigma 0.88 with all draws. Lighter couplings, ring alone:
-   2 / 4 0.51, 3 / 6 0.50, 2 / 6 0.49, 3 / 5 0.49. With 3 / 5: nominal 50.34 to 50.76 % with
-   the output at P 20 / N 17, 49.83 to 50.58 % with N 18 (kept), 49.17 to 50.35 with P 18 / N 17.
-   The vco bench ran with the kit's binary at tt and ss (coupling 6 / 8) and at ff (the kept
-   cell).
+3. Inputs P 8 / N 4 and a coupling inverter one way (a onto b), no latch: b is driven by both
+   sides, by n3 through its input inverter and by p3 through a and the coupling inverter. A fit
+   of the output's duty over the ring-only draws to the two single-ended duties gives the weight
+   of each side: coupling 4 / 8 weighs p3 0.67 and n3 0.36 (residual 0.04 point), sigma 0.67 from
+   the ring alone; 6 / 8 gave sigma 0.88 with all draws. Lighter couplings, ring alone: 2 / 4
+   0.51, 3 / 6 0.50, 2 / 6 0.49, 3 / 5 0.49. With 3 / 5: nominal 50.34 to 50.76 % with the output
+   at P 20 / N 17, 49.83 to 50.58 % with N 18, 49.17 to 50.35 with P 18 / N 17. The vco bench ran
+   with the kit's binary at tt and ss (coupling 6 / 8) and at ff (3 / 5).
 
-**Cost.** d2s has 70 devices (54 before). Its inputs load p3 and n3 with 12 fins (6 before): at ss
+   The cell with coupling 3 / 5 and output P 20 / N 18 (every device in one- or two-fin
+   instances, 70 devices), by hand, seeds 1 to 100 at both bands (2026-12-26):
+
+   | corner | nominal | seeds 1 to 100 | sigma |
+   |---|---|---|---|
+   | tt | 50.35 / 50.40 | 48.90 to 51.93 | 0.57 / 0.58 |
+   | ss | 49.83 | 48.27 to 51.52 | 0.62 |
+   | ff | 50.31 / 50.44 | 48.86 to 51.89 | 0.56 / 0.56 |
+   | slow-cold | 50.29 | 48.68 to 51.85 | 0.64 |
+   | fast-hot | 50.56 / 50.58 | 49.08 to 52.06 | 0.55 / 0.55 |
+
+   Every draw at every corner and band lay within 47 to 53 % (least margin 0.94 point, fast-hot).
+   It was merged (6cd8412) and its clean-clone run of `.ci/run` (2026-12-26, from 08:47, SIGNOFF
+   OPEN, the same six rows open) gave duty_low / duty_high 49.59 / 51.86, 48.94 / 51.52 and
+   49.66 / 51.76 % at tt / ss / ff and duty_low_100 / duty_high_100 48.90 / 51.93, 48.27 /
+   51.52 and 48.86 / 51.89 %, every other row met before still met; but trim_accuracy, a listed
+   miss, went from 3.089 / 5.333 / 3.507 % to 2.844 / **7.643** / 3.043 % at tt / ss / ff (the
+   trim's chord on the S-shaped tuning curve, note on the trim's chord: the inputs' 12 fins on
+   p3 and n3 moved the 4.0 GHz point at ss from 0.3880 to 0.3907 V and its local slope from 5.80
+   to 5.71 GHz/V). A change that worsens a listed miss's figure by over a tenth is left out:
+   the cell is kept as docs/notes/alternatives/d2s-coupling-3-5.patch, and spice/d2s.sp is the
+   d2s as it was. Other figures of that run that moved: model_match 9.89 / 10.29 / 12.41 to 10.96
+   / 10.45 / 14.79 %, settle at tt 0.762 to 0.802 us, highest band 6.512 / 4.493 / 9.222 to 6.484
+   / 4.475 / 9.184 GHz, band temperature hold at ff 0.75 to 7.02 % (band 5 for 4.0 GHz at ff,
+   where it was 4), sign-off CPU 561.5 minutes and 76 minutes of wall time.
+
+**Next.** A fourth attempt keeps the inputs at P 4 / N 2 (the ring's load on p3 and n3 as it is)
+and scales the coupling to them, then reruns the model bench at ss for trim_accuracy before the
+duty bench's 100 draws.
+
+**Cost of the third attempt.** d2s had 70 devices (54 as it is). Its inputs loaded p3 and n3 with 12 fins (6 as it is): at ss
 the highest band at 0.50 V falls from 4.493 to 4.475 GHz and the 4.0 GHz point moves from 0.3880
 to 0.3905 V (vco bench by hand, coupling 6 / 8); d2s power at 4.0 GHz 0.1044 mW against 0.1015
-at ss. At ff the 4.0 GHz band became 5 (0.3526 V) where it was 4, and the temperature hold's
+at ss. At ff the 4.0 GHz band became 5 (0.3526 V) where it is 4, and the temperature hold's
 margin 7.0 % against 0.75 %.
