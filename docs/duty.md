@@ -42,22 +42,24 @@ architecture's own budget for d2s is 50 +- 1.5 % at 2.2 sigma (section 2).
 ## Measured (the design: d2s with its 1-fin latch)
 
 The d2s as it is (input inverters P 4 / N 2, a 1-fin latch, output P 20 / N 17, 54 devices: the
-oscillator's page) exceeds 53 % under mismatch on this bench; both rows over the 100 draws and
-the specification's duty_high at tt stand on the pending list. Runs by hand of this bench,
-2026-12-26 (`python3 benches/duty.py --corner C`), duty in %:
+oscillator's page) exceeds 53 % under mismatch on this bench: duty_high at tt and duty_high_100
+at tt and ff stand on the pending list. Bench `duty` in the clean-clone run of `.ci/run` at
+a2f3542 (2026-12-26, from 10:12), duty in %:
 
 <!-- measured:begin -->
-| corner | band, Vctrl at 4.0 GHz | nominal | seeds 1 to 30 | seeds 1 to 100 | mean / sigma (100) |
-|---|---|---|---|---|---|
-| tt | 11, 0.3584 V | 51.09 | 49.37 to 52.49 | 48.64 to 53.09 | 51.03 / 0.91 |
-| tt | 12, 0.3228 V | 51.49 | 49.68 to **53.08** | 48.94 to **53.56** | 51.40 / 0.93 |
-| ff | 4, 0.3814 V | 51.33 | 49.88 to 52.57 | 49.13 to 53.09 (99 draws) | 51.25 / 0.83 |
-| ff | 5, 0.3516 V | 51.60 | 50.10 to 52.92 | 49.39 to **53.43** (99 draws) | 51.52 / 0.84 |
+| corner | band, Vctrl at 4.0 GHz | nominal | seeds 1 to 30 | seeds 1 to 100 | mean / sigma (100) | over 53 % | worst frequency error (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 11, 0.3584 V | 51.09 | 49.37 to 52.49 | 48.64 to 53.09 | 51.03 / 0.91 | 2 of 100 | 0.960 |
+| tt | 12, 0.3228 V | 51.49 | 49.68 to **53.08** | 48.94 to **53.56** | 51.40 / 0.93 | 4 of 100 | 0.980 |
+| ss | 15, 0.3881 V | 49.96 | 48.09 to 51.50 | 47.16 to 52.19 | 49.88 / 0.97 | 0 of 100 | 0.972 |
+| ff | 4, 0.3814 V | 51.33 | 49.88 to 52.57 | 49.13 to 53.09 | 51.24 / 0.82 | 1 of 100 | 0.960 |
+| ff | 5, 0.3516 V | 51.60 | 50.10 to 52.92 | 49.39 to **53.43** | 51.52 / 0.83 | 3 of 100 | 0.958 |
 <!-- measured:end -->
 
-At ff one draw of each band (seeds 55 and 70) stopped its time step in those runs, before the bench
-repeated such a run at a finer step. The sign-off's figures at tt, ss and ff are those of the
-README's run. The nominal at slow-cold (SS, 0.665 V, -40 C, R and C +20 %) was 51.26 %.
+At ff two runs stopped their time step and were repeated at half the largest step. The least
+margin on the low side is 0.16 point (ss, 47.16 %). The nominal at slow-cold (SS, 0.665 V,
+-40 C, R and C +20 %) was 51.26 % by hand. Bench CPU: 43.7 / 20.3 / 45.2 min at tt / ss / ff in
+that run (the README's list).
 
 ## Tried: a d2s with a one-way coupling inverter (not merged)
 

@@ -92,3 +92,4 @@ the design review's clean-clone run (80 minutes, 596.9 CPU minutes).
 | RV-31 the package's records come from code not in this history | unchanged | every cited commit resolves, its figures those of the run it names | not built: the release-candidate build (pending review_rv31_32) |
 | RV-32 the flow's divided clock is slower than the real one | unchanged | the flow's slack at the divided clock of the band table's top at ff over N = 10 | not built: the release-candidate build |
 | RV-33 CI's time on the machine that lands the work | the sign-off's cost cut at its source (note on the sign-off's cost): the whole core at ff at the 5 ps cap with the limited BSIM-CMG (RV-5), the loop's step run with an 8-cycle pre-step window, the pump bench's breakpoints and largest step, bias_mc at 50 points a reference period, the flow without its GDS merge; one oscillator search and one runner in `benches/lib/` (note on the bench library) | `.ci/run` prints each bench's CPU and wall minutes, the total CPU, the longest single ngspice run and the whole run's wall time; the README records them | CI of 21c91f0: 80 minutes, 596.9 CPU min, the loop's step at ff 3547 s. CI of 5b7d207: 63 minutes, 460.6 CPU min, longest run 36.1 CPU min, every row met before still met: against 55 minutes and 400 CPU min, open (pending review_rv33, cpu_budget) |
+| Duty above 53 % under mismatch | duty bench: core's load, both candidate bands, 100 draws | duty_high, duty_high_100 | CI of a2f3542: 53.08 % (tt); unmet after three attempts, pending |

@@ -5,20 +5,23 @@ bench passed them (greatest 52.49 / 51.48 / 52.60 % at tt / ss / ff over 30 seed
 clean-clone run of 5b7d207), but on its 30 draws, at one band, with a 1 fF stand-in for the
 prescaler's input. Run as the statement of work and a design review expect, the d2s as it was
 exceeds 53 %. The duty bench with the prescaler and divider on the output as the core wires them,
-at both bands the band search can choose, over seeds 1 to 100 (runs by hand, 2026-12-26, the bench
-of this change with the d2s as it was):
+at both bands the band search can choose, over seeds 1 to 100 (the bench of this change with the
+d2s as it is; runs by hand of 2026-12-26, and the clean-clone run of a2f3542, whose figures these
+are):
 
 | corner, band | nominal | seeds 1 to 30 | seeds 1 to 100 | sigma | over 53 % |
 |---|---|---|---|---|---|
 | tt, band 11 | 51.09 | 49.37 to 52.49 | 48.64 to 53.09 | 0.91 | 2 of 100 |
 | tt, band 12 | 51.49 | 49.68 to **53.08** | 48.94 to **53.56** | 0.93 | 4 of 100 |
-| ff, band 4 | 51.33 | 49.88 to 52.57 | 49.13 to 53.09 | 0.83 | 1 of 99 |
-| ff, band 5 | 51.60 | 50.10 to 52.92 | 49.39 to **53.43** | 0.84 | 3 of 99 |
+| ss, band 15 | 49.96 | 48.09 to 51.50 | 47.16 to 52.19 | 0.97 | 0 of 100 |
+| ff, band 4 | 51.33 | 49.88 to 52.57 | 49.13 to 53.09 | 0.82 | 1 of 100 |
+| ff, band 5 | 51.60 | 50.10 to 52.92 | 49.39 to **53.43** | 0.83 | 3 of 100 |
 
-At tt the specification's own row (seeds 1 to 30) fails at band 12 (53.08 %). At ff one run of
-each band stopped its time step (seeds 55 and 70; the bench now repeats such a run at a finer
-step). Seed 83 is the greatest at all four. The nominal without mismatch was 49.96 % at ss and
-51.26 % at slow-cold (SS, 0.665 V, -40 C, R and C +20 %).
+The runs by hand gave the same figures, but at ff seeds 55 and 70 had stopped their time step
+there (the bench now repeats such a run at a finer step). At tt the
+specification's own row (seeds 1 to 30) fails at band 12 (53.08 %, seed 7). Seed 83 is the
+greatest over 100 at tt and ff. The nominal at slow-cold (SS, 0.665 V, -40 C, R and C +20 %) was
+51.26 %.
 
 **Cause.** The output followed one side of the ring. d2s had two input inverters (p3 -> a,
 n3 -> b) and a 1-fin cross-coupled latch between a and b against 4 / 2-fin inputs: too weak to
