@@ -190,8 +190,8 @@ _TRAN = re.compile(r"^tran (\S+) (\S+) 0 (\S+)$", re.M)
 
 
 def finer_step(div, suffix):
-    """A run whose time step failed ("Timestep too small"; at ff, 2 of 202 runs of the d2s before
-    its coupling changed, at 1.47 ns, with the limited BSIM-CMG) repeated once with the largest
+    """A run whose time step failed ("Timestep too small"; at ff, 2 of 202 runs with the d2s as it
+    is, at 1.47 ns, with the limited BSIM-CMG) repeated once with the largest
     step divided by `div`: the same rule at a finer step (the duty moves by 0.03 point at most
     between 5 and 1 ps, the module's text), where Gear would move the frequency."""
     def edit(body):
@@ -222,8 +222,8 @@ def run_seed_once(c, wd, seed, band, v, cells, draws, name):
             raise BenchError(f"the template reads back {path}, which this netlist does not have")
     edges = [f"r{k}" for k in range(1, CYCLES + 2)] + [f"f{k}" for k in range(1, CYCLES + 1)]
     figs = kspice.run(body, c, wd, name=name, cells=list(MIX_CELLS) + list(LOAD_CELLS),
-                      parents=["ring"], fallbacks=[finer_step(2, "_half"), finer_step(4, "_quarter")],
-                      op_singular=True,
+                      parents=["ring"], op_singular=True,
+                      fallbacks=[finer_step(2, "_half"), finer_step(4, "_quarter")],
                       expect=["fprobe", "full"] + [n for n, _ in checks])
     full = figs["full"] > 0.5
     if full != (abs(figs["fprobe"] / F_T - 1.0) <= TOL):

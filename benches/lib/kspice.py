@@ -282,17 +282,19 @@ def limited_osdi():
 # block measurements of model, lock_time and docs/startup.py), named by their script: at ff
 # they load the limited copy. The duty bench loads it at every corner (LIMITED_ALWAYS): its
 # oscillator with the prescaler and divider on the output stalled with the kit's binary at ff
-# in every run and at tt in some seeds (note on the duty bench's start with the core's load). Every other run loads the kit's binary: the limited copy gives the
-# same solutions (note on the ff stall, sixth attempt) at about 1.2 to 1.3 times the CPU of each
-# Newton iteration, which only the core at ff wins back.
+# in every run and at tt in some seeds (note on the duty bench's start with the core's load).
+# Every other run loads the kit's binary: the limited copy gives the same solutions (note on the
+# ff stall, sixth attempt) at about 1.2 to 1.3 times the CPU of each Newton iteration, which
+# only the core at ff wins back.
 LIMITED_AT_FF = {"loop", "red_step", "acquire", "model", "lock_time", "startup"}
 LIMITED_ALWAYS = {"duty"}
 
 
 def model_osdi(c):
     """The BSIM-CMG binary of a run at corner c: the limited copy (limited_osdi) at ff for the
-    benches of LIMITED_AT_FF and at every corner for those of LIMITED_ALWAYS, else the kit's. KAVLIN_OSDI=kit or =limited names one for every
-    run of the process (the before and after runs of a comparison)."""
+    benches of LIMITED_AT_FF and at every corner for those of LIMITED_ALWAYS, else the kit's.
+    KAVLIN_OSDI=kit or =limited names one for every run of the process (the before and after
+    runs of a comparison)."""
     which = os.environ.get("KAVLIN_OSDI")
     if which is None:
         bench = pathlib.Path(sys.argv[0]).stem
